@@ -1,0 +1,38 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists rtl test loop clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "no subckt $* in $@"; rm -f $@; exit 1)
+
+build/netlist build/rtl:
+	mkdir -p $@
+
+rtl: build/rtl/kasdeg_mash.vvp
+
+build/rtl/kasdeg_mash.vvp: $(RTL) | build/rtl
+	iverilog -g2012 -o $@ -s kasdeg_mash rtl/kasdeg_mash.sv
+
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/kasdeg.toml
+	@echo "pending:"; cat signoff/pending
+
+loop: all
+	signoff sim signoff/kasdeg.toml loop --corner typ
+
+clean:
+	rm -rf build

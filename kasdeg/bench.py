@@ -1,0 +1,118 @@
+"""Bench runner: one ngspice deck or bench script inside the sign-off run folder."""
+
+import importlib.util
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR = re.compile(r"(^\s*error\b|\berror:|\bfailed\b|singular matrix|timestep too small|"
+                   r"could not find|unknown (sub)?circuit|no such|cannot open)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Run:
+    """A run folder with the corner's header, the cell netlists and the kit set up for ngspice."""
+
+    def __init__(self, folder, header=None, netlist=None):
+        self.folder = pathlib.Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.vddh = float(os.environ.get("SIGNOFF_VDDH", "2.5"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.seed = os.environ.get("SIGNOFF_SEED") or "1"
+        header = header or os.environ.get("SIGNOFF_HEADER")
+        netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and cell netlist")
+        for path in (header, netlist):
+            if not pathlib.Path(path).is_file():
+                raise BenchError(f"missing {path}")
+        self._link("header.spice", header)
+        self._link("cells.spice", netlist)
+        self._link("stdcells.spice", STDCELLS)
+        self._link("netlist", ROOT / "netlist")
+        self._link("rtl", ROOT / "build/rtl")
+        self._write_spiceinit()
+
+    def _link(self, name, target):
+        link = self.folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(pathlib.Path(target).resolve())
+
+    def _write_spiceinit(self):
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def simulate(self, deck, params=None, name=None):
+        """Run benches/DECK with its .param lines overridden; return the log text."""
+        source = (ROOT / "benches" / deck).read_text()
+        for key, value in (params or {}).items():
+            pattern = re.compile(rf"^\.param\s+{key}\s*=.*$", re.MULTILINE)
+            if not pattern.search(source):
+                raise BenchError(f"{deck} has no .param {key}")
+            source = pattern.sub(f".param {key}={value}", source)
+        stem = name or pathlib.Path(deck).stem
+        path = self.folder / f"{stem}.sp"
+        path.write_text(source)
+        log = self.folder / f"{stem}.log"
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.write_text(result.stdout)
+        bad = [line for line in result.stdout.splitlines() if ERROR.search(line)]
+        if result.returncode != 0 or bad:
+            raise BenchError(f"{path.name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5]))
+        return result.stdout
+
+
+def figures(log):
+    """Every 'name = number' line that a deck printed, in order."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m kasdeg.bench BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/bench" / bench)
+    try:
+        run = Run(folder)
+        script = ROOT / "benches" / f"{bench}.py"
+        if script.exists():
+            spec = importlib.util.spec_from_file_location(f"bench_{bench}", script)
+            module = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(module)
+            result = module.main(run)
+        else:
+            result = figures(run.simulate(f"{bench}.sp"))
+        if not result:
+            raise BenchError(f"{bench} printed no figure")
+    except BenchError as error:
+        print(f"bench {bench} failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
