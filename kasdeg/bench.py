@@ -4,8 +4,11 @@ import importlib.util
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+
+from kasdeg.measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -44,13 +47,18 @@ class Run:
         self._link("stdcells.spice", STDCELLS)
         self._link("netlist", ROOT / "netlist")
         self._link("rtl", ROOT / "build/rtl")
+        self._link("benches", ROOT / "benches")
         self._write_spiceinit()
+        self.cpu_seconds = {}
 
     def _link(self, name, target):
         link = self.folder / name
+        target = pathlib.Path(target).resolve()
+        if link.resolve() == target:
+            return
         if link.is_symlink() or link.exists():
             link.unlink()
-        link.symlink_to(pathlib.Path(target).resolve())
+        link.symlink_to(target)
 
     def _write_spiceinit(self):
         lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -61,16 +69,19 @@ class Run:
         """Run benches/DECK with its .param lines overridden; return the log text."""
         source = (ROOT / "benches" / deck).read_text()
         for key, value in (params or {}).items():
-            pattern = re.compile(rf"^\.param\s+{key}\s*=.*$", re.MULTILINE)
-            if not pattern.search(source):
-                raise BenchError(f"{deck} has no .param {key}")
-            source = pattern.sub(f".param {key}={value}", source)
+            pattern = re.compile(rf"^(\.param\b.*?\s{key}\s*=\s*)(\S+)", re.MULTILINE)
+            if len(pattern.findall(source)) != 1:
+                raise BenchError(f"{deck} must have exactly one .param {key}")
+            source = pattern.sub(lambda match: match.group(1) + str(value), source)
         stem = name or pathlib.Path(deck).stem
         path = self.folder / f"{stem}.sp"
         path.write_text(source)
         log = self.folder / f"{stem}.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds[stem] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         log.write_text(result.stdout)
         bad = [line for line in result.stdout.splitlines() if ERROR.search(line)]
         if result.returncode != 0 or bad:
@@ -106,7 +117,7 @@ def main(argv):
             result = figures(run.simulate(f"{bench}.sp"))
         if not result:
             raise BenchError(f"{bench} printed no figure")
-    except BenchError as error:
+    except (BenchError, MeasureError) as error:
         print(f"bench {bench} failed: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():
@@ -115,4 +126,6 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # run the imported module's main, so benches raise the same BenchError that it catches
+    from kasdeg import bench
+    sys.exit(bench.main(sys.argv))

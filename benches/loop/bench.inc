@@ -1,0 +1,42 @@
+* supplies
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+vvddb vddb 0 {vdd}
+
+* reference through a real driver
+vref ref_src 0 pulse(0 {vdd} {tref} 60p 60p 3.94n 8n)
+rref ref_src ref_in 200
+xrefbuf ref_clk ref_in vddb 0 sg13g2_buf_2
+
+* divider released from reset as at loop close
+vrst rst_src 0 pwl(0 0 0.5n 0 0.56n {vdd} {trel} {vdd} {trel+60p} 0)
+xrstbuf div_rst rst_src vddb 0 sg13g2_buf_1
+
+* static controls, as the logic holds them in lock
+vb0 band0_src 0 {b0*vdd}
+rb0s band0_src band0 100
+vb1 band1_src 0 {b1*vdd}
+rb1s band1_src band1 100
+vb2 band2_src 0 {b2*vdd}
+rb2s band2_src band2 100
+vb3 band3_src 0 {b3*vdd}
+rb3s band3_src band3 100
+xen enable vddb 0 sg13g2_tiehi
+xpfden pfd_en vddb 0 sg13g2_tiehi
+xpreset preset vddb 0 sg13g2_tielo
+xicp0 icp0 vddb 0 sg13g2_tiehi
+xicp1 icp1 vddb 0 sg13g2_tiehi
+xicp2 icp2 vddb 0 sg13g2_tielo
+xicp3 icp3 vddb 0 sg13g2_tielo
+
+* next stage on the output
+cout_p clk_out_p 0 150f
+cout_n clk_out_n 0 150f
+
+.csparam tstop={tstop}
+.control
+save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd)
+tran 5.67p $&tstop 0 5.67p
+wrdata loop_out.txt v(clk_out_p)-v(clk_out_n)
+wrdata loop_slow.txt v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd)
+.endc

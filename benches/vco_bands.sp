@@ -1,0 +1,53 @@
+* oscillator band set, one band and control voltage a run
+.include header.spice
+.include cells.spice
+.include netlist/vco.sp
+
+.param vc = 0.6
+.param b0 = 0
+.param b1 = 0
+.param b2 = 0
+.param b3 = 0
+.param tstop = 10n
+.param tstep = 5.6p
+.tran {tstep} {tstop} 0 {tstep}
+
+* supplies
+vddh vddh 0 {vddh}
+vdd vdd 0 {vdd}
+
+* bias current from the bench until the bias cell lands
+ibias 0 ibias 100u
+
+* control voltage from the filter's impedance level
+vctl ctl_source 0 dc {vc} ac 1
+rctl ctl_source vctrl 1k
+
+* band bits through inverter-like source impedance
+vband0 b0_source 0 {b0 * vdd}
+vband1 b1_source 0 {b1 * vdd}
+vband2 b2_source 0 {b2 * vdd}
+vband3 b3_source 0 {b3 * vdd}
+rband0 b0_source band0 1k
+rband1 b1_source band1 1k
+rband2 b2_source band2 1k
+rband3 b3_source band3 1k
+
+xvco vctrl band0 band1 band2 band3 ibias out_p out_n vddh vdd 0 kasdeg_vco
+
+* estimated load of the divider's first cell and the output buffer
+cload_p out_p 0 30f
+cload_n out_n 0 30f
+
+* kick one varactor gate so that the tank starts in a few cycles
+.ic v(xvco.xvaractor.gate_p3) = 1.3
+
+.control
+option noinit
+ac lin 1 1meg 1meg
+let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
+print vctrl_load_ff
+run
+wrdata waves.txt v(out_p) v(out_n)
+.endc
+.end

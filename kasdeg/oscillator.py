@@ -1,0 +1,55 @@
+"""Band-set figures of a banded oscillator from its measured edge frequencies."""
+
+import numpy as np
+
+from kasdeg.measure import MeasureError
+
+
+def band_figures(low_hz, high_hz):
+    """Figures of a band set from each band's frequency at the lowest and highest control voltage.
+
+    Bands are ranked by frequency, not by code. Overlap of two neighbours is the shared span as a
+    share of the narrower band, and the step is the distance of their low edges over the wider band.
+    """
+    low = np.asarray(low_hz, dtype=float)
+    high = np.asarray(high_hz, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise MeasureError("need two or more bands with a low and a high frequency each")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0):
+        raise MeasureError("band frequencies must be finite and positive")
+    width = high - low
+    if np.any(width <= 0):
+        raise MeasureError("a band does not rise with its control voltage")
+    order = np.argsort(low)
+    low, high, width = low[order], high[order], width[order]
+    overlap = (high[:-1] - low[1:]) / np.minimum(width[:-1], width[1:])
+    step = (low[1:] - low[:-1]) / np.maximum(width[:-1], width[1:])
+    return {
+        "f_low_hz": float(low[0]),
+        "f_high_hz": float(high.max()),
+        "overlap_min_pct": float(100.0 * overlap.min()),
+        "step_over_width_max": float(step.max()),
+        "width_min_hz": float(width.min()),
+        "width_max_hz": float(width.max()),
+    }
+
+
+def kvco_spread(vctrl, freq_hz, lower, upper):
+    """Largest relative departure of the local slope from the mean slope between LOWER and UPPER."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq_hz, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 3:
+        raise MeasureError("need three or more control voltages with a frequency each")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("control voltages must increase")
+    if not lower < upper:
+        raise MeasureError("the window is empty")
+    slope = np.diff(freq) / np.diff(vctrl)
+    middle = 0.5 * (vctrl[1:] + vctrl[:-1])
+    inside = (middle >= lower) & (middle <= upper)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two slopes inside the window")
+    nominal = (np.interp(upper, vctrl, freq) - np.interp(lower, vctrl, freq)) / (upper - lower)
+    if nominal == 0:
+        raise MeasureError("no tuning inside the window")
+    return float(np.max(np.abs(slope[inside] / nominal - 1.0)))
