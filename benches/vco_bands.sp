@@ -16,8 +16,12 @@
 vddh vddh 0 {vddh}
 vdd vdd 0 {vdd}
 
-* bias current from the bench until the bias cell lands
-ibias 0 ibias 100u
+* bias, the other outputs return to ground
+ven en 0 {vdd}
+xbias en ibias ib_div ib_buf ib_cp vdd 0 kasdeg_bias
+vsink_div ib_div 0 0
+vsink_buf ib_buf 0 0
+vsink_cp ib_cp 0 0
 
 * control voltage from the filter's impedance level
 vctl ctl_source 0 dc {vc} ac 1
@@ -41,6 +45,9 @@ cload_n out_n 0 30f
 
 * kick one varactor gate so that the tank starts in a few cycles
 .ic v(xvco.xvaractor.gate_p3) = 1.3
+
+* cold fast corner needs the bias levels as a starting guess
+.nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
 
 .control
 option noinit

@@ -11,36 +11,36 @@ C {opin.sym} -400 160 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vddh}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=inb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {complement for the pair, minimum} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {complement, sized for a 25 ps edge} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=inb}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-T {complement, minimum} 300 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {complement} 300 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=e_n}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=tl}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
 T {steering pair, full switch at 1.2 v} 660 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=e_p}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=inb}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=tl}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {steering pair} 1020 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MST l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MST l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=tl}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=vss}
-T {100 ua tail, two units} 1380 50 0 0 0.2 0.2 {}
+T {300 ua tail for a fast reset release} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=out_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=vcas}
@@ -53,11 +53,11 @@ C {lab_pin.sym} 2140 0 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 2180 30 0 0 {name=l27 lab=e_p}
 C {lab_pin.sym} 2180 0 0 0 {name=l28 lab=vss}
 T {cascode} 2100 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RL1 w=1.0e-6 l=26.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RL1 w=1.0e-6 l=10.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -30 0 0 {name=l29 lab=vddh}
 C {lab_pin.sym} 2520 30 0 0 {name=l30 lab=out_p}
-T {7k x 100 ua = 0.7 v swing, wide margin on vref} 2460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RL2 w=1.0e-6 l=26.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.83k x 300 ua = 0.85 v swing, wide margin on vref} 2460 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RL2 w=1.0e-6 l=10.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l31 lab=vddh}
 C {lab_pin.sym} 0 230 0 0 {name=l32 lab=out_n}
 T {load, same as its twin} -60 250 0 0 0.2 0.2 {}
@@ -69,11 +69,11 @@ C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RC2 w=0.5e-6 l=151.53e-6 model=rppd bod
 C {lab_pin.sym} 720 170 0 0 {name=l35 lab=vcas}
 C {lab_pin.sym} 720 230 0 0 {name=l36 lab=vss}
 T {divider, 25 ua} 660 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=RB1 w=0.5e-6 l=194.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=RB1 w=0.5e-6 l=583.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 170 0 0 {name=l37 lab=e_n}
 C {lab_pin.sym} 1080 230 0 0 {name=l38 lab=vss}
-T {bleed holds an off emitter under 1.32 v} 1020 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 200 0 0 {name=RB2 w=0.5e-6 l=194.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4 ua bleed holds an off emitter under 1.32 v} 1020 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 200 0 0 {name=RB2 w=0.5e-6 l=583.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 170 0 0 {name=l39 lab=e_p}
 C {lab_pin.sym} 1440 230 0 0 {name=l40 lab=vss}
 T {bleed} 1380 250 0 0 0.2 0.2 {}

@@ -1,0 +1,62 @@
+* negative-resistance cell, tank and cross-coupled reference by ac admittance
+.include header.spice
+.include core.spice
+.include netlist/coil.sp
+
+.param ix = 0.5m
+
+vddh vddh 0 {vddh}
+vdd vdd 0 {vdd}
+ibias 0 ibias 100u
+
+* cell at its operating point, bases driven about the centre tap
+xcore cell_p cell_n ct ef_p ef_n ibias vddh 0 kasdeg_vco_core
+vcell_p cell_p ct dc 0 ac 0.5
+vcell_n cell_n ct dc 0 ac -0.5
+cload_p ef_p 0 30f
+cload_n ef_n 0 30f
+
+* tank at the lowest band, lowest control voltage
+xcoil tank_p tank_n tank_ct kasdeg_coil
+xbank tank_p tank_n vdd vdd vdd vdd vdd 0 kasdeg_bank
+xvaractor tank_p tank_n low_ctrl vdd 0 kasdeg_varactor
+vlow low_ctrl 0 0.25
+cwire_p tank_p 0 15f
+cwire_n tank_n 0 15f
+cwire_pn tank_p tank_n 5f
+vtank_ct tank_ct 0 2.0
+vtank_p tank_p tank_ref dc 0 ac 0.5
+vtank_n tank_n tank_ref dc 0 ac -0.5
+vtank_ref tank_ref 0 2.0
+rtank_ref tank_ct tank_ref 1g
+
+* cross-coupled reference pair with the same followers; its tail is a bench source
+vx_cm x_cm 0 1.7
+vx_p x_p x_cm dc 0 ac 0.5
+vx_n x_n x_cm dc 0 ac -0.5
+xqx_p x_n x_p x_tail 0 npn13G2 Nx=2
+xqx_n x_p x_n x_tail 0 npn13G2 Nx=2
+ix x_tail 0 {ix}
+xqf_p vddh x_p xf_p 0 npn13G2 Nx=2
+xqf_n vddh x_n xf_n 0 npn13G2 Nx=2
+if_p xf_p 0 1.5m
+if_n xf_n 0 1.5m
+cxload_p xf_p 0 30f
+cxload_n xf_n 0 30f
+
+* cold fast corner needs the bias levels as a starting guess
+.nodeset v(ct) = 2.14 v(cell_p) = 2.14 v(cell_n) = 2.14 v(x_tail) = 0.8 v(xf_p) = 0.85 v(xf_n) = 0.85
+
+.control
+op
+let gm_hbt = @q.xcore.xq1.qnpn13g2[gm]
+let gm_nmos = @n.xcore.xm1.nsg13_lv_nmos[gm]
+let gm_ratio = gm_hbt / gm_nmos
+print gm_hbt gm_nmos gm_ratio
+ac lin 161 2.9e9 3.7e9
+let ycell = -i(vcell_p)
+let ytank = -i(vtank_p)
+let yx = -i(vx_p)
+wrdata admittance.txt real(ycell) imag(ycell) real(ytank) imag(ytank) real(yx) imag(yx)
+.endc
+.end

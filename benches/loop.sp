@@ -1,0 +1,18 @@
+kasdeg loop: every analog block at transistor level, the modulator co-simulated
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.include netlist/vco.sp
+.include netlist/divider.sp
+.include netlist/pll.sp
+.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 trel=5n tref=14n tstop=3u
+
+xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
++ clk_out_p clk_out_n vctrl enable vddh vdd 0 kasdeg_pll
+
+* start near lock, with one side of the tank kicked so the oscillator starts at once
+.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
+
+.include benches/loop/bench.inc
+.include benches/loop/mash.inc
+.end

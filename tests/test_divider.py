@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from kasdeg.divider import (count_errors, modulus, period_counts, pulse_highs, restart_periods,
+                            sample_edges, sampling_margin)
+from kasdeg.measure import MeasureError
+
+PERIOD = 1 / 3.9e9
+
+
+def clock(cycles):
+    return (np.arange(cycles) + 0.5) * PERIOD
+
+
+def divider_edges(moduli, start=3):
+    """Edge times of a divider counting MODULI, each edge 40 ps after an oscillator edge."""
+    edges = []
+    position = start
+    for value in moduli:
+        edges.append((position + 0.5) * PERIOD + 40e-12)
+        position += value
+    edges.append((position + 0.5) * PERIOD + 40e-12)
+    return np.array(edges), position
+
+
+# modulus bits
+
+def test_modulus_reads_the_weights():
+    assert modulus([0, 1.2, 0, 1.2], 1.2) == 26
+    assert modulus([1.2, 0, 1.2, 1.2], 1.2) == 29
+    assert modulus([0, 0, 0, 0], 1.2) == 16
+    assert modulus([1.2, 1.2, 1.2, 1.2], 1.2) == 31
+
+
+def test_modulus_bit_order_is_not_swapped():
+    # p0 alone must weigh 1 and p3 alone 8
+    assert modulus([1.2, 0, 0, 0], 1.2) == 17
+    assert modulus([0, 0, 0, 1.2], 1.2) == 24
+
+
+def test_modulus_mid_rail_bit_is_unreadable():
+    assert modulus([0.6, 0, 0, 1.2], 1.2) is None
+
+
+# counted periods
+
+def test_period_counts_match_the_moduli():
+    moduli = [26, 30, 16, 27, 29, 28]
+    edges, last = divider_edges(moduli)
+    counts = period_counts(clock(last + 10), edges)
+    assert list(counts) == moduli
+
+
+def test_period_counts_need_the_clock_to_span_the_edges():
+    edges, last = divider_edges([26, 30])
+    with pytest.raises(MeasureError):
+        period_counts(clock(last - 5), edges)
+
+
+def test_period_counts_need_two_edges():
+    with pytest.raises(MeasureError):
+        period_counts(clock(100), np.array([1e-9]))
+
+
+def test_count_errors_finds_a_wrong_period():
+    errors, checked = count_errors([26, 29, 16], [26, 30, 16], [0.5e-9] * 3, 0.4e-9)
+    assert (errors, checked) == (1, 3)
+
+
+def test_count_errors_counts_an_unreadable_period_as_wrong():
+    errors, checked = count_errors([26, 30], [None, 30], [0.5e-9, 0.5e-9], 0.4e-9)
+    assert (errors, checked) == (1, 2)
+
+
+def test_count_errors_counts_a_narrow_pulse_as_wrong():
+    errors, checked = count_errors([26, 30], [26, 30], [0.2e-9, None], 0.4e-9)
+    assert (errors, checked) == (2, 2)
+
+
+def test_count_errors_skips_moduli_outside_the_set():
+    errors, checked = count_errors([20, 26], [21, 26], [0.5e-9, 0.5e-9], 0.4e-9)
+    assert (errors, checked) == (0, 1)
+
+
+def test_count_errors_rejects_unequal_lists():
+    with pytest.raises(MeasureError):
+        count_errors([26, 30], [26], [0.5e-9, 0.5e-9], 0.4e-9)
+
+
+def test_pulse_highs_measures_each_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where(((time > 1e-9) & (time < 1.6e-9)) | ((time > 5e-9) & (time < 6e-9)), 1.2, 0.0)
+    highs = pulse_highs(time, value, 0.6, np.array([1e-9, 5e-9]))
+    assert highs[0] == pytest.approx(0.6e-9, abs=2e-12)
+    assert highs[1] == pytest.approx(1.0e-9, abs=2e-12)
+
+
+def test_pulse_highs_marks_an_unended_pulse():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time > 8e-9, 1.2, 0.0)
+    assert pulse_highs(time, value, 0.6, np.array([8e-9])) == [None]
+
+
+# sampling margin
+
+def test_sampling_margin_takes_the_first_sample_after_the_launching_edge():
+    fdiv = np.array([10e-9, 20e-9])
+    crossings = [np.array([11e-9]), np.array([12e-9])]
+    samples = [np.array([9e-9, 15e-9, 25e-9]), np.array([9.5e-9, 13e-9])]
+    assert sampling_margin(fdiv, crossings, samples) == pytest.approx(1e-9)
+
+
+def test_sampling_margin_picks_the_worst_in_either_order():
+    fdiv = np.array([10e-9])
+    early = [np.array([11e-9]), np.array([11e-9])]
+    samples = [np.array([14e-9]), np.array([12e-9])]
+    assert sampling_margin(fdiv, early, samples) == pytest.approx(1e-9)
+    assert sampling_margin(fdiv, early[::-1], samples[::-1]) == pytest.approx(1e-9)
+
+
+def test_sampling_margin_is_negative_for_a_late_bit():
+    # the bit settles after the cell sampled: the next sample must not be taken instead
+    fdiv = np.array([10e-9])
+    crossings = [np.array([13e-9])]
+    samples = [np.array([12e-9, 20e-9])]
+    assert sampling_margin(fdiv, crossings, samples) == pytest.approx(-1e-9)
+
+
+def test_sampling_margin_without_a_change_fails():
+    with pytest.raises(MeasureError):
+        sampling_margin(np.array([10e-9]), [np.array([])], [np.array([12e-9])])
+
+
+def test_sample_edges_takes_the_launching_clock_edge():
+    clock_edges = np.array([1e-9, 2e-9, 3e-9, 4e-9])
+    found = sample_edges(clock_edges, np.array([2.03e-9, 4.03e-9]))
+    assert list(found) == pytest.approx([2e-9, 4e-9])
+
+
+# restart
+
+def test_restart_periods_counts_oscillator_periods():
+    assert restart_periods(10e-9, 10e-9 + 1.5 * PERIOD, 3.9e9) == pytest.approx(1.5)
+
+
+def test_restart_periods_rejects_a_start_before_release():
+    with pytest.raises(MeasureError):
+        restart_periods(10e-9, 9e-9, 3.9e9)
