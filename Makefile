@@ -21,13 +21,16 @@ build/netlist/%.spice: cells/%.sch | build/netlist
 build/netlist build/rtl:
 	mkdir -p $@
 
-rtl: build/rtl/kasdeg_mash.vvp build/rtl/loop_mash.vvp build/rtl/loop_models.vvp
+rtl: build/rtl/kasdeg_mash.vvp build/rtl/loop_mash.vvp build/rtl/loop_models.vvp build/rtl/loop_settle.vvp
 
 build/rtl/kasdeg_mash.vvp: $(RTL) | build/rtl
 	iverilog -g2012 -Wall -o $@ -s kasdeg_mash $(RTL)
 
 build/rtl/loop_mash.vvp: benches/models/loop_mash.sv $(RTL) | build/rtl
 	iverilog -g2012 -Wall -o $@ -s loop_mash $^
+
+build/rtl/loop_settle.vvp: benches/models/loop_settle.sv benches/models/kasdeg_divider_model.sv $(RTL) | build/rtl
+	iverilog -g2012 -Wall -o $@ -s loop_settle $^
 
 build/rtl/loop_models.vvp: benches/models/loop_models.sv benches/models/kasdeg_divider_model.sv $(RTL) | build/rtl
 	iverilog -g2012 -Wall -o $@ -s loop_models $^

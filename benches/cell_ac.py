@@ -14,7 +14,7 @@ def core_netlist(run, width_um=None):
     """The core's netlist, with the cross-coupled pair's width replaced when WIDTH_UM is given."""
     text = (run.folder / "cells.spice").read_text()
     if width_um is not None:
-        pattern = re.compile(r"^(XM[12] drain_\w+ drain_\w+ tail vss sg13_lv_nmos) w=\S+ (l=\S+) ng=\S+",
+        pattern = re.compile(r"^(XM[12] drain_\w+ drain_\w+ tail \w+ sg13_lv_nmos) w=\S+ (l=\S+) ng=\S+",
                              re.MULTILINE | re.IGNORECASE)
         fingers = max(1, round(width_um / FINGER_UM))
         text, count = pattern.subn(rf"\1 w={width_um}u \2 ng={fingers}", text)

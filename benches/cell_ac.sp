@@ -7,7 +7,13 @@
 
 vddh vddh 0 {vddh}
 vdd vdd 0 {vdd}
-ibias 0 ibias 100u
+
+* bias from the chip's own reference, the other outputs return to ground
+ven en 0 {vdd}
+xbias en ibias ib_div ib_buf ib_cp vdd 0 kasdeg_bias
+vsink_div ib_div 0 0
+vsink_buf ib_buf 0 0
+vsink_cp ib_cp 0 0
 
 * cell at its operating point, bases driven about the centre tap
 xcore cell_p cell_n ct ef_p ef_n ibias vddh 0 kasdeg_vco_core
@@ -44,8 +50,9 @@ if_n xf_n 0 1.5m
 cxload_p xf_p 0 30f
 cxload_n xf_n 0 30f
 
-* cold fast corner needs the bias levels as a starting guess
-.nodeset v(ct) = 2.14 v(cell_p) = 2.14 v(cell_n) = 2.14 v(x_tail) = 0.8 v(xf_p) = 0.85 v(xf_n) = 0.85
+* the hot slow corner diverges to nan from the diode's node without a guess there
+.nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0 v(x_tail) = 0.8 v(xf_p) = 0.85 v(xf_n) = 0.85
+.nodeset v(xcore.drain_p) = 1.0 v(xcore.drain_n) = 1.0 v(xcore.tail) = 0.45
 
 .control
 op

@@ -12,7 +12,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 COLUMNS = 19
 LEAST_PERIODS = 15
 LEAST_HIGH = 0.4e-9
-RELEASE = 10e-9
+RELEASE = 7e-9
 
 
 def compile_moduli(folder):
@@ -25,7 +25,7 @@ def compile_moduli(folder):
 
 def main(run):
     compile_moduli(run.folder)
-    log = run.simulate("div.sp")
+    log = run.simulate("div.sp", params={"trelease": f"{RELEASE * 1e9:g}n"})
     printed = figures(log)
     if "divider_ma" not in printed:
         raise BenchError("div.sp printed no divider current")

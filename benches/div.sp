@@ -5,9 +5,9 @@
 .include netlist/vco.sp
 .include netlist/divider.sp
 
-.param tstop = 118n
+.param tstop = 122n
 .param tstep = 5p
-.param trelease = 10n
+.param trelease = 7n
 .param vc = 0.95
 .tran {tstep} {tstop} 0 {tstep}
 
@@ -63,7 +63,7 @@ xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 .control
 run
 meas tran idiv_avg avg i(vmeter) from=20n
-let divider_ma = -idiv_avg * 1000
+let divider_ma = idiv_avg * 1000
 print divider_ma
 wrdata div_waves.txt v(osc_p)-v(osc_n) v(fdiv) v(p0) v(p1) v(p2) v(p3) v(div_rst) v(xdiv.xc0.q_p)-v(xdiv.xc0.q_n) v(xdiv.f0_p)-v(xdiv.f0_n) v(xdiv.f1_p)-v(xdiv.f1_n) v(xdiv.f2_p)-v(xdiv.f2_n) v(xdiv.mo0_p)-v(xdiv.mo0_n) v(xdiv.mo1_p)-v(xdiv.mo1_n) v(xdiv.mo2_p)-v(xdiv.mo2_n) v(xdiv.mo3_p)-v(xdiv.mo3_n) v(xdiv.pn0)-v(xdiv.vref) v(xdiv.pn1)-v(xdiv.vref) v(xdiv.pn2)-v(xdiv.vref) v(xdiv.pn3)-v(xdiv.vref)
 .endc

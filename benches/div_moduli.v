@@ -1,13 +1,12 @@
-`timescale 1ps/1ps
+// ngspice backs up a few ps after an event, which a 1 ps grid reports as a time reversal
+`timescale 10ps/10ps
 
-// Modulus register of the divider bench. Each rising fdiv edge presents the next modulus of
-// the list as p[3:0] = modulus - 16, a register clock-to-output later.
 module kasdeg_div_moduli (
     input clk,
     output reg [3:0] p
 );
     localparam integer COUNT = 18;
-    localparam integer CLOCK_TO_OUTPUT = 200;
+    localparam integer CLOCK_TO_OUTPUT = 20;
 
     reg [4:0] moduli [0:COUNT - 1];
     integer index;

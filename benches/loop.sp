@@ -11,8 +11,12 @@ xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 
 + clk_out_p clk_out_n vctrl enable vddh vdd 0 kasdeg_pll
 
 * start near lock, with one side of the tank kicked so the oscillator starts at once
-.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
+.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
+
+.nodeset v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.clear_b)=0
+.nodeset v(xpll.xvco.ct)=2.14 v(xpll.xvco.tank_p)=2.14 v(xpll.xvco.tank_n)=2.14 v(xpll.xvco.xcore.bias)=2.16
 
 .include benches/loop/bench.inc
 .include benches/loop/mash.inc
+.include benches/loop/run.inc
 .end

@@ -4,15 +4,53 @@ import numpy as np
 
 from kasdeg.bench import BenchError, figures
 from kasdeg.measure import crossings, frequency, read_wrdata
-from kasdeg.oscillator import band_figures, kvco_spread
+from kasdeg.oscillator import band_figures, hbt_peaks, kvco_spread, terminal_peak
 
 CYCLES = 20
 LOW, HIGH = 0.25, 0.95
 MIDDLE_BAND = 8
-KVCO_POINTS = [0.25, 0.355, 0.45, 0.55, 0.65, 0.75, 0.845, 0.95]
+KVCO_POINTS = [0.25, 0.355, 0.5, 0.65, 0.845, 0.95]
+LIMIT_NODES = ["vddh", "base_p", "base_n", "emit_p", "emit_n", "out_p", "out_n", "drain_p", "drain_n", "tail",
+               "ibias", "sink_p", "sink_n", "vctrl", "gate_p0", "gate_n0", "gate_p1", "gate_n1", "gate_p2",
+               "gate_n2", "gate_p3", "gate_n3"]
+DC_NODES = ["dc_vddh", "dc_base_p", "dc_base_n", "dc_emit_p", "dc_emit_n", "dc_out_p", "dc_out_n", "dc_tail"]
 
 
-def oscillate(run, code, vctrl):
+def device_limits(run, start, log):
+    """Largest terminal voltages of every core and varactor device after START, and the DC bias."""
+    time, waves = read_wrdata(run.folder / "limits.txt", len(LIMIT_NODES))
+    keep = time >= start
+    node = {name: wave[keep] for name, wave in zip(LIMIT_NODES, waves)}
+    found = figures(log)
+    missing = [name for name in DC_NODES if name not in found]
+    if missing:
+        raise BenchError(f"no operating point for {', '.join(missing)} in the log")
+    dc = {name: found[name] for name in DC_NODES}
+
+    # cross-coupled pair sits in its own p-well on the tail
+    core = max(terminal_peak(node["drain_p"], node["drain_n"], node["tail"], node["tail"]),
+               terminal_peak(node["drain_n"], node["drain_p"], node["tail"], node["tail"]))
+    bias = max(terminal_peak(node[drain], node["ibias"], 0.0, 0.0) for drain in ("tail", "sink_p", "sink_n"))
+    varactor = max(terminal_peak(node["vctrl"], node[f"gate_{side}{k}"], node["vctrl"], node["vctrl"])
+                   for side in "pn" for k in range(4))
+    bipolar = [hbt_peaks(node["vddh"], node[f"base_{side}"], node[f"{stage}_{side}"])
+               for side in "pn" for stage in ("emit", "out")]
+    core_vcb = [hbt_peaks(node["vddh"], node[f"base_{side}"], node[f"emit_{side}"])["vcb_min"] for side in "pn"]
+    return {
+        "mos_core_peak_v": core,
+        "mos_bias_peak_v": bias,
+        "varactor_peak_v": varactor,
+        "hbt_vce_peak_v": max(item["vce_max"] for item in bipolar),
+        "hbt_vcb_peak_v": max(item["vcb_max"] for item in bipolar),
+        "core_vcb_min_v": min(core_vcb),
+        "core_vce_dc_v": max(dc["dc_vddh"] - dc[f"dc_emit_{side}"] for side in "pn"),
+        "follower_vce_dc_v": max(dc["dc_vddh"] - dc[f"dc_out_{side}"] for side in "pn"),
+        "core_vcb_dc_v": min(dc["dc_vddh"] - dc[f"dc_base_{side}"] for side in "pn"),
+        "tail_dc_v": dc["dc_tail"],
+    }
+
+
+def oscillate(run, code, vctrl, limits=False):
     bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
     log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits}, name=f"band{code}_{vctrl:g}")
     time, (out_p, out_n) = read_wrdata(run.folder / "waves.txt", 2)
@@ -20,30 +58,41 @@ def oscillate(run, code, vctrl):
     edges = crossings(time, differential)
     if edges.size < CYCLES + 5:
         raise BenchError(f"band {code} at {vctrl} V: only {edges.size} cycles, the oscillator did not start")
-    swing = np.ptp(differential[time >= edges[-CYCLES - 1]])
-    return frequency(time, differential, start=edges[-CYCLES - 1]), swing, log
+    start = edges[-CYCLES - 1]
+    half = edges[-CYCLES // 2 - 1]
+    swing = np.ptp(differential[time >= start])
+    growth = np.ptp(differential[time >= half]) / np.ptp(differential[(time >= start) & (time < half)])
+    result = {"f": frequency(time, differential, start=start), "swing": swing, "growth": growth, "log": log}
+    if limits:
+        result["limits"] = device_limits(run, start, log)
+    return result
+
+
+def worst(first, second):
+    return {key: (min if key.endswith("_min_v") or key == "core_vcb_dc_v" else max)(first[key], second[key])
+            for key in first}
 
 
 def main(run):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    low, high, swing = [], [], []
-    load = None
+    runs = {}
     for code in range(16):
-        f_low, s_low, log = oscillate(run, code, LOW)
-        f_high, s_high, _ = oscillate(run, code, HIGH)
-        low.append(f_low)
-        high.append(f_high)
-        swing += [s_low, s_high]
-        if code == 0:
-            load = figures(log).get("vctrl_load_ff")
+        for vctrl in (LOW, HIGH):
+            runs[code, vctrl] = oscillate(run, code, vctrl, limits=code in (0, 15))
+    load = figures(runs[0, LOW]["log"]).get("vctrl_load_ff")
     if load is None:
         raise BenchError("no varactor load on vctrl in the log")
 
-    middle = [oscillate(run, MIDDLE_BAND, v)[0] for v in KVCO_POINTS]
+    for vctrl in KVCO_POINTS:
+        if (MIDDLE_BAND, vctrl) not in runs:
+            runs[MIDDLE_BAND, vctrl] = oscillate(run, MIDDLE_BAND, vctrl)
+    middle = [runs[MIDDLE_BAND, vctrl]["f"] for vctrl in KVCO_POINTS]
     lower = LOW + 0.15 * (HIGH - LOW)
     upper = HIGH - 0.15 * (HIGH - LOW)
     kvco = (np.interp(upper, KVCO_POINTS, middle) - np.interp(lower, KVCO_POINTS, middle)) / (upper - lower)
 
+    low = [runs[code, LOW]["f"] for code in range(16)]
+    high = [runs[code, HIGH]["f"] for code in range(16)]
     result = band_figures(low, high)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures_out = {
@@ -56,10 +105,14 @@ def main(run):
         "kvco_mhz_per_v": kvco / 1e6,
         "kvco_spread_pct": 100 * kvco_spread(KVCO_POINTS, middle, lower, upper),
         "vctrl_load_ff": load,
-        "swing_min_vpp": min(swing),
-        "swing_max_vpp": max(swing),
+        "swing_min_vpp": min(item["swing"] for item in runs.values()),
+        "swing_max_vpp": max(item["swing"] for item in runs.values()),
+        "growth_max": max(item["growth"] for item in runs.values()),
         "cpu_s": (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime),
     }
+    for name, code in (("low_band", 15), ("high_band", 0)):
+        for key, value in worst(runs[code, LOW]["limits"], runs[code, HIGH]["limits"]).items():
+            figures_out[f"{name}_{key}"] = value
     for code in range(16):
         figures_out[f"band{code}_low_ghz"] = low[code] / 1e9
         figures_out[f"band{code}_high_ghz"] = high[code] / 1e9

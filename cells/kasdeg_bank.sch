@@ -24,24 +24,24 @@ C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C1 model=cap_cmim w=25.00e-6 l=25.00e
 C {lab_pin.sym} 520 -30 0 0 {name=l104 lab=mid}
 C {lab_pin.sym} 520 30 0 0 {name=l105 lab=vss}
 T {quiet 0.6 V} 560 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C2 model=cap_cmim w=22.29e-6 l=22.29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C2 model=cap_cmim w=22.00e-6 l=22.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l106 lab=tank_p}
 C {lab_pin.sym} 780 30 0 0 {name=l107 lab=tank_n}
-T {fixed share, puts code 0 at 3.85 GHz} 820 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C10 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+T {fixed share, centres the set between the cap corners} 820 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C10 model=cap_cmim w=5.65e-6 l=5.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l108 lab=tank_p}
 C {lab_pin.sym} 1040 30 0 0 {name=l109 lab=bot_p0}
-T {1 x 40 fF, binary weight} 1080 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C11 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+T {1 x 48 fF, binary weight} 1080 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C11 model=cap_cmim w=5.65e-6 l=5.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l110 lab=tank_n}
 C {lab_pin.sym} 1300 30 0 0 {name=l111 lab=bot_n0}
-T {1 x 40 fF, binary weight} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M10 l=0.13u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 x 48 fF, binary weight} 1340 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M10 l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l112 lab=bot_p0}
 C {lab_pin.sym} 1540 0 0 0 {name=l113 lab=band0}
 C {lab_pin.sym} 1580 30 0 0 {name=l114 lab=bot_n0}
 C {lab_pin.sym} 1580 0 0 0 {name=l115 lab=vss}
-T {1 x 9 um, q of the unit about 30} 1600 -70 0 0 0.2 0.2 {}
+T {1 x 11 um, q of the unit about 30} 1600 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l116 lab=bot_p0}
 C {lab_pin.sym} -20 260 0 0 {name=l117 lab=band0}
@@ -62,20 +62,20 @@ C {sg13g2_pr/rppd.sym} 780 260 0 0 {name=R11 w=0.5e-6 l=77.57e-6 model=rppd body
 C {lab_pin.sym} 780 230 0 0 {name=l126 lab=mid}
 C {lab_pin.sym} 780 290 0 0 {name=l127 lab=bot_n0}
 T {large, keeps the plate q high} 820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=C12 model=cap_cmim w=7.30e-6 l=7.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=C12 model=cap_cmim w=7.99e-6 l=7.99e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 230 0 0 {name=l128 lab=tank_p}
 C {lab_pin.sym} 1040 290 0 0 {name=l129 lab=bot_p1}
-T {2 x 40 fF, binary weight} 1080 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C13 model=cap_cmim w=7.30e-6 l=7.30e-6 m=1 spiceprefix=X}
+T {2 x 48 fF, binary weight} 1080 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C13 model=cap_cmim w=7.99e-6 l=7.99e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l130 lab=tank_n}
 C {lab_pin.sym} 1300 290 0 0 {name=l131 lab=bot_n1}
-T {2 x 40 fF, binary weight} 1340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M13 l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 48 fF, binary weight} 1340 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M13 l=0.13u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 0 {name=l132 lab=bot_p1}
 C {lab_pin.sym} 1540 260 0 0 {name=l133 lab=band1}
 C {lab_pin.sym} 1580 290 0 0 {name=l134 lab=bot_n1}
 C {lab_pin.sym} 1580 260 0 0 {name=l135 lab=vss}
-T {2 x 9 um, q of the unit about 30} 1600 190 0 0 0.2 0.2 {}
+T {2 x 11 um, q of the unit about 30} 1600 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M14 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l136 lab=bot_p1}
 C {lab_pin.sym} -20 520 0 0 {name=l137 lab=band1}
@@ -96,20 +96,20 @@ C {sg13g2_pr/rppd.sym} 780 520 0 0 {name=R13 w=0.5e-6 l=77.57e-6 model=rppd body
 C {lab_pin.sym} 780 490 0 0 {name=l146 lab=mid}
 C {lab_pin.sym} 780 550 0 0 {name=l147 lab=bot_n1}
 T {large, keeps the plate q high} 820 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=C14 model=cap_cmim w=10.33e-6 l=10.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=C14 model=cap_cmim w=11.31e-6 l=11.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l148 lab=tank_p}
 C {lab_pin.sym} 1040 550 0 0 {name=l149 lab=bot_p2}
-T {4 x 40 fF, binary weight} 1080 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=C15 model=cap_cmim w=10.33e-6 l=10.33e-6 m=1 spiceprefix=X}
+T {4 x 48 fF, binary weight} 1080 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=C15 model=cap_cmim w=11.31e-6 l=11.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l150 lab=tank_n}
 C {lab_pin.sym} 1300 550 0 0 {name=l151 lab=bot_n2}
-T {4 x 40 fF, binary weight} 1340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=M16 l=0.13u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 x 48 fF, binary weight} 1340 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=M16 l=0.13u w=44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 490 0 0 {name=l152 lab=bot_p2}
 C {lab_pin.sym} 1540 520 0 0 {name=l153 lab=band2}
 C {lab_pin.sym} 1580 550 0 0 {name=l154 lab=bot_n2}
 C {lab_pin.sym} 1580 520 0 0 {name=l155 lab=vss}
-T {4 x 9 um, q of the unit about 30} 1600 450 0 0 0.2 0.2 {}
+T {4 x 11 um, q of the unit about 30} 1600 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M17 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l156 lab=bot_p2}
 C {lab_pin.sym} -20 780 0 0 {name=l157 lab=band2}
@@ -130,20 +130,20 @@ C {sg13g2_pr/rppd.sym} 780 780 0 0 {name=R15 w=0.5e-6 l=77.57e-6 model=rppd body
 C {lab_pin.sym} 780 750 0 0 {name=l166 lab=mid}
 C {lab_pin.sym} 780 810 0 0 {name=l167 lab=bot_n2}
 T {large, keeps the plate q high} 820 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=C16 model=cap_cmim w=14.61e-6 l=14.61e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=C16 model=cap_cmim w=16.00e-6 l=16.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 750 0 0 {name=l168 lab=tank_p}
 C {lab_pin.sym} 1040 810 0 0 {name=l169 lab=bot_p3}
-T {8 x 40 fF, binary weight} 1080 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=C17 model=cap_cmim w=14.61e-6 l=14.61e-6 m=1 spiceprefix=X}
+T {8 x 48 fF, binary weight} 1080 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=C17 model=cap_cmim w=16.00e-6 l=16.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l170 lab=tank_n}
 C {lab_pin.sym} 1300 810 0 0 {name=l171 lab=bot_n3}
-T {8 x 40 fF, binary weight} 1340 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 780 0 0 {name=M19 l=0.13u w=72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 x 48 fF, binary weight} 1340 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 780 0 0 {name=M19 l=0.13u w=86u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 0 {name=l172 lab=bot_p3}
 C {lab_pin.sym} 1540 780 0 0 {name=l173 lab=band3}
 C {lab_pin.sym} 1580 810 0 0 {name=l174 lab=bot_n3}
 C {lab_pin.sym} 1580 780 0 0 {name=l175 lab=vss}
-T {8 x 9 um, q of the unit about 30} 1600 710 0 0 0.2 0.2 {}
+T {8 x 11 um, q of the unit about 30} 1600 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M20 l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l176 lab=bot_p3}
 C {lab_pin.sym} -20 1040 0 0 {name=l177 lab=band3}

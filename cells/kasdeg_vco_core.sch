@@ -44,14 +44,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=0.13u w=60u ng=12 m=1 model=
 C {lab_pin.sym} 20 230 0 0 {name=l116 lab=drain_p}
 C {lab_pin.sym} -20 260 0 0 {name=l117 lab=drain_n}
 C {lab_pin.sym} 20 290 0 0 {name=l118 lab=tail}
-C {lab_pin.sym} 20 260 0 0 {name=l119 lab=vss}
-T {widest that keeps ceq near zero} 40 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 260 0 0 {name=l119 lab=tail}
+T {widest that keeps ceq near zero, bulk on its own source} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=M2 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l120 lab=drain_n}
 C {lab_pin.sym} 240 260 0 0 {name=l121 lab=drain_p}
 C {lab_pin.sym} 280 290 0 0 {name=l122 lab=tail}
-C {lab_pin.sym} 280 260 0 0 {name=l123 lab=vss}
-T {widest that keeps ceq near zero} 300 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 260 0 0 {name=l123 lab=tail}
+T {widest that keeps ceq near zero, bulk on its own source} 300 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=R6 w=1.0e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l124 lab=drain_p}
 C {lab_pin.sym} 520 290 0 0 {name=l125 lab=tail}
@@ -112,10 +112,10 @@ C {lab_pin.sym} 240 780 0 0 {name=l157 lab=ibias}
 C {lab_pin.sym} 280 810 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 280 780 0 0 {name=l159 lab=vss}
 T {15 units, 1.5 mA} 300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=R3 w=1.0e-6 l=8.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=R3 w=1.0e-6 l=8.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 750 0 0 {name=l160 lab=vddh}
 C {lab_pin.sym} 520 810 0 0 {name=l161 lab=bias}
-T {divider, 0.815 of vddh} 560 710 0 0 0.2 0.2 {}
+T {divider, 0.83 of vddh, vce under 1.4 V cold} 560 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 780 0 0 {name=R4 w=1.0e-6 l=39.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 750 0 0 {name=l162 lab=bias}
 C {lab_pin.sym} 780 810 0 0 {name=l163 lab=vss}
@@ -128,3 +128,8 @@ C {sg13g2_pr/rppd.sym} 1300 780 0 0 {name=R5 w=1.0e-6 l=11.34e-6 model=rppd body
 C {lab_pin.sym} 1300 750 0 0 {name=l166 lab=bias}
 C {lab_pin.sym} 1300 810 0 0 {name=l167 lab=ct}
 T {high common-mode bias impedance} 1340 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1560 260 0 0 {name=D1 model=isolbox l=20u w=15u spiceprefix=X}
+C {lab_pin.sym} 1560 200 0 0 {name=l168 lab=tail}
+C {lab_pin.sym} 1560 260 0 0 {name=l169 lab=vddh}
+C {lab_pin.sym} 1560 320 0 0 {name=l170 lab=vss}
+T {isolated p-well for m1 and m2, so the tank swing on their drains stays off the substrate} 1600 190 0 0 0.2 0.2 {}

@@ -11,6 +11,11 @@ def channel_word(n):
     return int(round(n * (1 << FRACTION_BITS)))
 
 
+def reset_state(word):
+    """Modulus bits and residue code while reset is held: the integer part, no residue."""
+    return ((word >> FRACTION_BITS) - 16) & 0xF, 0
+
+
 def sequence(word, cycles):
     """Modulus bits (modulus - 16) and residue codes after each clock, from reset."""
     integer_part = word >> FRACTION_BITS

@@ -53,3 +53,37 @@ def kvco_spread(vctrl, freq_hz, lower, upper):
     if nominal == 0:
         raise MeasureError("no tuning inside the window")
     return float(np.max(np.abs(slope[inside] / nominal - 1.0)))
+
+
+def _waveforms(values):
+    """Broadcast terminal voltages (arrays or constants) to one common length."""
+    arrays = [np.atleast_1d(np.asarray(value, dtype=float)) for value in values]
+    lengths = {array.size for array in arrays if array.size > 1}
+    if len(lengths) > 1:
+        raise MeasureError("terminal waveforms differ in length")
+    if any(array.ndim != 1 or array.size == 0 for array in arrays):
+        raise MeasureError("a terminal waveform is empty or not one-dimensional")
+    length = lengths.pop() if lengths else 1
+    arrays = [np.broadcast_to(array, (length,)) if array.size == 1 else array for array in arrays]
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("terminal waveforms must be finite")
+    return arrays
+
+
+def terminal_peak(*terminals):
+    """Largest voltage between any two of a device's terminals over the record."""
+    if len(terminals) < 2:
+        raise MeasureError("a device needs two or more terminals")
+    arrays = _waveforms(terminals)
+    return float(max(np.max(np.abs(arrays[i] - arrays[k]))
+                     for i in range(len(arrays)) for k in range(i + 1, len(arrays))))
+
+
+def hbt_peaks(collector, base, emitter):
+    """Largest Vce, largest Vcb and smallest Vcb of a bipolar transistor over the record."""
+    collector, base, emitter = _waveforms((collector, base, emitter))
+    return {
+        "vce_max": float(np.max(collector - emitter)),
+        "vcb_max": float(np.max(collector - base)),
+        "vcb_min": float(np.min(collector - base)),
+    }

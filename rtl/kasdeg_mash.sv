@@ -14,7 +14,7 @@ module kasdeg_mash (
     logic [23:0] acc1, acc2;
     logic        carry1, carry1_late, carry2, carry2_late;
     logic [5:0]  phase_code, phase_code_late;
-    logic signed [2:0] step;
+    logic signed [2:0] step, step_held;
 
     assign integer_part = chan_word[28:24];
     assign fraction     = enable ? chan_word[23:0] : 24'd0;
@@ -39,17 +39,21 @@ module kasdeg_mash (
     assign step = $signed({2'b00, carry1_late}) + $signed({2'b00, carry2}) - $signed({2'b00, carry2_late});
 
     // modulus and residue
+    // the step is registered rather than the modulus, so reset presents the integer part and the
+    // divider can be loaded with it before the loop closes
     assign phase_code = acc2[23:18];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            modulus_bits    <= 4'd0;
+            step_held       <= '0;
             residue         <= '0;
             phase_code_late <= '0;
         end else begin
-            modulus_bits    <= 4'(integer_part - 5'd16 + 5'($signed(step)));
+            step_held       <= step;
             phase_code_late <= phase_code;
             residue         <= $signed({1'b0, phase_code_late}) - $signed({1'b0, phase_code});
         end
+
+    assign modulus_bits = 4'(integer_part - 5'd16 + 5'($signed(step_held)));
 
 endmodule

@@ -18,7 +18,7 @@ def rtl_sequence(tmp_path, word, cycles):
                     str(ROOT / "tests/cases/mash_tb.sv"), str(ROOT / "rtl/kasdeg_mash.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+chan_word={word}", f"+cycles={cycles}"],
                             check=True, capture_output=True, text=True)
-    rows = [line.split() for line in result.stdout.splitlines() if line and line[0].isdigit() or line.startswith("-")]
+    rows = [line.split() for line in result.stdout.splitlines() if not line.startswith(str(ROOT))]
     return [(int(a), int(b)) for a, b in rows]
 
 
@@ -59,5 +59,10 @@ def test_model_integer_channel_is_constant():
 @pytest.mark.parametrize("n", [28.2, 27.63])
 def test_rtl_matches_model(tmp_path, n):
     word = mash.channel_word(n)
-    expected = mash.sequence(word, 3000)
+    expected = [mash.reset_state(word)] + mash.sequence(word, 3000)
     assert rtl_sequence(tmp_path, word, 3000) == expected
+
+
+def test_reset_presents_integer_part():
+    assert mash.reset_state(mash.channel_word(28.2)) == (12, 0)
+    assert mash.reset_state(mash.channel_word(27.6)) == (11, 0)

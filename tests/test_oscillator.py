@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kasdeg.measure import MeasureError
-from kasdeg.oscillator import band_figures, kvco_spread
+from kasdeg.oscillator import band_figures, hbt_peaks, kvco_spread, terminal_peak
 
 
 def test_three_bands_known_answer():
@@ -76,3 +76,54 @@ def test_kvco_spread_flat_line_is_zero():
 def test_garbled_kvco_fails(vctrl, freq, lower, upper):
     with pytest.raises(MeasureError):
         kvco_spread(vctrl, freq, lower, upper)
+
+
+PHASE = np.linspace(0, 4 * np.pi, 401)
+
+
+def test_terminal_peak_known_answer():
+    # cross-coupled device: drain and gate swing 0.3 V in antiphase about 1 V, source and bulk at 0.5 V
+    drain = 1.0 + 0.3 * np.sin(PHASE)
+    gate = 1.0 - 0.3 * np.sin(PHASE)
+    assert terminal_peak(drain, gate, 0.5, 0.5) == pytest.approx(0.8, abs=1e-3)
+    assert terminal_peak(drain, gate) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_terminal_peak_any_order_and_sign():
+    high = 1.4 + 0.0 * PHASE
+    low = 0.2 + 0.1 * np.cos(PHASE)
+    assert terminal_peak(high, low, 0.0) == pytest.approx(1.4)
+    assert terminal_peak(0.0, low, high) == pytest.approx(1.4)
+    assert terminal_peak(low, high) == pytest.approx(1.3)
+    assert terminal_peak(high, low) == pytest.approx(1.3)
+
+
+def test_hbt_peaks_known_answer():
+    base = 2.0 + 0.4 * np.sin(PHASE)
+    emitter = base - 0.9
+    result = hbt_peaks(2.5, base, emitter)
+    assert result["vce_max"] == pytest.approx(1.8, abs=1e-3)
+    assert result["vcb_max"] == pytest.approx(0.9, abs=1e-3)
+    assert result["vcb_min"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_hbt_peaks_does_not_swap_collector_and_emitter():
+    result = hbt_peaks(2.5, 2.0, 1.1)
+    assert result["vce_max"] == pytest.approx(1.4)
+    assert hbt_peaks(1.1, 2.0, 2.5)["vce_max"] == pytest.approx(-1.4)
+
+
+@pytest.mark.parametrize("terminals", [
+    (np.ones(5),),
+    (np.ones(5), np.ones(4)),
+    (np.ones(5), np.array([1.0, np.nan, 1.0, 1.0, 1.0])),
+    (np.ones(5), np.array([])),
+])
+def test_garbled_terminals_fail(terminals):
+    with pytest.raises(MeasureError):
+        terminal_peak(*terminals)
+
+
+def test_garbled_hbt_fails():
+    with pytest.raises(MeasureError):
+        hbt_peaks(np.ones(5), np.ones(3), np.zeros(5))

@@ -1,3 +1,7 @@
+* the sparse solver and a supply ramp (optran in the control block) find the operating point
+* of the whole deck where the default stepping does not
+.option klu
+
 * supplies
 vvddh vddh 0 {vddh}
 vvdd vdd 0 {vdd}
@@ -9,7 +13,7 @@ rref ref_src ref_in 200
 xrefbuf ref_clk ref_in vddb 0 sg13g2_buf_2
 
 * divider released from reset as at loop close
-vrst rst_src 0 pwl(0 0 0.5n 0 0.56n {vdd} {trel} {vdd} {trel+60p} 0)
+vrst rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel+60p} 0)
 xrstbuf div_rst rst_src vddb 0 sg13g2_buf_1
 
 * static controls, as the logic holds them in lock
@@ -29,14 +33,3 @@ xicp1 icp1 vddb 0 sg13g2_tiehi
 xicp2 icp2 vddb 0 sg13g2_tielo
 xicp3 icp3 vddb 0 sg13g2_tielo
 
-* next stage on the output
-cout_p clk_out_p 0 150f
-cout_n clk_out_n 0 150f
-
-.csparam tstop={tstop}
-.control
-save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd)
-tran 5.67p $&tstop 0 5.67p
-wrdata loop_out.txt v(clk_out_p)-v(clk_out_n)
-wrdata loop_slow.txt v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd)
-.endc

@@ -54,11 +54,11 @@ rload iref vss 5k
 .ends kasdeg_cp_model
 
 .subckt kasdeg_lpf_model in vctrl vss
-r1 in mid 11.6k
-c1 mid vss 27p
-c2 in vss 1.4p
-r3 in vctrl 3.8k
-c3 vctrl vss 3p
+r1 in zero 11.6k
+c1 zero vss 27p
+c2 in vss 0.6p
+r3 in vctrl 3k
+c3 vctrl vss 1p
 .ends kasdeg_lpf_model
 
 .subckt kasdeg_bias_model en ib_vco ib_div ib_buf ib_cp vdd vss

@@ -1,0 +1,36 @@
+kasdeg loop presets: free-running oscillator at one band and control voltage
+.include header.spice
+.include cells.spice
+.include netlist/vco.sp
+.param vc=0.6 b0=0 b1=0 b2=0 b3=1
+
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_vco ib_div ib_buf ib_cp vdd 0 kasdeg_bias
+vsink_div ib_div 0 0
+vsink_buf ib_buf 0 0
+vsink_cp ib_cp 0 0
+
+vctl ctl_src 0 {vc}
+rctl ctl_src vctrl 1k
+vb0 band0_src 0 {b0*vdd}
+rb0 band0_src band0 1k
+vb1 band1_src 0 {b1*vdd}
+rb1 band1_src band1 1k
+vb2 band2_src 0 {b2*vdd}
+rb2 band2_src band2 1k
+vb3 band3_src 0 {b3*vdd}
+rb3 band3_src band3 1k
+
+xvco vctrl band0 band1 band2 band3 ib_vco out_p out_n vddh vdd 0 kasdeg_vco
+* divider clock pair and output buffer input
+cload_p out_p 0 30f
+cload_n out_n 0 30f
+.ic v(xvco.xvaractor.gate_p3)=1.3
+
+.control
+tran 5.67p 12n 0 5.67p
+wrdata vco_preset.txt v(out_p)-v(out_n)
+.endc
+.end

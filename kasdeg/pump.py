@@ -1,0 +1,89 @@
+"""Detector and pump measurements: reference ripple, spur, up/down mismatch and the reset pulse."""
+
+import numpy as np
+
+from kasdeg.measure import MeasureError, _check, crossings
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of the FREQUENCY component of VALUE over the whole periods that end at STOP.
+
+    A straight line is fitted and taken out first, because the loop is still drifting slowly
+    and a ramp leaks into the fundamental of a finite window.
+    """
+    time, value = _check(time, value)
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 2:
+        raise MeasureError(f"the window holds {periods} periods of {frequency:g} Hz, two or more are needed")
+    begin = stop - periods / frequency
+
+    grid = np.linspace(begin, stop, 64 * periods + 1)
+    inside = (time >= begin) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * periods:
+        raise MeasureError("fewer than eight points a period in the window")
+    sampled = np.interp(grid, time, value)
+
+    # uniform resampling from the simulator's own time points
+    phase = 2 * np.pi * frequency * (grid - begin)
+    basis = np.column_stack([np.ones_like(grid), grid - begin])
+    line, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    residue = sampled - basis @ line
+    weight = np.full(grid.size, 1.0)
+    weight[0] = weight[-1] = 0.5
+    cosine = 2 * np.sum(weight * residue * np.cos(phase)) / (grid.size - 1)
+    sine = 2 * np.sum(weight * residue * np.sin(phase)) / (grid.size - 1)
+    return float(np.hypot(cosine, sine))
+
+
+def reference_spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
+    """Narrow-band FM sideband of a ripple of AMPLITUDE_V at REFERENCE_HZ on the control voltage."""
+    if kvco_hz_per_v <= 0 or reference_hz <= 0:
+        raise MeasureError("oscillator gain and reference frequency must be positive")
+    if not np.isfinite(amplitude_v) or amplitude_v <= 0:
+        raise MeasureError(f"ripple amplitude {amplitude_v} is not a positive number")
+    return float(20 * np.log10(kvco_hz_per_v * amplitude_v / (2 * reference_hz)))
+
+
+def mismatch_pct(volts, up, down, low, high):
+    """Worst |up - down| over their mean, in percent, for output voltages from LOW to HIGH."""
+    volts, up = _check(volts, up)
+    _, down = _check(volts, down)
+    if not low < high or volts[0] > low + 1e-9 or volts[-1] < high - 1e-9:
+        raise MeasureError(f"the sweep {volts[0]:g} to {volts[-1]:g} V does not cover {low:g} to {high:g} V")
+    inside = (volts >= low - 1e-9) & (volts <= high + 1e-9)
+    mean = (up[inside] + down[inside]) / 2
+    if np.any(mean <= 0) or np.any(up[inside] <= 0) or np.any(down[inside] <= 0):
+        raise MeasureError("an up or down current is not positive, so a switch or a source is off")
+    return float(np.max(np.abs(up[inside] - down[inside]) / mean) * 100)
+
+
+def current_at(volts, current, point):
+    """Current interpolated at the output voltage POINT."""
+    volts, current = _check(volts, current)
+    if not volts[0] <= point <= volts[-1]:
+        raise MeasureError(f"{point:g} V lies outside the sweep")
+    return float(np.interp(point, volts, current))
+
+
+def overlap_width(time, first, second, level, start, stop):
+    """Mean width of the intervals in which FIRST and SECOND both stand above LEVEL, within START to STOP.
+
+    In lock this is the reset pulse: both outputs are up from the later edge until the reset.
+    """
+    time, first = _check(time, first)
+    _, second = _check(time, second)
+    both = np.minimum(first, second)
+    rises = crossings(time, both, level, "rise")
+    falls = crossings(time, both, level, "fall")
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        after = falls[falls > rise]
+        if after.size and after[0] <= stop:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise MeasureError("no interval with both outputs up in the window")
+    return float(np.mean(widths))

@@ -1,0 +1,160 @@
+import math
+
+import numpy as np
+import pytest
+
+from kasdeg.measure import MeasureError
+from kasdeg.pump import current_at, mismatch_pct, overlap_width, reference_spur_dbc, tone_amplitude
+
+REFERENCE = 125e6
+
+
+def ripple(amplitude, frequency=REFERENCE, offset=0.6, slope=0.0, periods=40, points=200, jitter=False):
+    time = np.linspace(0, periods / frequency, periods * points + 1)
+    if jitter:
+        # uneven steps, as a transient writes them
+        rng = np.random.default_rng(3)
+        time = np.sort(np.concatenate([time, rng.uniform(time[0], time[-1], time.size // 2)]))
+        time = np.unique(time)
+    value = offset + slope * time + amplitude * np.sin(2 * np.pi * frequency * time + 0.7)
+    return time, value
+
+
+# tone amplitude
+
+def test_tone_amplitude_known_sine():
+    time, value = ripple(1e-3)
+    assert tone_amplitude(time, value, REFERENCE, 0, time[-1]) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_tone_amplitude_uneven_steps():
+    time, value = ripple(2.5e-4, jitter=True)
+    assert tone_amplitude(time, value, REFERENCE, 0, time[-1]) == pytest.approx(2.5e-4, rel=1e-2)
+
+
+def test_tone_amplitude_ignores_ramp_and_harmonic():
+    time, value = ripple(1e-3, slope=2e4)
+    value = value + 5e-3 * np.sin(2 * np.pi * 2 * REFERENCE * time)
+    assert tone_amplitude(time, value, REFERENCE, 0, time[-1]) == pytest.approx(1e-3, rel=2e-2)
+
+
+def test_tone_amplitude_other_frequency_is_not_counted():
+    time, value = ripple(1e-3, frequency=REFERENCE / 2)
+    assert tone_amplitude(time, value, REFERENCE, 0, time[-1]) < 1e-5
+
+
+def test_tone_amplitude_partial_window_uses_whole_periods():
+    time, value = ripple(1e-3)
+    stop = time[-1] - 0.3 / REFERENCE
+    assert tone_amplitude(time, value, REFERENCE, 10.2 / REFERENCE, stop) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_tone_amplitude_window_outside_fails():
+    time, value = ripple(1e-3)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, value, REFERENCE, 0, 2 * time[-1])
+
+
+def test_tone_amplitude_short_window_fails():
+    time, value = ripple(1e-3)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, value, REFERENCE, 0, 1.5 / REFERENCE)
+
+
+def test_tone_amplitude_garbled_input_fails():
+    time, value = ripple(1e-3)
+    value[10] = np.nan
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, value, REFERENCE, 0, time[-1])
+    with pytest.raises(MeasureError):
+        tone_amplitude(time[::-1], value, REFERENCE, 0, time[-1])
+
+
+# spur from the ripple
+
+def test_spur_known_value():
+    # 80 MHz/V x 1 mV / 250 MHz = 3.2e-4, -69.9 dBc
+    assert reference_spur_dbc(80e6, 1e-3, REFERENCE) == pytest.approx(20 * math.log10(3.2e-4), abs=1e-9)
+    assert reference_spur_dbc(80e6, 1e-3, REFERENCE) == pytest.approx(-69.897, abs=1e-3)
+
+
+def test_spur_doubles_by_six_db():
+    assert reference_spur_dbc(80e6, 2e-3, REFERENCE) - reference_spur_dbc(80e6, 1e-3, REFERENCE) == pytest.approx(
+        6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -1e-3, float("nan")])
+def test_spur_without_ripple_fails(amplitude):
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(80e6, amplitude, REFERENCE)
+
+
+# up and down mismatch
+
+def sweep(up_slope, down_slope):
+    volts = np.linspace(0.2, 1.0, 81)
+    return volts, 400e-6 * (1 + up_slope * (volts - 0.6)), 400e-6 * (1 + down_slope * (volts - 0.6))
+
+
+def test_mismatch_worst_at_low_end():
+    volts, up, down = sweep(0.0, 0.1)
+    # at 0.25 V up 400 uA, down 386 uA
+    expected = 100 * 0.035 / (1 - 0.0175)
+    assert mismatch_pct(volts, up, down, 0.25, 0.95) == pytest.approx(expected, rel=1e-6)
+
+
+def test_mismatch_worst_at_high_end_and_swapped():
+    volts, up, down = sweep(0.0, -0.1)
+    expected = 100 * 0.035 / (1 - 0.0175)
+    assert mismatch_pct(volts, up, down, 0.25, 0.95) == pytest.approx(expected, rel=1e-6)
+    assert mismatch_pct(volts, down, up, 0.25, 0.95) == pytest.approx(expected, rel=1e-6)
+
+
+def test_mismatch_ignores_points_outside_the_range():
+    volts, up, down = sweep(0.0, 0.0)
+    down = down.copy()
+    down[0] *= 0.5
+    down[-1] *= 0.5
+    assert mismatch_pct(volts, up, down, 0.25, 0.95) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mismatch_sweep_too_short_fails():
+    volts, up, down = sweep(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        mismatch_pct(volts[10:], up[10:], down[10:], 0.25, 0.95)
+
+
+def test_mismatch_dead_source_fails():
+    volts, up, down = sweep(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        mismatch_pct(volts, up, -down, 0.25, 0.95)
+
+
+def test_current_at_interpolates():
+    volts, up, _ = sweep(0.1, 0.0)
+    assert current_at(volts, up, 0.65) == pytest.approx(400e-6 * 1.005, rel=1e-9)
+    with pytest.raises(MeasureError):
+        current_at(volts, up, 1.2)
+
+
+# reset pulse
+
+def pulses(first_start, second_start, end, period=8e-9, count=5, step=1e-12):
+    time = np.arange(0, count * period, step)
+    phase = np.mod(time, period)
+    first = np.where((phase >= first_start) & (phase < end), 1.2, 0.0)
+    second = np.where((phase >= second_start) & (phase < end), 1.2, 0.0)
+    return time, first, second
+
+
+def test_overlap_width_from_later_edge():
+    time, up, down = pulses(1e-9, 1.05e-9, 1.25e-9)
+    assert overlap_width(time, up, down, 0.6, 0, time[-1]) == pytest.approx(200e-12, abs=2e-12)
+    assert overlap_width(time, down, up, 0.6, 0, time[-1]) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_overlap_width_without_overlap_fails():
+    time, up, down = pulses(1e-9, 2e-9, 1.5e-9)
+    down = np.where(np.mod(time, 8e-9) >= 3e-9, 1.2, 0.0) * (np.mod(time, 8e-9) < 3.2e-9)
+    with pytest.raises(MeasureError):
+        overlap_width(time, up, down, 0.6, 0, time[-1])
