@@ -23,8 +23,34 @@ def core_netlist(run, width_um=None):
     (run.folder / "core.spice").write_text(text)
 
 
+def write_nodeset(run, source=None):
+    """Nodesets for the next run from the operating point that SOURCE holds, or none without it.
+
+    Wide pairs at the cold and hot corners, and the reference pair at some tail currents, leave
+    Newton without a close enough guess, so each run starts from the one before.
+    """
+    lines = ["* nodesets from the nominal cell's operating point"]
+    if source is not None:
+        path = run.folder / source
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+        for line in path.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            name = name.strip()
+            if not equals or "#" in name or name.startswith("@"):
+                continue
+            try:
+                lines.append(f".nodeset v({name}) = {float(value):.6g}")
+            except ValueError as error:
+                raise BenchError(f"{path}: {line!r}") from error
+        if len(lines) < 10:
+            raise BenchError(f"{path}: only {len(lines) - 1} node voltages")
+    (run.folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
+
+
 def admittance(run, name, ix=0.5e-3):
     log = run.simulate("cell_ac.sp", params={"ix": ix}, name=name)
+    write_nodeset(run, "operating_point.txt")
     freq, (g_cell, b_cell, g_tank, b_tank, g_pair, b_pair) = read_wrdata(run.folder / "admittance.txt", 6)
     return freq, g_cell, b_cell, g_tank, b_tank, g_pair, b_pair, figures(log)
 
@@ -32,6 +58,7 @@ def admittance(run, name, ix=0.5e-3):
 def main(run):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_netlist(run)
+    write_nodeset(run)
     freq, g_cell, b_cell, g_tank, b_tank, _, _, found = admittance(run, "cell")
 
     # lowest band: where the tank and the cell together resonate
@@ -62,12 +89,19 @@ def main(run):
         raise MeasureError(f"the cross-coupled pair reached {req_pair:.0f} ohm against {req:.0f} ohm")
 
     # transconductance ratio against the pair's width
-    sweep = []
+    # a width whose operating point needs gmin stepping is counted and left out of the sweep
+    sweep, failed = [], []
     for width in WIDTHS_UM:
         core_netlist(run, width)
-        freq_w, g_w, _, _, _, _, _, found_w = admittance(run, f"width{width}")
+        try:
+            freq_w, g_w, _, _, _, _, _, found_w = admittance(run, f"width{width}")
+        except BenchError:
+            failed.append(width)
+            continue
         g = np.interp(f0, freq_w, g_w)
         sweep.append((found_w["gm_ratio"], 1 / -g if g < 0 else np.inf, width))
+    if len(sweep) < 3:
+        raise BenchError(f"only {len(sweep)} widths of the sweep converged")
     best = min(sweep, key=lambda item: item[1])
     core_netlist(run)
 
@@ -85,8 +119,11 @@ def main(run):
         "gm_ratio": found["gm_ratio"],
         "gm_ratio_best": best[0],
         "req_best_ohm": best[1],
+        "sweep_failed_count": len(failed),
         "cpu_s": (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime),
     }
+    for width in failed:
+        result[f"sweep_w{width}_failed"] = 1
     for ratio, magnitude, width in sweep:
         result[f"sweep_w{width}_gm_ratio"] = ratio
         result[f"sweep_w{width}_req_ohm"] = magnitude

@@ -51,11 +51,15 @@ cxload_p xf_p 0 30f
 cxload_n xf_n 0 30f
 
 * the hot slow corner diverges to nan from the diode's node without a guess there
-.nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0 v(x_tail) = 0.8 v(xf_p) = 0.85 v(xf_n) = 0.85
+.nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0 v(x_tail) = 0.95 v(xf_p) = 0.95 v(xf_n) = 0.95
 .nodeset v(xcore.drain_p) = 1.0 v(xcore.drain_n) = 1.0 v(xcore.tail) = 0.45
+
+* operating point of the nominal cell, written by the script, so that the sweep starts beside its answer
+.include nodeset.spice
 
 .control
 op
+print all > operating_point.txt
 let gm_hbt = @q.xcore.xq1.qnpn13g2[gm]
 let gm_nmos = @n.xcore.xm1.nsg13_lv_nmos[gm]
 let gm_ratio = gm_hbt / gm_nmos

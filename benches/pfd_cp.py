@@ -5,7 +5,7 @@ from kasdeg.measure import MeasureError, read_wrdata
 from kasdeg.pump import current_at, mismatch_pct, overlap_width, reference_spur_dbc, tone_amplitude
 
 REFERENCE_HZ = 125e6
-KVCO_HZ_PER_V = 80e6
+KVCO_HZ_PER_V = 113e6
 STOP = 1.2e-6
 WINDOW = 400e-9
 

@@ -8,7 +8,7 @@ kasdeg pfd_cp, detector, pump and filter locked at N = 28 on a behavioural oscil
 .csparam mode = {mode}
 
 .param fref = 125e6
-.param kvco = 80e6
+.param kvco = 113e6
 .param ndiv = 28
 .param vlock = 0.6
 .param tpreset = 20n
@@ -30,8 +30,8 @@ xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
 xload_div ib_div ib_div 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
 xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
 
-* pump current code 3
-ricp0 icp0 vdd 1k
+* pump current code 2, the default
+ricp0 icp0 0 1k
 ricp1 icp1 vdd 1k
 ricp2 icp2 0 1k
 ricp3 icp3 0 1k

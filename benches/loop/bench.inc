@@ -16,7 +16,7 @@ xrefbuf ref_clk ref_in vddb 0 sg13g2_buf_2
 vrst rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel+60p} 0)
 xrstbuf div_rst rst_src vddb 0 sg13g2_buf_1
 
-* static controls, as the logic holds them in lock
+* static controls, as the logic holds them in lock: pump code 2 (300 uA)
 vb0 band0_src 0 {b0*vdd}
 rb0s band0_src band0 100
 vb1 band1_src 0 {b1*vdd}
@@ -28,7 +28,7 @@ rb3s band3_src band3 100
 xen enable vddb 0 sg13g2_tiehi
 xpfden pfd_en vddb 0 sg13g2_tiehi
 xpreset preset vddb 0 sg13g2_tielo
-xicp0 icp0 vddb 0 sg13g2_tiehi
+xicp0 icp0 vddb 0 sg13g2_tielo
 xicp1 icp1 vddb 0 sg13g2_tiehi
 xicp2 icp2 vddb 0 sg13g2_tielo
 xicp3 icp3 vddb 0 sg13g2_tielo

@@ -37,7 +37,7 @@ xfdiv fdiv fdiv_src vddb 0 sg13g2_buf_2
 .csparam tstop={tstop}
 .control
 save v(vctrl) v(fdiv) v(ref_clk) i(vvdd)
-optran 1 1 1 0.05n 20n 1
+optran 1 1 1 0.05n 20n 10n
 tran 10p $&tstop 0 100p
 wrdata loop_settle.txt v(vctrl) v(fdiv) v(ref_clk)
 .endc

@@ -1,7 +1,7 @@
 * behavioural stand-ins with the ports of the transistor blocks, for bringing the loop up
 
 .subckt kasdeg_vco_model vctrl band0 band1 band2 band3 ibias out_p out_n vddh vdd vss
-+ f0=3.525g kvco=80meg v0=0.6
++ f0=3.525g kvco=113meg v0=0.6
 aosc vctrl osc osc_model
 .model osc_model d_osc cntl_array=[0 1.2] freq_array=[{f0-kvco*v0} {f0+kvco*(1.2-v0)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
@@ -48,17 +48,17 @@ aout [up_d upn_d dn_d dnn_d] [up up_b dn dn_b] out_model
 .model out_model dac_bridge out_low=0 out_high=1.2 t_rise=40p t_fall=40p
 .ends kasdeg_pfd_model
 
-.subckt kasdeg_cp_model up up_b dn dn_b icp0 icp1 icp2 icp3 preset iref out vdd vss icp=400u
+.subckt kasdeg_cp_model up up_b dn dn_b icp0 icp1 icp2 icp3 preset iref out vdd vss icp=300u
 bpump vss out i = {icp} * (0.5 + 0.5 * tanh(40 * (v(up) - 0.6)) - 0.5 - 0.5 * tanh(40 * (v(dn) - 0.6)))
 rload iref vss 5k
 .ends kasdeg_cp_model
 
 .subckt kasdeg_lpf_model in vctrl vss
 r1 in zero 11.6k
-c1 zero vss 27p
-c2 in vss 0.6p
-r3 in vctrl 3k
-c3 vctrl vss 1p
+c1 zero vss 30p
+c2 in vss 0.3p
+r3 in vctrl 1k
+c3 vctrl vss 1.7p
 .ends kasdeg_lpf_model
 
 .subckt kasdeg_bias_model en ib_vco ib_div ib_buf ib_cp vdd vss

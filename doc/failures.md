@@ -53,8 +53,14 @@ R3C3 pole at 7 fc, and worked the margin as if R1 and C1 were the whole impedanc
 and its resistor hanging on the C2 node, the loop computed from the filter's full impedance
 (Icp 400 uA, Kvco 80 MHz/V, N = 28.2) crossed at 1.58 MHz with 40 deg, and 38 deg at 1.3 times the
 loop gain. C3 only has to be three times the varactors' load on vctrl (0.32 pF at the fast corner),
-so C3 was cut to 1 pF, R3 to 3 kohm and C2 to 0.6 pF. The same calculation then gives 1.42 to
+so C3 was cut to 1 pF, R3 to 3 kohm and C2 to 0.6 pF. The same calculation then gave 1.42 to
 2.45 MHz and at least 57 deg over 0.7 to 1.3 times the loop gain.
+
+**Oscillator gain 40% above plan.** After the oscillator's second pass Kvco at the middle band is
+113 MHz/V at the typical corner (96 slow, 122 fast) and the varactors load vctrl with 0.53 to
+0.56 pF. The default pump code moved from 3 to 2 (300 uA), C1 to 30 pF, C2 to 0.3 pF, R3 to
+1 kohm and C3 to 1.7 pF, which gives 1.45 to 2.46 MHz and at least 55 deg over 0.7 to 1.3 times the
+loop gain by the same calculation.
 
 ## Loop bring-up
 
