@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl test loop clean
+.PHONY: all netlists rtl test loop loop-full loop-steps clean
 
 all: netlists rtl
 
@@ -45,3 +45,9 @@ loop: all
 
 clean:
 	rm -rf build
+
+loop-full: all
+	signoff sim signoff/kasdeg.toml loop_full --corner typ
+
+loop-steps: all
+	signoff sim signoff/kasdeg.toml loop_steps --corner typ

@@ -59,14 +59,14 @@ def first_divider_edge(run, deck, params, waves, column):
     return edges[0]
 
 
-def settling_run(run, code, vstart, curve):
+def settling_run(run, code, vstart, curve, deck="loop/settle.sp"):
     """Settling with the oscillator and divider behavioural, fitted to the transistor oscillator."""
     params = {f"b{k}": (code >> k) & 1 for k in range(4)}
     params.update({f"f{k}": f"{freq:.9g}" for k, freq in enumerate(curve)})
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
-    edge = first_divider_edge(run, "loop/settle.sp", params, ("loop_settle.txt", 3), 1)
+    edge = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
     tref = edge - PHASE_ERROR
-    run.simulate("loop/settle.sp", name="settle",
+    run.simulate(deck, name="settle",
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(SETTLE + WINDOW) * 1e6:g}u"})
     edges_file = run.folder / "vco_edges.txt"
     if not edges_file.is_file():
@@ -101,14 +101,14 @@ def count_errors(periods):
     return best
 
 
-def transistor_cycles(run, code, vstart):
+def transistor_cycles(run, code, vstart, deck="loop.sp"):
     """Ten reference cycles of the whole transistor deck, started in lock with the reference early."""
     params = {f"b{k}": (code >> k) & 1 for k in range(4)}
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
-    edge = first_divider_edge(run, "loop.sp", params, ("loop_slow.txt", 5), 1)
+    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 5), 1)
     tref = edge - PHASE_ERROR
     stop = tref + CYCLES * 8e-9 + 1e-9
-    run.simulate("loop.sp", name="cycles",
+    run.simulate(deck, name="cycles",
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n"})
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
     slow_time, (vctrl, fdiv, ref, ivddh, ivdd) = measure.read_wrdata(run.folder / "loop_slow.txt", 5)
@@ -129,6 +129,8 @@ def transistor_cycles(run, code, vstart):
         "correction_right": int(end > start),
         "correction_mv": (end - start) * 1e3,
         "power_mw": power * 1e3,
+        # CPU of the whole transistor deck scaled to the 3 us of a single settling run
+        "whole_deck_cpu_min": run.cpu_seconds["cycles"] / stop * (SETTLE + WINDOW) / 60,
     }
 
 

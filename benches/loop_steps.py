@@ -1,7 +1,7 @@
 import importlib.util
 import pathlib
 
-STEPS = ["step0_models", "step1_filter", "step2_detector", "step3_pump", "step4_divider"]
+SETTLING = ["step0_models", "step1_filter", "step2_detector", "settle"]
 
 
 def main(run):
@@ -9,10 +9,16 @@ def main(run):
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
 
-    figures = {}
-    for step in STEPS:
-        result = loop.close_loop(run, f"loop/{step}.sp", {"vstart": 0.6})
-        for key in ("freq_err_ppm", "vctrl_mean_v", "cpu_s"):
-            figures[f"{step}_{key}"] = result[key]
-        run.cpu_seconds.clear()
+    code, vstart, curve = loop.presets(run)
+    figures = {"band": code}
+    for step in SETTLING:
+        result = loop.settling_run(run, code, vstart, curve, deck=f"loop/{step}.sp")
+        figures[f"{step}_freq_err_ppm"] = result["freq_err_ppm"]
+
+    # with the divider as transistors the oscillator must be drawn at 50 steps a cycle, so
+    # these two are judged on ten reference cycles: counts and the sign of the correction
+    for step, deck in (("step4_divider", "loop/step4_divider.sp"), ("whole", "loop.sp")):
+        result = loop.transistor_cycles(run, code, vstart, deck=deck)
+        figures[f"{step}_count_errors"] = result["count_errors"]
+        figures[f"{step}_correction_right"] = result["correction_right"]
     return figures

@@ -46,6 +46,66 @@ orientation, which gave 0.67 nH instead of 2 nH differential. It was corrected.
 **Band step too large.** The step over the band width was 0.70 at the typical corner, against
 0.62. The bank unit was cut from 44 fF to 40 fF a side, giving 0.617.
 
+**Drain and gate of the degeneration pair 1.5 to 1.6 V from the substrate.** The stack puts the
+NMOS drains near 1.1 V with about 0.45 V of swing, and any level shift costs negative resistance.
+The pair was moved into the kit's isolated p-well (isolbox) with its bulk on its own tail. The
+worst terminal pair is now 0.90 V.
+
+**Varactor gate 1.53 V from its bulk.** The top slice's gate sat at vdd plus the swing with the
+bulk at ground, and lowering every bias flattened Kvco above 0.65 V. The slices' bulk went to vctrl
+in a second isolated p-well, with the top slice biased at 1.15 V. The worst pair is now 1.24 V.
+
+**Core Vce of 1.40 V at the fast corner.** The base bias divider was raised from 0.815 to 0.83 of
+vddh, giving 1.37 V.
+
+**Lowest band above 3.45 GHz at the fast corner (3.507 GHz).** The whole band set moves up about 6%
+at the fast corner. The bank was widened by about 20% (binary MIMs of 5.65 to 16 um square, larger
+switches) and the varactor slices enlarged by 25% to keep the step under 0.62 of the band width.
+The lowest band is now at 3.411 GHz at the fast corner.
+
+**Lowest band measured before it settled.** With little excess negative resistance in the lowest
+band, 10 ns runs measured a growing oscillation (3.309 GHz against 3.328 GHz settled). The band
+runs are now 14 ns with every varactor gate kicked in antiphase.
+
+**|Req| over half the tank's parallel resistance at the slow corner (unmet).** The slow corner at
+125 C needs |Req| at most 162 ohm and the cell gives 204 ohm (ratio 0.649). Attempts, each at the
+lowest band: a 200 ohm emitter-to-drain level shift bypassed by 0.94 pF (|Req| 357 ohm, the tail
+left saturation); 100 ohm with a 1 to 2.4 pF bypass (about 300 ohm); 130 ohm unbypassed (272 ohm,
+Ceq +117 fF); a wider isolated pair of 90 to 150 um (184 to 209 ohm, Ceq +75 fF); a 3.6 mA tail
+(204 ohm, ratio about 0.6); a 1.18 pF base-to-degeneration MIM with 3.6 mA and 90 um (174 ohm, but
+Ceq +92 fF). The cell stays at 3 mA with ratio 0.649 at the slow corner and 0.559 at the typical
+corner, so the row stays open.
+
+**Ceq ratio above 0.5 at the slow and fast corners (unmet).** The cell's Ceq moves from +26 fF
+(slow) through +4 fF (typical) to -23 fF (fast) against 14 to 21 fF for the cross-coupled pair of
+equal |Req|. The emitter resistor (0 to 16.5 ohm) and the pair's width move all three corners
+together, so no size brings |Ceq| under 7 to 10 fF at every corner. Best figures: 0.228 typical,
+1.24 slow, 1.60 fast.
+
+## Detector and pump
+
+**Reset pulse of 425 to 760 ps.** The kit flip-flop takes 210 ps from clock to output and 268 ps
+from reset to output, so an AND, a delay and the reset path gave 425 to 530 ps at the typical
+corner and 760 ps at the slow one. The outputs are now switched off by a kill path (NAND of both
+outputs through an rppd and MIM delay) while the flip-flops are reset in parallel. The pulse is
+215 ps typical, 265 ps slow and 174 ps fast.
+
+**Up and down currents 15% apart across the output range.** The down legs alone drift with the
+output voltage even at 4 to 6 um length. A replica branch with its own amplifier now sets the up
+current so that the replica balances at the output voltage. The mismatch is at most 2.9% from 0.25
+to 0.95 V.
+
+**Replica loop latched above 0.85 V.** The amplifier's input pair went into triode because its
+PMOS loads dropped too much, and the replica node stuck at 1.12 V. The loads were made five times
+wider, with wider input devices and a wider up source.
+
+**Mismatch test compared two bias blocks.** The first static mismatch test used two pumps, each
+with its own bias cell, and read 5 to 7% under mismatch, mostly bias against bias. It now sweeps one
+pump twice.
+
+**Operating point failed on 3 of 10 mismatch seeds.** The PFD's flip-flops are bistable and gmin
+stepping failed. The bench now gives their outputs and the clear node starting values.
+
 ## Loop filter
 
 **Phase margin of 40 deg with the planned filter.** The plan placed the C2 pole at 5 fc and the
