@@ -61,6 +61,7 @@ xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 .nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
 
 .control
+optran 1 1 1 0.05n 20n 10n
 run
 meas tran idiv_avg avg i(vmeter) from=20n
 let divider_ma = idiv_avg * 1000

@@ -1,6 +1,7 @@
 import numpy as np
 
 from kasdeg import mash, measure
+from kasdeg.divider import period_counts
 from kasdeg.bench import BenchError
 
 CHANNEL = 28.2
@@ -117,7 +118,7 @@ def transistor_cycles(run, code, vstart, deck="loop.sp"):
     divided = divided[divided > RELEASE]
     if divided.size < CYCLES:
         raise BenchError(f"{divided.size} divider edges in {CYCLES} reference cycles")
-    periods = [int(np.count_nonzero((output > a) & (output <= b))) for a, b in zip(divided[:-1], divided[1:])]
+    periods = [int(count) for count in period_counts(output, divided)]
     start = np.interp(tref, slow_time, vctrl)
     end = np.interp(divided[-1], slow_time, vctrl)
     power = (measure.average_power(slow_time, ivddh, run.vddh, tref, slow_time[-1])

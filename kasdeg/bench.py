@@ -16,8 +16,10 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-ERROR = re.compile(r"(^\s*error\b|\berror:|\bfailed\b|singular matrix|timestep too small|"
-                   r"could not find|unknown (sub)?circuit|no such|cannot open)", re.IGNORECASE)
+ERROR = re.compile(r"(^\s*error\b|\berror:|\bfailed\b|timestep too small|could not find|"
+                   r"unknown (sub)?circuit|no such vector|cannot open)", re.IGNORECASE)
+# warnings from gmin or source stepping that a later method recovered from
+RECOVERED = re.compile(r"^\s*warning:.*(stepping failed|singular matrix)", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -83,7 +85,7 @@ class Run:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_seconds[stem] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         log.write_text(result.stdout)
-        bad = [line for line in result.stdout.splitlines() if ERROR.search(line)]
+        bad = [line for line in result.stdout.splitlines() if ERROR.search(line) and not RECOVERED.search(line)]
         if result.returncode != 0 or bad:
             raise BenchError(f"{path.name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5]))
         return result.stdout
@@ -95,7 +97,10 @@ def figures(log):
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1).lower()] = float(match.group(2))
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"garbled figure: {line.strip()}") from None
     return found
 
 

@@ -1,0 +1,55 @@
+import pytest
+
+from kasdeg import bench
+
+
+def test_figures_reads_name_value_lines():
+    log = "Circuit: x\nf_low_ghz = 3.41\n  errors = 0\nnot a figure\nvgd_max_v = -1.5e-2\n"
+    assert bench.figures(log) == {"f_low_ghz": 3.41, "errors": 0.0, "vgd_max_v": -0.015}
+
+
+def test_figures_keeps_the_last_of_a_repeated_name():
+    assert bench.figures("a = 1\na = 2\n") == {"a": 2.0}
+
+
+def test_figures_skips_text_and_rejects_garbled_numbers():
+    assert bench.figures("a = 1.2.3x\nb = nan\n") == {}
+    with pytest.raises(bench.BenchError):
+        bench.figures("a = 1.2.3\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: Transient op failed, timestep too small",
+    "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x",
+    "Error: no such vector v(out)",
+    "meas tran tdelay failed!",
+    "Error on line 15 or its substitute:",
+])
+def test_errors_are_caught(line):
+    assert bench.ERROR.search(line) and not bench.RECOVERED.search(line)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check node xpll.ib_div",
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: source stepping failed",
+])
+def test_recovered_warnings_pass(line):
+    assert not (bench.ERROR.search(line) and not bench.RECOVERED.search(line))
+
+
+def test_run_needs_header_and_netlist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.Run(tmp_path / "run")
+    with pytest.raises(bench.BenchError):
+        bench.Run(tmp_path / "run", header=tmp_path / "absent.spice", netlist=tmp_path / "absent.spice")
+
+
+def test_param_override_must_find_its_line(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    run = bench.Run(tmp_path / "run", header=header, netlist=header)
+    with pytest.raises(bench.BenchError):
+        run.simulate("loop/vco_preset.sp", params={"no_such_parameter": 1})

@@ -82,6 +82,33 @@ equal |Req|. The emitter resistor (0 to 16.5 ohm) and the pair's width move all 
 together, so no size brings |Ceq| under 7 to 10 fF at every corner. Best figures: 0.228 typical,
 1.24 slow, 1.60 fast.
 
+## Divider
+
+**Reset and modulus levels too close to the reference level.** Bleed resistors drew current through
+the loads, so rst_top sat at 2.34 V against a vref of 2.33 V. The reset cascodes now sit on vlow
+with no bleed, and the level-up bleeds are 300 kohm.
+
+**Restart after div_rst took 2.3 to 3.3 oscillator periods.** The level-up was slow, the release
+threshold sat near rst_bot's final level, and 24 reset transistors loaded one follower. Reset now
+acts on the slaves only, the first cell is reset synchronously, the level-up is faster, and the
+follower (500 uA) and threshold buffer (250 uA) are stronger. The restart is 1.7 periods.
+
+**Ring on reset release.** When rst_top fell before the track forcing ended, the chain started a
+ring. rst_top is now derived from rst_bot through a threshold pair at about 1.15 V, so the data
+forcing always ends last.
+
+**Undriven bias net in the retiming latches.** xschem stopped with exit 10 on a net with no driver.
+The latches now take ibias.
+
+**Time reversal in the co-simulation.** Icarus at 1 ps resolution reported events in the past
+against ngspice's time steps. The bench's modulus register now runs on a 10 ps grid.
+
+**Operating point at the slow and fast corners.** At 125 C a cell converges with its clock
+unbalanced by 0.2 V but not with the balanced clock that the oscillator gives at DC, and the whole
+divider fails even with reset held. gmin, rshunt, iteration limits and node sets did not help. The
+testbench now finds the operating point by a 20 ns supply ramp (ngspice's optran), as the loop
+decks do.
+
 ## Detector and pump
 
 **Reset pulse of 425 to 760 ps.** The kit flip-flop takes 210 ps from clock to output and 268 ps
