@@ -56,7 +56,9 @@ xbuf3 p3 q3 vdd 0 sg13g2_buf_1
 vrst rst_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 50p} 0)
 xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 
-* kick one varactor gate so that the tank starts in a few cycles
+* kick one varactor gate so that the tank starts in a few cycles, and because the supply ramp
+* that finds the operating point loses that kick, a 0.1 pC pulse into the tank as well
+ikick 0 xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 .ic v(xvco.xvaractor.gate_p3) = 1.3
 .nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
 

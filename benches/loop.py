@@ -67,7 +67,7 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp"):
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
     edge = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
     tref = edge - PHASE_ERROR
-    run.simulate(deck, name="settle",
+    run.simulate(deck, name="settle_" + deck.split("/")[-1][:-3],
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(SETTLE + WINDOW) * 1e6:g}u"})
     edges_file = run.folder / "vco_edges.txt"
     if not edges_file.is_file():

@@ -10,7 +10,9 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
 + clk_out_p clk_out_n vctrl enable vddh vdd 0 kasdeg_pll
 
-* start near lock, with one side of the tank kicked so the oscillator starts at once
+* start near lock; the operating point comes from a supply ramp, which loses the .ic kick, so a
+* 0.1 pC current pulse into one side of the tank starts the oscillator at once
+ikick 0 xpll.xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 .ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
 
 .nodeset v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.clear_b)=0

@@ -1,5 +1,9 @@
 import importlib.util
 import pathlib
+import sys
+
+from kasdeg.bench import BenchError
+from kasdeg.measure import MeasureError
 
 SETTLING = ["step0_models", "step1_filter", "step2_detector", "settle"]
 
@@ -12,13 +16,21 @@ def main(run):
     code, vstart, curve = loop.presets(run)
     figures = {"band": code}
     for step in SETTLING:
-        result = loop.settling_run(run, code, vstart, curve, deck=f"loop/{step}.sp")
-        figures[f"{step}_freq_err_ppm"] = result["freq_err_ppm"]
+        try:
+            result = loop.settling_run(run, code, vstart, curve, deck=f"loop/{step}.sp")
+            figures[f"{step}_freq_err_ppm"] = result["freq_err_ppm"]
+        except (BenchError, MeasureError) as error:
+            print(f"{step}: {error}", file=sys.stderr)
+            figures[f"{step}_failed"] = 1
 
     # with the divider as transistors the oscillator must be drawn at 50 steps a cycle, so
     # these two are judged on ten reference cycles: counts and the sign of the correction
     for step, deck in (("step4_divider", "loop/step4_divider.sp"), ("whole", "loop.sp")):
-        result = loop.transistor_cycles(run, code, vstart, deck=deck)
-        figures[f"{step}_count_errors"] = result["count_errors"]
-        figures[f"{step}_correction_right"] = result["correction_right"]
+        try:
+            result = loop.transistor_cycles(run, code, vstart, deck=deck)
+            figures[f"{step}_count_errors"] = result["count_errors"]
+            figures[f"{step}_correction_right"] = result["correction_right"]
+        except (BenchError, MeasureError) as error:
+            print(f"{step}: {error}", file=sys.stderr)
+            figures[f"{step}_failed"] = 1
     return figures
