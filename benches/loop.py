@@ -8,7 +8,7 @@ CHANNEL = 28.2
 REFERENCE_HZ = 125e6
 TARGET_HZ = CHANNEL * REFERENCE_HZ
 PHASE_ERROR = 400e-12
-RELEASE = 5e-9
+RELEASE = 65e-9
 SETTLE = 1.5e-6
 WINDOW = 1.5e-6
 CYCLES = 10
@@ -51,7 +51,8 @@ def presets(run):
 
 def first_divider_edge(run, deck, params, waves, column):
     """Time of the first fdiv edge after the divider leaves reset, from a short run."""
-    run.simulate(deck, params={**params, "tstop": "40n", "tref": "30n"}, name="start_" + deck.split("/")[-1][:-3])
+    run.simulate(deck, params={**params, "tstop": f"{(RELEASE + 35e-9) * 1e9:g}n", "tref": f"{(RELEASE + 25e-9) * 1e9:g}n"},
+                 name="start_" + deck.split("/")[-1][:-3])
     time, signals = measure.read_wrdata(run.folder / waves[0], waves[1])
     edges = measure.crossings(time, signals[column], run.vdd / 2)
     edges = edges[edges > RELEASE]
@@ -68,16 +69,17 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp"):
     edge = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
     tref = edge - PHASE_ERROR
     run.simulate(deck, name="settle_" + deck.split("/")[-1][:-3],
-                 params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(SETTLE + WINDOW) * 1e6:g}u"})
+                 params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
     edges_file = run.folder / "vco_edges.txt"
     if not edges_file.is_file():
         raise BenchError("the settling run wrote no oscillator edges")
     edges = np.loadtxt(edges_file, ndmin=1) * 1e-9
-    edges = edges[(edges >= SETTLE) & (edges <= SETTLE + WINDOW)]
+    start = RELEASE + SETTLE
+    edges = edges[(edges >= start) & (edges <= start + WINDOW)]
     if edges.size < 0.9 * WINDOW * TARGET_HZ:
         raise BenchError(f"{edges.size} oscillator edges in the window")
     time, (vctrl, fdiv, ref) = measure.read_wrdata(run.folder / "loop_settle.txt", 3)
-    inside = time >= SETTLE
+    inside = time >= start
     return {
         "freq_err_ppm": measure.phase_fit(edges, TARGET_HZ),
         "vctrl_mean_v": float(np.mean(vctrl[inside])),
@@ -108,7 +110,7 @@ def transistor_cycles(run, code, vstart, deck="loop.sp"):
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
     edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 5), 1)
     tref = edge - PHASE_ERROR
-    stop = tref + CYCLES * 8e-9 + 1e-9
+    stop = tref + (CYCLES + 1) * 8e-9
     run.simulate(deck, name="cycles",
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n"})
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
@@ -131,24 +133,25 @@ def transistor_cycles(run, code, vstart, deck="loop.sp"):
         "correction_mv": (end - start) * 1e3,
         "power_mw": power * 1e3,
         # CPU of the whole transistor deck scaled to the 3 us of a single settling run
-        "whole_deck_cpu_min": run.cpu_seconds["cycles"] / stop * (SETTLE + WINDOW) / 60,
+        "whole_deck_cpu_min": run.cpu_seconds["cycles"] / stop * (RELEASE + SETTLE + WINDOW) / 60,
     }
 
 
 def lock_figures(run):
     """Frequency error, power and control voltage of a whole-deck run that just finished."""
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
-    stop = SETTLE + WINDOW
+    start = RELEASE + SETTLE
+    stop = start + WINDOW
     if time[-1] < stop * 0.999:
         raise BenchError(f"the run ended at {time[-1]:.3g} s, before {stop:.3g} s")
     edges = measure.crossings(time, diff, 0.0)
-    edges = edges[(edges >= SETTLE) & (edges <= stop)]
+    edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 0.9 * WINDOW * TARGET_HZ:
         raise BenchError(f"{edges.size} output edges in the window")
     slow_time, (vctrl, fdiv, ref, ivddh, ivdd) = measure.read_wrdata(run.folder / "loop_slow.txt", 5)
-    power = (measure.average_power(slow_time, ivddh, run.vddh, SETTLE, slow_time[-1])
-             + measure.average_power(slow_time, ivdd, run.vdd, SETTLE, slow_time[-1]))
-    inside = slow_time >= SETTLE
+    power = (measure.average_power(slow_time, ivddh, run.vddh, start, slow_time[-1])
+             + measure.average_power(slow_time, ivdd, run.vdd, start, slow_time[-1]))
+    inside = slow_time >= start
     return {
         "freq_err_ppm": measure.phase_fit(edges, TARGET_HZ),
         "power_mw": power * 1e3,
@@ -162,15 +165,17 @@ def close_loop(run, deck, params):
     edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 5), 1)
     tref = edge - PHASE_ERROR
     run.simulate(deck, name="loop",
-                 params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(SETTLE + WINDOW) * 1e6:g}u"})
+                 params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
     figures = lock_figures(run)
     figures["cpu_s"] = sum(run.cpu_seconds.values())
     return figures
 
 
 def main(run):
-    code, vstart, curve = presets(run)
-    figures = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6}
+    code, vlock, curve = presets(run)
+    # the loop starts from the pump's mid-rail preset, as after the band search
+    vstart = run.vdd / 2
+    figures = {"band": code, "vlock_estimate_v": vlock, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6}
     figures.update(settling_run(run, code, vstart, curve))
     figures.update(transistor_cycles(run, code, vstart))
     figures["cpu_s"] = sum(run.cpu_seconds.values())

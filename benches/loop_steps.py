@@ -13,7 +13,8 @@ def main(run):
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
 
-    code, vstart, curve = loop.presets(run)
+    code, vlock, curve = loop.presets(run)
+    vstart = run.vdd / 2
     figures = {"band": code}
     for step in SETTLING:
         try:

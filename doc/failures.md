@@ -106,8 +106,10 @@ against ngspice's time steps. The bench's modulus register now runs on a 10 ps g
 **Operating point at the slow and fast corners.** At 125 C a cell converges with its clock
 unbalanced by 0.2 V but not with the balanced clock that the oscillator gives at DC, and the whole
 divider fails even with reset held. gmin, rshunt, iteration limits and node sets did not help. The
-testbench now finds the operating point by a 20 ns supply ramp (ngspice's optran), as the loop
-decks do.
+testbench now finds the operating point by a 20 ns transient with a 10 ns supply ramp (ngspice's
+optran) and kicks the tank with a 0.1 pC pulse, but at the slow corner the bias had not settled
+when the transient began and the oscillator sat still for 48 ns, so only 8 periods were counted.
+The slow and fast corners stay open.
 
 ## Detector and pump
 
@@ -159,3 +161,18 @@ modulator alone.
 **Unknown modulus after reset.** The modulator's reset was low from time zero, so the
 asynchronous reset saw no edge and the modulus bits stayed unknown, which stopped the behavioural
 divider. The testbench reset now starts high and falls before the divider is released.
+
+**Operating point of the whole loop deck.** The default solver, gmin stepping and source stepping
+all failed on the whole transistor deck (NaN from the bias cell's HBTs, singular nodes in the
+PFD's flip-flops and the divider's bias). With the KLU solver, ngspice's transient operating point
+(its default settings, behind gmin and source stepping) converges at the typical corner. An
+explicit supply ramp of 20 ns lost the initial conditions, and one of 200 ns with 0.1 ns steps
+failed at the typical corner, so the decks keep the default. A 0.1 pC current pulse into one side
+of the tank starts the oscillator at once.
+
+**Control voltage dragged to 0.1 V before the first reference edge.** In the ten-cycle transistor
+run vctrl fell from its preset 0.69 V to 0.12 V within 10 ns. The PFD's flip-flops came out of the
+supply ramp with dn set, and the pump sank current until the first reference edge. The testbench
+now enables the PFD together with the divider's release, as the sequencer will, which clears the
+flip-flops. The internal nodes of the filter's MIM capacitors (behind the kit's series
+resistance) are given the preset voltage as well.
