@@ -8,7 +8,7 @@ CHANNEL = 28.2
 REFERENCE_HZ = 125e6
 TARGET_HZ = CHANNEL * REFERENCE_HZ
 PHASE_ERROR = 400e-12
-RELEASE = 65e-9
+RELEASE = 5e-9
 SETTLE = 1.5e-6
 WINDOW = 1.5e-6
 CYCLES = 10
@@ -172,10 +172,8 @@ def close_loop(run, deck, params):
 
 
 def main(run):
-    code, vlock, curve = presets(run)
-    # the loop starts from the pump's mid-rail preset, as after the band search
-    vstart = run.vdd / 2
-    figures = {"band": code, "vlock_estimate_v": vlock, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6}
+    code, vstart, curve = presets(run)
+    figures = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6}
     figures.update(settling_run(run, code, vstart, curve))
     figures.update(transistor_cycles(run, code, vstart))
     figures["cpu_s"] = sum(run.cpu_seconds.values())

@@ -13,7 +13,7 @@ xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 
 * start near lock; the operating point comes from a supply ramp, which loses the .ic kick, so a
 * 0.1 pC current pulse into one side of the tank starts the oscillator at once
 ikick 0 xpll.xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
-.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.xlpf.xc1.1)={vstart} v(xpll.xlpf.xc2.1)={vstart} v(xpll.xlpf.xc3.1)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
+.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
 
 .nodeset v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.clear_b)=0
 .nodeset v(xpll.xvco.ct)=2.14 v(xpll.xvco.tank_p)=2.14 v(xpll.xvco.tank_n)=2.14 v(xpll.xvco.xcore.bias)=2.16

@@ -7,8 +7,8 @@ def main(run):
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
 
-    code, vlock, curve = loop.presets(run)
+    code, vstart, curve = loop.presets(run)
     bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
-    figures = loop.close_loop(run, "loop.sp", {**bits, "vstart": f"{run.vdd / 2:.4f}"})
+    figures = loop.close_loop(run, "loop.sp", {**bits, "vstart": f"{vstart:.4f}"})
     figures["band"] = code
     return figures

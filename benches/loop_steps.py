@@ -13,8 +13,7 @@ def main(run):
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
 
-    code, vlock, curve = loop.presets(run)
-    vstart = run.vdd / 2
+    code, vstart, curve = loop.presets(run)
     figures = {"band": code}
     for step in SETTLING:
         try:

@@ -12,14 +12,9 @@ vref ref_src 0 pulse(0 {vdd} {tref} 60p 60p 3.94n 8n)
 rref ref_src ref_in 200
 xrefbuf ref_clk ref_in vddb 0 sg13g2_buf_2
 
-* the pump's preset holds vctrl at mid-rail until 5 ns, and its bias needs about 50 ns after that
-* before the detector is enabled together with the divider's release at trel, as at loop close
-vpreset preset_src 0 pwl(0 {vdd} 5n {vdd} 5.06n 0)
-xpresetbuf preset preset_src vddb 0 sg13g2_buf_1
+* divider released from reset as at loop close
 vrst rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel+60p} 0)
 xrstbuf div_rst rst_src vddb 0 sg13g2_buf_1
-vpfden pfden_src 0 pwl(0 0 {trel} 0 {trel+60p} {vdd})
-xpfdenbuf pfd_en pfden_src vddb 0 sg13g2_buf_1
 
 * static controls, as the logic holds them in lock: pump code 2 (300 uA)
 vb0 band0_src 0 {b0*vdd}
@@ -31,6 +26,8 @@ rb2s band2_src band2 100
 vb3 band3_src 0 {b3*vdd}
 rb3s band3_src band3 100
 xen enable vddb 0 sg13g2_tiehi
+xpfden pfd_en vddb 0 sg13g2_tiehi
+xpreset preset vddb 0 sg13g2_tielo
 xicp0 icp0 vddb 0 sg13g2_tielo
 xicp1 icp1 vddb 0 sg13g2_tiehi
 xicp2 icp2 vddb 0 sg13g2_tielo

@@ -27,7 +27,7 @@ actl [div_rst mash_rst_src] [rst_d mash_rst_d] ctl_model
 .model ctl_model adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 vmrst mash_rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0 {trel} 0 {trel+60p} {vdd})
 adivider [vco_d rst_d mash_rst_d] [fdiv_d] settle_model
-.model settle_model d_cosim simulation="ivlng" sim_args=["rtl/loop_settle.vvp" "+chan_word=473117491" "+window_ns=1565"]
+.model settle_model d_cosim simulation="ivlng" sim_args=["rtl/loop_settle.vvp" "+chan_word=473117491" "+window_ns=1505"]
 afdiv [fdiv_d] [fdiv_src] fdiv_model
 .model fdiv_model dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
 xfdiv fdiv fdiv_src vddb 0 sg13g2_buf_2

@@ -13,7 +13,7 @@ xlpf cp_out vctrl 0 kasdeg_lpf
 xvco vctrl band0 band1 band2 band3 ib_vco osc_p osc_n vddh vdd 0 kasdeg_vco_model
 xdiv osc_p osc_n p0 p1 p2 p3 div_rst ib_div fdiv vddh vdd 0 kasdeg_divider
 xbuf osc_p osc_n ib_buf clk_out_p clk_out_n vddh 0 kasdeg_outbuf_model
-.ic v(vctrl)={vstart} v(cp_out)={vstart} v(xlpf.zero)={vstart} v(xlpf.xc1.1)={vstart} v(xlpf.xc2.1)={vstart} v(xlpf.xc3.1)={vstart}
+.ic v(vctrl)={vstart} v(cp_out)={vstart} v(xlpf.zero)={vstart}
 .nodeset v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.clear_b)=0
 
 .include benches/loop/bench.inc

@@ -25,7 +25,32 @@ Every figure below is from the schematic (no block is drawn yet), at the typical
 1.2 V, 2.5 V, 27 C) unless a corner is named, from the sign-off run of the bench in the second
 column. Limits are the specification's.
 
-RESULTS_TABLE
+| figure | limit | typ | slow | fast | bench (run) |
+|---|---|---|---|---|---|
+| lowest frequency, lowest band (GHz) | at most 3.45 | 3.240 | 3.087 | 3.411 | vco_bands |
+| highest frequency, highest band (GHz) | at least 3.60 | 3.798 | 3.634 | 3.970 | vco_bands |
+| smallest band overlap (%) | at least 25 | 46.6 | 37.1 | 50.3 | vco_bands |
+| band step over band width, largest | at most 0.62 (plan) | 0.527 | 0.618 | 0.492 | vco_bands |
+| Kvco, middle band (MHz/V) | | 112.9 | 96.1 | 122.0 | vco_bands |
+| varactor load on vctrl (fF) | | 534 | 512 | 563 | vco_bands |
+| cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.559 (unmet) | 0.649 (unmet) | 0.500 | cell_ac |
+| cell Ceq over cross-coupled pair's Ceq | at most 0.5 | 0.228 | 1.24 (unmet) | 1.60 (unmet) | cell_ac |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 16 | not run (8 periods) | not run (14 periods) | div |
+| divider current on vddh (mA) | 10 (plan) | 9.59 | | | div |
+| bias start (us) | at most 1 | 0.137 | 0.245 | 0.130 | bias |
+| Icp x R1 (V, at the 400 uA scale) | within 5% | 4.586 | 4.794 | 4.641 | bias |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.9 to -82.0 | | | pfd_cp |
+| up/down mismatch, 0.25 to 0.95 V (%) | under 3 (plan) | 0.63 to 1.59 | | | pfd_cp |
+| PFD reset pulse (ps) | 150 to 300 (plan) | 214 to 231 | | | pfd_cp |
+| output swing into 150 fF a side (mVpp differential) | at least 400 (plan) | 787 | 959 | 704 | outbuf (by hand) |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | LOOP_PPM | | | loop (settling run) |
+| wrong division periods in ten transistor cycles | | LOOP_COUNT | | | loop (transistor run) |
+| power, both rails (mW) | at most 80 | LOOP_POWER | | | loop (transistor run) |
+
+The slow and fast columns of the closed loop are empty because the whole transistor deck's
+operating point does not converge there yet (see the pending list). The loop model's rows
+(bandwidth, phase margin, cold lock, relock, jitter and the model's agreement), the logic's rows and
+the flow's rows wait for parts that are not built.
 
 The closed loop is judged by the specification's two runs, because the whole transistor deck is
 too slow for one 3 us run (see CPU time below). The settling run has the detector, pump, filter
