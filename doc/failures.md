@@ -162,17 +162,19 @@ modulator alone.
 asynchronous reset saw no edge and the modulus bits stayed unknown, which stopped the behavioural
 divider. The testbench reset now starts high and falls before the divider is released.
 
-**Operating point of the whole loop deck.** The default solver, gmin stepping and source stepping
-all failed on the whole transistor deck (NaN from the bias cell's HBTs, singular nodes in the
-PFD's flip-flops and the divider's bias). With the KLU solver, ngspice's transient operating point
-(its default settings, behind gmin and source stepping) converges at the typical corner. An
-explicit supply ramp of 20 ns lost the initial conditions, and one of 200 ns with 0.1 ns steps
-failed at the typical corner, so the decks keep the default. A 0.1 pC current pulse into one side
-of the tank starts the oscillator at once.
+**Operating point of the whole loop deck (open at slow and fast).** The default solver, gmin
+stepping and source stepping all failed on the whole transistor deck (NaN from the bias cell's
+HBTs, singular nodes in the PFD's flip-flops and the divider's bias). With the KLU solver, ngspice's
+transient operating point (behind gmin and source stepping) converges at the typical corner, with
+its default settings and with an explicit 20 ns supply ramp alike. A 200 ns ramp with 0.1 ns steps
+failed at the typical corner. At the slow and fast corners the operating point of the whole deck
+still fails at the bias cell's first HBT, so the ten-cycle transistor run does not run there. A
+0.1 pC current pulse into one side of the tank starts the oscillator at once.
 
-**Control voltage dragged to 0.1 V before the first reference edge.** In the ten-cycle transistor
-run vctrl fell from its preset 0.69 V to 0.12 V within 10 ns. The PFD's flip-flops came out of the
-supply ramp with dn set, and the pump sank current until the first reference edge. The testbench
-now enables the PFD together with the divider's release, as the sequencer will, which clears the
-flip-flops. The internal nodes of the filter's MIM capacitors (behind the kit's series
-resistance) are given the preset voltage as well.
+**Control voltage dragged to 0.1 V before the first reference edge (open).** In the ten-cycle
+transistor run vctrl falls from its preset 0.69 V to about 0.12 V before the first reference edge,
+at the rate of the pump's full current, which points to the PFD's flip-flops leaving the operating
+point with dn set (not probed). From the first reference edge on, the pump raises vctrl, which is
+the correction the run checks. Holding the pump in preset and enabling the PFD at the divider's
+release, as the sequencer will, made the operating point of the whole deck fail at the typical
+corner, so the testbench keeps static controls until the sequencer is built.
