@@ -52,6 +52,11 @@ operating point does not converge there yet (see the pending list). The loop mod
 (bandwidth, phase margin, cold lock, relock, jitter and the model's agreement), the logic's rows and
 the flow's rows wait for parts that are not built.
 
+The band set at the three corners is in doc/tuning.png (vco_bands, schematic), and the control
+voltage of the settling run at the typical corner in doc/lock.png (loop bench, settling run,
+schematic). Without the cancellation DAC the modulator's error shows on vctrl as a ripple of about
+40 mV peak-to-peak.
+
 The closed loop is judged by the specification's two runs, because the whole transistor deck is
 too slow for one 3 us run (see CPU time below). The settling run has the detector, pump, filter
 and bias as transistors and the modulator co-simulated in Icarus, with the oscillator and divider
@@ -62,9 +67,28 @@ divider, output buffer and all, for ten reference cycles from the preset band an
 with the reference 400 ps early. It checks that every division period has the modulator's count and
 that the pump corrects in the right direction, and it gives the power.
 
+## Bring-up
+
+The loop was closed first with every block behavioural (netlist/behavioural/models.sp), then the
+filter, the detector, and the pump with the bias were swapped to transistors one at a time
+(benches/loop/step0_models.sp to step2_detector.sp, then the settling deck). The all-behavioural
+loop, in an earlier form with the planned filter and oscillator gain, locked to 1.8 ppm. One
+`make loop-steps` run at the typical corner completed the 3 us runs of steps 0 to 2 and of the
+settling deck without error, but its figures were lost when the run stopped at the next step:
+with the divider as transistors behind a behavioural oscillator (step4_divider.sp) the operating
+point did not converge. The settling deck locks in the loop bench (table above). The whole
+transistor deck (loop.sp) follows, judged on ten reference cycles.
+
 ## CPU time
 
-CPU_TEXT
+The whole transistor deck (about 600 transistors, with the modulator in Icarus) costs 18 to 27 ms
+of ngspice CPU per time point, and a 3 us run at 50 steps an oscillator cycle has about 530,000
+points. The ten-cycle transistor run of the loop bench at the typical corner scales to CPU_PROJECTED
+minutes for one 3 us run, far over the 30 minutes a corner that the specification allows before its
+two runs take the place of one. The loop bench therefore uses the two runs at every corner. Its
+settling run takes about 13 minutes of CPU (about 67,000 points, the detector, pump, filter and
+bias as transistors), and the whole bench about CPU_TOTAL minutes at the typical corner. The
+single 3 us run of the whole deck is kept as `make loop-full` and was not run to the end here.
 
 ## Use
 
@@ -85,7 +109,8 @@ list):
 
 `make loop-full` runs the whole transistor deck for 3 us at the typical corner in one go, and
 `make loop-steps` runs the bring-up decks in which the blocks were swapped from behavioural to
-transistors one at a time. Neither is part of CI.
+transistors one at a time. Neither is part of CI. The plots in doc/ are drawn from run folders by
+doc/plots.py, which needs matplotlib.
 
 ## Layout of the repository
 
