@@ -48,7 +48,7 @@ def lock(folder):
     time, (vctrl, fdiv, ref) = measure.read_wrdata(folder / "loop_settle.txt", 3)
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     axis.plot(time * 1e6, vctrl, lw=0.8)
-    axis.axvspan(1.5, 3.0, color="0.9", label="phase fit window")
+    axis.axvspan(1.505, 3.005, color="0.9", label="phase fit window")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vctrl (V)")
     axis.legend(loc="upper right", fontsize=8)
