@@ -15,8 +15,13 @@ CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
 
 
+def band_bits(code):
+    """The deck parameters b0 to b3 of a band code."""
+    return {f"b{k}": (code >> k) & 1 for k in range(4)}
+
+
 def oscillator_frequency(run, code, vctrl):
-    bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
+    bits = band_bits(code)
     run.simulate("loop/vco_preset.sp", params={"vc": f"{vctrl:.4f}", **bits}, name=f"preset_{code}_{vctrl:.2f}")
     time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
     return measure.frequency(time, diff, 0.0, start=6e-9)
@@ -63,7 +68,7 @@ def first_divider_edge(run, deck, params, waves, column):
 
 def settling_run(run, code, vstart, curve, deck="loop/settle.sp"):
     """Settling with the oscillator and divider behavioural, fitted to the transistor oscillator."""
-    params = {f"b{k}": (code >> k) & 1 for k in range(4)}
+    params = band_bits(code)
     params.update({f"f{k}": f"{freq:.9g}" for k, freq in enumerate(curve)})
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
     edge = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
@@ -106,7 +111,7 @@ def count_errors(periods):
 
 def transistor_cycles(run, code, vstart, deck="loop.sp"):
     """Ten reference cycles of the whole transistor deck, started in lock with the reference early."""
-    params = {f"b{k}": (code >> k) & 1 for k in range(4)}
+    params = band_bits(code)
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
     edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 5), 1)
     tref = edge - PHASE_ERROR

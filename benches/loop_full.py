@@ -8,7 +8,7 @@ def main(run):
     spec.loader.exec_module(loop)
 
     code, vstart, curve = loop.presets(run)
-    bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
+    bits = loop.band_bits(code)
     figures = loop.close_loop(run, "loop.sp", {**bits, "vstart": f"{vstart:.4f}"})
     figures["band"] = code
     return figures
