@@ -21,10 +21,14 @@ build/netlist/%.spice: cells/%.sch | build/netlist
 build/netlist build/rtl:
 	mkdir -p $@
 
-rtl: build/rtl/kasdeg_mash.vvp build/rtl/loop_mash.vvp build/rtl/loop_models.vvp build/rtl/loop_settle.vvp
+rtl: build/rtl/kasdeg_mash.vvp build/rtl/kasdeg_ctrl.vvp build/rtl/loop_mash.vvp build/rtl/loop_models.vvp \
+	build/rtl/loop_settle.vvp
 
 build/rtl/kasdeg_mash.vvp: $(RTL) | build/rtl
 	iverilog -g2012 -Wall -o $@ -s kasdeg_mash $(RTL)
+
+build/rtl/kasdeg_ctrl.vvp: $(RTL) | build/rtl
+	iverilog -g2012 -Wall -o $@ -s kasdeg_ctrl $(RTL)
 
 build/rtl/loop_mash.vvp: benches/models/loop_mash.sv $(RTL) | build/rtl
 	iverilog -g2012 -Wall -o $@ -s loop_mash $^

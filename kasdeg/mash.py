@@ -16,26 +16,41 @@ def reset_state(word):
     return ((word >> FRACTION_BITS) - 16) & 0xF, 0
 
 
+class Mash:
+    """The modulator's registers, clocked one edge at a time."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.acc1 = self.acc2 = 0
+        self.carry1 = self.carry1_late = self.carry2 = self.carry2_late = 0
+        self.step_held = 0
+        self.code_late = 0
+        self.residue = 0
+
+    def modulus_bits(self, word):
+        return ((word >> FRACTION_BITS) - 16 + self.step_held) & 0xF
+
+    def clock(self, word, enable=True):
+        fraction = word & MASK if enable else 0
+        step = self.carry1_late + self.carry2 - self.carry2_late
+        code = self.acc2 >> (FRACTION_BITS - 6)
+        total1 = self.acc1 + fraction
+        total2 = self.acc2 + self.acc1
+        self.residue = self.code_late - code
+        self.step_held = step
+        self.code_late = code
+        self.carry1_late, self.carry2_late = self.carry1, self.carry2
+        self.carry1, self.acc1 = total1 >> FRACTION_BITS, total1 & MASK
+        self.carry2, self.acc2 = total2 >> FRACTION_BITS, total2 & MASK
+
+
 def sequence(word, cycles):
     """Modulus bits (modulus - 16) and residue codes after each clock, from reset."""
-    integer_part = word >> FRACTION_BITS
-    fraction = word & MASK
-    acc1 = acc2 = 0
-    carry1 = carry1_late = carry2 = carry2_late = 0
-    code_late = 0
-    modulus_bits = residue = 0
+    mash = Mash()
     out = []
     for _ in range(cycles):
-        step = carry1_late + carry2 - carry2_late
-        code = acc2 >> (FRACTION_BITS - 6)
-        next_modulus = (integer_part - 16 + step) & 0xF
-        next_residue = code_late - code
-        total1 = acc1 + fraction
-        total2 = acc2 + acc1
-        carry1_late, carry2_late = carry1, carry2
-        carry1, acc1 = total1 >> FRACTION_BITS, total1 & MASK
-        carry2, acc2 = total2 >> FRACTION_BITS, total2 & MASK
-        code_late = code
-        modulus_bits, residue = next_modulus, next_residue
-        out.append((modulus_bits, residue))
+        mash.clock(word)
+        out.append((mash.modulus_bits(word), mash.residue))
     return out
