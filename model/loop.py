@@ -127,8 +127,9 @@ class Loop:
                              modulus=16, dac_word=0, icp_code=params.icp_code)
 
         # reference
+        # the reference starts at ref_phase_s, or runs from time zero when the phase is negative
         half = 0.5 / params.ref_hz
-        self.ref_half = math.ceil(-ref_phase_s / half) - 1
+        self.ref_half = max(0, math.ceil(-ref_phase_s / half - 1e-9)) - 1
 
         # detector
         self.up = self.down = False

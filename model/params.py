@@ -57,6 +57,7 @@ class Params:
     div_release_moduli: list = dataclasses.field(default_factory=lambda: [16, 28])
     div_release_periods: list = dataclasses.field(default_factory=lambda: [19.5, 19.5])
     div_latency: int = 1
+    div_delay_s: float = 1e-9
     comparator_low_v: float = 0.25
     comparator_high_v: float = 0.95
 
@@ -73,6 +74,9 @@ class Params:
                      "c1_f", "c2_f", "r3_ohm", "c3_f"):
             if getattr(self, name) <= 0:
                 raise ParamsError(f"{name} must be positive")
+        for name in ("div_delay_s", "dac_delay_s", "pump_node_load_f", "vctrl_load_f"):
+            if getattr(self, name) < 0:
+                raise ParamsError(f"{name} must not be negative")
         if not isinstance(self.dac_pulse_periods, int) or self.dac_pulse_periods < 1:
             raise ParamsError("dac_pulse_periods must be a whole count of oscillator periods")
         if not isinstance(self.div_latency, int) or self.div_latency < 1:
@@ -115,6 +119,13 @@ class Params:
         up = np.interp(self.search_point_v, self.pump_v, self.pump_up_a)
         down = np.interp(self.search_point_v, self.pump_v, self.pump_down_a)
         return 0.5 * (up + down) * (code + 1) / 3
+
+    def icp_at(self, volts, code=None):
+        """Mean of up and down at the pump's output voltage VOLTS, scaled to CODE."""
+        code = self.icp_code if code is None else code
+        up = np.interp(volts, self.pump_v, self.pump_up_a)
+        down = np.interp(volts, self.pump_v, self.pump_down_a)
+        return float(0.5 * (up + down) * (code + 1) / 3)
 
     def release_periods(self, modulus):
         """Oscillator periods from the divider's release to its first rising edge, linear in the modulus."""
