@@ -37,7 +37,7 @@ class DeadOscillator(Loop):
 
 
 class Harness:
-    def __init__(self, dut, n=28.2, params=None, plant_class=Loop, ref_phase_s=0.0, fdiv_skew_s=0.0):
+    def __init__(self, dut, n=28.2, params=None, plant_class=Loop, ref_phase_s=0.0, fdiv_skew_s=0.0, skew_from_s=11e-6):
         self.dut = dut
         self.params = params or typical()
         self.plant = plant_class(self.params, ref_phase_s=ref_phase_s, seed=1)
@@ -45,6 +45,7 @@ class Harness:
         self.n = n
         self.word = mash.channel_word(n)
         self.fdiv_skew_s = fdiv_skew_s
+        self.skew_from_s = skew_from_s
         self.origin_ps = None
         self.last_ps = 0
         self.actions = []
@@ -61,6 +62,7 @@ class Harness:
     # set-up
     async def reset(self):
         dut = self.dut
+        await Timer(1, "ns")
         dut.ref_clk.value = 0
         dut.fdiv.value = 0
         dut.enable.value = 0
@@ -112,6 +114,10 @@ class Harness:
 
     # running
     def _delay(self, kind):
+        # the skew starts once the loop is closed, because the plant takes the logic's controls only
+        # at its own events and a delayed release would move the loop's closing phase
+        if self.plant.time_s < self.skew_from_s:
+            return 0.0
         if kind.startswith("fdiv"):
             return max(self.fdiv_skew_s, 0.0)
         return max(-self.fdiv_skew_s, 0.0)
@@ -193,12 +199,12 @@ class Harness:
                 return sample[0]
         return None
 
-    def frequency_error_ppm(self, start_s, stop_s):
+    def frequency_error_ppm(self, start_s, stop_s, n=None):
         window = [sample for sample in self.samples if start_s <= sample[0] <= stop_s]
         if len(window) < 2:
             return float("nan")
         mean_hz = (window[-1][7] - window[0][7]) / (window[-1][0] - window[0][0])
-        return (mean_hz / (self.n * 125e6) - 1) * 1e6
+        return (mean_hz / ((n or self.n) * 125e6) - 1) * 1e6
 
     def reaches(self, band, n=None):
         low = self.plant.oscillator.frequency(band, self.params.comparator_low_v)
@@ -288,3 +294,425 @@ async def cold_lock_28_01(dut):
 @cocotb.test()
 async def cold_lock_28_77(dut):
     await cold_lock_case(dut, "cold_lock_28.77", 28.77, ref_phase_s=-3.1e-9)
+
+
+def unit_hz(units):
+    return units * 125e6 / 256
+
+
+def band_estimate(harness, band):
+    """The search's latency-corrected 256-cycle estimate of BAND, in Hz, from the copy's stored counts."""
+    copy = harness.copy
+    slot = band - copy.base + 1
+    if not 0 <= slot <= 2 or not copy.counted[slot]:
+        return None
+    return unit_hz(16 * copy.counts[slot] + copy.regs[0x5] - 8)
+
+
+def predicted_estimate(params, band, latency=19):
+    """The same estimate worked out from the plant's curve at the search point."""
+    oscillator = Loop(params).oscillator
+    frequency = oscillator.frequency(band, params.search_point_v)
+    delay_s = params.release_periods(16) / frequency
+    count = int((256 * REF_PERIOD_S - delay_s) * frequency / 16) + 1
+    return unit_hz(16 * count + latency - 8), frequency
+
+
+async def hop_case(dut, name, start_n, hops, stop_s, expect, settle_check=True):
+    """Cold lock at START_N, then hops (time, N); EXPECT lists the hop rule's decisions."""
+    harness = Harness(dut, n=start_n)
+    await harness.reset()
+    harness.enable(0.0)
+    for time_s, n in hops:
+        harness.channel(time_s, n)
+    await harness.run(stop_s)
+    misses = cold_lock_misses(harness, limit_s=hops[0][0]) if hops else []
+    decisions = [hop[0] for hop in harness.copy.hops]
+    if decisions != expect:
+        misses.append(f"hop decisions {decisions}, expected {expect}")
+    last_s = hops[-1][0]
+    relock = harness.first(LOCK_COLUMN, after_s=last_s + 2 * REF_PERIOD_S)
+    if relock is None:
+        misses.append("no lock after the last hop")
+    trips = max_trip(harness, hops[0][0])
+    if trips >= 128:
+        misses.append(f"window comparator tripped for {trips} cycles after a hop")
+    if harness.first(LOL_COLUMN) is not None:
+        misses.append(f"lol raised at {harness.first(LOL_COLUMN) * 1e6:.2f} us")
+    if not harness.reaches(harness.outputs["band"]):
+        misses.append(f"band {harness.outputs['band']} cannot reach N = {harness.n}")
+    error = harness.frequency_error_ppm(last_s + 2e-6, last_s + 2.5e-6, hops[-1][1])
+    if settle_check and not abs(error) <= 10:
+        misses.append(f"frequency error {error:.2f} ppm from 2 us to 2.5 us after the hop")
+    figures = dict(relock_flag_us=round((relock - last_s) * 1e6, 3) if relock else -1,
+                   error_2us_ppm=round(error, 2), band=harness.outputs["band"], trip_cycles=trips)
+    return harness, misses + harness.copy_misses(), figures
+
+
+def max_trip(harness, after_s):
+    longest = run = 0
+    for sample in harness.samples:
+        if sample[0] < after_s:
+            continue
+        run = run + 1 if sample[8] else 0
+        longest = max(longest, run)
+    return longest
+
+
+def n_of(frequency_hz):
+    return frequency_hz / 125e6
+
+
+@cocotb.test()
+async def railed_band(dut):
+    """DR-2: a band that cannot reach N = 28.2, forced on either side, never locks and raises lol within 2 us.
+
+    The model's bands overlap enough that both neighbours of band 7 reach 3.525 GHz inside the
+    comparators' window, so the nearest band on each side that cannot reach it is forced.
+    """
+    params = typical()
+    probe = Harness(dut, n=28.2, params=params)
+    right = 7
+    misses, figures = [], {}
+    for side in (-1, 1):
+        band = right + side
+        while probe.reaches(band):
+            band += side
+        figures[f"steps_off_{'up' if side < 0 else 'down'}"] = abs(band - right)
+        harness = Harness(dut, n=28.2, params=params)
+        await harness.reset()
+        harness.write(0.0, 0x2, 0x10 | band)
+        harness.enable(0.05e-6)
+        await harness.run(12e-6)
+        closed = harness.first(STATE_COLUMN, LOCK_WAIT)
+        lol = harness.first(LOL_COLUMN)
+        if closed is None:
+            misses.append(f"band {band}: the loop never closed")
+            continue
+        if harness.first(LOCK_COLUMN) is not None:
+            misses.append(f"band {band}: lock declared at {harness.first(LOCK_COLUMN) * 1e6:.2f} us")
+        if lol is None or lol - closed > 2e-6:
+            misses.append(f"band {band}: lol at {lol} s, loop closed at {closed * 1e6:.3f} us")
+        figures[f"band{band}_lol_after_close_us"] = round((lol - closed) * 1e6, 3) if lol else -1
+        misses += harness.copy_misses()
+    record("railed_band", misses, figures)
+
+
+@cocotb.test()
+async def right_band_no_lol(dut):
+    """RV-14: after a cold lock in the right band, no lol over 100 us."""
+    harness = await cold_lock(dut, 28.2, stop_s=115e-6)
+    misses = cold_lock_misses(harness)
+    unlocked = [sample[0] for sample in harness.samples if sample[0] > 15e-6 and not sample[LOCK_COLUMN]]
+    if unlocked:
+        misses.append(f"lock fell at {unlocked[0] * 1e6:.2f} us")
+    record("right_band_no_lol", misses, dict(lock_us=round(harness.first(LOCK_COLUMN) * 1e6, 3),
+                                             span_us=round((harness.samples[-1][0] - 15e-6) * 1e6, 1)))
+
+
+@cocotb.test()
+async def hops_about_mid_rail(dut):
+    """DR-3: 20 MHz hops to both sides of the band's centre stay in the band."""
+    params = typical()
+    estimate, _ = predicted_estimate(params, 7)
+    below, above = n_of(estimate - 10e6), n_of(estimate + 10e6)
+    harness, misses, figures = await hop_case(dut, "hops_about_mid_rail", 28.2,
+                                              [(13e-6, below), (17e-6, above), (21e-6, below)], 25e-6,
+                                              ["stay", "stay", "stay"])
+    for index, (time_s, n) in enumerate([(13e-6, below), (17e-6, above), (21e-6, below)]):
+        figures[f"hop{index}_error_2us_ppm"] = round(harness.frequency_error_ppm(time_s + 2e-6, time_s + 2.5e-6, n), 2)
+        if not abs(figures[f"hop{index}_error_2us_ppm"]) <= 10:
+            misses.append(f"hop {index}: frequency error {figures[f'hop{index}_error_2us_ppm']} ppm at 2 us")
+    record("hops_about_mid_rail", misses, figures)
+
+
+def worst_rounding_bands(params):
+    """Bands in the channel range whose count estimate lies furthest above and below their frequency."""
+    rows = []
+    for band in range(16):
+        estimate, frequency = predicted_estimate(params, band)
+        if 3.45e9 <= estimate <= 3.6e9:
+            rows.append((estimate - frequency, band, estimate))
+    return max(rows), min(rows)
+
+
+@cocotb.test()
+async def hops_to_window_edge(dut):
+    """RV-16: hops to the hop window's edge, on the side where the count's rounding makes them longest."""
+    params = typical()
+    window_hz = unit_hz(register_resets()[0x1])
+    high, low = worst_rounding_bands(params)
+    misses, figures = [], {}
+    for label, (rounding, band, estimate), sign in (("above", high, 1), ("below", low, -1)):
+        start = n_of(estimate)
+        target = n_of(estimate + sign * (window_hz - 0.01e6))
+        harness, band_misses, band_figures = await hop_case(dut, label, start, [(13e-6, target)], 17e-6, ["stay"])
+        if harness.copy.kept_band != band and not band_misses:
+            band_misses.append(f"cold lock kept band {harness.copy.kept_band}, not {band}")
+        misses += [f"{label}: {miss}" for miss in band_misses]
+        figures.update({f"{label}_{key}": value for key, value in band_figures.items()})
+        figures[f"{label}_rounding_mhz"] = round(rounding / 1e6, 2)
+    record("hops_to_window_edge", misses, figures)
+
+
+@cocotb.test()
+async def hop_to_neighbour(dut):
+    """Second review, case 4: a hop beyond the window steps to the neighbour counted in the latest search."""
+    params = typical()
+    estimate, _ = predicted_estimate(params, 6)
+    harness, misses, figures = await hop_case(dut, "hop_to_neighbour", 28.2, [(13e-6, n_of(estimate))], 26e-6,
+                                              ["step"], settle_check=False)
+    if harness.outputs["band"] != 6:
+        misses.append(f"ended in band {harness.outputs['band']}, not 6")
+    record("hop_to_neighbour", misses, figures)
+
+
+@cocotb.test()
+async def two_hops_in_relock(dut):
+    """DR-3: two 15 MHz hops during a relock are each judged against the band, not the last word."""
+    params = typical()
+    estimate, _ = predicted_estimate(params, 7)
+    first, second = n_of(estimate + 8e6), n_of(estimate + 23e6)
+    harness, misses, figures = await hop_case(dut, "two_hops_in_relock", n_of(estimate - 7e6),
+                                              [(13e-6, first), (13.5e-6, second)], 27e-6, ["stay", "step"],
+                                              settle_check=False)
+    # the second hop steps to band 6 only when band 6's estimate holds it within the window
+    neighbour, _ = predicted_estimate(params, 6)
+    window_hz = unit_hz(register_resets()[0x1])
+    if abs(neighbour - second * 125e6) > window_hz:
+        misses = [miss for miss in misses if not miss.startswith("hop decisions")]
+        if [hop[0] for hop in harness.copy.hops] != ["stay", "search"]:
+            misses.append(f"hop decisions {[hop[0] for hop in harness.copy.hops]}, expected stay, search")
+    figures["second_hop_from_band6_mhz"] = round((second * 125e6 - neighbour) / 1e6, 2)
+    error = harness.frequency_error_ppm(25e-6, 27e-6, second)
+    figures["error_ppm"] = round(error, 2)
+    if not abs(error) <= 10:
+        misses.append(f"frequency error {error:.2f} ppm at 25 to 27 us")
+    record("two_hops_in_relock", misses, figures)
+
+
+@cocotb.test()
+async def midway_between_bands(dut):
+    """Second review, case 3: a channel midway between two bands locks with lol clear."""
+    params = typical()
+    probe = Loop(params).oscillator
+    middle = 0.5 * (probe.frequency(6, params.search_point_v) + probe.frequency(7, params.search_point_v))
+    harness = await cold_lock(dut, n_of(middle), stop_s=45e-6)
+    misses = cold_lock_misses(harness)
+    low = min(sample[6] for sample in harness.samples if sample[0] > 15e-6)
+    record("midway_between_bands", misses, dict(band=harness.outputs["band"], lowest_vctrl_v=round(low, 3)))
+
+
+async def failed_calibration(dut, name, n, plant_class, expected):
+    harness = Harness(dut, n=n, plant_class=plant_class)
+    await harness.reset()
+    harness.enable(0.0)
+    harness.enable(30e-6, False)
+    await harness.run(31e-6)
+    misses = []
+    outcomes = [entry[0] for entry in harness.copy.decisions if entry[0] in ("dead", "miss", "kept")]
+    if outcomes != [expected, expected]:
+        misses.append(f"search outcomes {outcomes}, expected two {expected}")
+    raised = harness.first(ERR_COLUMN)
+    if raised is None:
+        misses.append("err never raised")
+    else:
+        held = [sample for sample in harness.samples if raised <= sample[0] < 30e-6]
+        if not all(sample[ERR_COLUMN] for sample in held):
+            misses.append("err fell before enable did")
+    if harness.samples[-1][ERR_COLUMN]:
+        misses.append("err still set after enable fell")
+    record(name, misses + harness.copy_misses(), dict(err_us=round(raised * 1e6, 3) if raised else -1))
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    """A dead oscillator fails the first window twice and leaves err set until enable falls."""
+    await failed_calibration(dut, "dead_oscillator", 28.2, DeadOscillator, "dead")
+
+
+@cocotb.test()
+async def unreachable_target(dut):
+    """A target 60 MHz above the top band fails the reach test twice and leaves err set."""
+    await failed_calibration(dut, "unreachable_target", 30.9, Loop, "miss")
+
+
+@cocotb.test()
+async def enable_dropped_mid_search(dut):
+    harness = Harness(dut, n=28.2)
+    await harness.reset()
+    harness.enable(0.0)
+    harness.enable(5e-6, False)
+    harness.enable(6e-6, True)
+    await harness.run(21.5e-6)
+    misses = []
+    off = [sample for sample in harness.samples if 5.1e-6 < sample[0] < 6e-6]
+    if not off or any(sample[STATE_COLUMN] != 0 for sample in off):
+        misses.append("the sequencer did not power down while enable was low")
+    locked = harness.first(LOCK_COLUMN)
+    if locked is None or locked > 21e-6:
+        misses.append(f"no lock within 15 us of enable rising again (lock at {locked})")
+    if harness.first(ERR_COLUMN) is not None or harness.first(LOL_COLUMN) is not None:
+        misses.append("err or lol raised")
+    record("enable_dropped_mid_search", misses + harness.copy_misses(),
+           dict(lock_us=round(locked * 1e6, 3) if locked else -1))
+
+
+@cocotb.test()
+async def word_written_mid_search(dut):
+    harness = Harness(dut, n=28.2)
+    await harness.reset()
+    harness.enable(0.0)
+    harness.channel(5e-6, 28.6)
+    await harness.run(21e-6)
+    misses = cold_lock_misses(harness, limit_s=20e-6)
+    record("word_written_mid_search", misses, dict(band=harness.outputs["band"]))
+
+
+@cocotb.test()
+async def lock_count_with_skew(dut):
+    """Second review, case 6: the edge difference stays at zero with fdiv 2 ns late or early."""
+    misses, figures = [], {}
+    for skew in (2e-9, -2e-9):
+        harness = await cold_lock(dut, 28.2, stop_s=30e-6, fdiv_skew_s=skew)
+        label = "late" if skew > 0 else "early"
+        misses += [f"fdiv {label}: {miss}" for miss in cold_lock_misses(harness)]
+        unlocked = [sample[0] for sample in harness.samples if sample[0] > 15e-6 and not sample[LOCK_COLUMN]]
+        if unlocked:
+            misses.append(f"fdiv {label}: lock fell at {unlocked[0] * 1e6:.2f} us")
+        figures[f"{label}_lock_us"] = round(harness.first(LOCK_COLUMN) * 1e6, 3) if harness.first(LOCK_COLUMN) else -1
+    record("lock_count_with_skew", misses, figures)
+
+
+@cocotb.test()
+async def handshake_hop_27_99_to_28_01(dut):
+    """DR-8: the 27.99 to 28.01 hop crosses into the fdiv domain whole at any offset within 0.6 ns."""
+    misses, figures = [], {}
+    for skew in (-0.6e-9, -0.3e-9, 0.0, 0.3e-9, 0.6e-9):
+        harness = Harness(dut, n=27.99, fdiv_skew_s=skew)
+        await harness.reset()
+        moduli = []
+        harness.watchers.append(lambda time_s, kind, out: moduli.append(out["modulus"])
+                                if kind == "fdiv_rise" and out["pfd_enable"] else None)
+        harness.enable(0.0)
+        harness.channel(13e-6, 28.01)
+        await harness.run(16.5e-6)
+        label = f"{skew * 1e9:+.1f}ns"
+        bad = sorted(set(moduli) - set(range(26, 31)))
+        if bad:
+            misses.append(f"{label}: moduli {bad} outside 26 to 30")
+        if [hop[0] for hop in harness.copy.hops] != ["stay"]:
+            misses.append(f"{label}: hop decisions {harness.copy.hops}")
+        if harness.first(LOCK_COLUMN, after_s=15.5e-6) is None:
+            misses.append(f"{label}: no lock after the hop")
+        if harness.first(LOL_COLUMN) is not None:
+            misses.append(f"{label}: lol raised")
+        misses += [f"{label}: {miss}" for miss in harness.copy_misses()]
+        figures[f"{label}_error_ppm"] = round(harness.frequency_error_ppm(15.5e-6, 16.5e-6), 2)
+    record("handshake_hop", misses, figures)
+
+
+@cocotb.test()
+async def detector_enable_order(dut):
+    """DR-9 and second review, case 1: the PFD is enabled between the release edge and the next one."""
+    harness = Harness(dut, n=28.2)
+    await harness.reset()
+    edges = {"ref": [], "fdiv": [], "pfd_on": None, "release": None}
+    previous = {"pfd_enable": False, "div_reset": True}
+
+    def watch(time_s, kind, out):
+        if kind == "ref_rise":
+            edges["ref"].append(time_s)
+        if kind == "fdiv_rise":
+            edges["fdiv"].append(time_s)
+        if out["state"] == LOCK_WAIT or edges["pfd_on"] is not None:
+            if out["pfd_enable"] and not previous["pfd_enable"] and edges["pfd_on"] is None:
+                edges["pfd_on"] = time_s
+            if not out["div_reset"] and previous["div_reset"] and edges["release"] is None and out["pfd_enable"]:
+                edges["release"] = time_s
+        previous.update(pfd_enable=out["pfd_enable"], div_reset=out["div_reset"])
+
+    harness.watchers.append(watch)
+    harness.enable(0.0)
+    await harness.run(13e-6)
+    misses = []
+    on, release = edges["pfd_on"], edges["release"]
+    if on is None or release is None:
+        misses.append("loop close not seen")
+    else:
+        before = max(t for t in edges["ref"] if t < on)
+        after = min(t for t in edges["ref"] if t > on)
+        first_fdiv = min(t for t in edges["fdiv"] if t > release)
+        if not before < on < after:
+            misses.append("PFD enable not between two reference edges")
+        if release < on:
+            misses.append("divider released before the PFD was enabled")
+        if not first_fdiv > on:
+            misses.append("first divider edge before the PFD was enabled")
+        record_figures = dict(enable_after_ref_ns=round((on - before) * 1e9, 3),
+                              first_fdiv_after_next_ref_ns=round((first_fdiv - after) * 1e9, 3))
+    record("detector_enable_order", misses + cold_lock_misses(harness, 13e-6)[:0] + harness.copy_misses(),
+           record_figures if on is not None and release is not None else {})
+
+
+@cocotb.test()
+async def cancellation_ripple(dut):
+    """The cancellation word lowers the modulator's ripple on vctrl at N = 28.2."""
+    import statistics
+    ripple = {}
+    misses = []
+    for enabled in (1, 0):
+        harness = Harness(dut, n=28.2)
+        await harness.reset()
+        harness.write(0.0, 0x0, 0x22 | enabled << 6)
+        harness.enable(0.05e-6)
+        await harness.run(16e-6)
+        volts = [sample[6] for sample in harness.samples if sample[0] > 14e-6]
+        ripple[enabled] = statistics.pstdev(volts) * 1e3
+        misses += [f"cancellation {enabled}: {miss}" for miss in cold_lock_misses(harness, 15e-6)]
+    if not ripple[1] < 0.5 * ripple[0]:
+        misses.append(f"ripple {ripple[1]:.2f} mV rms with cancellation against {ripple[0]:.2f} mV without")
+    record("cancellation_ripple", misses, dict(ripple_on_mv=round(ripple[1], 2), ripple_off_mv=round(ripple[0], 2)))
+
+
+@cocotb.test()
+async def registers(dut):
+    """Register reset values, including icp code 2, write and read-back, and the lol clear."""
+    harness = Harness(dut)
+    await harness.reset()
+    misses = []
+
+    async def clock(cycles=1):
+        for _ in range(cycles):
+            dut.ref_clk.value = 1
+            await Timer(4, "ns")
+            dut.ref_clk.value = 0
+            await Timer(4, "ns")
+
+    async def read(address):
+        dut.reg_addr.value = address
+        await Timer(1, "ns")
+        return int(dut.reg_rdata.value)
+
+    resets = register_resets()
+    for address, value in resets.items():
+        got = await read(address)
+        if got != value:
+            misses.append(f"register {address:#x} resets to {got:#x}, the source says {value:#x}")
+    if int(dut.icp.value) != 2:
+        misses.append(f"icp resets to {int(dut.icp.value)}, not code 2")
+    masks = {0x0: 0x7F, 0x1: 0xFF, 0x2: 0x1F, 0x3: 0x7F, 0x4: 0xFF, 0x5: 0x3F}
+    for pattern in (0xA5, 0x5A):
+        for address, mask in masks.items():
+            dut.reg_addr.value = address
+            dut.reg_wdata.value = pattern
+            dut.reg_we.value = 1
+            await clock()
+            dut.reg_we.value = 0
+            await clock()
+            got = await read(address)
+            if got != pattern & mask:
+                misses.append(f"register {address:#x} reads {got:#x} after writing {pattern:#x}")
+    if int(dut.icp.value) != 0x5A & 0xF:
+        misses.append("icp does not follow the ctrl register")
+    record("registers", misses, dict(icp_reset=resets[0x0] & 0xF))

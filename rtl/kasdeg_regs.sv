@@ -46,8 +46,9 @@ module kasdeg_regs (
     // reset values, read by the loop model
     // icp code 2 is 300 uA, the current the filter is sized for
     localparam logic [7:0] RESET_CTRL    = 8'h62;
-    // 29 units of 0.488 MHz is a 14.2 MHz hop window for the 0.52 V search point
-    localparam logic [7:0] RESET_HOP     = 8'd29;
+    // 26 units of 0.488 MHz is a 12.7 MHz hop window. The loop model at the typical corner raised
+    // lol on a hop to the edge of a 14.2 MHz window below a band whose count reads 4 MHz low.
+    localparam logic [7:0] RESET_HOP     = 8'd26;
     localparam logic [7:0] RESET_BAND    = 8'h00;
     // 49 units of 0.488 MHz is the 23.9 MHz search reach
     localparam logic [7:0] RESET_LOCKCFG = 8'd49;

@@ -67,7 +67,7 @@ def cold_lock(n, stop_s=13e-6, bands=BANDS, actions=(), dead=False, registers=No
 def test_register_resets_from_rtl():
     resets = control.register_resets()
     assert control.pump_code() == 2
-    assert resets[0x1] == 29 and resets[0x3] == 49
+    assert resets[0x1] == 26 and resets[0x3] == 49
 
 
 def test_register_resets_missing_value_fails(tmp_path):
@@ -135,7 +135,7 @@ def hop_to(n):
     return lambda ctrl: ctrl.set_inputs(chan_word=mash.channel_word(n))
 
 
-@pytest.mark.parametrize("n, kind", [(28.2 + 0.08, "stay"), (28.2 - 0.08, "stay"), (28.2 + 0.2, "step"),
+@pytest.mark.parametrize("n, kind", [(28.2 + 0.05, "stay"), (28.2 - 0.08, "stay"), (28.2 + 0.2, "step"),
                                      (28.2 - 0.25, "step"), (28.2 + 0.8, "search")])
 def test_hop_rule(replay_binary, tmp_path, n, kind):
     ctrl, record = cold_lock(28.2, stop_s=17e-6, actions=[(13e-6, hop_to(n))])
