@@ -75,14 +75,15 @@ def main():
             print(f"miss: {entry['case']}: {miss}", file=sys.stderr)
         for key, value in entry.get("figures", {}).items():
             print(f"note: {entry['case']}: {key} = {value}", file=sys.stderr)
-    if broken:
-        raise LogicBenchError("case(s) crashed: " + ", ".join(broken))
     reset = [entry for entry in records if entry["case"] == "reset"]
     if len(reset) != 1 or "unknowns" not in reset[0].get("figures", {}):
         raise LogicBenchError("the reset test left no count")
     print(f"failures = {sum(1 for entry in records if entry['misses'])}")
     print(f"cases = {len(records)}")
     print(f"reset_unknowns = {reset[0]['figures']['unknowns']}")
+    # the figures stand printed for the log, but a crashed case voids the run
+    if broken:
+        raise LogicBenchError("case(s) crashed: " + ", ".join(broken))
     return 0
 
 

@@ -179,7 +179,8 @@ class Harness:
             watcher(time_s, kind, outputs)
         if kind == "ref_rise":
             self.samples.append((time_s, outputs["state"], outputs["band"], outputs["lock"], outputs["lol"],
-                                 outputs["err"], plant.vctrl_v, plant.theta, plant.vc_lo or plant.vc_hi))
+                                 outputs["err"], plant.vctrl_v, plant.theta, plant.vc_lo or plant.vc_hi,
+                                 plant.time_s))
 
     def read_outputs(self):
         dut = self.dut
@@ -203,7 +204,7 @@ class Harness:
         window = [sample for sample in self.samples if start_s <= sample[0] <= stop_s]
         if len(window) < 2:
             return float("nan")
-        mean_hz = (window[-1][7] - window[0][7]) / (window[-1][0] - window[0][0])
+        mean_hz = (window[-1][7] - window[0][7]) / (window[-1][9] - window[0][9])
         return (mean_hz / ((n or self.n) * 125e6) - 1) * 1e6
 
     def reaches(self, band, n=None):
@@ -331,7 +332,8 @@ async def hop_case(dut, name, start_n, hops, stop_s, expect, settle_check=True):
     if decisions != expect:
         misses.append(f"hop decisions {decisions}, expected {expect}")
     last_s = hops[-1][0]
-    relock = harness.first(LOCK_COLUMN, after_s=last_s + 2 * REF_PERIOD_S)
+    dropped = harness.first(LOCK_COLUMN, False, after_s=last_s)
+    relock = harness.first(LOCK_COLUMN, after_s=dropped) if dropped is not None else None
     if relock is None:
         misses.append("no lock after the last hop")
     trips = max_trip(harness, hops[0][0])
@@ -603,7 +605,8 @@ async def handshake_hop_27_99_to_28_01(dut):
             misses.append(f"{label}: moduli {bad} outside 26 to 30")
         if [hop[0] for hop in harness.copy.hops] != ["stay"]:
             misses.append(f"{label}: hop decisions {harness.copy.hops}")
-        if harness.first(LOCK_COLUMN, after_s=15.5e-6) is None:
+        dropped = harness.first(LOCK_COLUMN, False, after_s=13e-6)
+        if dropped is None or harness.first(LOCK_COLUMN, after_s=dropped) is None:
             misses.append(f"{label}: no lock after the hop")
         if harness.first(LOL_COLUMN) is not None:
             misses.append(f"{label}: lol raised")
@@ -692,15 +695,16 @@ async def registers(dut):
     async def read(address):
         dut.reg_addr.value = address
         await Timer(1, "ns")
-        return int(dut.reg_rdata.value)
+        value = dut.reg_rdata.value
+        return int(value) if value.is_resolvable else None
 
     resets = register_resets()
     for address, value in resets.items():
         got = await read(address)
         if got != value:
-            misses.append(f"register {address:#x} resets to {got:#x}, the source says {value:#x}")
-    if int(dut.icp.value) != 2:
-        misses.append(f"icp resets to {int(dut.icp.value)}, not code 2")
+            misses.append(f"register {address:#x} resets to {got}, the source says {value:#x}")
+    if not dut.icp.value.is_resolvable or int(dut.icp.value) != 2:
+        misses.append(f"icp resets to {dut.icp.value}, not code 2")
     masks = {0x0: 0x7F, 0x1: 0xFF, 0x2: 0x1F, 0x3: 0x7F, 0x4: 0xFF, 0x5: 0x3F}
     for pattern in (0xA5, 0x5A):
         for address, mask in masks.items():
@@ -712,7 +716,7 @@ async def registers(dut):
             await clock()
             got = await read(address)
             if got != pattern & mask:
-                misses.append(f"register {address:#x} reads {got:#x} after writing {pattern:#x}")
+                misses.append(f"register {address:#x} reads {got} after writing {pattern:#x}")
     if int(dut.icp.value) != 0x5A & 0xF:
         misses.append("icp does not follow the ctrl register")
     record("registers", misses, dict(icp_reset=resets[0x0] & 0xF))

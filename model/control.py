@@ -324,7 +324,7 @@ class Control:
                 nxt.update(state=HOP, next_word=self.chan_word, hop_second=0)
             elif lol_event:
                 nxt["state"] = LOCK_WAIT
-            elif state == LOCK_WAIT and lock_ok:
+            elif state == LOCK_WAIT and lock_ok and not self.lock_restart:
                 nxt["state"] = LOCKED
         elif state == HOP:
             if not self.hop_second:

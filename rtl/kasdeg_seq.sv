@@ -162,7 +162,7 @@ module kasdeg_seq (
                             hop_second <= 1'b0;
                         end else if (lol_event)
                             current <= LOCK_WAIT;
-                        else if (current == LOCK_WAIT && lock_ok)
+                        else if (current == LOCK_WAIT && lock_ok && !lock_restart)
                             current <= LOCKED;
 
                     HOP:
