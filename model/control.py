@@ -20,9 +20,8 @@ BIAS_CYCLES = 128
 CLOSE_CYCLES = 32
 SETTLE_CYCLES = 4
 SYNC_CYCLES = 3
-DECISION_LIMIT = -31
 LOCK_CYCLES = 256
-BLANK_CYCLES = 128
+BLANK_CYCLES = 127
 COMPARATOR_CYCLES = 128
 WIDE_OF_16 = 8
 
@@ -83,10 +82,9 @@ class Control:
         self.timer = 0
         self.kept_band = 0
         self.word = 0
-        self.next_word = 0
         self.request = 0
         self.hop_second = 0
-        self.hop_neighbour = 0
+        self.hop_lower = 0
         self.retried = 0
         self.search_start = 0
         self.lock_restart = 0
@@ -105,7 +103,6 @@ class Control:
         self.search_fail = 0
         # lock detector
         self.clear_run = 0
-        self.blank = 0
         self.tripped = 0
         self.history = 0
         # falling-edge flops
@@ -116,7 +113,8 @@ class Control:
         self.search_mode = 0
         self.modulator_hold = 1
         self.gray_first = self.gray_sync = 0
-        self.ref_count = self.ref_count_late = 0
+        self.released_late = 0
+        self.ref_count = 0
         # fdiv domain
         self.div_binary = self.div_gray = 0
         self.fdiv_first = [0, 0, 0]
@@ -194,35 +192,31 @@ class Control:
         return value
 
     def _judge_band(self):
-        return self.hop_neighbour if self.hop_second else self.kept_band
+        if not self.hop_second:
+            return self.kept_band
+        return (self.kept_band + 1 if self.hop_lower else self.kept_band - 1) & 0xF
 
     def _judge_slot(self):
-        band = self._judge_band()
-        for index in range(3):
-            if band + 1 == self.base + index and self.counted[index]:
-                return index, 1
-        return 0, 0
+        relative = (self._judge_band() - self.base + 1) & 0x1F
+        slot = relative & 3
+        return slot, int(relative < 3 and bool(self.counted[slot]))
 
     def _estimate(self):
-        """frequency, delta and error of the selected count, as the RTL's error unit."""
+        """Delta and saturated error of the selected count, as the RTL's error unit."""
         judge = self.state == HOP
-        if judge:
-            count = self.counts[self._judge_slot()[0]]
-            target = frequency_units(self.next_word)
-        else:
-            count = self._div_count()
-            target = frequency_units(self.word)
-        frequency = 16 * count + self._field(0x5, 0, 6) - 8
-        scaled = frequency * 4 if (not judge and self.step < 4) else frequency
-        delta = scaled - target
-        return frequency, delta, abs(delta), target
+        count = self.counts[self._judge_slot()[0]] if judge else self._div_count()
+        target = frequency_units(self.word)
+        coarse = not judge and self.step < 4
+        goal = target >> 2 if coarse else target
+        delta = 16 * count + self._field(0x5, 0, 6) - (1 if coarse else 8) - goal
+        return delta, min(abs(delta), 511), target
 
     def _edge_difference(self):
-        return (self.ref_count_late - self._div_count()) & 0x3FF
+        return (self.ref_count - self._div_count()) & 0x3FF
 
     def _lockdet(self):
         wide = bin(self.history).count("1")
-        blanked = self.blank != BLANK_CYCLES - 1
+        blanked = self.timer != 0
         difference = self._edge_difference()
         zero = difference == 0
         large = not zero and difference not in (1, 0x3FF)
@@ -253,7 +247,7 @@ class Control:
     def _ref_rise(self):
         enable_sync, pe_sync, lo_sync, hi_sync = self.sync
         lock_ok, lol_event = self._lockdet()
-        frequency, delta, error, target = self._estimate()
+        delta, error, target = self._estimate()
         judge_valid = self._judge_slot()[1]
         judge_within = error <= self._field(0x1, 0, 8)
         judge_above = delta > 0
@@ -280,8 +274,8 @@ class Control:
 
         # sequencer
         nxt = dict(state=state, timer=self.timer, kept_band=self.kept_band, word=self.word,
-                   next_word=self.next_word, request=self.request, hop_second=self.hop_second,
-                   hop_neighbour=self.hop_neighbour, retried=self.retried, search_start=0, lock_restart=0)
+                   request=self.request, hop_second=self.hop_second,
+                   hop_lower=self.hop_lower, retried=self.retried, search_start=0, lock_restart=0)
 
         def to_close():
             nxt.update(state=CLOSE, timer=CLOSE_CYCLES - 1)
@@ -316,37 +310,38 @@ class Control:
             if self.timer != 0:
                 nxt["timer"] = self.timer - 1
             else:
-                nxt["state"] = LOCK_WAIT
+                nxt.update(state=LOCK_WAIT, timer=BLANK_CYCLES)
         elif state in (LOCK_WAIT, LOCKED):
+            if self.timer != 0:
+                nxt["timer"] = self.timer - 1
             if force_search or (lol_event and auto_relock):
                 to_close() if overriding else to_search()
             elif word_changed and handshake_idle:
-                nxt.update(state=HOP, next_word=self.chan_word, hop_second=0)
+                nxt.update(state=HOP, word=self.chan_word, hop_second=0)
             elif lol_event:
                 nxt["state"] = LOCK_WAIT
             elif state == LOCK_WAIT and lock_ok and not self.lock_restart:
                 nxt["state"] = LOCKED
         elif state == HOP:
+            if self.timer != 0:
+                nxt["timer"] = self.timer - 1
             if not self.hop_second:
                 if overriding or judge_within:
-                    nxt.update(word=self.next_word, request=1 - self.request, lock_restart=1, state=LOCK_WAIT)
-                    self.hops.append(("stay", self.kept_band, self.next_word))
+                    nxt.update(request=1 - self.request, lock_restart=1, state=LOCK_WAIT)
+                    self.hops.append(("stay", self.kept_band, self.word))
                 elif (self.kept_band == 15) if judge_above else (self.kept_band == 0):
-                    nxt["word"] = self.next_word
                     to_search()
-                    self.hops.append(("search", self.kept_band, self.next_word))
+                    self.hops.append(("search", self.kept_band, self.word))
                 else:
-                    nxt.update(hop_second=1,
-                               hop_neighbour=(self.kept_band + 1 if judge_above else self.kept_band - 1) & 0xF)
+                    nxt.update(hop_second=1, hop_lower=int(judge_above))
             else:
-                nxt["word"] = self.next_word
                 if judge_valid and judge_within:
-                    nxt["kept_band"] = self.hop_neighbour
+                    nxt["kept_band"] = self._judge_band()
                     to_close()
-                    self.hops.append(("step", self.hop_neighbour, self.next_word))
+                    self.hops.append(("step", self._judge_band(), self.word))
                 else:
                     to_search()
-                    self.hops.append(("search", self.kept_band, self.next_word))
+                    self.hops.append(("search", self.kept_band, self.word))
 
         # band search
         search = dict(phase=self.phase, step=self.step, search_timer=self.search_timer, code=self.code,
@@ -373,7 +368,7 @@ class Control:
                 search["search_timer"] = self.search_timer - 1
         elif self.phase == DECIDE:
             short = self.step < 4
-            faster = delta >= DECISION_LIMIT
+            faster = delta >= 0
             next_code = search_band if faster else self.code
             better = not self.have_best or error < self.best_error
             final_error = error if better else self.best_error
@@ -396,7 +391,7 @@ class Control:
                 search["counted"][slot] = 1
                 search.update(have_best=1, best_error=final_error, best_band=final_band)
                 self.decisions.append(("count", search_band, count, error))
-            if self.step == 0 and (frequency * 8) < target:
+            if self.step == 0 and count < target >> 7:
                 search.update(phase=IDLE, search_fail=1)
                 self.decisions.append(("dead", search_band, count, 0))
             if next_step == 7:
@@ -410,21 +405,20 @@ class Control:
 
         # lock detector
         if not active:
-            detector = dict(clear_run=0, blank=0, tripped=0, history=0)
+            detector = dict(clear_run=0, tripped=0, history=0)
         else:
             clear_run = self.clear_run
             if pe_sync or self.lock_restart:
                 clear_run = 0
             elif clear_run != LOCK_CYCLES:
                 clear_run += 1
-            blank = self.blank + 1 if self.blank != BLANK_CYCLES - 1 else self.blank
             if not (lo_sync or hi_sync):
                 tripped = 0
             elif self.tripped != COMPARATOR_CYCLES:
                 tripped = self.tripped + 1
             else:
                 tripped = self.tripped
-            detector = dict(clear_run=clear_run, blank=blank, tripped=tripped,
+            detector = dict(clear_run=clear_run, tripped=tripped,
                             history=((self.history << 1) | pe_sync) & 0xFFFF)
 
         # synchronisers
@@ -447,9 +441,8 @@ class Control:
         run = self._run()
         pfd_request = self._closed()
         preset_request = self.state in (BIAS, SEARCH, CLOSE, ERROR)
-        ref_count = 0 if self.div_rst else (self.ref_count + 1) & 0x3FF
-        self.ref_count_late = self.ref_count
-        self.ref_count = ref_count
+        self.ref_count = (self.ref_count + 1) & 0x3FF if self.released_late else 0
+        self.released_late = 0 if self.div_rst else 1
         self.gray_sync, self.gray_first = self.gray_first, self.div_gray
         count_clear = self._count_clear()
         self.search_mode = int(self.state == SEARCH)
@@ -473,7 +466,8 @@ class Control:
         self.acknowledge = 0
 
     def _word_mash(self):
-        return self.word_fdiv if self.word_loaded else self.word
+        integer = self.word_fdiv if self.word_loaded else self.word
+        return (integer & ~0xFFFFFF) | (self.word_fdiv & 0xFFFFFF)
 
     def _fdiv_rise(self):
         if not self.count_clear:

@@ -19,7 +19,6 @@ module kasdeg_bandsearch (
     // hop rule, judged against the stored counts
     input  logic        judge,
     input  logic [3:0]  judge_band,
-    input  logic [12:0] judge_target,
     output logic        judge_valid,
     output logic        judge_within,
     output logic        judge_above
@@ -28,9 +27,10 @@ module kasdeg_bandsearch (
     localparam int SETTLE_CYCLES = 4;
     localparam int SYNC_CYCLES   = 3;
 
-    // frequencies are in units of 2^16 channel-word steps (0.488 MHz): 1/16 of a count in a
-    // 256-cycle window and 1/64 of a count in a 64-cycle window
-    localparam logic signed [17:0] DECISION_LIMIT = -18'sd31;
+    // Frequencies are in units of 2^16 channel-word steps (0.488 MHz), 1/16 of a count in a
+    // 256-cycle window. A 64-cycle count is compared with target / 4 less 7, which is the
+    // target less 31 units (15.1 MHz) rounded up to the coarser window's step, so its
+    // centring constant is -1 in place of -8.
 
     typedef enum logic [2:0] {IDLE, SETTLE, RUN, SYNC, DECIDE} phase_t;
 
@@ -41,19 +41,22 @@ module kasdeg_bandsearch (
     logic [9:0]  counts [3];
     logic [2:0]  counted;
     logic [3:0]  best_band;
-    logic [16:0] best_error;
+    logic [8:0]  best_error;
     logic        have_best;
 
     logic        short_window;
     logic [4:0]  neighbour;
     logic [1:0]  slot, judge_slot;
+    logic [4:0]  relative;
     logic [9:0]  selected_count;
-    logic signed [17:0] frequency, delta;
-    logic [16:0] error;
-    logic signed [14:0] target_signed;
+    logic [12:0] goal;
+    logic        coarse;
+    logic signed [15:0] frequency, delta;
+    logic        near;
+    logic [8:0]  error;
     logic        faster, oscillator_dead, better;
     logic [3:0]  next_code, final_band;
-    logic [16:0] final_error;
+    logic [8:0]  final_error;
     logic [2:0]  next_step;
 
     assign short_window = step < 3'd4;
@@ -71,32 +74,29 @@ module kasdeg_bandsearch (
             band = neighbour[3:0];
 
     // stored count of the judged band
-    always_comb begin
-        judge_slot  = 2'd0;
-        judge_valid = 1'b0;
-        for (int index = 0; index < 3; index++)
-            if ({1'b0, judge_band} + 5'd1 == {1'b0, base} + 5'(index) && counted[index]) begin
-                judge_slot  = 2'(index);
-                judge_valid = 1'b1;
-            end
-    end
+    assign relative    = {1'b0, judge_band} - {1'b0, base} + 5'd1;
+    assign judge_slot  = relative[1:0];
+    assign judge_valid = relative < 5'd3 && counted[judge_slot];
 
     // frequency estimate, corrected for the restart latency and centred on half a count
     assign selected_count = judge ? counts[judge_slot] : div_count;
-    assign target_signed  = {2'b00, judge ? judge_target : target};
-    assign frequency      = $signed({4'b0000, selected_count, 4'b0000}) + $signed({12'd0, latency}) - 18'sd8;
-    assign delta          = (!judge && short_window ? frequency <<< 2 : frequency) - 18'(target_signed);
-    assign error          = delta < 0 ? 17'(-delta) : 17'(delta);
+    assign coarse         = !judge && short_window;
+    assign goal           = coarse ? target >> 2 : target;
+    assign frequency      = $signed({2'b00, selected_count, 4'b0000}) + $signed({10'd0, latency})
+                            - (coarse ? 16'sd1 : 16'sd8);
+    assign delta          = frequency - $signed({3'b000, goal});
+    assign near           = delta[15:9] == 7'h00 || (delta[15:9] == 7'h7f && delta[8:0] != 9'h000);
+    assign error          = !near ? 9'h1ff : delta[15] ? -delta[8:0] : delta[8:0];
 
-    assign judge_within = error <= {9'd0, hop_window};
+    assign judge_within = error <= {1'b0, hop_window};
     assign judge_above  = delta > 0;
 
     assign window_run  = phase == RUN;
     assign count_clear = phase == SETTLE || phase == IDLE;
 
     // decision of the current window
-    assign faster      = delta >= DECISION_LIMIT;
-    assign oscillator_dead = (frequency <<< 3) < 18'(target_signed);
+    assign faster          = delta >= 0;
+    assign oscillator_dead = div_count < {4'd0, target[12:7]};
     assign next_code   = faster ? band : code;
     assign better      = !have_best || error < best_error;
     assign final_error = better ? error : best_error;
@@ -178,7 +178,7 @@ module kasdeg_bandsearch (
 
                         if (next_step == 3'd7) begin
                             phase <= IDLE;
-                            if (final_error > {10'd0, reach}) fail <= 1'b1;
+                            if (final_error > {2'd0, reach}) fail <= 1'b1;
                             else                              done <= 1'b1;
                         end
                     end

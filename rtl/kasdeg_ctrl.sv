@@ -36,18 +36,19 @@ module kasdeg_ctrl (
     logic [6:0]  reach;
     logic [5:0]  latency;
     logic [2:0]  state;
-    logic        retried, lol_event, lock_ok, loop_active, lock_restart;
+    logic        retried, lol_event, lock_ok, loop_active, lock_restart, blanked;
 
     logic        search_start, search_done, search_fail, search_run, search_clear;
     logic [3:0]  search_band, judge_band;
     logic        judge, judge_valid, judge_within, judge_above;
 
-    logic [28:0] word, hop_word;
+    logic [28:0] word;
     logic        request, acknowledge, acknowledge_sync;
     logic        preset_request, pfd_request, run, clear_request, search_request;
     logic        count_clear, search_mode, modulator_hold;
 
-    logic [9:0]  div_count, div_gray, gray_sync, ref_count, ref_count_late;
+    logic [9:0]  div_count, div_gray, gray_sync, ref_count;
+    logic        released_late;
     logic [9:0]  edge_difference;
 
     // input synchronisers
@@ -70,8 +71,8 @@ module kasdeg_ctrl (
         .override_enable, .band_override,
         .search_start, .search_done, .search_fail, .search_band, .search_run,
         .search_clear, .judge, .judge_band, .judge_valid, .judge_within, .judge_above,
-        .lock_ok, .lol_event, .loop_active, .lock_restart,
-        .word, .hop_word, .request, .acknowledge(acknowledge_sync),
+        .lock_ok, .lol_event, .loop_active, .blanked, .lock_restart,
+        .word, .request, .acknowledge(acknowledge_sync),
         .bias_enable(bias_en), .preset(preset_request), .pfd_enable(pfd_request), .run, .count_clear(clear_request),
         .search_mode(search_request), .band, .state, .lock, .err, .retried
     );
@@ -81,11 +82,11 @@ module kasdeg_ctrl (
         .hop_window, .div_count,
         .band(search_band), .window_run(search_run), .count_clear(search_clear),
         .done(search_done), .fail(search_fail),
-        .judge, .judge_band, .judge_target(hop_word[28:16]), .judge_valid, .judge_within, .judge_above
+        .judge, .judge_band, .judge_valid, .judge_within, .judge_above
     );
 
     kasdeg_lockdet lockdet (
-        .clk(ref_clk), .rst_n, .active(loop_active), .restart(lock_restart),
+        .clk(ref_clk), .rst_n, .active(loop_active), .restart(lock_restart), .blanked,
         .pe_wide(pe_wide_sync), .vc_lo(vc_lo_sync), .vc_hi(vc_hi_sync), .edge_difference,
         .lock_ok, .lol_event
     );
@@ -120,19 +121,20 @@ module kasdeg_ctrl (
         .clk(ref_clk), .rst_n, .d(div_gray), .q(gray_sync)
     );
 
+    // the reference count trails the capture by one falling edge, like the synchroniser
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            ref_count      <= '0;
-            ref_count_late <= '0;
+            released_late <= 1'b0;
+            ref_count     <= '0;
         end else begin
-            ref_count      <= div_rst ? 10'd0 : ref_count + 10'd1;
-            ref_count_late <= ref_count;
+            released_late <= !div_rst;
+            ref_count     <= released_late ? ref_count + 10'd1 : 10'd0;
         end
 
     always_comb
         for (int index = 0; index < 10; index++) div_count[index] = ^(gray_sync >> index);
 
-    assign edge_difference = ref_count_late - div_count;
+    assign edge_difference = ref_count - div_count;
 
     kasdeg_sync acknowledge_to_ref (
         .clk(ref_clk), .rst_n, .d(acknowledge), .q(acknowledge_sync)
@@ -167,8 +169,9 @@ module kasdeg_ctrl (
     );
 
     // hold-and-toggle handshake
-    // word is held in the reference domain until the toggle comes back, and while the divider
-    // is held the modulator reads it directly
+    // word is held in the reference domain until the toggle comes back. While the divider is
+    // held the modulus comes from its integer part, and the fraction of the first division
+    // cycle after release is zero.
     always_ff @(posedge fdiv or posedge div_rst)
         if (div_rst) begin
             word_loaded <= 1'b0;
@@ -180,7 +183,7 @@ module kasdeg_ctrl (
             acknowledge <= request_sync;
         end
 
-    assign word_mash = word_loaded ? word_fdiv : word;
+    assign word_mash = {word_loaded ? word_fdiv[28:24] : word[28:24], word_fdiv[23:0]};
 
     // the modulator is stopped during the search
     kasdeg_mash mash (

@@ -5,6 +5,7 @@ module kasdeg_lockdet (
     input  logic       rst_n,
     input  logic       active,
     input  logic       restart,
+    input  logic       blanked,
     input  logic       pe_wide,
     input  logic       vc_lo,
     input  logic       vc_hi,
@@ -14,23 +15,15 @@ module kasdeg_lockdet (
 );
 
     localparam int LOCK_CYCLES       = 256;
-    localparam int BLANK_CYCLES      = 128;
     localparam int COMPARATOR_CYCLES = 128;
     localparam int WIDE_OF_16        = 8;
 
     logic [8:0]  clear_run;
-    logic [7:0]  blank;
     logic [7:0]  tripped;
     logic [15:0] history;
     logic [4:0]  wide_count;
-    logic        blanked, difference_zero, difference_large;
+    logic        difference_zero, difference_large;
 
-    always_comb begin
-        wide_count = '0;
-        for (int index = 0; index < 16; index++) wide_count += 5'(history[index]);
-    end
-
-    assign blanked          = blank != 8'(BLANK_CYCLES - 1);
     assign difference_zero  = edge_difference == 10'd0;
     assign difference_large = !difference_zero && edge_difference != 10'd1 && edge_difference != 10'h3ff;
 
@@ -40,25 +33,25 @@ module kasdeg_lockdet (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            clear_run <= '0;
-            blank     <= '0;
-            tripped   <= '0;
-            history   <= '0;
+            clear_run  <= '0;
+            tripped    <= '0;
+            history    <= '0;
+            wide_count <= '0;
         end else if (!active) begin
-            clear_run <= '0;
-            blank     <= '0;
-            tripped   <= '0;
-            history   <= '0;
+            clear_run  <= '0;
+            tripped    <= '0;
+            history    <= '0;
+            wide_count <= '0;
         end else begin
-            if (pe_wide || restart)              clear_run <= '0;
+            if (pe_wide || restart)                clear_run <= '0;
             else if (clear_run != 9'(LOCK_CYCLES)) clear_run <= clear_run + 9'd1;
 
-            if (blanked) blank <= blank + 8'd1;
-
-            if (!(vc_lo || vc_hi))                          tripped <= '0;
+            if (!(vc_lo || vc_hi))                     tripped <= '0;
             else if (tripped != 8'(COMPARATOR_CYCLES)) tripped <= tripped + 8'd1;
 
-            history <= {history[14:0], pe_wide};
+            // wide cycles among the last 16
+            history    <= {history[14:0], pe_wide};
+            wide_count <= wide_count + 5'(pe_wide) - 5'(history[15]);
         end
 
 endmodule

@@ -27,11 +27,11 @@ module kasdeg_seq (
     input  logic        lock_ok,
     input  logic        lol_event,
     output logic        loop_active,
+    output logic        blanked,
     output logic        lock_restart,
 
     // channel word handshake into the fdiv domain
     output logic [28:0] word,
-    output logic [28:0] hop_word,
     output logic        request,
     input  logic        acknowledge,
 
@@ -52,6 +52,7 @@ module kasdeg_seq (
 
     localparam int BIAS_CYCLES  = 128;
     localparam int CLOSE_CYCLES = 32;
+    localparam int BLANK_CYCLES = 127;
 
     typedef enum logic [2:0] {OFF, BIAS, SEARCH, CLOSE, LOCK_WAIT, LOCKED, HOP, ERROR} state_t;
 
@@ -59,7 +60,7 @@ module kasdeg_seq (
     logic [7:0]  timer;
     logic [3:0]  kept_band;
     logic        hop_second;
-    logic [3:0]  hop_neighbour;
+    logic        hop_lower;
     logic        word_changed, handshake_idle, closed;
 
     assign state          = current;
@@ -79,7 +80,8 @@ module kasdeg_seq (
     assign err          = current == ERROR;
 
     assign judge      = current == HOP;
-    assign judge_band = hop_second ? hop_neighbour : kept_band;
+    assign judge_band = !hop_second ? kept_band : hop_lower ? kept_band + 4'd1 : kept_band - 4'd1;
+    assign blanked    = timer != 0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -87,10 +89,9 @@ module kasdeg_seq (
             timer         <= '0;
             kept_band     <= '0;
             word          <= '0;
-            hop_word     <= '0;
             request       <= 1'b0;
             hop_second    <= 1'b0;
-            hop_neighbour <= '0;
+            hop_lower     <= 1'b0;
             retried       <= 1'b0;
             search_start  <= 1'b0;
             lock_restart  <= 1'b0;
@@ -141,13 +142,17 @@ module kasdeg_seq (
                             end
                         end
 
+                    // the timer then counts the blanking of lol after loop close
                     CLOSE:
                         if (timer != 0)
                             timer <= timer - 8'd1;
-                        else
+                        else begin
                             current <= LOCK_WAIT;
+                            timer   <= 8'(BLANK_CYCLES);
+                        end
 
-                    LOCK_WAIT, LOCKED:
+                    LOCK_WAIT, LOCKED: begin
+                        if (timer != 0) timer <= timer - 8'd1;
                         if (force_search || (lol_event && auto_relock)) begin
                             if (override_enable) begin
                                 current <= CLOSE;
@@ -157,34 +162,35 @@ module kasdeg_seq (
                                 search_start <= 1'b1;
                             end
                         end else if (word_changed && handshake_idle) begin
+                            // the fdiv side reads word only on a toggle, so it can take the new
+                            // value before the hop is judged
                             current    <= HOP;
-                            hop_word  <= chan_word;
+                            word       <= chan_word;
                             hop_second <= 1'b0;
                         end else if (lol_event)
                             current <= LOCK_WAIT;
                         else if (current == LOCK_WAIT && lock_ok && !lock_restart)
                             current <= LOCKED;
+                    end
 
-                    HOP:
+                    HOP: begin
+                        if (timer != 0) timer <= timer - 8'd1;
                         if (!hop_second) begin
                             if (override_enable || judge_within) begin
                                 // stay in the band
-                                word         <= hop_word;
                                 request      <= !request;
                                 lock_restart <= 1'b1;
                                 current      <= LOCK_WAIT;
                             end else if (judge_above ? kept_band == 4'd15 : kept_band == 4'd0) begin
-                                word         <= hop_word;
                                 current      <= SEARCH;
                                 search_start <= 1'b1;
                             end else begin
                                 hop_second    <= 1'b1;
-                                hop_neighbour <= judge_above ? kept_band + 4'd1 : kept_band - 4'd1;
+                                hop_lower     <= judge_above;
                             end
                         end else begin
-                            word <= hop_word;
                             if (judge_valid && judge_within) begin
-                                kept_band <= hop_neighbour;
+                                kept_band <= judge_band;
                                 current   <= CLOSE;
                                 timer     <= 8'(CLOSE_CYCLES - 1);
                             end else begin
@@ -192,6 +198,7 @@ module kasdeg_seq (
                                 search_start <= 1'b1;
                             end
                         end
+                    end
 
                     ERROR: ;
 

@@ -165,7 +165,12 @@ def test_modulator_sequence_in_lock():
     _, record = cold_lock(28.2, stop_s=12e-6)
     start = max(index for index, event in enumerate(record) if event[9]["div_reset"]) + 1
     rows = [event[9] for event in record[start:] if event[0] == 2]
-    reference = mash.sequence(word, len(rows))
+    # the first clock after release adds no fraction, because the word reaches the fdiv side on it
+    modulator = mash.Mash()
+    reference = []
+    for index in range(len(rows)):
+        modulator.clock(word if index else word & ~mash.MASK)
+        reference.append((modulator.modulus_bits(word), modulator.residue))
     assert [row["modulus"] - 16 for row in rows] == [bits for bits, _ in reference]
     # the cancellation word trails the modulator by one clock and has the opposite sign
     assert [row["dac_word"] for row in rows[1:]] == [-residue for _, residue in reference[:-1]]
