@@ -126,7 +126,8 @@ def main(argv):
         print(f"bench {bench} failed: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():
-        print(f"{key} = {value:.6g}")
+        for item in (value if isinstance(value, (list, tuple)) else [value]):
+            print(f"{key} = {item:.6g}")
     return 0
 
 

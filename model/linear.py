@@ -26,8 +26,9 @@ def loop_delay_s(params):
     return 0.5 / params.ref_hz + params.div_delay_s
 
 
-def open_loop(params, band, vctrl_v, n_div, icp_code=2, gain_scale=1.0, c1_scale=1.0):
-    kvco = Oscillator(params.osc_v, params.osc_hz).slope(band, vctrl_v)
+def open_loop(params, band, vctrl_v, n_div, icp_code=2, gain_scale=1.0, c1_scale=1.0, oscillator=None):
+    oscillator = oscillator or Oscillator(params.osc_v, params.osc_hz)
+    kvco = oscillator.slope(band, vctrl_v)
     icp = params.icp_at(vctrl_v, icp_code) * gain_scale
     delay = loop_delay_s(params)
 
@@ -40,9 +41,9 @@ def open_loop(params, band, vctrl_v, n_div, icp_code=2, gain_scale=1.0, c1_scale
     return gain
 
 
-def crossover(params, band, vctrl_v, n_div, icp_code=2, gain_scale=1.0, c1_scale=1.0):
+def crossover(params, band, vctrl_v, n_div, icp_code=2, gain_scale=1.0, c1_scale=1.0, oscillator=None):
     """Unity-gain frequency and phase margin of the open loop."""
-    gain = open_loop(params, band, vctrl_v, n_div, icp_code, gain_scale, c1_scale)
+    gain = open_loop(params, band, vctrl_v, n_div, icp_code, gain_scale, c1_scale, oscillator)
     if gain.kvco_hz_per_v <= 0:
         raise ValueError(f"band {band} has no positive slope at {vctrl_v} V")
 
@@ -60,3 +61,53 @@ def crossover(params, band, vctrl_v, n_div, icp_code=2, gain_scale=1.0, c1_scale
     while phase <= -360:
         phase += 360
     return float(crossing), float(180 + phase)
+
+
+def lock_voltage(oscillator, band, freq_hz, low_v=0.0, high_v=1.2):
+    """Control voltage at which BAND runs at FREQ_HZ, or None outside LOW_V to HIGH_V."""
+    below = oscillator.frequency(band, low_v) - freq_hz
+    above = oscillator.frequency(band, high_v) - freq_hz
+    if below > 0 or above < 0:
+        return None
+    return brentq(lambda volts: oscillator.frequency(band, volts) - freq_hz, low_v, high_v, xtol=1e-9)
+
+
+def lock_points(params, channels_hz, window_hz, count_error_hz):
+    """(band, channel) pairs the loop can lock at: the bands the search can keep for each channel,
+    and every band whose hop window, widened by the count's error, holds it."""
+    oscillator = Oscillator(params.osc_v, params.osc_hz)
+    bands = params.measured_bands
+    centres = {band: oscillator.frequency(band, params.search_point_v) for band in bands}
+    points = set()
+    for freq in channels_hz:
+        distance = {band: abs(centres[band] - freq) for band in bands}
+        nearest = min(distance.values())
+        for band in bands:
+            if distance[band] <= nearest + 2 * count_error_hz or distance[band] <= window_hz + count_error_hz:
+                points.add((band, float(freq)))
+    return sorted(points)
+
+
+def sweep(params, points, icp_code=2):
+    """Crossover and margin at each lock point, with its band's local slope; unreachable points apart."""
+    oscillator = Oscillator(params.osc_v, params.osc_hz)
+    found, unreachable = [], []
+    for band, freq in points:
+        volts = lock_voltage(oscillator, band, freq)
+        if volts is None:
+            unreachable.append((band, freq))
+            continue
+        n_div = freq / params.ref_hz
+        bandwidth, margin = crossover(params, band, volts, n_div, icp_code, oscillator=oscillator)
+        found.append({"band": band, "freq_hz": freq, "vctrl_v": volts, "n_div": n_div,
+                      "bandwidth_hz": bandwidth, "margin_deg": margin})
+    return found, unreachable
+
+
+def extremes(found):
+    """The lock points of lowest and highest bandwidth and of lowest margin."""
+    if not found:
+        raise ValueError("no lock point")
+    return {"lowest": min(found, key=lambda point: point["bandwidth_hz"]),
+            "highest": max(found, key=lambda point: point["bandwidth_hz"]),
+            "margin": min(found, key=lambda point: point["margin_deg"])}

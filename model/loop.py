@@ -26,6 +26,9 @@ class Oscillator:
         self.volts = [float(v) for v in volts]
         self.bands = []
         for curve in freq:
+            if curve is None:
+                self.bands.append(None)
+                continue
             shape = PchipInterpolator(self.volts, curve)
             slope = shape.derivative()
             self.bands.append({
@@ -34,8 +37,14 @@ class Oscillator:
                 "slopes": (float(slope(self.volts[0])), float(slope(self.volts[-1]))),
             })
 
-    def frequency(self, band, vctrl):
+    def _curve(self, band):
         curve = self.bands[band]
+        if curve is None:
+            raise ValueError(f"band {band} was not measured")
+        return curve
+
+    def frequency(self, band, vctrl):
+        curve = self._curve(band)
         if vctrl <= self.volts[0]:
             return curve["ends"][0] + curve["slopes"][0] * (vctrl - self.volts[0])
         if vctrl >= self.volts[-1]:
@@ -46,7 +55,7 @@ class Oscillator:
         return ((a * x + b) * x + c) * x + d
 
     def slope(self, band, vctrl):
-        curve = self.bands[band]
+        curve = self._curve(band)
         if vctrl <= self.volts[0]:
             return curve["slopes"][0]
         if vctrl >= self.volts[-1]:

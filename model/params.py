@@ -102,16 +102,23 @@ class Params:
             raise ParamsError("pump currents are magnitudes and must not be negative")
 
         volts = np.asarray(self.osc_v, dtype=float)
-        freq = np.asarray(self.osc_hz, dtype=float)
-        if volts.ndim != 1 or volts.size < LEAST_POINTS:
-            raise ParamsError(f"the oscillator needs {LEAST_POINTS} or more control voltages")
-        if freq.shape != (BANDS, volts.size):
-            raise ParamsError(f"the oscillator needs {BANDS} bands of {volts.size} frequencies")
-        if np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
-            raise ParamsError("oscillator voltages must increase and its frequencies be positive")
-        if np.any(np.diff(freq, axis=1) <= 0):
-            bad = sorted({int(band) for band in np.nonzero(np.any(np.diff(freq, axis=1) <= 0, axis=1))[0]})
-            raise ParamsError(f"the frequency of band {bad} does not rise with vctrl")
+        if volts.ndim != 1 or volts.size < LEAST_POINTS or np.any(np.diff(volts) <= 0):
+            raise ParamsError(f"the oscillator needs {LEAST_POINTS} or more rising control voltages")
+        if not isinstance(self.osc_hz, list) or len(self.osc_hz) != BANDS:
+            raise ParamsError(f"the oscillator needs a curve, or null, for each of {BANDS} bands")
+        measured = [band for band, curve in enumerate(self.osc_hz) if curve is not None]
+        if not measured:
+            raise ParamsError("no band of the oscillator is measured")
+        for band in measured:
+            freq = np.asarray(self.osc_hz[band], dtype=float)
+            if freq.shape != volts.shape or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+                raise ParamsError(f"band {band} needs {volts.size} positive frequencies")
+            if np.any(np.diff(freq) <= 0):
+                raise ParamsError(f"the frequency of band [{band}] does not rise with vctrl")
+
+    @property
+    def measured_bands(self):
+        return [band for band, curve in enumerate(self.osc_hz) if curve is not None]
 
     def icp_a(self, code=None):
         """Mean of up and down at the search point, scaled to CODE; a leg of 100 uA is always on."""

@@ -53,3 +53,18 @@ def test_param_override_must_find_its_line(tmp_path, monkeypatch):
     run = bench.Run(tmp_path / "run", header=header, netlist=header)
     with pytest.raises(bench.BenchError):
         run.simulate("loop/vco_preset.sp", params={"no_such_parameter": 1})
+
+
+def test_a_list_prints_every_value_under_one_name(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "benches" / "listed.py"
+    script.parent.mkdir()
+    script.write_text("def main(run):\n    return {'bandwidth_mhz': [1.2, 2.7], 'margin_deg': 51.0}\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert bench.main(["bench", "listed"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["bandwidth_mhz = 1.2", "bandwidth_mhz = 2.7", "margin_deg = 51"]

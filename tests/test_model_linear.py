@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model.linear import crossover, filter_impedance, open_loop
+from model.loop import Oscillator
 from model.params import default_typ
 from tests.model_cases import linear_loop
 
@@ -63,3 +64,27 @@ def test_local_slope_is_taken_at_the_lock_point():
     assert middle == pytest.approx(113e6 * (3.52 / 3.52) ** 0, rel=0.1)
     assert edge < 0.7 * middle
     assert crossover(params, 8, 0.3, N_DIV)[0] < 0.75 * crossover(params, 8, 0.6, N_DIV)[0]
+
+
+def test_extremes_pick_in_either_order():
+    from model.linear import extremes
+    first = {"bandwidth_hz": 1.2e6, "margin_deg": 55.0}
+    second = {"bandwidth_hz": 2.7e6, "margin_deg": 49.0}
+    for order in ([first, second], [second, first]):
+        found = extremes(order)
+        assert found["lowest"] is first and found["highest"] is second and found["margin"] is second
+    with pytest.raises(ValueError):
+        extremes([])
+
+
+def test_sweep_sets_apart_a_channel_the_band_cannot_reach():
+    from model.linear import lock_points, sweep
+    params = default_typ()
+    top = params.osc_hz[0][-1]
+    points = lock_points(params, [3.5e9, top * 1.05], window_hz=14e6, count_error_hz=4e6)
+    found, unreachable = sweep(params, points)
+    assert found and all(point["freq_hz"] == 3.5e9 for point in found)
+    assert unreachable == [(0, top * 1.05)]
+    oscillator = Oscillator(params.osc_v, params.osc_hz)
+    for point in found:
+        assert oscillator.frequency(point["band"], point["vctrl_v"]) == pytest.approx(3.5e9, rel=1e-9)
