@@ -61,12 +61,12 @@ def main():
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="kasdeg_ctrl", build_dir=folder / "sim", build_args=["-g2012"],
                  always=True, timescale=("1ns", "1ps"))
-    sys.path.insert(0, str(ROOT))
-    sys.path.insert(0, str(ROOT / "benches"))
+    cases = ROOT / "benches" / "logic"
+    sys.path[:0] = [str(ROOT), str(cases)]
     junit = runner.test(hdl_toplevel="kasdeg_ctrl", test_module="logic_cases", build_dir=folder / "sim",
                         test_dir=folder, seed=1,
                         extra_env={"LOGIC_RECORD": str(record), "PYTHONPATH": os.pathsep.join(
-                            [str(ROOT), str(ROOT / "benches"), os.environ.get("PYTHONPATH", "")])})
+                            [str(ROOT), str(cases), os.environ.get("PYTHONPATH", "")])})
 
     records = results(record)
     broken = crashed(junit)

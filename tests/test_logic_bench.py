@@ -1,17 +1,25 @@
+import importlib.util
 import json
 import math
 import pathlib
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from kasdeg import mash
+from model.control import PLANT_KEYS
 
-import logic  # noqa: E402
-import logic_cases  # noqa: E402
-from kasdeg import mash  # noqa: E402
-from model.control import PLANT_KEYS  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+logic = load("logic_bench", ROOT / "benches/logic.py")
+logic_cases = load("logic_cases", ROOT / "benches/logic/logic_cases.py")
 
 N = 28.2
 

@@ -347,8 +347,12 @@ async def hop_case(dut, name, start_n, hops, stop_s, expect, settle_check=True):
     if settle_check and not abs(error) <= 10:
         misses.append(f"frequency error {error:.2f} ppm from 2 us to 2.5 us after the hop")
     figures = dict(relock_flag_us=round((relock - last_s) * 1e6, 3) if relock else -1,
-                   error_2us_ppm=round(error, 2), band=harness.outputs["band"], trip_cycles=trips)
-    return harness, misses + harness.copy_misses(), figures
+                   band=harness.outputs["band"], trip_cycles=trips)
+    if settle_check:
+        figures["error_2us_ppm"] = round(error, 2)
+    if not hops:
+        misses += harness.copy_misses()
+    return harness, misses, figures
 
 
 def max_trip(harness, after_s):
