@@ -63,13 +63,19 @@ def main():
                  always=True, timescale=("1ns", "1ps"))
     cases = ROOT / "benches" / "logic"
     sys.path[:0] = [str(ROOT), str(cases)]
+    log = folder / "sim.log"
     junit = runner.test(hdl_toplevel="kasdeg_ctrl", test_module="logic_cases", build_dir=folder / "sim",
-                        test_dir=folder, seed=1,
+                        test_dir=folder, seed=1, log_file=log,
                         extra_env={"LOGIC_RECORD": str(record), "PYTHONPATH": os.pathsep.join(
                             [str(ROOT), str(cases), os.environ.get("PYTHONPATH", "")])})
 
     records = results(record)
     broken = crashed(junit)
+    if not log.is_file():
+        raise LogicBenchError("the simulator left no log")
+    saturated = [line for line in log.read_text().splitlines() if "cancellation word saturated" in line]
+    if saturated:
+        print(f"miss: the DAC assertion fired {len(saturated)} times, first: {saturated[0]}", file=sys.stderr)
     for entry in records:
         for miss in entry["misses"]:
             print(f"miss: {entry['case']}: {miss}", file=sys.stderr)
@@ -78,7 +84,7 @@ def main():
     reset = [entry for entry in records if entry["case"] == "reset"]
     if len(reset) != 1 or "unknowns" not in reset[0].get("figures", {}):
         raise LogicBenchError("the reset test left no count")
-    print(f"failures = {sum(1 for entry in records if entry['misses'])}")
+    print(f"failures = {sum(1 for entry in records if entry['misses']) + (1 if saturated else 0)}")
     print(f"cases = {len(records)}")
     print(f"reset_unknowns = {reset[0]['figures']['unknowns']}")
     # the figures stand printed for the log, but a crashed case voids the run

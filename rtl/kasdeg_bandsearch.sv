@@ -45,7 +45,7 @@ module kasdeg_bandsearch (
     logic        have_best;
 
     logic        short_window;
-    logic [4:0]  neighbour;
+    logic [3:0]  neighbour;
     logic [1:0]  slot, judge_slot;
     logic [4:0]  relative;
     logic [9:0]  selected_count;
@@ -63,7 +63,7 @@ module kasdeg_bandsearch (
     assign slot         = 2'(step - 3'd4);
 
     // band of the current step
-    assign neighbour        = {1'b0, code} + 5'(slot) - 5'd1;
+    assign neighbour = code + 4'(slot) - 4'd1;
 
     always_comb
         if (phase == IDLE)
@@ -71,7 +71,7 @@ module kasdeg_bandsearch (
         else if (short_window)
             band = code | (4'b1000 >> step);
         else
-            band = neighbour[3:0];
+            band = neighbour;
 
     // stored count of the judged band
     assign relative    = {1'b0, judge_band} - {1'b0, base} + 5'd1;
@@ -97,10 +97,10 @@ module kasdeg_bandsearch (
     // decision of the current window
     assign faster          = delta >= 0;
     assign oscillator_dead = div_count < {4'd0, target[12:7]};
-    assign next_code   = faster ? band : code;
-    assign better      = !have_best || error < best_error;
-    assign final_error = better ? error : best_error;
-    assign final_band  = better ? band : best_band;
+    assign next_code       = faster ? band : code;
+    assign better          = !have_best || error < best_error;
+    assign final_error     = better ? error : best_error;
+    assign final_band      = better ? band : best_band;
 
     // neighbours beyond the ends of the bank are skipped
     always_comb begin

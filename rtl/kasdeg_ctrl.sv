@@ -92,11 +92,10 @@ module kasdeg_ctrl (
     );
 
     // divider release and detector enable
-    // Timing exception: these flops run on the falling edge of ref_clk, so div_rst is released
-    // half a reference period after the rising edge (the design asks for about 2.5 ns). The
-    // divider's first edge then lands 1.2 to 1.5 ns after the next rising edge, and the detector,
-    // enabled on the same falling edge, sees both first edges. The paths from the rising-edge
-    // logic into these flops are half-cycle paths.
+    // Timing exception: these flops run on the falling edge of ref_clk. div_rst is released 4 ns
+    // after the rising edge and the divider's first edge lands 1.2 to 1.5 ns after the next one,
+    // so the detector, enabled on the same falling edge, sees both first edges. The paths from
+    // the rising-edge logic into these flops are half-cycle paths.
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             div_rst        <= 1'b1;
