@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -7,6 +8,8 @@ import pytest
 from kasdeg import mash
 from model import control
 from model.control import Control
+from model.loop import Loop
+from model.params import default_typ
 from tests.toy_plant import ToyPlant, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -39,8 +42,9 @@ def replay(binary, tmp_path, record):
     events.write_text("".join(" ".join(str(value) for value in row[:9]) + "\n" for row in record))
     result = subprocess.run(["vvp", "-n", str(binary), f"+events={events}"], check=True, capture_output=True,
                             text=True)
-    rows = [line.split() for line in result.stdout.splitlines() if line and not line.startswith(("VCD", "/"))]
-    return [[int(value) for value in row[:12]] for row in rows]
+    assert "saturated" not in result.stdout + result.stderr
+    rows = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"[-0-9xXzZ ]+", line)]
+    return [[int(value) if value.lstrip("-").isdigit() else None for value in row[:12]] for row in rows]
 
 
 def compare(binary, tmp_path, record):
@@ -181,3 +185,35 @@ def test_rtl_matches_copy_register_writes(replay_binary, tmp_path):
     ctrl, record = cold_lock(28.2, stop_s=1.0e-6, actions=actions)
     assert ctrl.read(0x0) == 0x25 and ctrl.read(0x1) == 40 and ctrl.outputs()["icp_code"] == 5
     compare(replay_binary, tmp_path, record)
+
+
+# gate level
+
+@pytest.fixture(scope="module")
+def gate_binary(tmp_path_factory):
+    for tool in ("yosys", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder = tmp_path_factory.mktemp("gate")
+    netlist = folder / "kasdeg_ctrl_gates.v"
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    subprocess.run(["yosys", "-q", "-p", f"read_verilog -sv {sources}; synth -top kasdeg_ctrl -flatten; "
+                    f"opt_clean; write_verilog -noattr {netlist}"], check=True, capture_output=True)
+    binary = folder / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "ctrl_replay_tb",
+                    str(ROOT / "tests/cases/ctrl_replay_tb.sv"), str(netlist)], check=True)
+    return binary
+
+
+@pytest.mark.parametrize("skew_ns", [-0.6, -0.3, 0.0, 0.3, 0.6])
+def test_gate_level_hop_27_99_to_28_01(gate_binary, tmp_path, skew_ns):
+    # the synthesised netlist, with the divider skewed against the reference, takes the hop whole
+    ctrl = Control()
+    ctrl.set_inputs(enable=True, chan_word=mash.channel_word(27.99))
+    plant = Loop(default_typ(), seed=1)
+    record = []
+    run(ctrl, plant, 14.5e-6, [(13e-6, hop_to(28.01))], record, fdiv_skew_s=skew_ns * 1e-9, skew_from_s=11e-6)
+    assert [hop[0] for hop in ctrl.hops] == ["stay"]
+    moduli = {event[9]["modulus"] for event in record if event[0] == 2 and event[9]["pfd_enable"]}
+    assert moduli <= set(range(26, 31))
+    compare(gate_binary, tmp_path, record)

@@ -2,6 +2,8 @@
 
 import heapq
 
+from model.control import PLANT_KEYS
+
 REF_PERIOD_S = 8e-9
 KINDS = ("ref_rise", "ref_fall", "fdiv_rise", "fdiv_fall")
 
@@ -71,21 +73,33 @@ class ToyPlant:
         return time_s, kind
 
 
-def run(control, plant, stop_s, actions=(), record=None):
-    """Drive control and plant together; actions are (time_s, callable(control)) in order."""
+def run(control, plant, stop_s, actions=(), record=None, fdiv_skew_s=0.0, skew_from_s=0.0):
+    """Drive control and plant together; actions are (time_s, callable(control)) in order.
+
+    A positive FDIV_SKEW_S delays the divider's edges to the logic, a negative one the reference's,
+    from SKEW_FROM_S on, as the logic bench does.
+    """
     pending = list(actions)
-    keys = ("osc_enable", "band", "preset", "pfd_enable", "div_reset", "modulus", "dac_word", "icp_code")
+    queue = []
+    order = 0
     while plant.time_s < stop_s:
-        while pending and pending[0][0] <= plant.time_s:
-            pending.pop(0)[1](control)
         t, kind = plant.advance()
-        control.set_inputs(pe_wide=plant.pe_wide, vc_lo=plant.vc_lo, vc_hi=plant.vc_hi)
-        if record is not None:
-            record.append((KINDS.index(kind), int(control.enable), control.chan_word, int(control.pe_wide),
-                           int(control.vc_lo), int(control.vc_hi), int(control.reg_we), control.reg_addr,
-                           control.reg_wdata))
-        control.clock(kind)
-        outputs = control.outputs()
-        plant.set_controls(**{key: outputs[key] for key in keys})
-        if record is not None:
-            record[-1] = record[-1] + (outputs,)
+        delay = 0.0
+        if t >= skew_from_s:
+            delay = max(fdiv_skew_s, 0.0) if kind.startswith("fdiv") else max(-fdiv_skew_s, 0.0)
+        heapq.heappush(queue, (t + delay, order, kind))
+        order += 1
+        while queue and queue[0][0] <= t:
+            edge_s, _, edge = heapq.heappop(queue)
+            while pending and pending[0][0] <= edge_s:
+                pending.pop(0)[1](control)
+            control.set_inputs(pe_wide=plant.pe_wide, vc_lo=plant.vc_lo, vc_hi=plant.vc_hi)
+            if record is not None:
+                record.append((KINDS.index(edge), int(control.enable), control.chan_word, int(control.pe_wide),
+                               int(control.vc_lo), int(control.vc_hi), int(control.reg_we), control.reg_addr,
+                               control.reg_wdata))
+            control.clock(edge)
+            outputs = control.outputs()
+            plant.set_controls(**{key: outputs[key] for key in PLANT_KEYS})
+            if record is not None:
+                record[-1] = record[-1] + (outputs,)
