@@ -101,7 +101,7 @@ def test_predicted_estimate_matches_the_search():
 
 
 def test_worst_rounding_bands_bracket_every_band():
-    params = logic_cases.typical()
+    params = logic_cases.default_typ()
     high, low = logic_cases.worst_rounding_bands(params)
     roundings = []
     for band in range(16):

@@ -3,6 +3,7 @@
 import heapq
 import json
 import os
+import statistics
 
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
@@ -16,11 +17,7 @@ from model.params import default_typ
 REF_PERIOD_S = 8e-9
 OUTPUTS = ("reg_rdata", "lock", "lol", "err", "band", "bias_en", "preset", "pfd_en", "div_rst", "p", "dac", "icp",
            "dac_trim")
-SEARCHING, LOCK_WAIT, LOCKED, ERROR = 2, 4, 5, 7
-
-
-def typical():
-    return default_typ()
+LOCK_WAIT = 4
 
 
 def record(case, misses, figures=None):
@@ -39,7 +36,7 @@ class DeadOscillator(Loop):
 class Harness:
     def __init__(self, dut, n=28.2, params=None, plant_class=Loop, ref_phase_s=0.0, fdiv_skew_s=0.0, skew_from_s=11e-6):
         self.dut = dut
-        self.params = params or typical()
+        self.params = params or default_typ()
         self.plant = plant_class(self.params, ref_phase_s=ref_phase_s, seed=1)
         self.copy = Control()
         self.n = n
@@ -218,7 +215,7 @@ class Harness:
         return []
 
 
-LOCK_COLUMN, LOL_COLUMN, ERR_COLUMN, STATE_COLUMN, BAND_COLUMN = 3, 4, 5, 1, 2
+STATE_COLUMN, LOCK_COLUMN, LOL_COLUMN, ERR_COLUMN = 1, 3, 4, 5
 
 
 async def cold_lock(dut, n, ref_phase_s=0.0, stop_s=15.2e-6, **options):
@@ -376,9 +373,10 @@ async def railed_band(dut):
     The model's bands overlap enough that both neighbours of band 7 reach 3.525 GHz inside the
     comparators' window, so the nearest band on each side that cannot reach it is forced.
     """
-    params = typical()
+    params = default_typ()
     probe = Harness(dut, n=28.2, params=params)
-    right = 7
+    search_point = [probe.plant.oscillator.frequency(band, params.search_point_v) for band in range(16)]
+    right = min(range(16), key=lambda band: abs(search_point[band] - 28.2 * 125e6))
     misses, figures = [], {}
     for side in (-1, 1):
         band = right + side
@@ -419,7 +417,7 @@ async def right_band_no_lol(dut):
 @cocotb.test()
 async def hops_about_mid_rail(dut):
     """DR-3: 20 MHz hops to both sides of the band's centre stay in the band."""
-    params = typical()
+    params = default_typ()
     estimate, _ = predicted_estimate(params, 7)
     below, above = n_of(estimate - 10e6), n_of(estimate + 10e6)
     harness, misses, figures = await hop_case(dut, "hops_about_mid_rail", 28.2,
@@ -445,7 +443,7 @@ def worst_rounding_bands(params):
 @cocotb.test()
 async def hops_to_window_edge(dut):
     """RV-16: hops to the hop window's edge, on the side where the count's rounding makes them longest."""
-    params = typical()
+    params = default_typ()
     window_hz = unit_hz(register_resets()[0x1])
     high, low = worst_rounding_bands(params)
     misses, figures = [], {}
@@ -455,6 +453,10 @@ async def hops_to_window_edge(dut):
         harness, band_misses, band_figures = await hop_case(dut, label, start, [(13e-6, target)], 17e-6, ["stay"])
         if harness.copy.kept_band != band and not band_misses:
             band_misses.append(f"cold lock kept band {harness.copy.kept_band}, not {band}")
+        # the hop is at the window's edge only if the logic's own count gives the same estimate
+        if band_estimate(harness, band) != estimate:
+            band_misses.append(f"band {band}: the logic's estimate {band_estimate(harness, band)} Hz, "
+                               f"the bench's {estimate} Hz")
         misses += [f"{label}: {miss}" for miss in band_misses]
         figures.update({f"{label}_{key}": value for key, value in band_figures.items()})
         figures[f"{label}_rounding_mhz"] = round(rounding / 1e6, 2)
@@ -464,7 +466,7 @@ async def hops_to_window_edge(dut):
 @cocotb.test()
 async def hop_to_neighbour(dut):
     """Second review, case 4: a hop beyond the window steps to the neighbour counted in the latest search."""
-    params = typical()
+    params = default_typ()
     estimate, _ = predicted_estimate(params, 6)
     harness, misses, figures = await hop_case(dut, "hop_to_neighbour", 28.2, [(13e-6, n_of(estimate))], 26e-6,
                                               ["step"], settle_check=False)
@@ -476,7 +478,7 @@ async def hop_to_neighbour(dut):
 @cocotb.test()
 async def two_hops_in_relock(dut):
     """DR-3: two 15 MHz hops during a relock are each judged against the band, not the last word."""
-    params = typical()
+    params = default_typ()
     estimate, _ = predicted_estimate(params, 7)
     first, second = n_of(estimate + 8e6), n_of(estimate + 23e6)
     harness, misses, figures = await hop_case(dut, "two_hops_in_relock", n_of(estimate - 7e6),
@@ -500,7 +502,7 @@ async def two_hops_in_relock(dut):
 @cocotb.test()
 async def midway_between_bands(dut):
     """Second review, case 3: a channel midway between two bands locks with lol clear."""
-    params = typical()
+    params = default_typ()
     probe = Loop(params).oscillator
     middle = 0.5 * (probe.frequency(6, params.search_point_v) + probe.frequency(7, params.search_point_v))
     harness = await cold_lock(dut, n_of(middle), stop_s=45e-6)
@@ -642,7 +644,7 @@ async def detector_enable_order(dut):
     harness.watchers.append(watch)
     harness.enable(0.0)
     await harness.run(13e-6)
-    misses = []
+    misses, figures = [], {}
     on, release = edges["pfd_on"], edges["release"]
     if on is None or release is None:
         misses.append("loop close not seen")
@@ -656,16 +658,14 @@ async def detector_enable_order(dut):
             misses.append("divider released before the PFD was enabled")
         if not first_fdiv > on:
             misses.append("first divider edge before the PFD was enabled")
-        record_figures = dict(enable_after_ref_ns=round((on - before) * 1e9, 3),
-                              first_fdiv_after_next_ref_ns=round((first_fdiv - after) * 1e9, 3))
-    record("detector_enable_order", misses + cold_lock_misses(harness, 13e-6)[:0] + harness.copy_misses(),
-           record_figures if on is not None and release is not None else {})
+        figures = dict(enable_after_ref_ns=round((on - before) * 1e9, 3),
+                       first_fdiv_after_next_ref_ns=round((first_fdiv - after) * 1e9, 3))
+    record("detector_enable_order", misses + harness.copy_misses(), figures)
 
 
 @cocotb.test()
 async def cancellation_ripple(dut):
     """The cancellation word lowers the modulator's ripple on vctrl at N = 28.2."""
-    import statistics
     ripple = {}
     misses = []
     for enabled in (1, 0):
