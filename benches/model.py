@@ -7,9 +7,9 @@ from kasdeg import mash
 from kasdeg.bench import BenchError
 from model.control import register_resets
 from model.fit import FitError, measure_corner
-from model.linear import extremes, lock_points, open_loop, sweep
+from model.linear import extremes, lock_points, lock_voltage, open_loop, sweep
 from model.loop import Oscillator
-from model.simulate import cold_lock, relock
+from model.simulate import cold_lock, relock, window_errors
 
 N_LOW, N_HIGH = 27.6, 28.8
 CHANNEL_STEP_HZ = 1e6
@@ -17,6 +17,9 @@ COUNT_ERROR_HZ = 4e6
 COLD_CHANNELS = 200
 SEED = 1
 JITTER_CHANNEL = 28.2037
+CLOSE_DELAYS_S = [k * 1e-9 for k in range(8)]
+FIT_WINDOWS_NS = (250, 500, 1000, 1500)
+CANCEL_BIT = 1 << 6
 
 
 def cpu_seconds():
@@ -80,6 +83,21 @@ def cold_lock_figures(params):
     return figures
 
 
+def close_phase_figures(params, oscillator):
+    """Cold locks at 0.85 of the way to the middle between bands, the loop closed 0 to 7 ns late."""
+    centres = sorted(oscillator.frequency(band, params.search_point_v) for band in params.measured_bands)
+    middle = N_LOW * params.ref_hz + 0.5 * (N_HIGH - N_LOW) * params.ref_hz
+    below = max(f for f in centres if f <= middle)
+    above = min(f for f in centres if f > middle)
+    worst = 0.0
+    for freq in (below + 0.85 * 0.5 * (above - below), above - 0.85 * 0.5 * (above - below)):
+        for delay in CLOSE_DELAYS_S:
+            result = cold_lock(params, round(freq / params.ref_hz * (1 << mash.FRACTION_BITS)), seed=SEED,
+                               close_delay_s=delay)
+            worst = max(worst, np.inf if result["lock_s"] is None else result["lock_s"])
+    return {"close_phase_lock_us": 40.0 if not np.isfinite(worst) else worst * 1e6}
+
+
 def keepable_bands(params, oscillator, reach_hz):
     centres = {band: oscillator.frequency(band, params.search_point_v) for band in params.measured_bands}
     bands = set()
@@ -91,11 +109,14 @@ def keepable_bands(params, oscillator, reach_hz):
 
 
 def relock_figures(params, bands):
-    worst, lol, skipped = None, 0, 0
+    worst, lol, not_kept, outside = None, 0, 0, 0
     for band in bands:
         result = relock(params, band, seed=SEED, n_range=(N_LOW, N_HIGH))
+        if result is None:
+            not_kept += 1
+            continue
         if not result:
-            skipped += 1
+            outside += 1
             continue
         for direction, hop in result.items():
             lol += hop["lol"]
@@ -109,19 +130,29 @@ def relock_figures(params, bands):
         "relock_worst_band": worst[1],
         "relock_worst_up": int(worst[2] == "up"),
         "relock_worst_n": worst[3],
-        "relock_bands": len(bands) - skipped,
-        "relock_bands_skipped": skipped,
+        "relock_bands": len(bands) - not_kept - outside,
+        "relock_bands_not_kept": not_kept,
+        "relock_bands_outside": outside,
         "relock_lol": lol,
     }
 
 
-def noise_figures(run, params):
+def noise_figures(run, params, oscillator):
+    """Jitter at a fractional channel's lock point, in its nearest band; nothing without the estimate."""
     try:
         from model.noise import jitter_estimate
     except ImportError:
         return {}
-    result = jitter_estimate(run, params, open_loop, mash.channel_word(JITTER_CHANNEL))
-    return {key: float(value) for key, value in result.items() if np.ndim(value) == 0}
+    freq = JITTER_CHANNEL * params.ref_hz
+    band = min(params.measured_bands, key=lambda code: abs(oscillator.frequency(code, params.search_point_v) - freq))
+    volts = lock_voltage(oscillator, band, freq)
+    if volts is None:
+        raise BenchError(f"band {band} cannot reach N = {JITTER_CHANNEL}")
+    gain = open_loop(params, band, volts, JITTER_CHANNEL, oscillator=oscillator)
+    result = jitter_estimate(run, params, gain, mash.channel_word(JITTER_CHANNEL))
+    figures = {key: float(value) for key, value in result.items() if np.ndim(value) == 0}
+    figures.update(jitter_band=band, jitter_vctrl_v=volts)
+    return figures
 
 
 def main(run):
@@ -155,8 +186,17 @@ def main(run):
     }
     figures.update(bandwidth_figures(params, window_hz))
     figures.update(cold_lock_figures(params))
+    figures.update(close_phase_figures(params, oscillator))
+    errors = window_errors(params, mash.channel_word(JITTER_CHANNEL), [ns * 1e-9 for ns in FIT_WINDOWS_NS], SEED)
+    figures.update({f"ppm_fit_{ns}ns": errors[ns * 1e-9] for ns in FIT_WINDOWS_NS})
+    # the same with the cancellation DAC off, as the transistor settling run has it
+    plain = dict(registers)
+    plain[0x0] &= ~CANCEL_BIT
+    errors = window_errors(params, mash.channel_word(JITTER_CHANNEL), [ns * 1e-9 for ns in FIT_WINDOWS_NS], SEED,
+                           registers={0x0: plain[0x0]})
+    figures.update({f"ppm_fit_nodac_{ns}ns": errors[ns * 1e-9] for ns in FIT_WINDOWS_NS})
     figures.update(relock_figures(params, keepable_bands(params, oscillator, reach_hz)))
-    figures.update(noise_figures(run, params))
+    figures.update(noise_figures(run, params, oscillator))
     figures["fit_cpu_s"] = fitted - start
     figures["model_cpu_s"] = cpu_seconds() - fitted
     figures["model_wall_s"] = time.time() - wall

@@ -167,9 +167,14 @@ class Case:
         return None
 
 
-def cold_lock(params, chan_word, ref_phase_s=0.0, seed=1, stop_s=40e-6):
-    """Enable at time zero to 10 ppm of the channel, band search included."""
+def cold_lock(params, chan_word, ref_phase_s=0.0, seed=1, stop_s=40e-6, close_delay_s=0.0):
+    """Enable at time zero to 10 ppm of the channel, band search included.
+
+    CLOSE_DELAY_S holds back every release of the divider by the logic, which moves the phase at
+    which the loop closes.
+    """
     case = Case(params, chan_word, ref_phase_s=ref_phase_s, seed=seed)
+    case.plant.release_delay_s = close_delay_s
     case.run(stop_s, locked_cycles=32)
     settled = case.settle(0.0)
     return {"lock_s": settled, "band": case.band[-1], "vctrl_v": case.vctrl[-1], "lol": case.lol_seen,
@@ -219,3 +224,20 @@ def relock(params, band, seed=1, n_range=(27.6, 28.8)):
                         "band": case.band[-1], "vctrl_v": case.vctrl[-1],
                         "n_div": target / (1 << mash.FRACTION_BITS)}
     return result
+
+
+def window_errors(params, chan_word, windows_s, seed=1, registers=None):
+    """Frequency error in ppm of a least-squares phase fit over each window, from the logic's lock."""
+    case = Case(params, chan_word, seed=seed, registers=registers)
+    if not case.run(40e-6, locked_cycles=1):
+        raise RuntimeError("the loop did not lock")
+    start = case.plant.time_s
+    case.run(start + max(windows_s))
+    times = np.array(case.times)
+    theta = np.array(case.theta)
+    errors = {}
+    for window in windows_s:
+        inside = (times >= start) & (times <= start + window)
+        slope = np.polyfit(times[inside] - start, theta[inside], 1)[0]
+        errors[window] = (slope / (case.n_div * params.ref_hz) - 1.0) * 1e6
+    return errors
