@@ -1,0 +1,33 @@
+kasdeg noise, one settled cycle of every oscillator node
+.include header.spice
+.include cells.spice
+.include netlist/vco.sp
+.include benches/noise/vco.inc
+
+.param vc = 0.6
+.param b0 = 0
+.param b1 = 0
+.param b2 = 0
+.param b3 = 0
+.param kick = 0
+.param tstep = 1.4p
+.param tstop = 20n
+.param tstart = 19.7n
+.csparam tstop = {tstop}
+.csparam tstep = {tstep}
+.csparam tstart = {tstart}
+
+* the kick source stays in, idle, so that the cycle has the same step sequence as the kick runs
+.include kicks.inc
+
+.ic v(xvco.xvaractor.gate_p0) = 1.7 v(xvco.xvaractor.gate_p1) = 1.7 v(xvco.xvaractor.gate_p2) = 1.7 v(xvco.xvaractor.gate_p3) = 1.7
+.ic v(xvco.xvaractor.gate_n0) = 0 v(xvco.xvaractor.gate_n1) = 0 v(xvco.xvaractor.gate_n2) = 0 v(xvco.xvaractor.gate_n3) = 0
+.nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
+
+.control
+option noinit
+tran $&tstep $&tstop $&tstart $&tstep
+set filetype = ascii
+write cycle.raw
+.endc
+.end

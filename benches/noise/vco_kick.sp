@@ -1,0 +1,35 @@
+kasdeg noise, charge kicks across the oscillator tank
+.include header.spice
+.include cells.spice
+.include netlist/vco.sp
+.include benches/noise/vco.inc
+
+.param vc = 0.6
+.param b0 = 0
+.param b1 = 0
+.param b2 = 0
+.param b3 = 0
+.param kick = 0
+.param tstep = 1.4p
+.param tstop = 100n
+.csparam tstop = {tstop}
+.csparam tstep = {tstep}
+
+* kicks into tank_p out of tank_n, the current scaled by kick
+* The node names reach inside the oscillator so that vco.sp stays as the loop uses it.
+.include kicks.inc
+
+* start-up as in the band-set testbench
+.ic v(xvco.xvaractor.gate_p0) = 1.7 v(xvco.xvaractor.gate_p1) = 1.7 v(xvco.xvaractor.gate_p2) = 1.7 v(xvco.xvaractor.gate_p3) = 1.7
+.ic v(xvco.xvaractor.gate_n0) = 0 v(xvco.xvaractor.gate_n1) = 0 v(xvco.xvaractor.gate_n2) = 0 v(xvco.xvaractor.gate_n3) = 0
+.nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
+
+.control
+option noinit
+ac lin 1 1meg 1meg
+let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
+print vctrl_load_ff
+tran $&tstep $&tstop 0 $&tstep
+wrdata kick.txt v(xvco.tank_p)-v(xvco.tank_n) i(vddh)
+.endc
+.end

@@ -1,0 +1,719 @@
+"""Phase noise and integrated jitter of the synthesiser, estimated from simulated sensitivities.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
+here is an estimate: the oscillator's impulse sensitivity from charge kicks in one transient,
+device noise from .noise at held instants of the cycle, pump, filter and bias noise from .noise at
+the lock point, and the modulator's own sequence, each through its transfer to the output.
+"""
+
+import concurrent.futures
+import math
+import pathlib
+import re
+import resource
+
+import numpy as np
+from scipy import signal
+
+from kasdeg import mash
+from kasdeg.bench import BenchError, Run, figures
+from kasdeg.measure import MeasureError, crossings, read_wrdata
+
+BAND_HZ = (10e3, 40e6)
+OFFSET_HZ = 1e6
+BOLTZMANN = 1.380649e-23
+
+# oscillator runs
+KICKS = 24
+KICK_CHARGE = 10e-15
+KICK_EDGES = (2e-12, 4e-12)
+PERIODS_BETWEEN_KICKS = 10
+FIRST_KICK = 20e-9
+STEPS_PER_PERIOD = 200
+HELD_INSTANTS = 16
+HARMONICS = 4
+SEARCH_VCTRL = 0.6
+SEARCH_STOP = 12e-9
+
+# modulator and DAC
+DAC_STEPS = 64
+DAC_GAIN_ERROR = 0.10
+SEQUENCE_CYCLES = 1 << 16
+SPUR_CYCLES = 1 << 17
+DR5_FRACTIONS = (0.01, 0.2, 0.5, 0.99)
+SPUR_CHANNELS = (27.99, 28.001, 28.01, 28.2, 28.5, 28.75)
+
+FLICKER = re.compile(r"(flicker|1overf|1/f)", re.IGNORECASE)
+
+
+# ngspice raw files
+
+def read_raw(path):
+    """Names and values of an ngspice ascii raw file: a list of names and an array (points x names)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ngspice ascii raw file") from None
+    if count < 2 or points < 1 or values_at != start + count + 1:
+        raise MeasureError(f"{path}: {count} variables and {points} points do not match the header")
+    names = []
+    for line in lines[start + 1:values_at]:
+        fields = line.strip("\t ").split("\t")
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: expected {points * (count + 1)} values, found {len(tokens)}")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return names, table
+
+
+def noise_sources(path):
+    """Each device's input-referred noise from an ngspice .noise raw file.
+
+    Returns the frequency, the total input-referred density, and for every device its white and
+    flicker densities referred to the noise input, all in unit^2/Hz. ngspice writes the densities
+    as square roots, and each device's total is its sources summed in power, which is checked.
+    """
+    names, table = read_raw(path)
+    column = {}
+    for index, name in enumerate(names):
+        column.setdefault(name, []).append(index)
+    for needed in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if needed not in column:
+            raise MeasureError(f"{path}: no {needed}")
+    frequency = table[:, column["frequency"][0]]
+    output = table[:, column["onoise_spectrum"][0]] ** 2
+    referred = table[:, column["inoise_spectrum"][0]] ** 2
+    if np.any(output <= 0) or np.any(referred <= 0):
+        raise MeasureError(f"{path}: the total noise is zero somewhere")
+    gain = output / referred
+
+    contributions = [name[len("onoise_"):] for name in column if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = sorted({name for name in contributions if any(other.startswith(name + "_") for other in contributions)},
+                     key=len, reverse=True)
+    owner = {}
+    for name in contributions:
+        if name in devices:
+            continue
+        parent = next((device for device in devices if name.startswith(device + "_")), None)
+        if parent is None:
+            raise MeasureError(f"{path}: noise source {name} belongs to no device")
+        owner.setdefault(parent, []).append(name)
+
+    sources = {}
+    summed = np.zeros_like(output)
+    for device in devices:
+        total = sum(table[:, index] ** 2 for index in column["onoise_" + device])
+        parts = owner.get(device, [])
+        flicker = sum((table[:, index] ** 2 for part in parts if FLICKER.search(part[len(device) + 1:])
+                       for index in column["onoise_" + part]), np.zeros_like(output))
+        every = sum((table[:, index] ** 2 for part in parts for index in column["onoise_" + part]), np.zeros_like(output))
+        if not np.allclose(every, total, rtol=1e-3, atol=1e-30 + 1e-6 * output.max()):
+            raise MeasureError(f"{path}: the sources of {device} do not add up to its total")
+        sources[device] = {"white": (total - flicker) / gain, "flicker": flicker / gain}
+        summed += total
+    if not np.allclose(summed, output, rtol=1e-3):
+        raise MeasureError(f"{path}: the devices do not add up to the total output noise")
+    return {"frequency": frequency, "total": referred, "sources": sources}
+
+
+def block_of(device, depth=1):
+    """Instance path of a noise source's device, to DEPTH levels (xvco.xcore), or 'bench' at the top."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return "bench"
+    return ".".join(parts[1:1 + depth])
+
+
+# oscillator impulse sensitivity
+
+def kick_shifts(reference, kicked, kick_times, period, settle, window, guard=None):
+    """Phase shift of each kick and the phase of the cycle at which it came.
+
+    REFERENCE and KICKED are (time, wave) of two runs that differ only in the kicks. Each
+    shift is the change in the kicked run's delay against the reference from a window before the
+    kick to one SETTLE after it, positive when the kick advances the oscillation. The kick phase
+    counts from the kicked run's own last rising zero crossing, in radians.
+    """
+    guard = period if guard is None else guard
+    ref_edges = crossings(*reference)
+    kick_edges = crossings(*kicked)
+    if ref_edges.size < 3 or kick_edges.size < 3:
+        raise MeasureError("too few cycles in the kick runs")
+    nearest = np.clip(np.searchsorted(kick_edges, ref_edges), 1, kick_edges.size - 1)
+    before_or_after = np.where(np.abs(kick_edges[nearest - 1] - ref_edges) < np.abs(kick_edges[nearest] - ref_edges),
+                               nearest - 1, nearest)
+    delay = kick_edges[before_or_after] - ref_edges
+    if np.any(np.abs(delay) > period / 4):
+        raise MeasureError("a kick moved the oscillation by more than a quarter period, so it is not small")
+
+    kick_times = np.asarray(kick_times, dtype=float)
+    shifts, phases = [], []
+    for time in kick_times:
+        before = (ref_edges > time - guard - window) & (ref_edges < time - guard)
+        after = (ref_edges > time + settle) & (ref_edges < time + settle + window)
+        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+            raise MeasureError(f"the kick at {time:.4g} s has too few cycles before or after it")
+        shifts.append(-2 * math.pi * (delay[after].mean() - delay[before].mean()) / period)
+        last = kick_edges[kick_edges <= time]
+        if last.size == 0:
+            raise MeasureError(f"no rising crossing before the kick at {time:.4g} s")
+        phases.append((2 * math.pi * (time - last[-1]) / period) % (2 * math.pi))
+    return np.array(shifts), np.array(phases)
+
+
+def fit_isf(phases, values, harmonics=HARMONICS):
+    """Fourier coefficients [a0, a1, b1, a2, b2, ...] of a sensitivity sampled at PHASES (radians)."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise MeasureError("phases and values must be equal 1-d arrays")
+    if phases.size < 2 * harmonics + 3:
+        raise MeasureError(f"{phases.size} kicks are too few for {harmonics} harmonics")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("kick phases and shifts must be finite")
+    basis = isf_basis(phases, harmonics)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return coefficients
+
+
+def isf_basis(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    return np.stack(columns, axis=1)
+
+
+def isf_value(coefficients, phases):
+    harmonics = (len(coefficients) - 1) // 2
+    return isf_basis(np.asarray(phases, dtype=float), harmonics) @ coefficients
+
+
+def isf_rms(coefficients):
+    return float(math.sqrt(coefficients[0] ** 2 + 0.5 * np.sum(np.asarray(coefficients[1:]) ** 2)))
+
+
+def oscillator_density(freq, sensitivity, white, flicker_at, flicker_hz):
+    """Single-sideband phase noise L(f) of an oscillator, in 1/Hz (not dB).
+
+    SENSITIVITY holds the impulse sensitivity (rad/C) at equally spaced instants of the cycle.
+    WHITE maps each source to its white current density (A^2/Hz) at those instants, and
+    FLICKER_AT maps it to its flicker density measured at FLICKER_HZ, taken to fall as 1/f.
+    White noise enters through the mean of the squared sensitivity, weighted by each instant's
+    noise (Gamma_rms), and flicker through the mean of the sensitivity weighted by the square root
+    of each instant's noise (Gamma_dc), after Hajimiri and Lee.
+    """
+    freq = np.asarray(freq, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white_term = 0.0
+    flicker_term = 0.0
+    for name, density in white.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != sensitivity.shape or np.any(density < 0):
+            raise MeasureError(f"{name}: white density must be one non-negative value an instant")
+        white_term += float(np.mean(sensitivity ** 2 * density))
+    for name, density in flicker_at.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != sensitivity.shape or np.any(density < 0):
+            raise MeasureError(f"{name}: flicker density must be one non-negative value an instant")
+        flicker_term += float(np.mean(sensitivity * np.sqrt(density * flicker_hz))) ** 2
+    phase = (white_term + flicker_term / freq) / (2 * math.pi * freq) ** 2
+    return phase / 2
+
+
+def kick_schedule(period, kicks=KICKS):
+    """Kick centres, each a whole number of periods plus 1/KICKS of a period after the last."""
+    step = (PERIODS_BETWEEN_KICKS + 1.0 / kicks) * period
+    return FIRST_KICK + step * np.arange(kicks)
+
+
+def write_kicks(folder, times):
+    """The kick source: a trapezoid of charge KICK_CHARGE at each time, scaled by the deck's kick."""
+    rise, flat = KICK_EDGES
+    points = ["0 0"]
+    for time in times:
+        start = time - flat / 2 - rise
+        points += [f"{start:.9e} 0", f"{start + rise:.9e} {{kick}}", f"{start + rise + flat:.9e} {{kick}}",
+                   f"{start + 2 * rise + flat:.9e} 0"]
+    text = "ikick xvco.tank_n xvco.tank_p dc 0 pwl(\n" + "".join(f"+ {point}\n" for point in points) + "+ )\n"
+    (pathlib.Path(folder) / "kicks.inc").write_text(text)
+
+
+def kick_amplitude(charge):
+    rise, flat = KICK_EDGES
+    return charge / (rise + flat)
+
+
+def band_bits(code):
+    return {f"b{k}": (code >> k) & 1 for k in range(4)}
+
+
+def sub_run(run, name):
+    """A run folder inside RUN's, so that two ngspice runs can go at once without sharing files."""
+    return Run(run.folder / name, header=run.folder / "header.spice", netlist=run.folder / "cells.spice")
+
+
+def free_running(run, code, vctrl):
+    """Frequency of the oscillator at one band and control voltage, from a short run."""
+    write_kicks(run.folder, [])
+    period = 1 / 3.5e9
+    run.simulate("noise/vco_kick.sp", name=f"search_{code}_{vctrl:.3f}",
+                 params={"vc": f"{vctrl:.4f}", **band_bits(code), "tstep": f"{period / 50:.4e}",
+                         "tstop": f"{SEARCH_STOP:.4e}"})
+    time, (wave, _) = read_wrdata(run.folder / "kick.txt", 2)
+    edges = crossings(time, wave)
+    edges = edges[edges > SEARCH_STOP / 2]
+    if edges.size < 10:
+        raise BenchError(f"band {code} at {vctrl} V: the oscillator did not start")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def oscillator_point(run, target_hz):
+    """Band and control voltage near TARGET_HZ: the band whose mid-rail frequency is nearest, as the
+    band search keeps it, and the control voltage interpolated on that band."""
+    found = {}
+    low, high = 0, 15
+    while low < high:
+        code = (low + high + 1) // 2
+        found[code] = free_running(run, code, SEARCH_VCTRL)
+        if found[code] >= target_hz:
+            low = code
+        else:
+            high = code - 1
+    for code in (low, low + 1):
+        if code <= 15 and code not in found:
+            found[code] = free_running(run, code, SEARCH_VCTRL)
+    code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
+    volts = [0.4, SEARCH_VCTRL, 0.8]
+    curve = [found[code] if vctrl == SEARCH_VCTRL else free_running(run, code, vctrl) for vctrl in volts]
+    if np.any(np.diff(curve) <= 0):
+        raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
+    vctrl = float(np.clip(np.interp(target_hz, curve, volts, left=np.nan, right=np.nan), 0.25, 0.95))
+    if not np.isfinite(vctrl):
+        vctrl = volts[0] if target_hz < curve[0] else volts[-1]
+    return code, vctrl
+
+
+def held_nodes(names):
+    """Cell-level nodes of the oscillator to hold: not the kit devices' inner nodes, and not the
+    coil's winding nodes, which an inductor joins to the held tank."""
+    keep = []
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((xvco\.[^)]+)\)", name)
+        if not match:
+            continue
+        node = match.group(1)
+        parts = node.split(".")
+        if len(parts) > 3 or parts[-1].startswith("wind_"):
+            continue
+        keep.append((node, index))
+    if not any(node == "xvco.tank_p" for node, _ in keep) or not any(node == "xvco.tank_n" for node, _ in keep):
+        raise MeasureError("the cycle run holds no tank nodes")
+    return keep
+
+
+def cycle_instants(names, table, period, instants=HELD_INSTANTS):
+    """Node voltages at INSTANTS equally spaced instants of one cycle, from its rising zero crossing."""
+    if names[0] != "time":
+        raise MeasureError("the cycle run's first vector is not time")
+    time = table[:, 0]
+    position = {name: index for index, name in enumerate(names)}
+    try:
+        wave = table[:, position["v(xvco.tank_p)"]] - table[:, position["v(xvco.tank_n)"]]
+    except KeyError:
+        raise MeasureError("the cycle run has no tank voltages") from None
+    edges = crossings(time, wave)
+    edges = edges[edges + period <= time[-1]]
+    if edges.size == 0:
+        raise MeasureError("the cycle run holds no whole cycle")
+    moments = edges[0] + period * np.arange(instants) / instants
+    nodes = held_nodes(names)
+    return [{node: float(np.interp(moment, time, table[:, index])) for node, index in nodes} for moment in moments]
+
+
+def write_held(folder, voltages):
+    lines = []
+    for number, (node, volts) in enumerate(sorted(voltages.items())):
+        lines.append(f"vhold{number} hold{number} 0 {volts:.9g}")
+        lines.append(f"lhold{number} hold{number} {node} 1")
+    (pathlib.Path(folder) / "held.inc").write_text("\n".join(lines) + "\n")
+
+
+def run_pair(jobs):
+    """Run at most two simulations at once; each job is a callable."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return [future.result() for future in [pool.submit(job) for job in jobs]]
+
+
+def oscillator_noise(run, code, vctrl):
+    """Impulse sensitivity, device noise and phase noise of the transistor oscillator at one point."""
+    point = {"vc": f"{vctrl:.4f}", **band_bits(code)}
+    estimate = free_running(run, code, vctrl)
+    period = 1 / estimate
+    times = kick_schedule(period)
+    settle, window = 4 * period, 3 * period
+    stop = times[-1] + settle + window + 2 * period
+    step = period / STEPS_PER_PERIOD
+    timing = {"tstep": f"{step:.6e}", "tstop": f"{stop:.6e}"}
+
+    sizes = {"kick_none": 0.0, "kick_small": KICK_CHARGE, "kick_large": 2 * KICK_CHARGE}
+    runs = {name: sub_run(run, name) for name in [*sizes, "cycle"]}
+    for item in runs.values():
+        write_kicks(item.folder, times)
+
+    def kick(name):
+        log = runs[name].simulate("noise/vco_kick.sp", name="kick",
+                                  params={**point, **timing, "kick": f"{kick_amplitude(sizes[name]):.6e}"})
+        return log, read_wrdata(runs[name].folder / "kick.txt", 2)
+
+    def cycle():
+        runs["cycle"].simulate("noise/vco_cycle.sp", name="cycle",
+                               params={**point, "tstep": f"{step:.6e}", "tstop": f"{FIRST_KICK - period:.6e}",
+                                       "tstart": f"{FIRST_KICK - 2.5 * period:.6e}"})
+        return read_raw(runs["cycle"].folder / "cycle.raw")
+
+    *kicked_runs, (names, table) = run_pair([*(lambda name=name: kick(name) for name in sizes), cycle])
+    logs = {name: log for name, (log, _) in zip(sizes, kicked_runs)}
+    waves = {name: wave for name, (_, wave) in zip(sizes, kicked_runs)}
+    varactor = figures(logs["kick_none"]).get("vctrl_load_ff")
+    if varactor is None or not varactor > 0:
+        raise BenchError("the kick run printed no varactor load on vctrl")
+    time, (reference, supply) = waves["kick_none"]
+    edges = crossings(time, reference)
+    edges = edges[(edges > times[0] - 2 * period) & (edges < stop)]
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    period = 1 / frequency
+    window_mask = time > times[0] - period
+    power = -float(np.trapezoid(supply[window_mask], time[window_mask]) / np.ptp(time[window_mask])) * run.vddh
+
+    fits = {}
+    for name, charge in sizes.items():
+        if charge == 0:
+            continue
+        kicked = (waves[name][0], waves[name][1][0])
+        shifts, phases = kick_shifts((time, reference), kicked, times, period, settle, window)
+        fits[name] = fit_isf(phases, shifts / charge)
+
+    # device noise at held instants
+    instants = cycle_instants(names, table, period)
+    held = sub_run(run, "held")
+    sources = []
+    for number, voltages in enumerate(instants):
+        write_held(held.folder, voltages)
+        held.simulate("noise/vco_held.sp", name=f"held{number}", params={**point, "fosc": f"{frequency:.6e}"})
+        sources.append(noise_sources(held.folder / "held.raw"))
+    # the mean of the sensitivity moves in proportion to the kick, so both sizes are extrapolated to zero charge
+    linear = 2 * fits["kick_small"] - fits["kick_large"]
+    phases = 2 * math.pi * np.arange(len(instants)) / len(instants)
+    sensitivity = isf_value(linear, phases)
+    devices = sorted(sources[0]["sources"])
+    white = {device: np.array([item["sources"][device]["white"][0] for item in sources]) for device in devices}
+    flicker = {device: np.array([item["sources"][device]["flicker"][0] for item in sources]) for device in devices}
+    return {
+        "frequency_hz": frequency,
+        "power_w": power,
+        "isf": fits["kick_small"],
+        "isf_large": fits["kick_large"],
+        "isf_linear": linear,
+        "sensitivity": sensitivity,
+        "white": white,
+        "flicker": flicker,
+        "flicker_hz": frequency,
+        "band": code,
+        "vctrl_v": vctrl,
+        "varactor_f": varactor * 1e-15,
+    }
+
+
+# pump, filter and bias
+
+def pump_noise(run, vlock, varactor_f):
+    """Input-referred current noise at the pump output with both sides on, one side on and both off,
+    and the pump's static up and down currents, at the lock point."""
+    log = run.simulate("noise/pump.sp", name="pump", params={"vlock": f"{vlock:.4f}", "cvaractor": f"{varactor_f:.4e}"})
+    found = figures(log)
+    for name in ("icp_up", "icp_dn"):
+        if name not in found:
+            raise BenchError(f"the pump noise run printed no {name}")
+    states = {state: noise_sources(run.folder / f"pump_{state}.raw") for state in ("on", "up", "off")}
+    frequency = states["on"]["frequency"]
+    for state in states.values():
+        if state["frequency"].shape != frequency.shape or not np.allclose(state["frequency"], frequency):
+            raise MeasureError("the pump noise runs differ in frequency")
+    return {"frequency": frequency, "states": states, "icp_up_a": found["icp_up"], "icp_dn_a": found["icp_dn"]}
+
+
+def grouped(sources, groups):
+    """Sum white plus flicker density of every device by block; GROUPS maps a block to a share name."""
+    shares = {}
+    for device, density in sources.items():
+        share = groups.get(block_of(device))
+        if share is None:
+            continue
+        shares[share] = shares.get(share, 0) + density["white"] + density["flicker"]
+    return shares
+
+
+def pump_lock_density(pump, reset_s, residue_s, ref_hz):
+    """Pump, filter and bias current densities at the pump output averaged over a locked reference cycle.
+
+    Both sides conduct for the reset pulse, one side for the residue pulse and the DAC for a pulse
+    of the same charge, and neither for the rest. The one-side state takes the bias noise as
+    uncorrelated between the residue and the DAC pulse, which overstates it.
+    """
+    both = reset_s * ref_hz
+    single = 2 * residue_s * ref_hz
+    if not 0 <= both + single < 1:
+        raise MeasureError(f"pump on-time fraction {both + single:.3g} is outside 0 to 1")
+    groups = {"xcp": "pump", "xlpf": "filter", "xbias": "bias"}
+    weights = {"on": both, "up": single, "off": 1 - both - single}
+    shares = {}
+    for state, weight in weights.items():
+        for share, density in grouped(pump["states"][state]["sources"], groups).items():
+            if share == "filter" and state != "off":
+                continue
+            scale = 1.0 if share == "filter" else weight
+            shares[share] = shares.get(share, 0) + scale * density
+    missing = {"pump", "filter", "bias"} - set(shares)
+    if missing:
+        raise MeasureError(f"no noise from {', '.join(sorted(missing))} in the pump runs")
+    return shares
+
+
+# modulator and DAC
+
+def modulator_error(word, cycles, discard=64):
+    """Divider edge error of each reference cycle in oscillator periods, and the RTL's DAC words.
+
+    The error is the running sum of the modulus less N, less its mean. The DAC word is aligned to
+    it at the lag and sign that fit best, because that is the cycle whose error it must cancel.
+    """
+    steps = mash.sequence(word, cycles + discard)[discard:]
+    moduli = np.array([16 + bits for bits, _ in steps], dtype=float)
+    codes = np.array([code for _, code in steps], dtype=float)
+    n = word / (1 << mash.FRACTION_BITS)
+    error = np.cumsum(moduli - n)
+    error -= error.mean()
+    best = None
+    for lag in range(-3, 4):
+        shifted = np.roll(codes, -lag)[4:-4] / DAC_STEPS
+        target = error[4:-4]
+        if np.std(shifted) == 0:
+            continue
+        slope = float(np.dot(shifted - shifted.mean(), target - target.mean()) / np.dot(shifted - shifted.mean(), shifted - shifted.mean()))
+        residual = np.std(target - slope * shifted)
+        if best is None or residual < best[0]:
+            best = (residual, lag, slope)
+    if best is not None and abs(abs(best[2]) - 1) > 0.05:
+        raise MeasureError(f"the DAC word tracks the modulator's error with a gain of {best[2]:.3f}, not 1")
+    if best is None:
+        return error, np.zeros_like(error)
+    _, lag, slope = best
+    dac = math.copysign(1.0, slope) * np.roll(codes, -lag) / DAC_STEPS
+    return error[4:-4], dac[4:-4]
+
+
+def dac_figures(word, cycles=SEQUENCE_CYCLES):
+    """Peak DAC code and the count of cycles whose code leaves the DAC's range, for DR-5."""
+    codes = np.array([code for _, code in mash.sequence(word, cycles)])
+    error, _ = modulator_error(word, cycles)
+    return {"peak_code": int(np.max(np.abs(codes))), "clips": int(np.count_nonzero(np.abs(codes) > DAC_STEPS)),
+            "error_span": (float(error.min()), float(error.max()))}
+
+
+def residual_error(word, cycles, gain_error):
+    """Edge error left after the DAC, in oscillator periods, with the DAC's gain 1 + GAIN_ERROR."""
+    error, dac = modulator_error(word, cycles)
+    return error - (1 + gain_error) * dac
+
+
+def sequence_density(values, rate_hz, segment=1 << 15):
+    """One-sided density of a sampled sequence (unit^2/Hz) and its frequencies, Welch with Hann windows."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 * segment:
+        raise MeasureError(f"need at least {2 * segment} samples")
+    frequency, density = signal.welch(values, fs=rate_hz, window="hann", nperseg=segment, detrend=False)
+    return frequency, density
+
+
+def largest_tone(values, rate_hz, transfer, low_hz):
+    """Amplitude and frequency of the largest tone of VALUES after TRANSFER(f), above LOW_HZ."""
+    values = np.asarray(values, dtype=float) - np.mean(values)
+    window = np.hanning(values.size)
+    spectrum = np.fft.rfft(values * window)
+    frequency = np.fft.rfftfreq(values.size, 1 / rate_hz)
+    amplitude = 2 * np.abs(spectrum) / window.sum()
+    keep = (frequency >= low_hz) & (frequency < rate_hz / 2)
+    if not np.any(keep):
+        raise MeasureError("no frequency above the lower edge")
+    shaped = amplitude[keep] * np.abs(transfer(frequency[keep]))
+    index = int(np.argmax(shaped))
+    return float(shaped[index]), float(frequency[keep][index])
+
+
+# loop
+
+def integrate_jitter(freq, phase_density, carrier_hz, band=BAND_HZ):
+    """RMS jitter (s) of a one-sided phase density (rad^2/Hz) integrated over BAND."""
+    freq = np.asarray(freq, dtype=float)
+    phase_density = np.asarray(phase_density, dtype=float)
+    if freq.ndim != 1 or freq.shape != phase_density.shape or freq.size < 2:
+        raise MeasureError("frequency and density must be equal 1-d arrays")
+    if np.any(np.diff(freq) <= 0) or freq[0] > band[0] * (1 + 1e-9) or freq[-1] < band[1] * (1 - 1e-9):
+        raise MeasureError("the frequency grid must rise and cover the band")
+    if not np.all(np.isfinite(phase_density)) or np.any(phase_density < 0):
+        raise MeasureError("the phase density must be finite and non-negative")
+    grid = np.geomspace(band[0], band[1], 4001)
+    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(phase_density, 1e-300))))
+    variance = np.trapezoid(values, grid)
+    return math.sqrt(variance) / (2 * math.pi * carrier_hz)
+
+
+def frequency_grid(points=241):
+    return np.geomspace(BAND_HZ[0], BAND_HZ[1], points)
+
+
+def reset_pulse(params):
+    for name in ("reset_pulse_s", "pfd_reset_s", "reset_s"):
+        value = getattr(params, name, None)
+        if value is not None:
+            return float(value)
+    raise BenchError("the model's parameters give no PFD reset pulse")
+
+
+def measure_sources(run, params, chan_word):
+    """The simulated part of the estimate at CHAN_WORD: oscillator and pump runs at the lock point."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ref_hz = float(params.ref_hz)
+    carrier = chan_word / (1 << mash.FRACTION_BITS) * ref_hz
+    code, vctrl = oscillator_point(run, carrier)
+    oscillator = oscillator_noise(run, code, vctrl)
+    pump = pump_noise(run, vctrl, oscillator["varactor_f"])
+    return {"oscillator": oscillator, "pump": pump, "reset_s": reset_pulse(params), "ref_hz": ref_hz,
+            "chan_word": chan_word, "cpu_s": cpu_since(start)}
+
+
+def oscillator_figures(oscillator):
+    """L(1 MHz) in dBc/Hz, the figure of merit at 1 MHz and the free-running L(f) function."""
+    white = {device: value for device, value in oscillator["white"].items() if block_of(device) != "bench"}
+    flicker = {device: value for device, value in oscillator["flicker"].items() if block_of(device) != "bench"}
+
+    def density(freq):
+        return oscillator_density(freq, oscillator["sensitivity"], white, flicker, oscillator["flicker_hz"])
+
+    l_offset = 10 * math.log10(float(density(np.array([OFFSET_HZ]))[0]))
+    fom = (l_offset - 20 * math.log10(oscillator["frequency_hz"] / OFFSET_HZ)
+           + 10 * math.log10(oscillator["power_w"] / 1e-3))
+    return l_offset, fom, density
+
+
+def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR):
+    """Integrated jitter from 10 kHz to 40 MHz at CHAN_WORD and its shares, each source through its own
+    transfer to the output with the loop gain OPEN_LOOP_FN(f). Every figure is an estimate."""
+    return combine(measure_sources(run, params, chan_word), open_loop_fn, gain_error)
+
+
+def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
+    """Phase noise at the output by source, the jitter shares, DR-5 and the fractional spur."""
+    ref_hz = measured["ref_hz"]
+    chan_word = measured["chan_word"]
+    oscillator, pump = measured["oscillator"], measured["pump"]
+    n = chan_word / (1 << mash.FRACTION_BITS)
+    carrier = n * ref_hz
+    period = 1 / carrier
+    freq = frequency_grid()
+    loop = np.asarray(open_loop_fn(freq), dtype=complex)
+    if loop.shape != freq.shape or not np.all(np.isfinite(loop)):
+        raise MeasureError("the open-loop gain is not finite on the frequency grid")
+    tracking = loop / (1 + loop)
+    rejection = 1 / (1 + loop)
+
+    # oscillator
+    l_offset, fom, free = oscillator_figures(oscillator)
+    density = {"oscillator": 2 * free(freq) * np.abs(rejection) ** 2}
+
+    # pump, filter and bias
+    raw_error, _ = modulator_error(chan_word, SEQUENCE_CYCLES)
+    residue_s = float(np.mean(np.abs(raw_error))) * period
+    icp = 0.5 * (pump["icp_up_a"] + pump["icp_dn_a"])
+    currents = pump_lock_density(pump, measured["reset_s"], residue_s, ref_hz)
+    current_gain = np.abs(2 * math.pi * n / icp * tracking) ** 2
+    for share, values in currents.items():
+        values = np.exp(np.interp(np.log(freq), np.log(pump["frequency"]), np.log(values)))
+        density[share] = values * current_gain
+
+    # modulator with the DAC
+    residual = residual_error(chan_word, 1 << 18, gain_error) * period
+    seq_freq, seq_density = sequence_density(residual, ref_hz)
+    density["modulator"] = (2 * math.pi * carrier) ** 2 * np.interp(freq, seq_freq, seq_density) * np.abs(tracking) ** 2
+
+    total = sum(density.values())
+    result = {f"jitter_{key}_ps": 1e12 * integrate_jitter(freq, density[share], carrier)
+              for key, share in (("osc", "oscillator"), ("pump", "pump"), ("filter", "filter"), ("bias", "bias"),
+                                 ("mod", "modulator"))}
+    result["jitter_ps"] = 1e12 * integrate_jitter(freq, total, carrier)
+
+    # DR-5 and fractional spurs
+    for fraction in DR5_FRACTIONS:
+        found = dac_figures(mash.channel_word(28 + fraction if fraction < 0.8 else 27 + fraction))
+        label = f"{round(fraction * 100):02d}"
+        result[f"dac_peak_code_{label}"] = found["peak_code"]
+        result[f"dac_clips_{label}"] = found["clips"]
+    spur = fractional_spur(open_loop_fn, ref_hz, gain_error)
+    result.update({
+        "frac_spur_dbc": spur["dbc"],
+        "frac_spur_channel": spur["channel"],
+        "frac_spur_offset_mhz": spur["offset_hz"] / 1e6,
+        "dac_gain_error_pct": 100 * gain_error,
+        "vco_fom_db": fom,
+        "vco_l1mhz_dbc": l_offset,
+        "vco_freq_ghz": oscillator["frequency_hz"] / 1e9,
+        "vco_power_mw": 1e3 * oscillator["power_w"],
+        "vco_band": oscillator["band"],
+        "vco_vctrl_v": oscillator["vctrl_v"],
+        "isf_rms_small": isf_rms(oscillator["isf"]),
+        "isf_rms_large": isf_rms(oscillator["isf_large"]),
+        "icp_ua": 1e6 * icp,
+        "pump_on_fraction": measured["reset_s"] * ref_hz + 2 * residue_s * ref_hz,
+        "noise_cpu_s": measured["cpu_s"],
+        "plot": {"frequency_hz": freq, "density": density, "total": total, "carrier_hz": carrier},
+    })
+    return result
+
+
+def cpu_since(start):
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+
+
+def fractional_spur(open_loop_fn, ref_hz, gain_error, channels=SPUR_CHANNELS, cycles=SPUR_CYCLES):
+    """Largest sideband over CHANNELS from the modulator's residual after a DAC with GAIN_ERROR."""
+    worst = None
+    for channel in channels:
+        word = mash.channel_word(channel)
+        carrier = channel * ref_hz
+        residual = residual_error(word, cycles, gain_error) / carrier
+
+        def transfer(freq):
+            loop = np.asarray(open_loop_fn(freq), dtype=complex)
+            return 2 * math.pi * carrier * loop / (1 + loop)
+
+        amplitude, offset = largest_tone(residual, ref_hz, transfer, BAND_HZ[0])
+        dbc = 20 * math.log10(max(amplitude, 1e-30) / 2)
+        if worst is None or dbc > worst["dbc"]:
+            worst = {"dbc": dbc, "channel": channel, "offset_hz": offset}
+    return worst

@@ -1,0 +1,266 @@
+import math
+
+import numpy as np
+import pytest
+
+from kasdeg import mash
+from kasdeg.measure import MeasureError
+from model import noise
+
+REF_HZ = 125e6
+
+
+def analytic_loop(freq, icp=300e-6, kvco=113e6, n=28.2, r1=11.6e3, c1=30e-12, c2=0.3e-12, r3=1e3, c3=2.2e-12,
+                  delay=4e-9):
+    """Open-loop gain of the third-order pump loop, the filter's full impedance and a sampling delay."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    zero_branch = r1 + 1 / (s * c1)
+    pole_branch = r3 + 1 / (s * c3)
+    impedance = 1 / (1 / zero_branch + s * c2 + 1 / pole_branch)
+    divider = (1 / (s * c3)) / pole_branch
+    return icp / (2 * np.pi) * impedance * divider * 2 * np.pi * kvco / s / n * np.exp(-s * delay)
+
+
+# impulse sensitivity on a synthetic oscillator
+
+def synthetic_kicks(sensitivity, charge, freq=1e9, kicks=24, points=200):
+    period = 1 / freq
+    times = 20e-9 + (10 + 1 / kicks) * period * np.arange(kicks)
+    time = np.arange(0, times[-1] + 12 * period, period / points)
+    phase = np.zeros_like(time)
+    for kick_time in times:
+        before = phase[np.searchsorted(time, kick_time) - 1]
+        position = (2 * np.pi * freq * kick_time + before) % (2 * np.pi)
+        phase[time >= kick_time] += sensitivity(position) * charge
+    reference = np.sin(2 * np.pi * freq * time)
+    kicked = np.sin(2 * np.pi * freq * time + phase)
+    return (time, reference), (time, kicked), times, period
+
+
+def test_sinusoidal_isf_comes_back_with_its_rms():
+    peak = 1e12
+    reference, kicked, times, period = synthetic_kicks(lambda x: peak * np.cos(x), 10e-15)
+    shifts, phases = noise.kick_shifts(reference, kicked, times, period, 4 * period, 3 * period)
+    fit = noise.fit_isf(phases, shifts / 10e-15)
+    assert noise.isf_rms(fit) == pytest.approx(peak / math.sqrt(2), rel=0.03)
+    assert abs(fit[0]) < 0.02 * peak
+    assert fit[1] == pytest.approx(peak, rel=0.03)
+
+
+def test_kick_of_opposite_sign_gives_opposite_phase():
+    sensitivity = lambda x: 1e12 * np.sin(x) + 2e11
+    reference, kicked, times, period = synthetic_kicks(sensitivity, 10e-15)
+    _, opposite, _, _ = synthetic_kicks(sensitivity, -10e-15)
+    shifts, phases = noise.kick_shifts(reference, kicked, times, period, 4 * period, 3 * period)
+    back, back_phases = noise.kick_shifts(reference, opposite, times, period, 4 * period, 3 * period)
+    clear = np.abs(shifts) > 4e-3
+    assert np.count_nonzero(clear) > 10
+    assert np.all(np.sign(back[clear]) == -np.sign(shifts[clear]))
+    forward = noise.fit_isf(phases, shifts / 10e-15)
+    reverse = noise.fit_isf(back_phases, back / -10e-15)
+    assert reverse == pytest.approx(forward, abs=0.02e12)
+    assert forward[0] == pytest.approx(2e11, rel=0.05)
+
+
+def test_large_kick_is_refused():
+    reference, kicked, times, period = synthetic_kicks(lambda x: 1e12 * np.cos(x), 2e-12)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(reference, kicked, times, period, 4 * period, 3 * period)
+
+
+def test_too_few_kicks_for_the_fit():
+    with pytest.raises(MeasureError):
+        noise.fit_isf(np.linspace(0, 6, 8), np.ones(8))
+
+
+# phase noise of a known sensitivity
+
+def test_white_and_flicker_through_the_sensitivity():
+    instants = 2 * np.pi * np.arange(16) / 16
+    sensitivity = 1e12 * np.cos(instants) + 1e11
+    white = {"a": np.full(16, 4e-23)}
+    flicker = {"a": np.full(16, 1e-24)}
+    freq = np.array([1e5, 1e6])
+    got = noise.oscillator_density(freq, sensitivity, white, flicker, 1e9)
+    rms_squared = 1e24 / 2 + 1e22
+    want = (rms_squared * 4e-23 + (1e11 * math.sqrt(1e-24 * 1e9)) ** 2 / freq) / (2 * np.pi * freq) ** 2 / 2
+    assert got == pytest.approx(want, rel=1e-9)
+
+
+def test_noise_only_where_the_sensitivity_is_large_counts_more():
+    instants = 2 * np.pi * np.arange(16) / 16
+    sensitivity = np.cos(instants) * 1e12
+    peak = {"a": np.where(np.abs(np.cos(instants)) > 0.9, 1e-22, 0.0)}
+    crossing = {"a": np.where(np.abs(np.cos(instants)) < 0.4, 1e-22, 0.0)}
+    at_peak = noise.oscillator_density(np.array([1e6]), sensitivity, peak, {}, 1e9)
+    at_crossing = noise.oscillator_density(np.array([1e6]), sensitivity, crossing, {}, 1e9)
+    assert at_peak[0] > 5 * at_crossing[0]
+
+
+# integration
+
+def test_flat_density_integrates_to_its_closed_form():
+    freq = np.geomspace(1e3, 1e8, 50)
+    density = np.full(freq.size, 1e-12)
+    jitter = noise.integrate_jitter(freq, density, 3.5e9)
+    assert jitter == pytest.approx(math.sqrt(1e-12 * (40e6 - 10e3)) / (2 * np.pi * 3.5e9), rel=1e-6)
+
+
+def test_falling_density_integrates_to_its_closed_form():
+    freq = np.geomspace(1e3, 1e8, 50)
+    density = 1e-2 / freq ** 2
+    jitter = noise.integrate_jitter(freq, density, 3.5e9)
+    assert jitter == pytest.approx(math.sqrt(1e-2 * (1 / 10e3 - 1 / 40e6)) / (2 * np.pi * 3.5e9), rel=1e-4)
+
+
+def test_grid_that_misses_the_band_is_refused():
+    freq = np.geomspace(1e5, 1e8, 50)
+    with pytest.raises(MeasureError):
+        noise.integrate_jitter(freq, np.ones(50), 3.5e9)
+
+
+# modulator and DAC
+
+def dithered_word():
+    return mash.channel_word(28.2) + 12345
+
+
+def test_mash_noise_through_an_ideal_loop_matches_its_density():
+    word = dithered_word()
+    carrier = word / (1 << mash.FRACTION_BITS) * REF_HZ
+    period = 1 / carrier
+    error, _ = noise.modulator_error(word, 1 << 18)
+    freq = noise.frequency_grid()
+    tracking = np.abs(analytic_loop(freq) / (1 + analytic_loop(freq))) ** 2
+    seq_freq, seq_density = noise.sequence_density(error * period, REF_HZ)
+    simulated = (2 * np.pi * carrier) ** 2 * np.interp(freq, seq_freq, seq_density) * tracking
+    analytic = (2 * np.pi * carrier * period) ** 2 * (2 / REF_HZ) / 12 * (2 * np.sin(np.pi * freq / REF_HZ)) ** 2 * tracking
+    assert np.median(simulated / analytic) == pytest.approx(1.0, rel=0.1)
+    assert noise.integrate_jitter(freq, simulated, carrier) == pytest.approx(
+        noise.integrate_jitter(freq, analytic, carrier), rel=0.05)
+
+
+@pytest.mark.parametrize("gain_error", [0.1, -0.1])
+def test_cancellation_at_ten_percent_gain_error_leaves_ten_percent(gain_error):
+    word = dithered_word()
+    error, _ = noise.modulator_error(word, 1 << 15)
+    residual = noise.residual_error(word, 1 << 15, gain_error)
+    assert np.std(residual) / np.std(error) == pytest.approx(0.1, rel=0.05)
+
+
+def test_exact_dac_leaves_only_its_shaped_rounding():
+    word = dithered_word()
+    residual = noise.residual_error(word, 1 << 15, 0.0)
+    assert np.std(residual) == pytest.approx(math.sqrt(2 / 12) / 64, rel=0.1)
+
+
+def test_near_integer_channel_reaches_one_period_without_clipping():
+    found = noise.dac_figures(mash.channel_word(28.01), 1 << 14)
+    assert found["error_span"][0] < -0.98 and found["error_span"][1] > 0.98
+    assert found["peak_code"] == 63
+    assert found["clips"] == 0
+
+
+def test_largest_tone_picks_the_larger_in_both_orders():
+    count = 1 << 14
+    time = np.arange(count) / REF_HZ
+    first = 1e-12 * np.sin(2 * np.pi * 1e6 * time) + 3e-12 * np.sin(2 * np.pi * 5e6 * time)
+    second = 3e-12 * np.sin(2 * np.pi * 1e6 * time) + 1e-12 * np.sin(2 * np.pi * 5e6 * time)
+    flat = lambda freq: np.ones_like(freq)
+    amplitude, offset = noise.largest_tone(first, REF_HZ, flat, 10e3)
+    assert amplitude == pytest.approx(3e-12, rel=0.02) and offset == pytest.approx(5e6, rel=0.01)
+    amplitude, offset = noise.largest_tone(second, REF_HZ, flat, 10e3)
+    assert amplitude == pytest.approx(3e-12, rel=0.02) and offset == pytest.approx(1e6, rel=0.01)
+
+
+# ngspice noise output
+
+def write_raw(path, names, rows, header_count=None, header_points=None):
+    count = len(names) if header_count is None else header_count
+    points = len(rows) if header_points is None else header_points
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {count}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, row in enumerate(rows):
+        lines.append(f" {number}\t{row[0]!r}")
+        lines += [f"\t{value!r}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_r.x1.ra", "onoise_r.x1.ra_thermal", "onoise_n.x2.m1",
+         "onoise_n.x2.m1_flicker", "onoise_n.x2.m1_idid", "onoise_spectrum"]
+
+
+def good_rows():
+    rows = []
+    for freq in (1e4, 1e5):
+        thermal, flicker, channel = 2e-9, 3e-9 * math.sqrt(1e4 / freq), 1e-9
+        device = math.hypot(flicker, channel)
+        total = math.hypot(thermal, device)
+        rows.append([freq, total / 10, thermal, thermal, device, flicker, channel, total])
+    return rows
+
+
+def test_noise_raw_gives_each_device_referred_to_the_input(tmp_path):
+    path = tmp_path / "good.raw"
+    write_raw(path, NAMES, good_rows())
+    found = noise.noise_sources(path)
+    assert found["frequency"] == pytest.approx([1e4, 1e5])
+    assert found["sources"]["r.x1.ra"]["white"] == pytest.approx([4e-20, 4e-20])
+    assert found["sources"]["r.x1.ra"]["flicker"] == pytest.approx([0, 0], abs=1e-30)
+    assert found["sources"]["n.x2.m1"]["flicker"] == pytest.approx([9e-16, 9e-17])
+    assert found["sources"]["n.x2.m1"]["white"] == pytest.approx([1e-16, 1e-16])
+    assert noise.block_of("n.x2.m1") == "x2"
+
+
+def test_missing_noise_output_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.noise_sources(tmp_path / "absent.raw")
+
+
+def test_truncated_noise_output_raises(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, NAMES, good_rows(), header_points=3)
+    with pytest.raises(MeasureError):
+        noise.noise_sources(path)
+
+
+def test_noise_output_without_total_raises(tmp_path):
+    path = tmp_path / "nototal.raw"
+    write_raw(path, NAMES[:-1], [row[:-1] for row in good_rows()])
+    with pytest.raises(MeasureError):
+        noise.noise_sources(path)
+
+
+def test_noise_output_whose_sources_do_not_add_up_raises(tmp_path):
+    rows = good_rows()
+    rows[1][6] *= 3
+    path = tmp_path / "sum.raw"
+    write_raw(path, NAMES, rows)
+    with pytest.raises(MeasureError):
+        noise.noise_sources(path)
+
+
+def test_noise_output_with_a_word_for_a_number_raises(tmp_path):
+    path = tmp_path / "word.raw"
+    write_raw(path, NAMES, good_rows())
+    path.write_text(path.read_text().replace("2e-09", "nan", 1))
+    with pytest.raises(MeasureError):
+        noise.noise_sources(path)
+
+
+# pump on-time
+
+def test_pump_density_follows_its_on_time():
+    ones = np.ones(3)
+    state = lambda scale: {"sources": {"n.xcp.m1.n": {"white": scale * ones, "flicker": 0 * ones},
+                                       "n.xbias.m2.n": {"white": scale * ones, "flicker": 0 * ones},
+                                       "r.xlpf.r1": {"white": 7 * ones, "flicker": 0 * ones}}}
+    pump = {"states": {"on": state(100.0), "up": state(10.0), "off": state(1.0)}}
+    shares = noise.pump_lock_density(pump, 0.25e-9, 0.1e-9, REF_HZ)
+    both, single = 0.25e-9 * REF_HZ, 2 * 0.1e-9 * REF_HZ
+    assert shares["pump"] == pytest.approx(100 * both + 10 * single + (1 - both - single))
+    assert shares["filter"] == pytest.approx(7 * ones)
+    with pytest.raises(MeasureError):
+        noise.pump_lock_density(pump, 9e-9, 0.1e-9, REF_HZ)
