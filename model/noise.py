@@ -283,8 +283,8 @@ def free_running(run, code, vctrl):
 
 
 def oscillator_point(run, target_hz):
-    """Band and control voltage near TARGET_HZ: the band whose mid-rail frequency is nearest, as the
-    band search keeps it, and the control voltage interpolated on that band."""
+    """Band, control voltage and local slope near TARGET_HZ: the band whose mid-rail frequency is
+    nearest, as the band search keeps it, and the control voltage interpolated on that band."""
     found = {}
     low, high = 0, 15
     while low < high:
@@ -305,7 +305,9 @@ def oscillator_point(run, target_hz):
     vctrl = float(np.clip(np.interp(target_hz, curve, volts, left=np.nan, right=np.nan), 0.25, 0.95))
     if not np.isfinite(vctrl):
         vctrl = volts[0] if target_hz < curve[0] else volts[-1]
-    return code, vctrl
+    segment = min(int(np.searchsorted(volts, vctrl)), len(volts) - 1)
+    slope = (curve[segment] - curve[segment - 1]) / (volts[segment] - volts[segment - 1])
+    return code, vctrl, slope
 
 
 def held_nodes(names):
@@ -468,30 +470,35 @@ def grouped(sources, groups):
     return shares
 
 
-def pump_lock_density(pump, reset_s, residue_s, ref_hz):
+def pump_lock_density(pump, reset_s, residue_s, ref_hz, icp, net_charge_rms):
     """Pump, filter and bias current densities at the pump output averaged over a locked reference cycle.
 
     Both sides conduct for the reset pulse, one side for the residue pulse and the DAC for a pulse
-    of the same charge, and neither for the rest. The one-side state takes the bias noise as
-    uncorrelated between the residue and the DAC pulse, which overstates it.
+    of the same charge, and neither for the rest. The pump's own devices are taken as uncorrelated
+    between the residue and the DAC pulse, which overstates them. The bias reference feeds the pump
+    and the DAC alike, so outside the reset pulse its noise only scales the net charge of each cycle,
+    whose mean the loop holds at zero. That part is its relative current noise, integrated, times
+    the spread of the net charge (NET_CHARGE_RMS, in coulombs) at the reference rate.
     """
     both = reset_s * ref_hz
     single = 2 * residue_s * ref_hz
     if not 0 <= both + single < 1:
         raise MeasureError(f"pump on-time fraction {both + single:.3g} is outside 0 to 1")
     groups = {"xcp": "pump", "xlpf": "filter", "xbias": "bias"}
-    weights = {"on": both, "up": single, "off": 1 - both - single}
-    shares = {}
-    for state, weight in weights.items():
-        for share, density in grouped(pump["states"][state]["sources"], groups).items():
-            if share == "filter" and state != "off":
-                continue
-            scale = 1.0 if share == "filter" else weight
-            shares[share] = shares.get(share, 0) + scale * density
-    missing = {"pump", "filter", "bias"} - set(shares)
-    if missing:
-        raise MeasureError(f"no noise from {', '.join(sorted(missing))} in the pump runs")
-    return shares
+    states = {state: grouped(pump["states"][state]["sources"], groups) for state in ("on", "up", "off")}
+    for state, shares in states.items():
+        missing = {"pump", "filter", "bias"} - set(shares)
+        if missing:
+            raise MeasureError(f"no noise from {', '.join(sorted(missing))} with the pump {state}")
+
+    freq = pump["frequency"]
+    relative = np.trapezoid(states["up"]["bias"], freq) / icp ** 2
+    spread = 2 * ref_hz * net_charge_rms ** 2 * relative
+    return {
+        "pump": both * states["on"]["pump"] + single * states["up"]["pump"] + (1 - both - single) * states["off"]["pump"],
+        "filter": states["off"]["filter"],
+        "bias": both * states["on"]["bias"] + spread,
+    }
 
 
 # modulator and DAC
@@ -600,8 +607,9 @@ def measure_sources(run, params, chan_word):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     ref_hz = float(params.ref_hz)
     carrier = chan_word / (1 << mash.FRACTION_BITS) * ref_hz
-    code, vctrl = oscillator_point(run, carrier)
+    code, vctrl, slope = oscillator_point(run, carrier)
     oscillator = oscillator_noise(run, code, vctrl)
+    oscillator["kvco_hz_per_v"] = slope
     pump = pump_noise(run, vctrl, oscillator["varactor_f"])
     return {"oscillator": oscillator, "pump": pump, "reset_s": reset_pulse(params), "ref_hz": ref_hz,
             "chan_word": chan_word, "cpu_s": cpu_since(start)}
@@ -650,7 +658,8 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
     raw_error, _ = modulator_error(chan_word, SEQUENCE_CYCLES)
     residue_s = float(np.mean(np.abs(raw_error))) * period
     icp = 0.5 * (pump["icp_up_a"] + pump["icp_dn_a"])
-    currents = pump_lock_density(pump, measured["reset_s"], residue_s, ref_hz)
+    net_charge = icp * period * np.std(residual_error(chan_word, SEQUENCE_CYCLES, gain_error))
+    currents = pump_lock_density(pump, measured["reset_s"], residue_s, ref_hz, icp, net_charge)
     current_gain = np.abs(2 * math.pi * n / icp * tracking) ** 2
     for share, values in currents.items():
         values = np.exp(np.interp(np.log(freq), np.log(pump["frequency"]), np.log(values)))

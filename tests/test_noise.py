@@ -253,14 +253,25 @@ def test_noise_output_with_a_word_for_a_number_raises(tmp_path):
 # pump on-time
 
 def test_pump_density_follows_its_on_time():
+    freq = np.array([1e4, 1e6, 1e8])
     ones = np.ones(3)
-    state = lambda scale: {"sources": {"n.xcp.m1.n": {"white": scale * ones, "flicker": 0 * ones},
-                                       "n.xbias.m2.n": {"white": scale * ones, "flicker": 0 * ones},
-                                       "r.xlpf.r1": {"white": 7 * ones, "flicker": 0 * ones}}}
-    pump = {"states": {"on": state(100.0), "up": state(10.0), "off": state(1.0)}}
-    shares = noise.pump_lock_density(pump, 0.25e-9, 0.1e-9, REF_HZ)
+    state = lambda scale, bias: {"sources": {"n.xcp.m1.n": {"white": scale * ones, "flicker": 0 * ones},
+                                             "n.xbias.m2.n": {"white": bias * ones, "flicker": 0 * ones},
+                                             "r.xlpf.r1": {"white": 7 * ones, "flicker": 0 * ones}}}
+    pump = {"frequency": freq, "states": {"on": state(100.0, 3.0), "up": state(10.0, 4e-20), "off": state(1.0, 0.0)}}
+    shares = noise.pump_lock_density(pump, 0.25e-9, 0.1e-9, REF_HZ, 300e-6, 2e-15)
     both, single = 0.25e-9 * REF_HZ, 2 * 0.1e-9 * REF_HZ
     assert shares["pump"] == pytest.approx(100 * both + 10 * single + (1 - both - single))
     assert shares["filter"] == pytest.approx(7 * ones)
+    relative = 4e-20 * (1e8 - 1e4) / 300e-6 ** 2
+    assert shares["bias"] == pytest.approx(3 * both + 2 * REF_HZ * (2e-15) ** 2 * relative)
     with pytest.raises(MeasureError):
-        noise.pump_lock_density(pump, 9e-9, 0.1e-9, REF_HZ)
+        noise.pump_lock_density(pump, 9e-9, 0.1e-9, REF_HZ, 300e-6, 2e-15)
+
+
+def test_pump_run_without_filter_noise_raises():
+    ones = np.ones(2)
+    state = {"sources": {"n.xcp.m1.n": {"white": ones, "flicker": ones}, "n.xbias.m2.n": {"white": ones, "flicker": ones}}}
+    pump = {"frequency": np.array([1e4, 1e6]), "states": {"on": state, "up": state, "off": state}}
+    with pytest.raises(MeasureError):
+        noise.pump_lock_density(pump, 0.25e-9, 0.1e-9, REF_HZ, 300e-6, 2e-15)
