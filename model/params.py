@@ -14,6 +14,7 @@ class ParamsError(ValueError):
 
 BANDS = 16
 LEAST_POINTS = 6
+TYPICAL = pathlib.Path(__file__).resolve().parent / "typ.json"
 
 
 @dataclasses.dataclass
@@ -206,3 +207,8 @@ def default_typ():
     return Params(corner="typ", source="default_typ: the architecture's figures, not a fit",
                   pump_v=pump_v, pump_up_a=up, pump_down_a=down,
                   osc_v=volts, osc_hz=curves)
+
+
+def typical():
+    """The typical corner as fitted by python3 -m model.fit and committed in model/typ.json."""
+    return Params.load(TYPICAL)
