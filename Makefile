@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl test loop loop-full loop-steps clean
+.PHONY: all netlists rtl test loop loop-full loop-steps logic clean
 
 all: netlists rtl
 
@@ -46,6 +46,9 @@ test: all
 
 loop: all
 	signoff sim signoff/kasdeg.toml loop --corner typ
+
+logic: rtl
+	signoff sim signoff/kasdeg.toml logic
 
 clean:
 	rm -rf build
