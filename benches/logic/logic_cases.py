@@ -12,12 +12,22 @@ from cocotb.utils import get_sim_time
 from kasdeg import mash
 from model.control import Control, PLANT_KEYS, register_resets
 from model.loop import Loop
-from model.params import default_typ
+from model.params import TYPICAL, default_typ, typical
 
 REF_PERIOD_S = 8e-9
 OUTPUTS = ("reg_rdata", "lock", "lol", "err", "band", "bias_en", "preset", "pfd_en", "div_rst", "p", "dac", "icp",
            "dac_trim")
 LOCK_WAIT = 4
+
+
+def plant_params():
+    """The model's committed typical fit, or its default figures where no fit is committed."""
+    return typical() if TYPICAL.is_file() else default_typ()
+
+
+def nearest_band(params, n):
+    oscillator = Loop(params).oscillator
+    return min(range(16), key=lambda band: abs(oscillator.frequency(band, params.search_point_v) - n * 125e6))
 
 
 def record(case, misses, figures=None):
@@ -36,7 +46,7 @@ class DeadOscillator(Loop):
 class Harness:
     def __init__(self, dut, n=28.2, params=None, plant_class=Loop, ref_phase_s=0.0, fdiv_skew_s=0.0, skew_from_s=11e-6):
         self.dut = dut
-        self.params = params or default_typ()
+        self.params = params or plant_params()
         self.plant = plant_class(self.params, ref_phase_s=ref_phase_s, seed=1)
         self.copy = Control()
         self.n = n
@@ -307,8 +317,9 @@ def band_estimate(harness, band):
     return unit_hz(16 * copy.counts[slot] + copy.regs[0x5] - 8)
 
 
-def predicted_estimate(params, band, latency=19):
+def predicted_estimate(params, band, latency=None):
     """The same estimate worked out from the plant's curve at the search point."""
+    latency = register_resets()[0x5] if latency is None else latency
     oscillator = Loop(params).oscillator
     frequency = oscillator.frequency(band, params.search_point_v)
     delay_s = params.release_periods(16) / frequency
@@ -370,13 +381,12 @@ def n_of(frequency_hz):
 async def railed_band(dut):
     """DR-2: a band that cannot reach N = 28.2, forced on either side, never locks and raises lol within 2 us.
 
-    The model's bands overlap enough that both neighbours of band 7 reach 3.525 GHz inside the
-    comparators' window, so the nearest band on each side that cannot reach it is forced.
+    A neighbour of the right band that reaches 3.525 GHz inside the comparators' window is no
+    railed loop, so the nearest band on each side that cannot reach it is forced.
     """
-    params = default_typ()
+    params = plant_params()
     probe = Harness(dut, n=28.2, params=params)
-    search_point = [probe.plant.oscillator.frequency(band, params.search_point_v) for band in range(16)]
-    right = min(range(16), key=lambda band: abs(search_point[band] - 28.2 * 125e6))
+    right = nearest_band(params, 28.2)
     misses, figures = [], {}
     for side in (-1, 1):
         band = right + side
@@ -417,8 +427,8 @@ async def right_band_no_lol(dut):
 @cocotb.test()
 async def hops_about_mid_rail(dut):
     """DR-3: 20 MHz hops to both sides of the band's centre stay in the band."""
-    params = default_typ()
-    estimate, _ = predicted_estimate(params, 7)
+    params = plant_params()
+    estimate, _ = predicted_estimate(params, nearest_band(params, 28.2))
     below, above = n_of(estimate - 10e6), n_of(estimate + 10e6)
     harness, misses, figures = await hop_case(dut, "hops_about_mid_rail", 28.2,
                                               [(13e-6, below), (17e-6, above), (21e-6, below)], 25e-6,
@@ -443,7 +453,7 @@ def worst_rounding_bands(params):
 @cocotb.test()
 async def hops_to_window_edge(dut):
     """RV-16: hops to the hop window's edge, on the side where the count's rounding makes them longest."""
-    params = default_typ()
+    params = plant_params()
     window_hz = unit_hz(register_resets()[0x1])
     high, low = worst_rounding_bands(params)
     misses, figures = [], {}
@@ -466,32 +476,34 @@ async def hops_to_window_edge(dut):
 @cocotb.test()
 async def hop_to_neighbour(dut):
     """Second review, case 4: a hop beyond the window steps to the neighbour counted in the latest search."""
-    params = default_typ()
-    estimate, _ = predicted_estimate(params, 6)
+    params = plant_params()
+    neighbour = nearest_band(params, 28.2) - 1
+    estimate, _ = predicted_estimate(params, neighbour)
     harness, misses, figures = await hop_case(dut, "hop_to_neighbour", 28.2, [(13e-6, n_of(estimate))], 26e-6,
                                               ["step"], settle_check=False)
-    if harness.outputs["band"] != 6:
-        misses.append(f"ended in band {harness.outputs['band']}, not 6")
+    if harness.outputs["band"] != neighbour:
+        misses.append(f"ended in band {harness.outputs['band']}, not {neighbour}")
     record("hop_to_neighbour", misses, figures)
 
 
 @cocotb.test()
 async def two_hops_in_relock(dut):
     """DR-3: two 15 MHz hops during a relock are each judged against the band, not the last word."""
-    params = default_typ()
-    estimate, _ = predicted_estimate(params, 7)
+    params = plant_params()
+    band = nearest_band(params, 28.2)
+    estimate, _ = predicted_estimate(params, band)
     first, second = n_of(estimate + 8e6), n_of(estimate + 23e6)
     harness, misses, figures = await hop_case(dut, "two_hops_in_relock", n_of(estimate - 7e6),
                                               [(13e-6, first), (13.5e-6, second)], 27e-6, ["stay", "step"],
                                               settle_check=False)
-    # the second hop steps to band 6 only when band 6's estimate holds it within the window
-    neighbour, _ = predicted_estimate(params, 6)
+    # the second hop steps to the neighbour only when the neighbour's estimate holds it within the window
+    neighbour, _ = predicted_estimate(params, band - 1)
     window_hz = unit_hz(register_resets()[0x1])
     if abs(neighbour - second * 125e6) > window_hz:
         misses = [miss for miss in misses if not miss.startswith("hop decisions")]
         if [hop[0] for hop in harness.copy.hops] != ["stay", "search"]:
             misses.append(f"hop decisions {[hop[0] for hop in harness.copy.hops]}, expected stay, search")
-    figures["second_hop_from_band6_mhz"] = round((second * 125e6 - neighbour) / 1e6, 2)
+    figures["second_hop_from_neighbour_mhz"] = round((second * 125e6 - neighbour) / 1e6, 2)
     error = harness.frequency_error_ppm(25e-6, 27e-6, second)
     figures["error_ppm"] = round(error, 2)
     if not abs(error) <= 10:
@@ -502,9 +514,10 @@ async def two_hops_in_relock(dut):
 @cocotb.test()
 async def midway_between_bands(dut):
     """Second review, case 3: a channel midway between two bands locks with lol clear."""
-    params = default_typ()
+    params = plant_params()
     probe = Loop(params).oscillator
-    middle = 0.5 * (probe.frequency(6, params.search_point_v) + probe.frequency(7, params.search_point_v))
+    band = nearest_band(params, 28.2)
+    middle = 0.5 * (probe.frequency(band - 1, params.search_point_v) + probe.frequency(band, params.search_point_v))
     harness = await cold_lock(dut, n_of(middle), stop_s=45e-6)
     misses = cold_lock_misses(harness)
     low = min(sample[6] for sample in harness.samples if sample[0] > 15e-6)
