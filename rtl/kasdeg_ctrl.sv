@@ -93,7 +93,7 @@ module kasdeg_ctrl (
 
     // divider release and detector enable
     // Timing exception: these flops run on the falling edge of ref_clk. div_rst is released 4 ns
-    // after the rising edge and the divider's first edge lands 1.2 to 1.5 ns after the next one,
+    // after the rising edge and the divider's first edge lands 1.1 to 1.5 ns after the next one,
     // so the detector, enabled on the same falling edge, sees both first edges. The paths from
     // the rising-edge logic into these flops are half-cycle paths.
     always_ff @(negedge ref_clk or negedge rst_n)

@@ -67,9 +67,9 @@ The reset values are the RESET_ localparams of kasdeg_regs.sv, which model/contr
 | locked | | lock |
 
 At the end of loop close, preset falls, pfd_en rises and div_rst falls together on a falling
-reference edge, 4 ns after the rising edge. The divider's first edge comes about 19.5 oscillator
-periods later, so the detector sees the next reference edge and the first divider edge. With the
-loop model's typical divider this edge comes 1.5 ns after the reference edge.
+reference edge, 4 ns after the rising edge. The divider's first edge comes 18 to 19.5 oscillator
+periods (5.1 to 5.5 ns) later, 1.1 to 1.5 ns after the next reference edge, so the detector sees
+both first edges.
 
 Each count window holds the band for 4 cycles, releases the divider on a falling edge for exactly
 64 or 256 cycles and holds it again on a falling edge, then waits 3 cycles for the count to pass
