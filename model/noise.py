@@ -385,7 +385,7 @@ def oscillator_noise(run, code, vctrl):
     def cycle():
         runs["cycle"].simulate("noise/vco_cycle.sp", name="cycle",
                                params={**point, "tstep": f"{step:.6e}", "tstop": f"{FIRST_KICK - period:.6e}",
-                                       "tstart": f"{FIRST_KICK - 2.5 * period:.6e}"})
+                                       "tstart": f"{FIRST_KICK - 3.5 * period:.6e}"})
         return read_raw(runs["cycle"].folder / "cycle.raw")
 
     *kicked_runs, (names, table) = run_pair([*(lambda name=name: kick(name) for name in sizes), cycle])
@@ -446,7 +446,13 @@ def oscillator_noise(run, code, vctrl):
 def pump_noise(run, vlock, varactor_f):
     """Input-referred current noise at the pump output with both sides on, one side on and both off,
     and the pump's static up and down currents, at the lock point."""
-    log = run.simulate("noise/pump.sp", name="pump", params={"vlock": f"{vlock:.4f}", "cvaractor": f"{varactor_f:.4e}"})
+    point = {"vlock": f"{vlock:.4f}", "cvaractor": f"{varactor_f:.4e}"}
+    (run.folder / "nodeset.inc").write_text("")
+    run.simulate("noise/pump.sp", name="pump_warm", params={**point, "mode": 0})
+    names, table = read_raw(run.folder / "warm.raw")
+    settled = [f".nodeset {name}={value:.9g}" for name, value in zip(names, table[-1]) if name.startswith("v(")]
+    (run.folder / "nodeset.inc").write_text("\n".join(settled) + "\n")
+    log = run.simulate("noise/pump.sp", name="pump", params={**point, "mode": 1})
     found = figures(log)
     for name in ("icp_up", "icp_dn"):
         if name not in found:

@@ -275,3 +275,28 @@ def test_pump_run_without_filter_noise_raises():
     pump = {"frequency": np.array([1e4, 1e6]), "states": {"on": state, "up": state, "off": state}}
     with pytest.raises(MeasureError):
         noise.pump_lock_density(pump, 0.25e-9, 0.1e-9, REF_HZ, 300e-6, 2e-15)
+
+
+# held instants
+
+def cycle_table(cycles=2.5, freq=1e9, points=400):
+    time = np.linspace(0.3e-9, 0.3e-9 + cycles / freq, points)
+    tank = 0.5 * np.sin(2 * np.pi * freq * time)
+    names = ["time", "v(xvco.tank_p)", "v(xvco.tank_n)", "v(xvco.xcore.tail)", "v(xvco.xcore.xq1.t)",
+             "v(xvco.xcoil.wind_p)", "i(vddh)"]
+    table = np.stack([time, 2 + tank, 2 - tank, 0.4 + 0 * time, 27 + 0 * time, 2 + 0 * time, 0 * time], axis=1)
+    return names, table
+
+
+def test_held_instants_start_at_the_rising_crossing_and_span_one_cycle():
+    names, table = cycle_table()
+    instants = noise.cycle_instants(names, table, 1e-9, instants=4)
+    assert sorted(instants[0]) == ["xvco.tank_n", "xvco.tank_p", "xvco.xcore.tail"]
+    differential = [item["xvco.tank_p"] - item["xvco.tank_n"] for item in instants]
+    assert differential == pytest.approx([0.0, 1.0, 0.0, -1.0], abs=2e-3)
+
+
+def test_cycle_shorter_than_a_period_after_its_crossing_raises():
+    names, table = cycle_table(cycles=0.9)
+    with pytest.raises(MeasureError):
+        noise.cycle_instants(names, table, 1e-9)

@@ -5,6 +5,8 @@ kasdeg noise, pump, filter and bias at the lock point
 
 .param vlock = 0.6
 .param cvaractor = 534f
+.param mode = 1
+.csparam mode = {mode}
 
 vsupply vdd 0 {vdd}
 
@@ -43,16 +45,26 @@ cvaractor vctrl 0 {cvaractor}
 cwire_cp cp_out 0 20f
 cwire_vctrl vctrl 0 30f
 
-* vctrl held at the lock point through 1 MH, so that the hold is open from 10 kHz up and its DC
+* the pump output held at the lock point through 1 MH, so that the hold is open from 10 kHz up and its DC
 * current is the pump's net current
 vhold hold 0 {vlock}
-lhold hold vctrl 1meg
+lhold hold cp_out 1meg
 
 * noise input, a current into the pump output
 iin 0 cp_out dc 0 ac 1
 
+* Mode 0 powers the circuit up in a transient and writes its node voltages, which mode 1 takes as
+* node sets, because the operating point of the bias cell does not converge from zero at the slow
+* corner.
+.include nodeset.inc
+
 .control
 set filetype = ascii
+if mode = 0
+  tran 1n 2u 1.98u uic
+  write warm.raw
+  quit
+end
 
 * both on, as during the reset pulse
 noise v(vctrl) iin dec 20 10k 40meg 1
