@@ -1,0 +1,93 @@
+# Phase noise and jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+integrated jitter, the oscillator's phase noise and its figure of merit are estimates. They are
+built from simulated sensitivities and device noise on the schematic, and each source is taken
+through its own transfer to the output with the model's open-loop gain. The code is
+model/noise.py, its decks are in benches/noise/, and the model bench calls
+`jitter_estimate(run, params, open_loop_fn, chan_word)`. The noise bench runs the same code at
+N = 28.2 for design work and gates nothing.
+
+## Oscillator
+
+The lock point is found as the band search finds it: the band whose frequency at 0.6 V is nearest
+the channel, then vctrl interpolated on that band from runs at 0.4, 0.6 and 0.8 V.
+
+The impulse sensitivity function (ISF) comes from three transients of the transistor oscillator
+at that point, at 200 steps a period. All three carry the same kick source across the tank
+(into tank_p, out of tank_n), with 24 trapezoidal pulses of 10 fC, 20 fC or none. The kicks are
+10 periods and 1/24 of a period apart, so they sample the whole cycle once. Each kick's phase
+shift is the change of the kicked run's zero-crossing delay against the unkicked run, from three
+periods before the kick to three periods starting four periods after it. The shifts are fitted
+with a Fourier series of four harmonics in rad/C. The two kick sizes give the same rms, while
+their mean grows with the charge, so the sensitivity used is extrapolated to zero charge
+(twice the 10 fC fit less the 20 fC fit).
+
+Device noise comes from .noise at 16 equally spaced instants of one settled cycle. At each
+instant every node of the oscillator's cells is held at its transient value through 1 H, which is
+open at the oscillator frequency, and .noise is run at that frequency with the tank's differential
+voltage as output and a current across the tank as input. Each device's contribution, referred
+to that input, is its current noise density at the instant. Sources named flicker or 1/f are
+taken to fall as 1/f from the oscillator frequency. The coil's winding nodes are not held, and the
+bench's own resistors (band bits, vctrl source) are left out of the sum.
+
+The phase noise follows Hajimiri and Lee, with h(x) the sensitivity in rad/C and S the referred
+densities at instant x:
+
+| term | single-sideband density L(f) |
+|---|---|
+| white | mean over the cycle of h(x)^2 S_white(x), over 2 (2 pi f)^2 |
+| flicker | (mean over the cycle of h(x) sqrt(S_flicker(x, f)))^2 summed over devices, over 2 (2 pi f)^2 |
+
+The figure of merit is FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P the
+mean power drawn from vddh by the core, its followers and its bias divider in the unkicked run.
+
+## Pump, filter and bias
+
+The detector's outputs are held static and the pump output is held at the lock voltage through
+1 MH, so that its DC current is the pump's and the hold is open from 10 kHz up. The operating
+point is taken from a 2 us power-up transient, because the bias cell does not converge from zero
+at the slow corner. .noise is run from 10 kHz to 40 MHz with vctrl as output and a current into
+the pump output as input, with both sides on (the reset pulse), one side on (a residue or DAC
+pulse) and both off. The varactor load on vctrl is the one measured in the oscillator run.
+
+In lock the pump's own noise is weighted by the share of the reference period in each state.
+Both sides conduct for the PFD reset pulse (params.pfd_reset_s). One side conducts for the mean
+width of the modulator's residue, and the DAC for a pulse of the same charge, taken with the
+pump's noise. The two are counted as uncorrelated, which overstates them. The filter's resistors
+are taken with the pump off. The bias reference feeds the pump and the DAC alike, so outside the
+reset pulse it only scales each cycle's net charge, whose mean the loop holds at zero. Its share
+is the integrated relative noise of the pump current times the spread of the net charge.
+
+## Modulator and DAC
+
+The divider's edge error is the running sum of the modulus less N from kasdeg/mash.py, the
+bit-exact copy of the RTL. The DAC word is the RTL's residue, in 1/64 of an oscillator period,
+aligned to the cycle whose error it cancels and applied with a gain error of 10%. The residual is
+taken as a time error at the detector over 2^18 reference cycles, and its density (Welch, Hann
+windows of 2^15) goes to the output through G/(1 + G).
+
+The fractional spur is the largest tone of that residual through G/(1 + G) above 10 kHz over the
+channels 27.99, 28.001, 28.01, 28.2, 28.5 and 28.75, from a Hann-windowed FFT of 2^17 cycles,
+with the same 10% gain error.
+
+## Transfers to the output
+
+| source | transfer to the output phase |
+|---|---|
+| oscillator | 1 / (1 + G) |
+| pump, filter and bias, as a current at the pump output | (2 pi N / Icp) G / (1 + G) |
+| modulator residual, as a time error at the detector | 2 pi f_out G / (1 + G) |
+
+Each share is integrated from 10 kHz to 40 MHz and the shares are summed in quadrature. The
+budgets are those of the architecture: 0.5 ps for the modulator with the DAC's gain within 10%,
+0.3 ps for the oscillator and 0.3 ps for the pump, filter and bias, against the specification's
+1.5 ps.
+
+## Limitations
+
+- Each device's sensitivity is the tank's ISF times the magnitude of its transfer to the tank at
+  that instant, so a source whose transfer changes sign within the cycle is not modelled in its
+  flicker term.
+- Flicker densities are taken as exactly 1/f.
+- The DAC is not yet in the pump cell, so its noise is taken as the pump's for the same charge.
