@@ -33,6 +33,7 @@ def main(run):
     icp = 0.5 * (pump["icp_up_a"] + pump["icp_dn_a"])
     loop = corner_loop(params, oscillator["kvco_hz_per_v"], icp, word / (1 << mash.FRACTION_BITS))
     result = noise.combine(measured, loop)
+    without = noise.combine(measured, loop, gain_error=-1.0)
 
     plot = result.pop("plot")
     record = {
@@ -56,4 +57,7 @@ def main(run):
     result["isf_dc_large"] = float(oscillator["isf_large"][0])
     result["isf_dc_linear"] = float(oscillator["isf_linear"][0])
     result["isf_rms_linear"] = noise.isf_rms(oscillator["isf_linear"])
+
+    # the same sources with the DAC removed, which the jitter row must fail
+    result["jitter_without_dac_ps"] = without["jitter_ps"]
     return result

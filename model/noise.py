@@ -1,11 +1,8 @@
-"""Phase noise and integrated jitter of the synthesiser, estimated from simulated sensitivities.
+"""Phase noise and integrated jitter of the synthesiser.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-here is an estimate: the oscillator's impulse sensitivity from charge kicks in one transient,
-device noise from .noise at held instants of the cycle, pump, filter and bias noise from .noise at
-the lock point, and the modulator's own sequence, each through its transfer to the output.
+here is an estimate from simulated sensitivities and device noise.
 """
-
 import concurrent.futures
 import math
 import pathlib
@@ -21,7 +18,6 @@ from kasdeg.measure import MeasureError, crossings, read_wrdata
 
 BAND_HZ = (10e3, 40e6)
 OFFSET_HZ = 1e6
-BOLTZMANN = 1.380649e-23
 
 # oscillator runs
 KICKS = 24
@@ -305,7 +301,7 @@ def oscillator_point(run, target_hz):
     vctrl = float(np.clip(np.interp(target_hz, curve, volts, left=np.nan, right=np.nan), 0.25, 0.95))
     if not np.isfinite(vctrl):
         vctrl = volts[0] if target_hz < curve[0] else volts[-1]
-    segment = min(int(np.searchsorted(volts, vctrl)), len(volts) - 1)
+    segment = min(max(int(np.searchsorted(volts, vctrl)), 1), len(volts) - 1)
     slope = (curve[segment] - curve[segment - 1]) / (volts[segment] - volts[segment - 1])
     return code, vctrl, slope
 
