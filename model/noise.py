@@ -10,7 +10,7 @@ import re
 import resource
 
 import numpy as np
-from scipy import signal
+from scipy import optimize, signal
 
 from kasdeg import mash
 from kasdeg.bench import BenchError, Run, figures
@@ -137,15 +137,18 @@ def block_of(device, depth=1):
 
 # oscillator impulse sensitivity
 
-def kick_shifts(reference, kicked, kick_times, period, settle, window, guard=None):
-    """Phase shift of each kick and the phase of the cycle at which it came.
+def kick_shifts(reference, kicked, kick_times, period, skip=2):
+    """Final phase shift of each kick, the phase of the cycle at which it came, and the relaxation.
 
-    REFERENCE and KICKED are (time, wave) of two runs that differ only in the kicks. Each
-    shift is the change in the kicked run's delay against the reference from a window before the
-    kick to one SETTLE after it, positive when the kick advances the oscillation. The kick phase
-    counts from the kicked run's own last rising zero crossing, in radians.
+    REFERENCE and KICKED are (time, wave) of two runs that differ only in the kicks. The kicked
+    run's delay against the reference settles after each kick as the amplitude recovers, by a
+    factor r a period, and the next kick comes before it has settled. The delay at every rising
+    crossing is therefore fitted as a sum over kicks of a step and a tail b r^n, with r common to
+    all kicks, leaving out the first SKIP crossings from a quarter period before each kick. Each
+    shift is its step, the phase long after the kick, positive when the kick advances the
+    oscillation. The kick phase counts from the kicked run's own last rising zero crossing, in
+    radians.
     """
-    guard = period if guard is None else guard
     ref_edges = crossings(*reference)
     kick_edges = crossings(*kicked)
     if ref_edges.size < 3 or kick_edges.size < 3:
@@ -157,19 +160,41 @@ def kick_shifts(reference, kicked, kick_times, period, settle, window, guard=Non
     if np.any(np.abs(delay) > period / 4):
         raise MeasureError("a kick moved the oscillation by more than a quarter period, so it is not small")
 
+    # a crossing that the kick's own pulse overlaps belongs to neither side of it
     kick_times = np.asarray(kick_times, dtype=float)
-    shifts, phases = [], []
+    first = np.searchsorted(ref_edges, kick_times - period / 4)
+    if first[0] < 3 or np.any(np.diff(first) < skip + 3) or ref_edges.size - first[-1] < skip + 6:
+        raise MeasureError("the kicks are too close to each other or to the ends of the run")
+    rows = np.arange(first[0] - 3, ref_edges.size)
+    keep = np.ones(rows.size, dtype=bool)
+    for start in first:
+        keep &= ~((rows >= start) & (rows < start + skip))
+    rows = rows[keep]
+
+    def solve(ratio):
+        columns = [np.ones(rows.size)]
+        for start in first:
+            after = rows >= start
+            columns += [after * 1.0, np.where(after, ratio ** np.maximum(rows - start, 0), 0.0)]
+        basis = np.stack(columns, axis=1)
+        solution, *_ = np.linalg.lstsq(basis, delay[rows], rcond=None)
+        return solution, float(np.sum((basis @ solution - delay[rows]) ** 2))
+
+    ratios = np.linspace(0.05, 0.97, 47)
+    best = ratios[int(np.argmin([solve(ratio)[1] for ratio in ratios]))]
+    fine = optimize.minimize_scalar(lambda ratio: solve(ratio)[1], bounds=(max(best - 0.02, 0.01), min(best + 0.02, 0.97)),
+                                    method="bounded", options={"xatol": 1e-5})
+    solution, residual = solve(fine.x)
+    steps = solution[1::2]
+
+    phases = []
     for time in kick_times:
-        before = (ref_edges > time - guard - window) & (ref_edges < time - guard)
-        after = (ref_edges > time + settle) & (ref_edges < time + settle + window)
-        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
-            raise MeasureError(f"the kick at {time:.4g} s has too few cycles before or after it")
-        shifts.append(-2 * math.pi * (delay[after].mean() - delay[before].mean()) / period)
         last = kick_edges[kick_edges <= time]
         if last.size == 0:
             raise MeasureError(f"no rising crossing before the kick at {time:.4g} s")
         phases.append((2 * math.pi * (time - last[-1]) / period) % (2 * math.pi))
-    return np.array(shifts), np.array(phases)
+    fit = {"ratio": float(fine.x), "residual_s": math.sqrt(residual / rows.size)}
+    return -2 * math.pi * steps / period, np.array(phases), fit
 
 
 def fit_isf(phases, values, harmonics=HARMONICS):
@@ -363,8 +388,7 @@ def oscillator_noise(run, code, vctrl):
     estimate = free_running(run, code, vctrl)
     period = 1 / estimate
     times = kick_schedule(period)
-    settle, window = 4 * period, 3 * period
-    stop = times[-1] + settle + window + 2 * period
+    stop = times[-1] + 2 * PERIODS_BETWEEN_KICKS * period
     step = period / STEPS_PER_PERIOD
     timing = {"tstep": f"{step:.6e}", "tstop": f"{stop:.6e}"}
 
@@ -398,12 +422,12 @@ def oscillator_noise(run, code, vctrl):
     window_mask = time > times[0] - period
     power = -float(np.trapezoid(supply[window_mask], time[window_mask]) / np.ptp(time[window_mask])) * run.vddh
 
-    fits = {}
+    fits, relaxation = {}, {}
     for name, charge in sizes.items():
         if charge == 0:
             continue
         kicked = (waves[name][0], waves[name][1][0])
-        shifts, phases = kick_shifts((time, reference), kicked, times, period, settle, window)
+        shifts, phases, relaxation[name] = kick_shifts((time, reference), kicked, times, period)
         fits[name] = fit_isf(phases, shifts / charge)
 
     # device noise at held instants
@@ -427,6 +451,8 @@ def oscillator_noise(run, code, vctrl):
         "isf": fits["kick_small"],
         "isf_large": fits["kick_large"],
         "isf_linear": linear,
+        "relaxation": relaxation["kick_small"]["ratio"],
+        "delay_residual_s": max(item["residual_s"] for item in relaxation.values()),
         "sensitivity": sensitivity,
         "white": white,
         "flicker": flicker,

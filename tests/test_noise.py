@@ -23,15 +23,19 @@ def analytic_loop(freq, icp=300e-6, kvco=113e6, n=28.2, r1=11.6e3, c1=30e-12, c2
 
 # impulse sensitivity on a synthetic oscillator
 
-def synthetic_kicks(sensitivity, charge, freq=1e9, kicks=24, points=200):
+def synthetic_kicks(sensitivity, charge, freq=1e9, kicks=24, points=200, relaxation=0.8, immediate=0.4):
+    """Sine runs with and without kicks; each kick's phase starts at IMMEDIATE of its final value
+    and settles by RELAXATION a period, as an oscillator's amplitude recovers."""
     period = 1 / freq
     times = 20e-9 + (10 + 1 / kicks) * period * np.arange(kicks)
-    time = np.arange(0, times[-1] + 12 * period, period / points)
+    time = np.arange(0, times[-1] + 20 * period, period / points)
     phase = np.zeros_like(time)
     for kick_time in times:
         before = phase[np.searchsorted(time, kick_time) - 1]
         position = (2 * np.pi * freq * kick_time + before) % (2 * np.pi)
-        phase[time >= kick_time] += sensitivity(position) * charge
+        after = time >= kick_time
+        settling = 1 - (1 - immediate) * relaxation ** ((time[after] - kick_time) / period)
+        phase[after] += sensitivity(position) * charge * settling
     reference = np.sin(2 * np.pi * freq * time)
     kicked = np.sin(2 * np.pi * freq * time + phase)
     return (time, reference), (time, kicked), times, period
@@ -40,19 +44,28 @@ def synthetic_kicks(sensitivity, charge, freq=1e9, kicks=24, points=200):
 def test_sinusoidal_isf_comes_back_with_its_rms():
     peak = 1e12
     reference, kicked, times, period = synthetic_kicks(lambda x: peak * np.cos(x), 10e-15)
-    shifts, phases = noise.kick_shifts(reference, kicked, times, period, 4 * period, 3 * period)
-    fit = noise.fit_isf(phases, shifts / 10e-15)
-    assert noise.isf_rms(fit) == pytest.approx(peak / math.sqrt(2), rel=0.03)
-    assert abs(fit[0]) < 0.02 * peak
-    assert fit[1] == pytest.approx(peak, rel=0.03)
+    shifts, phases, fit = noise.kick_shifts(reference, kicked, times, period)
+    isf = noise.fit_isf(phases, shifts / 10e-15)
+    assert noise.isf_rms(isf) == pytest.approx(peak / math.sqrt(2), rel=0.03)
+    assert abs(isf[0]) < 0.02 * peak
+    assert isf[1] == pytest.approx(peak, rel=0.03)
+    assert fit["ratio"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_shift_is_read_after_the_relaxation():
+    peak = 1e12
+    reference, kicked, times, period = synthetic_kicks(lambda x: peak * np.cos(x), 10e-15, immediate=2.0,
+                                                       relaxation=0.7)
+    shifts, phases, _ = noise.kick_shifts(reference, kicked, times, period)
+    assert noise.isf_rms(noise.fit_isf(phases, shifts / 10e-15)) == pytest.approx(peak / math.sqrt(2), rel=0.03)
 
 
 def test_kick_of_opposite_sign_gives_opposite_phase():
     sensitivity = lambda x: 1e12 * np.sin(x) + 2e11
     reference, kicked, times, period = synthetic_kicks(sensitivity, 10e-15)
     _, opposite, _, _ = synthetic_kicks(sensitivity, -10e-15)
-    shifts, phases = noise.kick_shifts(reference, kicked, times, period, 4 * period, 3 * period)
-    back, back_phases = noise.kick_shifts(reference, opposite, times, period, 4 * period, 3 * period)
+    shifts, phases, _ = noise.kick_shifts(reference, kicked, times, period)
+    back, back_phases, _ = noise.kick_shifts(reference, opposite, times, period)
     clear = np.abs(shifts) > 4e-3
     assert np.count_nonzero(clear) > 10
     assert np.all(np.sign(back[clear]) == -np.sign(shifts[clear]))
@@ -65,7 +78,7 @@ def test_kick_of_opposite_sign_gives_opposite_phase():
 def test_large_kick_is_refused():
     reference, kicked, times, period = synthetic_kicks(lambda x: 1e12 * np.cos(x), 2e-12)
     with pytest.raises(MeasureError):
-        noise.kick_shifts(reference, kicked, times, period, 4 * period, 3 * period)
+        noise.kick_shifts(reference, kicked, times, period)
 
 
 def test_too_few_kicks_for_the_fit():
