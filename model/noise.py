@@ -724,6 +724,8 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
         "vco_vctrl_v": oscillator["vctrl_v"],
         "isf_rms_small": isf_rms(oscillator["isf"]),
         "isf_rms_large": isf_rms(oscillator["isf_large"]),
+        "kick_relaxation": oscillator["relaxation"],
+        "kick_delay_residual_fs": 1e15 * oscillator["delay_residual_s"],
         "icp_ua": 1e6 * icp,
         "pump_on_fraction": measured["reset_s"] * ref_hz + 2 * residue_s * ref_hz,
         "noise_cpu_s": measured["cpu_s"],

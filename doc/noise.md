@@ -16,12 +16,15 @@ the channel, then vctrl interpolated on that band from runs at 0.4, 0.6 and 0.8 
 The impulse sensitivity function (ISF) comes from three transients of the transistor oscillator
 at that point, at 200 steps a period. All three carry the same kick source across the tank
 (into tank_p, out of tank_n), with 24 trapezoidal pulses of 10 fC, 20 fC or none. The kicks are
-10 periods and 1/24 of a period apart, so they sample the whole cycle once. Each kick's phase
-shift is the change of the kicked run's zero-crossing delay against the unkicked run, from three
-periods before the kick to three periods starting four periods after it. The shifts are fitted
-with a Fourier series of four harmonics in rad/C. The two kick sizes give the same rms, while
-their mean grows with the charge, so the sensitivity used is extrapolated to zero charge
-(twice the 10 fC fit less the 20 fC fit).
+10 periods and 1/24 of a period apart, so they sample the whole cycle once. After each kick the
+delay of the kicked run's zero crossings against the unkicked run settles by a factor of about
+0.82 a period (0.81 to 0.82 at the three corners) as the amplitude recovers, which is longer than
+the spacing of the kicks. The delay at every crossing is therefore fitted as a sum over the kicks
+of a step and a geometric tail with one common ratio, and each kick's phase shift is its step.
+Crossings that a kick's pulse overlaps are left out. The shifts are fitted with a Fourier series
+of four harmonics in rad/C. The two kick sizes give the same rms within 0.1%, while their mean
+grows with the charge, so the sensitivity used is extrapolated to zero charge (twice the 10 fC
+fit less the 20 fC fit).
 
 Device noise comes from .noise at 16 equally spaced instants of one settled cycle. At each
 instant every node of the oscillator's cells is held at its transient value through 1 H, which is
