@@ -87,6 +87,34 @@ budgets are those of the architecture: 0.5 ps for the modulator with the DAC's g
 0.3 ps for the oscillator and 0.3 ps for the pump, filter and bias, against the specification's
 1.5 ps.
 
+## Results
+
+The figures below are from the noise bench (`signoff sim signoff/kasdeg.toml noise --corner CORNER`)
+on the schematic at N = 28.2. Its loop is the model's filter impedance and delay with the typical
+filter values, and the oscillator gain and pump current measured at each corner's lock point. The
+model bench gives the specification's rows with the parameters fitted at each corner. The plot
+doc/noise.png is drawn from the slow corner's run by doc/noise_plot.py.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.370 | 0.365 | 0.384 |
+| modulator with the DAC at 10% gain error (ps) | 0.207 | 0.181 | 0.249 |
+| oscillator (ps) | 0.122 | 0.130 | 0.113 |
+| pump (ps) | 0.273 | 0.280 | 0.262 |
+| filter resistors (ps) | 0.068 | 0.073 | 0.062 |
+| bias (ps) | 0.002 | 0.002 | 0.002 |
+| jitter with the DAC removed (ps) | 2.04 | 1.80 | 2.43 |
+| oscillator L(1 MHz), free running (dBc/Hz) | -115.2 | -115.3 | -115.2 |
+| oscillator figure of merit at 1 MHz (dB) | -174.0 | -174.2 | -173.7 |
+| oscillator power on vddh (mW) | 16.3 | 16.1 | 17.5 |
+| largest fractional spur, 10% DAC gain error (dBc) | -54.9 | -56.7 | -52.6 |
+| kick relaxation a period | 0.818 | 0.808 | 0.821 |
+| ngspice CPU time (s) | 306 | 344 | 280 |
+
+The largest fractional spur is at N = 28.5, 31.25 MHz from the carrier, at every corner. The
+DAC word peaks at code 63 at fractions 0.01, 0.2 and 0.99 and at 32 at 0.5, and never leaves
+-64 to 64.
+
 ## Limitations
 
 - Each device's sensitivity is the tank's ISF times the magnitude of its transfer to the tank at
