@@ -120,5 +120,5 @@ DAC word peaks at code 63 at fractions 0.01, 0.2 and 0.99 and at 32 at 0.5, and 
 - Each device's sensitivity is the tank's ISF times the magnitude of its transfer to the tank at
   that instant, so a source whose transfer changes sign within the cycle is not modelled in its
   flicker term.
-- Flicker densities are taken as exactly 1/f.
+- Flicker densities are scaled from the oscillator frequency as 1/f. The kit's PSP and VBIC flicker sources fall exactly as 1/f from 10 kHz to 100 MHz, and the rppd body noise as 1/f^0.996.
 - The DAC is not yet in the pump cell, so its noise is taken as the pump's for the same charge.
