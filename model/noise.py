@@ -29,6 +29,7 @@ STEPS_PER_PERIOD = 200
 HELD_INSTANTS = 16
 HARMONICS = 4
 SEARCH_VCTRL = 0.6
+CURVE_STEP_V = 0.2
 SEARCH_STOP = 12e-9
 
 # modulator and DAC
@@ -303,24 +304,29 @@ def free_running(run, code, vctrl):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def oscillator_point(run, target_hz):
-    """Band, control voltage and local slope near TARGET_HZ: the band whose mid-rail frequency is
-    nearest, as the band search keeps it, and the control voltage interpolated on that band."""
+def oscillator_point(run, target_hz, search_v=SEARCH_VCTRL, band=None):
+    """Band, control voltage and local slope near TARGET_HZ: the band whose frequency at SEARCH_V is
+    nearest, as the band search keeps it, or BAND when given, and the control voltage interpolated
+    on that band."""
     found = {}
-    low, high = 0, 15
-    while low < high:
-        code = (low + high + 1) // 2
-        found[code] = free_running(run, code, SEARCH_VCTRL)
-        if found[code] >= target_hz:
-            low = code
-        else:
-            high = code - 1
-    for code in (low, low + 1):
-        if code <= 15 and code not in found:
-            found[code] = free_running(run, code, SEARCH_VCTRL)
-    code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
-    volts = [0.4, SEARCH_VCTRL, 0.8]
-    curve = [found[code] if vctrl == SEARCH_VCTRL else free_running(run, code, vctrl) for vctrl in volts]
+    if band is None:
+        low, high = 0, 15
+        while low < high:
+            code = (low + high + 1) // 2
+            found[code] = free_running(run, code, search_v)
+            if found[code] >= target_hz:
+                low = code
+            else:
+                high = code - 1
+        for code in (low, low + 1):
+            if code <= 15 and code not in found:
+                found[code] = free_running(run, code, search_v)
+        code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
+    else:
+        code = int(band)
+        found[code] = free_running(run, code, search_v)
+    volts = [max(search_v - CURVE_STEP_V, 0.25), search_v, min(search_v + CURVE_STEP_V, 0.95)]
+    curve = [found[code] if vctrl == search_v else free_running(run, code, vctrl) for vctrl in volts]
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
     vctrl = float(np.clip(np.interp(target_hz, curve, volts, left=np.nan, right=np.nan), 0.25, 0.95))
@@ -630,12 +636,16 @@ def reset_pulse(params):
     raise BenchError("the model's parameters give no PFD reset pulse")
 
 
-def measure_sources(run, params, chan_word):
-    """The simulated part of the estimate at CHAN_WORD: oscillator and pump runs at the lock point."""
+def measure_sources(run, params, chan_word, band=None):
+    """The simulated part of the estimate at CHAN_WORD: oscillator and pump runs at the lock point.
+
+    The band is searched at the model's search point, or taken as BAND when the caller has one.
+    """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     ref_hz = float(params.ref_hz)
     carrier = chan_word / (1 << mash.FRACTION_BITS) * ref_hz
-    code, vctrl, slope = oscillator_point(run, carrier)
+    search_v = float(getattr(params, "search_point_v", SEARCH_VCTRL))
+    code, vctrl, slope = oscillator_point(run, carrier, search_v, band)
     oscillator = oscillator_noise(run, code, vctrl)
     oscillator["kvco_hz_per_v"] = slope
     pump = pump_noise(run, vctrl, oscillator["varactor_f"])
@@ -657,10 +667,10 @@ def oscillator_figures(oscillator):
     return l_offset, fom, density
 
 
-def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR):
+def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR, band=None):
     """Integrated jitter from 10 kHz to 40 MHz at CHAN_WORD and its shares, each source through its own
     transfer to the output with the loop gain OPEN_LOOP_FN(f). Every figure is an estimate."""
-    return combine(measure_sources(run, params, chan_word), open_loop_fn, gain_error)
+    return combine(measure_sources(run, params, chan_word, band), open_loop_fn, gain_error)
 
 
 def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
