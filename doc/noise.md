@@ -10,8 +10,10 @@ N = 28.2 for design work and gates nothing.
 
 ## Oscillator
 
-The lock point is found as the band search finds it: the band whose frequency at 0.6 V is nearest
-the channel, then vctrl interpolated on that band from runs at 0.4, 0.6 and 0.8 V.
+The lock point is found as the band search finds it: the band whose frequency at the model's
+search point (params.search_point_v, 0.52 V in the typical parameters) is nearest the channel,
+then vctrl interpolated on that band from runs at the search point and 0.2 V either side. A
+caller that has already chosen the band passes it as `band`.
 
 The impulse sensitivity function (ISF) comes from three transients of the transistor oscillator
 at that point, at 200 steps a period. All three carry the same kick source across the tank
@@ -97,19 +99,19 @@ doc/noise.png is drawn from the slow corner's run by doc/noise_plot.py.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.370 | 0.365 | 0.384 |
-| modulator with the DAC at 10% gain error (ps) | 0.207 | 0.181 | 0.249 |
-| oscillator (ps) | 0.122 | 0.130 | 0.113 |
-| pump (ps) | 0.273 | 0.280 | 0.262 |
-| filter resistors (ps) | 0.068 | 0.073 | 0.062 |
+| integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.349 | 0.372 | 0.382 |
+| modulator with the DAC at 10% gain error (ps) | 0.185 | 0.187 | 0.247 |
+| oscillator (ps) | 0.130 | 0.128 | 0.113 |
+| pump (ps) | 0.258 | 0.285 | 0.261 |
+| filter resistors (ps) | 0.062 | 0.075 | 0.061 |
 | bias (ps) | 0.002 | 0.002 | 0.002 |
-| jitter with the DAC removed (ps) | 2.04 | 1.80 | 2.43 |
+| jitter with the DAC removed (ps) | 1.83 | 1.86 | 2.41 |
 | oscillator L(1 MHz), free running (dBc/Hz) | -115.2 | -115.3 | -115.2 |
 | oscillator figure of merit at 1 MHz (dB) | -174.0 | -174.2 | -173.7 |
 | oscillator power on vddh (mW) | 16.3 | 16.1 | 17.5 |
-| largest fractional spur, 10% DAC gain error (dBc) | -54.9 | -56.7 | -52.6 |
-| kick relaxation a period | 0.818 | 0.808 | 0.821 |
-| ngspice CPU time (s) | 306 | 344 | 280 |
+| largest fractional spur, 10% DAC gain error (dBc) | -56.4 | -56.3 | -52.6 |
+| kick relaxation a period | 0.818 | 0.808 | 0.820 |
+| ngspice CPU time (s) | 299 | 283 | 323 |
 
 The largest fractional spur is at N = 28.5, 31.25 MHz from the carrier, at every corner. The
 DAC word peaks at code 63 at fractions 0.01, 0.2 and 0.99 and at 32 at 0.5, and never leaves
