@@ -33,7 +33,8 @@ instant every node of the oscillator's cells is held at its transient value thro
 open at the oscillator frequency, and .noise is run at that frequency with the tank's differential
 voltage as output and a current across the tank as input. Each device's contribution, referred
 to that input, is its current noise density at the instant. Sources named flicker or 1/f are
-taken to fall as 1/f from the oscillator frequency. The coil's winding nodes are not held, and the
+taken to fall as 1/f from the oscillator frequency, as the kit's PSP and VBIC flicker sources do
+from 10 kHz to 100 MHz (the rppd body noise falls as 1/f^0.996). The coil's winding nodes are not held, and the
 bench's own resistors (band bits, vctrl source) are left out of the sum.
 
 The phase noise follows Hajimiri and Lee, with h(x) the sensitivity in rad/C and S the referred
@@ -122,5 +123,4 @@ DAC word peaks at code 63 at fractions 0.01, 0.2 and 0.99 and at 32 at 0.5, and 
 - Each device's sensitivity is the tank's ISF times the magnitude of its transfer to the tank at
   that instant, so a source whose transfer changes sign within the cycle is not modelled in its
   flicker term.
-- Flicker densities are scaled from the oscillator frequency as 1/f. The kit's PSP and VBIC flicker sources fall exactly as 1/f from 10 kHz to 100 MHz, and the rppd body noise as 1/f^0.996.
 - The DAC is not yet in the pump cell, so its noise is taken as the pump's for the same charge.
