@@ -736,7 +736,7 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
         "isf_rms_large": isf_rms(oscillator["isf_large"]),
         "kick_relaxation": oscillator["relaxation"],
         "kick_delay_residual_fs": 1e15 * oscillator["delay_residual_s"],
-        "icp_ua": 1e6 * icp,
+        "pump_icp_ua": 1e6 * icp,
         "pump_on_fraction": measured["reset_s"] * ref_hz + 2 * residue_s * ref_hz,
         "noise_cpu_s": measured["cpu_s"],
         "plot": {"frequency_hz": freq, "density": density, "total": total, "carrier_hz": carrier},
