@@ -1,11 +1,8 @@
-"""Phase noise and integrated jitter of the synthesiser, estimated from simulated sensitivities.
+"""Phase noise and integrated jitter of the synthesiser.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-here is an estimate: the oscillator's impulse sensitivity from charge kicks in one transient,
-device noise from .noise at held instants of the cycle, pump, filter and bias noise from .noise at
-the lock point, and the modulator's own sequence, each through its transfer to the output.
+here is an estimate from simulated sensitivities and device noise.
 """
-
 import concurrent.futures
 import math
 import pathlib
@@ -13,7 +10,7 @@ import re
 import resource
 
 import numpy as np
-from scipy import signal
+from scipy import optimize, signal
 
 from kasdeg import mash
 from kasdeg.bench import BenchError, Run, figures
@@ -21,7 +18,6 @@ from kasdeg.measure import MeasureError, crossings, read_wrdata
 
 BAND_HZ = (10e3, 40e6)
 OFFSET_HZ = 1e6
-BOLTZMANN = 1.380649e-23
 
 # oscillator runs
 KICKS = 24
@@ -33,6 +29,7 @@ STEPS_PER_PERIOD = 200
 HELD_INSTANTS = 16
 HARMONICS = 4
 SEARCH_VCTRL = 0.6
+CURVE_STEP_V = 0.2
 SEARCH_STOP = 12e-9
 
 # modulator and DAC
@@ -141,15 +138,18 @@ def block_of(device, depth=1):
 
 # oscillator impulse sensitivity
 
-def kick_shifts(reference, kicked, kick_times, period, settle, window, guard=None):
-    """Phase shift of each kick and the phase of the cycle at which it came.
+def kick_shifts(reference, kicked, kick_times, period, skip=2):
+    """Final phase shift of each kick, the phase of the cycle at which it came, and the relaxation.
 
-    REFERENCE and KICKED are (time, wave) of two runs that differ only in the kicks. Each
-    shift is the change in the kicked run's delay against the reference from a window before the
-    kick to one SETTLE after it, positive when the kick advances the oscillation. The kick phase
-    counts from the kicked run's own last rising zero crossing, in radians.
+    REFERENCE and KICKED are (time, wave) of two runs that differ only in the kicks. The kicked
+    run's delay against the reference settles after each kick as the amplitude recovers, by a
+    factor r a period, and the next kick comes before it has settled. The delay at every rising
+    crossing is therefore fitted as a sum over kicks of a step and a tail b r^n, with r common to
+    all kicks, leaving out the first SKIP crossings from a quarter period before each kick. Each
+    shift is its step, the phase long after the kick, positive when the kick advances the
+    oscillation. The kick phase counts from the kicked run's own last rising zero crossing, in
+    radians.
     """
-    guard = period if guard is None else guard
     ref_edges = crossings(*reference)
     kick_edges = crossings(*kicked)
     if ref_edges.size < 3 or kick_edges.size < 3:
@@ -161,19 +161,41 @@ def kick_shifts(reference, kicked, kick_times, period, settle, window, guard=Non
     if np.any(np.abs(delay) > period / 4):
         raise MeasureError("a kick moved the oscillation by more than a quarter period, so it is not small")
 
+    # a crossing that the kick's own pulse overlaps belongs to neither side of it
     kick_times = np.asarray(kick_times, dtype=float)
-    shifts, phases = [], []
+    first = np.searchsorted(ref_edges, kick_times - period / 4)
+    if first[0] < 3 or np.any(np.diff(first) < skip + 3) or ref_edges.size - first[-1] < skip + 6:
+        raise MeasureError("the kicks are too close to each other or to the ends of the run")
+    rows = np.arange(first[0] - 3, ref_edges.size)
+    keep = np.ones(rows.size, dtype=bool)
+    for start in first:
+        keep &= ~((rows >= start) & (rows < start + skip))
+    rows = rows[keep]
+
+    def solve(ratio):
+        columns = [np.ones(rows.size)]
+        for start in first:
+            after = rows >= start
+            columns += [after * 1.0, np.where(after, ratio ** np.maximum(rows - start, 0), 0.0)]
+        basis = np.stack(columns, axis=1)
+        solution, *_ = np.linalg.lstsq(basis, delay[rows], rcond=None)
+        return solution, float(np.sum((basis @ solution - delay[rows]) ** 2))
+
+    ratios = np.linspace(0.05, 0.97, 47)
+    best = ratios[int(np.argmin([solve(ratio)[1] for ratio in ratios]))]
+    fine = optimize.minimize_scalar(lambda ratio: solve(ratio)[1], bounds=(max(best - 0.02, 0.01), min(best + 0.02, 0.97)),
+                                    method="bounded", options={"xatol": 1e-5})
+    solution, residual = solve(fine.x)
+    steps = solution[1::2]
+
+    phases = []
     for time in kick_times:
-        before = (ref_edges > time - guard - window) & (ref_edges < time - guard)
-        after = (ref_edges > time + settle) & (ref_edges < time + settle + window)
-        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
-            raise MeasureError(f"the kick at {time:.4g} s has too few cycles before or after it")
-        shifts.append(-2 * math.pi * (delay[after].mean() - delay[before].mean()) / period)
         last = kick_edges[kick_edges <= time]
         if last.size == 0:
             raise MeasureError(f"no rising crossing before the kick at {time:.4g} s")
         phases.append((2 * math.pi * (time - last[-1]) / period) % (2 * math.pi))
-    return np.array(shifts), np.array(phases)
+    fit = {"ratio": float(fine.x), "residual_s": math.sqrt(residual / rows.size)}
+    return -2 * math.pi * steps / period, np.array(phases), fit
 
 
 def fit_isf(phases, values, harmonics=HARMONICS):
@@ -282,30 +304,35 @@ def free_running(run, code, vctrl):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def oscillator_point(run, target_hz):
-    """Band, control voltage and local slope near TARGET_HZ: the band whose mid-rail frequency is
-    nearest, as the band search keeps it, and the control voltage interpolated on that band."""
+def oscillator_point(run, target_hz, search_v=SEARCH_VCTRL, band=None):
+    """Band, control voltage and local slope near TARGET_HZ: the band whose frequency at SEARCH_V is
+    nearest, as the band search keeps it, or BAND when given, and the control voltage interpolated
+    on that band."""
     found = {}
-    low, high = 0, 15
-    while low < high:
-        code = (low + high + 1) // 2
-        found[code] = free_running(run, code, SEARCH_VCTRL)
-        if found[code] >= target_hz:
-            low = code
-        else:
-            high = code - 1
-    for code in (low, low + 1):
-        if code <= 15 and code not in found:
-            found[code] = free_running(run, code, SEARCH_VCTRL)
-    code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
-    volts = [0.4, SEARCH_VCTRL, 0.8]
-    curve = [found[code] if vctrl == SEARCH_VCTRL else free_running(run, code, vctrl) for vctrl in volts]
+    if band is None:
+        low, high = 0, 15
+        while low < high:
+            code = (low + high + 1) // 2
+            found[code] = free_running(run, code, search_v)
+            if found[code] >= target_hz:
+                low = code
+            else:
+                high = code - 1
+        for code in (low, low + 1):
+            if code <= 15 and code not in found:
+                found[code] = free_running(run, code, search_v)
+        code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
+    else:
+        code = int(band)
+        found[code] = free_running(run, code, search_v)
+    volts = [max(search_v - CURVE_STEP_V, 0.25), search_v, min(search_v + CURVE_STEP_V, 0.95)]
+    curve = [found[code] if vctrl == search_v else free_running(run, code, vctrl) for vctrl in volts]
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
     vctrl = float(np.clip(np.interp(target_hz, curve, volts, left=np.nan, right=np.nan), 0.25, 0.95))
     if not np.isfinite(vctrl):
         vctrl = volts[0] if target_hz < curve[0] else volts[-1]
-    segment = min(int(np.searchsorted(volts, vctrl)), len(volts) - 1)
+    segment = min(max(int(np.searchsorted(volts, vctrl)), 1), len(volts) - 1)
     slope = (curve[segment] - curve[segment - 1]) / (volts[segment] - volts[segment - 1])
     return code, vctrl, slope
 
@@ -367,8 +394,7 @@ def oscillator_noise(run, code, vctrl):
     estimate = free_running(run, code, vctrl)
     period = 1 / estimate
     times = kick_schedule(period)
-    settle, window = 4 * period, 3 * period
-    stop = times[-1] + settle + window + 2 * period
+    stop = times[-1] + 2 * PERIODS_BETWEEN_KICKS * period
     step = period / STEPS_PER_PERIOD
     timing = {"tstep": f"{step:.6e}", "tstop": f"{stop:.6e}"}
 
@@ -385,7 +411,7 @@ def oscillator_noise(run, code, vctrl):
     def cycle():
         runs["cycle"].simulate("noise/vco_cycle.sp", name="cycle",
                                params={**point, "tstep": f"{step:.6e}", "tstop": f"{FIRST_KICK - period:.6e}",
-                                       "tstart": f"{FIRST_KICK - 2.5 * period:.6e}"})
+                                       "tstart": f"{FIRST_KICK - 3.5 * period:.6e}"})
         return read_raw(runs["cycle"].folder / "cycle.raw")
 
     *kicked_runs, (names, table) = run_pair([*(lambda name=name: kick(name) for name in sizes), cycle])
@@ -402,12 +428,12 @@ def oscillator_noise(run, code, vctrl):
     window_mask = time > times[0] - period
     power = -float(np.trapezoid(supply[window_mask], time[window_mask]) / np.ptp(time[window_mask])) * run.vddh
 
-    fits = {}
+    fits, relaxation = {}, {}
     for name, charge in sizes.items():
         if charge == 0:
             continue
         kicked = (waves[name][0], waves[name][1][0])
-        shifts, phases = kick_shifts((time, reference), kicked, times, period, settle, window)
+        shifts, phases, relaxation[name] = kick_shifts((time, reference), kicked, times, period)
         fits[name] = fit_isf(phases, shifts / charge)
 
     # device noise at held instants
@@ -431,6 +457,8 @@ def oscillator_noise(run, code, vctrl):
         "isf": fits["kick_small"],
         "isf_large": fits["kick_large"],
         "isf_linear": linear,
+        "relaxation": relaxation["kick_small"]["ratio"],
+        "delay_residual_s": max(item["residual_s"] for item in relaxation.values()),
         "sensitivity": sensitivity,
         "white": white,
         "flicker": flicker,
@@ -446,7 +474,13 @@ def oscillator_noise(run, code, vctrl):
 def pump_noise(run, vlock, varactor_f):
     """Input-referred current noise at the pump output with both sides on, one side on and both off,
     and the pump's static up and down currents, at the lock point."""
-    log = run.simulate("noise/pump.sp", name="pump", params={"vlock": f"{vlock:.4f}", "cvaractor": f"{varactor_f:.4e}"})
+    point = {"vlock": f"{vlock:.4f}", "cvaractor": f"{varactor_f:.4e}"}
+    (run.folder / "nodeset.inc").write_text("")
+    run.simulate("noise/pump.sp", name="pump_warm", params={**point, "mode": 0})
+    names, table = read_raw(run.folder / "warm.raw")
+    settled = [f".nodeset {name}={value:.9g}" for name, value in zip(names, table[-1]) if name.startswith("v(")]
+    (run.folder / "nodeset.inc").write_text("\n".join(settled) + "\n")
+    log = run.simulate("noise/pump.sp", name="pump", params={**point, "mode": 1})
     found = figures(log)
     for name in ("icp_up", "icp_dn"):
         if name not in found:
@@ -602,12 +636,16 @@ def reset_pulse(params):
     raise BenchError("the model's parameters give no PFD reset pulse")
 
 
-def measure_sources(run, params, chan_word):
-    """The simulated part of the estimate at CHAN_WORD: oscillator and pump runs at the lock point."""
+def measure_sources(run, params, chan_word, band=None):
+    """The simulated part of the estimate at CHAN_WORD: oscillator and pump runs at the lock point.
+
+    The band is searched at the model's search point, or taken as BAND when the caller has one.
+    """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     ref_hz = float(params.ref_hz)
     carrier = chan_word / (1 << mash.FRACTION_BITS) * ref_hz
-    code, vctrl, slope = oscillator_point(run, carrier)
+    search_v = float(getattr(params, "search_point_v", SEARCH_VCTRL))
+    code, vctrl, slope = oscillator_point(run, carrier, search_v, band)
     oscillator = oscillator_noise(run, code, vctrl)
     oscillator["kvco_hz_per_v"] = slope
     pump = pump_noise(run, vctrl, oscillator["varactor_f"])
@@ -629,10 +667,10 @@ def oscillator_figures(oscillator):
     return l_offset, fom, density
 
 
-def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR):
+def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR, band=None):
     """Integrated jitter from 10 kHz to 40 MHz at CHAN_WORD and its shares, each source through its own
     transfer to the output with the loop gain OPEN_LOOP_FN(f). Every figure is an estimate."""
-    return combine(measure_sources(run, params, chan_word), open_loop_fn, gain_error)
+    return combine(measure_sources(run, params, chan_word, band), open_loop_fn, gain_error)
 
 
 def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
@@ -696,7 +734,9 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
         "vco_vctrl_v": oscillator["vctrl_v"],
         "isf_rms_small": isf_rms(oscillator["isf"]),
         "isf_rms_large": isf_rms(oscillator["isf_large"]),
-        "icp_ua": 1e6 * icp,
+        "kick_relaxation": oscillator["relaxation"],
+        "kick_delay_residual_fs": 1e15 * oscillator["delay_residual_s"],
+        "pump_icp_ua": 1e6 * icp,
         "pump_on_fraction": measured["reset_s"] * ref_hz + 2 * residue_s * ref_hz,
         "noise_cpu_s": measured["cpu_s"],
         "plot": {"frequency_hz": freq, "density": density, "total": total, "carrier_hz": carrier},
