@@ -150,7 +150,8 @@ def noise_figures(run, params, oscillator):
         raise BenchError(f"band {band} cannot reach N = {JITTER_CHANNEL}")
     gain = open_loop(params, band, volts, JITTER_CHANNEL, oscillator=oscillator)
     result = jitter_estimate(run, params, gain, mash.channel_word(JITTER_CHANNEL))
-    figures = {key: float(value) for key, value in result.items() if np.ndim(value) == 0}
+    figures = {key: float(value) for key, value in result.items()
+               if isinstance(value, (int, float, np.number)) and not isinstance(value, bool)}
     figures.update(jitter_band=band, jitter_vctrl_v=volts)
     return figures
 
@@ -196,8 +197,10 @@ def main(run):
                            registers={0x0: plain[0x0]})
     figures.update({f"ppm_fit_nodac_{ns}ns": errors[ns * 1e-9] for ns in FIT_WINDOWS_NS})
     figures.update(relock_figures(params, keepable_bands(params, oscillator, reach_hz)))
+    modelled = cpu_seconds()
     figures.update(noise_figures(run, params, oscillator))
     figures["fit_cpu_s"] = fitted - start
-    figures["model_cpu_s"] = cpu_seconds() - fitted
+    figures["model_cpu_s"] = modelled - fitted
+    figures["noise_cpu_s"] = cpu_seconds() - modelled
     figures["model_wall_s"] = time.time() - wall
     return figures

@@ -20,6 +20,7 @@ SETTLED_GROWTH = 0.02
 DIV_BAND, DIV_VCTRL = 8, 0.6
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))
 DIV_WINDOW_S = (15e-9, 37e-9)
+DIV_LATE_S = (0.0, 40e-9)
 PFD_WINDOW_S = (20e-9, 60e-9)
 PRESET_SPAN_V = 0.1
 FILTER_ROLES = ("r1", "c1", "c2", "r3", "c3")
@@ -109,21 +110,31 @@ def reset_pulse(run):
 # divider
 
 def divider(run):
-    run.simulate("model/div_release.sp", name="div_release",
-                 params={"vc": DIV_VCTRL, **band_bits(DIV_BAND)})
-    time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
-    edges = crossings(time, osc, 0.0)
-    edges = edges[(edges >= DIV_WINDOW_S[0]) & (edges <= DIV_WINDOW_S[1])]
-    if edges.size < 20:
+    """Release to first edge, in oscillator periods, at each modulus of DIV_RELEASES.
+
+    The slow corner's bias can hold the oscillator off for about 40 ns after the operating point, so
+    a run whose oscillator is not running at the releases is repeated with every release moved later.
+    """
+    for late in DIV_LATE_S:
+        run.simulate("model/div_release.sp", name="div_release",
+                     params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", **band_bits(DIV_BAND)})
+        time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
+        edges = crossings(time, osc, 0.0)
+        window = (DIV_WINDOW_S[0] + late, DIV_WINDOW_S[1] + late)
+        edges = edges[(edges >= window[0]) & (edges <= window[1])]
+        swing = np.ptp(osc[(time >= window[0]) & (time <= window[1])])
+        if edges.size >= 20 and swing > 0.2:
+            break
+    else:
         raise FitError("the oscillator behind the divider did not run")
     freq = (edges.size - 1) / (edges[-1] - edges[0])
     releases = crossings(time, reset, run.vdd / 2, "fall")
     rises = crossings(time, fdiv, run.vdd / 2, "rise")
     found = {}
     for nominal, modulus in DIV_RELEASES:
-        near = releases[np.abs(releases - nominal) < 1e-9]
+        near = releases[np.abs(releases - nominal - late) < 1e-9]
         if near.size != 1:
-            raise FitError(f"no release of the divider near {nominal * 1e9:g} ns")
+            raise FitError(f"no release of the divider near {(nominal + late) * 1e9:g} ns")
         after = rises[rises > near[0]]
         if after.size == 0 or after[0] - near[0] > 10e-9:
             raise FitError(f"modulus {modulus}: no divider edge within 10 ns of the release")

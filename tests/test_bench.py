@@ -33,6 +33,8 @@ def test_errors_are_caught(line):
     "Warning: singular matrix:  check node xpll.ib_div",
     "Warning: Dynamic gmin stepping failed",
     "Warning: source stepping failed",
+    "Warning: True gmin stepping failed",
+    "OSDI(debug) n.xdiv.xc1.xrqsn.nr1: WARNING: V(i1,c) voltage is greater than specified byWarning: Dynamic gmin stepping failed",
 ])
 def test_recovered_warnings_pass(line):
     assert not (bench.ERROR.search(line) and not bench.RECOVERED.search(line))

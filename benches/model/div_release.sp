@@ -6,7 +6,8 @@ kasdeg model fit, divider's first edge after release at moduli 28 and 16
 .include netlist/divider.sp
 
 .param tstep = 5p
-.param tstop = 37.5n
+.param late = 0
+.param tstop = {37.5n + late}
 .param vc = 0.6
 .param b0 = 0
 .param b1 = 0
@@ -39,17 +40,19 @@ xdiv osc_p osc_n p0 p1 p2 p3 div_rst ib_div fdiv vddh vdd 0 kasdeg_divider
 xpfd_load pfd_q pfd_qn fdiv vdd vdd vdd 0 sg13g2_dfrbp_1
 xreg_load reg_q reg_qn fdiv vdd vdd vdd 0 sg13g2_dfrbp_1
 
-* modulus 28 (p2 and p3 set) for the releases at 8 and 18 ns, 16 for the one at 30 ns. The first
-* release after power-up is not measured, because fdiv can start high in reset and glitch there.
+* modulus 28 (p2 and p3 set) for the releases at 8 and 18 ns, 16 for the one at 30 ns, all moved
+* LATE when the oscillator starts late. The first release after power-up is not measured, because
+* fdiv can start high in reset and glitch there.
 vp0 q0 0 0
 vp1 q1 0 0
-vp2 q2 0 pwl(0 {vdd} 26.5n {vdd} 26.55n 0)
-vp3 q3 0 pwl(0 {vdd} 26.5n {vdd} 26.55n 0)
+vp2 q2 0 pwl(0 {vdd} {26.5n + late} {vdd} {26.55n + late} 0)
+vp3 q3 0 pwl(0 {vdd} {26.5n + late} {vdd} {26.55n + late} 0)
 xbuf0 p0 q0 vdd 0 sg13g2_buf_1
 xbuf1 p1 q1 vdd 0 sg13g2_buf_1
 xbuf2 p2 q2 vdd 0 sg13g2_buf_1
 xbuf3 p3 q3 vdd 0 sg13g2_buf_1
-vrst rst_source 0 pwl(0 {vdd} 8n {vdd} 8.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+vrst rst_source 0 pwl(0 {vdd} {8n + late} {vdd} {8.05n + late} 0 {14n + late} 0 {14.05n + late} {vdd}
++ {18n + late} {vdd} {18.05n + late} 0 {26n + late} 0 {26.05n + late} {vdd} {30n + late} {vdd} {30.05n + late} 0)
 xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 
 * the operating point with the divider needs the supply ramp, which loses an initial condition, so
