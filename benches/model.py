@@ -178,7 +178,7 @@ def main(run):
         "slope_peak_mean_v": float(np.mean(peaks)),
         "slope_peak_min_v": min(peaks),
         "slope_peak_max_v": max(peaks),
-        "icp_ua": params.icp_a() * 1e6,
+        "pump_icp_ua": params.icp_a() * 1e6,
         "reset_pulse_ps": params.pfd_reset_s * 1e12,
         "release_periods_28": params.release_periods(28),
         "c3_pf": params.c3_f * 1e12,
