@@ -79,25 +79,32 @@ def oscillator(run, bands):
 
 # pump and preset
 
+def preset_point(volts, current):
+    """Voltage and output resistance of the preset from its current into the output (out of the pump
+    positive) against the output voltage."""
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    flips = np.nonzero(np.diff(np.sign(current)) < 0)[0]
+    if flips.size != 1 or np.count_nonzero(np.diff(np.sign(current)) > 0):
+        raise FitError("the preset current must cross zero once, falling")
+    k = flips[0]
+    point = float(volts[k] + current[k] * (volts[k + 1] - volts[k]) / (current[k] - current[k + 1]))
+    near = np.abs(volts - point) <= PRESET_SPAN_V
+    slope = np.polyfit(volts[near], current[near], 1)[0]
+    return point, float(-1.0 / slope)
+
+
 def pump(run):
     run.simulate("model/pump.sp", name="pump")
     volts, (up, down) = read_wrdata(run.folder / "pump_currents.dat", 2)
     sweep, (preset,) = read_wrdata(run.folder / "pump_preset.dat", 1)
-    flips = np.nonzero(np.diff(np.sign(preset)) < 0)[0]
-    if flips.size != 1:
-        raise FitError(f"the preset current crosses zero {flips.size} times, once is expected")
-    k = flips[0]
-    search_point = float(sweep[k] + preset[k] * (sweep[k + 1] - sweep[k]) / (preset[k] - preset[k + 1]))
-    near = np.abs(sweep - search_point) <= PRESET_SPAN_V
-    slope = np.polyfit(sweep[near], preset[near], 1)[0]
-    if slope >= 0:
-        raise FitError("the preset does not pull the output back to its voltage")
+    search_point, preset_ohm = preset_point(sweep, preset)
     return {
         "pump_v": [float(v) for v in volts],
         "pump_up_a": [float(max(i, 0.0)) for i in up],
         "pump_down_a": [float(max(i, 0.0)) for i in down],
         "search_point_v": search_point,
-        "preset_ohm": float(-1.0 / slope),
+        "preset_ohm": preset_ohm,
     }
 
 
@@ -127,20 +134,33 @@ def divider(run):
             break
     else:
         raise FitError("the oscillator behind the divider did not run")
+    periods = release_periods(time, osc, fdiv, reset, run.vdd / 2, [(nominal + late, modulus)
+                                                                    for nominal, modulus in DIV_RELEASES])
+    moduli = sorted(periods)
+    return {"div_release_moduli": moduli, "div_release_periods": [periods[m] for m in moduli]}
+
+
+def release_periods(time, osc, fdiv, reset, level, releases):
+    """Oscillator periods from each release of the reset near its nominal time to the next fdiv edge,
+    with the oscillator's frequency taken over the releases."""
+    edges = crossings(time, osc, 0.0)
+    first, last = releases[0][0] - 3e-9, releases[-1][0] + 7e-9
+    edges = edges[(edges >= first) & (edges <= last)]
+    if edges.size < 20:
+        raise FitError("the oscillator behind the divider did not run")
     freq = (edges.size - 1) / (edges[-1] - edges[0])
-    releases = crossings(time, reset, run.vdd / 2, "fall")
-    rises = crossings(time, fdiv, run.vdd / 2, "rise")
+    falls = crossings(time, reset, level, "fall")
+    rises = crossings(time, fdiv, level, "rise")
     found = {}
-    for nominal, modulus in DIV_RELEASES:
-        near = releases[np.abs(releases - nominal - late) < 1e-9]
+    for nominal, modulus in releases:
+        near = falls[np.abs(falls - nominal) < 1e-9]
         if near.size != 1:
-            raise FitError(f"no release of the divider near {(nominal + late) * 1e9:g} ns")
+            raise FitError(f"no release of the divider near {nominal * 1e9:g} ns")
         after = rises[rises > near[0]]
         if after.size == 0 or after[0] - near[0] > 10e-9:
             raise FitError(f"modulus {modulus}: no divider edge within 10 ns of the release")
         found[modulus] = float((after[0] - near[0]) * freq)
-    moduli = sorted(found)
-    return {"div_release_moduli": moduli, "div_release_periods": [found[m] for m in moduli]}
+    return found
 
 
 # filter from the netlist

@@ -87,3 +87,35 @@ def test_command_line_locks_a_channel(tmp_path, capsys):
     row = capsys.readouterr().out.splitlines()[-1].split()
     assert row[1] == "473179567" and row[3] == "7"
     assert 5 < float(row[4]) < 15 and abs(float(row[5])) < 10 and row[6] == "yes"
+
+
+def test_preset_point_and_resistance():
+    from model.fit import preset_point
+    volts = np.linspace(0.2, 1.0, 81)
+    point, ohms = preset_point(volts, (0.6 - volts) / 5e3)
+    assert point == pytest.approx(0.6, abs=1e-9) and ohms == pytest.approx(5e3, rel=1e-6)
+    with pytest.raises(FitError):
+        preset_point(volts, (volts - 0.6) / 5e3)
+    with pytest.raises(FitError):
+        preset_point(volts, np.full(volts.size, 1e-6))
+
+
+def divider_waves(release_s, delay_s, freq_hz=3.5e9):
+    time = np.arange(0, 40e-9, 2e-12)
+    osc = np.sin(2 * np.pi * freq_hz * time)
+    reset = np.where(time < release_s, 1.2, 0.0)
+    fdiv = np.where((time > release_s + delay_s) & (time < release_s + delay_s + 2e-9), 1.2, 0.0)
+    return time, osc, fdiv, reset
+
+
+def test_release_periods_count_from_the_release():
+    from model.fit import release_periods
+    time, osc, fdiv, reset = divider_waves(18e-9, 5.2e-9)
+    found = release_periods(time, osc, fdiv, reset, 0.6, [(18e-9, 28)])
+    assert found[28] == pytest.approx(5.2e-9 * 3.5e9, rel=1e-3)
+    # an edge that comes before the release, and none after, must fail
+    time, osc, fdiv, reset = divider_waves(18e-9, -3e-9)
+    with pytest.raises(FitError):
+        release_periods(time, osc, fdiv, reset, 0.6, [(18e-9, 28)])
+    with pytest.raises(FitError):
+        release_periods(time, np.zeros(time.size), fdiv, reset, 0.6, [(18e-9, 28)])
