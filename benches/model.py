@@ -198,6 +198,10 @@ def main(run):
     figures.update({f"ppm_fit_nodac_{ns}ns": errors[ns * 1e-9] for ns in FIT_WINDOWS_NS})
     figures.update(relock_figures(params, keepable_bands(params, oscillator, reach_hz)))
     modelled = cpu_seconds()
+
+    # kept in the run folder, because a failed noise run voids what the bench prints
+    (run.folder / "model_figures.txt").write_text(
+        "".join(f"{key} = {value}\n" for key, value in figures.items()))
     figures.update(noise_figures(run, params, oscillator))
     figures["fit_cpu_s"] = fitted - start
     figures["model_cpu_s"] = modelled - fitted
