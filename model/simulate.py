@@ -84,7 +84,8 @@ def phase_step(params, chan_word, band, vctrl_start_v, phase_error_s, duration_s
 
 SETTLE_PPM = 10.0
 WINDOW_CYCLES = 16
-LOCKED = 5
+CLOSE, LOCK_WAIT, LOCKED = 3, 4, 5
+SETTLE_STEP_S = 0.5e-6
 
 
 def settle_time(times, theta, n_div, start_s, tolerance_ppm=SETTLE_PPM, window=WINDOW_CYCLES):
@@ -124,6 +125,7 @@ class Case:
         self.times, self.theta, self.vctrl, self.band, self.state = [], [], [], [], []
         self.lol_seen = False
         self.locked_cycles = 0
+        self.close_delay_s = 0.0
 
     @property
     def n_div(self):
@@ -142,6 +144,7 @@ class Case:
             control.set_inputs(pe_wide=plant.pe_wide, vc_lo=plant.vc_lo, vc_hi=plant.vc_hi)
             control.clock(kind)
             outputs = control.outputs()
+            plant.release_delay_s = self.close_delay_s if outputs["state"] in (CLOSE, LOCK_WAIT) else 0.0
             plant.set_controls(**{key: outputs[key] for key in PLANT_KEYS})
             if kind == "ref_rise":
                 self.times.append(t)
@@ -170,13 +173,17 @@ class Case:
 def cold_lock(params, chan_word, ref_phase_s=0.0, seed=1, stop_s=40e-6, close_delay_s=0.0):
     """Enable at time zero to 10 ppm of the channel, band search included.
 
-    CLOSE_DELAY_S holds back every release of the divider by the logic, which moves the phase at
-    which the loop closes.
+    CLOSE_DELAY_S holds back the divider's release at loop close, which moves the phase at which the
+    loop closes. The run goes on past the logic's lock until the output has settled, because lock can
+    be shown while the frequency still drifts by more than 10 ppm.
     """
     case = Case(params, chan_word, ref_phase_s=ref_phase_s, seed=seed)
-    case.plant.release_delay_s = close_delay_s
+    case.close_delay_s = close_delay_s
     case.run(stop_s, locked_cycles=32)
     settled = case.settle(0.0)
+    while settled is None and case.plant.time_s < stop_s:
+        case.run(min(case.plant.time_s + SETTLE_STEP_S, stop_s))
+        settled = case.settle(0.0)
     return {"lock_s": settled, "band": case.band[-1], "vctrl_v": case.vctrl[-1], "lol": case.lol_seen,
             "locked": case.state[-1] == LOCKED,
             "error_ppm": float(((case.theta[-1] - case.theta[-1 - WINDOW_CYCLES]) / (WINDOW_CYCLES * case.n_div)
