@@ -18,10 +18,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from kasdeg import mash  # noqa: E402
 from model.params import Params  # noqa: E402
-from model.simulate import cold_lock  # noqa: E402
+from model.simulate import WINDOW_CYCLES as WINDOW, cold_lock  # noqa: E402
 
 DOC = pathlib.Path(__file__).resolve().parent
-WINDOW = 16
 
 
 def main(path, n_div):

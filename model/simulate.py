@@ -83,7 +83,9 @@ def phase_step(params, chan_word, band, vctrl_start_v, phase_error_s, duration_s
 
 
 SETTLE_PPM = 10.0
-WINDOW_CYCLES = 16
+# a 16-cycle window of a settled loop peaks at 10 ppm from the modulator residual alone (slow, band
+# 1), so 10 ppm is read over 32 cycles, where the same record peaks at 4.8 ppm
+WINDOW_CYCLES = 32
 CLOSE, LOCK_WAIT, LOCKED = 3, 4, 5
 SETTLE_STEP_S = 0.5e-6
 
