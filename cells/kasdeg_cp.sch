@@ -378,23 +378,38 @@ C {lab_pin.sym} 1530 700 0 0 {name=l241 lab=replica_pload}
 C {lab_pin.sym} 1570 730 0 0 {name=l242 lab=vss}
 C {lab_pin.sym} 1570 700 0 0 {name=l243 lab=vss}
 T {p pair load} 1610 740 0 0 0.2 0.2 {}
-T {preset to mid-rail} -200 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -200 600 0 0 {name=R1 w=1u l=8.65u model=rppd body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} -200 570 0 0 {name=l244 lab=vdd}
-C {lab_pin.sym} -200 630 0 0 {name=l245 lab=middle}
-T {10 k, 60 uA divider} -140 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 750 0 0 {name=R2 w=1u l=8.65u model=rppd body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} -200 720 0 0 {name=l246 lab=middle}
-C {lab_pin.sym} -200 780 0 0 {name=l247 lab=vss}
-T {10 k, 60 uA divider} -140 790 0 0 0.2 0.2 {}
+T {preset to the search point} -200 500 0 0 0.3 0.3 {}
+T {the search point is a copy of the reference current in rppd, so it holds 0.52 V over supply and process where vdd / 2 would not} -200 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -450 650 0 0 {name=M54 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -430 620 0 0 {name=l256 lab=search_bias}
+C {lab_pin.sym} -470 650 0 0 {name=l257 lab=iref}
+C {lab_pin.sym} -430 680 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} -430 650 0 0 {name=l259 lab=vss}
+T {two fingers of m1, 50 uA} -390 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -450 800 0 0 {name=M55 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -430 830 0 0 {name=l260 lab=search_bias}
+C {lab_pin.sym} -470 800 0 0 {name=l261 lab=search_bias}
+C {lab_pin.sym} -430 770 0 0 {name=l262 lab=vdd}
+C {lab_pin.sym} -430 800 0 0 {name=l263 lab=vdd}
+T {diode} -390 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=M56 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 830 0 0 {name=l264 lab=search}
+C {lab_pin.sym} -220 800 0 0 {name=l265 lab=search_bias}
+C {lab_pin.sym} -180 770 0 0 {name=l266 lab=vdd}
+C {lab_pin.sym} -180 800 0 0 {name=l267 lab=vdd}
+T {50 uA into r1} -140 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 650 0 0 {name=R1 w=1u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 620 0 0 {name=l245 lab=search}
+C {lab_pin.sym} -200 680 0 0 {name=l244 lab=vss}
+T {10.4 k, 0.52 V} -140 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 50 650 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 70 620 0 0 {name=l248 lab=out}
 C {lab_pin.sym} 30 650 0 0 {name=l249 lab=preset}
-C {lab_pin.sym} 70 680 0 0 {name=l250 lab=middle}
+C {lab_pin.sym} 70 680 0 0 {name=l250 lab=search}
 C {lab_pin.sym} 70 650 0 0 {name=l251 lab=vss}
 T {preset switch} 110 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 650 0 0 {name=M53 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 680 0 0 {name=l252 lab=middle}
+C {lab_pin.sym} 270 680 0 0 {name=l252 lab=search}
 C {lab_pin.sym} 230 650 0 0 {name=l253 lab=preset_b}
 C {lab_pin.sym} 270 620 0 0 {name=l254 lab=out}
 C {lab_pin.sym} 270 650 0 0 {name=l255 lab=vdd}
