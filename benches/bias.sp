@@ -45,8 +45,10 @@ xr1 r1_top 0 0 rppd w={r1_w} l={r1_l} b={r1_b} m=1
 .meas tran icp_ratio param='icp_ratio'
 .meas tran tsettled_s param='tsettled'
 
+* the step is held at 0.25 ns, because trap rings from point to point on the reference loop at
+* 1 ns (0.9% on ib_cp at ss, -40 C) and the start-up check would read it as a moving current
 .control
-tran 1n 3.5u uic
+tran 1n 3.5u 0 0.25n uic
 wrdata bias_start.dat i(vsense_vco) i(vsense_div) i(vsense_buf) i(vsense_cp)
 quit
 .endc

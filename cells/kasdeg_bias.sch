@@ -105,12 +105,12 @@ C {lab_pin.sym} 1060 440 0 0 {name=l60 lab=pg}
 C {lab_pin.sym} 1100 410 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1100 440 0 0 {name=l62 lab=vdd}
 T {matches mb1} 1020 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 440 0 0 {name=MBCP l=2u w=46u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 440 0 0 {name=MBCP l=2u w=55.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 470 0 0 {name=l63 lab=ib_cp}
 C {lab_pin.sym} 1420 440 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 1460 410 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1460 440 0 0 {name=l66 lab=vdd}
-T {trimmed copy of mb1, 100 uA} 1380 490 0 0 0.2 0.2 {}
+T {scaled copy of mb1, 100 uA} 1380 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 440 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 410 0 0 {name=l67 lab=va}
 C {lab_pin.sym} 1780 440 0 0 {name=l68 lab=va}
@@ -123,18 +123,18 @@ C {lab_pin.sym} -20 660 0 0 {name=l72 lab=vx}
 C {lab_pin.sym} 20 690 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 20 660 0 0 {name=l74 lab=vss}
 T {eight emitters, dvbe = vt ln 8} -60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 660 0 0 {name=R0 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 660 0 0 {name=R0 w=1u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 630 0 0 {name=l75 lab=vb}
 C {lab_pin.sym} 360 690 0 0 {name=l76 lab=vx}
-T {ptat share, sets zero tc} 300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 660 0 0 {name=RA1 w=1u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ptat share, set for the flattest icp x r1 over the corners and temperature, not for zero tc at typ} 300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 660 0 0 {name=RA1 w=1u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 630 0 0 {name=l77 lab=va}
 C {lab_pin.sym} 720 690 0 0 {name=l78 lab=vss}
-T {copy of the filter r1, 11.6 k} 660 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 660 0 0 {name=RA2 w=1u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vbe share, 13 k} 660 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 660 0 0 {name=RA2 w=1u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 630 0 0 {name=l79 lab=vb}
 C {lab_pin.sym} 1080 690 0 0 {name=l80 lab=vss}
-T {copy of the filter r1, 11.6 k} 1020 710 0 0 0.2 0.2 {}
+T {vbe share, 13 k} 1020 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 660 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 630 0 0 {name=l81 lab=tail}
 C {lab_pin.sym} 1420 660 0 0 {name=l82 lab=nbias}
