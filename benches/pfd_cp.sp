@@ -57,6 +57,15 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd 0 kasdeg_pfd
 xcp up up_b dn dn_b icp0 icp1 icp2 icp3 preset iref cp_out vdd 0 kasdeg_cp
 xlpf cp_out vctrl 0 kasdeg_lpf
 
+* cancellation DAC at word zero, lock window and vctrl window, as they sit in the loop
+rdac_zero dac_zero 0 1k
+xdac dac_zero dac_zero dac_zero dac_zero dac_zero dac_zero dac_zero fb iref icp0 icp1 icp2 icp3 cp_out vdd 0
++ kasdeg_cpdac
+xlockwin ref fb pfd_en up dn pe_wide vdd 0 kasdeg_lockwin
+.nodeset v(xlockwin.up_wide)=0 v(xlockwin.dn_wide)=0 v(pe_wide)=0
+.nodeset v(xdac.q0)=0 v(xdac.q1)=0 v(xdac.q2)=0 v(xdac.q3)=0 v(xdac.q4)=0 v(xdac.q5)=0 v(xdac.sign)=0
+xvcwin vctrl iref vc_lo vc_hi vdd 0 kasdeg_vcwin
+
 * estimated loads: varactors on vctrl, wiring on the pump output and vctrl
 cvaractor vctrl 0 1p
 cwire_cp cp_out 0 20f
