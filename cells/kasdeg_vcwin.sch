@@ -11,15 +11,15 @@ C {opin.sym} -800 -480 0 0 {name=p4 lab=vc_hi}
 C {iopin.sym} -800 -440 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -800 -400 0 0 {name=p6 lab=vss}
 T {input filter} -400 -720 0 0 0.3 0.3 {}
-T {the ripple at the reference rate is filtered off before the comparators, about 30 ns} -400 -680 0 0 0.3 0.3 {}
+T {the ripple at the reference rate is filtered off before the comparators, about 120 ns, because the hysteresis takes about 10 ns to settle on the threshold ladders} -400 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} -400 -560 0 0 {name=RIN w=0.5u l=110u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -590 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} -400 -530 0 0 {name=l2 lab=vfilt}
 T {300 k, rhigh for its sheet} -340 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -560 0 0 {name=CIN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -560 0 0 {name=CIN model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -590 0 0 {name=l3 lab=vfilt}
 C {lab_pin.sym} -100 -530 0 0 {name=l4 lab=vss}
-T {96 fF} -40 -520 0 0 0.2 0.2 {}
+T {384 fF} -40 -520 0 0 0.2 0.2 {}
 C {capa.sym} 200 -560 0 0 {name=CWIN m=1 value=5f}
 C {lab_pin.sym} 200 -590 0 0 {name=l5 lab=vfilt}
 C {lab_pin.sym} 200 -530 0 0 {name=l6 lab=vss}
