@@ -112,7 +112,7 @@ C {lab_pin.sym} 3080 -700 0 0 {name=l58 lab=leg3}
 C {lab_pin.sym} 3120 -670 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 3120 -700 0 0 {name=l60 lab=vss}
 T {8 x 12.5 uA} 3160 -660 0 0 0.2 0.2 {}
-T {unit sources, icp / 112 each} -400 -520 0 0 0.3 0.3 {}
+T {unit sources, icp / 110 each} -400 -520 0 0 0.3 0.3 {}
 T {the window is 2 oscillator periods, so icp / 128 would give 64 units the pump charge of one period, but the switch edges take about 100 ps off the window and the units are sized up for it} -400 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MPR l=0.5u w=27.6u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -370 0 0 {name=l61 lab=pgate}
