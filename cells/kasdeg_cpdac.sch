@@ -21,7 +21,7 @@ C {iopin.sym} -800 -380 0 0 {name=p14 lab=out}
 C {iopin.sym} -800 -340 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -800 -300 0 0 {name=p16 lab=vss}
 T {reference, one eighth of the pump current} -400 -1020 0 0 0.3 0.3 {}
-T {the legs copy the pump legs at one finger in four, so the reference follows the icp code} -400 -980 0 0 0.3 0.3 {}
+T {the legs copy the pump legs at one eighth of their width, so the reference follows the icp code} -400 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -900 0 0 {name=MR0 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -930 0 0 {name=l1 lab=pgate}
 C {lab_pin.sym} -420 -900 0 0 {name=l2 lab=iref}
@@ -137,13 +137,13 @@ C {lab_pin.sym} 520 -370 0 0 {name=l73 lab=up0}
 C {lab_pin.sym} 480 -400 0 0 {name=l74 lab=pgate}
 C {lab_pin.sym} 520 -430 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 520 -400 0 0 {name=l76 lab=vdd}
-T {1 units} 560 -360 0 0 0.2 0.2 {}
+T {1 unit} 560 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNU0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l77 lab=dn0}
 C {lab_pin.sym} 480 -100 0 0 {name=l78 lab=ngate}
 C {lab_pin.sym} 520 -70 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 520 -100 0 0 {name=l80 lab=vss}
-T {1 units} 560 -60 0 0 0.2 0.2 {}
+T {1 unit} 560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPU1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 0 {name=l81 lab=up1}
 C {lab_pin.sym} 780 -400 0 0 {name=l82 lab=pgate}
@@ -351,7 +351,7 @@ C {lab_pin.sym} 4570 380 0 0 {name=l215 lab=dn5}
 C {lab_pin.sym} 4570 350 0 0 {name=l216 lab=vss}
 T {from dump} 4610 390 0 0 0.2 0.2 {}
 T {word, taken on the falling divider edge and used in the next high phase} -400 580 0 0 0.3 0.3 {}
-T {the logic changes the word just after the rising edge, so it is taken half a window later and never moves inside a window} -400 620 0 0 0.3 0.3 {}
+T {the logic changes the word just after the rising edge, so it is taken at the falling edge two periods later and never moves inside a window} -400 620 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 700 0 0 {name=xw0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -440 700 0 0 {name=l217 lab=fdiv}
 C {lab_pin.sym} -360 700 0 0 {name=l218 lab=fdiv_b}
