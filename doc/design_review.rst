@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before the circuits were designed, by reading and arithmetic only. Each
 finding below is a failing case that the reviewers worked through, with the fix that the design
 carries. A finding is marked covered only where the test or run named beside it exists in this
-repository and runs. Where the part it concerns is not built yet, the rule is recorded here and the
-finding stands on the pending list (``signoff/pending``) until the part and its test exist.
+repository and runs. Where the part it concerns is not built yet, the finding stands on the
+pending list (``signoff/pending``) until the part and its test exist.
 
 First review
 ------------
@@ -27,7 +27,9 @@ First review
      - Each count window starts with the divider restarted on a reference edge, decisions compare
        with the target plus half a band step, four 64-cycle decisions are followed by 256-cycle
        counts of the chosen band and its neighbour, and the search fails beyond half a step.
-     - Not covered: the band search and the model are not built yet.
+     - Covered: model cold lock over 200 channels with random start phases at every corner; the
+       logic testbench's cold lock at N = 28.2 with the window opening early, and the nearest-band
+       cases of ``tests/test_control.py``.
    * - DR-2
      - A loop railed 2,500 ppm high differs by 0.16 count in a 64-cycle window, so lock is declared
        and loss of lock never fires.
@@ -35,31 +37,34 @@ First review
      - Lock needs a clear lock-window flag for 256 cycles and a running reference-minus-divider edge
        difference of zero; loss of lock on a difference of two, repeated wide phase errors or the
        control-voltage comparators.
-     - Not covered: the lock detector is not built yet.
+     - Covered: logic testbench railed-band case (never locks, lol 1.02 us after loop close) and
+       right-band case (no lol over 100 us).
    * - DR-3
      - Hops judged by channel distance walk off the band (a -20 MHz hop from 15 MHz below mid lands
        3.6 MHz outside it), and the hop register's unit was 1.9 kHz.
      - blocks relock
      - Hops are judged against the band's measured mid-rail frequency, and the hop register counts
        2^16 channel-word steps. See also case 2 of the second review.
-     - Not covered: the hop rule is not built yet.
+     - Covered: logic testbench hops about mid-rail, to the window's edge and to the neighbour
+       band, and two 15 MHz hops in a relock; model relock at every corner.
    * - DR-4
      - A beta multiplier makes Icp x R1 1.36 times nominal at the slow corner and 0.77 at the fast
        one, so bandwidth and margin leave their limits.
      - blocks bandwidth and margin
      - The pump's reference is a Vbe plus delta-Vbe current on rppd of the filter's R1 geometry, and
        the varactor slices hold Kvco within 20%.
-     - Partly covered: the bias testbench prints Icp x R1 at every corner. The model's bandwidth
-       and margin sweep is not built yet.
+     - Covered: the bias and pfd_cp testbenches print Icp x R1 at every corner, and the model
+       testbench sweeps bandwidth and margin over every lock point at every corner.
    * - DR-5
      - The cancellation word held one oscillator period while the MASH 1-1 error spans -1 to +1,
        so a quarter of the cycles clipped.
      - blocks jitter
      - The residue is a signed word of -64 to +64 steps, taken from acc2 quantised before the
        difference.
-     - Partly covered: ``tests/test_mash.py`` checks the RTL against its bit-exact model and that
-       the residue reaches both ends without leaving the word. The DAC and the model's jitter run
-       are not built yet.
+     - Covered: ``tests/test_mash.py`` and ``tests/test_noise.py`` (peak code and clip count at
+       fractions 0.01, 0.2, 0.5 and 0.99, printed by the model testbench), the cpdac testbench
+       (charge over -63 to +63), and a simulation-only assertion on the word in kasdeg_ctrl. The word
+       spans -63 to +63 in sign and magnitude.
    * - DR-6
      - Band overlap falls to 23% at the cap wcs corner because the MIM bank step grows while the
        varactor swing does not.
@@ -77,16 +82,17 @@ First review
      - function and timing
      - fdiv is constrained at 7.2 ns in lock and 3.8 ns in search, the channel word crosses by a
        hold-and-toggle handshake, and the modulator is pipelined.
-     - Partly covered: the modulator is pipelined and checked in ``tests/test_mash.py``. The
-       handshake, the flow rows and the gate-level case are not built yet.
+     - Partly covered: the logic testbench's 27.99 to 28.01 hop with the divider skewed over
+       -0.6 to +0.6 ns, and its replay on the Yosys netlist without cell delays in
+       ``tests/test_control.py``. The flow rows are not built yet.
    * - DR-9
      - Closing on the free-running divider's phase leaves up to 8 ns of error, which rails the
        control voltage and makes 17 to 26% of cold locks miss 15 us.
      - blocks cold lock
      - The divider is held in reset with the modulus loaded, released on a reference edge, and the
        PFD is enabled so that it sees both first edges (see case 1 of the second review).
-     - Not covered: the sequencer is not built yet. The loop testbench starts from a released
-       divider with 400 ps of phase error.
+     - Covered: logic testbench enable-order case, and the model's close-phase sweep at every
+       corner.
    * - DR-10
      - A 2 us transistor loop leaves 0.5 us to measure, where modulator noise gives 9.7 ppm rms of
        frequency error.
@@ -98,7 +104,7 @@ First review
      - margin
      - C3 is at least three times the varactors' load on vctrl.
      - Partly covered: the vco_bands testbench prints the varactor load and the filter's C3 is
-       sized from it. The model does not exist yet.
+       sized from it. The model reads C3 from the netlist and adds the measured varactor load.
    * - DR-12
      - The 5 ns modulus budget was not derived from the 2/3 cells' sampling instants.
      - can break counting
@@ -109,8 +115,7 @@ First review
 Second review
 -------------
 
-These cases concern the lock sequence, the lock detector and the pump's comparators, none of which
-is built yet. Each rule below is part of that design, and each case is on the pending list.
+These cases concern the lock sequence, the lock detector and the pump's comparators.
 
 .. list-table::
    :header-rows: 1
@@ -127,38 +132,177 @@ is built yet. Each rule below is part of that design, and each case is on the pe
      - The PFD is enabled on the falling reference edge between the release edge and the next, so
        it sees both first edges. The handoff is simulated once with the real enable and divider
        delays.
-     - Not built yet.
+     - Covered: logic testbench enable-order case (PFD enabled on the falling edge with the release,
+       first divider edge 1.5 ns after the next reference edge, model).
    * - 2
      - At cap wcs (W = 58 MHz, step 0.70 W) a 20 MHz step from mid-rail lies outside the 0.3 W hop
        window and more than 0.3 W from the neighbour, so a full search runs (about 9.4 us) while
        the relock row, judged only within 0.3 W, passes.
      - A hop stays in the band for any target within its usable control range, at least 0.4 W from
        mid-rail. Relock is judged on the worst 20 MHz step in that range with the sequencer acting.
-     - Not built yet.
+     - Covered: model relock on the worst 20 MHz hop inside the window at every corner; logic
+       testbench hops.
    * - 3
      - A band kept half a step (about 20 MHz) from the target locks about 0.25 V from mid-rail, at
        0.32 V with vdd = 1.14 V, below the 0.35 V comparator threshold, so loss of lock is raised in
        lock and auto relock repeats.
      - The window comparators sit at the ends of the pump's range, 0.25 and 0.95 V. A logic case
        locks midway between bands at low supply and requires lol to stay clear.
-     - Not built yet.
+     - Covered: vcwin testbench (thresholds, and no trip at 0.32 V with vdd = 1.14 V) and the logic
+       testbench's midway lock at the typical supply.
    * - 4
      - A hop to a neighbour that has no count, or only a 64-cycle count (31 MHz a count), can land
        up to 33 MHz away, beyond the band's reach, and lock wait has no timeout.
      - A hop steps directly only to a band that has a 256-cycle count from the latest search;
        otherwise that band is counted over 256 cycles first, or the search runs again.
-     - Not built yet.
+     - Covered: logic testbench hop-to-neighbour case and ``tests/test_control.py`` hop decisions.
    * - 5
      - A lock-window flop that samples up or dn 0.9 ns after the reference edge misses a divider
        edge that leads, because both outputs are reset by then, so a large leading error keeps
        lock.
      - up is sampled 0.9 ns after the reference edge and dn 0.9 ns after the divider edge, and the
        two results are ORed. Both signs of phase error are tested.
-     - Not built yet.
+     - Covered: lockwin testbench with kasdeg_pfd over phase errors of both signs, at typ. The
+       window is 1.30 ns at slow (pending row lock_window_flop).
    * - 6
      - In lock the fdiv and reference edges coincide, so the Gray count sampled on the reference
        edge can read the old value and the edge difference stays at one, or alternates on a
        fractional channel.
      - The Gray count for lock detection is captured on the falling reference edge, about 4 ns from
        the fdiv edges in lock. A logic case skews the clocks both ways.
-     - Not built yet.
+     - Covered: logic testbench with fdiv 2 ns early and late against ref_clk.
+
+First loop review
+-----------------
+
+The first closed loop was reviewed by reading its netlists, testbenches and logs, by a clean-clone
+run of the sign-off, by short block runs and by arithmetic on the later stages. Its fixes, and five
+amendments to them, are in the architecture. A finding is marked covered only where its test or run
+exists in this repository and was run. RV-2, RV-3, RV-10, RV-13 and RV-18 change the oscillator core
+and are made together when the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV-1
+     - The ten-cycle transistor run did not start in lock: the PFD was enabled while the reference
+       was silent, vctrl was dragged from 0.69 to 0.12 V, and the run passed with the reference
+       late as well as early.
+     - lock rows not in force
+     - The detector is held in reset from 1 ns to 1 ns before the first reference edge, the run
+       fails unless vctrl there is within 10 mV of its preset, the correction is read on C1, and two
+       runs put the reference 400 ps early and 400 ps late at the detector's inputs.
+     - Covered: loop testbench, ``loop.count_errors`` and ``loop.sign_errors`` (rows
+       lock_transistor_count and lock_transistor_sign); ``tests/test_step.py`` checks the start and
+       sign tests.
+   * - RV-2
+     - Oscillator HBTs peak at 1.76 to 1.80 V in the top band, above the kit's 1.6 V.
+     - device reliability
+     - Amplitude control, with the core drawn.
+     - Figure only: vco_bands prints ``vce_peak_max_v`` over every band (row vco_hbt_soa, pending).
+   * - RV-3
+     - The varactor ladder runs off vdd, so pushing is -65 MHz/V against a Kvco of 113 MHz/V.
+     - jitter and spurs
+     - Ladder fed from the bias reference or filtered to about 1 us, with the core drawn.
+     - Figure only: vco_bands prints pushing on vdd and vddh (plus and minus 20 mV).
+   * - RV-4
+     - Icp x R1 is 7.8% low at slow process, -40 C and 1.14 V.
+     - bandwidth margin
+     - Less PTAT share and a larger Vbe resistor in the pump reference of kasdeg_bias.
+     - Covered: the pump's static current at the four crossings and the three corners, within
+       -3.3% to +4.2% of typical (recorded in the failures notes, Bias); the bias testbench at
+       every corner.
+   * - RV-5
+     - A 64-cycle count cannot resolve the fast corner's bands, so 4 to 6% of searches fail there.
+     - blocks cold lock
+     - Latency-corrected targets centred on half a count, decisions offset by 15 MHz, the chosen
+       band and both neighbours over 256 cycles, reach register of 24 MHz.
+     - Covered: model cold lock over 200 channels at every corner; ``tests/test_control.py`` runs
+       N = 27.8812 on a band set with 31 MHz steps. The logic testbench has typical parameters only.
+   * - RV-6
+     - No hop window meets relock at slow with the preset at vdd/2.
+     - blocks relock
+     - Preset from the bias reference, latency-corrected counts, direct steps only to a counted
+       neighbour, comparator trip of 128 cycles.
+     - Covered: model relock on the worst hop to a window edge at every corner; logic testbench
+       hop cases.
+   * - RV-7
+     - Two oscillator points a band make the model 12% low mid-band and 48% high near the ends.
+     - model passes a failing lock point
+     - Eight control voltages a band, monotonic interpolation, local slope at each lock point.
+     - Covered: the model testbench fits eight points a band and takes the local slope at every lock
+       point; ``tests/test_model_params.py``.
+   * - RV-8
+     - The agreement rows could not fail, since the peak of a phase step is the step itself.
+     - model unchecked
+     - The residue is removed, settling is taken to 5% of the step, and the peak is the overshoot of
+       opposite sign with its first zero crossing.
+     - Covered: loop testbench, ``loop.settle_err_pct`` and ``loop.peak_err_pct``;
+       ``tests/test_step.py``.
+   * - RV-9
+     - A 400 uA pump default leaves 48 deg at the highest-gain lock points.
+     - blocks bandwidth and margin
+     - The icp register resets to code 2, and the model reads that value from the RTL.
+     - Covered: logic testbench register case; ``tests/test_control.py``.
+   * - RV-10
+     - The band set has about 1% of range margin before layout.
+     - blocks coverage once drawn
+     - Span kept, fixed MIM retrimmed after extraction (RV-18), with the core drawn.
+     - Not covered: the core is not drawn yet.
+   * - RV-11
+     - The settling run's oscillator was fitted while its amplitude grew, its vctrl lacked the
+       varactor load, and pfd_cp used a fixed gain and load at every corner.
+     - figures not from the corner
+     - Fit after the amplitude settles, load vctrl as the analog top does, measure Kvco and the
+       varactor load inside pfd_cp.
+     - Covered: loop testbench presets and settling run; pfd_cp at every corner (row
+       reference_spur_corners).
+   * - RV-12
+     - The whole transistor deck's operating point failed at slow, and the divider testbench counted
+       only 8 and 14 periods.
+     - lock and divider rows without a value
+     - The whole deck powers up from zero supplies with the oscillator kicked after the bias
+       settles; the divider is released after a measured oscillator start.
+     - Covered: loop and div testbenches at every corner.
+   * - RV-13
+     - The coil sets 85% of the tank's loss, so \|Req\| over Rp misses at slow.
+     - blocks cell_req_margin
+     - A larger coil at the same Q with more core current, with the core drawn.
+     - Not covered: the core is not changed yet (row cell_req_margin pending).
+   * - RV-14
+     - The transistor divider's first edge comes 5.2 to 5.5 ns after release, so closing on a
+       reference edge leaves 2.5 ns of error and lol is raised on every cold lock.
+     - lol on every cold lock
+     - The release comes from a falling-edge flop, 4 ns after the reference edge, and the
+       lock-window and comparator conditions of lol are blanked for 127 cycles after loop close. The
+       model's and the settling run's dividers take the measured delay.
+     - Covered: logic testbench right-band case (no lol over 100 us); div testbench prints
+       ``release_delay_ns`` at every corner.
+   * - RV-15
+     - Lock points at slow sit where a band's slope is low, below the 1.4 MHz bandwidth.
+     - blocks bandwidth at slow
+     - The pump preset holds vctrl at 0.52 V from a copy of the pump reference in rppd.
+     - Covered: preset testbench; the model testbench prints the search point and where the bands'
+       slope is highest at each corner.
+   * - RV-16
+     - An in-window hop at slow tripped the 0.95 V comparator for 49 cycles.
+     - false lol
+     - A comparator trip must last 128 cycles, and the hop window resets to 12.7 MHz.
+     - Covered: logic testbench hops to the window's edge with the count's rounding both ways
+       (typical parameters); model relock at every corner.
+   * - RV-17
+     - The agreement rows still passed a model 30% high in loop gain.
+     - model error can pass
+     - Each error is max(m/t, t/m) - 1, and two recorded model-only runs show the rows' reach.
+     - Covered: ``make agreement-reach`` (model at 1.3 times the gain and at 0.7 times C1).
+   * - RV-18
+     - A 60 MHz margin at each edge costs more than it buys.
+     - rule that breaks the loop's rows
+     - Keep the span and retrim the fixed MIM after extraction.
+     - Not covered: the core is not drawn yet.
