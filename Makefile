@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl test loop loop-full loop-steps clean
+.PHONY: all netlists rtl test loop loop-full loop-steps agreement-reach clean
 
 all: netlists rtl
 
@@ -55,3 +55,6 @@ loop-full: all
 
 loop-steps: all
 	signoff sim signoff/kasdeg.toml loop_steps --corner typ
+
+agreement-reach:
+	python3 -m kasdeg.reach

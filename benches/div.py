@@ -4,15 +4,18 @@ import subprocess
 import numpy as np
 
 from kasdeg.bench import BenchError, figures
-from kasdeg.divider import (count_errors, modulus, period_counts, pulse_highs, restart_periods,
-                            sample_edges, sampling_margin)
+from kasdeg.divider import (count_errors, modulus, oscillator_start, period_counts, pulse_highs,
+                            release_delay, restart_periods, sample_edges, sampling_margin)
 from kasdeg.measure import MeasureError, crossings, read_wrdata
 
 HERE = pathlib.Path(__file__).resolve().parent
 COLUMNS = 19
 LEAST_PERIODS = 15
 LEAST_HIGH = 0.4e-9
-RELEASE = 7e-9
+# the oscillator starts within about 55 ns at the slow corner, so the divider leaves reset at 60 ns
+# and the run ends after 16 of its longest periods
+RELEASE = 60e-9
+STOP = 200e-9
 
 
 def compile_moduli(folder):
@@ -25,7 +28,7 @@ def compile_moduli(folder):
 
 def main(run):
     compile_moduli(run.folder)
-    log = run.simulate("div.sp", params={"trelease": f"{RELEASE * 1e9:g}n"})
+    log = run.simulate("div.sp", params={"trelease": f"{RELEASE * 1e9:g}n", "tstop": f"{STOP * 1e9:g}n"})
     printed = figures(log)
     if "divider_ma" not in printed:
         raise BenchError("div.sp printed no divider current")
@@ -36,6 +39,12 @@ def main(run):
         modouts = waves[11:15]
         bits_n = waves[15:19]
         half = run.vdd / 2
+
+        # the divider must leave reset after the oscillator has started
+        started = oscillator_start(time, osc)
+        if started >= RELEASE:
+            raise BenchError(f"the oscillator reached 90% of its swing at {started * 1e9:.1f} ns, "
+                             f"after the divider's release at {RELEASE * 1e9:g} ns")
 
         # periods after the release
         osc_edges = crossings(time, osc, 0.0)
@@ -78,6 +87,7 @@ def main(run):
         if rises.size == 0:
             raise BenchError("the first cell never started")
         restart = restart_periods(release[0], rises[0], frequency)
+        delay = release_delay(release[0], crossings(time, fdiv, half))
     except MeasureError as error:
         raise BenchError(str(error)) from error
 
@@ -89,6 +99,8 @@ def main(run):
         "p_margin_ns": margin * 1e9,
         "p_margin_periods": margin * frequency,
         "restart_periods": restart,
+        "release_delay_ns": delay * 1e9,
+        "osc_start_ns": started * 1e9,
         "divider_ma": printed["divider_ma"],
         "f_osc_ghz": frequency * 1e-9,
         "fdiv_high_min_ns": min(widths) * 1e9 if widths else 0.0,

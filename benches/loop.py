@@ -1,8 +1,11 @@
+import resource
+
 import numpy as np
 
-from kasdeg import mash, measure
+from kasdeg import mash, measure, step
+from kasdeg.bench import BenchError, figures
+from kasdeg.cycles import check_start, sign_errors
 from kasdeg.divider import period_counts
-from kasdeg.bench import BenchError
 
 CHANNEL = 28.2
 REFERENCE_HZ = 125e6
@@ -13,6 +16,8 @@ SETTLE = 1.5e-6
 WINDOW = 1.5e-6
 CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
+# the oscillator's amplitude settles within about 10 ns, so its frequency is taken after 12 ns
+AMPLITUDE_SETTLED = 12e-9
 
 
 def band_bits(code):
@@ -20,11 +25,19 @@ def band_bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(4)}
 
 
-def oscillator_frequency(run, code, vctrl):
+def oscillator_point(run, code, vctrl):
+    """Frequency after the amplitude settles and the varactor load on vctrl, in F."""
     bits = band_bits(code)
-    run.simulate("loop/vco_preset.sp", params={"vc": f"{vctrl:.4f}", **bits}, name=f"preset_{code}_{vctrl:.2f}")
+    log = run.simulate("loop/vco_preset.sp", params={"vc": f"{vctrl:.4f}", **bits}, name=f"preset_{code}_{vctrl:.2f}")
     time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
-    return measure.frequency(time, diff, 0.0, start=6e-9)
+    load = figures(log).get("vctrl_load_ff")
+    if load is None:
+        raise BenchError("the oscillator deck printed no varactor load")
+    return measure.frequency(time, diff, 0.0, start=AMPLITUDE_SETTLED), load * 1e-15
+
+
+def oscillator_frequency(run, code, vctrl):
+    return oscillator_point(run, code, vctrl)[0]
 
 
 def presets(run):
@@ -66,30 +79,71 @@ def first_divider_edge(run, deck, params, waves, column):
     return edges[0]
 
 
-def settling_run(run, code, vstart, curve, deck="loop/settle.sp"):
-    """Settling with the oscillator and divider behavioural, fitted to the transistor oscillator."""
+def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, release_edge=None):
+    """Settling with the oscillator and divider behavioural, fitted to the transistor oscillator.
+
+    RELEASE_EDGE, the transistor divider's first edge after the same release, sets the
+    behavioural divider's first division cycle, so that both start the loop at the same time.
+    """
     params = band_bits(code)
     params.update({f"f{k}": f"{freq:.9g}" for k, freq in enumerate(curve)})
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
+    if load_f is not None:
+        params["cvar"] = f"{load_f * 1e15:.1f}f"
+    release_file = run.folder / "release_edges.txt"
+    release_file.unlink(missing_ok=True)
     edge = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
+    found = {}
+    if release_edge is not None:
+        frequency = np.interp(vstart, FIT_VOLTS, curve)
+        natural = 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
+        edges = natural + int(round((release_edge - edge) * frequency))
+        release_file.write_text(f"{edges}\n")
+        log = run.simulate(deck, params={**params, "tstop": f"{(RELEASE + 35e-9) * 1e9:g}n",
+                                         "tref": f"{(RELEASE + 25e-9) * 1e9:g}n"}, name="start_fitted")
+        if f"first edge {edges} oscillator edges after release" not in log:
+            raise BenchError("the behavioural divider did not take its first division cycle from release_edges.txt")
+        time, (_, fdiv, _) = measure.read_wrdata(run.folder / "loop_settle.txt", 3)
+        rises = measure.crossings(time, fdiv, run.vdd / 2)
+        rises = rises[rises > RELEASE]
+        if rises.size == 0:
+            raise BenchError("the fitted behavioural divider gave no edge")
+        edge = rises[0]
+        found = {"release_edges": edges, "release_fit_ps": (edge - release_edge) * 1e12}
     tref = edge - PHASE_ERROR
     run.simulate(deck, name="settle_" + deck.split("/")[-1][:-3],
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
     edges_file = run.folder / "vco_edges.txt"
     if not edges_file.is_file():
         raise BenchError("the settling run wrote no oscillator edges")
-    edges = np.loadtxt(edges_file, ndmin=1) * 1e-9
+    all_edges = np.loadtxt(edges_file, ndmin=1) * 1e-9
     start = RELEASE + SETTLE
-    edges = edges[(edges >= start) & (edges <= start + WINDOW)]
+    edges = all_edges[(all_edges >= start) & (all_edges <= start + WINDOW)]
     if edges.size < 0.9 * WINDOW * TARGET_HZ:
         raise BenchError(f"{edges.size} oscillator edges in the window")
     time, (vctrl, fdiv, ref) = measure.read_wrdata(run.folder / "loop_settle.txt", 3)
     inside = time >= start
-    return {
+    found.update({
         "freq_err_ppm": measure.phase_fit(edges, TARGET_HZ),
         "vctrl_mean_v": float(np.mean(vctrl[inside])),
         "settle_start_phase_ps": (edge - tref) * 1e12,
-    }
+        "record": settling_record(run, all_edges, time, fdiv, ref),
+    })
+    return found
+
+
+def settling_record(run, oscillator, time, fdiv, ref):
+    """Phase and residue at each reference edge of the settling run, from its logged oscillator edges."""
+    divided = measure.crossings(time, fdiv, run.vdd / 2)
+    divided = divided[divided > RELEASE]
+    references = measure.crossings(time, ref, run.vdd / 2)
+    references = references[references > RELEASE]
+    references = references[references < oscillator[-1]]
+    moduli = period_counts(oscillator, divided)
+    wrong = count_errors(list(moduli))
+    if wrong:
+        raise BenchError(f"{wrong} division periods of the settling run differ from the modulator's")
+    return step.phase_record(oscillator, references, divided, moduli, CHANNEL, REFERENCE_HZ)
 
 
 def count_errors(periods):
@@ -109,37 +163,41 @@ def count_errors(periods):
     return best
 
 
-def transistor_cycles(run, code, vstart, deck="loop.sp"):
-    """Ten reference cycles of the whole transistor deck, started in lock with the reference early."""
+def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles"):
+    """Ten reference cycles of the whole transistor deck started in lock, the reference LEAD ahead.
+
+    The detector is held in reset until 1 ns before the first reference edge, so vctrl must still
+    be at its preset there. The correction is read on C1, before the first edge and half a
+    cycle before the last.
+    """
     params = band_bits(code)
-    params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"})
-    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 5), 1)
-    tref = edge - PHASE_ERROR
-    stop = tref + (CYCLES + 1) * 8e-9
-    run.simulate(deck, name="cycles",
-                 params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n"})
+    tref = edge - lead
+    stop = tref + (CYCLES + 0.5) / REFERENCE_HZ
+    params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n",
+                   "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n"})
+    run.simulate(deck, name=name, params=params)
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
-    slow_time, (vctrl, fdiv, ref, ivddh, ivdd) = measure.read_wrdata(run.folder / "loop_slow.txt", 5)
+    slow_time, (vctrl, fdiv, ref, ivddh, ivdd, c1) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
+    check_start(float(np.interp(tref, slow_time, vctrl)), vstart)
+
     output = measure.crossings(time, diff, 0.0)
     divided = measure.crossings(slow_time, fdiv, run.vdd / 2)
     divided = divided[divided > RELEASE]
     if divided.size < CYCLES:
         raise BenchError(f"{divided.size} divider edges in {CYCLES} reference cycles")
     periods = [int(count) for count in period_counts(output, divided)]
-    start = np.interp(tref, slow_time, vctrl)
-    end = np.interp(divided[-1], slow_time, vctrl)
+
+    before = float(np.interp(tref - 0.5e-9, slow_time, c1))
+    after = float(np.interp(tref + (CYCLES - 0.5) / REFERENCE_HZ, slow_time, c1))
     power = (measure.average_power(slow_time, ivddh, run.vddh, tref, slow_time[-1])
              + measure.average_power(slow_time, ivdd, run.vdd, tref, slow_time[-1]))
-    return {
-        "count_errors": count_errors(periods),
-        "periods_counted": len(periods),
-        # the reference leads, so the pump must raise vctrl
-        "correction_right": int(end > start),
-        "correction_mv": (end - start) * 1e3,
-        "power_mw": power * 1e3,
-        # CPU of the whole transistor deck scaled to the 3 us of a single settling run
-        "whole_deck_cpu_min": run.cpu_seconds["cycles"] / stop * (RELEASE + SETTLE + WINDOW) / 60,
-    }
+    return {"count_errors": count_errors(periods), "periods": len(periods),
+            "correction_v": after - before, "power_w": power}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def lock_figures(run):
@@ -153,7 +211,7 @@ def lock_figures(run):
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 0.9 * WINDOW * TARGET_HZ:
         raise BenchError(f"{edges.size} output edges in the window")
-    slow_time, (vctrl, fdiv, ref, ivddh, ivdd) = measure.read_wrdata(run.folder / "loop_slow.txt", 5)
+    slow_time, (vctrl, fdiv, ref, ivddh, ivdd, _) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
     power = (measure.average_power(slow_time, ivddh, run.vddh, start, slow_time[-1])
              + measure.average_power(slow_time, ivdd, run.vdd, start, slow_time[-1]))
     inside = slow_time >= start
@@ -167,7 +225,7 @@ def lock_figures(run):
 def close_loop(run, deck, params):
     """A whole 3 us run of DECK from the given presets, 400 ps from the first divider edge."""
     params = {**params, "trel": f"{RELEASE * 1e9:g}n"}
-    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 5), 1)
+    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1)
     tref = edge - PHASE_ERROR
     run.simulate(deck, name="loop",
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
@@ -177,9 +235,61 @@ def close_loop(run, deck, params):
 
 
 def main(run):
+    clock = cpu_seconds()
     code, vstart, curve = presets(run)
-    figures = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6}
-    figures.update(settling_run(run, code, vstart, curve))
-    figures.update(transistor_cycles(run, code, vstart))
-    figures["cpu_s"] = sum(run.cpu_seconds.values())
-    return figures
+    load = oscillator_point(run, code, 0.6)[1]
+    figures_out = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6,
+                   "varactor_load_ff": load * 1e15}
+
+    # whole transistor deck: its divider's first edge, then ten cycles each way
+    bits = band_bits(code)
+    edge = first_divider_edge(run, "loop.sp", {**bits, "vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"},
+                              ("loop_slow.txt", 6), 1)
+    figures_out["release_delay_ns"] = (edge - RELEASE) * 1e9
+    early = ten_cycles(run, code, vstart, edge, PHASE_ERROR, name="cycles_early")
+    late = ten_cycles(run, code, vstart, edge, -PHASE_ERROR, name="cycles_late")
+    figures_out.update({
+        "count_errors": early["count_errors"] + late["count_errors"],
+        "periods_counted": early["periods"] + late["periods"],
+        "sign_errors": sign_errors(early["correction_v"], late["correction_v"]),
+        "correction_early_mv": early["correction_v"] * 1e3,
+        "correction_late_mv": late["correction_v"] * 1e3,
+        "power_mw": (early["power_w"] + late["power_w"]) / 2 * 1e3,
+        "cycles_cpu_min": (cpu_seconds() - clock) / 60,
+    })
+
+    # settling run, its divider started as the transistor divider starts
+    clock = cpu_seconds()
+    settled = settling_run(run, code, vstart, curve, load_f=load, release_edge=edge)
+    record = settled.pop("record")
+    figures_out.update(settled)
+    figures_out["settle_cpu_min"] = (cpu_seconds() - clock) / 60
+
+    # the same phase step in the model
+    clock = cpu_seconds()
+    figures_out.update(agreement(run, code, vstart, record))
+    figures_out["model_cpu_min"] = (cpu_seconds() - clock) / 60
+    figures_out["cpu_min"] = sum(run.cpu_seconds.values()) / 60
+    return figures_out
+
+
+def agreement(run, code, vstart, record):
+    """Settling and overshoot of the settling run against the model's, fitted at the corner in its band."""
+    from model.fit import measure_corner
+    from model.simulate import phase_step
+
+    params = measure_corner(run, bands=[code])
+    modelled = phase_step(params, mash.channel_word(CHANNEL), code, vstart, PHASE_ERROR,
+                          SETTLE + WINDOW, RELEASE)
+    model = step.step_figures(modelled["t_s"], modelled["phase_s"], modelled["residue_s"], PHASE_ERROR)
+    transistors = step.step_figures(record["t_s"], record["phase_s"], record["residue_s"], PHASE_ERROR)
+    return {
+        "settle_err_pct": step.agreement_pct(model["settle_s"], transistors["settle_s"]),
+        "peak_err_pct": step.agreement_pct(model["peak_s"], transistors["peak_s"]),
+        "settle_ns": transistors["settle_s"] * 1e9,
+        "peak_ps": transistors["peak_s"] * 1e12,
+        "zero_ns": transistors["zero_s"] * 1e9,
+        "model_settle_ns": model["settle_s"] * 1e9,
+        "model_peak_ps": model["peak_s"] * 1e12,
+        "model_zero_ns": model["zero_s"] * 1e9,
+    }

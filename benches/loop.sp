@@ -21,4 +21,11 @@ ikick 0 xpll.xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 .include benches/loop/bench.inc
 .include benches/loop/mash.inc
 .include benches/loop/run.inc
+
+.control
+save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xpll.xlpf.zero)
+tran 5.67p $&tstop 0 5.67p
+wrdata loop_out.txt v(clk_out_p)-v(clk_out_n)
+wrdata loop_slow.txt v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xpll.xlpf.zero)
+.endc
 .end

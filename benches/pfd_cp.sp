@@ -9,6 +9,7 @@ kasdeg pfd_cp, detector, pump and filter locked at N = 28 on a behavioural oscil
 
 .param fref = 125e6
 .param kvco = 113e6
+.param cvar = 1p
 .param ndiv = 28
 .param vlock = 0.6
 .param tpreset = 20n
@@ -57,8 +58,8 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd 0 kasdeg_pfd
 xcp up up_b dn dn_b icp0 icp1 icp2 icp3 preset iref cp_out vdd 0 kasdeg_cp
 xlpf cp_out vctrl 0 kasdeg_lpf
 
-* estimated loads: varactors on vctrl, wiring on the pump output and vctrl
-cvaractor vctrl 0 1p
+* loads: varactors on vctrl at the oscillator's measured load, wiring on the pump output and vctrl
+cvaractor vctrl 0 {cvar}
 cwire_cp cp_out 0 20f
 cwire_vctrl vctrl 0 30f
 

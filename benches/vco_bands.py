@@ -9,6 +9,8 @@ from kasdeg.oscillator import band_figures, hbt_peaks, kvco_spread, terminal_pea
 CYCLES = 20
 LOW, HIGH = 0.25, 0.95
 MIDDLE_BAND = 8
+PUSH_V = 0.02
+PUSH_VCTRL = 0.6
 KVCO_POINTS = [0.25, 0.355, 0.5, 0.65, 0.845, 0.95]
 LIMIT_NODES = ["vddh", "base_p", "base_n", "emit_p", "emit_n", "out_p", "out_n", "drain_p", "drain_n", "tail",
                "ibias", "sink_p", "sink_n", "vctrl", "gate_p0", "gate_n0", "gate_p1", "gate_n1", "gate_p2",
@@ -50,9 +52,10 @@ def device_limits(run, start, log):
     }
 
 
-def oscillate(run, code, vctrl, limits=False):
+def oscillate(run, code, vctrl, limits=False, supplies=None, name=None):
     bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
-    log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits}, name=f"band{code}_{vctrl:g}")
+    log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **(supplies or {})},
+                       name=name or f"band{code}_{vctrl:g}")
     time, (out_p, out_n) = read_wrdata(run.folder / "waves.txt", 2)
     differential = out_p - out_n
     edges = crossings(time, differential)
@@ -78,7 +81,7 @@ def main(run):
     runs = {}
     for code in range(16):
         for vctrl in (LOW, HIGH):
-            runs[code, vctrl] = oscillate(run, code, vctrl, limits=code in (0, 15))
+            runs[code, vctrl] = oscillate(run, code, vctrl, limits=True)
     load = figures(runs[0, LOW]["log"]).get("vctrl_load_ff")
     if load is None:
         raise BenchError("no varactor load on vctrl in the log")
@@ -90,6 +93,13 @@ def main(run):
     lower = LOW + 0.15 * (HIGH - LOW)
     upper = HIGH - 0.15 * (HIGH - LOW)
     kvco = (np.interp(upper, KVCO_POINTS, middle) - np.interp(lower, KVCO_POINTS, middle)) / (upper - lower)
+
+    # supply pushing at the middle band
+    pushing = {}
+    for rail in ("vdd", "vddh"):
+        pushed = [oscillate(run, MIDDLE_BAND, PUSH_VCTRL, supplies={f"d{rail}": sign * PUSH_V},
+                            name=f"push_{rail}_{'up' if sign > 0 else 'down'}")["f"] for sign in (1, -1)]
+        pushing[rail] = (pushed[0] - pushed[1]) / (2 * PUSH_V)
 
     low = [runs[code, LOW]["f"] for code in range(16)]
     high = [runs[code, HIGH]["f"] for code in range(16)]
@@ -108,6 +118,9 @@ def main(run):
         "swing_min_vpp": min(item["swing"] for item in runs.values()),
         "swing_max_vpp": max(item["swing"] for item in runs.values()),
         "growth_max": max(item["growth"] for item in runs.values()),
+        "vce_peak_max_v": max(item["limits"]["hbt_vce_peak_v"] for item in runs.values() if "limits" in item),
+        "pushing_vdd_mhz_per_v": pushing["vdd"] / 1e6,
+        "pushing_vddh_mhz_per_v": pushing["vddh"] / 1e6,
         "cpu_s": (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime),
     }
     for name, code in (("low_band", 15), ("high_band", 0)):

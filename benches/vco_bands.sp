@@ -10,11 +10,13 @@
 .param b3 = 0
 .param tstop = 14n
 .param tstep = 5.6p
+.param dvdd = 0
+.param dvddh = 0
 .tran {tstep} {tstop} 0 {tstep}
 
-* supplies
-vddh vddh 0 {vddh}
-vdd vdd 0 {vdd}
+* supplies, each with an offset for pushing
+vddh vddh 0 {vddh + dvddh}
+vdd vdd 0 {vdd + dvdd}
 
 * bias, the other outputs return to ground
 ven en 0 {vdd}

@@ -107,3 +107,31 @@ def restart_periods(release, first_rise, frequency):
     if first_rise <= release:
         raise MeasureError("the first cell rose before the reset was released")
     return (first_rise - release) * frequency
+
+
+def oscillator_start(time, wave, share=0.9, settled_cycles=20):
+    """Start of the oscillator's rising crossing in the first cycle whose swing reaches SHARE of the final.
+
+    The final swing is the median of the last SETTLED_CYCLES cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    edges = crossings(time, wave, 0.0)
+    if edges.size < settled_cycles + 2:
+        raise MeasureError(f"only {edges.size} oscillator cycles, fewer than {settled_cycles + 2}")
+    index = np.searchsorted(time, edges)
+    swings = np.array([np.ptp(wave[a:b + 1]) for a, b in zip(index[:-1], index[1:])])
+    final = np.median(swings[-settled_cycles:])
+    if not final > 0:
+        raise MeasureError("the oscillator has no swing")
+    grown = np.nonzero(swings >= share * final)[0]
+    return float(edges[grown[0]])
+
+
+def release_delay(release, fdiv_rises):
+    """Time from the reset's falling edge to the divider's first rising output after it."""
+    rises = np.asarray(fdiv_rises, dtype=float)
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise MeasureError("the divider gave no edge after its release")
+    return float(rises[0] - release)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from kasdeg import divider
 from kasdeg.divider import (count_errors, modulus, period_counts, pulse_highs, restart_periods,
                             sample_edges, sampling_margin)
 from kasdeg.measure import MeasureError
@@ -146,3 +147,31 @@ def test_restart_periods_counts_oscillator_periods():
 def test_restart_periods_rejects_a_start_before_release():
     with pytest.raises(MeasureError):
         restart_periods(10e-9, 9e-9, 3.9e9)
+
+
+def growing(start, tau=2e-9, freq=3.5e9, stop=40e-9):
+    time = np.arange(0.0, stop, 1 / (freq * 50))
+    envelope = 1 / (1 + np.exp(-(time - start) / tau))
+    return time, envelope * np.sin(2 * np.pi * freq * time)
+
+
+def test_oscillator_start_follows_the_envelope():
+    for start in (8e-9, 20e-9):
+        time, wave = growing(start)
+        found = divider.oscillator_start(time, wave)
+        # the envelope reaches 90% at start + tau ln 9
+        assert found == pytest.approx(start + 2e-9 * np.log(9), abs=0.5e-9)
+
+
+def test_oscillator_start_needs_cycles_and_swing():
+    time, wave = growing(8e-9, stop=3e-9)
+    with pytest.raises(MeasureError):
+        divider.oscillator_start(time, wave)
+    with pytest.raises(MeasureError):
+        divider.oscillator_start(time, np.zeros_like(time))
+
+
+def test_release_delay_takes_the_first_edge_after_release():
+    assert divider.release_delay(7e-9, [5e-9, 12.5e-9, 20e-9]) == pytest.approx(5.5e-9)
+    with pytest.raises(MeasureError):
+        divider.release_delay(21e-9, [5e-9, 12.5e-9, 20e-9])

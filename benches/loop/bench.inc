@@ -26,7 +26,11 @@ rb2s band2_src band2 100
 vb3 band3_src 0 {b3*vdd}
 rb3s band3_src band3 100
 xen enable vddb 0 sg13g2_tiehi
-xpfden pfd_en vddb 0 sg13g2_tiehi
+
+* detector enabled for the operating point, then held in reset until 1 ns before the first
+* reference edge, because the silent reference would otherwise let dn pull vctrl off its preset
+vpfden pfd_en_src 0 pwl(0 {vdd} 1n {vdd} 1.06n 0 {tref-1n} 0 {tref-0.94n} {vdd})
+xpfdenbuf pfd_en pfd_en_src vddb 0 sg13g2_buf_1
 xpreset preset vddb 0 sg13g2_tielo
 xicp0 icp0 vddb 0 sg13g2_tielo
 xicp1 icp1 vddb 0 sg13g2_tiehi

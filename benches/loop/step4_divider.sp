@@ -18,5 +18,12 @@ xbuf osc_p osc_n ib_buf clk_out_p clk_out_n vddh 0 kasdeg_outbuf_model
 
 .include benches/loop/bench.inc
 .include benches/loop/run.inc
+
+.control
+save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xlpf.zero)
+tran 5.67p $&tstop 0 5.67p
+wrdata loop_out.txt v(clk_out_p)-v(clk_out_n)
+wrdata loop_slow.txt v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xlpf.zero)
+.endc
 .include benches/loop/mash.inc
 .end

@@ -12,7 +12,7 @@ vsink_div ib_div 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-vctl ctl_src 0 {vc}
+vctl ctl_src 0 dc {vc} ac 1
 rctl ctl_src vctrl 1k
 vb0 band0_src 0 {b0*vdd}
 rb0 band0_src band0 1k
@@ -30,7 +30,10 @@ cload_n out_n 0 30f
 .ic v(xvco.xvaractor.gate_p3)=1.3
 
 .control
-tran 5.67p 12n 0 5.67p
+ac lin 1 1meg 1meg
+let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
+print vctrl_load_ff
+tran 5.67p 20n 0 5.67p
 wrdata vco_preset.txt v(out_p)-v(out_n)
 .endc
 .end
