@@ -12,6 +12,10 @@ REFERENCE_HZ = 125e6
 TARGET_HZ = CHANNEL * REFERENCE_HZ
 PHASE_ERROR = 400e-12
 RELEASE = 5e-9
+# the whole deck powers up from zero supplies first, kicks its oscillator and releases the divider
+POWER_UP = 400e-9
+WHOLE_RELEASE = POWER_UP + 15e-9
+LEAST_POINTS = 50
 SETTLE = 1.5e-6
 WINDOW = 1.5e-6
 CYCLES = 10
@@ -67,13 +71,13 @@ def presets(run):
     return code, vstart, curve
 
 
-def first_divider_edge(run, deck, params, waves, column):
+def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=35e-9):
     """Time of the first fdiv edge after the divider leaves reset, from a short run."""
-    run.simulate(deck, params={**params, "tstop": f"{(RELEASE + 35e-9) * 1e9:g}n", "tref": f"{(RELEASE + 25e-9) * 1e9:g}n"},
+    run.simulate(deck, params={**params, "tstop": f"{(release + stop) * 1e9:g}n", "tref": f"{(release + 25e-9) * 1e9:g}n"},
                  name="start_" + deck.split("/")[-1][:-3])
     time, signals = measure.read_wrdata(run.folder / waves[0], waves[1])
     edges = measure.crossings(time, signals[column], run.vdd / 2)
-    edges = edges[edges > RELEASE]
+    edges = edges[edges > release]
     if edges.size == 0:
         raise BenchError(f"{deck}: the divider gave no edge within 35 ns of leaving reset")
     return edges[0]
@@ -163,7 +167,7 @@ def count_errors(periods):
     return best
 
 
-def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles"):
+def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", release=RELEASE, extra=None):
     """Ten reference cycles of the whole transistor deck started in lock, the reference LEAD ahead.
 
     The detector is held in reset until 1 ns before the first reference edge, so vctrl must still
@@ -173,16 +177,20 @@ def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles"):
     params = band_bits(code)
     tref = edge - lead
     stop = tref + (CYCLES + 0.5) / REFERENCE_HZ
-    params.update({"vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n",
-                   "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n"})
+    params.update({"vstart": f"{vstart:.4f}", "trel": f"{release * 1e9:g}n",
+                   "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n", **(extra or {})})
     run.simulate(deck, name=name, params=params)
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
     slow_time, (vctrl, fdiv, ref, ivddh, ivdd, c1) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
     check_start(float(np.interp(tref, slow_time, vctrl)), vstart)
 
     output = measure.crossings(time, diff, 0.0)
+    cycles = output[output >= tref]
+    points = np.count_nonzero((time >= cycles[0]) & (time <= cycles[-1])) / (cycles.size - 1)
+    if points < LEAST_POINTS:
+        raise BenchError(f"{points:.1f} time points an oscillator cycle, fewer than {LEAST_POINTS}")
     divided = measure.crossings(slow_time, fdiv, run.vdd / 2)
-    divided = divided[divided > RELEASE]
+    divided = divided[divided > release]
     if divided.size < CYCLES:
         raise BenchError(f"{divided.size} divider edges in {CYCLES} reference cycles")
     periods = [int(count) for count in period_counts(output, divided)]
@@ -192,7 +200,7 @@ def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles"):
     power = (measure.average_power(slow_time, ivddh, run.vddh, tref, slow_time[-1])
              + measure.average_power(slow_time, ivdd, run.vdd, tref, slow_time[-1]))
     return {"count_errors": count_errors(periods), "periods": len(periods),
-            "correction_v": after - before, "power_w": power}
+            "correction_v": after - before, "power_w": power, "points_per_cycle": points}
 
 
 def cpu_seconds():
@@ -200,10 +208,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def lock_figures(run):
+def lock_figures(run, release=WHOLE_RELEASE):
     """Frequency error, power and control voltage of a whole-deck run that just finished."""
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
-    start = RELEASE + SETTLE
+    start = release + SETTLE
     stop = start + WINDOW
     if time[-1] < stop * 0.999:
         raise BenchError(f"the run ended at {time[-1]:.3g} s, before {stop:.3g} s")
@@ -224,11 +232,12 @@ def lock_figures(run):
 
 def close_loop(run, deck, params):
     """A whole 3 us run of DECK from the given presets, 400 ps from the first divider edge."""
-    params = {**params, "trel": f"{RELEASE * 1e9:g}n"}
-    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1)
+    params = {**params, "trel": f"{WHOLE_RELEASE * 1e9:g}n", "tpu": f"{POWER_UP * 1e9:g}n"}
+    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9)
     tref = edge - PHASE_ERROR
     run.simulate(deck, name="loop",
-                 params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
+                 params={**params, "tref": f"{tref * 1e9:.4f}n",
+                         "tstop": f"{(WHOLE_RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
     figures = lock_figures(run)
     figures["cpu_s"] = sum(run.cpu_seconds.values())
     return figures
@@ -242,12 +251,13 @@ def main(run):
                    "varactor_load_ff": load * 1e15}
 
     # whole transistor deck: its divider's first edge, then ten cycles each way
-    bits = band_bits(code)
-    edge = first_divider_edge(run, "loop.sp", {**bits, "vstart": f"{vstart:.4f}", "trel": f"{RELEASE * 1e9:g}n"},
-                              ("loop_slow.txt", 6), 1)
-    figures_out["release_delay_ns"] = (edge - RELEASE) * 1e9
-    early = ten_cycles(run, code, vstart, edge, PHASE_ERROR, name="cycles_early")
-    late = ten_cycles(run, code, vstart, edge, -PHASE_ERROR, name="cycles_late")
+    whole = {"tpu": f"{POWER_UP * 1e9:g}n"}
+    edge = first_divider_edge(run, "loop.sp", {**band_bits(code), "vstart": f"{vstart:.4f}",
+                                               "trel": f"{WHOLE_RELEASE * 1e9:g}n", **whole},
+                              ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9)
+    figures_out["release_delay_ns"] = (edge - WHOLE_RELEASE) * 1e9
+    early = ten_cycles(run, code, vstart, edge, PHASE_ERROR, name="cycles_early", release=WHOLE_RELEASE, extra=whole)
+    late = ten_cycles(run, code, vstart, edge, -PHASE_ERROR, name="cycles_late", release=WHOLE_RELEASE, extra=whole)
     figures_out.update({
         "count_errors": early["count_errors"] + late["count_errors"],
         "periods_counted": early["periods"] + late["periods"],
@@ -255,12 +265,13 @@ def main(run):
         "correction_early_mv": early["correction_v"] * 1e3,
         "correction_late_mv": late["correction_v"] * 1e3,
         "power_mw": (early["power_w"] + late["power_w"]) / 2 * 1e3,
+        "points_per_cycle_min": min(early["points_per_cycle"], late["points_per_cycle"]),
         "cycles_cpu_min": (cpu_seconds() - clock) / 60,
     })
 
     # settling run, its divider started as the transistor divider starts
     clock = cpu_seconds()
-    settled = settling_run(run, code, vstart, curve, load_f=load, release_edge=edge)
+    settled = settling_run(run, code, vstart, curve, load_f=load, release_edge=edge - WHOLE_RELEASE + RELEASE)
     record = settled.pop("record")
     figures_out.update(settled)
     figures_out["settle_cpu_min"] = (cpu_seconds() - clock) / 60

@@ -5,26 +5,38 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .include netlist/vco.sp
 .include netlist/divider.sp
 .include netlist/pll.sp
-.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 trel=5n tref=14n tstop=3u
+.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 tpu=400n trel=415n tref=424n tstop=520n
 
 xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
 + clk_out_p clk_out_n vctrl enable vddh vdd 0 kasdeg_pll
 
-* start near lock; the operating point comes from a supply ramp, which loses the .ic kick, so a
-* 0.1 pC current pulse into one side of the tank starts the oscillator at once
-ikick 0 xpll.xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
-.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.xvco.xvaractor.gate_p3)=1.3
+* The whole deck has no operating point that ngspice finds at every corner (the HBTs' thermal
+* nodes run away in the Newton steps), so it powers up from zero supplies instead. The supplies
+* ramp over 10 ns and the bias starts within tpu at every corner. Trap is damped slightly (xmu)
+* because plain trap loses the divider's step at the slow corner's bias start.
+vvddh vddh 0 pwl(0 0 10n {vddh})
+vvdd vdd 0 pwl(0 0 10n {vdd})
+vvddb vddb 0 pwl(0 0 10n {vdd})
+.option xmu=0.4
 
-.nodeset v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0 v(xpll.xpfd.clear_b)=0
-.nodeset v(xpll.xvco.ct)=2.14 v(xpll.xvco.tank_p)=2.14 v(xpll.xvco.tank_n)=2.14 v(xpll.xvco.xcore.bias)=2.16
+* The step is set by truncation error, not tmax, so the power-up takes 50 ps steps and the
+* oscillator over 50 a cycle; the bench checks the count. The filter's capacitors start at the
+* preset through their own inner nodes, because uic sets no capacitor from a node's .ic alone.
+.option trtol=0.25
+.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart}
+.ic v(xpll.xlpf.xc1.1)={vstart} v(xpll.xlpf.xc2.1)={vstart} v(xpll.xlpf.xc3.1)={vstart}
+
+* kick after the bias has settled, 0.1 pC into one side of the tank
+ikick 0 xpll.xvco.tank_p pulse(0 1m {tpu+0.5n} 20p 20p 100p 1)
 
 .include benches/loop/bench.inc
 .include benches/loop/mash.inc
 .include benches/loop/run.inc
 
+.csparam tpu={tpu}
 .control
 save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xpll.xlpf.zero)
-tran 5.67p $&tstop 0 5.67p
+tran 50p $&tstop $&tpu uic
 wrdata loop_out.txt v(clk_out_p)-v(clk_out_n)
 wrdata loop_slow.txt v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xpll.xlpf.zero)
 .endc

@@ -1,11 +1,5 @@
-* the sparse solver, with ngspice's transient operating point behind gmin and source stepping,
-* finds the operating point of the whole deck where the default solver does not
+* sparse solver
 .option klu
-
-* supplies
-vvddh vddh 0 {vddh}
-vvdd vdd 0 {vdd}
-vvddb vddb 0 {vdd}
 
 * reference through a real driver
 vref ref_src 0 pulse(0 {vdd} {tref} 60p 60p 3.94n 8n)

@@ -32,6 +32,11 @@ afdiv [fdiv_d] [fdiv_src] fdiv_model
 .model fdiv_model dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
 xfdiv fdiv fdiv_src vddb 0 sg13g2_buf_2
 
+* supplies
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+vvddb vddb 0 {vdd}
+
 .include benches/loop/bench.inc
 
 .csparam tstop={tstop}

@@ -16,6 +16,11 @@ xbuf osc_p osc_n ib_buf clk_out_p clk_out_n vddh 0 kasdeg_outbuf_model
 .ic v(vctrl)={vstart} v(cp_out)={vstart} v(xlpf.zero)={vstart}
 .nodeset v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.clear_b)=0
 
+* supplies
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+vvddb vddb 0 {vdd}
+
 .include benches/loop/bench.inc
 .include benches/loop/run.inc
 
