@@ -8,7 +8,22 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .param b0=0 b1=0 b2=0 b3=1 vstart=0.6 tpu=400n trel=415n tref=424n tstop=520n
 
 xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
-+ clk_out_p clk_out_n vctrl enable vddh vdd 0 kasdeg_pll
++ clk_out_p clk_out_n vctrl enable vddh vdd 0
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 vc_lo vc_hi pe_wide kasdeg_pll
+
+* cancellation word held at zero, as the logic holds it with cancellation off
+xdac0 dac0 vddb 0 sg13g2_tielo
+xdac1 dac1 vddb 0 sg13g2_tielo
+xdac2 dac2 vddb 0 sg13g2_tielo
+xdac3 dac3 vddb 0 sg13g2_tielo
+xdac4 dac4 vddb 0 sg13g2_tielo
+xdac5 dac5 vddb 0 sg13g2_tielo
+xdac6 dac6 vddb 0 sg13g2_tielo
+
+* the logic's inputs on the flags
+xload_vc_lo vc_lo_q vc_lo vddb 0 sg13g2_inv_1
+xload_vc_hi vc_hi_q vc_hi vddb 0 sg13g2_inv_1
+xload_pe pe_wide_q pe_wide vddb 0 sg13g2_inv_1
 
 * The whole deck has no operating point that ngspice finds at every corner (the HBTs' thermal
 * nodes run away in the Newton steps), so it powers up from zero supplies instead. The supplies
