@@ -256,8 +256,23 @@ def main(run):
                                                "trel": f"{WHOLE_RELEASE * 1e9:g}n", **whole},
                               ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9)
     figures_out["release_delay_ns"] = (edge - WHOLE_RELEASE) * 1e9
-    early = ten_cycles(run, code, vstart, edge, PHASE_ERROR, name="cycles_early", release=WHOLE_RELEASE, extra=whole)
-    late = ten_cycles(run, code, vstart, edge, -PHASE_ERROR, name="cycles_late", release=WHOLE_RELEASE, extra=whole)
+
+    # the oscillator in the whole deck is loaded by its own divider and buffer, so the preset is moved
+    # onto the channel along the band's curve, and the filter starts where the power-up drift leaves
+    # vctrl at that preset when the loop closes
+    time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
+    slow_time, (vctrl, *_) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
+    whole_hz = measure.frequency(time, diff, 0.0, start=POWER_UP + 8e-9, stop=edge)
+    drift = float(np.interp(WHOLE_RELEASE, slow_time, vctrl)) - vstart
+    slope = float(np.interp(vstart, FIT_VOLTS[1:], np.diff(curve) / np.diff(FIT_VOLTS)))
+    vlock = vstart + (TARGET_HZ - whole_hz) / slope
+    if not FIT_VOLTS[0] <= vlock <= FIT_VOLTS[-1]:
+        raise BenchError(f"the whole deck's oscillator needs vctrl at {vlock:.3f} V, outside its fitted band")
+    whole["vinit"] = f"{vlock - drift:.4f}"
+    figures_out.update({"whole_start_ppm": (whole_hz / TARGET_HZ - 1) * 1e6, "vlock_v": vlock,
+                        "power_up_drift_mv": drift * 1e3})
+    early = ten_cycles(run, code, vlock, edge, PHASE_ERROR, name="cycles_early", release=WHOLE_RELEASE, extra=whole)
+    late = ten_cycles(run, code, vlock, edge, -PHASE_ERROR, name="cycles_late", release=WHOLE_RELEASE, extra=whole)
     figures_out.update({
         "count_errors": early["count_errors"] + late["count_errors"],
         "periods_counted": early["periods"] + late["periods"],

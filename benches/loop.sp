@@ -6,6 +6,7 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .include netlist/divider.sp
 .include netlist/pll.sp
 .param b0=0 b1=0 b2=0 b3=1 vstart=0.6 tpu=400n trel=415n tref=424n tstop=520n
+.param vinit={vstart}
 
 xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
 + clk_out_p clk_out_n vctrl enable vddh vdd 0
@@ -35,11 +36,12 @@ vvddb vddb 0 pwl(0 0 10n {vdd})
 .option xmu=0.4
 
 * The step is set by truncation error, not tmax, so the power-up takes 50 ps steps and the
-* oscillator over 50 a cycle; the bench checks the count. The filter's capacitors start at the
-* preset through their own inner nodes, because uic sets no capacitor from a node's .ic alone.
+* oscillator over 50 a cycle; the bench checks the count. The filter's capacitors start at vinit
+* through their own inner nodes, because uic sets no capacitor from a node's .ic alone, and the
+* bench sets vinit so that vctrl is at its preset when the loop closes.
 .option trtol=0.25
-.ic v(vctrl)={vstart} v(xpll.cp_out)={vstart} v(xpll.xlpf.zero)={vstart}
-.ic v(xpll.xlpf.xc1.1)={vstart} v(xpll.xlpf.xc2.1)={vstart} v(xpll.xlpf.xc3.1)={vstart}
+.ic v(vctrl)={vinit} v(xpll.cp_out)={vinit} v(xpll.xlpf.zero)={vinit}
+.ic v(xpll.xlpf.xc1.1)={vinit} v(xpll.xlpf.xc2.1)={vinit} v(xpll.xlpf.xc3.1)={vinit}
 
 * kick after the bias has settled, 0.1 pC into one side of the tank
 ikick 0 xpll.xvco.tank_p pulse(0 1m {tpu+0.5n} 20p 20p 100p 1)
