@@ -71,16 +71,25 @@ def presets(run):
     return code, vstart, curve
 
 
-def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=35e-9):
-    """Time of the first fdiv edge after the divider leaves reset, from a short run."""
-    run.simulate(deck, params={**params, "tstop": f"{(release + stop) * 1e9:g}n", "tref": f"{(release + 25e-9) * 1e9:g}n"},
+def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=35e-9, probe=25e-9):
+    """First fdiv edge after the divider leaves reset, and the reference's delay from its source to the detector.
+
+    A short run places one reference edge PROBE after the release, so the bench can put the
+    reference's edge at the detector, not at its source, a set time from the divider's edge.
+    """
+    source = release + probe
+    run.simulate(deck, params={**params, "tstop": f"{(release + stop) * 1e9:g}n", "tref": f"{source * 1e9:g}n"},
                  name="start_" + deck.split("/")[-1][:-3])
     time, signals = measure.read_wrdata(run.folder / waves[0], waves[1])
     edges = measure.crossings(time, signals[column], run.vdd / 2)
     edges = edges[edges > release]
     if edges.size == 0:
-        raise BenchError(f"{deck}: the divider gave no edge within 35 ns of leaving reset")
-    return edges[0]
+        raise BenchError(f"{deck}: the divider gave no edge within {stop * 1e9:g} ns of leaving reset")
+    references = measure.crossings(time, signals[2], run.vdd / 2)
+    references = references[references > source]
+    if references.size == 0:
+        raise BenchError(f"{deck}: the reference edge at {source * 1e9:g} ns did not reach the detector")
+    return edges[0], references[0] - source
 
 
 def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, release_edge=None):
@@ -96,7 +105,7 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, r
         params["cvar"] = f"{load_f * 1e15:.1f}f"
     release_file = run.folder / "release_edges.txt"
     release_file.unlink(missing_ok=True)
-    edge = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
+    edge, delay = first_divider_edge(run, deck, params, ("loop_settle.txt", 3), 1)
     found = {}
     if release_edge is not None:
         frequency = np.interp(vstart, FIT_VOLTS, curve)
@@ -114,7 +123,7 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, r
             raise BenchError("the fitted behavioural divider gave no edge")
         edge = rises[0]
         found = {"release_edges": edges, "release_fit_ps": (edge - release_edge) * 1e12}
-    tref = edge - PHASE_ERROR
+    tref = edge - PHASE_ERROR - delay
     run.simulate(deck, name="settle_" + deck.split("/")[-1][:-3],
                  params={**params, "tref": f"{tref * 1e9:.4f}n", "tstop": f"{(RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
     edges_file = run.folder / "vco_edges.txt"
@@ -130,7 +139,7 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, r
     found.update({
         "freq_err_ppm": measure.phase_fit(edges, TARGET_HZ),
         "vctrl_mean_v": float(np.mean(vctrl[inside])),
-        "settle_start_phase_ps": (edge - tref) * 1e12,
+        "ref_delay_ps": delay * 1e12,
         "record": settling_record(run, all_edges, time, fdiv, ref),
     })
     return found
@@ -167,7 +176,7 @@ def count_errors(periods):
     return best
 
 
-def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", release=RELEASE, extra=None):
+def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", release=RELEASE, extra=None, delay=0.0):
     """Ten reference cycles of the whole transistor deck started in lock, the reference LEAD ahead.
 
     The detector is held in reset until 1 ns before the first reference edge, so vctrl must still
@@ -175,7 +184,7 @@ def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", rel
     cycle before the last.
     """
     params = band_bits(code)
-    tref = edge - lead
+    tref = edge - lead - delay
     stop = tref + (CYCLES + 0.5) / REFERENCE_HZ
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{release * 1e9:g}n",
                    "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n", **(extra or {})})
@@ -233,8 +242,9 @@ def lock_figures(run, release=WHOLE_RELEASE):
 def close_loop(run, deck, params):
     """A whole 3 us run of DECK from the given presets, 400 ps from the first divider edge."""
     params = {**params, "trel": f"{WHOLE_RELEASE * 1e9:g}n", "tpu": f"{POWER_UP * 1e9:g}n"}
-    edge = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9)
-    tref = edge - PHASE_ERROR
+    edge, delay = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE,
+                                     stop=12e-9, probe=9e-9)
+    tref = edge - PHASE_ERROR - delay
     run.simulate(deck, name="loop",
                  params={**params, "tref": f"{tref * 1e9:.4f}n",
                          "tstop": f"{(WHOLE_RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
@@ -252,9 +262,9 @@ def main(run):
 
     # whole transistor deck: its divider's first edge, then ten cycles each way
     whole = {"tpu": f"{POWER_UP * 1e9:g}n"}
-    edge = first_divider_edge(run, "loop.sp", {**band_bits(code), "vstart": f"{vstart:.4f}",
-                                               "trel": f"{WHOLE_RELEASE * 1e9:g}n", **whole},
-                              ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9)
+    edge, delay = first_divider_edge(run, "loop.sp", {**band_bits(code), "vstart": f"{vstart:.4f}",
+                                                      "trel": f"{WHOLE_RELEASE * 1e9:g}n", **whole},
+                                     ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9, probe=9e-9)
     figures_out["release_delay_ns"] = (edge - WHOLE_RELEASE) * 1e9
 
     # the oscillator in the whole deck is loaded by its own divider and buffer, so the preset is moved
@@ -271,8 +281,10 @@ def main(run):
     whole["vinit"] = f"{vlock - drift:.4f}"
     figures_out.update({"whole_start_ppm": (whole_hz / TARGET_HZ - 1) * 1e6, "vlock_v": vlock,
                         "power_up_drift_mv": drift * 1e3})
-    early = ten_cycles(run, code, vlock, edge, PHASE_ERROR, name="cycles_early", release=WHOLE_RELEASE, extra=whole)
-    late = ten_cycles(run, code, vlock, edge, -PHASE_ERROR, name="cycles_late", release=WHOLE_RELEASE, extra=whole)
+    early = ten_cycles(run, code, vlock, edge, PHASE_ERROR, name="cycles_early", release=WHOLE_RELEASE,
+                       extra=whole, delay=delay)
+    late = ten_cycles(run, code, vlock, edge, -PHASE_ERROR, name="cycles_late", release=WHOLE_RELEASE,
+                      extra=whole, delay=delay)
     figures_out.update({
         "count_errors": early["count_errors"] + late["count_errors"],
         "periods_counted": early["periods"] + late["periods"],

@@ -28,9 +28,11 @@ def main(run):
     for step, deck in (("step4_divider", "loop/step4_divider.sp"), ("whole", "loop.sp")):
         try:
             params = {**loop.band_bits(code), "vstart": f"{vstart:.4f}", "trel": f"{loop.RELEASE * 1e9:g}n"}
-            edge = loop.first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1)
-            early = loop.ten_cycles(run, code, vstart, edge, loop.PHASE_ERROR, deck=deck, name=f"{step}_early")
-            late = loop.ten_cycles(run, code, vstart, edge, -loop.PHASE_ERROR, deck=deck, name=f"{step}_late")
+            edge, delay = loop.first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1)
+            early = loop.ten_cycles(run, code, vstart, edge, loop.PHASE_ERROR, deck=deck, name=f"{step}_early",
+                                    delay=delay)
+            late = loop.ten_cycles(run, code, vstart, edge, -loop.PHASE_ERROR, deck=deck, name=f"{step}_late",
+                                   delay=delay)
             figures[f"{step}_count_errors"] = early["count_errors"] + late["count_errors"]
             figures[f"{step}_sign_errors"] = loop.sign_errors(early["correction_v"], late["correction_v"])
         except (BenchError, MeasureError) as error:
