@@ -18,8 +18,9 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"(^\s*error\b|\berror:|\bfailed\b|timestep too small|could not find|"
                    r"unknown (sub)?circuit|no such vector|cannot open)", re.IGNORECASE)
-# warnings from gmin or source stepping that a later method recovered from
-RECOVERED = re.compile(r"^\s*warning:.*(stepping failed|singular matrix)", re.IGNORECASE)
+# warnings from gmin or source stepping that a later method recovered from; OSDI debug output can
+# land on the same line, so the warning is matched anywhere in it
+RECOVERED = re.compile(r"warning:.*(stepping failed|singular matrix)", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):

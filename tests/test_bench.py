@@ -68,3 +68,13 @@ def test_a_list_prints_every_value_under_one_name(tmp_path, monkeypatch, capsys)
     assert bench.main(["bench", "listed"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed == ["bandwidth_mhz = 1.2", "bandwidth_mhz = 2.7", "margin_deg = 51"]
+
+
+def test_a_recovered_warning_behind_debug_output_is_not_an_error():
+    line = "OSDI(debug) n.xdivWarning: Dynamic gmin stepping failed"
+    assert bench.ERROR.search(line) and bench.RECOVERED.search(line)
+
+
+def test_a_failed_operating_point_is_still_an_error():
+    line = "Error: The operating point could not be simulated successfully."
+    assert bench.ERROR.search(line) and not bench.RECOVERED.search(line)
