@@ -9,6 +9,7 @@ kasdeg pfd_cp, detector, pump and filter locked at N = 28 on a behavioural oscil
 
 .param fref = 125e6
 .param kvco = 113e6
+.param cvar = 1p
 .param ndiv = 28
 .param vlock = 0.6
 .param tpreset = 20n
@@ -66,8 +67,8 @@ xlockwin ref fb pfd_en up dn pe_wide vdd 0 kasdeg_lockwin
 .nodeset v(xdac.q0)=0 v(xdac.q1)=0 v(xdac.q2)=0 v(xdac.q3)=0 v(xdac.q4)=0 v(xdac.q5)=0 v(xdac.sign)=0
 xvcwin vctrl iref vc_lo vc_hi vdd 0 kasdeg_vcwin
 
-* estimated loads: varactors on vctrl, wiring on the pump output and vctrl
-cvaractor vctrl 0 1p
+* loads: varactors on vctrl at the oscillator's measured load, wiring on the pump output and vctrl
+cvaractor vctrl 0 {cvar}
 cwire_cp cp_out 0 20f
 cwire_vctrl vctrl 0 30f
 
