@@ -199,12 +199,13 @@ class Control:
     def _judge_slot(self):
         relative = (self._judge_band() - self.base + 1) & 0x1F
         slot = relative & 3
-        return slot, int(relative < 3 and bool(self.counted[slot]))
+        return slot, int(relative < 3 and slot != 3 and bool(self.counted[slot]))
 
     def _estimate(self):
         """Delta and saturated error of the selected count, as the RTL's error unit."""
         judge = self.state == HOP
-        count = self.counts[self._judge_slot()[0]] if judge else self._div_count()
+        slot = self._judge_slot()[0]
+        count = self._div_count() if not judge else 0 if slot == 3 else self.counts[slot]
         target = frequency_units(self.word)
         coarse = not judge and self.step < 4
         goal = target >> 2 if coarse else target

@@ -10,108 +10,85 @@ a divider of four HBT CML 2/3 cells over 26 to 30. The oscillator, its buffers a
 run on 2.5 V and the rest on 1.2 V.
 
 ```
-ref_clk ──► PFD ──up/dn──► charge pump ──► filter ──vctrl──► oscillator core + bank ──► output buffer ──► clk_out_p/n
-             ▲                  ▲                                 ▲ band[3:0]          │
-             │ fdiv             │ icp, preset                     │                    │
-             └── CML-to-CMOS ◄── retiming flop ◄── 4 x CML 2/3 ◄───────────────────────┘
-                                                      ▲ p[3:0], div_rst (level-up)
-                       MASH 1-1 modulator (clocked by fdiv) ─┘
+ref_clk ──► PFD ──up/dn──► charge pump + DAC ──► filter ──vctrl──► oscillator core + bank ──► output buffer ──► clk_out_p/n
+   │         ▲ └─ pe_wide       ▲   └─ vc_lo, vc_hi            ▲ band[3:0]          │
+   │         │ fdiv             │ icp, preset, dac            │                    │
+   │         └── CML-to-CMOS ◄── retiming flop ◄── 4 x CML 2/3 ◄───────────────────┘
+   │                                                ▲ p[3:0], div_rst (level-up)
+   └──► logic: sequencer, band search, lock detector, MASH 1-1, registers ◄── fdiv, pe_wide, vc_lo, vc_hi
 bias: beta multiplier for oscillator, divider and buffer; Vbe plus delta-Vbe reference on rppd for the pump
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the typical corner (tt,
-1.2 V, 2.5 V, 27 C) unless a corner is named, from the sign-off run of the bench in the second
-column. Limits are the specification's.
+Limits are the specification's. Every figure is from the schematic (no block is drawn yet) or from
+the loop model fitted at the corner to schematic block benches, as the last column says. The corners
+are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast
+(ff, 1.26 V, 2.625 V, -40 C, bcs). RESULTS_RUN
 
-| figure | limit | typ | slow | fast | bench (run) |
-|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 3.45 | 3.240 | 3.087 | 3.411 | vco_bands |
-| highest frequency, highest band (GHz) | at least 3.60 | 3.798 | 3.634 | 3.970 | vco_bands |
-| smallest band overlap (%) | at least 25 | 46.6 | 37.1 | 50.3 | vco_bands |
-| band step over band width, largest | at most 0.62 (plan) | 0.527 | 0.618 | 0.492 | vco_bands |
-| Kvco, middle band (MHz/V) | | 112.9 | 96.1 | 122.0 | vco_bands |
-| varactor load on vctrl (fF) | | 534 | 512 | 563 | vco_bands |
-| cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.559 (unmet) | 0.649 (unmet) | 0.500 | cell_ac |
-| cell Ceq over cross-coupled pair's Ceq | at most 0.5 | 0.228 | 1.24 (unmet) | 1.60 (unmet) | cell_ac |
-| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 16 | not run (8 periods) | not run (14 periods) | div |
-| divider current on vddh (mA) | 10 (plan) | 9.59 | | | div |
-| bias start (us) | at most 1 | 0.137 | 0.245 | 0.130 | bias |
-| Icp x R1 (V, at the 400 uA scale) | within 5% | 4.586 | 4.794 | 4.641 | bias |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.9 to -82.0 | | | pfd_cp |
-| up/down mismatch, 0.25 to 0.95 V (%) | under 3 (plan) | 0.63 to 1.59 | | | pfd_cp |
-| PFD reset pulse (ps) | 150 to 300 (plan) | 214 to 231 | | | pfd_cp |
-| output swing into 150 fF a side (mVpp differential) | at least 400 (plan) | 787 | 959 | 704 | outbuf (by hand) |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.05 | | | loop (settling run) |
-| wrong division periods in ten transistor cycles | | 0 of 10 | | | loop (transistor run) |
-| power, both rails (mW) | at most 80 | 56.9 | | | loop (transistor run) |
+RESULTS_TABLE
 
-The slow and fast columns of the closed loop are empty because the whole transistor deck's
-operating point did not converge at the slow corner and was not reliable at the fast one (see the
-pending list). The loop model's rows
-(bandwidth, phase margin, cold lock, relock, jitter and the model's agreement), the logic's rows and
-the flow's rows wait for parts that are not built.
+The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
+curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
+PFD's reset pulse, the divider's release delay, the filter read from its netlist and the varactor
+load) and runs it with the Python copy of the logic. Cold lock is the worst of 200 channels from
+enable with random start phases, band search included. Relock is the worst 20 MHz hop to the edge of
+the hop window. The jitter, the fractional spur and the oscillator's figure of merit are estimates
+from simulated sensitivities and device noise (doc/noise.md), because ngspice has no periodic noise
+analysis and its devices are silent in a transient. None of them is a random-jitter measurement.
 
-The band set at the three corners is in doc/tuning.png (vco_bands, schematic), and the control
-voltage of the settling run at the typical corner in doc/lock.png (loop bench, settling run,
-schematic). Without the cancellation DAC the modulator's error shows on vctrl as a ripple of about
-40 mV peak-to-peak.
+The closed loop is judged by the specification's two runs at every corner, because a 3 us run of
+the whole transistor deck costs 103 to 172 minutes of CPU. The settling run has the detector, pump,
+filter and bias as transistors and the modulator co-simulated in Icarus, with the oscillator and
+divider behavioural and fitted at the corner (the oscillator's curve after its amplitude settles,
+the divider's release delay from the transistor divider). Its frequency error is a least-squares fit
+of the oscillator's phase over 1.5 us after 1.5 us of settling. The ten-cycle runs are the whole
+transistor deck, powered up from zero supplies with the detector held in reset until 1 ns before the
+first reference edge, once with the reference 400 ps early and once 400 ps late at the detector's
+inputs. They check every division period against the modulator's count, the sign of the correction
+on C1, and give the power. The settling run and the model then take the same phase step, and the
+agreement rows compare settling to 5% of the step and the opposite-sign overshoot, with the
+modulator's residue removed from both records.
 
-The closed loop is judged by the specification's two runs, because the whole transistor deck is
-too slow for one 3 us run (see CPU time below). The settling run has the detector, pump, filter
-and bias as transistors and the modulator co-simulated in Icarus, with the oscillator and divider
-behavioural: the oscillator's frequency against vctrl is measured on the transistor oscillator in
-the preset band at the same corner. Its frequency error is a least-squares fit of the oscillator's
-phase over 1.5 us after 1.5 us of settling. The second run is the whole transistor deck, oscillator,
-divider, output buffer and all, for ten reference cycles from the preset band and control voltage
-with the reference 400 ps early. It checks that every division period has the modulator's count and
-that the pump corrects in the right direction, and it gives the power.
-
-## Bring-up
-
-The loop was closed first with every block behavioural (netlist/behavioural/models.sp), then the
-filter, the detector, and the pump with the bias were swapped to transistors one at a time
-(benches/loop/step0_models.sp to step2_detector.sp, then the settling deck). The all-behavioural
-loop, in an earlier form with the planned filter and oscillator gain, locked to 1.8 ppm. One
-`make loop-steps` run at the typical corner completed the 3 us runs of steps 0 to 2 and of the
-settling deck without error, but its figures were lost when the run stopped at the next step:
-with the divider as transistors behind a behavioural oscillator (step4_divider.sp) the operating
-point did not converge. The settling deck locks in the loop bench (table above). The whole
-transistor deck (loop.sp) follows, judged on ten reference cycles.
+Plots: the band set at the three corners in doc/tuning.png (vco_bands, schematic), the settling
+run's control voltage in doc/lock.png (loop bench, first loop, schematic), a cold lock in
+doc/cold_lock.png (model at typ, N = 28.2037) and the phase noise by source in doc/noise.png (noise
+estimate at slow). The control logic is described in doc/logic.md and the noise estimate in
+doc/noise.md.
 
 ## CPU time
 
-The whole transistor deck (about 600 transistors, with the modulator in Icarus) costs 18 to 27 ms
-of ngspice CPU per time point, and a 3 us run at 50 steps an oscillator cycle has about 530,000
-points. The ten-cycle transistor run of the loop bench at the typical corner scales to 314
-minutes for one 3 us run, far over the 30 minutes a corner that the specification allows before its
-two runs take the place of one. The loop bench therefore uses the two runs at every corner. Its
-settling run takes about 13 minutes of CPU (about 67,000 points, the detector, pump, filter and
-bias as transistors), and the whole bench about 30 minutes at the typical corner. The
-single 3 us run of the whole deck is kept as `make loop-full` and was not run to the end here.
+CPU_TEXT
 
 ## Use
 
 The tools the project needs are on the path: `signoff` (the sign-off command), ngspice 45 with its
-XSPICE code models and the Icarus co-simulation library (d_cosim with `ivlng`), Icarus Verilog,
-xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy and pytest. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, `signoff/pending`, which the test command prints.
+XSPICE code models and the Icarus co-simulation library (d_cosim with `ivlng`), Icarus Verilog 13,
+xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages of requirements.txt
+(numpy, scipy, pytest and cocotb). Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which the
+test command prints.
 
-Build the netlists and run the closed loop at the typical corner (the main job):
+Install the Python packages, build the netlists and the logic, and run the closed loop at the
+typical corner (the main job, about an hour of CPU):
 
-    make loop
+    python3 -m pip install -r requirements.txt && make loop
+
+`make loop` ends with make's error status whenever one of the loop bench's rows is missed at that
+corner, and at present it is, because model_agrees_peak is missed at typ (see the pending list).
 
 Run the tests, as CI does (pytest, then `signoff run` on `signoff/kasdeg.toml`, then the pending
 list):
 
     make test
 
-`make loop-full` runs the whole transistor deck for 3 us at the typical corner in one go, and
-`make loop-steps` runs the bring-up decks in which the blocks were swapped from behavioural to
-transistors one at a time. Neither is part of CI. The plots in doc/ are drawn from run folders by
-doc/plots.py, which needs matplotlib.
+Other targets: `make logic` runs the logic bench alone, `make agreement-reach` runs the two model-only
+runs that show the agreement rows' reach, `make loop-full` runs the whole transistor deck for 3 us at
+the typical corner in one go, and `make loop-steps` runs the bring-up decks. None of them is part of
+CI. The model has its own command line for a channel plan: `python3 -m model --params model/typ.json
+--channels FILE` takes channel words (N in 5.24 fixed point, one a line) and prints each channel's
+band, lock time and final frequency error, and `--hops FILE` takes hop sequences (examples in
+tests/cases/). The plots in doc/ are drawn by the scripts beside them, which need matplotlib.
 
 ## Layout of the repository
 
@@ -119,9 +96,10 @@ doc/plots.py, which needs matplotlib.
 |---|---|
 | cells/ | xschem leaf cells, one block a file, each size with its reason beside the device |
 | netlist/ | SPICE levels above the leaves: coil, oscillator, divider and the analog top (pll.sp), and behavioural stand-ins for bring-up |
-| rtl/ | synthesisable SystemVerilog (the MASH 1-1 modulator) |
-| benches/ | ngspice testbenches and the scripts that run them and print figures |
+| rtl/ | synthesisable SystemVerilog: the control logic (top kasdeg_ctrl) and the MASH 1-1 modulator |
+| model/ | the edge-by-edge loop model, its fit at the corner, the Python copy of the logic and the noise estimate |
+| benches/ | ngspice testbenches, the cocotb logic bench and the scripts that run them and print figures |
 | kasdeg/ | bench runner and measurement code (Python) |
 | tests/ | pytest cases with known answers; tests/cases holds inputs written for them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, logic and noise pages, plots |

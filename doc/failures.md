@@ -17,6 +17,17 @@ after the fix above, with the amplifier's offset. R0 was lengthened from 6 um to
 ib_cp output widened from 40 um to 46 um to restore 100 uA at the typical corner. The spread is now
 4.5% over corners and temperature.
 
+**Icp x R1 7.8% low at slow process and -40 C.** At ss, -40 C and 1.14 V the pump's static
+current at 0.6 V times R1 was 3.153 V against 3.419 V at the typical corner. Less PTAT share alone
+could not close it, because ss and ff at -40 C were 10.8% apart at the same temperature. R0 was
+lengthened from 15 um to 22 um, the Vbe resistors from 44.6 um to 50 um, and the ib_cp output
+widened from 46 um to 55.3 um. Over the three corners and the four crossings Icp x R1 now lies
+within -3.3% and +4.2% of the typical value (pump operating point at each crossing, code 2).
+
+**Bias testbench rang at the 1 ns step.** With the rebalanced reference at ss and -40 C, trap at
+a 1 ns step rang from point to point on ib_cp (0.85% peak to peak), which the start check read as
+a moving current. The testbench step is held at 0.25 ns.
+
 ## Output buffer
 
 **Soft saturation at the slow corner.** With 70 ohm loads the conducting HBT reached 0.50 V of
@@ -135,6 +146,81 @@ pump twice.
 **Operating point failed on 3 of 10 mismatch seeds.** The PFD's flip-flops are bistable and gmin
 stepping failed. The bench now gives their outputs and the clear node starting values.
 
+## Pump preset, DAC and comparators
+
+**Preset at vdd/2.** The pump preset held vctrl at vdd/2, 0.57 V at slow, away from the steepest
+part of the bands. It is now a 50 uA copy of the pump reference into a 10.4 kohm rppd, 0.52 V at typ
+(0.508 to 0.529 V over vdd within 5%).
+
+**DAC reference with a floating gate.** In the first cut of kasdeg_cpdac the PMOS reference device
+had its gate on a floating net, so the unit currents were about 18 times too small. The diode was
+reconnected.
+
+**DAC switch edges.** The switch gates were driven from nand3 cells with 350 ps edges against a
+584 ps window, and the PMOS switches conducted only at the bottom of the gate swing. Each bit now has
+two inv_4 drivers and switches three times wider.
+
+**DAC dump node offset.** The follower that holds the dump node at cp_out (25 uA tails) could not
+absorb the mismatch of the PMOS and NMOS unit arrays, so the dump node sat 57 mV below cp_out and
++63 gave 64 fC and -63 gave -102 fC. The tails are now 100 uA and the diodes are resized for their
+drain voltages, which gives +0.70% and -0.45% gain error at typ. The gain still moves with cp_out
+(-43% for positive codes at 0.9 V) and misses the bench's limits at slow, so the DAC stays on the
+pending list.
+
+**Comparator tripping early.** A single-stage comparator cannot swing past its tail, so the high
+comparator tripped 50 mV early. A second gain stage was added to each, and the input filter was
+raised to 384 fF after vc_hi chattered on the reference ripple at fast.
+
+## Control logic
+
+**Hop window too wide.** With a 14.2 MHz hop window a hop to the window's lower edge in band 7,
+whose 256-cycle count reads 3.96 MHz low, took vctrl to 0.25 V and set the lock-window flag in 8 of
+16 cycles (model, typical parameters). The hop register resets to 12.7 MHz, where the lowest vctrl
+was 0.35 V.
+
+**Lock flag back one cycle after a hop.** The clean-cycle count was cleared on the same edge at
+which the sequencer read it. The sequencer now waits for the cleared count.
+
+**Cell count.** The first RTL mapped to 2,388 cells. The error unit was narrowed, the judge shares
+one subtractor, the wide-cycle count runs instead of a popcount, and the hop word is taken into the
+held word, which brought it to 1,979.
+
+## Loop model
+
+**Oscillator fitted while it still settled.** The vco_bands deck kicks the varactor gates, and the
+frequency drifts by about 1000 ppm over 14 ns as they relax. The model's own oscillator deck kicks
+the tank instead, and the fit reads the frequency only once the swing has settled within 2%.
+
+**Divider release at slow.** The slow corner's oscillator does not run until 30 to 40 ns after the
+supply ramp, so the first divider releases gave no edge. The fit repeats the divider run 40 ns later
+when the oscillator is not yet running.
+
+**Settling read over 16 cycles.** In a settled loop the 16-cycle frequency error reaches 10 ppm
+from the modulator's residual alone, which gave a false relock of 3.5 us at fast. Settling is read
+over 32-cycle windows.
+
+**Bandwidth at slow (loop_bandwidth, open).** Attempt 1, preset at vdd/2 (0.558 V at slow): lowest
+crossing 1.215 MHz, at band 1, 0.829 V, N = 28.696, where the band's slope is low. Attempt 2,
+preset from the bias reference (0.505 V at slow): 1.224 MHz. The lock points that miss lie 20 to
+24 MHz above their band's count, near 0.83 V. The next steps are a flatter varactor slope, which
+comes with the final core, or a search reach that keeps lock points below about 0.75 V at slow.
+
+**Relock at slow (relock, open).** Attempt 1, preset at vdd/2: 1.992 us. Attempt 2, preset at
+0.505 V: 2.04 us, against 2 us. The worst hop is to the lower edge of the 12.7 MHz window.
+
+## Noise estimate
+
+**Pump noise deck at slow.** The operating point of the bias, pump and filter failed from zero
+(NaN in the bias cell's HBT). The deck first runs a 2 us power-up and feeds its last node voltages
+back as node sets.
+
+**Pump current through R3.** With vctrl held, the pump's DC current crossed R3 and the down current
+read 13% low. The hold now sits on the pump output.
+
+**Kick shifts moved with the reading window.** After each kick the oscillator's amplitude settles by
+about 0.82 a period, longer than the 10 periods between kicks. Each kick is fitted as a step plus its
+settling tail.
+
 ## Loop filter
 
 **Phase margin of 40 deg with the planned filter.** The plan placed the C2 pole at 5 fc and the
@@ -162,7 +248,7 @@ modulator alone.
 asynchronous reset saw no edge and the modulus bits stayed unknown, which stopped the behavioural
 divider. The testbench reset now starts high and falls before the divider is released.
 
-**Operating point of the whole loop deck (open at slow and fast).** The default solver, gmin
+**Operating point of the whole loop deck, first loop.** The default solver, gmin
 stepping and source stepping all failed on the whole transistor deck (NaN from the bias cell's
 HBTs, singular nodes in the PFD's flip-flops and the divider's bias). With the KLU solver, ngspice's
 transient operating point (behind gmin and source stepping) converges at the typical corner, with
@@ -171,10 +257,42 @@ failed at the typical corner. At the slow and fast corners the operating point o
 still fails at the bias cell's first HBT, so the ten-cycle transistor run does not run there. A
 0.1 pC current pulse into one side of the tank starts the oscillator at once.
 
-**Control voltage dragged to 0.1 V before the first reference edge (open).** In the ten-cycle
+**Control voltage dragged to 0.1 V before the first reference edge, first loop.** In the ten-cycle
 transistor run vctrl falls from its preset 0.69 V to about 0.12 V before the first reference edge,
 at the rate of the pump's full current, which points to the PFD's flip-flops leaving the operating
 point with dn set (not probed). From the first reference edge on, the pump raises vctrl, which is
 the correction the run checks. Holding the pump in preset and enabling the PFD at the divider's
 release, as the sequencer will, made the operating point of the whole deck fail at the typical
 corner, so the testbench keeps static controls until the sequencer is built.
+
+**Whole-deck operating point at every corner.** No operating point of the whole transistor deck was
+found at slow, and at typ only for some presets: the HBTs' self-heating nodes ran away in Newton's
+steps. gmin and source stepping, rshunt, node sets from each block's own operating point, .ic on the
+thermal nodes, a temperature sweep and optran all failed. The deck now powers up from zero supplies
+(uic, 10 ns ramp, 400 ns), the oscillator is kicked after the bias settles, and the filter's
+capacitors start through their inner nodes. Trap needs xmu 0.4 there, because plain trap lost its
+step at the slow corner's bias start. The step then follows the truncation error (85 to 101 points
+an oscillator cycle), so the ten-cycle runs cost about twice the planned CPU.
+
+**Control voltage dragged before the first reference edge.** The detector was enabled while the
+reference was silent. It is now held in reset from 1 ns to 1 ns before the first reference edge, the
+power-up drift of vctrl is measured in a start run and offset, and a run fails unless vctrl is within
+10 mV of its preset at that edge (4.8 to 8.7 mV seen).
+
+**Reference 300 ps ahead, not 400 ps.** The reference reaches the detector 83 to 118 ps after its
+source's edge. The start run measures that delay and places the reference 400 ps from the divider's
+edge at the detector's inputs.
+
+**Whole-deck oscillator 2,000 ppm fast (open).** At the preset found on the oscillator alone the
+whole deck runs 2,100 to 2,500 ppm above the channel, and moving the preset by -70 to -85 mV did not
+move it. The ten-cycle runs therefore start in phase but not in frequency. A Kvco near zero after
+the power-up (an unsettled varactor or bank bias) would explain it; it is not isolated yet.
+
+**Agreement peak (model_agrees_peak, open).** Attempt 1, reference placed at its source: 86.6% at
+typ. Attempt 2, reference placed at the detector: 20.4% at typ (model 70.2 ps, settling run
+58.3 ps) and 41.5% at fast (60.2 against 85.2 ps). The transistor loop overshoots less than the
+model at typ and more at fast, which points to the pump current or filter at the corner rather than
+to the gain alone. Not traced yet.
+
+**Divider testbench at slow.** With the release at 60 ns the oscillator reached 90% of its swing
+after the release. The release is at 80 ns, and 19 periods are checked.
