@@ -306,3 +306,73 @@ and are made together when the core is drawn.
      - rule that breaks the loop's rows
      - Keep the span and retrim the fixed MIM after extraction.
      - Not covered: the core is not drawn yet.
+
+Review of the as-built changes
+------------------------------
+
+The changes made while the logic, the model and the new pump circuits were built (release from a
+falling-edge flop 4 ns after the reference edge, the register map, the preset from the bias
+reference, the DAC's word timing and its -63 to +63 range, the comparators' input filter, the
+lock-window flop from kit delay gates and the 12.7 MHz hop window) were reviewed once more, with
+the requirements and the amended plan only, by reading and arithmetic. None of the findings below is
+fixed yet, and each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix proposed
+     - status
+   * - AR-1
+     - The symmetric 12.7 MHz hop window leaves gaps between bands (14.6 MHz at a 40 MHz step). A
+       channel 2 MHz below a band's count that hops 20 MHz up lands 14.1 MHz or more from that count
+       and 18 MHz or more from the neighbour's, so a new search runs (8.2 us) although both channels
+       lock in the same band. The relock row is judged only on steps inside the window.
+     - relock row, hop function
+     - Stay in the band while it is the nearest of the three counted bands; per-side limits set by
+       the room to each comparator; judge relock on every 20 MHz step between channels of one band.
+     - Open.
+   * - AR-2
+     - The loop closes with a 1.25 to 1.43 ns phase error, a 0.62 V step across R1, so vctrl reaches
+       0.96 V at slow (1.07 V with the kept band 23.9 MHz low) for 10 to 20 cycles. The offset also
+       moves with the reference's duty cycle (0.45 to 2.2 ns at 40 to 60%).
+     - cold lock, model coverage
+     - Enable the PFD after the first divider edge and load a first modulus that puts the second
+       edge on a reference edge; specify the reference's duty cycle; fit the pump above 0.95 V.
+     - Open.
+   * - AR-3
+     - Loss of lock cannot be cleared through the register port, dacgain drives nothing, and
+       lockcfg holds only the reach.
+     - lol function, registers
+     - Write-one-to-clear bits; mark dacgain reserved until the trim is wired.
+     - The first part does not apply: writing 1 to bit 1 of status (0x8) clears lol (doc/logic.md),
+       which the list of changes given to the review left out. dacgain and lockcfg stand as found.
+   * - AR-4
+     - Only pump code 2 meets the loop rows (code 1 crosses at 1.15 MHz at slow, code 3 leaves 47
+       deg at the highest-gain points).
+     - datasheet
+     - State that code 2 is the only qualified code.
+     - Open, for the datasheet.
+   * - AR-5
+     - At fast the lock window is about 0.42 to 0.50 ns, hops are not blanked, and a full-window
+       hop plus the modulator's residue sets the flag in 8 of 16 cycles on 6 to 98% of hops.
+     - lol at fast
+     - Blank the lock-window condition after every channel change; set the window in oscillator
+       periods.
+     - Open.
+   * - AR-6
+     - The DAC word has 2 oscillator periods (0.56 ns) from the fdiv edge to the DAC's latch, which
+       no constraint checks, so a late word can charge a wrong magnitude or sign.
+     - jitter, fractional spur
+     - Register the word one fdiv cycle early; constrain dac[6:0] and p[3:0] against fdiv in the
+       flow.
+     - Open.
+   * - AR-7
+     - The comparators' input filters load vctrl and the model leaves them out; at slow the crossing
+       falls from 1.64 to 1.56 MHz, and at 0.85 of the slow Kvco to 1.36 MHz.
+     - bandwidth at slow, agreement
+     - One buffered copy of vctrl for both comparators, or the branches in the model.
+     - Open.
