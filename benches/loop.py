@@ -6,6 +6,7 @@ from kasdeg import mash, measure, step
 from kasdeg.bench import BenchError, figures
 from kasdeg.cycles import check_start, sign_errors
 from kasdeg.divider import period_counts
+from kasdeg.oscillator import nearest_band
 
 CHANNEL = 28.2
 REFERENCE_HZ = 125e6
@@ -51,19 +52,7 @@ def presets(run):
     band search does.
     """
     middle = 0.6
-    low, high = 0, 15
-    found = {}
-    while low < high:
-        code = (low + high + 1) // 2
-        found[code] = oscillator_frequency(run, code, middle)
-        if found[code] >= TARGET_HZ:
-            low = code
-        else:
-            high = code - 1
-    for code in (low, low + 1):
-        if code <= 15 and code not in found:
-            found[code] = oscillator_frequency(run, code, middle)
-    code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - TARGET_HZ))
+    code, found = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
     curve = [found[code] if volts == middle else oscillator_frequency(run, code, volts) for volts in FIT_VOLTS]
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")

@@ -87,3 +87,26 @@ def hbt_peaks(collector, base, emitter):
         "vcb_max": float(np.max(collector - base)),
         "vcb_min": float(np.min(collector - base)),
     }
+
+
+def nearest_band(frequency_at, target_hz):
+    """Band code whose frequency is nearest TARGET_HZ, and every frequency read on the way.
+
+    frequency_at(code) is the band's frequency at the search point; code 0 is the highest band. The
+    codes are halved as the binary band search does, then the two bands either side of the target
+    are compared.
+    """
+    found = {}
+    low, high = 0, 15
+    while low < high:
+        code = (low + high + 1) // 2
+        found[code] = frequency_at(code)
+        if found[code] >= target_hz:
+            low = code
+        else:
+            high = code - 1
+    for code in (low, low + 1):
+        if code <= 15 and code not in found:
+            found[code] = frequency_at(code)
+    code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
+    return code, found

@@ -15,6 +15,7 @@ from scipy import optimize, signal
 from kasdeg import mash
 from kasdeg.bench import BenchError, Run, figures
 from kasdeg.measure import MeasureError, crossings, read_wrdata
+from kasdeg.oscillator import nearest_band
 
 BAND_HZ = (10e3, 40e6)
 OFFSET_HZ = 1e6
@@ -308,23 +309,11 @@ def oscillator_point(run, target_hz, search_v=SEARCH_VCTRL, band=None):
     """Band, control voltage and local slope near TARGET_HZ: the band whose frequency at SEARCH_V is
     nearest, as the band search keeps it, or BAND when given, and the control voltage interpolated
     on that band."""
-    found = {}
     if band is None:
-        low, high = 0, 15
-        while low < high:
-            code = (low + high + 1) // 2
-            found[code] = free_running(run, code, search_v)
-            if found[code] >= target_hz:
-                low = code
-            else:
-                high = code - 1
-        for code in (low, low + 1):
-            if code <= 15 and code not in found:
-                found[code] = free_running(run, code, search_v)
-        code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
+        code, found = nearest_band(lambda code: free_running(run, code, search_v), target_hz)
     else:
         code = int(band)
-        found[code] = free_running(run, code, search_v)
+        found = {code: free_running(run, code, search_v)}
     volts = [max(search_v - CURVE_STEP_V, 0.25), search_v, min(search_v + CURVE_STEP_V, 0.95)]
     curve = [found[code] if vctrl == search_v else free_running(run, code, vctrl) for vctrl in volts]
     if np.any(np.diff(curve) <= 0):

@@ -127,3 +127,15 @@ def test_garbled_terminals_fail(terminals):
 def test_garbled_hbt_fails():
     with pytest.raises(MeasureError):
         hbt_peaks(np.ones(5), np.ones(3), np.zeros(5))
+
+
+def test_nearest_band_picks_the_closer_neighbour_in_both_orders():
+    from kasdeg.oscillator import nearest_band
+    bands = {code: 3.8e9 - 40e6 * code for code in range(16)}
+    # 3.525 GHz lies between band 6 (3.56 GHz) and band 7 (3.52 GHz), nearer band 7
+    assert nearest_band(bands.get, 3.525e9)[0] == 7
+    assert nearest_band(bands.get, 3.555e9)[0] == 6
+    assert nearest_band(bands.get, 3.0e9)[0] == 15
+    assert nearest_band(bands.get, 4.0e9)[0] == 0
+    read = nearest_band(bands.get, 3.525e9)[1]
+    assert set(read) <= set(range(16)) and len(read) <= 6

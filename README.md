@@ -24,9 +24,45 @@ bias: beta multiplier for oscillator, divider and buffer; Vbe plus delta-Vbe ref
 Limits are the specification's. Every figure is from the schematic (no block is drawn yet) or from
 the loop model fitted at the corner to schematic block benches, as the last column says. The corners
 are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast
-(ff, 1.26 V, 2.625 V, -40 C, bcs). RESULTS_RUN
+(ff, 1.26 V, 2.625 V, -40 C, bcs). Figures marked S come from the clean-clone sign-off run of commit 42b194a; the others name the single-bench run (`signoff sim ... BENCH --corner C`) that made them, on the branch commit given.
 
-RESULTS_TABLE
+| row | limit | typ | slow | fast | source |
+|---|---|---|---|---|---|
+| lowest frequency, lowest band (GHz) | at most 3.45 | 3.240 | 3.087 | 3.411 | vco_bands, schematic, S |
+| highest frequency, highest band (GHz) | at least 3.60 | 3.798 | 3.634 | 3.970 | vco_bands, schematic, S |
+| smallest band overlap (%) | at least 25 | 46.6 | 37.1 | 50.3 | vco_bands, schematic, S |
+| largest HBT Vce, every band (V) | at most 1.6 | 1.759 (unmet) | 1.803 (unmet) | 1.798 (unmet) | vco_bands, schematic, S |
+| cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.559 (unmet) | 0.649 (unmet) | 0.4997 | cell_ac, schematic, S |
+| cell Ceq over cross-coupled pair's Ceq | at most 0.5 | 0.228 | 1.24 (unmet) | 1.60 (unmet) | cell_ac, schematic, S |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | FAST_DIV | div, schematic, S |
+| bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -79.1 to -83.9 | | | pfd_cp, schematic, S |
+| reference spur, nominal devices (dBc) | at most -42 | -79.8 | -76.4 | -77.8 | pfd_cp, schematic, analog branch c588ba8 |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.487 to 1.944 | 1.224 to 1.820 (unmet) | 1.814 to 2.088 | model bench, model; slow from 42b194a, typ and fast from the model branch's runs with the earlier preset (0.60 V typ, 0.63 V fast) |
+| phase margin, worst lock point (deg) | at least 50 | 53.1 | 52.8 | 52.8 | model bench, model, as above |
+| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.43 | 11.38 | model bench, model, as above |
+| relock, worst 20 MHz hop (us) | at most 2 | 1.67 | 2.04 (unmet) | 1.36 | model bench, model, as above |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.442 | 0.442 | 0.418 | model bench, model with .noise and kick sensitivities, as above |
+| fractional spur (dBc, estimate, stretch) | at most -50 | -55.7 | -57.2 | -54.3 | model bench, as above |
+| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -173.9 | -174.2 | -173.6 | model bench, as above |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.25 | -0.875 | loop bench settling run, schematic; typ and fast loop branch e53fb38, slow fe64a20 |
+| wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, as above |
+| ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, as above |
+| model against transistors, settling (%) | at most 20 | 6.97 | not measured | 6.26 | loop bench, model and settling run, e53fb38 |
+| model against transistors, peak (%) | at most 20 | 20.4 (unmet) | not measured | 41.5 (unmet) | loop bench, model and settling run, e53fb38 |
+| power, both rails, in lock (mW) | at most 80 | 57.2 | 57.7 | 61.1 | loop bench ten-cycle runs, schematic, as above |
+| logic bench failures | 0 | 2 of 21 (unmet) | | | logic bench on the refitted typical model, 42b194a |
+| logic bench cases run | at least 6 | 21 | | | as above |
+| unknown outputs after reset | 0 | 0 | | | as above |
+| flow rows | | not built | | | |
+
+Other figures of the same runs: Kvco in the middle band 112.9, 96.1 and 122.0 MHz/V (typ, slow,
+fast), largest band step over band width 0.527, 0.618 and 0.492, supply pushing on vdd -48.9,
+-35.1 and -56.4 MHz/V and on vddh +6.7, +7.3 and +3.4 MHz/V (vco_bands, S); Icp x R1 at the bias
+testbench's 400 uA scale 4.613, 4.725 and 4.725 V (bias, S); the divider's release-to-first-edge
+delay 4.88 and 5.24 ns (div, S, typ and slow); the search point 0.524, 0.505 and 0.554 V (preset
+testbench and model bench); up/down mismatch 0.53 to 2.13% over the ten samples (pfd_cp, S). The
+control logic maps to 1,979 cells (Yosys with the kit's typical library, not through the flow).
 
 The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
 curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
@@ -58,7 +94,14 @@ doc/noise.md.
 
 ## CPU time
 
-CPU_TEXT
+The whole transistor deck costs 10 to 27 ms of ngspice CPU a time point, so a single 3 us run
+would take 103 to 172 minutes a corner, and every corner is judged by the specification's two runs.
+The whole deck has no DC operating point that ngspice finds at every corner, so the ten-cycle runs
+power it up from zero supplies, and after the power-up the time step follows the truncation error
+at 85 to 101 points an oscillator cycle. The loop bench takes 58 to 67 minutes of CPU a corner (the
+two ten-cycle runs about 20 minutes each, the power-up start run 7, the settling run 6 and the model
+fit 3), and the model bench 18 to 20 minutes (oscillator fit 9 to 11, model 3 to 4, noise estimate
+5). The logic bench takes about 2 minutes. CI_WALL
 
 ## Use
 
