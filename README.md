@@ -37,14 +37,14 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | FAST_DIV | div, schematic, S |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
 | reference spur, 10 mismatch samples (dBc) | at most -42 | -79.1 to -83.9 | | | pfd_cp, schematic, S |
-| reference spur, nominal devices (dBc) | at most -42 | -79.8 | -76.4 | -77.8 | pfd_cp, schematic, analog branch c588ba8 |
-| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.487 to 1.944 | 1.224 to 1.820 (unmet) | 1.814 to 2.088 | model bench, model; slow from 42b194a, typ and fast from the model branch's runs with the earlier preset (0.60 V typ, 0.63 V fast) |
-| phase margin, worst lock point (deg) | at least 50 | 53.1 | 52.8 | 52.8 | model bench, model, as above |
-| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.43 | 11.38 | model bench, model, as above |
-| relock, worst 20 MHz hop (us) | at most 2 | 1.67 | 2.04 (unmet) | 1.36 | model bench, model, as above |
-| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.442 | 0.442 | 0.418 | model bench, model with .noise and kick sensitivities, as above |
-| fractional spur (dBc, estimate, stretch) | at most -50 | -55.7 | -57.2 | -54.3 | model bench, as above |
-| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -173.9 | -174.2 | -173.6 | model bench, as above |
+| reference spur, nominal devices (dBc) | at most -42 | -84.5 | -77.0 | -87.9 | pfd_cp, schematic, S |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.447 to 1.953 | 1.224 to 1.820 (unmet) | 1.676 to 2.119 | model bench, model; typ and fast S, slow from a single-bench run of 42b194a |
+| phase margin, worst lock point (deg) | at least 50 | 53.0 | 52.8 | 52.7 | model bench, model, as above |
+| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.43 | 11.37 | model bench, model, as above |
+| relock, worst 20 MHz hop (us) | at most 2 | 1.67 | 2.04 (unmet) | 1.38 | model bench, model, as above |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.413 | 0.442 | 0.422 | model bench, model with .noise and kick sensitivities, as above |
+| fractional spur (dBc, estimate, stretch) | at most -50 | -56.3 | -57.2 | -54.2 | model bench, as above |
+| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -174.0 | -174.2 | -173.7 | model bench, as above |
 | frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.25 | -0.875 | loop bench settling run, schematic; typ and fast loop branch e53fb38, slow fe64a20 |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, as above |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, as above |
@@ -61,7 +61,7 @@ fast), largest band step over band width 0.527, 0.618 and 0.492, supply pushing 
 -35.1 and -56.4 MHz/V and on vddh +6.7, +7.3 and +3.4 MHz/V (vco_bands, S); Icp x R1 at the bias
 testbench's 400 uA scale 4.613, 4.725 and 4.725 V (bias, S); the divider's release-to-first-edge
 delay 4.88 and 5.24 ns (div, S, typ and slow); the search point 0.524, 0.505 and 0.554 V (preset
-testbench and model bench); up/down mismatch 0.53 to 2.13% over the ten samples (pfd_cp, S). The
+testbench and model bench); up/down mismatch 0.53 to 2.13% over the ten samples and 1.21, 2.71 and 1.56% at the three corners, Kvco in pfd_cp's band 104.0, 90.0 and 113.2 MHz/V, and the PFD reset pulse 214, 264 and 164 ps (pfd_cp, S). The
 control logic maps to 1,979 cells (Yosys with the kit's typical library, not through the flow).
 
 The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
