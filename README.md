@@ -34,7 +34,7 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | largest HBT Vce, every band (V) | at most 1.6 | 1.759 (unmet) | 1.803 (unmet) | 1.798 (unmet) | vco_bands, schematic, S |
 | cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.559 (unmet) | 0.649 (unmet) | 0.4997 | cell_ac, schematic, S |
 | cell Ceq over cross-coupled pair's Ceq | at most 0.5 | 0.228 | 1.24 (unmet) | 1.60 (unmet) | cell_ac, schematic, S |
-| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | FAST_DIV | div, schematic, S |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic; typ and slow S, fast from a single-bench run of 87a27ea (the sign-off run cut it at 30 minutes) |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
 | reference spur, 10 mismatch samples (dBc) | at most -42 | -79.1 to -83.9 | | | pfd_cp, schematic, S |
 | reference spur, nominal devices (dBc) | at most -42 | -84.5 | -77.0 | -87.9 | pfd_cp, schematic, S |
@@ -45,7 +45,7 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.413 | 0.442 | 0.422 | model bench, model with .noise and kick sensitivities, as above |
 | fractional spur (dBc, estimate, stretch) | at most -50 | -56.3 | -57.2 | -54.2 | model bench, as above |
 | oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -174.0 | -174.2 | -173.7 | model bench, as above |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.25 | -0.875 | loop bench settling run, schematic; typ and fast loop branch e53fb38, slow fe64a20 |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.25 | -0.875 | loop bench settling run, schematic; typ and fast loop branch e53fb38, slow fe64a20 (see below) |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, as above |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, as above |
 | model against transistors, settling (%) | at most 20 | 6.97 | not measured | 6.26 | loop bench, model and settling run, e53fb38 |
@@ -60,9 +60,16 @@ Other figures of the same runs: Kvco in the middle band 112.9, 96.1 and 122.0 MH
 fast), largest band step over band width 0.527, 0.618 and 0.492, supply pushing on vdd -48.9,
 -35.1 and -56.4 MHz/V and on vddh +6.7, +7.3 and +3.4 MHz/V (vco_bands, S); Icp x R1 at the bias
 testbench's 400 uA scale 4.613, 4.725 and 4.725 V (bias, S); the divider's release-to-first-edge
-delay 4.88 and 5.24 ns (div, S, typ and slow); the search point 0.524, 0.505 and 0.554 V (preset
+delay 4.88, 5.24 and 4.73 ns (div; typ and slow S, fast the single-bench run); the search point 0.524, 0.505 and 0.554 V (preset
 testbench and model bench); up/down mismatch 0.53 to 2.13% over the ten samples and 1.21, 2.71 and 1.56% at the three corners, Kvco in pfd_cp's band 104.0, 90.0 and 113.2 MHz/V, and the PFD reset pulse 214, 264 and 164 ps (pfd_cp, S). The
 control logic maps to 1,979 cells (Yosys with the kit's typical library, not through the flow).
+
+The clean-clone sign-off run of 42b194a did not give the closed loop's figures at typ: the loop
+bench's early ten-cycle run stopped in the whole deck's power-up (a time step too small in the
+output buffer's HBT, see the design failures), so the loop rows in the table come from the loop
+branch's single-bench runs, and every loop row stands on the pending list until the bench runs to
+its end in sign-off.
+
 
 The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
 curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
@@ -101,7 +108,14 @@ power it up from zero supplies, and after the power-up the time step follows the
 at 85 to 101 points an oscillator cycle. The loop bench takes 58 to 67 minutes of CPU a corner (the
 two ten-cycle runs about 20 minutes each, the power-up start run 7, the settling run 6 and the model
 fit 3), and the model bench 18 to 20 minutes (oscillator fit 9 to 11, model 3 to 4, noise estimate
-5). The logic bench takes about 2 minutes. CI_WALL
+5). The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (281
+cases, about 25 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
+row at the three corners side by side on the machine's 8 cores. The clean-clone run of 42b194a
+started at 05:21 (machine time) and had not ended an hour later, when this table was written. The
+loop bench started 23 minutes in, after the block benches, and its ten-cycle runs at slow and fast
+were still running 35 minutes later, so CI is estimated at about 100 minutes of wall time, against
+49 minutes for the first loop and the 120 minutes allowed. The loop bench's two ten-cycle runs are
+the longest path and the place to cut.
 
 ## Use
 

@@ -296,3 +296,15 @@ to the gain alone. Not traced yet.
 
 **Divider testbench at slow.** With the release at 60 ns the oscillator reached 90% of its swing
 after the release. The release is at 80 ns, and 19 periods are checked.
+
+**Ten-cycle run stopped in the power-up at typ (open).** In the clean-clone sign-off run of
+commit 42b194a the early ten-cycle run at typ stopped at 39.4 ns with a time step too small in the
+output buffer's HBT, so the loop bench gave no figure at typ. The start run of the same bench, with
+a different filter start, passed the power-up. The loop branch's run at e53fb38, whose netlist
+differs only in the comparators' input filter (then smaller than 384 fF), ran to its end. The
+power-up from zero supplies with truncation-error steps is fragile, and a mend (a gentler supply
+ramp, a damped method through the ramp, or an operating point for the whole deck) is not tried yet.
+
+**Divider testbench cut at fast.** The divider's 220 ns run at fast took more than the sign-off's
+default 30 minutes of wall time on the loaded machine, and the run was cut. The bench's cap is now
+60 minutes (15 minutes of CPU when the machine is quiet).
