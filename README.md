@@ -48,8 +48,8 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.25 | -0.875 | loop bench settling run, schematic; typ and fast loop branch e53fb38, slow fe64a20 (see below) |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, as above |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, as above |
-| model against transistors, settling (%) | at most 20 | 6.97 | not measured | 6.26 | loop bench, model and settling run, e53fb38 |
-| model against transistors, peak (%) | at most 20 | 20.4 (unmet) | not measured | 41.5 (unmet) | loop bench, model and settling run, e53fb38 |
+| model against transistors, settling (%) | at most 20 | 6.97 | 13.9 | 6.26 | loop bench, model and settling run; typ and fast e53fb38, slow S |
+| model against transistors, peak (%) | at most 20 | 20.4 (unmet) | 30.1 (unmet) | 41.5 (unmet) | loop bench, model and settling run; typ and fast e53fb38, slow S |
 | power, both rails, in lock (mW) | at most 80 | 57.2 | 57.7 | 61.1 | loop bench ten-cycle runs, schematic, as above |
 | logic bench failures | 0 | 2 of 21 (unmet) | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 21 | | | as above |
