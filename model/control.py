@@ -199,7 +199,7 @@ class Control:
     def _judge_slot(self):
         relative = (self._judge_band() - self.base + 1) & 0x1F
         slot = relative & 3
-        return slot, int(relative < 3 and slot != 3 and bool(self.counted[slot]))
+        return slot, int(relative < 3 and bool(self.counted[slot]))
 
     def _estimate(self):
         """Delta and saturated error of the selected count, as the RTL's error unit."""

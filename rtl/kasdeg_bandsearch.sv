@@ -76,10 +76,10 @@ module kasdeg_bandsearch (
     // stored count of the judged band
     assign relative    = {1'b0, judge_band} - {1'b0, base} + 5'd1;
     assign judge_slot  = relative[1:0];
-    // a band outside the three counted ones has slot 3, which reads as a zero count
-    assign judge_valid = relative < 5'd3 && judge_slot != 2'd3 && counted[judge_slot];
+    assign judge_valid = relative < 5'd3 && counted[judge_slot];
 
     // frequency estimate, corrected for the restart latency and centred on half a count
+    // a band outside the three counted ones can give slot 3, which reads as a zero count
     assign selected_count = !judge ? div_count : judge_slot == 2'd3 ? '0 : counts[judge_slot];
     assign coarse         = !judge && short_window;
     assign goal           = coarse ? target >> 2 : target;
