@@ -196,6 +196,10 @@ class Control:
             return self.kept_band
         return (self.kept_band + 1 if self.hop_lower else self.kept_band - 1) & 0xF
 
+    def counted_bands(self):
+        """Bands the latest search counted, whose stored counts the hop rule may judge against."""
+        return sorted((self.base - 1 + slot) & 0xF for slot in range(3) if self.counted[slot])
+
     def _judge_slot(self):
         relative = (self._judge_band() - self.base + 1) & 0x1F
         slot = relative & 3
@@ -329,20 +333,20 @@ class Control:
             if not self.hop_second:
                 if overriding or judge_within:
                     nxt.update(request=1 - self.request, lock_restart=1, state=LOCK_WAIT)
-                    self.hops.append(("stay", self.kept_band, self.word))
+                    self.hops.append(("stay", self.kept_band, self.word, self.counted_bands()))
                 elif (self.kept_band == 15) if judge_above else (self.kept_band == 0):
                     to_search()
-                    self.hops.append(("search", self.kept_band, self.word))
+                    self.hops.append(("search", self.kept_band, self.word, self.counted_bands()))
                 else:
                     nxt.update(hop_second=1, hop_lower=int(judge_above))
             else:
                 if judge_valid and judge_within:
                     nxt["kept_band"] = self._judge_band()
                     to_close()
-                    self.hops.append(("step", self._judge_band(), self.word))
+                    self.hops.append(("step", self._judge_band(), self.word, self.counted_bands()))
                 else:
                     to_search()
-                    self.hops.append(("search", self.kept_band, self.word))
+                    self.hops.append(("search", self.kept_band, self.word, self.counted_bands()))
 
         # band search
         search = dict(phase=self.phase, step=self.step, search_timer=self.search_timer, code=self.code,

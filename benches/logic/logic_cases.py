@@ -475,35 +475,70 @@ async def hops_to_window_edge(dut):
 
 @cocotb.test()
 async def hop_to_neighbour(dut):
-    """Second review, case 4: a hop beyond the window steps to the neighbour counted in the latest search."""
+    """Second review, case 4: a hop beyond the window steps to a neighbour counted in the latest search.
+
+    The three-band compare counts the binary search's band and its two neighbours, so the band it
+    keeps may sit at the edge of the three with one neighbour uncounted. Both neighbours of the kept
+    band are hopped to, each in its own run: the counted one must be a step, the other a new search.
+    """
     params = plant_params()
-    neighbour = nearest_band(params, 28.2) - 1
-    estimate, _ = predicted_estimate(params, neighbour)
-    harness, misses, figures = await hop_case(dut, "hop_to_neighbour", 28.2, [(13e-6, n_of(estimate))], 26e-6,
-                                              ["step"], settle_check=False)
-    if harness.outputs["band"] != neighbour:
-        misses.append(f"ended in band {harness.outputs['band']}, not {neighbour}")
+    probe = await cold_lock(dut, 28.2, stop_s=13e-6)
+    misses = [f"probe: {miss}" for miss in cold_lock_misses(probe, limit_s=13e-6)]
+    kept = probe.copy.kept_band
+    counted = probe.copy.counted_bands()
+    figures = {"kept_band": kept, "counted": counted}
+    if kept not in counted:
+        misses.append(f"the search kept band {kept}, which it did not count ({counted})")
+    for neighbour in (kept - 1, kept + 1):
+        if not 0 <= neighbour <= 15:
+            continue
+        estimate, _ = predicted_estimate(params, neighbour)
+        expect = "step" if neighbour in counted else "search"
+        harness, hop_misses, hop_figures = await hop_case(dut, f"to_{neighbour}", 28.2, [(13e-6, n_of(estimate))],
+                                                          26e-6, [expect], settle_check=False)
+        if not harness.copy.hops or harness.copy.hops[0][3] != counted:
+            hop_misses.append(f"the hop was judged on other counts than the probe's {counted}: {harness.copy.hops}")
+        if harness.outputs["band"] != neighbour:
+            hop_misses.append(f"ended in band {harness.outputs['band']}, not {neighbour}")
+        misses += [f"to band {neighbour}: {miss}" for miss in hop_misses]
+        figures.update({f"to_{neighbour}_{key}": value for key, value in hop_figures.items()})
+        figures[f"to_{neighbour}_expect"] = expect
+    if not any(figures.get(f"to_{band}_expect") == "step" for band in (kept - 1, kept + 1)):
+        misses.append(f"neither neighbour of band {kept} was counted ({counted}), so no step was exercised")
     record("hop_to_neighbour", misses, figures)
 
 
 @cocotb.test()
 async def two_hops_in_relock(dut):
-    """DR-3: two 15 MHz hops during a relock are each judged against the band, not the last word."""
+    """DR-3: two 15 MHz hops during a relock are each judged against the band, not the last word.
+
+    A probe cold lock gives the band the search keeps and the bands it counted. The first hop,
+    8 MHz above that band's estimate, stays; the second, 23 MHz above, goes beyond the window, so
+    it steps to the faster neighbour if the search counted it and its estimate holds the channel
+    within the window, and starts a new search otherwise.
+    """
     params = plant_params()
-    band = nearest_band(params, 28.2)
+    start = n_of(predicted_estimate(params, nearest_band(params, 28.2))[0] - 7e6)
+    probe = await cold_lock(dut, start, stop_s=13e-6)
+    misses = [f"probe: {miss}" for miss in cold_lock_misses(probe, limit_s=13e-6)]
+    band, counted = probe.copy.kept_band, probe.copy.counted_bands()
     estimate, _ = predicted_estimate(params, band)
     first, second = n_of(estimate + 8e6), n_of(estimate + 23e6)
-    harness, misses, figures = await hop_case(dut, "two_hops_in_relock", n_of(estimate - 7e6),
-                                              [(13e-6, first), (13.5e-6, second)], 27e-6, ["stay", "step"],
-                                              settle_check=False)
-    # the second hop steps to the neighbour only when the neighbour's estimate holds it within the window
-    neighbour, _ = predicted_estimate(params, band - 1)
     window_hz = unit_hz(register_resets()[0x1])
-    if abs(neighbour - second * 125e6) > window_hz:
-        misses = [miss for miss in misses if not miss.startswith("hop decisions")]
-        if [hop[0] for hop in harness.copy.hops] != ["stay", "search"]:
-            misses.append(f"hop decisions {[hop[0] for hop in harness.copy.hops]}, expected stay, search")
-    figures["second_hop_from_neighbour_mhz"] = round((second * 125e6 - neighbour) / 1e6, 2)
+    neighbour, _ = predicted_estimate(params, band - 1) if band > 0 else (None, None)
+    steps = neighbour is not None and band - 1 in counted and abs(neighbour - second * 125e6) <= window_hz
+    expect = ["stay", "step" if steps else "search"]
+    harness, hop_misses, figures = await hop_case(dut, "two_hops_in_relock", start,
+                                                  [(13e-6, first), (13.5e-6, second)], 27e-6, expect,
+                                                  settle_check=False)
+    misses += hop_misses
+    if not harness.copy.hops or harness.copy.hops[0][1] != band:
+        misses.append(f"the first hop was judged in another band than the probe's {band}: {harness.copy.hops}")
+    if steps and harness.outputs["band"] != band - 1:
+        misses.append(f"ended in band {harness.outputs['band']}, not the neighbour {band - 1}")
+    figures.update(kept_band=band, counted=counted, expect=expect)
+    if neighbour is not None:
+        figures["second_hop_from_neighbour_mhz"] = round((second * 125e6 - neighbour) / 1e6, 2)
     error = harness.frequency_error_ppm(25e-6, 27e-6, second)
     figures["error_ppm"] = round(error, 2)
     if not abs(error) <= 10:

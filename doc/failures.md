@@ -185,6 +185,15 @@ which the sequencer read it. The sequencer now waits for the cleared count.
 one subtractor, the wide-cycle count runs instead of a popcount, and the hop word is taken into the
 held word, which brought it to 1,979.
 
+**Hop cases expected the wrong band.** hop_to_neighbour and two_hops_in_relock missed on the refitted
+typical plant (search point 0.52 V): they expected a step to the neighbour and got a new search. The
+coarse 64-cycle binary search, whose count step is 31 MHz, left its base at band 7, so the
+three-band compare counted bands 6, 7 and 8 and kept 6 at its edge; the cases took the neighbour of
+the band nearest the channel (band 5), which the search had not counted, and a hop there must
+search. The model now reports the bands the latest search counted, and the cases take the kept band
+from a probe lock and expect a step only to a counted neighbour inside the window, a search
+otherwise. The hop rule was not changed. Logic bench, refitted typical model: 0 of 21 fail.
+
 ## Loop model
 
 **Oscillator fitted while it still settled.** The vco_bands deck kicks the varactor gates, and the
