@@ -227,8 +227,9 @@ class Control:
         large = not zero and difference not in (1, 0x3FF)
         active = self._closed()
         lock_ok = active and self.clear_run == LOCK_CYCLES and zero
+        lock_stuck = active and self.clear_run == LOCK_CYCLES and not zero
         lol_event = active and (large or (not blanked and (wide >= WIDE_OF_16 or self.tripped == COMPARATOR_CYCLES)))
-        return lock_ok, lol_event
+        return lock_ok, lock_stuck, lol_event
 
     def _count_clear(self):
         if self.state == SEARCH:
@@ -251,7 +252,7 @@ class Control:
 
     def _ref_rise(self):
         enable_sync, pe_sync, lo_sync, hi_sync = self.sync
-        lock_ok, lol_event = self._lockdet()
+        lock_ok, lock_stuck, lol_event = self._lockdet()
         delta, error, target = self._estimate()
         judge_valid = self._judge_slot()[1]
         judge_within = error <= self._field(0x1, 0, 8)
@@ -319,7 +320,14 @@ class Control:
         elif state in (LOCK_WAIT, LOCKED):
             if self.timer != 0:
                 nxt["timer"] = self.timer - 1
-            if force_search or (lol_event and auto_relock):
+            if state == LOCK_WAIT and lock_stuck and not force_search:
+                # a lock that can't be judged is retried once, as a failed search
+                if self.retried:
+                    nxt["state"] = ERROR
+                else:
+                    nxt["retried"] = 1
+                    to_close() if overriding else to_search()
+            elif force_search or (lol_event and auto_relock):
                 to_close() if overriding else to_search()
             elif word_changed and handshake_idle:
                 nxt.update(state=HOP, word=self.chan_word, hop_second=0)

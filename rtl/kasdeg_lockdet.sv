@@ -11,6 +11,7 @@ module kasdeg_lockdet (
     input  logic       vc_hi,
     input  logic [9:0] edge_difference,
     output logic       lock_ok,
+    output logic       lock_stuck,
     output logic       lol_event
 );
 
@@ -28,6 +29,9 @@ module kasdeg_lockdet (
     assign difference_large = !difference_zero && edge_difference != 10'd1 && edge_difference != 10'h3ff;
 
     assign lock_ok   = active && clear_run == 9'(LOCK_CYCLES) && difference_zero;
+    // 256 clean cycles with edges within the lock window, 4 ns from the capture, leave no room
+    // for a count off by one except a divider released a cycle late: the lock can't be judged
+    assign lock_stuck = active && clear_run == 9'(LOCK_CYCLES) && !difference_zero;
     assign lol_event = active && (difference_large || (!blanked && (wide_count >= 5'(WIDE_OF_16)
                                   || tripped == 8'(COMPARATOR_CYCLES))));
 

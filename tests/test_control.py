@@ -125,6 +125,33 @@ def test_dead_oscillator_errs_after_one_retry(replay_binary, tmp_path):
     compare(replay_binary, tmp_path, record)
 
 
+class LateAtClose(ToyPlant):
+    """The toy loop with its divider released a whole reference cycle late when the loop closes."""
+
+    def set_controls(self, **controls):
+        closing = controls.get("pfd_enable", self.controls["pfd_enable"])
+        self.release_delay_s = 13.3e-9 if closing else 5.3e-9
+        super().set_controls(**controls)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_lock_off_by_one_count_retries_once_then_errs(replay_binary, tmp_path, late):
+    ctrl = Control()
+    ctrl.set_inputs(enable=True, chan_word=mash.channel_word(28.2))
+    plant = LateAtClose(BANDS) if late else ToyPlant(BANDS)
+    record = []
+    run(ctrl, plant, 30e-6 if late else 16e-6, (), record)
+    states = [event[9]["state"] for event in record]
+    searches = sum(1 for before, after in zip(states, states[1:]) if after == control.SEARCH != before)
+    outputs = ctrl.outputs()
+    if late:
+        assert searches == 2 and outputs["err"] and not outputs["lock"] and ctrl.retried
+        assert control.LOCKED not in states
+    else:
+        assert searches == 1 and outputs["lock"] and not outputs["err"]
+    compare(replay_binary, tmp_path, record)
+
+
 def test_unreachable_target_errs_after_one_retry(replay_binary, tmp_path):
     # 3.875 GHz is 75 MHz above the top band
     ctrl, record = cold_lock(31.0, stop_s=20e-6)

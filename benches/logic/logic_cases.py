@@ -10,7 +10,7 @@ from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 from kasdeg import mash
-from model.control import Control, PLANT_KEYS, register_resets
+from model.control import CLOSE, SEARCH, Control, PLANT_KEYS, register_resets
 from model.loop import Loop
 from model.params import TYPICAL, default_typ, typical
 
@@ -44,7 +44,8 @@ class DeadOscillator(Loop):
 
 
 class Harness:
-    def __init__(self, dut, n=28.2, params=None, plant_class=Loop, ref_phase_s=0.0, fdiv_skew_s=0.0, skew_from_s=11e-6):
+    def __init__(self, dut, n=28.2, params=None, plant_class=Loop, ref_phase_s=0.0, fdiv_skew_s=0.0, skew_from_s=11e-6,
+                 release_delay_s=0.0):
         self.dut = dut
         self.params = params or plant_params()
         self.plant = plant_class(self.params, ref_phase_s=ref_phase_s, seed=1)
@@ -53,6 +54,7 @@ class Harness:
         self.word = mash.channel_word(n)
         self.fdiv_skew_s = fdiv_skew_s
         self.skew_from_s = skew_from_s
+        self.release_delay_s = release_delay_s
         self.origin_ps = None
         self.last_ps = 0
         self.actions = []
@@ -180,6 +182,8 @@ class Harness:
             if self.first_mismatch is None:
                 self.first_mismatch = (time_s, kind, {key: (outputs[key], expected[key]) for key in outputs
                                                       if expected[key] != outputs[key]})
+        # a divider released late at loop close, as the model's cold locks hold it back
+        plant.release_delay_s = self.release_delay_s if outputs["state"] in (CLOSE, LOCK_WAIT) else 0.0
         plant.set_controls(**{key: outputs[key] for key in PLANT_KEYS})
         self.outputs = outputs
         for watcher in self.watchers:
@@ -638,6 +642,31 @@ async def lock_count_with_skew(dut):
             misses.append(f"fdiv {label}: lock fell at {unlocked[0] * 1e6:.2f} us")
         figures[f"{label}_lock_us"] = round(harness.first(LOCK_COLUMN) * 1e6, 3) if harness.first(LOCK_COLUMN) else -1
     record("lock_count_with_skew", misses, figures)
+
+
+@cocotb.test()
+async def late_release(dut):
+    """A divider released 7 ns late at loop close: the lock can't be judged, so one retry and then err.
+
+    The loop settles with the divider's edges paired one reference edge late, so the edge difference
+    stays at one while the phase is clean. A release 3 ns late must still lock.
+    """
+    misses, figures = [], {}
+    harness = await cold_lock(dut, 28.2, release_delay_s=3e-9)
+    misses += [f"3 ns: {miss}" for miss in cold_lock_misses(harness)]
+    late = await cold_lock(dut, 28.2, stop_s=40e-6, release_delay_s=7e-9)
+    searches = sum(1 for before, after in zip(late.samples, late.samples[1:])
+                   if after[STATE_COLUMN] == SEARCH and before[STATE_COLUMN] != SEARCH)
+    if late.first(LOCK_COLUMN) is not None:
+        misses.append(f"7 ns: lock shown at {late.first(LOCK_COLUMN) * 1e6:.2f} us")
+    if late.first(ERR_COLUMN) is None:
+        misses.append("7 ns: err never raised")
+    if searches != 2:
+        misses.append(f"7 ns: {searches} searches, not one and its retry")
+    misses += [f"7 ns: {miss}" for miss in late.copy_misses()]
+    figures["err_us"] = round(late.first(ERR_COLUMN) * 1e6, 3) if late.first(ERR_COLUMN) else -1
+    figures["searches"] = searches
+    record("late_release", misses, figures)
 
 
 @cocotb.test()

@@ -51,8 +51,8 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | model against transistors, settling (%) | at most 20 | 6.97 | 13.9 | 6.26 | loop bench, model and settling run; typ and fast e53fb38, slow S |
 | model against transistors, peak (%) | at most 20 | 20.4 (unmet) | 30.1 (unmet) | 41.5 (unmet) | loop bench, model and settling run; typ and fast e53fb38, slow S |
 | power, both rails, in lock (mW) | at most 80 | 57.2 | 57.7 | 61.1 | loop bench ten-cycle runs, schematic, as above |
-| logic bench failures | 0 | 0 of 21 | | | logic bench on the refitted typical model, `make logic` at the commit that fixed the hop cases |
-| logic bench cases run | at least 6 | 21 | | | as above |
+| logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, `make logic` at the commit that added the late-release case |
+| logic bench cases run | at least 6 | 22 | | | as above |
 | unknown outputs after reset | 0 | 0 | | | as above |
 | flow rows | | not built | | | |
 
@@ -107,7 +107,7 @@ power it up from zero supplies, and after the power-up the time step follows the
 at 85 to 101 points an oscillator cycle. The loop bench takes 58 to 67 minutes of CPU a corner (the
 two ten-cycle runs about 20 minutes each, the power-up start run 7, the settling run 6 and the model
 fit 3), and the model bench 18 to 20 minutes (oscillator fit 9 to 11, model 3 to 4, noise estimate
-5). The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (282
+5). The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (284
 cases, about 25 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
 row at the three corners side by side on the machine's 8 cores. The clean-clone run of 42b194a
 started at 05:21 (machine time) and had not ended an hour later, when this table was written. The

@@ -194,6 +194,14 @@ search. The model now reports the bands the latest search counted, and the cases
 from a probe lock and expect a step only to a counted neighbour inside the window, a search
 otherwise. The hop rule was not changed. Logic bench, refitted typical model: 0 of 21 fail.
 
+**Late release never judged.** With the divider released 7 ns late at loop close (model, typical
+parameters) the loop settled with each divider edge paired one reference edge late, so the edge
+difference stayed at one: lock was never shown and lol never raised, with nothing retried. Within
+256 clean cycles the divider's edges lie within the lock window of the reference, 4 ns from the
+capture, so a difference other than zero there can only be such a count. The lock detector now
+flags it, and the sequencer retries once as for a failed search, then raises err. Logic bench case
+late_release: a 3 ns late release locks; a 7 ns one searches twice and raises err at 23.4 us.
+
 ## Loop model
 
 **Oscillator fitted while it still settled.** The vco_bands deck kicks the varactor gates, and the
