@@ -35,12 +35,6 @@ vvdd vdd 0 pwl(0 0 10n {vdd})
 vvddb vddb 0 pwl(0 0 10n {vdd})
 .option xmu=0.4
 
-* At typ one power-up stopped 24 ns after the ramp with the time step falling to 6e-23 s in the
-* output buffer's diode-connected HBT, at a quiet point and at every Newton limit tried (itl4 10 to
-* 100). A current tolerance of 10 pA, against 1 pA, carries it through; the smallest current that
-* the loop's rows read is the pump's, some 100 uA.
-.option abstol=1e-11
-
 * The step is set by truncation error, not tmax, so the power-up takes 50 ps steps and the
 * oscillator over 50 a cycle; the bench checks the count. The filter's capacitors start at vinit
 * through their own inner nodes, because uic sets no capacitor from a node's .ic alone, and the
