@@ -1,9 +1,10 @@
+import re
 import resource
 
 import numpy as np
 
 from kasdeg import mash, measure, step
-from kasdeg.bench import BenchError, figures
+from kasdeg.bench import ROOT, BenchError, figures
 from kasdeg.cycles import check_start, sign_errors
 from kasdeg.divider import period_counts
 from kasdeg.oscillator import nearest_band
@@ -23,6 +24,48 @@ CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
 # the oscillator's amplitude settles within about 10 ns, so its frequency is taken after 12 ns
 AMPLITUDE_SETTLED = 12e-9
+
+
+# ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up); a
+# run stopped that way before the power-up ends is repeated with its supplies ramped more slowly
+RAMPS = (10e-9, 11e-9, 12e-9)
+STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+power_up_stops = []
+
+
+def power_up_stop(message):
+    """The time at which a failed run's time step collapsed, from its error message, or None."""
+    found = STOP.findall(message)
+    if len(found) > 1:
+        raise BenchError(f"more than one time-step collapse in: {message[:200]}")
+    if not found:
+        return None
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"garbled collapse time {found[0]!r}") from None
+
+
+def simulate(run, deck, params, name):
+    """Run DECK; a deck with a supply ramp is repeated with the next ramp if its power-up stopped.
+
+    Later runs keep the ramp that last served. A stop after the power-up, or in the last ramp,
+    fails the bench. Each stop is kept in power_up_stops and its log beside the run's.
+    """
+    if not re.search(r"^\.param\b.*\stramp\s*=", (ROOT / "benches" / deck).read_text(), re.MULTILINE):
+        return run.simulate(deck, params=params, name=name)
+    first = RAMPS.index(power_up_stops[-1][1]) + 1 if power_up_stops else 0
+    for ramp in RAMPS[first:]:
+        try:
+            return run.simulate(deck, params={**params, "tramp": f"{ramp * 1e9:g}n"}, name=name)
+        except BenchError as error:
+            stop = power_up_stop(str(error))
+            if stop is None or stop >= POWER_UP or ramp == RAMPS[-1]:
+                raise
+            power_up_stops.append((name, ramp, stop))
+            stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
+            (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
+            run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
 
 
 def band_bits(code):
@@ -67,8 +110,8 @@ def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=3
     reference's edge at the detector, not at its source, a set time from the divider's edge.
     """
     source = release + probe
-    run.simulate(deck, params={**params, "tstop": f"{(release + stop) * 1e9:g}n", "tref": f"{source * 1e9:g}n"},
-                 name="start_" + deck.split("/")[-1][:-3])
+    simulate(run, deck, {**params, "tstop": f"{(release + stop) * 1e9:g}n", "tref": f"{source * 1e9:g}n"},
+             "start_" + deck.split("/")[-1][:-3])
     time, signals = measure.read_wrdata(run.folder / waves[0], waves[1])
     edges = measure.crossings(time, signals[column], run.vdd / 2)
     edges = edges[edges > release]
@@ -177,7 +220,7 @@ def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", rel
     stop = tref + (CYCLES + 0.5) / REFERENCE_HZ
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{release * 1e9:g}n",
                    "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n", **(extra or {})})
-    run.simulate(deck, name=name, params=params)
+    simulate(run, deck, params, name)
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
     slow_time, (vctrl, fdiv, ref, ivddh, ivdd, c1) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
     check_start(float(np.interp(tref, slow_time, vctrl)), vstart)
@@ -234,11 +277,11 @@ def close_loop(run, deck, params):
     edge, delay = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE,
                                      stop=12e-9, probe=9e-9)
     tref = edge - PHASE_ERROR - delay
-    run.simulate(deck, name="loop",
-                 params={**params, "tref": f"{tref * 1e9:.4f}n",
-                         "tstop": f"{(WHOLE_RELEASE + SETTLE + WINDOW) * 1e9:g}n"})
+    simulate(run, deck, {**params, "tref": f"{tref * 1e9:.4f}n",
+                         "tstop": f"{(WHOLE_RELEASE + SETTLE + WINDOW) * 1e9:g}n"}, "loop")
     figures = lock_figures(run)
     figures["cpu_s"] = sum(run.cpu_seconds.values())
+    figures["power_up_stops"] = len(power_up_stops)
     return figures
 
 
@@ -297,6 +340,7 @@ def main(run):
     figures_out.update(agreement(run, code, vstart, record))
     figures_out["model_cpu_min"] = (cpu_seconds() - clock) / 60
     figures_out["cpu_min"] = sum(run.cpu_seconds.values()) / 60
+    figures_out["power_up_stops"] = len(power_up_stops)
     return figures_out
 
 

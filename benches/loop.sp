@@ -5,7 +5,7 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .include netlist/vco.sp
 .include netlist/divider.sp
 .include netlist/pll.sp
-.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 tpu=400n trel=415n tref=424n tstop=520n
+.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 tpu=400n trel=415n tref=424n tstop=520n tramp=10n
 .param vinit={vstart}
 
 xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
@@ -28,11 +28,12 @@ xload_pe pe_wide_q pe_wide vddb 0 sg13g2_inv_1
 
 * The whole deck has no operating point that ngspice finds at every corner (the HBTs' thermal
 * nodes run away in the Newton steps), so it powers up from zero supplies instead. The supplies
-* ramp over 10 ns and the bias starts within tpu at every corner. Trap is damped slightly (xmu)
-* because plain trap loses the divider's step at the slow corner's bias start.
-vvddh vddh 0 pwl(0 0 10n {vddh})
-vvdd vdd 0 pwl(0 0 10n {vdd})
-vvddb vddb 0 pwl(0 0 10n {vdd})
+* ramp over tramp (10 ns; the bench repeats a power-up whose time step collapsed with a slower
+* ramp) and the bias starts within tpu at every corner. Trap is damped slightly (xmu) because
+* plain trap loses the divider's step at the slow corner's bias start.
+vvddh vddh 0 pwl(0 0 {tramp} {vddh})
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvddb vddb 0 pwl(0 0 {tramp} {vdd})
 .option xmu=0.4
 
 * The step is set by truncation error, not tmax, so the power-up takes 50 ps steps and the

@@ -40,3 +40,80 @@ def test_a_divider_one_cycle_short_fails_most_periods():
 def test_the_sequence_is_not_constant():
     # a constant sequence would let a stuck divider pass
     assert len(set(MODULI[2:])) > 1
+
+
+# power-up stops
+
+COLLAPSE = ("cycles_early.sp: ngspice exit 1; doAnalyses: TRAN:  Timestep too small; time = 3.94253e-08, "
+            "timestep = 6.25e-23: trouble with xpll.xbuf.xqtop")
+
+
+def test_power_up_stop_reads_the_collapse_time():
+    assert loop.power_up_stop(COLLAPSE) == pytest.approx(39.4253e-9, rel=1e-6)
+
+
+def test_power_up_stop_is_none_for_another_error():
+    assert loop.power_up_stop("loop.sp: ngspice exit 1; Error: no such vector clk_out_p") is None
+
+
+@pytest.mark.parametrize("message", [COLLAPSE.replace("3.94253e-08", "3.9.4e-08"), COLLAPSE + "; " + COLLAPSE])
+def test_power_up_stop_garbled_or_doubled_fails(message):
+    with pytest.raises(loop.BenchError):
+        loop.power_up_stop(message)
+
+
+class StoppingRun:
+    """A run whose first STOPS whole-deck runs collapse at the given times."""
+
+    def __init__(self, folder, stops):
+        self.folder = folder
+        self.stops = list(stops)
+        self.ramps = []
+        self.cpu_seconds = {}
+
+    def simulate(self, deck, params=None, name=None):
+        self.ramps.append(params.get("tramp"))
+        self.cpu_seconds[name] = 1.0
+        (self.folder / f"{name}.log").write_text("log\n")
+        if self.stops:
+            stop = self.stops.pop(0)
+            raise loop.BenchError(COLLAPSE.replace("3.94253e-08", f"{stop:.6g}"))
+        return "done"
+
+
+@pytest.fixture
+def no_stops(monkeypatch):
+    monkeypatch.setattr(loop, "power_up_stops", [])
+
+
+def test_a_power_up_stop_is_repeated_with_the_next_ramp_and_kept(tmp_path, no_stops):
+    run = StoppingRun(tmp_path, [39.4e-9])
+    assert loop.simulate(run, "loop.sp", {"b0": 1}, "cycles_early") == "done"
+    assert run.ramps == ["10n", "11n"]
+    assert loop.power_up_stops == [("cycles_early", 10e-9, pytest.approx(39.4e-9))]
+    assert (tmp_path / "cycles_early_ramp10n_stopped.log").is_file()
+    assert set(run.cpu_seconds) == {"cycles_early", "cycles_early_ramp10n_stopped"}
+    # the next run keeps the ramp that served
+    loop.simulate(run, "loop.sp", {"b0": 1}, "cycles_late")
+    assert run.ramps[-1] == "11n"
+
+
+def test_a_stop_after_the_power_up_fails(tmp_path, no_stops):
+    run = StoppingRun(tmp_path, [loop.POWER_UP + 1e-9])
+    with pytest.raises(loop.BenchError, match="Timestep too small"):
+        loop.simulate(run, "loop.sp", {}, "cycles_early")
+    assert run.ramps == ["10n"] and loop.power_up_stops == []
+
+
+def test_a_stop_in_every_ramp_fails(tmp_path, no_stops):
+    run = StoppingRun(tmp_path, [39e-9] * len(loop.RAMPS))
+    with pytest.raises(loop.BenchError):
+        loop.simulate(run, "loop.sp", {}, "cycles_early")
+    assert run.ramps == ["10n", "11n", "12n"]
+
+
+def test_a_deck_without_a_ramp_is_not_repeated(tmp_path, no_stops):
+    run = StoppingRun(tmp_path, [39e-9])
+    with pytest.raises(loop.BenchError):
+        loop.simulate(run, "loop/settle.sp", {}, "settle")
+    assert run.ramps == [None]
