@@ -25,19 +25,19 @@ C {lab_pin.sym} 200 -590 0 0 {name=l5 lab=vfilt}
 C {lab_pin.sym} 200 -530 0 0 {name=l6 lab=vss}
 T {estimated wire load} 240 -520 0 0 0.2 0.2 {}
 T {threshold currents from the pump reference} -400 -420 0 0 0.3 0.3 {}
-T {each threshold is a copy of the rppd-referenced pump current into rppd, so it keeps the reference voltage and not vdd} -400 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -260 0 0 {name=MNREF l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -290 0 0 {name=l7 lab=pgate}
+T {each threshold is a copy of the rppd-referenced pump current into rppd, so it keeps the reference voltage and not vdd. The copy is cascoded because a bare copy has its drain 0.35 V above the diode and carries up to 10% more at fast. The pump reference times rppd still sits about 2.5% higher at slow and fast than at typ, so the ladders are centred between the corners.} -400 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -260 0 0 {name=MNREF l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -290 0 0 {name=l7 lab=ref_cas}
 C {lab_pin.sym} -420 -260 0 0 {name=l8 lab=iref}
 C {lab_pin.sym} -380 -230 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -380 -260 0 0 {name=l10 lab=vss}
-T {half a finger of the pump diode, 12.5 uA} -340 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -260 0 0 {name=MPD l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger of the pump diode, 25 uA} -340 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -260 0 0 {name=MPD l=2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 0 {name=l11 lab=pgate}
 C {lab_pin.sym} -120 -260 0 0 {name=l12 lab=pgate}
 C {lab_pin.sym} -80 -290 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -80 -260 0 0 {name=l14 lab=vdd}
-T {diode, weak inversion for low vsd on the copies} -40 -220 0 0 0.2 0.2 {}
+T {diode, weak inversion for low vsd on the copies, 25 uA at the density of the 10 um copies} -40 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=MPLO l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l15 lab=ref_lo}
 C {lab_pin.sym} 180 -260 0 0 {name=l16 lab=pgate}
@@ -50,14 +50,14 @@ C {lab_pin.sym} 480 -260 0 0 {name=l20 lab=pgate}
 C {lab_pin.sym} 520 -290 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 520 -260 0 0 {name=l22 lab=vdd}
 T {12.5 uA, wide for 0.19 V of vsd at 1.14 V} 560 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -260 0 0 {name=RLO w=1u l=78u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -260 0 0 {name=RLO w=1u l=75.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -290 0 0 {name=l23 lab=ref_lo}
 C {lab_pin.sym} 800 -230 0 0 {name=l24 lab=vss}
-T {20 k, 0.25 V} 860 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -260 0 0 {name=RHI w=1u l=305u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {19.5 k, sets at 0.245 V at typ and 0.255 V at fast} 860 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -260 0 0 {name=RHI w=1u l=287u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -290 0 0 {name=l25 lab=ref_hi}
 C {lab_pin.sym} 1100 -230 0 0 {name=l26 lab=vss}
-T {78 k, 0.95 V} 1160 -220 0 0 0.2 0.2 {}
+T {74 k, sets at 0.938 V at typ and 0.964 V at fast} 1160 -220 0 0 0.2 0.2 {}
 C {capa.sym} 1400 -260 0 0 {name=CWLO m=1 value=3f}
 C {lab_pin.sym} 1400 -290 0 0 {name=l27 lab=ref_lo}
 C {lab_pin.sym} 1400 -230 0 0 {name=l28 lab=vss}
@@ -66,6 +66,30 @@ C {capa.sym} 1700 -260 0 0 {name=CWHI m=1 value=3f}
 C {lab_pin.sym} 1700 -290 0 0 {name=l29 lab=ref_hi}
 C {lab_pin.sym} 1700 -230 0 0 {name=l30 lab=vss}
 T {estimated wire load} 1740 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -260 0 0 {name=MNCAS l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -290 0 0 {name=l113 lab=pgate}
+C {lab_pin.sym} 1980 -260 0 0 {name=l114 lab=vcas}
+C {lab_pin.sym} 2020 -230 0 0 {name=l115 lab=ref_cas}
+C {lab_pin.sym} 2020 -260 0 0 {name=l116 lab=vss}
+T {cascode, wide and short for headroom at slow} 2060 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -260 0 0 {name=MPCB l=2u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 0 {name=l117 lab=vcas}
+C {lab_pin.sym} 2280 -260 0 0 {name=l118 lab=pgate}
+C {lab_pin.sym} 2320 -290 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 2320 -260 0 0 {name=l120 lab=vdd}
+T {6.25 uA cascode bias} 2360 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -260 0 0 {name=MNCB l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -290 0 0 {name=l121 lab=vcas}
+C {lab_pin.sym} 2580 -260 0 0 {name=l122 lab=vcas}
+C {lab_pin.sym} 2620 -230 0 0 {name=l123 lab=cas_src}
+C {lab_pin.sym} 2620 -260 0 0 {name=l124 lab=vss}
+T {density of the cascode, so the two sources sit together} 2660 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -260 0 0 {name=MNCA l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 -290 0 0 {name=l125 lab=cas_src}
+C {lab_pin.sym} 2880 -260 0 0 {name=l126 lab=cas_src}
+C {lab_pin.sym} 2920 -230 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 2920 -260 0 0 {name=l128 lab=vss}
+T {density of the pump diode, so ref_cas sits near iref} 2960 -220 0 0 0.2 0.2 {}
 T {hysteresis} -400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MPHL l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 30 0 0 {name=l31 lab=hyst_lo}

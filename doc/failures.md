@@ -171,6 +171,21 @@ pending list.
 comparator tripped 50 mV early. A second gain stage was added to each, and the input filter was
 raised to 384 fF after vc_hi chattered on the reference ripple at fast.
 
+**Comparator tripping late at fast.** vc_hi then set at 1.002 V at fast (vcwin bench, schematic),
+52 mV above 0.95 V, and the bench reported one error there. The comparator was not the cause: in a DC
+sweep its trip sat within 5 mV of ref_hi at every corner, and the input filter adds only about 3 mV
+of lag on the bench's ramp. The ladder itself sat at 0.998 V at fast. The copy of the pump reference
+was half a finger of the pump diode with its drain 0.35 V above the diode's, and it carried 3.5% less
+than its ratio at slow, 2.7% less at typ and 0.7% less at fast, because the extra drain voltage
+counts most in weak inversion at -40 C. The pump reference times rppd is itself 2.7% higher at slow
+and 2.3% higher at fast than at typ. A first try with one full finger and no cascode left the drains
+unmatched and made it worse (ref_hi 1.084 V at fast in a DC run). The copy is now one finger of the
+pump diode under a cascode that holds its drain within 35 mV of the diode's, which keeps it within 1%
+of its ratio at every corner, and both ladders are shortened so that the remaining spread of the pump
+reference is centred. The vcwin bench on the schematic now sets vc_hi at 0.938 V (typ), 0.951 V
+(slow) and 0.964 V (fast), and vc_lo at 0.245, 0.249 and 0.255 V, with one edge each way and no trip
+in the hold run. The load on vctrl is unchanged (420 fF at 1 kHz in an AC run at typ).
+
 ## Control logic
 
 **Hop window too wide.** With a 14.2 MHz hop window a hop to the window's lower edge in band 7,
