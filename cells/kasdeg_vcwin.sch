@@ -96,7 +96,7 @@ C {lab_pin.sym} -380 30 0 0 {name=l31 lab=hyst_lo}
 C {lab_pin.sym} -420 0 0 0 {name=l32 lab=pgate}
 C {lab_pin.sym} -380 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -380 0 0 0 {name=l34 lab=vdd}
-T {about 0.5 uA, 10 mV up while vc_lo is set} -340 40 0 0 0.2 0.2 {}
+T {about 0.5 uA, 20 to 25 mV up while vc_lo is set} -340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=MSHL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 30 0 0 {name=l35 lab=ref_lo}
 C {lab_pin.sym} -120 0 0 0 {name=l36 lab=vc_lo_b}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l39 lab=hyst_hi}
 C {lab_pin.sym} 180 0 0 0 {name=l40 lab=pgate}
 C {lab_pin.sym} 220 -30 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l42 lab=vdd}
-T {about 0.13 uA, 10 mV down once vc_hi is set} 260 40 0 0 0.2 0.2 {}
+T {about 0.13 uA, about 20 mV down once vc_hi is set} 260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MSHH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l43 lab=ref_hi}
 C {lab_pin.sym} 480 0 0 0 {name=l44 lab=vc_hi}
@@ -223,3 +223,15 @@ C {capa.sym} -100 900 0 0 {name=CWVH m=1 value=10f}
 C {lab_pin.sym} -100 870 0 0 {name=l111 lab=vc_hi}
 C {lab_pin.sym} -100 930 0 0 {name=l112 lab=vss}
 T {route to the logic} -60 940 0 0 0.2 0.2 {}
+C {capa.sym} 3200 -260 0 0 {name=CWCAS m=1 value=2f}
+C {lab_pin.sym} 3200 -290 0 0 {name=l140 lab=ref_cas}
+C {lab_pin.sym} 3200 -230 0 0 {name=l141 lab=vss}
+T {estimated wire load} 3240 -220 0 0 0.2 0.2 {}
+C {capa.sym} 3500 -260 0 0 {name=CWVCAS m=1 value=2f}
+C {lab_pin.sym} 3500 -290 0 0 {name=l142 lab=vcas}
+C {lab_pin.sym} 3500 -230 0 0 {name=l143 lab=vss}
+T {estimated wire load} 3540 -220 0 0 0.2 0.2 {}
+C {capa.sym} 3800 -260 0 0 {name=CWCSRC m=1 value=2f}
+C {lab_pin.sym} 3800 -290 0 0 {name=l144 lab=cas_src}
+C {lab_pin.sym} 3800 -230 0 0 {name=l145 lab=vss}
+T {estimated wire load} 3840 -220 0 0 0.2 0.2 {}
