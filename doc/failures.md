@@ -329,13 +329,18 @@ to the gain alone. Not traced yet.
 **Divider testbench at slow.** With the release at 60 ns the oscillator reached 90% of its swing
 after the release. The release is at 80 ns, and 19 periods are checked.
 
-**Ten-cycle run stopped in the power-up at typ (open).** In the clean-clone sign-off run of
-commit 42b194a the early ten-cycle run at typ stopped at 39.4 ns with a time step too small in the
-output buffer's HBT, so the loop bench gave no figure at typ. The start run of the same bench, with
-a different filter start, passed the power-up. The loop branch's run at e53fb38, whose netlist
-differs only in the comparators' input filter (then smaller than 384 fF), ran to its end. The
-power-up from zero supplies with truncation-error steps is fragile, and a mend (a gentler supply
-ramp, a damped method through the ramp, or an operating point for the whole deck) is not tried yet.
+**Ten-cycle run stopped in the power-up at typ.** In the clean-clone sign-off run of commit
+42b194a the early ten-cycle run at typ stopped at 39.4 ns with a time step too small in the output
+buffer's diode-connected HBT, so the loop bench gave no figure at typ. The same deck run alone stops
+at 39.425 ns with the step at 6e-23 s, 29 ns after the supplies settle, while the buffer's current
+rises through 2.6 mA with its HBT 1.8 K above ambient and fdiv and the modulus bits static. Newton
+limits of 30 and 100 iterations stopped at the same point, and the HBT alone, driven through the
+same current ramp with the same options, did not stop, so the cause in the model's evaluation is
+not found. Each of gmin 1e-11 S, rshunt 1e10 ohm, gear, a 12 ns supply ramp and abstol 1e-11 A
+carried that run through. abstol 1e-11 A then stopped the start run at 39.424 ns (attempt 1), so
+none of these options is a mend. The bench now repeats a whole-deck run that stops within its 400 ns
+power-up with the supplies ramped 1 ns slower, twice at most, keeps that ramp for the later runs, and
+prints the count of stops (attempt 2).
 
 **Divider testbench cut at fast.** The divider's 220 ns run at fast took more than the sign-off's
 default 30 minutes of wall time on the loaded machine, and the run was cut. The bench's cap is now
