@@ -162,8 +162,8 @@ These cases concern the lock sequence, the lock detector and the pump's comparat
        lock.
      - up is sampled 0.9 ns after the reference edge and dn 0.9 ns after the divider edge, and the
        two results are ORed. Both signs of phase error are tested.
-     - Covered: lockwin testbench with kasdeg_pfd over phase errors of both signs, at typ. The
-       window is 1.30 ns at slow (pending row lock_window_flop).
+     - Covered: lockwin testbench with kasdeg_pfd over phase errors of both signs, at typ, slow
+       and fast. The window is 0.525 to 0.825 ns over the corners (schematic).
    * - 6
      - In lock the fdiv and reference edges coincide, so the Gray count sampled on the reference
        edge can read the old value and the edge difference stays at one, or alternates on a

@@ -171,6 +171,25 @@ pending list.
 comparator tripped 50 mV early. A second gain stage was added to each, and the input filter was
 raised to 384 fF after vc_hi chattered on the reference ripple at fast.
 
+**Lock window of 1.30 ns at slow.** The window flops were clocked through four sg13g2_dlygate4sd3_1
+a side, 1.03 ns from ref to ref_late at fast and 2.01 ns at slow (hand deck of the schematic). The
+lockwin bench run on that cell at slow gave a lead window of 1.025 ns (1.30 ns of pulse width), so a
+1.0 ns phase error went clear (errors 1). Each side now has a one-shot: a kit flop clocked by ref or
+fdiv starts the discharge of a 45 fF cap_cmim through a 22 kohm rppd, three inv_1 square the edge,
+and the flop is cleared once the edge has fired. A PMOS returns the node within the cycle. The rc
+spreads less over the corners than the gates, and ref to ref_late is 1.08 ns (fast), 1.39 ns (typ)
+and 1.80 ns (slow) in the same hand deck. The lockwin bench on the schematic gives lead and lag
+windows of 0.675 and 0.625 ns at typ, 0.825 and 0.725 ns at slow, and 0.525 ns both ways at fast,
+with no misjudged cycle and no glitch.
+
+The first cut drove the rc straight from ref and fb, without the flop, and passed the bench at all
+three corners (lead and lag windows of 0.675 and 0.625 ns at typ, 0.775 and 0.725 ns at slow, 0.575
+and 0.525 ns at fast). The bench's divider input is high for half a cycle, but the divider model
+holds fdiv high for four oscillator periods (about 1.1 ns), and a hand deck with 1.05 ns divider
+pulses at typ never raised fb_late, because the node was recharged when fdiv fell. The flop now
+holds the start. In that cut a single inv_1 after the rc gave the window flops a 0.35 to 0.46 ns
+clock edge, so two more inverters were added.
+
 ## Control logic
 
 **Hop window too wide.** With a 14.2 MHz hop window a hop to the window's lower edge in band 7,
