@@ -376,3 +376,70 @@ fixed yet, and each stands on the pending list.
      - bandwidth at slow, agreement
      - One buffered copy of vctrl for both comparators, or the branches in the model.
      - Open.
+
+Review of the lock-detection and lock-window changes
+----------------------------------------------------
+
+Two changes were reviewed with the requirements and the plan only, by reading and arithmetic: a
+first fix for a divider released a reference cycle late (a clean phase with the edge difference at
+one was retried once as a failed search and then raised err), and the lock-window flop's one-shot
+sampling delays. The lock detection was changed after this review to take the difference as a
+baseline instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix proposed
+     - status
+   * - LD-1
+     - With the divider released a reference cycle late the loop is locked on the right channel
+       and only the count is offset. A retry repeats the same release timing, so the first fix
+       ended in err with the pump in preset.
+     - blocks lock
+     - Take the difference after 256 clean cycles as a baseline and judge lock and loss of lock
+       against it.
+     - Fixed. Covered by the logic bench case late_release (releases 3 and 7 ns late lock with one
+       search and no flag) and the pytest case of the copy against the RTL with the release a
+       cycle late.
+   * - LD-2
+     - Where the retry does clear the offset, it costs a second search and cold lock misses 15 us.
+     - cold lock
+     - As LD-1.
+     - Fixed with LD-1.
+   * - LD-3
+     - The retry flag is shared with the search's own retry and clears only when enable falls, so
+       a search failure after a relock goes straight to err.
+     - blocks relock
+     - Re-arm the retry when lock is declared, and keep retried as a sticky status bit.
+     - Open for the search's retry. The offset no longer uses it.
+   * - LD-4
+     - A recharge PMOS driven from fdiv itself would lose the divider side's sample at slow,
+       because fdiv is high for about 1.1 ns.
+     - silent failure at slow
+     - Drive the recharge from the start flop.
+     - Does not apply to the cell as built, whose PMOS follows the start flop. The lockwin bench
+       still drives fb at half duty; 1.05 ns divider pulses were run in a hand deck only.
+   * - LD-5
+     - About 0.7 ns of the window is the RC, which moves with the passives' corner apart from the
+       transistors'. Slow transistors with high passives or fast transistors with low passives
+       leave about 60 ps of margin before temperature and set-up time.
+     - lock window
+     - Run the lockwin bench at the crossings of passives against transistors and centre the
+       window between the limits.
+     - Open, with the crossings on the pending list.
+   * - LD-6
+     - Every re-close of the loop restarts the count, so every lock wait can meet LD-1.
+     - blocks relock
+     - Baseline at every lock wait.
+     - Fixed with LD-1: the baseline is taken once each loop close.
+   * - LD-7
+     - An err from the offset could not be told from a failed search, and the plan still describes
+       the sampling delay as a delayed reference.
+     - cosmetic
+     - A cause field in status, or no err from the offset.
+     - The offset no longer raises err. The plan's wording is outside this repository.
+

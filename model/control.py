@@ -103,6 +103,8 @@ class Control:
         self.search_fail = 0
         # lock detector
         self.clear_run = 0
+        self.offset = 0
+        self.rebased = 0
         self.tripped = 0
         self.history = 0
         # falling-edge flops
@@ -222,14 +224,13 @@ class Control:
     def _lockdet(self):
         wide = bin(self.history).count("1")
         blanked = self.timer != 0
-        difference = self._edge_difference()
+        difference = (self._edge_difference() - self.offset) & 0x3FF
         zero = difference == 0
         large = not zero and difference not in (1, 0x3FF)
         active = self._closed()
         lock_ok = active and self.clear_run == LOCK_CYCLES and zero
-        lock_stuck = active and self.clear_run == LOCK_CYCLES and not zero
         lol_event = active and (large or (not blanked and (wide >= WIDE_OF_16 or self.tripped == COMPARATOR_CYCLES)))
-        return lock_ok, lock_stuck, lol_event
+        return lock_ok, lol_event
 
     def _count_clear(self):
         if self.state == SEARCH:
@@ -252,7 +253,7 @@ class Control:
 
     def _ref_rise(self):
         enable_sync, pe_sync, lo_sync, hi_sync = self.sync
-        lock_ok, lock_stuck, lol_event = self._lockdet()
+        lock_ok, lol_event = self._lockdet()
         delta, error, target = self._estimate()
         judge_valid = self._judge_slot()[1]
         judge_within = error <= self._field(0x1, 0, 8)
@@ -320,14 +321,7 @@ class Control:
         elif state in (LOCK_WAIT, LOCKED):
             if self.timer != 0:
                 nxt["timer"] = self.timer - 1
-            if state == LOCK_WAIT and lock_stuck and not force_search:
-                # a lock that can't be judged is retried once, as a failed search
-                if self.retried:
-                    nxt["state"] = ERROR
-                else:
-                    nxt["retried"] = 1
-                    to_close() if overriding else to_search()
-            elif force_search or (lol_event and auto_relock):
+            if force_search or (lol_event and auto_relock):
                 to_close() if overriding else to_search()
             elif word_changed and handshake_idle:
                 nxt.update(state=HOP, word=self.chan_word, hop_second=0)
@@ -418,8 +412,11 @@ class Control:
 
         # lock detector
         if not active:
-            detector = dict(clear_run=0, tripped=0, history=0)
+            detector = dict(clear_run=0, tripped=0, history=0, offset=0, rebased=0)
         else:
+            offset, rebased = self.offset, self.rebased
+            if self.clear_run == LOCK_CYCLES and (self._edge_difference() - offset) & 0x3FF and not rebased:
+                offset, rebased = self._edge_difference(), 1
             clear_run = self.clear_run
             if pe_sync or self.lock_restart:
                 clear_run = 0
@@ -431,7 +428,7 @@ class Control:
                 tripped = self.tripped + 1
             else:
                 tripped = self.tripped
-            detector = dict(clear_run=clear_run, tripped=tripped,
+            detector = dict(clear_run=clear_run, tripped=tripped, offset=offset, rebased=rebased,
                             history=((self.history << 1) | pe_sync) & 0xFFFF)
 
         # synchronisers

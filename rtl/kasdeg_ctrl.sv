@@ -36,7 +36,7 @@ module kasdeg_ctrl (
     logic [6:0]  reach;
     logic [5:0]  latency;
     logic [2:0]  state;
-    logic        retried, lol_event, lock_ok, lock_stuck, loop_active, lock_restart, blanked;
+    logic        retried, lol_event, lock_ok, loop_active, lock_restart, blanked;
 
     logic        search_start, search_done, search_fail, search_run, search_clear;
     logic [3:0]  search_band, judge_band;
@@ -71,7 +71,7 @@ module kasdeg_ctrl (
         .override_enable, .band_override,
         .search_start, .search_done, .search_fail, .search_band, .search_run,
         .search_clear, .judge, .judge_band, .judge_valid, .judge_within, .judge_above,
-        .lock_ok, .lock_stuck, .lol_event, .loop_active, .blanked, .lock_restart,
+        .lock_ok, .lol_event, .loop_active, .blanked, .lock_restart,
         .word, .request, .acknowledge(acknowledge_sync),
         .bias_enable(bias_en), .preset(preset_request), .pfd_enable(pfd_request), .run, .count_clear(clear_request),
         .search_mode(search_request), .band, .state, .lock, .err, .retried
@@ -88,7 +88,7 @@ module kasdeg_ctrl (
     kasdeg_lockdet lockdet (
         .clk(ref_clk), .rst_n, .active(loop_active), .restart(lock_restart), .blanked,
         .pe_wide(pe_wide_sync), .vc_lo(vc_lo_sync), .vc_hi(vc_hi_sync), .edge_difference,
-        .lock_ok, .lock_stuck, .lol_event
+        .lock_ok, .lol_event
     );
 
     // divider release and detector enable

@@ -11,7 +11,6 @@ module kasdeg_lockdet (
     input  logic       vc_hi,
     input  logic [9:0] edge_difference,
     output logic       lock_ok,
-    output logic       lock_stuck,
     output logic       lol_event
 );
 
@@ -23,15 +22,16 @@ module kasdeg_lockdet (
     logic [7:0]  tripped;
     logic [15:0] history;
     logic [4:0]  wide_count;
-    logic        difference_zero, difference_large;
+    logic [9:0]  offset, relative;
+    logic        rebased, difference_zero, difference_large;
 
-    assign difference_zero  = edge_difference == 10'd0;
-    assign difference_large = !difference_zero && edge_difference != 10'd1 && edge_difference != 10'h3ff;
+    // a divider released a reference cycle late pairs its edges one reference edge late, so a
+    // difference of one after 256 clean cycles is taken once as the count's baseline
+    assign relative         = edge_difference - offset;
+    assign difference_zero  = relative == 10'd0;
+    assign difference_large = !difference_zero && relative != 10'd1 && relative != 10'h3ff;
 
     assign lock_ok   = active && clear_run == 9'(LOCK_CYCLES) && difference_zero;
-    // 256 clean cycles with edges within the lock window, 4 ns from the capture, leave no room
-    // for a count off by one except a divider released a cycle late: the lock can't be judged
-    assign lock_stuck = active && clear_run == 9'(LOCK_CYCLES) && !difference_zero;
     assign lol_event = active && (difference_large || (!blanked && (wide_count >= 5'(WIDE_OF_16)
                                   || tripped == 8'(COMPARATOR_CYCLES))));
 
@@ -41,12 +41,21 @@ module kasdeg_lockdet (
             tripped    <= '0;
             history    <= '0;
             wide_count <= '0;
+            offset     <= '0;
+            rebased    <= 1'b0;
         end else if (!active) begin
             clear_run  <= '0;
             tripped    <= '0;
             history    <= '0;
             wide_count <= '0;
+            offset     <= '0;
+            rebased    <= 1'b0;
         end else begin
+            if (clear_run == 9'(LOCK_CYCLES) && !difference_zero && !rebased) begin
+                offset  <= edge_difference;
+                rebased <= 1'b1;
+            end
+
             if (pe_wide || restart)                clear_run <= '0;
             else if (clear_run != 9'(LOCK_CYCLES)) clear_run <= clear_run + 9'd1;
 

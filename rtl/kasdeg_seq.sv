@@ -25,7 +25,6 @@ module kasdeg_seq (
 
     // lock detector
     input  logic        lock_ok,
-    input  logic        lock_stuck,
     input  logic        lol_event,
     output logic        loop_active,
     output logic        blanked,
@@ -154,21 +153,7 @@ module kasdeg_seq (
 
                     LOCK_WAIT, LOCKED: begin
                         if (timer != 0) timer <= timer - 8'd1;
-                        if (current == LOCK_WAIT && lock_stuck && !force_search) begin
-                            // a lock that can't be judged is retried once, as a failed search
-                            if (retried)
-                                current <= ERROR;
-                            else begin
-                                retried <= 1'b1;
-                                if (override_enable) begin
-                                    current <= CLOSE;
-                                    timer   <= 8'(CLOSE_CYCLES - 1);
-                                end else begin
-                                    current      <= SEARCH;
-                                    search_start <= 1'b1;
-                                end
-                            end
-                        end else if (force_search || (lol_event && auto_relock)) begin
+                        if (force_search || (lol_event && auto_relock)) begin
                             if (override_enable) begin
                                 current <= CLOSE;
                                 timer   <= 8'(CLOSE_CYCLES - 1);

@@ -135,20 +135,17 @@ class LateAtClose(ToyPlant):
 
 
 @pytest.mark.parametrize("late", [False, True])
-def test_lock_off_by_one_count_retries_once_then_errs(replay_binary, tmp_path, late):
+def test_lock_with_the_count_one_off_takes_it_as_baseline(replay_binary, tmp_path, late):
     ctrl = Control()
     ctrl.set_inputs(enable=True, chan_word=mash.channel_word(28.2))
     plant = LateAtClose(BANDS) if late else ToyPlant(BANDS)
     record = []
-    run(ctrl, plant, 30e-6 if late else 16e-6, (), record)
+    run(ctrl, plant, 16e-6, (), record)
     states = [event[9]["state"] for event in record]
     searches = sum(1 for before, after in zip(states, states[1:]) if after == control.SEARCH != before)
     outputs = ctrl.outputs()
-    if late:
-        assert searches == 2 and outputs["err"] and not outputs["lock"] and ctrl.retried
-        assert control.LOCKED not in states
-    else:
-        assert searches == 1 and outputs["lock"] and not outputs["err"]
+    assert searches == 1 and outputs["lock"] and not outputs["err"] and not outputs["lol"]
+    assert ctrl.offset == (1 if late else 0)
     compare(replay_binary, tmp_path, record)
 
 

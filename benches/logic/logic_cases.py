@@ -646,26 +646,25 @@ async def lock_count_with_skew(dut):
 
 @cocotb.test()
 async def late_release(dut):
-    """A divider released 7 ns late at loop close: the lock can't be judged, so one retry and then err.
+    """A divider released 3 or 7 ns late at loop close still locks, with one search and no flag.
 
-    The loop settles with the divider's edges paired one reference edge late, so the edge difference
-    stays at one while the phase is clean. A release 3 ns late must still lock.
+    At 7 ns the loop settles with the divider's edges paired one reference edge late, so the edge
+    difference stays at one while the phase is clean and must be taken as the count's baseline.
     """
     misses, figures = [], {}
-    harness = await cold_lock(dut, 28.2, release_delay_s=3e-9)
-    misses += [f"3 ns: {miss}" for miss in cold_lock_misses(harness)]
-    late = await cold_lock(dut, 28.2, stop_s=40e-6, release_delay_s=7e-9)
-    searches = sum(1 for before, after in zip(late.samples, late.samples[1:])
-                   if after[STATE_COLUMN] == SEARCH and before[STATE_COLUMN] != SEARCH)
-    if late.first(LOCK_COLUMN) is not None:
-        misses.append(f"7 ns: lock shown at {late.first(LOCK_COLUMN) * 1e6:.2f} us")
-    if late.first(ERR_COLUMN) is None:
-        misses.append("7 ns: err never raised")
-    if searches != 2:
-        misses.append(f"7 ns: {searches} searches, not one and its retry")
-    misses += [f"7 ns: {miss}" for miss in late.copy_misses()]
-    figures["err_us"] = round(late.first(ERR_COLUMN) * 1e6, 3) if late.first(ERR_COLUMN) else -1
-    figures["searches"] = searches
+    for delay in (3e-9, 7e-9):
+        label = f"{delay * 1e9:g} ns"
+        harness = await cold_lock(dut, 28.2, release_delay_s=delay)
+        searches = sum(1 for before, after in zip(harness.samples, harness.samples[1:])
+                       if after[STATE_COLUMN] == SEARCH and before[STATE_COLUMN] != SEARCH)
+        misses += [f"{label}: {miss}" for miss in cold_lock_misses(harness)]
+        if searches != 1:
+            misses.append(f"{label}: {searches} searches")
+        locked = harness.first(LOCK_COLUMN)
+        figures[f"lock_us_{delay * 1e9:g}ns"] = round(locked * 1e6, 3) if locked else -1
+        figures[f"offset_{delay * 1e9:g}ns"] = harness.copy.offset
+    if figures["offset_7ns"] != 1:
+        misses.append(f"7 ns: count baseline {figures['offset_7ns']}, not 1, so the case did not test it")
     record("late_release", misses, figures)
 
 

@@ -107,7 +107,7 @@ power it up from zero supplies, and after the power-up the time step follows the
 at 85 to 101 points an oscillator cycle. The loop bench takes 58 to 67 minutes of CPU a corner (the
 two ten-cycle runs about 20 minutes each, the power-up start run 7, the settling run 6 and the model
 fit 3), and the model bench 18 to 20 minutes (oscillator fit 9 to 11, model 3 to 4, noise estimate
-5). The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (284
+5). The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (292
 cases, about 25 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
 row at the three corners side by side on the machine's 8 cores. The clean-clone run of 42b194a
 started at 05:21 (machine time) and had not ended an hour later, when this table was written. The

@@ -230,11 +230,13 @@ otherwise. The hop rule was not changed. Logic bench, refitted typical model: 0 
 
 **Late release never judged.** With the divider released 7 ns late at loop close (model, typical
 parameters) the loop settled with each divider edge paired one reference edge late, so the edge
-difference stayed at one: lock was never shown and lol never raised, with nothing retried. Within
-256 clean cycles the divider's edges lie within the lock window of the reference, 4 ns from the
-capture, so a difference other than zero there can only be such a count. The lock detector now
-flags it, and the sequencer retries once as for a failed search, then raises err. Logic bench case
-late_release: a 3 ns late release locks; a 7 ns one searches twice and raises err at 23.4 us.
+difference stayed at one: lock was never shown and lol never raised. The first fix took a clean
+phase with the difference at one as a failed lock, retried once and then raised err (attempt 1).
+The review of that change showed that the loop is locked on the right channel in that state, and
+that a retry repeats the same release timing, so the fix parked a working loop in preset. The
+detector now takes a difference of one after 256 clean cycles as the count's baseline, once a loop
+close. Logic bench case late_release: releases 3 and 7 ns late both lock with one search and no
+flag (12.70 and 12.24 us), the 7 ns one on a baseline of one.
 
 ## Loop model
 

@@ -91,9 +91,10 @@ divider edges are counted in Gray code on fdiv and captured on the falling refer
 difference reaches two, when the flag is set in 8 of the last 16 cycles, or when a comparator has
 been tripped for 128 cycles. The last two conditions are ignored for 127 cycles after loop close.
 Lock falls on any of them, and lol stays set until it is cleared through the status register.
-If the flag has been clear for 256 cycles while the difference is one either way, the divider
-was released a reference cycle late and the lock can't be judged; before lock this counts as a
-failed search: it is retried once, and a second one holds err.
+A divider released a reference cycle late pairs its edges one reference edge late, and the
+difference then stays at one while the flag is clear. The first time the flag has been clear for
+256 cycles with the difference at one either way, that difference becomes the baseline against
+which lock and loss of lock are judged until the loop is opened again.
 
 ## Hops
 
