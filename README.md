@@ -24,7 +24,7 @@ bias: beta multiplier for oscillator, divider and buffer; Vbe plus delta-Vbe ref
 Limits are the specification's. Every figure is from the schematic (no block is drawn yet) or from
 the loop model fitted at the corner to schematic block benches, as the last column says. The corners
 are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast
-(ff, 1.26 V, 2.625 V, -40 C, bcs). Figures marked S come from the clean-clone sign-off run of commit 42b194a; the others name the single-bench run (`signoff sim ... BENCH --corner C`) that made them, on the branch commit given.
+(ff, 1.26 V, 2.625 V, -40 C, bcs). Figures marked S come from the clean-clone sign-off run of commit c0264cb; the others name the single-bench run (`signoff sim ... BENCH --corner C`) that made them, on the commit given.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | cell Ceq over cross-coupled pair's Ceq | at most 0.5 | 0.228 | 1.24 (unmet) | 1.60 (unmet) | cell_ac, schematic, S |
 | wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic; typ and slow S, fast from a single-bench run of 87a27ea (the sign-off run cut it at 30 minutes) |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -79.1 to -83.9 | | | pfd_cp, schematic, S |
-| reference spur, nominal devices (dBc) | at most -42 | -84.5 | -77.0 | -87.9 | pfd_cp, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.7 to -86.4 | | | pfd_cp, schematic, S |
+| reference spur, nominal devices (dBc) | at most -42 | -81.0 | -76.8 | -93.0 | pfd_cp, schematic, S |
 | loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.447 to 1.953 | 1.224 to 1.820 (unmet) | 1.676 to 2.119 | model bench, model, S |
 | phase margin, worst lock point (deg) | at least 50 | 53.0 | 52.8 | 52.7 | model bench, model, as above |
 | cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.43 | 11.37 | model bench, model, as above |
@@ -45,13 +45,13 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.413 | 0.442 | 0.422 | model bench, model with .noise and kick sensitivities, as above |
 | fractional spur (dBc, estimate, stretch) | at most -50 | -56.3 | -57.2 | -54.2 | model bench, as above |
 | oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -174.0 | -174.2 | -173.7 | model bench, as above |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.25 | -0.875 | loop bench settling run, schematic; typ and fast loop branch e53fb38, slow fe64a20 (see below) |
-| wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, as above |
-| ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, as above |
-| model against transistors, settling (%) | at most 20 | 6.97 | 13.9 | 6.26 | loop bench, model and settling run; typ and fast e53fb38, slow S |
-| model against transistors, peak (%) | at most 20 | 20.4 (unmet) | 30.1 (unmet) | 41.5 (unmet) | loop bench, model and settling run; typ and fast e53fb38, slow S |
-| power, both rails, in lock (mW) | at most 80 | 57.2 | 57.7 | 61.1 | loop bench ten-cycle runs, schematic, as above |
-| logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, `make logic` at the commit that added the late-release case |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.49 | -0.875 | loop bench settling run, schematic, S |
+| wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, S |
+| ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, S |
+| model against transistors, settling (%) | at most 20 | 6.97 | 13.9 | 6.26 | loop bench, model and settling run, S |
+| model against transistors, peak (%) | at most 20 | 20.4 (unmet) | 30.1 (unmet) | 41.5 (unmet) | loop bench, model and settling run, S |
+| power, both rails, in lock (mW) | at most 80 | 57.3 | 57.8 | 61.1 | loop bench ten-cycle runs, schematic, S (the row is judged at typ) |
+| logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 22 | | | as above |
 | unknown outputs after reset | 0 | 0 | | | as above |
 | flow rows | | not built | | | |
@@ -61,14 +61,13 @@ fast), largest band step over band width 0.527, 0.618 and 0.492, supply pushing 
 -35.1 and -56.4 MHz/V and on vddh +6.7, +7.3 and +3.4 MHz/V (vco_bands, S); Icp x R1 at the bias
 testbench's 400 uA scale 4.613, 4.725 and 4.725 V (bias, S); the divider's release-to-first-edge
 delay 4.88, 5.24 and 4.73 ns (div; typ and slow S, fast the single-bench run); the search point 0.524, 0.505 and 0.554 V (preset
-testbench and model bench); up/down mismatch 0.53 to 2.13% over the ten samples and 1.21, 2.71 and 1.56% at the three corners, Kvco in pfd_cp's band 104.0, 90.0 and 113.2 MHz/V, and the PFD reset pulse 214, 264 and 164 ps (pfd_cp, S). The
+testbench and model bench); up/down mismatch 0.62 to 1.83% over the ten samples and 1.21, 2.71 and 1.56% at the three corners, Kvco in pfd_cp's band 104.0, 90.0 and 113.2 MHz/V, and the PFD reset pulse 211, 264 and 162 ps (pfd_cp, S). The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width (lockwin, schematic, single-bench runs of 21663a4), and vc_hi sets at 0.938, 0.951 and 0.964 V and vc_lo at 0.245, 0.249 and 0.255 V (vcwin, schematic, single-bench runs; fast repeated on b01aeab); no row reads these two benches, so the sign-off run does not run them. The
 control logic maps to 1,979 cells (Yosys with the kit's typical library, not through the flow).
 
-The clean-clone sign-off run of 42b194a did not give the closed loop's figures at typ: the loop
-bench's early ten-cycle run stopped in the whole deck's power-up (a time step too small in the
-output buffer's HBT, see the design failures), so the loop rows in the table come from the loop
-branch's single-bench runs, and every loop row stands on the pending list until the bench runs to
-its end in sign-off.
+The whole deck's power-up can stop in a time-step collapse in the output buffer's HBT (at typ,
+39.4 ns in, see the design failures). The loop bench then repeats that run with the supplies ramped
+1 ns slower, twice at most, and prints the count as loop.power_up_stops: one stop at typ in the
+single-bench run of 952a67c, none at any corner in the sign-off run.
 
 The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
 curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
@@ -104,17 +103,14 @@ The whole transistor deck costs 10 to 27 ms of ngspice CPU a time point, so a si
 would take 103 to 172 minutes a corner, and every corner is judged by the specification's two runs.
 The whole deck has no DC operating point that ngspice finds at every corner, so the ten-cycle runs
 power it up from zero supplies, and after the power-up the time step follows the truncation error
-at 85 to 101 points an oscillator cycle. The loop bench takes 58 to 67 minutes of CPU a corner (the
-two ten-cycle runs about 20 minutes each, the power-up start run 7, the settling run 6 and the model
-fit 3), and the model bench 18 to 20 minutes (oscillator fit 9 to 11, model 3 to 4, noise estimate
-5). The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (292
-cases, about 25 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
-row at the three corners side by side on the machine's 8 cores. The clean-clone run of 42b194a
-started at 05:21 (machine time) and had not ended an hour later, when this table was written. The
-loop bench started 23 minutes in, after the block benches, and its ten-cycle runs at slow and fast
-were still running 35 minutes later, so CI is estimated at about 100 minutes of wall time, against
-49 minutes for the first loop and the 120 minutes allowed. The loop bench's two ten-cycle runs are
-the longest path and the place to cut.
+at 85 to 101 points an oscillator cycle. The loop bench takes 56 to 64 minutes of CPU a corner (the
+two ten-cycle runs and the power-up start run 47 to 52, the settling run 5 to 8 and the model fit 2 to
+5), and the model bench 17 to 20 minutes (oscillator fit 9 to 13, model about 3, noise estimate
+about 5), all from the sign-off run. The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (292
+cases, about 27 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
+row at the three corners side by side on the machine's 8 cores. The clean-clone run of c0264cb took
+89.6 minutes of wall time (5,374 s), against the 120 minutes allowed, and ended SIGNOFF OPEN. The loop
+bench's ten-cycle runs are the longest path and the place to cut.
 
 ## Use
 
