@@ -361,7 +361,8 @@ not found. Each of gmin 1e-11 S, rshunt 1e10 ohm, gear, a 12 ns supply ramp and 
 carried that run through. abstol 1e-11 A then stopped the start run at 39.424 ns (attempt 1), so
 none of these options is a mend. The bench now repeats a whole-deck run that stops within its 400 ns
 power-up with the supplies ramped 1 ns slower, twice at most, keeps that ramp for the later runs, and
-prints the count of stops (attempt 2).
+prints the count of stops (attempt 2). The single-bench run of 952a67c at typ stopped once and
+ran to its end on the 11 ns ramp; the sign-off run of c0264cb stopped at no corner.
 
 **Divider testbench cut at fast.** The divider's 220 ns run at fast took more than the sign-off's
 default 30 minutes of wall time on the loaded machine, and the run was cut. The bench's cap is now
