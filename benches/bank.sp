@@ -47,11 +47,12 @@ cload_n out_n 0 30f
 .ic v(xvco.xvaractor.gate_p3) = 1.3
 
 * cold fast corner needs the bias levels as a starting guess
-.nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
+.nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
+.nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
 .control
 option noinit
 run
-wrdata bank.txt v(band0) v(band1) v(band2) v(band3) v(xvco.xbank.bot_p0) v(xvco.xbank.bot_p1) v(xvco.xbank.bot_p2) v(xvco.xbank.bot_p3) v(xvco.xbank.bot_n0) v(xvco.xbank.bot_n1) v(xvco.xbank.bot_n2) v(xvco.xbank.bot_n3)
+wrdata bank.txt v(band0) v(band1) v(band2) v(band3) v(xvco.xcell.bot_p0) v(xvco.xcell.bot_p1) v(xvco.xcell.bot_p2) v(xvco.xcell.bot_p3) v(xvco.xcell.bot_n0) v(xvco.xcell.bot_n1) v(xvco.xcell.bot_n2) v(xvco.xcell.bot_n3)
 .endc
 .end

@@ -49,10 +49,13 @@ def write_nodeset(run, source=None):
 
 
 def admittance(run, name, ix=0.5e-3):
+    """Admittances at the lowest band; the cell is its biased copy less an unbiased one, so that the
+    drawn cell's bank and its core's unbiased load count with the tank."""
     log = run.simulate("cell_ac.sp", params={"ix": ix}, name=name)
     write_nodeset(run, "operating_point.txt")
-    freq, (g_cell, b_cell, g_tank, b_tank, g_pair, b_pair) = read_wrdata(run.folder / "admittance.txt", 6)
-    return freq, g_cell, b_cell, g_tank, b_tank, g_pair, b_pair, figures(log)
+    freq, (g_cell, b_cell, g_tank, b_tank, g_pair, b_pair, g_alone, b_alone) = read_wrdata(
+        run.folder / "admittance.txt", 8)
+    return freq, g_cell - g_alone, b_cell - b_alone, g_tank, b_tank, g_pair, b_pair, figures(log)
 
 
 def main(run):
@@ -84,7 +87,10 @@ def main(run):
         else:
             low = ix
     req_pair = 1 / np.interp(f0, freq_x, g_pair)
-    ceq_pair = np.interp(f0, freq_x, b_pair) / omega
+
+    # the pair's ceq taken like the cell's, biased less unbiased
+    _, _, _, _, _, _, b_pair_off, _ = admittance(run, "pair_off", 1e-9)
+    ceq_pair = (np.interp(f0, freq_x, b_pair) - np.interp(f0, freq_x, b_pair_off)) / omega
     if req_pair >= 0 or abs(req_pair / req - 1) > 0.05:
         raise MeasureError(f"the cross-coupled pair reached {req_pair:.0f} ohm against {req:.0f} ohm")
 

@@ -15,16 +15,18 @@ vsink_div ib_div 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-* cell at its operating point, bases driven about the centre tap
-xcore cell_p cell_n ct ef_p ef_n ibias vddh 0 kasdeg_vco_core
+* cell at its operating point and lowest band, bases driven about the centre tap
+xcell cell_p cell_n ct ef_p ef_n ibias trim vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
 vcell_p cell_p ct dc 0 ac 0.5
 vcell_n cell_n ct dc 0 ac -0.5
 cload_p ef_p 0 30f
 cload_n ef_n 0 30f
 
-* tank at the lowest band, lowest control voltage
+* tank at the lowest band, lowest control voltage; the drawn cell's bank comes with a second copy
+* of the cell whose core has no bias, so its unbiased core counts as tank loss, and the cell's own
+* admittance is the first copy's less this one's
 xcoil tank_p tank_n tank_ct kasdeg_coil
-xbank tank_p tank_n vdd vdd vdd vdd vdd 0 kasdeg_bank
+xpassive tank_p tank_n passive_ct passive_p passive_n 0 0 vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
 xvaractor tank_p tank_n low_ctrl vdd 0 kasdeg_varactor
 vlow low_ctrl 0 0.25
 cwire_p tank_p 0 15f
@@ -35,6 +37,11 @@ vtank_p tank_p tank_ref dc 0 ac 0.5
 vtank_n tank_n tank_ref dc 0 ac -0.5
 vtank_ref tank_ref 0 2.0
 rtank_ref tank_ct tank_ref 1g
+
+* a third copy alone, unbiased like the one in the tank, for the admittance to take off the cell's
+xalone alone_p alone_n alone_ct alone_ef_p alone_ef_n 0 0 vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
+valone_p alone_p tank_ref dc 0 ac 0.5
+valone_n alone_n tank_ref dc 0 ac -0.5
 
 * cross-coupled reference pair with the same followers; its tail is a bench source
 vx_cm x_cm 0 1.7
@@ -52,7 +59,7 @@ cxload_n xf_n 0 30f
 
 * the hot slow corner diverges to nan from the diode's node without a guess there
 .nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0 v(x_tail) = 0.95 v(xf_p) = 0.95 v(xf_n) = 0.95
-.nodeset v(xcore.drain_p) = 1.0 v(xcore.drain_n) = 1.0 v(xcore.tail) = 0.45
+.nodeset v(xcell.drain_p) = 1.0 v(xcell.drain_n) = 1.0 v(xcell.tail) = 0.45
 
 * operating point of the nominal cell, written by the script, so that the sweep starts beside its answer
 .include nodeset.spice
@@ -60,14 +67,15 @@ cxload_n xf_n 0 30f
 .control
 op
 print all > operating_point.txt
-let gm_hbt = @q.xcore.xq1.qnpn13g2[gm]
-let gm_nmos = @n.xcore.xm1.nsg13_lv_nmos[gm]
+let gm_hbt = @q.xcell.xq1.qnpn13g2[gm]
+let gm_nmos = @n.xcell.xm1.nsg13_lv_nmos[gm]
 let gm_ratio = gm_hbt / gm_nmos
 print gm_hbt gm_nmos gm_ratio
 ac lin 161 2.9e9 3.7e9
 let ycell = -i(vcell_p)
 let ytank = -i(vtank_p)
 let yx = -i(vx_p)
-wrdata admittance.txt real(ycell) imag(ycell) real(ytank) imag(ytank) real(yx) imag(yx)
+let yalone = -i(valone_p)
+wrdata admittance.txt real(ycell) imag(ycell) real(ytank) imag(ytank) real(yx) imag(yx) real(yalone) imag(yalone)
 .endc
 .end

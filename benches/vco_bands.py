@@ -4,7 +4,7 @@ import numpy as np
 
 from kasdeg.bench import BenchError, figures
 from kasdeg.measure import crossings, frequency, read_wrdata
-from kasdeg.oscillator import band_figures, hbt_peaks, kvco_spread, terminal_peak
+from kasdeg.oscillator import band_figures, cover_margins, hbt_peaks, kvco_spread, terminal_peak
 
 CYCLES = 20
 LOW, HIGH = 0.25, 0.95
@@ -104,11 +104,15 @@ def main(run):
     low = [runs[code, LOW]["f"] for code in range(16)]
     high = [runs[code, HIGH]["f"] for code in range(16)]
     result = band_figures(low, high)
+    margins = cover_margins(result["f_low_hz"], result["f_high_hz"])
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures_out = {
         "f_low_ghz": result["f_low_hz"] / 1e9,
         "f_high_ghz": result["f_high_hz"] / 1e9,
         "overlap_min_pct": result["overlap_min_pct"],
+        "low_edge_margin_mhz": margins["low_edge_margin_hz"] / 1e6,
+        "high_edge_margin_mhz": margins["high_edge_margin_hz"] / 1e6,
+        "cover_margin_mhz": margins["cover_margin_hz"] / 1e6,
         "step_over_width_max": result["step_over_width_max"],
         "band_width_min_mhz": result["width_min_hz"] / 1e6,
         "band_width_max_mhz": result["width_max_hz"] / 1e6,

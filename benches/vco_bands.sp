@@ -8,7 +8,7 @@
 .param b1 = 0
 .param b2 = 0
 .param b3 = 0
-.param tstop = 14n
+.param tstop = 60n
 .param tstep = 5.6p
 .param dvdd = 0
 .param dvddh = 0
@@ -45,13 +45,12 @@ xvco vctrl band0 band1 band2 band3 ibias out_p out_n vddh vdd 0 kasdeg_vco
 cload_p out_p 0 30f
 cload_n out_n 0 30f
 
-* kick every varactor gate in antiphase, about 30 mV on the tank, so that the lowest band settles
-* within 10 ns instead of 14
-.ic v(xvco.xvaractor.gate_p0) = 1.7 v(xvco.xvaractor.gate_p1) = 1.7 v(xvco.xvaractor.gate_p2) = 1.7 v(xvco.xvaractor.gate_p3) = 1.7
-.ic v(xvco.xvaractor.gate_n0) = 0 v(xvco.xvaractor.gate_n1) = 0 v(xvco.xvaractor.gate_n2) = 0 v(xvco.xvaractor.gate_n3) = 0
+* kick the tank through one follower, so that the oscillation starts without waiting on noise
+ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
 
 * cold fast corner needs the bias levels as a starting guess
-.nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
+.nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
+.nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
 .control
 option noinit
@@ -62,14 +61,14 @@ op
 let dc_vddh = v(vddh)
 let dc_base_p = v(xvco.tank_p)
 let dc_base_n = v(xvco.tank_n)
-let dc_emit_p = v(xvco.xcore.emit_p)
-let dc_emit_n = v(xvco.xcore.emit_n)
+let dc_emit_p = v(xvco.xcell.emit_p)
+let dc_emit_n = v(xvco.xcell.emit_n)
 let dc_out_p = v(out_p)
 let dc_out_n = v(out_n)
-let dc_tail = v(xvco.xcore.tail)
+let dc_tail = v(xvco.xcell.tail)
 print dc_vddh dc_base_p dc_base_n dc_emit_p dc_emit_n dc_out_p dc_out_n dc_tail
 run
 wrdata waves.txt v(out_p) v(out_n)
-wrdata limits.txt v(vddh) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xcore.emit_p) v(xvco.xcore.emit_n) v(out_p) v(out_n) v(xvco.xcore.drain_p) v(xvco.xcore.drain_n) v(xvco.xcore.tail) v(ibias) v(xvco.xcore.sink_p) v(xvco.xcore.sink_n) v(vctrl) v(xvco.xvaractor.gate_p0) v(xvco.xvaractor.gate_n0) v(xvco.xvaractor.gate_p1) v(xvco.xvaractor.gate_n1) v(xvco.xvaractor.gate_p2) v(xvco.xvaractor.gate_n2) v(xvco.xvaractor.gate_p3) v(xvco.xvaractor.gate_n3)
+wrdata limits.txt v(vddh) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xcell.emit_p) v(xvco.xcell.emit_n) v(out_p) v(out_n) v(xvco.xcell.drain_p) v(xvco.xcell.drain_n) v(xvco.xcell.tail) v(ibias) v(xvco.xcell.sink_p) v(xvco.xcell.sink_n) v(vctrl) v(xvco.xvaractor.gate_p0) v(xvco.xvaractor.gate_n0) v(xvco.xvaractor.gate_p1) v(xvco.xvaractor.gate_n1) v(xvco.xvaractor.gate_p2) v(xvco.xvaractor.gate_n2) v(xvco.xvaractor.gate_p3) v(xvco.xvaractor.gate_n3)
 .endc
 .end

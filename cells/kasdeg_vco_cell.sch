@@ -118,11 +118,11 @@ C {lab_pin.sym} 240 780 0 0 {name=l157 lab=ibias}
 C {lab_pin.sym} 280 810 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 280 780 0 0 {name=l159 lab=vss}
 T {15 units, 1.5 mA} 300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=R3 w=1.0e-6 l=8.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=R3 w=1.0e-6 l=5.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 750 0 0 {name=l160 lab=vddh}
 C {lab_pin.sym} 520 810 0 0 {name=l161 lab=bias}
-T {divider, 0.83 of vddh, vce under 1.4 V cold} 560 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 780 0 0 {name=R4 w=1.0e-6 l=39.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider, 0.88 of vddh, vcb just above the held swing} 560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 780 0 0 {name=R4 w=1.0e-6 l=41.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 750 0 0 {name=l162 lab=bias}
 C {lab_pin.sym} 780 810 0 0 {name=l163 lab=vss}
 T {divider, 200 uA} 820 710 0 0 0.2 0.2 {}
@@ -151,24 +151,24 @@ C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=C18 model=cap_cmim w=25.00e-6 l=25
 C {lab_pin.sym} 520 1070 0 0 {name=lb104 lab=mid}
 C {lab_pin.sym} 520 1130 0 0 {name=lb105 lab=vss}
 T {quiet 0.6 V} 560 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1100 0 0 {name=C19 model=cap_cmim w=22.00e-6 l=22.00e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1100 0 0 {name=C19 model=cap_cmim w=19.45e-6 l=19.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1070 0 0 {name=lb106 lab=tank_p}
 C {lab_pin.sym} 780 1130 0 0 {name=lb107 lab=tank_n}
 T {fixed share, centres the set between the cap corners} 820 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1100 0 0 {name=C10 model=cap_cmim w=5.65e-6 l=5.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1100 0 0 {name=C10 model=cap_cmim w=5.03e-6 l=5.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1070 0 0 {name=lb108 lab=tank_p}
 C {lab_pin.sym} 1040 1130 0 0 {name=lb109 lab=bot_p0}
-T {1 x 48 fF, binary weight} 1080 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1100 0 0 {name=C11 model=cap_cmim w=5.65e-6 l=5.65e-6 m=1 spiceprefix=X}
+T {1 x 38 fF, binary weight} 1080 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1100 0 0 {name=C11 model=cap_cmim w=5.03e-6 l=5.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1070 0 0 {name=lb110 lab=tank_n}
 C {lab_pin.sym} 1300 1130 0 0 {name=lb111 lab=bot_n0}
-T {1 x 48 fF, binary weight} 1340 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=M10 l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 x 38 fF, binary weight} 1340 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=M10 l=0.13u w=8.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1070 0 0 {name=lb112 lab=bot_p0}
 C {lab_pin.sym} 1540 1100 0 0 {name=lb113 lab=band0}
 C {lab_pin.sym} 1580 1130 0 0 {name=lb114 lab=bot_n0}
 C {lab_pin.sym} 1580 1100 0 0 {name=lb115 lab=vss}
-T {1 x 11 um, q of the unit about 30} 1600 1030 0 0 0.2 0.2 {}
+T {1 x 8.8 um, q of the unit about 30} 1600 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1360 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=lb116 lab=bot_p0}
 C {lab_pin.sym} -20 1360 0 0 {name=lb117 lab=band0}
@@ -189,20 +189,20 @@ C {sg13g2_pr/rppd.sym} 780 1360 0 0 {name=R11 w=0.5e-6 l=77.57e-6 model=rppd bod
 C {lab_pin.sym} 780 1330 0 0 {name=lb126 lab=mid}
 C {lab_pin.sym} 780 1390 0 0 {name=lb127 lab=bot_n0}
 T {large, keeps the plate q high} 820 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1360 0 0 {name=C12 model=cap_cmim w=7.99e-6 l=7.99e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1360 0 0 {name=C12 model=cap_cmim w=7.12e-6 l=7.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 0 {name=lb128 lab=tank_p}
 C {lab_pin.sym} 1040 1390 0 0 {name=lb129 lab=bot_p1}
-T {2 x 48 fF, binary weight} 1080 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1360 0 0 {name=C13 model=cap_cmim w=7.99e-6 l=7.99e-6 m=1 spiceprefix=X}
+T {2 x 38 fF, binary weight} 1080 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1360 0 0 {name=C13 model=cap_cmim w=7.12e-6 l=7.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1330 0 0 {name=lb130 lab=tank_n}
 C {lab_pin.sym} 1300 1390 0 0 {name=lb131 lab=bot_n1}
-T {2 x 48 fF, binary weight} 1340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1360 0 0 {name=M13 l=0.13u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 38 fF, binary weight} 1340 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1360 0 0 {name=M13 l=0.13u w=17.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1330 0 0 {name=lb132 lab=bot_p1}
 C {lab_pin.sym} 1540 1360 0 0 {name=lb133 lab=band1}
 C {lab_pin.sym} 1580 1390 0 0 {name=lb134 lab=bot_n1}
 C {lab_pin.sym} 1580 1360 0 0 {name=lb135 lab=vss}
-T {2 x 11 um, q of the unit about 30} 1600 1290 0 0 0.2 0.2 {}
+T {2 x 8.8 um, q of the unit about 30} 1600 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=M14 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=lb136 lab=bot_p1}
 C {lab_pin.sym} -20 1620 0 0 {name=lb137 lab=band1}
@@ -223,20 +223,20 @@ C {sg13g2_pr/rppd.sym} 780 1620 0 0 {name=R13 w=0.5e-6 l=77.57e-6 model=rppd bod
 C {lab_pin.sym} 780 1590 0 0 {name=lb146 lab=mid}
 C {lab_pin.sym} 780 1650 0 0 {name=lb147 lab=bot_n1}
 T {large, keeps the plate q high} 820 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1620 0 0 {name=C14 model=cap_cmim w=11.31e-6 l=11.31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1620 0 0 {name=C14 model=cap_cmim w=10.07e-6 l=10.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1590 0 0 {name=lb148 lab=tank_p}
 C {lab_pin.sym} 1040 1650 0 0 {name=lb149 lab=bot_p2}
-T {4 x 48 fF, binary weight} 1080 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1620 0 0 {name=C15 model=cap_cmim w=11.31e-6 l=11.31e-6 m=1 spiceprefix=X}
+T {4 x 38 fF, binary weight} 1080 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1620 0 0 {name=C15 model=cap_cmim w=10.07e-6 l=10.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1590 0 0 {name=lb150 lab=tank_n}
 C {lab_pin.sym} 1300 1650 0 0 {name=lb151 lab=bot_n2}
-T {4 x 48 fF, binary weight} 1340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1620 0 0 {name=M16 l=0.13u w=44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 x 38 fF, binary weight} 1340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1620 0 0 {name=M16 l=0.13u w=35.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1590 0 0 {name=lb152 lab=bot_p2}
 C {lab_pin.sym} 1540 1620 0 0 {name=lb153 lab=band2}
 C {lab_pin.sym} 1580 1650 0 0 {name=lb154 lab=bot_n2}
 C {lab_pin.sym} 1580 1620 0 0 {name=lb155 lab=vss}
-T {4 x 11 um, q of the unit about 30} 1600 1550 0 0 0.2 0.2 {}
+T {4 x 8.8 um, q of the unit about 30} 1600 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=M17 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=lb156 lab=bot_p2}
 C {lab_pin.sym} -20 1880 0 0 {name=lb157 lab=band2}
@@ -257,20 +257,20 @@ C {sg13g2_pr/rppd.sym} 780 1880 0 0 {name=R15 w=0.5e-6 l=77.57e-6 model=rppd bod
 C {lab_pin.sym} 780 1850 0 0 {name=lb166 lab=mid}
 C {lab_pin.sym} 780 1910 0 0 {name=lb167 lab=bot_n2}
 T {large, keeps the plate q high} 820 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1880 0 0 {name=C16 model=cap_cmim w=16.00e-6 l=16.00e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1880 0 0 {name=C16 model=cap_cmim w=14.25e-6 l=14.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1850 0 0 {name=lb168 lab=tank_p}
 C {lab_pin.sym} 1040 1910 0 0 {name=lb169 lab=bot_p3}
-T {8 x 48 fF, binary weight} 1080 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1880 0 0 {name=C17 model=cap_cmim w=16.00e-6 l=16.00e-6 m=1 spiceprefix=X}
+T {8 x 38 fF, binary weight} 1080 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1880 0 0 {name=C17 model=cap_cmim w=14.25e-6 l=14.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1850 0 0 {name=lb170 lab=tank_n}
 C {lab_pin.sym} 1300 1910 0 0 {name=lb171 lab=bot_n3}
-T {8 x 48 fF, binary weight} 1340 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1880 0 0 {name=M19 l=0.13u w=86u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 x 38 fF, binary weight} 1340 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1880 0 0 {name=M19 l=0.13u w=70.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1850 0 0 {name=lb172 lab=bot_p3}
 C {lab_pin.sym} 1540 1880 0 0 {name=lb173 lab=band3}
 C {lab_pin.sym} 1580 1910 0 0 {name=lb174 lab=bot_n3}
 C {lab_pin.sym} 1580 1880 0 0 {name=lb175 lab=vss}
-T {8 x 11 um, q of the unit about 30} 1600 1810 0 0 0.2 0.2 {}
+T {8 x 8.8 um, q of the unit about 30} 1600 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2140 0 0 {name=M20 l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 0 {name=lb176 lab=bot_p3}
 C {lab_pin.sym} -20 2140 0 0 {name=lb177 lab=band3}
@@ -295,7 +295,3 @@ C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=R20 w=0.5e-6 l=19.2e-6 model=rppd body
 C {lab_pin.sym} 1560 490 0 0 {name=l180 lab=ibias}
 C {lab_pin.sym} 1560 550 0 0 {name=l181 lab=trim}
 T {10 k, the level loop pulls the tail gate through it} 1600 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=C20 model=cap_cmim w=30.00e-6 l=30.00e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 750 0 0 {name=l182 lab=trim}
-C {lab_pin.sym} 1560 810 0 0 {name=l183 lab=vss}
-T {with the tail gate, the level loop's dominant pole} 1600 710 0 0 0.2 0.2 {}

@@ -34,6 +34,16 @@ def band_figures(low_hz, high_hz):
     }
 
 
+def cover_margins(f_low_hz, f_high_hz, low_hz=3.45e9, high_hz=3.60e9):
+    """Margins of the band set's edges beyond the range LOW_HZ to HIGH_HZ, each and the smaller."""
+    values = [f_low_hz, f_high_hz, low_hz, high_hz]
+    if not all(np.isfinite(values)) or min(values) <= 0 or f_low_hz >= f_high_hz or low_hz >= high_hz:
+        raise MeasureError("need finite positive edges, the lower one first")
+    low = low_hz - f_low_hz
+    high = f_high_hz - high_hz
+    return {"low_edge_margin_hz": float(low), "high_edge_margin_hz": float(high), "cover_margin_hz": float(min(low, high))}
+
+
 def kvco_spread(vctrl, freq_hz, lower, upper):
     """Largest relative departure of the local slope from the mean slope between LOWER and UPPER."""
     vctrl = np.asarray(vctrl, dtype=float)

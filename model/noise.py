@@ -130,7 +130,7 @@ def noise_sources(path):
 
 
 def block_of(device, depth=1):
-    """Instance path of a noise source's device, to DEPTH levels (xvco.xcore), or 'bench' at the top."""
+    """Instance path of a noise source's device, to DEPTH levels (xvco.xcell), or 'bench' at the top."""
     parts = device.split(".")
     if len(parts) < 3:
         return "bench"

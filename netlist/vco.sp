@@ -1,10 +1,10 @@
-* oscillator: core, bank, varactors and coil
+* oscillator: drawn cell (core and bank), level loop, varactors and coil
 
 .include netlist/coil.sp
 
 .subckt kasdeg_vco vctrl band0 band1 band2 band3 ibias out_p out_n vddh vdd vss
-xcore tank_p tank_n ct out_p out_n ibias vddh vss kasdeg_vco_core
-xbank tank_p tank_n band0 band1 band2 band3 vdd vss kasdeg_bank
+xcell tank_p tank_n ct out_p out_n ibias trim band0 band1 band2 band3 vddh vdd vss kasdeg_vco_cell
+xlevel tank_p tank_n ct trim vddh vss kasdeg_level
 xvaractor tank_p tank_n vctrl vdd vss kasdeg_varactor
 xcoil tank_p tank_n ct kasdeg_coil
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kasdeg.measure import MeasureError
-from kasdeg.oscillator import band_figures, hbt_peaks, kvco_spread, terminal_peak
+from kasdeg.oscillator import band_figures, cover_margins, hbt_peaks, kvco_spread, terminal_peak
 
 
 def test_three_bands_known_answer():
@@ -139,3 +139,26 @@ def test_nearest_band_picks_the_closer_neighbour_in_both_orders():
     assert nearest_band(bands.get, 4.0e9)[0] == 0
     read = nearest_band(bands.get, 3.525e9)[1]
     assert set(read) <= set(range(16)) and len(read) <= 6
+
+
+def test_cover_margins_known_answer():
+    result = cover_margins(3.40e9, 3.62e9)
+    assert result["low_edge_margin_hz"] == pytest.approx(50e6)
+    assert result["high_edge_margin_hz"] == pytest.approx(20e6)
+    assert result["cover_margin_hz"] == pytest.approx(20e6)
+
+
+def test_cover_margins_picks_the_smaller_edge_either_way():
+    assert cover_margins(3.43e9, 3.70e9)["cover_margin_hz"] == pytest.approx(20e6)
+    assert cover_margins(3.35e9, 3.61e9)["cover_margin_hz"] == pytest.approx(10e6)
+
+
+def test_cover_margins_short_of_the_range_is_negative():
+    assert cover_margins(3.47e9, 3.65e9)["cover_margin_hz"] == pytest.approx(-20e6)
+    assert cover_margins(3.40e9, 3.58e9)["cover_margin_hz"] == pytest.approx(-20e6)
+
+
+@pytest.mark.parametrize("low, high", [(3.6e9, 3.4e9), (float("nan"), 3.6e9), (0.0, 3.6e9), (-3.4e9, 3.6e9)])
+def test_garbled_edges_fail(low, high):
+    with pytest.raises(MeasureError):
+        cover_margins(low, high)

@@ -22,7 +22,8 @@ kasdeg noise, one settled cycle of every oscillator node
 
 .ic v(xvco.xvaractor.gate_p0) = 1.7 v(xvco.xvaractor.gate_p1) = 1.7 v(xvco.xvaractor.gate_p2) = 1.7 v(xvco.xvaractor.gate_p3) = 1.7
 .ic v(xvco.xvaractor.gate_n0) = 0 v(xvco.xvaractor.gate_n1) = 0 v(xvco.xvaractor.gate_n2) = 0 v(xvco.xvaractor.gate_n3) = 0
-.nodeset v(xvco.ct) = 2.14 v(xvco.tank_p) = 2.14 v(xvco.tank_n) = 2.14 v(xvco.xcore.bias) = 2.16
+.nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
+.nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
 .control
 option noinit
