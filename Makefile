@@ -5,10 +5,11 @@ RTL := $(wildcard rtl/*.sv)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl test loop loop-full loop-steps logic agreement-reach clean
+.PHONY: all netlists layout rtl test loop loop-full loop-steps logic agreement-reach clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +21,14 @@ build/netlist/%.spice: cells/%.sch | build/netlist
 
 build/netlist build/rtl:
 	mkdir -p $@
+
+layout: build/gds/kasdeg_vco_cell.gds
+
+build/gds/kasdeg_vco_cell.gds: layout/kasdeg_vco_cell.py
+	$(PYTHON_EXE) $< $@
+
+doc/layout.png: build/gds/kasdeg_vco_cell.gds doc/layout_plot.py
+	$(PYTHON_EXE) doc/layout_plot.py $< $@ 900
 
 rtl: build/rtl/kasdeg_mash.vvp build/rtl/kasdeg_ctrl.vvp build/rtl/loop_mash.vvp build/rtl/loop_models.vvp \
 	build/rtl/loop_settle.vvp

@@ -18,18 +18,18 @@ C {ipin.sym} -400 400 0 0 {name=p10 lab=band3}
 C {iopin.sym} -400 440 0 0 {name=p11 lab=vddh}
 C {iopin.sym} -400 480 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 520 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l100 lab=vddh}
 C {lab_pin.sym} -20 0 0 0 {name=l101 lab=tank_p}
 C {lab_pin.sym} 20 30 0 0 {name=l102 lab=emit_p}
 C {lab_pin.sym} 20 0 0 0 {name=l103 lab=vss}
-T {two emitters, 1.5 mA each} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+T {one of two emitters, 1.5 mA each} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l104 lab=vddh}
 C {lab_pin.sym} 240 0 0 0 {name=l105 lab=tank_n}
 C {lab_pin.sym} 280 30 0 0 {name=l106 lab=emit_n}
 C {lab_pin.sym} 280 0 0 0 {name=l107 lab=vss}
-T {two emitters, 1.5 mA each} 300 -70 0 0 0.2 0.2 {}
+T {one of two emitters, 1.5 mA each} 300 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R8 w=20.0e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l108 lab=emit_p}
 C {lab_pin.sym} 520 30 0 0 {name=l109 lab=drain_p}
@@ -78,18 +78,18 @@ C {lab_pin.sym} 1280 260 0 0 {name=l133 lab=trim}
 C {lab_pin.sym} 1320 290 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1320 260 0 0 {name=l135 lab=vss}
 T {40 units, 4 mA tail until the level loop trims it} 1340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Q3a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 490 0 0 {name=l136 lab=vddh}
 C {lab_pin.sym} -20 520 0 0 {name=l137 lab=tank_p}
 C {lab_pin.sym} 20 550 0 0 {name=l138 lab=ef_p}
 C {lab_pin.sym} 20 520 0 0 {name=l139 lab=vss}
-T {follower, 1.5 mA} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 520 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+T {one of two follower emitters, 0.75 mA each} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 520 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 490 0 0 {name=l140 lab=vddh}
 C {lab_pin.sym} 240 520 0 0 {name=l141 lab=tank_n}
 C {lab_pin.sym} 280 550 0 0 {name=l142 lab=ef_n}
 C {lab_pin.sym} 280 520 0 0 {name=l143 lab=vss}
-T {follower, 1.5 mA} 300 450 0 0 0.2 0.2 {}
+T {one of two follower emitters, 0.75 mA each} 300 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=R1 w=2.0e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 490 0 0 {name=l144 lab=ef_p}
 C {lab_pin.sym} 520 550 0 0 {name=l145 lab=sink_p}
@@ -299,3 +299,27 @@ C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=C20 model=cap_cmim w=30.00e-6 l=30
 C {lab_pin.sym} 1560 750 0 0 {name=l182 lab=trim}
 C {lab_pin.sym} 1560 810 0 0 {name=l183 lab=vss}
 T {with the tail gate, the level loop's dominant pole} 1600 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1820 0 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1840 -30 0 0 {name=l900 lab=vddh}
+C {lab_pin.sym} 1800 0 0 0 {name=l901 lab=tank_p}
+C {lab_pin.sym} 1840 30 0 0 {name=l902 lab=emit_p}
+C {lab_pin.sym} 1840 0 0 0 {name=l903 lab=vss}
+T {one of two emitters, 1.5 mA each} 1860 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1820 260 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1840 230 0 0 {name=l904 lab=vddh}
+C {lab_pin.sym} 1800 260 0 0 {name=l905 lab=tank_n}
+C {lab_pin.sym} 1840 290 0 0 {name=l906 lab=emit_n}
+C {lab_pin.sym} 1840 260 0 0 {name=l907 lab=vss}
+T {one of two emitters, 1.5 mA each} 1860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1820 520 0 0 {name=Q3b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1840 490 0 0 {name=l908 lab=vddh}
+C {lab_pin.sym} 1800 520 0 0 {name=l909 lab=tank_p}
+C {lab_pin.sym} 1840 550 0 0 {name=l910 lab=ef_p}
+C {lab_pin.sym} 1840 520 0 0 {name=l911 lab=vss}
+T {one of two follower emitters, 0.75 mA each} 1860 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1820 780 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1840 750 0 0 {name=l912 lab=vddh}
+C {lab_pin.sym} 1800 780 0 0 {name=l913 lab=tank_n}
+C {lab_pin.sym} 1840 810 0 0 {name=l914 lab=ef_n}
+C {lab_pin.sym} 1840 780 0 0 {name=l915 lab=vss}
+T {one of two follower emitters, 0.75 mA each} 1860 710 0 0 0.2 0.2 {}
