@@ -423,9 +423,9 @@ for side in SIDES:
     for i in range(hbt_count):
         x = side * (XS0 + 0.3 + 3.35 + i * hbt_pitch)
         q = npn(x, y_hbt)
-        wire(top, 1, [(x, y_hbt + 1.1), (x, y_vddh)], 0.8)
+        wire(top, 1, [(x, y_hbt + 1.5), (x, y_vddh)], 0.8)
         pad(top, x, y_vddh, 1, 3, 0.35)
-        wire(top, 1, [(x, y_hbt - 1.1), (x, y_hbt - 4.4)], 0.8)
+        wire(top, 1, [(x, y_hbt - 1.5), (x, y_hbt - 4.4)], 0.8)
         stack(top, x - 1.0, y_hbt - 6.2, x + 1.0, y_hbt - 4.2, 1, TM2)
         rect(top, METAL[TM2], side * (XS0 - 2.0), y_hbt - 6.2, x, y_hbt - 4.2)
         xe = x + side * 2.3
@@ -497,7 +497,9 @@ for x1, y1, x2, y2 in [(outer[0] + 0.24, outer[1] + 0.24, outer[2] - 0.24, outer
                        (outer[0] + 0.24, outer[1] + 0.81, outer[0] + 0.81, outer[3] - 0.81),
                        (outer[2] - 0.81, outer[1] + 0.81, outer[2] - 0.24, outer[3] - 0.81)]:
     fill_cuts(top, CONT, x1, y1, x2, y2, 0.16, 0.2, 0.1)
-    rect(top, METAL[1], x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+ring = db.Region(box(outer[0] + 0.26, outer[1] + 0.26, outer[2] - 0.26, outer[3] - 0.26))
+ring -= db.Region(box(outer[0] + 0.79, outer[1] + 0.79, outer[2] - 0.79, outer[3] - 0.79))
+top.shapes(layer(METAL[1])).insert(ring)
 for side in SIDES:
     x = side * iso_l / 4
     y_ring = outer[3] - 0.525
@@ -510,7 +512,7 @@ core_body = mos_size(*M_CORE)
 y0 = hole_bottom + 0.6 - core_body.bottom
 finger = M_CORE[0] / M_CORE[2]
 y_tail, y_drain = y0 + finger / 2, y0 + finger + 0.55
-y_cross = {P: y0 - 1.9, N: y0 - 2.6}
+y_cross = {P: y0 - 1.9, N: y0 - 2.7}
 core = {side: side_mos(M_CORE, side, 0.3, y0) for side in SIDES}
 half_hole = iso_l / 2 - 1.05
 tap(top, -half_hole + 0.6, hole_top - 1.3, half_hole - 0.6, hole_top - 0.6)
@@ -614,7 +616,7 @@ def flat_resistor(size, x, y, leftward=False):
 
 
 y_row1 = y_tap2 - 2.0
-r5 = flat_resistor(R_CT, 1.6, y_row1)
+r5 = flat_resistor(R_CT, 2.0, y_row1)
 r3 = flat_resistor(R_TOP, 1.6 + R_CT[1] + 2.6, y_row1)
 y_row2 = y_row1 - 3.0
 r4 = flat_resistor(R_BOTTOM, 1.6 + R_CT[1] + 1.0, y_row2, True)
@@ -704,6 +706,7 @@ for side in SIDES:
     x_low, y_low = centre(res.pin("a"))
     pad(top, x_low, y_low, 1, 3)
     wire(top, 3, [(x_low, y_low), (side * XM, y_low)], LINE)
+    stack(top, side * XM - 0.3, y_low - 0.25, side * XM + 0.3, y_low + 0.25, 3, 4)
     mid_low = min(mid_low, y_low)
     x_high, y_high = centre(res.pin("b"))
     pad(top, x_high, y_high, 1, 3)
