@@ -345,6 +345,7 @@ XC = max([(C_FIXED + 1.2) / 2, ISOLBOX[0] / 2] + [b.width() / 2 for b in switch_
 XV = XC + 1.0
 XR6 = XC + 2.4
 XS0 = XR6 + R_BLEED[0] + 2.0
+XRING = XV + 0.95
 hbt_pitch = 7.4
 hbt_count = 2 * HBT_UNITS
 side_width = max([b.width() + 2.0 + cap + 1.2 for b, (cap, _, _) in zip(pulldown_bodies, BANK)]
@@ -416,8 +417,8 @@ bank_bottom = y
 y_hbt = bank_bottom - 5.4
 y_vddh = y_hbt + 4.3
 y_emit = y_hbt - 7.3
-wire(top, 3, [(-XH, y_vddh), (XH, y_vddh)], 0.7)
 for side in SIDES:
+    wire(top, 3, [(side * XRING, y_vddh), (side * XH, y_vddh)], 0.7)
     stack(top, side * XH - 0.35, y_vddh - 0.35, side * XH + 0.35, y_vddh + 0.35, 3, 4)
     emitters = []
     for i in range(hbt_count):
@@ -500,12 +501,15 @@ for x1, y1, x2, y2 in [(outer[0] + 0.24, outer[1] + 0.24, outer[2] - 0.24, outer
 ring = db.Region(box(outer[0] + 0.26, outer[1] + 0.26, outer[2] - 0.26, outer[3] - 0.26))
 ring -= db.Region(box(outer[0] + 0.79, outer[1] + 0.79, outer[2] - 0.79, outer[3] - 0.79))
 top.shapes(layer(METAL[1])).insert(ring)
+# the ring reaches vddh beside the fixed cap, never under its tank_n plate
 for side in SIDES:
-    x = side * iso_l / 4
+    x = side * (outer[2] - 0.525)
     y_ring = outer[3] - 0.525
-    stack(top, x - 0.3, y_ring - 0.25, x + 0.3, y_ring + 0.25, 1, 4)
-    wire(top, 4, [(x, y_ring), (x, y_vddh)], 0.6)
-    stack(top, x - 0.3, y_vddh - 0.3, x + 0.3, y_vddh + 0.3, 3, 4)
+    stack(top, x - 0.25, y_ring - 0.25, x + 0.25, y_ring + 0.25, 1, 3)
+    wire(top, 3, [(x, y_ring), (side * XRING, y_ring)], LINE)
+    stack(top, side * XRING - 0.3, y_ring - 0.25, side * XRING + 0.3, y_ring + 0.25, 3, 4)
+    wire(top, 4, [(side * XRING, y_ring), (side * XRING, y_vddh)], 0.4)
+    stack(top, side * XRING - 0.3, y_vddh - 0.35, side * XRING + 0.3, y_vddh + 0.35, 3, 4)
 
 hole_bottom, hole_top = iso_y, iso_y + iso_w - 2.1
 core_body = mos_size(*M_CORE)
@@ -640,7 +644,6 @@ xv3, yv3 = centre(r3.pin("b"))
 pad(top, xv3, yv3, 1, 3, 0.25)
 wire(top, 3, [(xv3, yv3), (XH, yv3)], LINE)
 stack(top, XH - 0.3, yv3 - 0.25, XH + 0.3, yv3 + 0.25, 3, 4)
-y_vddh_low = yv3
 xs4, ys4 = centre(r4.pin("b"))
 pad(top, xs4, ys4, 1, 3, 0.25)
 to_spine(abs(xs4), ys4, XV, -1)
@@ -670,7 +673,7 @@ def bottom_plate_drop(cap, y_line):
         stack(top, x - 0.4, y_line - 0.4, x + 0.4, y_line + 0.4, 3, 5)
 
 
-y_caps = y_row2 - 5.0
+y_caps = y_row2 - 6.0
 c20 = capacitor(C_TRIM, -1.6 - C_TRIM, y_caps - C_TRIM)
 c3 = capacitor(C_BIAS, 1.6, y_caps - C_BIAS)
 c1 = capacitor(C_SINK, -(abs(sink_x[P]) + C_SINK / 2), y_caps - C_SINK)
@@ -685,7 +688,15 @@ y_riser = top_plate_riser(c20, xt)
 wire(top, 4, [(xt, y_riser), (xt, y_trim)], 0.6)
 stack(top, xt - 0.3, y_trim - 0.25, xt + 0.3, y_trim + 0.25, 3, 4)
 y_riser = top_plate_riser(c3, x_bias + 3.0)
-wire(top, 3, [(x_bias + 3.0, y_riser), (x_bias + 3.0, ya4), (xa4, ya4)], LINE)
+wire(top, 4, [(x_bias + 3.0, y_riser), (x_bias + 3.0, ya4)], 0.6)
+stack(top, x_bias + 3.0 - 0.3, ya4 - 0.25, x_bias + 3.0 + 0.3, ya4 + 0.25, 3, 4)
+wire(top, 3, [(x_bias + 3.0, ya4), (xa4, ya4)], LINE)
+
+# second vddh feed across the bottom
+y_vddh_low = y_row2 - 1.0
+wire(top, 3, [(-XH, y_vddh_low), (XH, y_vddh_low)], LINE)
+for side in SIDES:
+    stack(top, side * XH - 0.3, y_vddh_low - 0.25, side * XH + 0.3, y_vddh_low + 0.25, 3, 4)
 for side, cap in ((P, c1), (N, c2)):
     y_riser = top_plate_riser(cap, sink_x[side])
     wire(top, 4, [(sink_x[side], y_riser), (sink_x[side], y_sink_line)], 0.6)
