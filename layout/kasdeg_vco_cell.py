@@ -666,18 +666,24 @@ def top_plate_riser(cap, x, gap=1.2):
 
 
 def bottom_plate_drop(cap, y_line):
+    # the cuts keep clear of the metal4 spines that cross the vss line
     bottom = cap.pin("bottom")
     rect(top, METAL[5], bottom.left, y_line - 0.4, bottom.right, bottom.bottom + 0.1)
     xc = (bottom.left + bottom.right) / 2
+    spines = [side * x for side in SIDES for x in (XV, XM, XH, XO)]
     for x in (xc - bottom.width() / 4, xc, xc + bottom.width() / 4):
-        stack(top, x - 0.4, y_line - 0.4, x + 0.4, y_line + 0.4, 3, 5)
+        if all(abs(x - spine) > 1.2 for spine in spines):
+            stack(top, x - 0.4, y_line - 0.4, x + 0.4, y_line + 0.4, 3, 5)
 
 
 y_caps = y_row2 - 6.0
 c20 = capacitor(C_TRIM, -1.6 - C_TRIM, y_caps - C_TRIM)
 c3 = capacitor(C_BIAS, 1.6, y_caps - C_BIAS)
-c1 = capacitor(C_SINK, -(abs(sink_x[P]) + C_SINK / 2), y_caps - C_SINK)
-c2 = capacitor(C_SINK, abs(sink_x[N]) - C_SINK / 2, y_caps - C_SINK)
+sink_caps = {}
+for side, beside in ((P, C_TRIM), (N, C_BIAS)):
+    inner = max(abs(sink_x[side]) - C_SINK / 2, 1.6 + beside + 2.4)
+    sink_caps[side] = capacitor(C_SINK, side * inner if side > 0 else -inner - C_SINK, y_caps - C_SINK)
+c1, c2 = sink_caps[P], sink_caps[N]
 y_vss = y_caps - max(C_TRIM, C_BIAS, C_SINK) - 2.0
 for cap in (c20, c3, c1, c2):
     bottom_plate_drop(cap, y_vss)
@@ -697,9 +703,14 @@ y_vddh_low = y_row2 - 1.0
 wire(top, 3, [(-XH, y_vddh_low), (XH, y_vddh_low)], LINE)
 for side in SIDES:
     stack(top, side * XH - 0.3, y_vddh_low - 0.25, side * XH + 0.3, y_vddh_low + 0.25, 3, 4)
-for side, cap in ((P, c1), (N, c2)):
-    y_riser = top_plate_riser(cap, sink_x[side])
-    wire(top, 4, [(sink_x[side], y_riser), (sink_x[side], y_sink_line)], 0.6)
+for side, cap in sink_caps.items():
+    plate = cap.pin("top")
+    x = min(max(sink_x[side], plate.left + 1.5), plate.right - 1.5)
+    y_riser = top_plate_riser(cap, x)
+    wire(top, 4, [(x, y_riser), (x, y_sink_line)], 0.6)
+    if abs(x - sink_x[side]) > 0.01:
+        wire(top, 3, [(sink_x[side], y_sink_line), (x, y_sink_line)], LINE)
+        stack(top, x - 0.3, y_sink_line - 0.25, x + 0.3, y_sink_line + 0.25, 3, 4)
 
 # quiet mid-rail cap below, its divider on the outer columns
 y_mid_caps = y_vss - 5.0
