@@ -93,6 +93,30 @@ equal |Req|. The emitter resistor (0 to 16.5 ohm) and the pair's width move all 
 together, so no size brings |Ceq| under 7 to 10 fF at every corner. Best figures: 0.228 typical,
 1.24 slow, 1.60 fast.
 
+## Oscillator cell layout
+
+Figures in this section come from Magic extractions of the drawn cell (`signoff extract`) at the
+commits named.
+
+**HBT terminals shorted.** The first extraction (commit 0a5f6c9) joined tank_p, tank_n, ef_p, ef_n
+and vddh. The collector and base exits on Metal1 reached the emitter's Metal1 inside the kit's
+npn13G2 cell, because a drawn wire's ends grow by half its width. The exits now stop 1.1 um from the
+emitter's centre.
+
+**Divider mid ends open.** R18 and R19 met the mid spine on Metal3 with no via to the Metal4 spine,
+so the mid node split in three. The via was added.
+
+**vddh under the fixed cap.** The vddh feed to the isolation ring ran under C19, whose bottom plate
+is tank_n, which gave 6.9 fF from tank_n to vddh against 0.4 fF from tank_p (commit 0a5f6c9 plus
+the two fixes above). The feed now runs beside C19, and the figures are 0.99 and 0.69 fF
+(commit 1cbcfa1).
+
+**Isolbox D1 not extracted (open).** Magic has no isolbox device, and signoff asks for the
+project's own extracted netlist in its place. The kit's KLayout LVS deck extracts the isolbox but
+connects its nBuLay terminal to no wire, so D1's vddh pin floats there as well. With D1 left out of
+a copy of the schematic netlist and the diode recognition layer (99/31) cleared in a copy of the
+GDS, Magic matches the rest of the cell (commit 1cbcfa1).
+
 ## Divider
 
 **Reset and modulus levels too close to the reference level.** Bleed resistors drew current through
