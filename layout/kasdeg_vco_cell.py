@@ -384,7 +384,6 @@ for k in reversed(range(len(BANK))):
     finger = wp / ngp
     y_vss, y_bot = y0 + finger / 2, y0 + finger + 0.55
     gx, gy = gate_xy(switch)
-    far_gate = None
     for side in SIDES:
         pulldown = side_mos((wp, L_SWITCH, ngp), side, XS0, y0)
         x_s = rail_via(pulldown, "s", y_vss)
@@ -406,9 +405,8 @@ for k in reversed(range(len(BANK))):
         wire(top, 3, [(x_low, y_low), (side * XM, y_low)], LINE)
         stack(top, side * XM - 0.3, y_low - 0.25, side * XM + 0.3, y_low + 0.25, 3, 4)
         mid_points.append(y_low)
-        if side > 0:
-            far_gate = gate_xy(pulldown)[0]
-    wire(top, 3, [(-XE, gy), (far_gate, gy)], LINE)
+    # carried to both edges so that the tank halves see the same gate line
+    wire(top, 3, [(-XE, gy), (XE, gy)], LINE)
     label(top, 3, -XE + 0.4, gy, f"band{k}", 0.2)
     y = yb - 1.0
 bank_bottom = y
@@ -580,7 +578,7 @@ for side in SIDES:
 wire(top, 3, [(-tail_extent, y_tail_line), (tail_extent, y_tail_line)], LINE)
 wire(top, 3, [(-tail_extent, y_tail_vss), (tail_extent, y_tail_vss)], LINE)
 y_trim = tail_gates[0][1]
-wire(top, 3, [(-XE, y_trim), (tail_extent, y_trim)], LINE)
+wire(top, 3, [(-XE, y_trim), (XE, y_trim)], LINE)
 label(top, 3, -XE + 0.4, y_trim, "trim", 0.2)
 y_tap = y0 + tail_body.bottom - 0.9
 tap(top, -tail_extent, y_tap - 0.35, tail_extent, y_tap + 0.35)
