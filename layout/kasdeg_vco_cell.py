@@ -314,10 +314,10 @@ def side_mos(size, side, inner, y):
     return mos(w, l, ng, side * (inner - body.left), y, side < 0)
 
 
-def rail_via(device, name, y, low=2, high=3):
+def rail_via(device, name, y, low=2, high=3, height=0.5):
     pin = device.pin(name)
     x = (pin.left + pin.right) / 2
-    stack(top, x - 0.3, y - 0.25, x + 0.3, y + 0.25, low, high)
+    stack(top, x - 0.3, y - height / 2, x + 0.3, y + height / 2, low, high)
     return x
 
 
@@ -345,7 +345,7 @@ XC = max([(C_FIXED + 1.2) / 2, ISOLBOX[0] / 2] + [b.width() / 2 for b in switch_
 XV = XC + 1.0
 XR6 = XC + 2.4
 XS0 = XR6 + R_BLEED[0] + 2.0
-XRING = XV + 0.95
+XRING = XV + 1.15
 hbt_pitch = 7.4
 hbt_count = 2 * HBT_UNITS
 side_width = max([b.width() + 2.0 + cap + 1.2 for b, (cap, _, _) in zip(pulldown_bodies, BANK)]
@@ -416,7 +416,7 @@ y_hbt = bank_bottom - 5.4
 y_vddh = y_hbt + 4.3
 y_emit = y_hbt - 7.3
 for side in SIDES:
-    wire(top, 3, [(side * XRING, y_vddh), (side * XH, y_vddh)], 0.7)
+    wire(top, 3, [(side * XRING, y_vddh), (side * XH, y_vddh)], 2.0)
     stack(top, side * XH - 0.35, y_vddh - 0.35, side * XH + 0.35, y_vddh + 0.35, 3, 4)
     emitters = []
     for i in range(hbt_count):
@@ -520,7 +520,7 @@ half_hole = iso_l / 2 - 1.05
 tap(top, -half_hole + 0.6, hole_top - 1.3, half_hole - 0.6, hole_top - 0.6)
 stack(top, -0.3, hole_top - 1.25, 0.3, hole_top - 0.65, 1, 4)
 for side in SIDES:
-    rail_via(core[side], "s", y_tail)
+    rail_via(core[side], "s", y_tail, height=0.8)
     x_d = rail_via(core[side], "d", y_drain, 2, 4)
     wire(top, 3, [(side * (XS0 + 0.6), y_drain), (x_d, y_drain)], LINE)
     bottom_plate_tab(c4s[side], -side, y_drain)
@@ -544,9 +544,9 @@ for side in SIDES:
     pad(top, xb, yb_low, 1, 4)
     wire(top, 4, [(xb, yb_low), (xb, y_tail)], 0.5)
     stack(top, xb - 0.3, y_tail - 0.25, xb + 0.3, y_tail + 0.25, 3, 4)
-wire(top, 3, [(-XR6 - 0.5, y_tail), (XR6 + 0.5, y_tail)], LINE)
+wire(top, 3, [(-XR6 - 0.5, y_tail), (XR6 + 0.5, y_tail)], 0.8)
 wire(top, 4, [(0, hole_top - 0.95), (0, y_tail)], 0.6)
-stack(top, -0.3, y_tail - 0.25, 0.3, y_tail + 0.25, 3, 4)
+stack(top, -0.6, y_tail - 0.4, 0.6, y_tail + 0.4, 3, 4)
 
 # inner substrate ties and vss spines
 core_bottom = min(iso_top - iso_w, c4_top - C_DEGEN - 1.2)
@@ -556,27 +556,27 @@ for side in SIDES:
     fill_cuts(top, CONT, side * XV - 0.4, core_bottom, side * XV + 0.4, row_top, 0.16, 0.2, 0.1)
     srect(METAL[1], side, XV - 0.37, core_bottom + 0.03, XV + 0.37, row_top - 0.03)
 
-# tail in pieces, each half beside the axis
+# tail in pieces, each half beside the axis; tail, supply and sink lines are wide for their current
 tail_size = (M_TAIL[0] / TAIL_PIECES, M_TAIL[1], M_TAIL[2] // TAIL_PIECES)
 tail_body = mos_size(*tail_size)
 y0 = core_bottom - 2.4 - tail_body.top
 finger = tail_size[0] / tail_size[2]
 y_tail_line, y_tail_vss = y0 + finger + 0.55, y0 + finger / 2
-wire(top, 4, [(0, y_tail), (0, y_tail_line)], 0.6)
-stack(top, -0.3, y_tail_line - 0.25, 0.3, y_tail_line + 0.25, 3, 4)
+wire(top, 4, [(0, y_tail), (0, y_tail_line)], 1.2)
+stack(top, -0.6, y_tail_line - 0.4, 0.6, y_tail_line + 0.4, 3, 4)
 tail_gates = []
 tail_extent = 0
 for side in SIDES:
     inner = 0.3
     for i in range(TAIL_PIECES // 2):
         piece = side_mos(tail_size, side, inner, y0)
-        rail_via(piece, "s", y_tail_vss)
-        rail_via(piece, "d", y_tail_line)
+        rail_via(piece, "s", y_tail_vss, height=0.9)
+        rail_via(piece, "d", y_tail_line, height=0.9)
         tail_gates.append(gate_xy(piece))
         inner += tail_body.width() + 0.6
     tail_extent = inner
-wire(top, 3, [(-tail_extent, y_tail_line), (tail_extent, y_tail_line)], LINE)
-wire(top, 3, [(-tail_extent, y_tail_vss), (tail_extent, y_tail_vss)], LINE)
+wire(top, 3, [(-tail_extent, y_tail_line), (tail_extent, y_tail_line)], 0.9)
+wire(top, 3, [(-tail_extent, y_tail_vss), (tail_extent, y_tail_vss)], 0.9)
 y_trim = tail_gates[0][1]
 wire(top, 3, [(-XE, y_trim), (XE, y_trim)], LINE)
 label(top, 3, -XE + 0.4, y_trim, "trim", 0.2)
@@ -590,7 +590,7 @@ y0 = y_tap - 1.3 - sink_body.top
 finger = M_SINK[0] / M_SINK[2]
 y_sink_line, y_sink_vss = y0 + finger + 0.55, y0 + finger / 2
 mirror = mos(*M_MIRROR, -(mirror_body.left + mirror_body.right) / 2, y0)
-rail_via(mirror, "s", y_sink_vss)
+rail_via(mirror, "s", y_sink_vss, height=0.8)
 rail = mirror.pin("d")
 rect(top, METAL[2], rail.left, y0 - 1.25, rail.right, rail.bottom + 0.1)
 gx, y_ibias = gate_xy(mirror)
@@ -598,13 +598,13 @@ rail_via(mirror, "d", y_ibias)
 sink_inner = XV + 1.2
 for side in SIDES:
     sink = side_mos(M_SINK, side, sink_inner, y0)
-    rail_via(sink, "s", y_sink_vss)
-    x_d = rail_via(sink, "d", y_sink_line)
-    wire(top, 3, [(x_d, y_sink_line), (sink_x[side], y_sink_line)], LINE)
+    rail_via(sink, "s", y_sink_vss, height=0.8)
+    x_d = rail_via(sink, "d", y_sink_line, height=0.8)
+    wire(top, 3, [(x_d, y_sink_line), (sink_x[side], y_sink_line)], 0.8)
     wire(top, 4, [(sink_x[side], sink_top), (sink_x[side], y_sink_line)], 0.6)
     stack(top, sink_x[side] - 0.3, y_sink_line - 0.25, sink_x[side] + 0.3, y_sink_line + 0.25, 3, 4)
 sink_extent = sink_inner + sink_body.width()
-wire(top, 3, [(-sink_extent, y_sink_vss), (sink_extent, y_sink_vss)], LINE)
+wire(top, 3, [(-sink_extent, y_sink_vss), (sink_extent, y_sink_vss)], 0.8)
 wire(top, 3, [(-sink_extent, y_ibias), (sink_extent, y_ibias)], LINE)
 label(top, 3, -sink_extent + 0.4, y_ibias, "ibias", 0.2)
 y_tap2 = y0 + sink_body.bottom - 0.9
@@ -698,7 +698,7 @@ wire(top, 3, [(x_bias + 3.0, ya4), (xa4, ya4)], LINE)
 
 # second vddh feed across the bottom
 y_vddh_low = y_row2 - 1.0
-wire(top, 3, [(-XH, y_vddh_low), (XH, y_vddh_low)], LINE)
+wire(top, 3, [(-XH, y_vddh_low), (XH, y_vddh_low)], 1.5)
 for side in SIDES:
     stack(top, side * XH - 0.3, y_vddh_low - 0.25, side * XH + 0.3, y_vddh_low + 0.25, 3, 4)
 for side, cap in sink_caps.items():
@@ -740,14 +740,14 @@ for side in SIDES:
     # spines
     wire(top, 4, [(side * XM, max(mid_points + [y_low])), (side * XM, y_mid)], 0.6)
     stack(top, side * XM - 0.3, y_mid - 0.25, side * XM + 0.3, y_mid + 0.25, 3, 4)
-    wire(top, 4, [(side * XV, row_top), (side * XV, y_vss2)], 0.7)
-    wire(top, 4, [(side * XO, row_top), (side * XO, y_vss2)], 0.8)
-    wire(top, 4, [(side * XH, y_vddh), (side * XH, y_vddh_low)], 0.8)
+    wire(top, 4, [(side * XV, row_top), (side * XV, y_vss2)], 1.0)
+    wire(top, 4, [(side * XO, row_top), (side * XO, y_vss2)], 1.2)
+    wire(top, 4, [(side * XH, y_vddh), (side * XH, y_vddh_low)], 1.5)
     for x in (XV, XO):
         for yl in (y_vss, y_vss2, y_tail_vss, y_sink_vss):
             if x == XO and yl in (y_tail_vss, y_sink_vss):
                 continue
-            stack(top, side * x - 0.3, yl - 0.3, side * x + 0.3, yl + 0.3, 3, 4)
+            stack(top, side * x - 0.5, yl - 0.4, side * x + 0.5, yl + 0.4, 3, 4)
 label(top, 3, -XH, y_vddh, "vddh", 0.3)
 
 # tail and sink taps reach the spines through metal1
