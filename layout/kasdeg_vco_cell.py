@@ -674,51 +674,61 @@ def bottom_plate_drop(cap, y_line):
             stack(top, x - 0.4, y_line - 0.4, x + 0.4, y_line + 0.4, 3, 5)
 
 
-y_caps = y_row2 - 6.0
-c20 = capacitor(C_TRIM, -1.6 - C_TRIM, y_caps - C_TRIM)
-c3 = capacitor(C_BIAS, 1.6, y_caps - C_BIAS)
-sink_caps = {}
-for side, beside in ((P, C_TRIM), (N, C_BIAS)):
-    inner = max(abs(sink_x[side]) - C_SINK / 2, 1.6 + beside + 2.4)
-    sink_caps[side] = capacitor(C_SINK, side * inner if side > 0 else -inner - C_SINK, y_caps - C_SINK)
-c1, c2 = sink_caps[P], sink_caps[N]
-y_vss = y_caps - max(C_TRIM, C_BIAS, C_SINK) - 2.0
-for cap in (c20, c3, c1, c2):
-    bottom_plate_drop(cap, y_vss)
-wire(top, 3, [(-XO, y_vss), (XO, y_vss)], 0.8)
-label(top, 3, -XO + 0.5, y_vss, "vss", 0.3)
-
-y_riser = top_plate_riser(c20, xt)
-wire(top, 4, [(xt, y_riser), (xt, y_trim)], 0.6)
-stack(top, xt - 0.3, y_trim - 0.25, xt + 0.3, y_trim + 0.25, 3, 4)
-y_riser = top_plate_riser(c3, x_bias + 3.0)
-wire(top, 4, [(x_bias + 3.0, y_riser), (x_bias + 3.0, ya4)], 0.6)
-stack(top, x_bias + 3.0 - 0.3, ya4 - 0.25, x_bias + 3.0 + 0.3, ya4 + 0.25, 3, 4)
-wire(top, 3, [(x_bias + 3.0, ya4), (xa4, ya4)], LINE)
-
 # second vddh feed across the bottom
 y_vddh_low = y_row2 - 1.0
 wire(top, 3, [(-XH, y_vddh_low), (XH, y_vddh_low)], 1.5)
 for side in SIDES:
     stack(top, side * XH - 0.3, y_vddh_low - 0.25, side * XH + 0.3, y_vddh_low + 0.25, 3, 4)
-for side, cap in sink_caps.items():
+
+# decoupling caps in one row, top plates lifted to metal3 above them, bottom plates to vss below
+y_caps = y_row2 - 7.0
+row = [C_TRIM, C_SINK, C_MID, C_SINK, C_BIAS]
+x = -(sum(side + 1.2 for side in row) + 1.2 * (len(row) - 1)) / 2
+row_caps = []
+for side_len in row:
+    row_caps.append(capacitor(side_len, x + 0.6, y_caps - side_len))
+    x += side_len + 2.4
+c20, c1, c18, c2, c3 = row_caps
+sink_caps = {P: c1, N: c2}
+y_vss = y_caps - max(row) - 2.0
+for cap in row_caps:
+    bottom_plate_drop(cap, y_vss)
+wire(top, 3, [(-XO, y_vss), (XO, y_vss)], 0.8)
+label(top, 3, -XO + 0.5, y_vss, "vss", 0.3)
+
+
+def riser_x(cap, x):
     plate = cap.pin("top")
-    x = min(max(sink_x[side], plate.left + 1.5), plate.right - 1.5)
+    return min(max(x, plate.left + 1.5), plate.right - 1.5)
+
+
+# the outer caps rise at their inner edges, clear of the divider columns
+x20 = riser_x(c20, 0.0)
+if abs(x20 - sink_x[P]) < 1.6:
+    x20 = riser_x(c20, sink_x[P] - 1.6)
+y_riser = top_plate_riser(c20, x20)
+wire(top, 4, [(x20, y_riser), (x20, y_trim)], 0.6)
+stack(top, x20 - 0.3, y_trim - 0.25, x20 + 0.3, y_trim + 0.25, 3, 4)
+wire(top, 4, [(xt, yt), (xt, y_trim)], 0.6)
+stack(top, xt - 0.3, y_trim - 0.25, xt + 0.3, y_trim + 0.25, 3, 4)
+x3 = riser_x(c3, 0.0)
+y_riser = top_plate_riser(c3, x3)
+wire(top, 4, [(x3, y_riser), (x3, ya4)], 0.6)
+stack(top, x3 - 0.3, ya4 - 0.25, x3 + 0.3, ya4 + 0.25, 3, 4)
+wire(top, 3, [(x3, ya4), (xa4, ya4)], LINE)
+for side, cap in sink_caps.items():
+    x = riser_x(cap, sink_x[side])
     y_riser = top_plate_riser(cap, x)
     wire(top, 4, [(x, y_riser), (x, y_sink_line)], 0.6)
-    if abs(x - sink_x[side]) > 0.01:
-        wire(top, 3, [(sink_x[side], y_sink_line), (x, y_sink_line)], LINE)
-        stack(top, x - 0.3, y_sink_line - 0.25, x + 0.3, y_sink_line + 0.25, 3, 4)
+    wire(top, 3, [(sink_x[side], y_sink_line), (x, y_sink_line)], 0.8)
+    stack(top, x - 0.3, y_sink_line - 0.25, x + 0.3, y_sink_line + 0.25, 3, 4)
 
-# quiet mid-rail cap below, its divider on the outer columns
-y_mid_caps = y_vss - 5.0
-c18 = capacitor(C_MID, -C_MID / 2, y_mid_caps - C_MID)
-y_mid = top_plate_riser(c18, 0.0, 0.6)
-y_vss2 = y_mid_caps - C_MID - 2.0
-bottom_plate_drop(c18, y_vss2)
+# quiet mid rail, its divider on the outer columns
+x18 = riser_x(c18, 0.0)
+y_riser = top_plate_riser(c18, x18)
+y_mid = y_row2 - 2.475
+wire(top, 3, [(x18, y_riser), (x18, y_mid)], LINE)
 wire(top, 3, [(-XM, y_mid), (XM, y_mid)], LINE)
-wire(top, 3, [(-XO, y_vss2), (XO, y_vss2)], 0.8)
-mid_low = min(mid_points)
 for side in SIDES:
     wm, lm = R_MID
     rx = resistor_x[len(BANK)]
@@ -727,7 +737,6 @@ for side in SIDES:
     pad(top, x_low, y_low, 1, 3)
     wire(top, 3, [(x_low, y_low), (side * XM, y_low)], LINE)
     stack(top, side * XM - 0.3, y_low - 0.25, side * XM + 0.3, y_low + 0.25, 3, 4)
-    mid_low = min(mid_low, y_low)
     x_high, y_high = centre(res.pin("b"))
     pad(top, x_high, y_high, 1, 3)
     if side < 0:
@@ -738,13 +747,14 @@ for side in SIDES:
         stack(top, XO - 0.3, y_high - 0.25, XO + 0.3, y_high + 0.25, 3, 4)
 
     # spines
-    wire(top, 4, [(side * XM, max(mid_points + [y_low])), (side * XM, y_mid)], 0.6)
+    spine = mid_points + [y_low, y_mid]
+    wire(top, 4, [(side * XM, max(spine)), (side * XM, min(spine))], 0.6)
     stack(top, side * XM - 0.3, y_mid - 0.25, side * XM + 0.3, y_mid + 0.25, 3, 4)
-    wire(top, 4, [(side * XV, row_top), (side * XV, y_vss2)], 1.0)
-    wire(top, 4, [(side * XO, row_top), (side * XO, y_vss2)], 1.2)
+    wire(top, 4, [(side * XV, row_top), (side * XV, y_vss)], 1.0)
+    wire(top, 4, [(side * XO, row_top), (side * XO, y_vss)], 1.2)
     wire(top, 4, [(side * XH, y_vddh), (side * XH, y_vddh_low)], 1.5)
     for x in (XV, XO):
-        for yl in (y_vss, y_vss2, y_tail_vss, y_sink_vss):
+        for yl in (y_vss, y_tail_vss, y_sink_vss):
             if x == XO and yl in (y_tail_vss, y_sink_vss):
                 continue
             stack(top, side * x - 0.5, yl - 0.4, side * x + 0.5, yl + 0.4, 3, 4)
