@@ -115,7 +115,13 @@ the two fixes above). The feed now runs beside C19, and the figures are 0.99 and
 project's own extracted netlist in its place. The kit's KLayout LVS deck extracts the isolbox but
 connects its nBuLay terminal to no wire, so D1's vddh pin floats there as well. With D1 left out of
 a copy of the schematic netlist and the diode recognition layer (99/31) cleared in a copy of the
-GDS, Magic matches the rest of the cell (commit 1cbcfa1).
+GDS, Magic matches the rest of the cell (commits 1cbcfa1 and 316b029).
+
+**Resized copy shorted trim to sink_p.** With C19 at 18 um, C20 at 24 um and the largest bank bit
+at 18 um in a resized copy of the script, C20's riser to the trim line landed on the Metal4 spine
+that carries sink_p from R1, because the smaller C19 moved R1 inward. The riser now keeps 1.6 um
+from that spine, and three resized copies (tail, caps and divider; degeneration and bleed; bank and
+fixed cap) pass DRC and match in Magic with D1 left out (commit 316b029).
 
 ## Divider
 
