@@ -41,13 +41,12 @@ sys.path[:0] = [KLAYOUT_PY, os.path.join(KLAYOUT_PY, "pycell4klayout-api/source/
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # layers
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 # via size, space, enclosure below, enclosure above
 VIA_RULE = {1: (0.19, 0.29, 0.06, 0.06), 2: (0.19, 0.29, 0.06, 0.06), 3: (0.19, 0.29, 0.06, 0.06),
             4: (0.19, 0.29, 0.06, 0.06), 5: (0.42, 0.42, 0.1, 0.42), 6: (0.9, 1.06, 0.5, 0.5)}
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
 TM1, TM2 = 6, 7
 
 layout = db.Layout()
@@ -254,10 +253,9 @@ def npn(x, y):
     return Placed(npn_cell, trans, pins)
 
 
-def tap(cell, x1, y1, x2, y2, kind="p"):
+def tap(cell, x1, y1, x2, y2):
     rect(cell, ACTIV, x1, y1, x2, y2)
-    if kind == "p":
-        rect(cell, PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rect(cell, PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
     fill_cuts(cell, CONT, x1, y1, x2, y2, 0.16, 0.2, 0.08)
     rect(cell, METAL[1], x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
 
@@ -282,21 +280,6 @@ def top_plate_up(cap, reach=None):
         rect(top, METAL[TM2], reach, plate.bottom, plate.right if reach < plate.left else plate.left,
              plate.top)
     fill_cuts(top, VIA[6], plate.left, plate.bottom, plate.right, plate.top, 0.9, 1.06, 0.6)
-
-
-def top_plate_out(cap, side, y, depth=3.0):
-    # topmetal1 out past the bottom plate, down through a metal5 island to metal3
-    plate, bottom = cap.pin("top"), cap.pin("bottom")
-    if side < 0:
-        edge = bottom.left - 1.0
-        rect(top, METAL[TM1], edge - depth, y - 1.0, plate.left + 0.5, y + 1.0)
-        xc = edge - depth + 1.0
-    else:
-        edge = bottom.right + 1.0
-        rect(top, METAL[TM1], plate.right - 0.5, y - 1.0, edge + depth, y + 1.0)
-        xc = edge + depth - 1.0
-    stack(top, xc - 1.0, y - 1.0, xc + 1.0, y + 1.0, 3, TM1)
-    return xc
 
 
 def sided(side, x1, x2):
@@ -328,6 +311,39 @@ def gate_xy(device):
 
 def centre(pin):
     return (pin.left + pin.right) / 2, (pin.bottom + pin.top) / 2
+
+
+def to_spine(x_from, y, spine_x, side, low=3):
+    wire(top, 3, [(side * x_from, y), (side * spine_x, y)], LINE)
+    stack(top, side * spine_x - 0.3, y - 0.25, side * spine_x + 0.3, y + 0.25, low, 4)
+
+
+def flat_resistor(size, x, y, leftward=False):
+    return resistor(*size, x, y, 90 if leftward else 270)
+
+
+def top_plate_riser(cap, x, gap=1.2):
+    plate, bottom = cap.pin("top"), cap.pin("bottom")
+    y = bottom.top + gap + 1.0
+    rect(top, METAL[TM1], x - 1.0, plate.top - 0.5, x + 1.0, y + 1.0)
+    stack(top, x - 1.0, y - 1.0, x + 1.0, y + 1.0, 3, TM1)
+    return y
+
+
+def bottom_plate_drop(cap, y_line):
+    # the cuts keep clear of the metal4 spines that cross the vss line
+    bottom = cap.pin("bottom")
+    rect(top, METAL[5], bottom.left, y_line - 0.4, bottom.right, bottom.bottom + 0.1)
+    xc = (bottom.left + bottom.right) / 2
+    spines = [side * x for side in SIDES for x in (XV, XM, XH, XO)]
+    for x in (xc - bottom.width() / 4, xc, xc + bottom.width() / 4):
+        if all(abs(x - spine) > 1.2 for spine in spines):
+            stack(top, x - 0.4, y_line - 0.4, x + 0.4, y_line + 0.4, 3, 5)
+
+
+def riser_x(cap, x):
+    plate = cap.pin("top")
+    return min(max(x, plate.left + 1.5), plate.right - 1.5)
 
 
 SIDES = (-1, 1)
@@ -362,13 +378,7 @@ XE = XO + 1.4
 
 LINE = 0.5
 resistor_x = {k: XR0 + k * R_PITCH for k in range(len(BANK) + 1)}
-vss_points = []
 mid_points = []
-
-
-def to_spine(x_from, y, spine_x, side, low=3):
-    wire(top, 3, [(side * x_from, y), (side * spine_x, y)], LINE)
-    stack(top, side * spine_x - 0.3, y - 0.25, side * spine_x + 0.3, y + 0.25, low, 4)
 
 
 # bank bits, widest at the top
@@ -421,7 +431,7 @@ for side in SIDES:
     emitters = []
     for i in range(hbt_count):
         x = side * (XS0 + 0.3 + 3.35 + i * hbt_pitch)
-        q = npn(x, y_hbt)
+        npn(x, y_hbt)
         wire(top, 1, [(x, y_hbt + 1.5), (x, y_vddh)], 0.8)
         pad(top, x, y_vddh, 1, 3, 0.35)
         wire(top, 1, [(x, y_hbt - 1.5), (x, y_hbt - 4.4)], 0.8)
@@ -467,7 +477,6 @@ for side in SIDES:
     if side < 0:
         c4s = {}
     c4s[side] = c4
-hbt_bottom = c4_top - C_DEGEN - 1.2
 
 # tank plates on topmetal2, ports where the coil lands
 tank_top = row_top + 3.0
@@ -611,12 +620,6 @@ y_tap2 = y0 + sink_body.bottom - 0.9
 tap(top, -sink_extent, y_tap2 - 0.35, sink_extent, y_tap2 + 0.35)
 
 # bias divider for the tap, and the trim filter resistor, drawn across
-def flat_resistor(size, x, y, leftward=False):
-    w, l = size
-    res = resistor(w, l, x, y, 90 if leftward else 270)
-    return res
-
-
 y_row1 = y_tap2 - 2.0
 r5 = flat_resistor(R_CT, 2.0, y_row1)
 r3 = flat_resistor(R_TOP, 1.6 + R_CT[1] + 2.6, y_row1)
@@ -652,35 +655,13 @@ wire(top, 3, [(xi, yi), (xi, y_ibias)], LINE)
 xt, yt = centre(r20.pin("b"))
 pad(top, xt, yt, 1, 4, 0.3)
 
-# decoupling caps, top plates lifted to metal3 above them, bottom plates to a vss line below
-
-
-def top_plate_riser(cap, x, gap=1.2):
-    plate, bottom = cap.pin("top"), cap.pin("bottom")
-    y = bottom.top + gap + 1.0
-    rect(top, METAL[TM1], x - 1.0, plate.top - 0.5, x + 1.0, y + 1.0)
-    stack(top, x - 1.0, y - 1.0, x + 1.0, y + 1.0, 3, TM1)
-    return y
-
-
-def bottom_plate_drop(cap, y_line):
-    # the cuts keep clear of the metal4 spines that cross the vss line
-    bottom = cap.pin("bottom")
-    rect(top, METAL[5], bottom.left, y_line - 0.4, bottom.right, bottom.bottom + 0.1)
-    xc = (bottom.left + bottom.right) / 2
-    spines = [side * x for side in SIDES for x in (XV, XM, XH, XO)]
-    for x in (xc - bottom.width() / 4, xc, xc + bottom.width() / 4):
-        if all(abs(x - spine) > 1.2 for spine in spines):
-            stack(top, x - 0.4, y_line - 0.4, x + 0.4, y_line + 0.4, 3, 5)
-
-
 # second vddh feed across the bottom
 y_vddh_low = y_row2 - 1.0
 wire(top, 3, [(-XH, y_vddh_low), (XH, y_vddh_low)], 1.5)
 for side in SIDES:
     stack(top, side * XH - 0.3, y_vddh_low - 0.25, side * XH + 0.3, y_vddh_low + 0.25, 3, 4)
 
-# decoupling caps in one row, top plates lifted to metal3 above them, bottom plates to vss below
+# decoupling caps in one row, top plates lifted to metal3 above them, bottom plates down to vss
 y_caps = y_row2 - 7.0
 row = [C_TRIM, C_SINK, C_MID, C_SINK, C_BIAS]
 x = -(sum(side + 1.2 for side in row) + 1.2 * (len(row) - 1)) / 2
@@ -695,11 +676,6 @@ for cap in row_caps:
     bottom_plate_drop(cap, y_vss)
 wire(top, 3, [(-XO, y_vss), (XO, y_vss)], 0.8)
 label(top, 3, -XO + 0.5, y_vss, "vss", 0.3)
-
-
-def riser_x(cap, x):
-    plate = cap.pin("top")
-    return min(max(x, plate.left + 1.5), plate.right - 1.5)
 
 
 # the outer caps rise at their inner edges, clear of the divider columns
@@ -761,7 +737,7 @@ for side in SIDES:
 label(top, 3, -XH, y_vddh, "vddh", 0.3)
 
 # tail and sink taps reach the spines through metal1
-for y_t, extent in ((y_tap, tail_extent), (y_tap2, sink_extent)):
+for y_t in (y_tap, y_tap2):
     for side in SIDES:
         stack(top, side * XV - 0.3, y_t - 0.3, side * XV + 0.3, y_t + 0.3, 1, 4)
 out = sys.argv[1] if len(sys.argv) > 1 else "kasdeg_vco_cell.gds"
