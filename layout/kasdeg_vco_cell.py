@@ -565,7 +565,8 @@ for side in SIDES:
     fill_cuts(top, CONT, side * XV - 0.4, core_bottom, side * XV + 0.4, row_top, 0.16, 0.2, 0.1)
     srect(METAL[1], side, XV - 0.37, core_bottom + 0.03, XV + 0.37, row_top - 0.03)
 
-# tail in pieces, each half beside the axis; tail, supply and sink lines are wide for their current
+# tail in pieces, each half beside the axis
+# the tail, supply and sink lines below are wide for the current they carry
 tail_size = (M_TAIL[0] / TAIL_PIECES, M_TAIL[1], M_TAIL[2] // TAIL_PIECES)
 tail_body = mos_size(*tail_size)
 y0 = core_bottom - 2.4 - tail_body.top
