@@ -67,7 +67,7 @@ cxload_n xf_n 0 30f
 .control
 op
 print all > operating_point.txt
-let gm_hbt = @q.xcell.xq1.qnpn13g2[gm]
+let gm_hbt = @q.xcell.xq1a.qnpn13g2[gm] + @q.xcell.xq1b.qnpn13g2[gm]
 let gm_nmos = @n.xcell.xm1.nsg13_lv_nmos[gm]
 let gm_ratio = gm_hbt / gm_nmos
 print gm_hbt gm_nmos gm_ratio
