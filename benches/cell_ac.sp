@@ -29,9 +29,9 @@ xcoil tank_p tank_n tank_ct kasdeg_coil
 xpassive tank_p tank_n passive_ct passive_p passive_n 0 0 vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
 xvaractor tank_p tank_n low_ctrl vdd 0 kasdeg_varactor
 vlow low_ctrl 0 0.25
-cwire_p tank_p 0 15f
-cwire_n tank_n 0 15f
-cwire_pn tank_p tank_n 5f
+cwire_p tank_p 0 40f
+cwire_n tank_n 0 40f
+cwire_pn tank_p tank_n 2f
 vtank_ct tank_ct 0 2.0
 vtank_p tank_p tank_ref dc 0 ac 0.5
 vtank_n tank_n tank_ref dc 0 ac -0.5

@@ -12,6 +12,7 @@
 .param tstep = 5.6p
 .param dvdd = 0
 .param dvddh = 0
+.param wiring = 1
 .tran {tstep} {tstop} 0 {tstep}
 
 * supplies, each with an offset for pushing
@@ -39,7 +40,7 @@ rband1 b1_source band1 1k
 rband2 b2_source band2 1k
 rband3 b3_source band3 1k
 
-xvco vctrl band0 band1 band2 band3 ibias out_p out_n vddh vdd 0 kasdeg_vco
+xvco vctrl band0 band1 band2 band3 ibias out_p out_n vddh vdd 0 kasdeg_vco wiring={wiring}
 
 * estimated load of the divider's first cell and the output buffer
 cload_p out_p 0 30f
