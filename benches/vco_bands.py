@@ -54,7 +54,8 @@ def device_limits(run, start, log):
 
 def oscillate(run, code, vctrl, limits=False, supplies=None, name=None):
     bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
-    log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **(supplies or {})},
+    wiring = {"wiring": 0 if run.extracted else 1}
+    log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **wiring, **(supplies or {})},
                        name=name or f"band{code}_{vctrl:g}")
     time, (out_p, out_n) = read_wrdata(run.folder / "waves.txt", 2)
     differential = out_p - out_n

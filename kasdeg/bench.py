@@ -53,6 +53,7 @@ class Run:
         self._link("benches", ROOT / "benches")
         self._write_spiceinit()
         self.cpu_seconds = {}
+        self.extracted = False
 
     def _link(self, name, target):
         link = self.folder / name
@@ -106,13 +107,15 @@ def figures(log):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m kasdeg.bench BENCH", file=sys.stderr)
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--extracted"):
+        print("usage: python3 -m kasdeg.bench BENCH [--extracted]", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/bench" / bench)
     try:
         run = Run(folder)
+        # the drawn cell's extraction carries its own tank wiring
+        run.extracted = len(argv) == 3
         script = ROOT / "benches" / f"{bench}.py"
         if script.exists():
             spec = importlib.util.spec_from_file_location(f"bench_{bench}", script)

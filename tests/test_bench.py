@@ -80,3 +80,19 @@ def test_a_recovered_warning_behind_debug_output_is_not_an_error():
 def test_a_failed_operating_point_is_still_an_error():
     line = "Error: The operating point could not be simulated successfully."
     assert bench.ERROR.search(line) and not bench.RECOVERED.search(line)
+
+
+def test_the_extracted_flag_reaches_the_bench(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "benches" / "flagged.py"
+    script.parent.mkdir()
+    script.write_text("def main(run):\n    return {'extracted': 1.0 if run.extracted else 0.0}\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert bench.main(["bench", "flagged", "--extracted"]) == 0
+    assert bench.main(["bench", "flagged"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["extracted = 1", "extracted = 0"]
+    assert bench.main(["bench", "flagged", "--schematic"]) == 2
