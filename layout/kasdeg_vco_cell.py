@@ -6,16 +6,15 @@ import klayout.db as db
 # device sizes in um, as in the schematic
 HBT_UNITS = 2                      # npn13G2 cells for each of Q1 to Q4
 C_DEGEN = 23.09                    # C4, C5
-C_FIXED = 22.0                     # C19
+C_FIXED = 19.45                    # C19
 C_SINK = 18.0                      # C1, C2
 C_BIAS = 30.0                      # C3
 C_MID = 25.0                       # C18
-C_TRIM = 30.0                      # C20
 R_DEGEN = (20.0, 1.27)             # R8, R9 (w, l)
 R_BLEED = (1.0, 7.47)              # R6, R7
 R_FOLLOW = (2.0, 2.82)             # R1, R2
-R_TOP = (1.0, 8.0)                 # R3
-R_BOTTOM = (1.0, 39.15)            # R4
+R_TOP = (1.0, 5.45)                # R3
+R_BOTTOM = (1.0, 41.69)            # R4
 R_CT = (1.0, 11.34)                # R5
 R_MID = (0.5, 97.04)               # R18, R19
 R_PLATE = (0.5, 77.57)             # R10 to R17
@@ -25,13 +24,13 @@ M_MIRROR = (10.0, 0.5, 2)          # M3
 M_TAIL = (400.0, 0.5, 80)          # M4
 TAIL_PIECES = 4
 M_SINK = (150.0, 0.5, 30)          # M5, M6
-ISOLBOX = (20.0, 15.0)             # D1 (l, w)
+ISOLBOX = (20.0, 15.0)             # isolated p-well under M1, M2 (l, w)
 # bank bits: cap side, switch (w, ng), pull-down (w, ng), all l = 0.13
 BANK = [
-    (5.65, (11.0, 2), (1.0, 1)),
-    (7.99, (22.0, 4), (2.0, 2)),
-    (11.31, (44.0, 8), (4.0, 4)),
-    (16.0, (86.0, 16), (8.0, 8)),
+    (5.03, (8.8, 2), (1.0, 1)),
+    (7.12, (17.6, 4), (2.0, 2)),
+    (10.07, (35.2, 8), (4.0, 4)),
+    (14.25, (70.4, 16), (8.0, 8)),
 ]
 L_SWITCH = 0.13
 
@@ -318,6 +317,33 @@ def to_spine(x_from, y, spine_x, side, low=3):
     stack(top, side * spine_x - 0.3, y - 0.25, side * spine_x + 0.3, y + 0.25, low, 4)
 
 
+def to_mid(x, y, side):
+    # on metal2, under the metal3 lines that cross the resistor columns wherever the rows happen to fall
+    pad(top, x, y, 1, 2)
+    wire(top, 2, [(x, y), (side * XM, y)], LINE)
+    mid_ends.append((side, y))
+
+
+def land_mid(side):
+    # each end climbs to the spine where no metal3 line crosses it, along the spine on metal2 if need be
+    taken = db.Region(top.begin_shapes_rec(layer(METAL[3])))
+    landed = []
+    for end_side, y in mid_ends:
+        if end_side != side:
+            continue
+        for step in range(60):
+            y_land = y + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1)
+            probe = db.Region(box(side * XM - 0.51, y_land - 0.46, side * XM + 0.51, y_land + 0.46))
+            if (probe & taken).is_empty():
+                break
+        else:
+            raise RuntimeError(f"no clear landing on the mid spine near y = {y:.2f}")
+        wire(top, 2, [(side * XM, y), (side * XM, y_land)], LINE)
+        stack(top, side * XM - 0.3, y_land - 0.25, side * XM + 0.3, y_land + 0.25, 2, 4)
+        landed.append(y_land)
+    return landed
+
+
 def flat_resistor(size, x, y, leftward=False):
     return resistor(*size, x, y, 90 if leftward else 270)
 
@@ -378,7 +404,7 @@ XE = XO + 1.4
 
 LINE = 0.5
 resistor_x = {k: XR0 + k * R_PITCH for k in range(len(BANK) + 1)}
-mid_points = []
+mid_ends = []
 
 
 # bank bits, widest at the top
@@ -411,10 +437,7 @@ for k in reversed(range(len(BANK))):
         sx = switch.pin("s" if side < 0 else "d")
         wire(top, 3, [((sx.left + sx.right) / 2, y_bot), (x_top, y_bot)], LINE)
         x_low, y_low = centre(res.pin("a"))
-        pad(top, x_low, y_low, 1, 3)
-        wire(top, 3, [(x_low, y_low), (side * XM, y_low)], LINE)
-        stack(top, side * XM - 0.3, y_low - 0.25, side * XM + 0.3, y_low + 0.25, 3, 4)
-        mid_points.append(y_low)
+        to_mid(x_low, y_low, side)
     # carried to both edges so that the tank halves see the same gate line
     wire(top, 3, [(-XE, gy), (XE, gy)], LINE)
     label(top, 3, -XE + 0.4, gy, f"band{k}", 0.2)
@@ -498,7 +521,9 @@ stack(top, XS0 - 1.5, y_bridge - 1.0, XS0 + 0.5, y_bridge + 1.0, 5, TM2)
 iso_l, iso_w = ISOLBOX
 iso_top = c19_top - C_FIXED - 1.2 - 1.0
 iso_x, iso_y = -iso_l / 2 + 1.05, iso_top - iso_w + 1.05
-place(pcell("isolbox", l=iso_l, w=iso_w), iso_x, iso_y)
+# drawn without the diode mark (99/31), which Magic reads as a diode it cannot match; the PCell's
+# choice 'nil' still draws the mark, so a false value is passed
+place(pcell("isolbox", l=iso_l, w=iso_w, diode_layer=False), iso_x, iso_y)
 outer = (-iso_l / 2, iso_top - iso_w, iso_l / 2, iso_top)
 for x1, y1, x2, y2 in [(outer[0] + 0.24, outer[1] + 0.24, outer[2] - 0.24, outer[1] + 0.81),
                        (outer[0] + 0.24, outer[3] - 0.81, outer[2] - 0.24, outer[3] - 0.24),
@@ -655,6 +680,8 @@ pad(top, xi, yi, 1, 3, 0.25)
 wire(top, 3, [(xi, yi), (xi, y_ibias)], LINE)
 xt, yt = centre(r20.pin("b"))
 pad(top, xt, yt, 1, 4, 0.3)
+wire(top, 4, [(xt, yt), (xt, y_trim)], 0.6)
+stack(top, xt - 0.3, y_trim - 0.25, xt + 0.3, y_trim + 0.25, 3, 4)
 
 # second vddh feed across the bottom
 y_vddh_low = y_row2 - 1.0
@@ -664,13 +691,13 @@ for side in SIDES:
 
 # decoupling caps in one row, top plates lifted to metal3 above them, bottom plates down to vss
 y_caps = y_row2 - 7.0
-row = [C_TRIM, C_SINK, C_MID, C_SINK, C_BIAS]
+row = [C_SINK, C_MID, C_SINK, C_BIAS]
 x = -(sum(side + 1.2 for side in row) + 1.2 * (len(row) - 1)) / 2
 row_caps = []
 for side_len in row:
     row_caps.append(capacitor(side_len, x + 0.6, y_caps - side_len))
     x += side_len + 2.4
-c20, c1, c18, c2, c3 = row_caps
+c1, c18, c2, c3 = row_caps
 sink_caps = {P: c1, N: c2}
 y_vss = y_caps - max(row) - 2.0
 for cap in row_caps:
@@ -678,16 +705,7 @@ for cap in row_caps:
 wire(top, 3, [(-XO, y_vss), (XO, y_vss)], 0.8)
 label(top, 3, -XO + 0.5, y_vss, "vss", 0.3)
 
-
 # the outer caps rise at their inner edges, clear of the divider columns
-x20 = riser_x(c20, 0.0)
-if abs(x20 - sink_x[P]) < 1.6:
-    x20 = riser_x(c20, sink_x[P] - 1.6)
-y_riser = top_plate_riser(c20, x20)
-wire(top, 4, [(x20, y_riser), (x20, y_trim)], 0.6)
-stack(top, x20 - 0.3, y_trim - 0.25, x20 + 0.3, y_trim + 0.25, 3, 4)
-wire(top, 4, [(xt, yt), (xt, y_trim)], 0.6)
-stack(top, xt - 0.3, y_trim - 0.25, xt + 0.3, y_trim + 0.25, 3, 4)
 x3 = riser_x(c3, 0.0)
 y_riser = top_plate_riser(c3, x3)
 wire(top, 4, [(x3, y_riser), (x3, ya4)], 0.6)
@@ -711,9 +729,7 @@ for side in SIDES:
     rx = resistor_x[len(BANK)]
     res = resistor(wm, lm, side * rx if side > 0 else -rx - wm, row_top - 1.0 - lm - 0.28)
     x_low, y_low = centre(res.pin("a"))
-    pad(top, x_low, y_low, 1, 3)
-    wire(top, 3, [(x_low, y_low), (side * XM, y_low)], LINE)
-    stack(top, side * XM - 0.3, y_low - 0.25, side * XM + 0.3, y_low + 0.25, 3, 4)
+    to_mid(x_low, y_low, side)
     x_high, y_high = centre(res.pin("b"))
     pad(top, x_high, y_high, 1, 3)
     if side < 0:
@@ -724,7 +740,7 @@ for side in SIDES:
         stack(top, XO - 0.3, y_high - 0.25, XO + 0.3, y_high + 0.25, 3, 4)
 
     # spines
-    spine = mid_points + [y_low, y_mid]
+    spine = land_mid(side) + [y_mid]
     wire(top, 4, [(side * XM, max(spine)), (side * XM, min(spine))], 0.6)
     stack(top, side * XM - 0.3, y_mid - 0.25, side * XM + 0.3, y_mid + 0.25, 3, 4)
     wire(top, 4, [(side * XV, row_top), (side * XV, y_vss)], 1.0)
