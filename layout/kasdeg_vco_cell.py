@@ -521,8 +521,8 @@ stack(top, XS0 - 1.5, y_bridge - 1.0, XS0 + 0.5, y_bridge + 1.0, 5, TM2)
 iso_l, iso_w = ISOLBOX
 iso_top = c19_top - C_FIXED - 1.2 - 1.0
 iso_x, iso_y = -iso_l / 2 + 1.05, iso_top - iso_w + 1.05
-# drawn without the diode mark (99/31), which Magic reads as a diode it cannot match; the PCell's
-# choice 'nil' still draws the mark, so a false value is passed
+# the well is drawn without the isolbox mark (99/31), because the schematic has no isolbox device;
+# the PCell's choice 'nil' still draws the mark, so a false value is passed
 place(pcell("isolbox", l=iso_l, w=iso_w, diode_layer=False), iso_x, iso_y)
 outer = (-iso_l / 2, iso_top - iso_w, iso_l / 2, iso_top)
 for x1, y1, x2, y2 in [(outer[0] + 0.24, outer[1] + 0.24, outer[2] - 0.24, outer[1] + 0.81),
@@ -705,7 +705,7 @@ for cap in row_caps:
 wire(top, 3, [(-XO, y_vss), (XO, y_vss)], 0.8)
 label(top, 3, -XO + 0.5, y_vss, "vss", 0.3)
 
-# the outer caps rise at their inner edges, clear of the divider columns
+# top plates up to the bias and sink nets
 x3 = riser_x(c3, 0.0)
 y_riser = top_plate_riser(c3, x3)
 wire(top, 4, [(x3, y_riser), (x3, ya4)], 0.6)
