@@ -111,17 +111,32 @@ is tank_n, which gave 6.9 fF from tank_n to vddh against 0.4 fF from tank_p (com
 the two fixes above). The feed now runs beside C19, and the figures are 0.99 and 0.69 fF
 (commit 1cbcfa1).
 
-**Isolbox D1 not extracted (open).** Magic has no isolbox device, and signoff asks for the
+**Isolbox D1 not extracted.** Magic has no isolbox device, and signoff asks for the
 project's own extracted netlist in its place. The kit's KLayout LVS deck extracts the isolbox but
 connects its nBuLay terminal to no wire, so D1's vddh pin floats there as well. With D1 left out of
 a copy of the schematic netlist and the diode recognition layer (99/31) cleared in a copy of the
-GDS, Magic matches the rest of the cell (commits 1cbcfa1 and 316b029).
+GDS, Magic matches the rest of the cell (commits 1cbcfa1 and 316b029). D1 has since left the
+schematic, and the isolated p-well under M1 and M2 stays drawn with its tap on tail. The well is now
+drawn without the 99/31 mark, so the layout declares no device that the schematic lacks. The kit's
+PCell leaves the mark out only for a false diode_layer value, because its choice 'nil' still draws
+it. Magic matches with or without the mark (commit 505a4b1).
 
 **Resized copy shorted trim to sink_p.** With C19 at 18 um, C20 at 24 um and the largest bank bit
 at 18 um in a resized copy of the script, C20's riser to the trim line landed on the Metal4 spine
 that carries sink_p from R1, because the smaller C19 moved R1 inward. The riser now keeps 1.6 um
 from that spine, and three resized copies (tail, caps and divider; degeneration and bleed; bank and
 fixed cap) pass DRC and match in Magic with D1 left out (commit 316b029).
+
+**mid joined to vddh after the resize.** With the new bank, C19 (19.45 um) and divider sizes and
+C20 removed, the first build (not committed) passed DRC, but lvs found mid on vddh. The lower end
+of R12 and R13 fell inside the Metal3 line of the second vddh feed, which crosses the resistor
+columns, and its via stack to the mid spine sat in that line. The plate and divider resistors now
+reach the mid spine on Metal2, and each end climbs to the Metal4 spine only where no Metal3 line
+crosses it. The cell passes DRC, LVS and extraction (commit 505a4b1), and so do copies with C19 at
+18, 18.5, 19, 20, 20.5 and 21 um against a schematic netlist with the same C19.
+
+After extraction (commit 505a4b1) tank_p has 22.0 fF to vss and tank_n 25.9 fF, and 2.0 fF lies
+between them. The wiring adds 727.5 fF over the whole cell, whose area is 19,852 um2.
 
 ## Divider
 
