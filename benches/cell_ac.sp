@@ -16,9 +16,10 @@ vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
 * cell at its operating point and lowest band, bases driven about the centre tap
-xcell cell_p cell_n ct ef_p ef_n ibias trim vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
+xcell cell_p cell_n ct ef_p ef_n ibias trim tail vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
 vcell_p cell_p ct dc 0 ac 0.5
 vcell_n cell_n ct dc 0 ac -0.5
+xwell tail vddh 0 isolbox l=20u w=15u
 cload_p ef_p 0 30f
 cload_n ef_n 0 30f
 
@@ -26,9 +27,10 @@ cload_n ef_n 0 30f
 * of the cell whose core has no bias, so its unbiased core counts as tank loss, and the cell's own
 * admittance is the first copy's less this one's
 xcoil tank_p tank_n tank_ct kasdeg_coil
-xpassive tank_p tank_n passive_ct passive_p passive_n 0 0 vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
+xpassive tank_p tank_n passive_ct passive_p passive_n 0 0 passive_tail vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
 xvaractor tank_p tank_n low_ctrl vdd 0 kasdeg_varactor
 vlow low_ctrl 0 0.25
+xwell_passive passive_tail vddh 0 isolbox l=20u w=15u
 cwire_p tank_p 0 40f
 cwire_n tank_n 0 40f
 cwire_pn tank_p tank_n 2f
@@ -39,7 +41,8 @@ vtank_ref tank_ref 0 2.0
 rtank_ref tank_ct tank_ref 1g
 
 * a third copy alone, unbiased like the one in the tank, for the admittance to take off the cell's
-xalone alone_p alone_n alone_ct alone_ef_p alone_ef_n 0 0 vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
+xalone alone_p alone_n alone_ct alone_ef_p alone_ef_n 0 0 alone_tail vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_cell
+xwell_alone alone_tail vddh 0 isolbox l=20u w=15u
 valone_p alone_p tank_ref dc 0 ac 0.5
 valone_n alone_n tank_ref dc 0 ac -0.5
 
@@ -59,7 +62,7 @@ cxload_n xf_n 0 30f
 
 * the hot slow corner diverges to nan from the diode's node without a guess there
 .nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0 v(x_tail) = 0.95 v(xf_p) = 0.95 v(xf_n) = 0.95
-.nodeset v(xcell.drain_p) = 1.0 v(xcell.drain_n) = 1.0 v(xcell.tail) = 0.45
+.nodeset v(xcell.drain_p) = 1.0 v(xcell.drain_n) = 1.0 v(tail) = 0.45
 
 * operating point of the nominal cell, written by the script, so that the sweep starts beside its answer
 .include nodeset.spice

@@ -11,13 +11,14 @@ C {opin.sym} -400 120 0 0 {name=p3 lab=ef_p}
 C {opin.sym} -400 160 0 0 {name=p4 lab=ef_n}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=ibias}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=trim}
-C {ipin.sym} -400 280 0 0 {name=p7 lab=band0}
-C {ipin.sym} -400 320 0 0 {name=p8 lab=band1}
-C {ipin.sym} -400 360 0 0 {name=p9 lab=band2}
-C {ipin.sym} -400 400 0 0 {name=p10 lab=band3}
-C {iopin.sym} -400 440 0 0 {name=p11 lab=vddh}
-C {iopin.sym} -400 480 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=vss}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=tail}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=band0}
+C {ipin.sym} -400 360 0 0 {name=p9 lab=band1}
+C {ipin.sym} -400 400 0 0 {name=p10 lab=band2}
+C {ipin.sym} -400 440 0 0 {name=p11 lab=band3}
+C {iopin.sym} -400 480 0 0 {name=p12 lab=vddh}
+C {iopin.sym} -400 520 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -400 560 0 0 {name=p14 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l100 lab=vddh}
 C {lab_pin.sym} -20 0 0 0 {name=l101 lab=tank_p}

@@ -615,6 +615,7 @@ wire(top, 3, [(-tail_extent, y_tail_vss), (tail_extent, y_tail_vss)], 0.9)
 y_trim = tail_gates[0][1]
 wire(top, 3, [(-XE, y_trim), (XE, y_trim)], LINE)
 label(top, 3, -XE + 0.4, y_trim, "trim", 0.2)
+label(top, 3, 0, y_tail, "tail", 0.2)
 y_tap = y0 + tail_body.bottom - 0.9
 tap(top, -tail_extent, y_tap - 0.35, tail_extent, y_tap + 0.35)
 

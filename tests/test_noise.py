@@ -295,7 +295,7 @@ def test_pump_run_without_filter_noise_raises():
 def cycle_table(cycles=2.5, freq=1e9, points=400):
     time = np.linspace(0.3e-9, 0.3e-9 + cycles / freq, points)
     tank = 0.5 * np.sin(2 * np.pi * freq * time)
-    names = ["time", "v(xvco.tank_p)", "v(xvco.tank_n)", "v(xvco.xcell.tail)", "v(xvco.xcell.xq1.t)",
+    names = ["time", "v(xvco.tank_p)", "v(xvco.tank_n)", "v(xvco.tail)", "v(xvco.xcell.xq1.t)",
              "v(xvco.xcoil.wind_p)", "i(vddh)"]
     table = np.stack([time, 2 + tank, 2 - tank, 0.4 + 0 * time, 27 + 0 * time, 2 + 0 * time, 0 * time], axis=1)
     return names, table
@@ -304,7 +304,7 @@ def cycle_table(cycles=2.5, freq=1e9, points=400):
 def test_held_instants_start_at_the_rising_crossing_and_span_one_cycle():
     names, table = cycle_table()
     instants = noise.cycle_instants(names, table, 1e-9, instants=4)
-    assert sorted(instants[0]) == ["xvco.tank_n", "xvco.tank_p", "xvco.xcell.tail"]
+    assert sorted(instants[0]) == ["xvco.tail", "xvco.tank_n", "xvco.tank_p"]
     differential = [item["xvco.tank_p"] - item["xvco.tank_n"] for item in instants]
     assert differential == pytest.approx([0.0, 1.0, 0.0, -1.0], abs=2e-3)
 
