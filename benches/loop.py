@@ -23,7 +23,7 @@ WINDOW = 1.5e-6
 CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
 # the oscillator's amplitude settles within about 10 ns, so its frequency is taken after 12 ns
-AMPLITUDE_SETTLED = 12e-9
+AMPLITUDE_SETTLED = 40e-9
 
 
 # ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up); a

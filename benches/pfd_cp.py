@@ -8,7 +8,7 @@ REFERENCE_HZ = 125e6
 # oscillator gain and varactor load from the middle band around the pump's lock point
 OSC_BAND = 8
 OSC_VOLTS = (0.45, 0.75)
-AMPLITUDE_SETTLED = 12e-9
+AMPLITUDE_SETTLED = 40e-9
 STOP = 1.2e-6
 WINDOW = 400e-9
 

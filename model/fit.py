@@ -15,7 +15,7 @@ from model.params import BANDS, Params
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSC_POINTS = [0.1, 0.25, 0.4, 0.52, 0.65, 0.8, 0.95, 1.1]
-OSC_STOP_S = (12e-9, 24e-9)
+OSC_STOP_S = (60e-9, 100e-9)
 SETTLED_GROWTH = 0.02
 DIV_BAND, DIV_VCTRL = 8, 0.6
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))

@@ -27,13 +27,13 @@ xvco vctrl band0 band1 band2 band3 ib_vco out_p out_n vddh vdd 0 kasdeg_vco
 * divider clock pair and output buffer input
 cload_p out_p 0 30f
 cload_n out_n 0 30f
-.ic v(xvco.xvaractor.gate_p3)=1.3
+ikick 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 
 .control
 ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
-tran 5.67p 20n 0 5.67p
+tran 5.67p 60n 0 5.67p
 wrdata vco_preset.txt v(out_p)-v(out_n)
 .endc
 .end

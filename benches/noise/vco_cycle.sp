@@ -11,8 +11,8 @@ kasdeg noise, one settled cycle of every oscillator node
 .param b3 = 0
 .param kick = 0
 .param tstep = 1.4p
-.param tstop = 20n
-.param tstart = 19.7n
+.param tstop = 60n
+.param tstart = 59.7n
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 .csparam tstart = {tstart}
@@ -20,8 +20,8 @@ kasdeg noise, one settled cycle of every oscillator node
 * the kick source stays in, idle, so that the cycle has the same step sequence as the kick runs
 .include kicks.inc
 
-.ic v(xvco.xvaractor.gate_p0) = 1.7 v(xvco.xvaractor.gate_p1) = 1.7 v(xvco.xvaractor.gate_p2) = 1.7 v(xvco.xvaractor.gate_p3) = 1.7
-.ic v(xvco.xvaractor.gate_n0) = 0 v(xvco.xvaractor.gate_n1) = 0 v(xvco.xvaractor.gate_n2) = 0 v(xvco.xvaractor.gate_n3) = 0
+* a 0.1 pC kick into one side of the tank starts it without disturbing the varactor bias
+ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 

@@ -19,9 +19,8 @@ kasdeg noise, charge kicks across the oscillator tank
 * The node names reach inside the oscillator so that vco.sp stays as the loop uses it.
 .include kicks.inc
 
-* start-up as in the band-set testbench
-.ic v(xvco.xvaractor.gate_p0) = 1.7 v(xvco.xvaractor.gate_p1) = 1.7 v(xvco.xvaractor.gate_p2) = 1.7 v(xvco.xvaractor.gate_p3) = 1.7
-.ic v(xvco.xvaractor.gate_n0) = 0 v(xvco.xvaractor.gate_n1) = 0 v(xvco.xvaractor.gate_n2) = 0 v(xvco.xvaractor.gate_n3) = 0
+* a 0.1 pC kick into one side of the tank starts it without disturbing the varactor bias
+ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
