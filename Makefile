@@ -50,6 +50,7 @@ build/rtl/loop_models.vvp: benches/models/loop_models.sv benches/models/kasdeg_d
 
 test: all
 	python3 -m pytest -q tests
+	signoff run signoff/vco_core.toml
 	signoff run signoff/kasdeg.toml
 	@echo "pending:"; cat signoff/pending
 

@@ -127,6 +127,7 @@ def main(run):
         "pushing_vdd_mhz_per_v": pushing["vdd"] / 1e6,
         "pushing_vddh_mhz_per_v": pushing["vddh"] / 1e6,
         "cpu_s": (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime),
+        "op_retries": sum(run.op_retries.values()),
     }
     for name, code in (("low_band", 15), ("high_band", 0)):
         for key, value in worst(runs[code, LOW]["limits"], runs[code, HIGH]["limits"]).items():

@@ -21,6 +21,11 @@ ERROR = re.compile(r"(^\s*error\b|\berror:|\bfailed\b|timestep too small|could n
 # warnings from gmin or source stepping that a later method recovered from; OSDI debug output can
 # land on the same line, so the warning is matched anywhere in it
 RECOVERED = re.compile(r"warning:.*(stepping failed|singular matrix)", re.IGNORECASE)
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+# Newton's path to the operating point of the whole oscillator is fragile (the bias cell's HBT at
+# some corners and supply offsets), so a deck whose operating point fails runs again with a 1 Tohm
+# shunt on every node, which moves no figure by a measurable amount
+OP_RETRIES = [".option rshunt=1e12", ".option rshunt=1e12 gmin=1e-10"]
 
 
 class BenchError(RuntimeError):
@@ -53,6 +58,7 @@ class Run:
         self._link("benches", ROOT / "benches")
         self._write_spiceinit()
         self.cpu_seconds = {}
+        self.op_retries = {}
         self.extracted = False
 
     def _link(self, name, target):
@@ -79,14 +85,23 @@ class Run:
             source = pattern.sub(lambda match: match.group(1) + str(value), source)
         stem = name or pathlib.Path(deck).stem
         path = self.folder / f"{stem}.sp"
-        path.write_text(source)
         log = self.folder / f"{stem}.log"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        retries = OP_RETRIES if re.search(r"^\.control\b", source, re.MULTILINE) else []
+        for attempt, option in enumerate([None, *retries]):
+            if attempt:
+                log.rename(self.folder / f"{stem}.op{attempt}.log")
+            text = source if option is None else re.sub(r"^\.control\b", option + "\n.control", source,
+                                                         count=1, flags=re.MULTILINE)
+            path.write_text(text)
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            log.write_text(result.stdout)
+            if not OP_FAILED.search(result.stdout):
+                break
+        self.op_retries[stem] = attempt
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_seconds[stem] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        log.write_text(result.stdout)
         bad = [line for line in result.stdout.splitlines() if ERROR.search(line) and not RECOVERED.search(line)]
         if result.returncode != 0 or bad:
             raise BenchError(f"{path.name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5]))

@@ -1,3 +1,6 @@
+import pathlib
+import subprocess
+
 import pytest
 
 from kasdeg import bench
@@ -96,3 +99,52 @@ def test_the_extracted_flag_reaches_the_bench(tmp_path, monkeypatch, capsys):
     assert bench.main(["bench", "flagged"]) == 0
     assert capsys.readouterr().out.splitlines() == ["extracted = 1", "extracted = 0"]
     assert bench.main(["bench", "flagged", "--schematic"]) == 2
+
+
+class FakeNgspice:
+    """Stands in for ngspice: the first FAILURES runs print a failed operating point."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.decks = []
+
+    def __call__(self, command, cwd, **kwargs):
+        self.decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        failed = len(self.decks) <= self.failures
+        text = "Error: The operating point could not be simulated successfully.\n" if failed else "gain = 2\n"
+        return subprocess.CompletedProcess(command, 0, stdout=text)
+
+
+def deck_run(tmp_path, monkeypatch, failures):
+    deck = tmp_path / "benches" / "op.sp"
+    deck.parent.mkdir()
+    deck.write_text("* op\n.param x = 1\n.control\nop\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    fake = FakeNgspice(failures)
+    monkeypatch.setattr(bench.subprocess, "run", fake)
+    return bench.Run(tmp_path / "run", header=header, netlist=header), fake
+
+
+def test_a_failed_operating_point_runs_again_with_the_shunt(tmp_path, monkeypatch):
+    run, fake = deck_run(tmp_path, monkeypatch, failures=1)
+    assert "gain = 2" in run.simulate("op.sp")
+    assert run.op_retries["op"] == 1
+    assert len(fake.decks) == 2
+    assert ".option" not in fake.decks[0]
+    assert fake.decks[1].index(".option rshunt=1e12") < fake.decks[1].index(".control")
+    assert (run.folder / "op.op1.log").is_file()
+
+
+def test_a_good_operating_point_runs_once(tmp_path, monkeypatch):
+    run, fake = deck_run(tmp_path, monkeypatch, failures=0)
+    run.simulate("op.sp")
+    assert run.op_retries["op"] == 0 and len(fake.decks) == 1
+
+
+def test_an_operating_point_that_never_converges_fails(tmp_path, monkeypatch):
+    run, fake = deck_run(tmp_path, monkeypatch, failures=10)
+    with pytest.raises(bench.BenchError):
+        run.simulate("op.sp")
+    assert len(fake.decks) == 1 + len(bench.OP_RETRIES)
