@@ -19,8 +19,8 @@ OSC_STOP_S = (60e-9, 100e-9)
 SETTLED_GROWTH = 0.02
 DIV_BAND, DIV_VCTRL = 8, 0.6
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))
-DIV_WINDOW_S = (15e-9, 37e-9)
-DIV_LATE_S = (0.0, 40e-9)
+DIV_WINDOW_S = (3e-9, 37e-9)
+DIV_LATE_S = (60e-9, 100e-9)
 PFD_WINDOW_S = (20e-9, 60e-9)
 PRESET_SPAN_V = 0.1
 FILTER_ROLES = ("r1", "c1", "c2", "r3", "c3")
@@ -119,8 +119,10 @@ def reset_pulse(run):
 def divider(run):
     """Release to first edge, in oscillator periods, at each modulus of DIV_RELEASES.
 
-    The slow corner's bias can hold the oscillator off for about 40 ns after the operating point, so
-    a run whose oscillator is not running at the releases is repeated with every release moved later.
+    After the pseudo-transient operating point the level loop's detector holds the ramp's peak and
+    keeps the tail low for tens of ns, and the slow corner's bias can hold the oscillator off for
+    about 40 ns, so the releases come 60 ns late, and a run whose oscillator is not running from
+    before the first release is repeated with every release moved later still.
     """
     for late in DIV_LATE_S:
         run.simulate("model/div_release.sp", name="div_release",
@@ -130,7 +132,7 @@ def divider(run):
         window = (DIV_WINDOW_S[0] + late, DIV_WINDOW_S[1] + late)
         edges = edges[(edges >= window[0]) & (edges <= window[1])]
         swing = np.ptp(osc[(time >= window[0]) & (time <= window[1])])
-        if edges.size >= 20 and swing > 0.2:
+        if edges.size >= 20 and swing > 0.2 and edges[0] <= window[0] + 1e-9:
             break
     else:
         raise FitError("the oscillator behind the divider did not run")

@@ -62,7 +62,7 @@ ikick 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
 .control
-optran 1 1 1 0.05n 100n 10n
+optran 1 1 1 0.05n 20n 10n
 run
 wrdata div_release.dat v(osc_p)-v(osc_n) v(fdiv) v(div_rst)
 .endc

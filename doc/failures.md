@@ -93,6 +93,38 @@ equal |Req|. The emitter resistor (0 to 16.5 ohm) and the pair's width move all 
 together, so no size brings |Ceq| under 7 to 10 fF at every corner. Best figures: 0.228 typical,
 1.24 slow, 1.60 fast.
 
+**|Req| over Rp at the slow corner, seventh attempt (met on the schematic).** The coil set 85% of
+the tank's loss, so the coil went from 2 to 2.5 nH at the same Q of 11 (2.39 ohm a half, shunt
+parasitics scaled by its area), and the tail from 3 to 4 mA with the pair kept at 60 um. The bank,
+varactors and fixed MIM were rescaled to keep the band plan. In single-bench runs of cell_ac on the
+schematic the ratio is 0.435 at slow, 0.366 at typ and 0.323 at fast. The coil model keeps Q 11 at
+every temperature, as the specification sets it.
+
+**HBT Vce above 1.6 V with the larger tank.** With 4 mA and the 2.5 nH coil the swing grows to
+about 0.55 V a side and the core's Vce to 1.75 V. A level loop (kasdeg_level) now holds the swing.
+Its detector pair on the tank and a matched pair on ct feed an hv PMOS pair that pulls the tail's
+gate down through 10 kohm. The base bias went from 0.83 to 0.88 of vddh so that Vcb keeps a
+margin at the held swing. The first error pair (20 um, strong inversion) held band 0 at 0.39 V a
+side and 1.61 V, so the pair was widened to 100 um and the detector's share lowered to 0.18 of ref.
+The loop settles within about 40 ns, so the oscillator benches now run 60 ns a point. In
+vco_bands on the schematic the worst Vce is 1.496 V at typ and 1.531 V at slow.
+
+**Operating point lost with the level loop.** Three causes were found in turn. The hv PMOS pair's
+wells on vddh made the typ operating point fail, so the wells went to the pair's source. The
+antiphase .ic kick on the varactor gates failed the transient operating point, so the benches now
+kick the tank with 1 mA for 200 ps instead. Removing the isolbox from the cell (Magic cannot
+extract it) failed every operating point at slow, so the well's junctions came back on a tail port,
+placed outside the drawn cell. A few decks at other supply offsets still failed, and the bench
+runner now repeats such a deck with a 1 Tohm shunt on every node.
+
+**Divider decks started the oscillator late.** The pseudo-transient operating point of 20 ns left
+the tail's gate short of its value (10 kohm against about 2 pF), so the kick died and the divider saw
+no clock for 20 ns. The pseudo-transient now runs 100 ns.
+
+**Supply pushing (RV-3, open).** The varactor ladder still runs straight off vdd. Pushing on vdd is
+-101 MHz/V at typ against a Kvco of 136 MHz/V. An RC of 1 us on the ladder needs about 50 pF at the
+ladder's 20 uA, so the ladder must first move to a much higher resistance or to a reference.
+
 ## Oscillator cell layout
 
 Figures in this section come from Magic extractions of the drawn cell (`signoff extract`) at the
