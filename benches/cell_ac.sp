@@ -20,6 +20,7 @@ xcell cell_p cell_n ct ef_p ef_n ibias trim tail vdd vdd vdd vdd vddh vdd 0 kasd
 vcell_p cell_p ct dc 0 ac 0.5
 vcell_n cell_n ct dc 0 ac -0.5
 xwell tail vddh 0 isolbox l=20u w=15u
+xlevel cell_p cell_n ct trim vddh 0 kasdeg_level
 cload_p ef_p 0 30f
 cload_n ef_n 0 30f
 

@@ -34,11 +34,11 @@ C {lab_pin.sym} 1300 -60 0 0 {name=l110 lab=vctrl}
 C {lab_pin.sym} 1300 0 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1300 60 0 0 {name=l176 lab=vss}
 T {isolated p-well on vctrl, so no gate sees more than its bias plus swing less vctrl} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C10 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C10 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l112 lab=tank_p}
 C {lab_pin.sym} 0 290 0 0 {name=l113 lab=gate_p0}
 T {couples about 3 x cmax} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 260 0 0 {name=M10 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 260 0 0 {name=M10 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l114 lab=vctrl}
 C {lab_pin.sym} 240 260 0 0 {name=l115 lab=gate_p0}
 C {lab_pin.sym} 280 290 0 0 {name=l116 lab=vctrl}
@@ -48,11 +48,11 @@ C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=R10 w=0.5e-6 l=38.65e-6 model=rppd body
 C {lab_pin.sym} 520 230 0 0 {name=l118 lab=tap12}
 C {lab_pin.sym} 520 290 0 0 {name=l119 lab=gate_p0}
 T {gate bias, large against the slice} 560 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 260 0 0 {name=C11 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 260 0 0 {name=C11 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 230 0 0 {name=l120 lab=tank_n}
 C {lab_pin.sym} 780 290 0 0 {name=l121 lab=gate_n0}
 T {couples about 3 x cmax} 820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 260 0 0 {name=M11 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 260 0 0 {name=M11 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l122 lab=vctrl}
 C {lab_pin.sym} 1020 260 0 0 {name=l123 lab=gate_n0}
 C {lab_pin.sym} 1060 290 0 0 {name=l124 lab=vctrl}
@@ -62,11 +62,11 @@ C {sg13g2_pr/rppd.sym} 1300 260 0 0 {name=R11 w=0.5e-6 l=38.65e-6 model=rppd bod
 C {lab_pin.sym} 1300 230 0 0 {name=l126 lab=tap12}
 C {lab_pin.sym} 1300 290 0 0 {name=l127 lab=gate_n0}
 T {gate bias, large against the slice} 1340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C12 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C12 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l128 lab=tank_p}
 C {lab_pin.sym} 0 550 0 0 {name=l129 lab=gate_p1}
 T {couples about 3 x cmax} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 520 0 0 {name=M12 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 520 0 0 {name=M12 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 490 0 0 {name=l130 lab=vctrl}
 C {lab_pin.sym} 240 520 0 0 {name=l131 lab=gate_p1}
 C {lab_pin.sym} 280 550 0 0 {name=l132 lab=vctrl}
@@ -76,11 +76,11 @@ C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=R12 w=0.5e-6 l=38.65e-6 model=rppd body
 C {lab_pin.sym} 520 490 0 0 {name=l134 lab=tap16}
 C {lab_pin.sym} 520 550 0 0 {name=l135 lab=gate_p1}
 T {gate bias, large against the slice} 560 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=C13 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=C13 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 490 0 0 {name=l136 lab=tank_n}
 C {lab_pin.sym} 780 550 0 0 {name=l137 lab=gate_n1}
 T {couples about 3 x cmax} 820 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 520 0 0 {name=M13 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 520 0 0 {name=M13 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 0 {name=l138 lab=vctrl}
 C {lab_pin.sym} 1020 520 0 0 {name=l139 lab=gate_n1}
 C {lab_pin.sym} 1060 550 0 0 {name=l140 lab=vctrl}
@@ -90,11 +90,11 @@ C {sg13g2_pr/rppd.sym} 1300 520 0 0 {name=R13 w=0.5e-6 l=38.65e-6 model=rppd bod
 C {lab_pin.sym} 1300 490 0 0 {name=l142 lab=tap16}
 C {lab_pin.sym} 1300 550 0 0 {name=l143 lab=gate_n1}
 T {gate bias, large against the slice} 1340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C14 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C14 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l144 lab=tank_p}
 C {lab_pin.sym} 0 810 0 0 {name=l145 lab=gate_p2}
 T {couples about 3 x cmax} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 780 0 0 {name=M14 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 780 0 0 {name=M14 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 750 0 0 {name=l146 lab=vctrl}
 C {lab_pin.sym} 240 780 0 0 {name=l147 lab=gate_p2}
 C {lab_pin.sym} 280 810 0 0 {name=l148 lab=vctrl}
@@ -104,11 +104,11 @@ C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=R14 w=0.5e-6 l=38.65e-6 model=rppd body
 C {lab_pin.sym} 520 750 0 0 {name=l150 lab=tap20}
 C {lab_pin.sym} 520 810 0 0 {name=l151 lab=gate_p2}
 T {gate bias, large against the slice} 560 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=C15 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 780 0 0 {name=C15 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 750 0 0 {name=l152 lab=tank_n}
 C {lab_pin.sym} 780 810 0 0 {name=l153 lab=gate_n2}
 T {couples about 3 x cmax} 820 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 780 0 0 {name=M15 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 780 0 0 {name=M15 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l154 lab=vctrl}
 C {lab_pin.sym} 1020 780 0 0 {name=l155 lab=gate_n2}
 C {lab_pin.sym} 1060 810 0 0 {name=l156 lab=vctrl}
@@ -118,11 +118,11 @@ C {sg13g2_pr/rppd.sym} 1300 780 0 0 {name=R15 w=0.5e-6 l=38.65e-6 model=rppd bod
 C {lab_pin.sym} 1300 750 0 0 {name=l158 lab=tap20}
 C {lab_pin.sym} 1300 810 0 0 {name=l159 lab=gate_n2}
 T {gate bias, large against the slice} 1340 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C16 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C16 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l160 lab=tank_p}
 C {lab_pin.sym} 0 1070 0 0 {name=l161 lab=gate_p3}
 T {couples about 3 x cmax} 40 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 1040 0 0 {name=M16 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 1040 0 0 {name=M16 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1010 0 0 {name=l162 lab=vctrl}
 C {lab_pin.sym} 240 1040 0 0 {name=l163 lab=gate_p3}
 C {lab_pin.sym} 280 1070 0 0 {name=l164 lab=vctrl}
@@ -132,11 +132,11 @@ C {sg13g2_pr/rppd.sym} 520 1040 0 0 {name=R16 w=0.5e-6 l=38.65e-6 model=rppd bod
 C {lab_pin.sym} 520 1010 0 0 {name=l166 lab=tap23}
 C {lab_pin.sym} 520 1070 0 0 {name=l167 lab=gate_p3}
 T {top slice 1.15 V, gate less vctrl stays under 1.32 V at full swing} 560 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=C17 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=C17 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1010 0 0 {name=l168 lab=tank_n}
 C {lab_pin.sym} 780 1070 0 0 {name=l169 lab=gate_n3}
 T {couples about 3 x cmax} 820 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 1040 0 0 {name=M17 l=0.5u w=8.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 1040 0 0 {name=M17 l=0.5u w=7.3u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l170 lab=vctrl}
 C {lab_pin.sym} 1020 1040 0 0 {name=l171 lab=gate_n3}
 C {lab_pin.sym} 1060 1070 0 0 {name=l172 lab=vctrl}

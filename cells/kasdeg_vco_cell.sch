@@ -147,7 +147,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=C18 model=cap_cmim w=25.00e-6 l=25
 C {lab_pin.sym} 520 1070 0 0 {name=lb104 lab=mid}
 C {lab_pin.sym} 520 1130 0 0 {name=lb105 lab=vss}
 T {quiet 0.6 V} 560 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1100 0 0 {name=C19 model=cap_cmim w=18.81e-6 l=18.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1100 0 0 {name=C19 model=cap_cmim w=18.97e-6 l=18.97e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1070 0 0 {name=lb106 lab=tank_p}
 C {lab_pin.sym} 780 1130 0 0 {name=lb107 lab=tank_n}
 T {fixed share, centres the set between the cap corners} 820 1030 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ import klayout.db as db
 # device sizes in um, as in the schematic
 HBT_UNITS = 2                      # npn13G2 cells for each of Q1 to Q4
 C_DEGEN = 23.09                    # C4, C5
-C_FIXED = 18.81                    # C19
+C_FIXED = 18.97                    # C19
 C_SINK = 18.0                      # C1, C2
 C_BIAS = 30.0                      # C3
 C_MID = 25.0                       # C18
