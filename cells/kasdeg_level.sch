@@ -42,15 +42,15 @@ C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C2 model=cap_cmim w=18.0e-6 l=18.0e-
 C {lab_pin.sym} 1300 -30 0 0 {name=l118 lab=ref}
 C {lab_pin.sym} 1300 30 0 0 {name=l119 lab=vss}
 T {matches the detector} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5e-6 l=23.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5e-6 l=29.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l120 lab=peak}
 C {lab_pin.sym} 0 290 0 0 {name=l121 lab=sense}
-T {12 k, sets the held swing at 0.18 of ref} 40 190 0 0 0.2 0.2 {}
+T {15 k, sets the held swing at 0.22 of ref, enough for the divider at the top band} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=R2 w=0.5e-6 l=128.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l122 lab=sense}
 C {lab_pin.sym} 260 290 0 0 {name=l123 lab=vss}
 T {66 k, 20 uA of detector current} 300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=R3 w=0.5e-6 l=23.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=R3 w=0.5e-6 l=29.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 230 0 0 {name=l124 lab=ref}
 C {lab_pin.sym} 520 290 0 0 {name=l125 lab=ref_tap}
 T {matches r1} 560 190 0 0 0.2 0.2 {}

@@ -443,3 +443,65 @@ baseline instead.
      - A cause field in status, or no err from the offset.
      - The offset no longer raises err. The plan's wording is outside this repository.
 
+
+Review of the amended oscillator
+--------------------------------
+
+The oscillator was changed for the larger coil, the 4 mA tail and the level loop before it was
+drawn. A fresh reviewer was given the requirements, the plan with its reviews and the amendment with
+the cell, level-loop, oscillator and coil netlists (not the varactors, which a fixed stand-in
+replaced), and ran short decks of its own at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - OR-1
+     - With the varactor slices 18% larger, a linear loop model of the built filter at 300 uA
+       gives 2.57 to 2.74 MHz and 47.9 to 49.1 deg at the highest slopes, while the slow corner's
+       lowest slope only reaches 1.26 MHz.
+     - blocks loop_bandwidth and phase_margin
+     - The slices went back to 7.3 um, for a Kvco near the first loop's.
+     - Model bench bandwidth and margin at every lock point and corner.
+   * - OR-2
+     - The band set measured before the last change scales to 3.596 GHz at the slow top edge.
+     - blocks vco_high_edge
+     - C19 recentred from runs at the corners; vco_bands prints both edge margins.
+     - vco_bands at every corner, and drawn_coverage on the extracted cell.
+   * - OR-3
+     - The 0.88 base divider leaves 0.33 to 0.43 V of DC Vcb, and at the held swing band 0's peak
+       Vcb falls to +0.03 V at typ and fast (-0.13 V during a band step at fast).
+     - saturation margin
+     - A lower swing setpoint with the divider chosen for both Vcb and Vce at fast.
+     - Open: vco_bands prints core_vcb_min_v, which no row holds.
+   * - OR-4
+     - The level loop's input noise (43 nV/rtHz at typ, 67 at slow at 1 MHz, .noise) sets the
+       swing, and the swing moves the frequency by 156 MHz/V (typ, loop open), which gives about
+       -106.5 dBc/Hz at 1 MHz against the plan's -115 dBc/Hz.
+     - oscillator noise budget
+     - Hold trim once a band settles, or narrow the level loop well below 2 MHz.
+     - Open. The model's noise estimate takes .noise over the whole oscillator, level loop
+       included, but this path was not checked apart.
+   * - OR-5
+     - The level loop is not idle at rest: at slow it takes the tail from 3.985 to 3.669 mA, and
+       cell_ac ran the cell without it.
+     - halves the start-up margin's reserve
+     - cell_ac now has the level loop on the cell.
+     - cell_ac at every corner (row cell_req_margin).
+   * - OR-6
+     - Every on bit's pull-downs load the bank's shared mid divider, so mid is 0.26 to 0.28 V with
+       one bit on and 0.10 V with four, and at fast, code 7, an off drain swings to -0.108 V.
+     - bank Q and linearity
+     - Bias each bit's off drains from its own inverted control or a buffered 0.6 V.
+     - Open.
+   * - OR-7
+     - A band step out of code 0 pulls ct down 0.27 to 0.30 V for a few ns, and HBT Vce peaks at
+       1.65 V (core) and 1.67 V (follower) for 0 to 8 at fast.
+     - vce_max on the search's first step
+     - Slower bank gate edges, or a search that does not start from code 0.
+     - Open: vco_hbt_soa measures settled cycles only.
