@@ -77,7 +77,28 @@ def worst(first, second):
             for key in first}
 
 
+def edges(run):
+    """The band set's two edges and their margins, for the drawn cell's own configuration."""
+    runs = {(code, vctrl): oscillate(run, code, vctrl, limits=True) for code in (0, 15) for vctrl in (LOW, HIGH)}
+    f_low = min(item["f"] for item in runs.values())
+    f_high = max(item["f"] for item in runs.values())
+    margins = cover_margins(f_low, f_high)
+    return {
+        "f_low_ghz": f_low / 1e9,
+        "f_high_ghz": f_high / 1e9,
+        "low_edge_margin_mhz": margins["low_edge_margin_hz"] / 1e6,
+        "high_edge_margin_mhz": margins["high_edge_margin_hz"] / 1e6,
+        "cover_margin_mhz": margins["cover_margin_hz"] / 1e6,
+        "vce_peak_max_v": max(item["limits"]["hbt_vce_peak_v"] for item in runs.values()),
+        "swing_min_vpp": min(item["swing"] for item in runs.values()),
+        "growth_max": max(item["growth"] for item in runs.values()),
+        "op_retries": sum(run.op_retries.values()),
+    }
+
+
 def main(run):
+    if run.extracted:
+        return edges(run)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = {}
     for code in range(16):

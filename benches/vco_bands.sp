@@ -59,6 +59,7 @@ ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
 op
+wrnodev op_nodes.ic
 let dc_vddh = v(vddh)
 let dc_base_p = v(xvco.tank_p)
 let dc_base_n = v(xvco.tank_n)

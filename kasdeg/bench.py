@@ -24,8 +24,11 @@ RECOVERED = re.compile(r"warning:.*(stepping failed|singular matrix)", re.IGNORE
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 # Newton's path to the operating point of the whole oscillator is fragile (the bias cell's HBT at
 # some corners and supply offsets), so a deck whose operating point fails runs again with a 1 Tohm
-# shunt on every node, which moves no figure by a measurable amount
-OP_RETRIES = [".option rshunt=1e12", ".option rshunt=1e12 gmin=1e-10"]
+# shunt on every node, which moves no figure by a measurable amount, and then from the last
+# operating point that a deck of the same run wrote with wrnodev (OP_NODES), as nodesets
+OP_NODES = "op_nodes.ic"
+OP_GUESS = "op_guess.spice"
+OP_RETRIES = [".option rshunt=1e12", ".option rshunt=1e12 gmin=1e-10", f".include {OP_GUESS}"]
 
 
 class BenchError(RuntimeError):
@@ -88,6 +91,9 @@ class Run:
         log = self.folder / f"{stem}.log"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         retries = OP_RETRIES if re.search(r"^\.control\b", source, re.MULTILINE) else []
+        if not (self.folder / OP_GUESS).is_file():
+            retries = [option for option in retries if OP_GUESS not in option]
+        (self.folder / OP_NODES).unlink(missing_ok=True)
         for attempt, option in enumerate([None, *retries]):
             if attempt:
                 log.rename(self.folder / f"{stem}.op{attempt}.log")
@@ -100,6 +106,11 @@ class Run:
             if not OP_FAILED.search(result.stdout):
                 break
         self.op_retries[stem] = attempt
+        written = self.folder / OP_NODES
+        if written.is_file() and not OP_FAILED.search(result.stdout):
+            guesses = [".nodeset" + line[3:] for line in written.read_text().splitlines()
+                       if line.startswith(".ic v(") and "#" not in line]
+            (self.folder / OP_GUESS).write_text("\n".join(guesses) + "\n")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_seconds[stem] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         bad = [line for line in result.stdout.splitlines() if ERROR.search(line) and not RECOVERED.search(line)]

@@ -109,8 +109,12 @@ class FakeNgspice:
         self.decks = []
 
     def __call__(self, command, cwd, **kwargs):
-        self.decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        deck = (pathlib.Path(cwd) / command[-1]).read_text()
+        self.decks.append(deck)
         failed = len(self.decks) <= self.failures
+        if "wrnodev" in deck:
+            (pathlib.Path(cwd) / bench.OP_NODES).write_text(
+                "* Intermediate Transient Solution\n.ic v(a) = 1.5\n.ic v(n.x1.m1#dbody) = 0.2\n.ic v(x1.b) = 0.25\n")
         text = "Error: The operating point could not be simulated successfully.\n" if failed else "gain = 2\n"
         return subprocess.CompletedProcess(command, 0, stdout=text)
 
@@ -118,7 +122,7 @@ class FakeNgspice:
 def deck_run(tmp_path, monkeypatch, failures):
     deck = tmp_path / "benches" / "op.sp"
     deck.parent.mkdir()
-    deck.write_text("* op\n.param x = 1\n.control\nop\n.endc\n.end\n")
+    deck.write_text("* op\n.param x = 1\n.control\nop\nwrnodev op_nodes.ic\n.endc\n.end\n")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     monkeypatch.setattr(bench, "ROOT", tmp_path)
@@ -147,4 +151,16 @@ def test_an_operating_point_that_never_converges_fails(tmp_path, monkeypatch):
     run, fake = deck_run(tmp_path, monkeypatch, failures=10)
     with pytest.raises(bench.BenchError):
         run.simulate("op.sp")
-    assert len(fake.decks) == 1 + len(bench.OP_RETRIES)
+    assert len(fake.decks) == len(bench.OP_RETRIES)
+    assert not any(bench.OP_GUESS in deck for deck in fake.decks)
+
+
+def test_a_good_operating_point_leaves_nodesets_for_the_next_deck(tmp_path, monkeypatch):
+    run, fake = deck_run(tmp_path, monkeypatch, failures=0)
+    run.simulate("op.sp", name="first")
+    guess = (run.folder / bench.OP_GUESS).read_text().splitlines()
+    assert guess == [".nodeset v(a) = 1.5", ".nodeset v(x1.b) = 0.25"]
+    fake.failures = 1 + len(bench.OP_RETRIES)
+    run.simulate("op.sp", name="second")
+    assert run.op_retries["second"] == len(bench.OP_RETRIES)
+    assert fake.decks[-1].index(f".include {bench.OP_GUESS}") < fake.decks[-1].index(".control")

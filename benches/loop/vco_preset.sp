@@ -33,6 +33,7 @@ ikick 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
+wrnodev op_nodes.ic
 tran 5.67p 60n 0 5.67p
 wrdata vco_preset.txt v(out_p)-v(out_n)
 .endc

@@ -55,6 +55,7 @@ option noinit
 ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
+wrnodev op_nodes.ic
 run
 wrdata waves.txt v(out_p) v(out_n)
 .endc

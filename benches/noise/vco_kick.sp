@@ -29,6 +29,7 @@ option noinit
 ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
+wrnodev op_nodes.ic
 tran $&tstep $&tstop 0 $&tstep
 wrdata kick.txt v(xvco.tank_p)-v(xvco.tank_n) i(vddh)
 .endc

@@ -96,8 +96,13 @@ together, so no size brings |Ceq| under 7 to 10 fF at every corner. Best figures
 **|Req| over Rp at the slow corner, seventh attempt (met on the schematic).** The coil set 85% of
 the tank's loss, so the coil went from 2 to 2.5 nH at the same Q of 11 (2.39 ohm a half, shunt
 parasitics scaled by its area), and the tail from 3 to 4 mA with the pair kept at 60 um. The bank,
-varactors and fixed MIM were rescaled to keep the band plan. In single-bench runs of cell_ac on the
-schematic the ratio is 0.435 at slow, 0.366 at typ and 0.323 at fast. The coil model keeps Q 11 at
+varactors and fixed MIM were rescaled to keep the band plan. In a single-bench run of cell_ac on the
+schematic, with the level loop on the cell, the ratio is 0.455 at slow (0.435 without it).
+
+**Kvco raised, then restored.** The varactor slices were first enlarged by 18% to lift the slow
+corner's lowest bandwidth (Kvco 136 MHz/V at typ). The review of the amended oscillator showed that
+this takes the highest-gain lock points to 2.57 to 2.74 MHz and under 50 deg, so the slices went
+back to 7.3 um. The coil model keeps Q 11 at
 every temperature, as the specification sets it.
 
 **HBT Vce above 1.6 V with the larger tank.** With 4 mA and the 2.5 nH coil the swing grows to
@@ -106,8 +111,13 @@ Its detector pair on the tank and a matched pair on ct feed an hv PMOS pair that
 gate down through 10 kohm. The base bias went from 0.83 to 0.88 of vddh so that Vcb keeps a
 margin at the held swing. The first error pair (20 um, strong inversion) held band 0 at 0.39 V a
 side and 1.61 V, so the pair was widened to 100 um and the detector's share lowered to 0.18 of ref.
-The loop settles within about 40 ns, so the oscillator benches now run 60 ns a point. In
-vco_bands on the schematic the worst Vce is 1.496 V at typ and 1.531 V at slow.
+The loop settles within about 40 ns, so the oscillator benches now run 60 ns a point.
+
+**Divider miscounts at the top band with the held swing.** At 0.18 of ref the followers gave
+1.13 Vpp differential at 3.81 GHz (typ, band 0), and the divider testbench counted 9 of 20 periods
+wrong (single-bench run, schematic). Without the level loop it swung 1.85 Vpp, and at 0.22 of ref
+1.33 Vpp, which counted all 20 right in a hand run of the same deck. The setpoint is now 0.22 of ref
+(R1 and R3 15 kohm).
 
 **Operating point lost with the level loop.** Three causes were found in turn. The hv PMOS pair's
 wells on vddh made the typ operating point fail, so the wells went to the pair's source. The
@@ -121,8 +131,8 @@ runner now repeats such a deck with a 1 Tohm shunt on every node.
 the tail's gate short of its value (10 kohm against about 2 pF), so the kick died and the divider saw
 no clock for 20 ns. The pseudo-transient now runs 100 ns.
 
-**Supply pushing (RV-3, open).** The varactor ladder still runs straight off vdd. Pushing on vdd is
--101 MHz/V at typ against a Kvco of 136 MHz/V. An RC of 1 us on the ladder needs about 50 pF at the
+**Supply pushing (RV-3, open).** The varactor ladder still runs straight off vdd. Pushing on vdd was
+-101 MHz/V at typ against a Kvco of 136 MHz/V with the larger slices (vco_bands, schematic). An RC of 1 us on the ladder needs about 50 pF at the
 ladder's 20 uA, so the ladder must first move to a much higher resistance or to a reference.
 
 ## Oscillator cell layout
