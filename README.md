@@ -10,7 +10,7 @@ a divider of four HBT CML 2/3 cells over 26 to 30. The oscillator, its buffers a
 run on 2.5 V and the rest on 1.2 V.
 
 ```
-ref_clk ──► PFD ──up/dn──► charge pump + DAC ──► filter ──vctrl──► oscillator core + bank ──► output buffer ──► clk_out_p/n
+ref_clk ──► PFD ──up/dn──► charge pump + DAC ──► filter ──vctrl──► oscillator cell + level loop ──► output buffer ──► clk_out_p/n
    │         ▲ └─ pe_wide       ▲   └─ vc_lo, vc_hi            ▲ band[3:0]          │
    │         │ fdiv             │ icp, preset, dac            │                    │
    │         └── CML-to-CMOS ◄── retiming flop ◄── 4 x CML 2/3 ◄───────────────────┘
@@ -18,6 +18,12 @@ ref_clk ──► PFD ──up/dn──► charge pump + DAC ──► filter �
    └──► logic: sequencer, band search, lock detector, MASH 1-1, registers ◄── fdiv, pe_wide, vc_lo, vc_hi
 bias: beta multiplier for oscillator, divider and buffer; Vbe plus delta-Vbe reference on rppd for the pump
 ```
+
+The oscillator cell (kasdeg_vco_cell) holds the core and the MIM bank and is the IP's drawn block.
+A 2.5 nH coil at Q 11 (a pi model outside the cell) and a 4 mA tail set the start-up margin, and a
+level loop (kasdeg_level, outside the cell) then holds the tank's swing so that no HBT passes the
+kit's 1.6 V of Vce. Its detector pair on the tank and a matched pair on the centre tap drive an hv
+PMOS pair that pulls the tail's gate down through 10 kohm.
 
 ## Results
 
@@ -116,8 +122,9 @@ bench's ten-cycle runs are the longest path and the place to cut.
 
 The tools the project needs are on the path: `signoff` (the sign-off command), ngspice 45 with its
 XSPICE code models and the Icarus co-simulation library (d_cosim with `ivlng`), Icarus Verilog 13,
-xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages of requirements.txt
-(numpy, scipy, pytest and cocotb). Only a run whose last line is SIGNOFF PASS is signed off.
+xschem, Magic, netgen and KLayout (for the drawn cell's checks), the IHP SG13G2 PDK under
+`$PDK_ROOT`, and Python 3 with the packages of requirements.txt (numpy, scipy, pytest, cocotb and
+the klayout module, which draws the cell). Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which the
 test command prints.
 
@@ -129,8 +136,8 @@ typical corner (the main job, about an hour of CPU):
 `make loop` ends with make's error status whenever one of the loop bench's rows is missed at that
 corner, and at present it is, because model_agrees_peak is missed at typ (see the pending list).
 
-Run the tests, as CI does (pytest, then `signoff run` on `signoff/kasdeg.toml`, then the pending
-list):
+Run the tests, as CI does (pytest, then `signoff run` on `signoff/vco_core.toml` and on
+`signoff/kasdeg.toml`, then the pending list):
 
     make test
 
@@ -153,5 +160,6 @@ tests/cases/). The plots in doc/ are drawn by the scripts beside them, which nee
 | benches/ | ngspice testbenches, the cocotb logic bench and the scripts that run them and print figures |
 | kasdeg/ | bench runner and measurement code (Python) |
 | tests/ | pytest cases with known answers; tests/cases holds inputs written for them |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the IP's, and the drawn cell's own), the locked limits and the pending list |
+| layout/ | the drawing script of the oscillator cell, run by `make layout` with the klayout module |
 | doc/ | design review table, design failures, logic and noise pages, plots |
