@@ -178,8 +178,8 @@ First loop review
 The first closed loop was reviewed by reading its netlists, testbenches and logs, by a clean-clone
 run of the sign-off, by short block runs and by arithmetic on the later stages. Its fixes, and five
 amendments to them, are in the architecture. A finding is marked covered only where its test or run
-exists in this repository and was run. RV-2, RV-3, RV-10, RV-13 and RV-18 change the oscillator core
-and are made together when the core is drawn.
+exists in this repository and was run. RV-2, RV-3, RV-10, RV-13 and RV-18 change the oscillator core;
+all but RV-3 were made with the drawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -204,13 +204,15 @@ and are made together when the core is drawn.
    * - RV-2
      - Oscillator HBTs peak at 1.76 to 1.80 V in the top band, above the kit's 1.6 V.
      - device reliability
-     - Amplitude control, with the core drawn.
-     - Figure only: vco_bands prints ``vce_peak_max_v`` over every band (row vco_hbt_soa, pending).
+     - A level loop holds the swing (kasdeg_level), and the base bias moved to 0.88 of vddh.
+     - Covered: vco_bands ``vce_peak_max_v`` over every band at every corner (row vco_hbt_soa), on
+       the schematic; the extracted cell's edge bands in vco_core. Band steps are not covered
+       (OR-7).
    * - RV-3
      - The varactor ladder runs off vdd, so pushing is -65 MHz/V against a Kvco of 113 MHz/V.
      - jitter and spurs
      - Ladder fed from the bias reference or filtered to about 1 us, with the core drawn.
-     - Figure only: vco_bands prints pushing on vdd and vddh (plus and minus 20 mV).
+     - Open: not made yet (pending as varactor_bias). vco_bands prints pushing on vdd and vddh.
    * - RV-4
      - Icp x R1 is 7.8% low at slow process, -40 C and 1.14 V.
      - bandwidth margin
@@ -254,7 +256,9 @@ and are made together when the core is drawn.
      - The band set has about 1% of range margin before layout.
      - blocks coverage once drawn
      - Span kept, fixed MIM retrimmed after extraction (RV-18), with the core drawn.
-     - Not covered: the core is not drawn yet.
+     - Run: drawn_coverage on the extracted cell at every corner (vco_core). The extraction takes
+       the span from about 550 MHz (schematic) to 477 MHz at typ, so the slow top edge misses by
+       42 MHz before any retrim; the row is pending.
    * - RV-11
      - The settling run's oscillator was fitted while its amplitude grew, its vctrl lacked the
        varactor load, and pfd_cp used a fixed gain and load at every corner.
@@ -273,8 +277,9 @@ and are made together when the core is drawn.
    * - RV-13
      - The coil sets 85% of the tank's loss, so \|Req\| over Rp misses at slow.
      - blocks cell_req_margin
-     - A larger coil at the same Q with more core current, with the core drawn.
-     - Not covered: the core is not changed yet (row cell_req_margin pending).
+     - A 2.5 nH coil at Q 11 and a 4 mA tail, with the level loop idle at the operating point.
+     - Covered: cell_ac at every corner with the level loop on the cell (row cell_req_margin), on
+       the schematic.
    * - RV-14
      - The transistor divider's first edge comes 5.2 to 5.5 ns after release, so closing on a
        reference edge leaves 2.5 ns of error and lol is raised on every cold lock.
@@ -305,7 +310,8 @@ and are made together when the core is drawn.
      - A 60 MHz margin at each edge costs more than it buys.
      - rule that breaks the loop's rows
      - Keep the span and retrim the fixed MIM after extraction.
-     - Not covered: the core is not drawn yet.
+     - Open: vco_bands prints both edge margins, on the schematic and on the extracted cell; the
+       retrim from the extraction is not made (see RV-10).
 
 Review of the as-built changes
 ------------------------------

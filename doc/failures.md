@@ -180,6 +180,16 @@ crosses it. The cell passes DRC, LVS and extraction (commit 505a4b1), and so do 
 After extraction (commit 505a4b1) tank_p has 22.0 fF to vss and tank_n 25.9 fF, and 2.0 fF lies
 between them. The wiring adds 727.5 fF over the whole cell, whose area is 19,852 um2.
 
+**Band set narrower once extracted (unmet at slow).** On the extracted cell, with the schematic
+varactors and the coil model and no wiring estimate, the band set's edges are 3.229 and 3.706 GHz
+at typ (477 MHz of span), 3.086 and 3.558 GHz at slow and 3.386 and 3.859 GHz at fast
+(single-bench runs of vco_core's vco_bands on commit a485b73, C19 at 18.97 um). The schematic with
+the 40 fF estimate spans 547 MHz at typ, so the cell's own parasitics (bank plates and switch
+drains, degeneration nodes) cost far more than the tank wiring alone. The slow top edge misses
+3.60 GHz by 42 MHz, and no retrim of C19 can give both edges 25 MHz: the two worst-corner margins add
+up to about 22 MHz. The bank's unit is to grow so that the extracted span reaches at least 530 MHz,
+and C19 then retrimmed from the extraction.
+
 ## Divider
 
 **Reset and modulus levels too close to the reference level.** Bleed resistors drew current through
