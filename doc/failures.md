@@ -91,7 +91,10 @@ corner, so the row stays open.
 (slow) through +4 fF (typical) to -23 fF (fast) against 14 to 21 fF for the cross-coupled pair of
 equal |Req|. The emitter resistor (0 to 16.5 ohm) and the pair's width move all three corners
 together, so no size brings |Ceq| under 7 to 10 fF at every corner. Best figures: 0.228 typical,
-1.24 slow, 1.60 fast.
+1.24 slow, 1.60 fast. Since the bank is part of the drawn cell, cell_ac takes the cell's Ceq as its
+biased copy less an unbiased one, and the pair's in the same way. On that basis the cell gives
+-37.4 fF against 8.4 fF for the pair at slow (ratio 4.47, single-bench run of 4a8d75a), because the
+pair's unbiased capacitance, which the old figure counted, no longer adds to its side.
 
 **|Req| over Rp at the slow corner, seventh attempt (met on the schematic).** The coil set 85% of
 the tank's loss, so the coil went from 2 to 2.5 nH at the same Q of 11 (2.39 ohm a half, shunt
