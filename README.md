@@ -27,23 +27,27 @@ PMOS pair that pulls the tail's gate down through 10 kohm.
 
 ## Results
 
-Limits are the specification's. Every figure is from the schematic (no block is drawn yet) or from
-the loop model fitted at the corner to schematic block benches, as the last column says. The corners
-are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast
-(ff, 1.26 V, 2.625 V, -40 C, bcs). Figures marked S come from the clean-clone sign-off run of commit c0264cb; the others name the single-bench run (`signoff sim ... BENCH --corner C`) that made them, on the commit given.
+Limits are the specification's. The oscillator cell is drawn and has its own configuration
+(signoff/vco_core.toml), which checks its DRC, LVS and extraction and measures the band set's edges on
+the extracted cell. Every other figure is from the schematic, the oscillator cell with its
+extraction's tank wiring as the estimate, or from the loop model fitted at the corner to schematic
+block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss,
+1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
+marked S come from the clean-clone sign-off run of commit 01ffac9; the others name their run.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 3.45 | 3.240 | 3.087 | 3.411 | vco_bands, schematic, S |
-| highest frequency, highest band (GHz) | at least 3.60 | 3.798 | 3.634 | 3.970 | vco_bands, schematic, S |
-| smallest band overlap (%) | at least 25 | 46.6 | 37.1 | 50.3 | vco_bands, schematic, S |
-| largest HBT Vce, every band (V) | at most 1.6 | 1.759 (unmet) | 1.803 (unmet) | 1.798 (unmet) | vco_bands, schematic, S |
-| cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.559 (unmet) | 0.649 (unmet) | 0.4997 | cell_ac, schematic, S |
-| cell Ceq over cross-coupled pair's Ceq | at most 0.5 | 0.228 | 1.24 (unmet) | 1.60 (unmet) | cell_ac, schematic, S |
-| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic; typ and slow S, fast from a single-bench run of 87a27ea (the sign-off run cut it at 30 minutes) |
-| bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.7 to -86.4 | | | pfd_cp, schematic, S |
-| reference spur, nominal devices (dBc) | at most -42 | -81.0 | -76.8 | -93.0 | pfd_cp, schematic, S |
+| lowest frequency, lowest band (GHz) | at most 3.45 | 3.253 | 3.108 | 3.412 | vco_bands, schematic, S |
+| highest frequency, highest band (GHz) | at least 3.60 | 3.799 | 3.643 | 3.958 | vco_bands, schematic, S |
+| smallest band overlap (%) | at least 25 | 50.9 | 41.8 | 57.4 | vco_bands, schematic, S |
+| band set beyond 3.45 to 3.60 GHz, smaller edge (MHz) | at least 0 | 106.3 | -41.8 (unmet) | 63.6 | vco_core's vco_bands, extracted layout, S |
+| largest HBT Vce, every band (V) | at most 1.6 | 1.542 | 1.574 | 1.583 | vco_bands, schematic, S |
+| cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.366 | 0.443 | 0.321 | cell_ac with the level loop, schematic, S |
+| cell Ceq over cross-coupled pair's Ceq (biased less unbiased) | at most 0.5 | 9.20 (unmet) | 4.20 (unmet) | 20.9 (unmet) | cell_ac, schematic, S |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, S |
+| bias start (us) | at most 1 | 0.104 | 0.218 | 0.110 | bias, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.8 and -81.9 (8 of 10 samples stop at the operating point, unmet) | | | pfd_cp, schematic, S |
+| reference spur, nominal devices (dBc) | at most -42 | -79.5 | -75.6 | -80.8 | pfd_cp, schematic, S |
 | loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.447 to 1.953 | 1.224 to 1.820 (unmet) | 1.676 to 2.119 | model bench, model, S |
 | phase margin, worst lock point (deg) | at least 50 | 53.0 | 52.8 | 52.7 | model bench, model, as above |
 | cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.43 | 11.37 | model bench, model, as above |
@@ -62,13 +66,20 @@ are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C, wcs passives
 | unknown outputs after reset | 0 | 0 | | | as above |
 | flow rows | | not built | | | |
 
-Other figures of the same runs: Kvco in the middle band 112.9, 96.1 and 122.0 MHz/V (typ, slow,
-fast), largest band step over band width 0.527, 0.618 and 0.492, supply pushing on vdd -48.9,
--35.1 and -56.4 MHz/V and on vddh +6.7, +7.3 and +3.4 MHz/V (vco_bands, S); Icp x R1 at the bias
-testbench's 400 uA scale 4.613, 4.725 and 4.725 V (bias, S); the divider's release-to-first-edge
-delay 4.88, 5.24 and 4.73 ns (div; typ and slow S, fast the single-bench run); the search point 0.524, 0.505 and 0.554 V (preset
-testbench and model bench); up/down mismatch 0.62 to 1.83% over the ten samples and 1.21, 2.71 and 1.56% at the three corners, Kvco in pfd_cp's band 104.0, 90.0 and 113.2 MHz/V, and the PFD reset pulse 211, 264 and 162 ps (pfd_cp, S). The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width (lockwin, schematic, single-bench runs of 21663a4), and vc_hi sets at 0.938, 0.951 and 0.964 V and vc_lo at 0.245, 0.249 and 0.255 V (vcwin, schematic, single-bench runs; fast repeated on b01aeab); no row reads these two benches, so the sign-off run does not run them. The
-control logic maps to 1,979 cells (Yosys with the kit's typical library, not through the flow).
+Other figures of the same runs: Kvco in the middle band 111.0, 95.5 and 123.3 MHz/V (typ, slow,
+fast), largest band step over band width 0.479, 0.568 and 0.417, the followers' swing 1.07 to 1.42 Vpp
+differential, supply pushing on vdd -88.6, -78.4 and -93.9 MHz/V and on vddh +3.5, +3.4 and
+-2.3 MHz/V (vco_bands, S); the divider's release-to-first-edge delay 4.90, 5.05 and 4.61 ns (div,
+S); up/down mismatch 1.21, 2.71 and 1.56%, Kvco in pfd_cp's band 116.3, 101.3 and 127.0 MHz/V and
+the PFD reset pulse 211, 264 and 162 ps (pfd_cp, S). The extracted cell's band set runs from 3.229
+to 3.706 GHz at typ, 3.086 to 3.558 GHz at slow and 3.386 to 3.859 GHz at fast (vco_core, S), against
+3.253 to 3.799 GHz for the schematic at typ, so its own parasitics cost about 70 MHz of span. The
+drawn cell is 19,778 um2. The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width
+(lockwin, schematic, single-bench runs of 21663a4), and vc_hi sets at 0.938, 0.951 and 0.964 V and
+vc_lo at 0.245, 0.249 and 0.255 V (vcwin, schematic, single-bench runs; fast repeated on b01aeab);
+no row reads these two benches, so the sign-off run does not run them, and they have not been run
+with the present oscillator. The control logic maps to 1,979 cells (Yosys with the kit's typical
+library, not through the flow).
 
 The whole deck's power-up can stop in a time-step collapse in the output buffer's HBT (at typ,
 39.4 ns in, see the design failures). The loop bench then repeats that run with the supplies ramped

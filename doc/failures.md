@@ -134,6 +134,13 @@ runner now repeats such a deck with a 1 Tohm shunt on every node.
 the tail's gate short of its value (10 kohm against about 2 pF), so the kick died and the divider saw
 no clock for 20 ns. The pseudo-transient now runs 100 ns.
 
+**Level loop rings at fast (open).** In the model bench's oscillator fit at fast, band 0 at 0.4 V
+starts at 2.74 Vpp differential, dips to 0.85 Vpp at 15 ns and rings with a period of about 25 ns,
+within 1% by 70 ns. The fit's settling test (2% between the last two quarters of 100 ns) read -2.0%
+and stopped the model bench at fast (clean-clone sign-off run of 01ffac9). The loop needs more phase
+margin (a zero at the tail's gate, or less gain at fast), and the start-up overshoot puts the HBTs
+above 1.6 V for the first 10 ns after a start.
+
 **Supply pushing (RV-3, open).** The varactor ladder still runs straight off vdd. Pushing on vdd was
 -101 MHz/V at typ against a Kvco of 136 MHz/V with the larger slices (vco_bands, schematic). An RC of 1 us on the ladder needs about 50 pF at the
 ladder's 20 uA, so the ladder must first move to a much higher resistance or to a reference.
