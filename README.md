@@ -48,23 +48,28 @@ marked S come from the clean-clone sign-off run of commit 01ffac9; the others na
 | bias start (us) | at most 1 | 0.104 | 0.218 | 0.110 | bias, schematic, S |
 | reference spur, 10 mismatch samples (dBc) | at most -42 | -78.8 and -81.9 (8 of 10 samples stop at the operating point, unmet) | | | pfd_cp, schematic, S |
 | reference spur, nominal devices (dBc) | at most -42 | -79.5 | -75.6 | -80.8 | pfd_cp, schematic, S |
-| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.447 to 1.953 | 1.224 to 1.820 (unmet) | 1.676 to 2.119 | model bench, model, S |
-| phase margin, worst lock point (deg) | at least 50 | 53.0 | 52.8 | 52.7 | model bench, model, as above |
-| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.43 | 11.37 | model bench, model, as above |
-| relock, worst 20 MHz hop (us) | at most 2 | 1.67 | 2.04 (unmet) | 1.38 | model bench, model, as above |
-| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.413 | 0.442 | 0.422 | model bench, model with .noise and kick sensitivities, as above |
-| fractional spur (dBc, estimate, stretch) | at most -50 | -56.3 | -57.2 | -54.2 | model bench, as above |
-| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -174.0 | -174.2 | -173.7 | model bench, as above |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.072 | -0.49 | -0.875 | loop bench settling run, schematic, S |
-| wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench ten-cycle runs, schematic, S |
-| ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | loop bench ten-cycle runs, schematic, S |
-| model against transistors, settling (%) | at most 20 | 6.97 | 13.9 | 6.26 | loop bench, model and settling run, S |
-| model against transistors, peak (%) | at most 20 | 20.4 (unmet) | 30.1 (unmet) | 41.5 (unmet) | loop bench, model and settling run, S |
-| power, both rails, in lock (mW) | at most 80 | 57.3 | 57.8 | 61.1 | loop bench ten-cycle runs, schematic, S (the row is judged at typ) |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | not measured | 1.554 to 2.109 | not measured | model bench, model, S |
+| phase margin, worst lock point (deg) | at least 50 | not measured | 50.9 | not measured | model bench, model, S |
+| cold lock, worst of 200 channels (us) | at most 15 | not measured | 12.22 | not measured | model bench, model, S |
+| relock, worst 20 MHz hop (us) | at most 2 | not measured | 1.968 | not measured | model bench, model, S |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | not measured | 0.490 | not measured | model bench, model with .noise and kick sensitivities, S |
+| fractional spur (dBc, estimate, stretch) | at most -50 | not measured | -55.9 | not measured | model bench, S |
+| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | not measured | -173.1 | not measured | model bench, S |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | not measured | -0.51 | not measured | loop bench settling run, schematic, S |
+| wrong division periods, two ten-cycle runs | 0 | not measured | 0 of 20 | not measured | loop bench ten-cycle runs, schematic, S |
+| ten-cycle runs whose correction has the wrong sign | 0 | not measured | 0 of 2 | not measured | loop bench ten-cycle runs, schematic, S |
+| model against transistors, settling (%) | at most 20 | not measured | 9.78 | not measured | loop bench, model and settling run, S |
+| model against transistors, peak (%) | at most 20 | not measured | 21.6 (unmet) | not measured | loop bench, model and settling run, S |
+| power, both rails, in lock (mW) | at most 80 | not measured | 58.0 | not measured | loop bench ten-cycle runs, schematic, S (the row is judged at typ) |
 | logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 22 | | | as above |
 | unknown outputs after reset | 0 | 0 | | | as above |
 | flow rows | | not built | | | |
+
+In that run the model bench did not finish at typ (99 of its 128 oscillator points in its 60
+minutes) and stopped at fast (the level loop still rang at 100 ns), and the loop bench ran out of
+its 100 minutes at typ and fast; the pending list gives the details. The first loop's figures for
+these rows are in the history of this file (sign-off run of c0264cb).
 
 Other figures of the same runs: Kvco in the middle band 111.0, 95.5 and 123.3 MHz/V (typ, slow,
 fast), largest band step over band width 0.479, 0.568 and 0.417, the followers' swing 1.07 to 1.42 Vpp
@@ -127,7 +132,10 @@ about 5), all from the sign-off run. The logic bench takes about 2 minutes. CI r
 cases, about 27 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
 row at the three corners side by side on the machine's 8 cores. The clean-clone run of c0264cb took
 89.6 minutes of wall time (5,374 s), against the 120 minutes allowed, and ended SIGNOFF OPEN. The loop
-bench's ten-cycle runs are the longest path and the place to cut.
+bench's ten-cycle runs are the longest path and the place to cut. With the level loop every oscillator deck runs 60 to 100 ns
+instead of 12 to 24 ns, so the model bench's 128-point oscillator fit and the loop bench's presets
+grew, and in the run of 01ffac9 both ran out of their time at typ and fast. The drawn cell's own
+configuration takes about 5 minutes (its vco_bands spends 281 s on the edge bands of the extraction).
 
 ## Use
 
