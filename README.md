@@ -67,8 +67,9 @@ marked S come from the clean-clone sign-off run of commit 01ffac9; the others na
 | flow rows | | not built | | | |
 
 In that run the model bench did not finish at typ (99 of its 128 oscillator points in its 60
-minutes) and stopped at fast (the level loop still rang at 100 ns), and the loop bench ran out of
-its 100 minutes at typ and fast; the pending list gives the details. The first loop's figures for
+minutes) and stopped at fast (the level loop still rang at 100 ns), and the loop bench had not
+finished at typ and fast after 80 minutes, where it is now cut so that the sign-off stays inside CI's
+120 minutes; the pending list gives the details. The first loop's figures for
 these rows are in the history of this file (sign-off run of c0264cb).
 
 Other figures of the same runs: Kvco in the middle band 111.0, 95.5 and 123.3 MHz/V (typ, slow,
@@ -134,7 +135,7 @@ row at the three corners side by side on the machine's 8 cores. The clean-clone 
 89.6 minutes of wall time (5,374 s), against the 120 minutes allowed, and ended SIGNOFF OPEN. The loop
 bench's ten-cycle runs are the longest path and the place to cut. With the level loop every oscillator deck runs 60 to 100 ns
 instead of 12 to 24 ns, so the model bench's 128-point oscillator fit and the loop bench's presets
-grew, and in the run of 01ffac9 both ran out of their time at typ and fast. The drawn cell's own
+grew, and in the run of 01ffac9 neither finished at typ and fast in its time. The drawn cell's own
 configuration takes about 5 minutes (its vco_bands spends 281 s on the edge bands of the extraction).
 
 ## Use
