@@ -60,16 +60,22 @@ def test_param_override_must_find_its_line(tmp_path, monkeypatch):
         run.simulate("loop/vco_preset.sp", params={"no_such_parameter": 1})
 
 
-def test_a_list_prints_every_value_under_one_name(tmp_path, monkeypatch, capsys):
-    script = tmp_path / "benches" / "listed.py"
+def script_bench(tmp_path, monkeypatch, name, body):
+    """A bench script NAME in a scratch project, with the signoff variables pointing at it."""
+    script = tmp_path / "benches" / f"{name}.py"
     script.parent.mkdir()
-    script.write_text("def main(run):\n    return {'bandwidth_mhz': [1.2, 2.7], 'margin_deg': 51.0}\n")
+    script.write_text(body)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     monkeypatch.setattr(bench, "ROOT", tmp_path)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_a_list_prints_every_value_under_one_name(tmp_path, monkeypatch, capsys):
+    script_bench(tmp_path, monkeypatch, "listed",
+                 "def main(run):\n    return {'bandwidth_mhz': [1.2, 2.7], 'margin_deg': 51.0}\n")
     assert bench.main(["bench", "listed"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed == ["bandwidth_mhz = 1.2", "bandwidth_mhz = 2.7", "margin_deg = 51"]
@@ -86,15 +92,8 @@ def test_a_failed_operating_point_is_still_an_error():
 
 
 def test_the_extracted_flag_reaches_the_bench(tmp_path, monkeypatch, capsys):
-    script = tmp_path / "benches" / "flagged.py"
-    script.parent.mkdir()
-    script.write_text("def main(run):\n    return {'extracted': 1.0 if run.extracted else 0.0}\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    script_bench(tmp_path, monkeypatch, "flagged",
+                 "def main(run):\n    return {'extracted': 1.0 if run.extracted else 0.0}\n")
     assert bench.main(["bench", "flagged", "--extracted"]) == 0
     assert bench.main(["bench", "flagged"]) == 0
     assert capsys.readouterr().out.splitlines() == ["extracted = 1", "extracted = 0"]
