@@ -110,3 +110,39 @@ def settling_time(time, value, final, tolerance, start=0.0):
     if last == time.size - 1:
         return None
     return time[last + 1] - start
+
+
+STEP = 5.6e-12
+
+
+def _trap_phase(freq_hz, step_s):
+    freq = np.asarray(freq_hz, dtype=float)
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0) or not step_s > 0:
+        raise MeasureError("frequency and step must be finite and positive")
+    phase = 2 * np.pi * freq * step_s
+    if np.any(phase >= np.pi):
+        raise MeasureError("fewer than two steps a cycle")
+    return phase
+
+
+def trap_error(freq_hz, step_s=STEP):
+    """Relative frequency error of an LC oscillation integrated by trap at a fixed STEP_S.
+
+    Trap maps the tank's resonance w onto (2 / h) atan(w h / 2), so a run reads low by about
+    (w h)^2 / 12, 1,300 ppm at 50 steps a cycle.
+    """
+    phase = _trap_phase(freq_hz, step_s)
+    error = 2 * np.arctan(phase / 2) / phase - 1.0
+    return error if np.ndim(error) else float(error)
+
+
+def trap_corrected(freq_hz, step_s=STEP):
+    """The frequency that a run at STEP_S read as FREQ_HZ, corrected for trap's step error."""
+    phase = _trap_phase(freq_hz, step_s)
+    true = np.tan(phase / 2) / (np.pi * step_s)
+    return true if np.ndim(true) else float(true)
+
+
+def halved_step_error_ppm(freq_hz, halved_hz, step_s=STEP):
+    """Error in ppm left in a corrected figure, from one run at STEP_S and one at half of it."""
+    return (trap_corrected(freq_hz, step_s) / trap_corrected(halved_hz, step_s / 2) - 1.0) * 1e6

@@ -119,3 +119,31 @@ def test_read_wrdata_fails_on_missing_or_garbled(tmp_path):
     short.write_text("0 1 0\n1e-9 2 1e-9\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(short, 1)
+
+
+def test_trap_error_at_fifty_steps_a_cycle():
+    # (2 pi / 50)^2 / 12 = 1,316 ppm low
+    assert measure.trap_error(1e9, 20e-12) == pytest.approx(-1316e-6, rel=0.01)
+    assert measure.trap_error(2e9, 20e-12) == pytest.approx(4 * measure.trap_error(1e9, 20e-12), rel=0.01)
+
+
+def test_trap_corrected_inverts_the_error():
+    read = 3.5e9 * (1 + measure.trap_error(3.5e9, 5.6e-12))
+    assert measure.trap_corrected(read, 5.6e-12) == pytest.approx(3.5e9, rel=1e-9)
+    assert measure.trap_corrected(read, 5.6e-12) > read
+    assert measure.trap_corrected([read, read], 5.6e-12) == pytest.approx([3.5e9, 3.5e9], rel=1e-9)
+
+
+def test_halved_step_error_of_exact_runs_is_zero_and_signed():
+    full = 3.5e9 * (1 + measure.trap_error(3.5e9, 5.6e-12))
+    half = 3.5e9 * (1 + measure.trap_error(3.5e9, 2.8e-12))
+    assert measure.halved_step_error_ppm(full, half, 5.6e-12) == pytest.approx(0.0, abs=1e-6)
+    assert measure.halved_step_error_ppm(full * 1.0005, half, 5.6e-12) == pytest.approx(500, rel=0.01)
+    assert measure.halved_step_error_ppm(full, half * 1.0005, 5.6e-12) == pytest.approx(-500, rel=0.01)
+
+
+def test_trap_functions_reject_bad_input():
+    for call in (lambda: measure.trap_error(-1e9), lambda: measure.trap_corrected(float("nan")),
+                 lambda: measure.trap_corrected(1e9, 0.0), lambda: measure.trap_error(1e11, 5.6e-12)):
+        with pytest.raises(measure.MeasureError):
+            call()
