@@ -1,9 +1,10 @@
-* negative-resistance cell, tank and cross-coupled reference by ac admittance
+* negative-resistance cell, its core alone and the tank by ac admittance
 .include header.spice
 .include core.spice
+.include core_alone.spice
 .include netlist/coil.sp
 
-.param ix = 0.5m
+.param vtrim = 0.4
 
 vddh vddh 0 {vddh}
 vdd vdd 0 {vdd}
@@ -47,23 +48,48 @@ xwell_alone alone_tail vddh 0 isolbox l=20u w=15u
 valone_p alone_p tank_ref dc 0 ac 0.5
 valone_n alone_n tank_ref dc 0 ac -0.5
 
-* cross-coupled reference pair with the same followers; its tail is a bench source
-vx_cm x_cm 0 1.7
-vx_p x_p x_cm dc 0 ac 0.5
-vx_n x_n x_cm dc 0 ac -0.5
-xqx_p x_n x_p x_tail 0 npn13G2 Nx=2
-xqx_n x_p x_n x_tail 0 npn13G2 Nx=2
-ix x_tail 0 {ix}
-xqf_p vddh x_p xf_p 0 npn13G2 Nx=2
-xqf_n vddh x_n xf_n 0 npn13G2 Nx=2
-if_p xf_p 0 1.5m
-if_n xf_n 0 1.5m
-cxload_p xf_p 0 30f
-cxload_n xf_n 0 30f
+* the core alone, without bank, fixed MIM or the bank's divider, on its own bias cell; the tail's gate
+* is forced to its mean in the settled lowest band, where the amplitude hold has lowered the tail
+xbias_core en core_ibias core_ib_div core_ib_buf core_ib_cp vdd 0 kasdeg_bias
+vcore_sink_div core_ib_div 0 0
+vcore_sink_buf core_ib_buf 0 0
+vcore_sink_cp core_ib_cp 0 0
+xcore core_p core_n core_ct core_ef_p core_ef_n core_ibias core_trim core_tail vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_core
+vcore_trim core_trim 0 {vtrim}
+vcore_p core_p core_ct dc 0 ac 0.5
+vcore_n core_n core_ct dc 0 ac -0.5
+xwell_core core_tail vddh 0 isolbox l=20u w=15u
+ccore_load_p core_ef_p 0 30f
+ccore_load_n core_ef_n 0 30f
+
+* the same core at the tail it starts with, its gate following the cell's above
+xstart start_p start_n start_ct start_ef_p start_ef_n start_ibias start_trim start_tail vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_core
+estart_trim start_trim 0 trim 0 1
+xbias_start en start_ibias start_ib_div start_ib_buf start_ib_cp vdd 0 kasdeg_bias
+vstart_sink_div start_ib_div 0 0
+vstart_sink_buf start_ib_buf 0 0
+vstart_sink_cp start_ib_cp 0 0
+vstart_p start_p start_ct dc 0 ac 0.5
+vstart_n start_n start_ct dc 0 ac -0.5
+xwell_start start_tail vddh 0 isolbox l=20u w=15u
+cstart_load_p start_ef_p 0 30f
+cstart_load_n start_ef_n 0 30f
+
+* the same core unbiased, for the bias-dependent part
+xoff off_p off_n off_ct off_ef_p off_ef_n 0 0 off_tail vdd vdd vdd vdd vddh vdd 0 kasdeg_vco_core
+voff_p off_p off_ct dc 0 ac 0.5
+voff_n off_n off_ct dc 0 ac -0.5
+xwell_off off_tail vddh 0 isolbox l=20u w=15u
+coff_load_p off_ef_p 0 30f
+coff_load_n off_ef_n 0 30f
 
 * the hot slow corner diverges to nan from the diode's node without a guess there
-.nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0 v(x_tail) = 0.95 v(xf_p) = 0.95 v(xf_n) = 0.95
+.nodeset v(ibias) = 0.45 v(ct) = 2.0 v(cell_p) = 2.0 v(cell_n) = 2.0
 .nodeset v(xcell.drain_p) = 1.0 v(xcell.drain_n) = 1.0 v(tail) = 0.45
+.nodeset v(core_ibias) = 0.45 v(core_ct) = 2.0 v(core_p) = 2.0 v(core_n) = 2.0
+.nodeset v(xcore.drain_p) = 1.0 v(xcore.drain_n) = 1.0 v(core_tail) = 0.45
+.nodeset v(start_ibias) = 0.45 v(start_ct) = 2.0 v(start_p) = 2.0 v(start_n) = 2.0
+.nodeset v(xstart.drain_p) = 1.0 v(xstart.drain_n) = 1.0 v(start_tail) = 0.45
 
 * operating point of the nominal cell, written by the script, so that the sweep starts beside its answer
 .include nodeset.spice
@@ -75,11 +101,16 @@ let gm_hbt = @q.xcell.xq1a.qnpn13g2[gm] + @q.xcell.xq1b.qnpn13g2[gm]
 let gm_nmos = @n.xcell.xm1.nsg13_lv_nmos[gm]
 let gm_ratio = gm_hbt / gm_nmos
 print gm_hbt gm_nmos gm_ratio
+let core_base_v = v(core_ct)
+let start_tail_ma = @n.xcell.xm4.nsg13_lv_nmos[ids] * 1e3
+print core_base_v start_tail_ma
 ac lin 161 2.9e9 3.7e9
 let ycell = -i(vcell_p)
 let ytank = -i(vtank_p)
-let yx = -i(vx_p)
 let yalone = -i(valone_p)
-wrdata admittance.txt real(ycell) imag(ycell) real(ytank) imag(ytank) real(yx) imag(yx) real(yalone) imag(yalone)
+let ycore = -i(vcore_p)
+let yoff = -i(voff_p)
+let ystart = -i(vstart_p)
+wrdata admittance.txt real(ycell) imag(ycell) real(ytank) imag(ytank) real(yalone) imag(yalone) real(ycore) imag(ycore) real(yoff) imag(yoff) real(ystart) imag(ystart)
 .endc
 .end
