@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 DOC = pathlib.Path(__file__).resolve().parent
-ORDER = ["oscillator", "pump", "filter", "bias", "modulator"]
+ORDER = ["oscillator", "tail", "pump", "filter", "bias", "modulator"]
 
 
 def main(folder):

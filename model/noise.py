@@ -5,6 +5,7 @@ here is an estimate from simulated sensitivities and device noise.
 """
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
 import resource
@@ -14,7 +15,7 @@ from scipy import optimize, signal
 
 from kasdeg import mash
 from kasdeg.bench import BenchError, Run, figures
-from kasdeg.measure import MeasureError, crossings, read_wrdata
+from kasdeg.measure import MeasureError, crossings, read_wrdata, trap_corrected
 from kasdeg.oscillator import nearest_band
 
 BAND_HZ = (10e3, 40e6)
@@ -32,6 +33,16 @@ HARMONICS = 4
 SEARCH_VCTRL = 0.6
 CURVE_STEP_V = 0.2
 SEARCH_STOP = 60e-9
+
+# tail gate runs
+TRIM_STEP_A = 1e-6
+TRIM_STOP = 100e-9
+TRIM_WINDOW = 25e-9
+TRIM_STEP_S = 5.6e-12
+TRIM_SETTLED = 0.1
+TAIL_BIAS_DEVICES = ("xm3", "xm4", "xr20")
+TAIL_SKIPPED_BLOCKS = ("xvco.xcell", "xvco.xvaractor", "xvco.xcoil", "xvco.xwell")
+TAIL_CURRENT = "i(@n.xvco.xcell.xm4.nsg13_lv_nmos[ids])"
 
 # modulator and DAC
 DAC_STEPS = 64
@@ -363,17 +374,20 @@ def cycle_instants(names, table, period, instants=HELD_INSTANTS):
     return [{node: float(np.interp(moment, time, table[:, index])) for node, index in nodes} for moment in moments]
 
 
-def write_held(folder, voltages):
+def write_held(folder, voltages, henry=1.0):
     lines = []
     for number, (node, volts) in enumerate(sorted(voltages.items())):
         lines.append(f"vhold{number} hold{number} 0 {volts:.9g}")
-        lines.append(f"lhold{number} hold{number} {node} 1")
+        lines.append(f"lhold{number} hold{number} {node} {henry:.6g}")
     (pathlib.Path(folder) / "held.inc").write_text("\n".join(lines) + "\n")
 
 
 def run_pair(jobs):
-    """Run at most two simulations at once; each job is a callable."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    """Run at most two simulations at once, or KASDEG_NGSPICE_JOBS; each job is a callable."""
+    workers = int(os.environ.get("KASDEG_NGSPICE_JOBS", "2"))
+    if workers not in (1, 2):
+        raise BenchError(f"KASDEG_NGSPICE_JOBS must be 1 or 2, not {workers}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
@@ -455,6 +469,132 @@ def oscillator_noise(run, code, vctrl):
         "band": code,
         "vctrl_v": vctrl,
         "varactor_f": varactor * 1e-15,
+    }
+
+
+# tail gate
+
+def settled_point(names, table, tail_current=None):
+    """Frequency of each half of a settled run, and every held node's mean over its whole cycles.
+
+    TAIL_CURRENT names a saved device current, whose mean is returned as well.
+    """
+    if names[0] != "time":
+        raise MeasureError("the settled run's first vector is not time")
+    position = {name: index for index, name in enumerate(names)}
+    try:
+        wave = table[:, position["v(xvco.tank_p)"]] - table[:, position["v(xvco.tank_n)"]]
+    except KeyError:
+        raise MeasureError("the settled run has no tank voltages") from None
+    time = table[:, 0]
+    edges = crossings(time, wave)
+    if edges.size < 21:
+        raise MeasureError(f"the settled run holds {max(edges.size - 1, 0)} cycles, too few to read")
+    middle = edges.size // 2
+    halves = [edges[:middle + 1], edges[middle:]]
+    early, late = [(part.size - 1) / (part[-1] - part[0]) for part in halves]
+
+    grid = np.linspace(edges[0], edges[-1], 200 * (edges.size - 1) + 1)
+    means = {node: float(np.mean(np.interp(grid, time, table[:, index])[:-1])) for node, index in held_nodes(names)}
+    result = {"early_hz": early, "late_hz": late, "means": means}
+    if tail_current is not None:
+        if tail_current not in position:
+            raise MeasureError(f"the settled run has no {tail_current}")
+        result["tail_a"] = float(np.mean(np.interp(grid, time, table[:, position[tail_current]])[:-1]))
+    return result
+
+
+def tail_sensitivity(plus, minus, step_a=TRIM_STEP_A, step_s=TRIM_STEP_S):
+    """Output frequency's slope against a current into the tail's gate, in Hz/A, from two settled runs
+    with +STEP_A and -STEP_A. Both frequencies are corrected for trap's step error first.
+
+    Each run must have settled: its two halves must agree within TRIM_SETTLED of the runs' difference.
+    """
+    if not step_a > 0:
+        raise MeasureError("the gate current step must be positive")
+    high, low = trap_corrected(plus["late_hz"], step_s), trap_corrected(minus["late_hz"], step_s)
+    difference = high - low
+    for name, item in (("plus", plus), ("minus", minus)):
+        drift = abs(trap_corrected(item["late_hz"], step_s) - trap_corrected(item["early_hz"], step_s))
+        if not drift < TRIM_SETTLED * abs(difference):
+            raise MeasureError(f"the {name} run moved {drift:.4g} Hz between its halves against "
+                               f"{difference:.4g} Hz between the runs, so it has not settled")
+    return difference / (2 * step_a)
+
+
+def tail_share(device):
+    """Share of a tail gate noise source: 'cell' for the drawn cell's bias devices on the gate, 'bias'
+    for the bias cell, 'hold' for the amplitude hold, or None for the core, the tank and the bench."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return None
+    if parts[1] == "xbias":
+        return "bias"
+    if parts[1] != "xvco" or len(parts) < 4:
+        return None
+    block = ".".join(parts[1:3])
+    if block == "xvco.xcell":
+        return "cell" if parts[3] in TAIL_BIAS_DEVICES else None
+    if block in TAIL_SKIPPED_BLOCKS:
+        return None
+    return "hold"
+
+
+def tail_gate_density(found):
+    """Current density into the tail's gate (A^2/Hz) by share, from the gate noise run's sources."""
+    shares = {}
+    for device, density in found["sources"].items():
+        share = tail_share(device)
+        if share is not None:
+            shares[share] = shares.get(share, 0) + density["white"] + density["flicker"]
+    missing = {"cell", "bias", "hold"} - set(shares)
+    if missing:
+        raise MeasureError(f"no tail gate noise from {', '.join(sorted(missing))}")
+    return shares
+
+
+def gate_current(tail, density, freq):
+    """A gate current density of the tail run interpolated on FREQ, log against log."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.log(np.maximum(np.asarray(density, dtype=float), 1e-300))
+    return np.exp(np.interp(np.log(freq), np.log(tail["frequency"]), values))
+
+
+def tail_phase_density(freq, hz_per_a, current_density):
+    """Free-running phase density (rad^2/Hz, one-sided) of the frequency noise that a current density
+    into the tail's gate makes through a slope of HZ_PER_A."""
+    freq = np.asarray(freq, dtype=float)
+    current_density = np.asarray(current_density, dtype=float)
+    if freq.shape != current_density.shape or np.any(freq <= 0) or np.any(current_density < 0):
+        raise MeasureError("the gate noise must be one non-negative density a positive frequency")
+    return hz_per_a ** 2 * current_density / freq ** 2
+
+
+def tail_noise(run, code, vctrl):
+    """Frequency slope against the tail's gate current at the lock point, and the gate's noise current."""
+    point = {"vc": f"{vctrl:.4f}", **band_bits(code)}
+    timing = {"tstop": f"{TRIM_STOP:.4e}", "tstart": f"{TRIM_STOP - TRIM_WINDOW:.4e}"}
+    tail = sub_run(run, "tail")
+    settled = {}
+    for name, current in (("plus", TRIM_STEP_A), ("minus", -TRIM_STEP_A)):
+        tail.simulate("noise/vco_trim.sp", name=f"trim_{name}", params={**point, **timing, "itrim": f"{current:.4e}"})
+        names, table = read_raw(tail.folder / "settled.raw")
+        settled[name] = settled_point(names, table, TAIL_CURRENT)
+    hz_per_a = tail_sensitivity(settled["plus"], settled["minus"])
+
+    # the gate's noise at the mean of both runs, with the hold open from 10 kHz
+    means = {node: 0.5 * (settled["plus"]["means"][node] + settled["minus"]["means"][node])
+             for node in settled["plus"]["means"]}
+    write_held(tail.folder, means, henry=1e6)
+    tail.simulate("noise/vco_trim_noise.sp", name="trim_noise", params=point)
+    found = noise_sources(tail.folder / "trim_noise.raw")
+    return {
+        "hz_per_a": hz_per_a,
+        "frequency": found["frequency"],
+        "current": tail_gate_density(found),
+        "gate_v": means["xvco.trim"],
+        "tail_a": 0.5 * (settled["plus"]["tail_a"] + settled["minus"]["tail_a"]),
+        "tail_step_a": settled["plus"]["tail_a"] - settled["minus"]["tail_a"],
     }
 
 
@@ -637,23 +777,30 @@ def measure_sources(run, params, chan_word, band=None):
     code, vctrl, slope = oscillator_point(run, carrier, search_v, band)
     oscillator = oscillator_noise(run, code, vctrl)
     oscillator["kvco_hz_per_v"] = slope
+    tail = tail_noise(run, code, vctrl)
     pump = pump_noise(run, vctrl, oscillator["varactor_f"])
-    return {"oscillator": oscillator, "pump": pump, "reset_s": reset_pulse(params), "ref_hz": ref_hz,
+    return {"oscillator": oscillator, "tail": tail, "pump": pump, "reset_s": reset_pulse(params), "ref_hz": ref_hz,
             "chan_word": chan_word, "cpu_s": cpu_since(start)}
 
 
-def oscillator_figures(oscillator):
-    """L(1 MHz) in dBc/Hz, the figure of merit at 1 MHz and the free-running L(f) function."""
+def oscillator_figures(oscillator, tail):
+    """L(1 MHz) in dBc/Hz and the figure of merit at 1 MHz, both counting the tank's own sources and
+    the tail's gate, and the free-running L(f) functions of the two."""
     white = {device: value for device, value in oscillator["white"].items() if block_of(device) != "bench"}
     flicker = {device: value for device, value in oscillator["flicker"].items() if block_of(device) != "bench"}
 
     def density(freq):
         return oscillator_density(freq, oscillator["sensitivity"], white, flicker, oscillator["flicker_hz"])
 
-    l_offset = 10 * math.log10(float(density(np.array([OFFSET_HZ]))[0]))
+    def gate(freq):
+        current = gate_current(tail, sum(tail["current"].values()), freq)
+        return tail_phase_density(freq, tail["hz_per_a"], current) / 2
+
+    at_offset = np.array([OFFSET_HZ])
+    l_offset = 10 * math.log10(float(density(at_offset)[0]) + float(gate(at_offset)[0]))
     fom = (l_offset - 20 * math.log10(oscillator["frequency_hz"] / OFFSET_HZ)
            + 10 * math.log10(oscillator["power_w"] / 1e-3))
-    return l_offset, fom, density
+    return l_offset, fom, density, gate
 
 
 def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR, band=None):
@@ -677,9 +824,10 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
     tracking = loop / (1 + loop)
     rejection = 1 / (1 + loop)
 
-    # oscillator
-    l_offset, fom, free = oscillator_figures(oscillator)
-    density = {"oscillator": 2 * free(freq) * np.abs(rejection) ** 2}
+    # oscillator, the tank's own sources and the tail's gate
+    l_offset, fom, free, gate = oscillator_figures(oscillator, measured["tail"])
+    density = {"oscillator": 2 * free(freq) * np.abs(rejection) ** 2,
+               "tail": 2 * gate(freq) * np.abs(rejection) ** 2}
 
     # pump, filter and bias
     raw_error, _ = modulator_error(chan_word, SEQUENCE_CYCLES)
@@ -699,8 +847,8 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
 
     total = sum(density.values())
     result = {f"jitter_{key}_ps": 1e12 * integrate_jitter(freq, density[share], carrier)
-              for key, share in (("osc", "oscillator"), ("pump", "pump"), ("filter", "filter"), ("bias", "bias"),
-                                 ("mod", "modulator"))}
+              for key, share in (("osc", "oscillator"), ("tail", "tail"), ("pump", "pump"), ("filter", "filter"),
+                                 ("bias", "bias"), ("mod", "modulator"))}
     result["jitter_ps"] = 1e12 * integrate_jitter(freq, total, carrier)
 
     # DR-5 and fractional spurs
@@ -717,6 +865,14 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
         "dac_gain_error_pct": 100 * gain_error,
         "vco_fom_db": fom,
         "vco_l1mhz_dbc": l_offset,
+        "vco_tank_l1mhz_dbc": 10 * math.log10(float(free(np.array([OFFSET_HZ]))[0])),
+        "vco_tail_l1mhz_dbc": 10 * math.log10(float(gate(np.array([OFFSET_HZ]))[0])),
+        "tail_mhz_per_ua": measured["tail"]["hz_per_a"] / 1e12,
+        "tail_ma": 1e3 * measured["tail"]["tail_a"],
+        "tail_gate_v": measured["tail"]["gate_v"],
+        "tail_step_ua": 1e6 * measured["tail"]["tail_step_a"],
+        **{f"tail_gate_{share}_pa": 1e12 * math.sqrt(float(gate_current(measured["tail"], values, [OFFSET_HZ])[0]))
+           for share, values in sorted(measured["tail"]["current"].items())},
         "vco_freq_ghz": oscillator["frequency_hz"] / 1e9,
         "vco_power_mw": 1e3 * oscillator["power_w"],
         "vco_band": oscillator["band"],

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kasdeg import mash
-from kasdeg.measure import MeasureError
+from kasdeg.measure import MeasureError, trap_corrected
 from model import noise
 
 REF_HZ = 125e6
@@ -313,3 +313,111 @@ def test_cycle_shorter_than_a_period_after_its_crossing_raises():
     names, table = cycle_table(cycles=0.9)
     with pytest.raises(MeasureError):
         noise.cycle_instants(names, table, 1e-9)
+
+
+# tail gate
+
+def settled_table(freq=3.25e9, cycles=60, points=40, tail=True):
+    time = np.arange(cycles * points + 7) / (freq * points) + 75e-9
+    tank = 0.3 * np.sin(2 * np.pi * freq * time)
+    ripple = np.cos(2 * np.pi * 2 * freq * time)
+    names = ["time", "v(xvco.tank_p)", "v(xvco.tank_n)", "v(xvco.trim)", "v(xvco.xcell.xq1a.b)"]
+    columns = [time, 2 + tank, 2 - tank, 0.4 + 0.05 * ripple, 1 + 0 * time]
+    if tail:
+        names.append("i(@n.xvco.xcell.xm4.nsg13_lv_nmos[ids])")
+        columns.append(3e-3 + 4e-4 * ripple)
+    return names, np.stack(columns, axis=1)
+
+
+def test_settled_point_reads_the_frequency_and_whole_cycle_means():
+    names, table = settled_table()
+    found = noise.settled_point(names, table, noise.TAIL_CURRENT)
+    assert found["early_hz"] == pytest.approx(3.25e9, rel=1e-6)
+    assert found["late_hz"] == pytest.approx(3.25e9, rel=1e-6)
+    assert found["means"]["xvco.trim"] == pytest.approx(0.4, abs=1e-5)
+    assert found["means"]["xvco.tank_p"] == pytest.approx(2.0, abs=1e-4)
+    assert found["tail_a"] == pytest.approx(3e-3, rel=1e-4)
+    assert "xvco.xcell.xq1a.b" not in found["means"]
+
+
+def test_settled_point_without_its_tail_current_raises():
+    names, table = settled_table(tail=False)
+    with pytest.raises(MeasureError):
+        noise.settled_point(names, table, noise.TAIL_CURRENT)
+
+
+def test_settled_point_with_too_few_cycles_raises():
+    names, table = settled_table(cycles=12)
+    with pytest.raises(MeasureError):
+        noise.settled_point(names, table)
+
+
+def test_tail_slope_is_the_difference_over_twice_the_step():
+    plus = {"early_hz": 3.2505e9, "late_hz": 3.2505e9}
+    minus = {"early_hz": 3.2495e9, "late_hz": 3.2495e9}
+    corrected = trap_corrected(3.2505e9, 5.6e-12) - trap_corrected(3.2495e9, 5.6e-12)
+    assert corrected == pytest.approx(1e6, rel=5e-3)
+    assert noise.tail_sensitivity(plus, minus) == pytest.approx(corrected / 2e-6, rel=1e-9)
+    assert noise.tail_sensitivity(minus, plus) == pytest.approx(-corrected / 2e-6, rel=1e-9)
+
+
+def test_tail_run_that_has_not_settled_raises():
+    plus = {"early_hz": 3.2503e9, "late_hz": 3.2505e9}
+    minus = {"early_hz": 3.2495e9, "late_hz": 3.2495e9}
+    with pytest.raises(MeasureError):
+        noise.tail_sensitivity(plus, minus)
+    with pytest.raises(MeasureError):
+        noise.tail_sensitivity(minus, minus)
+
+
+@pytest.mark.parametrize("device, share", [
+    ("n.xvco.xcell.xm4.nsg13_lv_nmos", "cell"),
+    ("n.xvco.xcell.xr20.nr1", "cell"),
+    ("q.xvco.xcell.xq1a.qnpn13g2", None),
+    ("n.xvco.xlevel.xm6.nsg13_lv_nmos", "hold"),
+    ("n.xbias.xmp2.nsg13_lv_pmos", "bias"),
+    ("n.xvco.xvaractor.xm1.sg13_lv_nmos", None),
+    ("r.rctl", None),
+])
+def test_tail_shares(device, share):
+    assert noise.tail_share(device) == share
+
+
+def test_tail_gate_density_sums_each_share():
+    ones = np.ones(2)
+    found = {"sources": {"n.xvco.xcell.xr20.nr1": {"white": 2 * ones, "flicker": 0 * ones},
+                         "n.xvco.xcell.xm4.nsg13_lv_nmos": {"white": ones, "flicker": 3 * ones},
+                         "n.xvco.xlevel.xm6.nsg13_lv_nmos": {"white": 5 * ones, "flicker": ones},
+                         "n.xbias.xmp2.nsg13_lv_pmos": {"white": 7 * ones, "flicker": 0 * ones},
+                         "q.xvco.xcell.xq1a.qnpn13g2": {"white": 100 * ones, "flicker": 0 * ones}}}
+    shares = noise.tail_gate_density(found)
+    assert shares["cell"] == pytest.approx(6 * ones)
+    assert shares["hold"] == pytest.approx(6 * ones)
+    assert shares["bias"] == pytest.approx(7 * ones)
+    del found["sources"]["n.xbias.xmp2.nsg13_lv_pmos"]
+    with pytest.raises(MeasureError):
+        noise.tail_gate_density(found)
+
+
+def test_tail_phase_density_follows_the_slope_squared():
+    freq = np.array([1e5, 1e6])
+    density = noise.tail_phase_density(freq, 1e12, np.array([1e-24, 1e-24]))
+    assert density == pytest.approx([1e-10, 1e-12])
+    assert noise.tail_phase_density(freq, -1e12, np.array([1e-24, 1e-24])) == pytest.approx(density)
+    with pytest.raises(MeasureError):
+        noise.tail_phase_density(freq, 1e12, np.array([1e-24, -1e-24]))
+
+
+def test_tail_counts_in_the_oscillator_figures():
+    instants = 2 * np.pi * np.arange(16) / 16
+    oscillator = {"sensitivity": 1e12 * np.cos(instants), "white": {"n.xvco.xcell.xm1": np.full(16, 4e-23)},
+                  "flicker": {}, "flicker_hz": 3.5e9, "frequency_hz": 3.5e9, "power_w": 16e-3}
+    quiet = {"hz_per_a": 0.0, "frequency": np.array([1e4, 1e8]), "current": {"cell": np.ones(2) * 1e-24}}
+    l_tank, fom_tank, tank, _ = noise.oscillator_figures(oscillator, quiet)
+    tank_at = float(tank(np.array([1e6]))[0])
+    slope = math.sqrt(2 * tank_at * 1e12 / 1e-24)
+    equal = {"hz_per_a": slope, "frequency": np.array([1e4, 1e8]), "current": {"cell": np.ones(2) * 1e-24}}
+    l_both, fom_both, _, gate = noise.oscillator_figures(oscillator, equal)
+    assert float(gate(np.array([1e6]))[0]) == pytest.approx(tank_at, rel=1e-6)
+    assert l_both - l_tank == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert fom_both - fom_tank == pytest.approx(10 * math.log10(2), abs=1e-6)

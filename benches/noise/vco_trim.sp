@@ -1,0 +1,36 @@
+kasdeg noise, settled oscillator with a current into the tail's gate
+.include header.spice
+.include cells.spice
+.include netlist/vco.sp
+.include benches/noise/vco.inc
+
+.param vc = 0.6
+.param b0 = 0
+.param b1 = 0
+.param b2 = 0
+.param b3 = 0
+.param itrim = 0
+.param tstop = 100n
+.param tstart = 75n
+.csparam tstop = {tstop}
+.csparam tstart = {tstart}
+
+* current into the tail's gate, whichever cell drives it; it steps in after the operating point, so
+* that every run starts from the same one
+itrim 0 xvco.trim pwl(0 0 1n {itrim})
+
+* a 0.1 pC kick into one side of the tank starts it without disturbing the varactor bias
+ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
+.nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
+.nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
+
+.control
+option noinit
+save all @n.xvco.xcell.xm4.nsg13_lv_nmos[ids]
+op
+wrnodev op_nodes.ic
+tran 5.6p $&tstop $&tstart 5.6p
+set filetype = ascii
+write settled.raw
+.endc
+.end
