@@ -15,7 +15,7 @@ from scipy import optimize, signal
 
 from kasdeg import mash
 from kasdeg.bench import BenchError, Run, figures
-from kasdeg.measure import MeasureError, crossings, read_wrdata, trap_corrected
+from kasdeg.measure import STEP, MeasureError, crossings, read_wrdata, trap_corrected
 from kasdeg.oscillator import nearest_band
 
 BAND_HZ = (10e3, 40e6)
@@ -38,7 +38,6 @@ SEARCH_STOP = 60e-9
 TRIM_STEP_A = 1e-6
 TRIM_STOP = 100e-9
 TRIM_WINDOW = 25e-9
-TRIM_STEP_S = 5.6e-12
 TRIM_SETTLED = 0.1
 TAIL_BIAS_DEVICES = ("xm3", "xm4", "xr20")
 TAIL_SKIPPED_BLOCKS = ("xvco.xcell", "xvco.xvaractor", "xvco.xcoil", "xvco.xwell")
@@ -504,8 +503,8 @@ def settled_point(names, table, tail_current=None):
     return result
 
 
-def tail_sensitivity(plus, minus, step_a=TRIM_STEP_A, step_s=TRIM_STEP_S):
-    """Output frequency's slope against a current into the tail's gate, in Hz/A, from two settled runs
+def tail_sensitivity(plus, minus, step_a=TRIM_STEP_A, step_s=STEP):
+    """The oscillator frequency's slope against a current into the tail's gate, in Hz/A, from two settled runs
     with +STEP_A and -STEP_A. Both frequencies are corrected for trap's step error first.
 
     Each run must have settled: its two halves must agree within TRIM_SETTLED of the runs' difference.

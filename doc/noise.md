@@ -47,6 +47,40 @@ densities at instant x:
 
 The figure of merit is FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P the
 mean power drawn from vddh by the core, its followers and its bias divider in the unkicked run.
+L(1 MHz) here is the sum of the tank's own sources and the tail gate term below.
+
+## Tail gate
+
+Noise on the tail's gate (xvco.trim) moves the frequency through the tail current, because the
+cell's capacitance and the held swing both depend on it. The kicks enter the tank only, so this
+path is estimated on its own at the same lock point.
+
+The slope K comes from two transients of the oscillator with +1 uA and -1 uA stepped into the gate
+1 ns after the operating point, so that both start from the same one. Each runs 100 ns with trap at
+the 5.6 ps ceiling, and the last 25 ns are read. The amplitude hold acts in both runs, so K is the
+slope with the hold closed. Both frequencies are corrected for trap's step error, and K is their
+difference over 2 uA. The two halves of each run's window must agree within 10% of the difference
+between the runs, or the estimate fails as not settled.
+
+The gate's noise is a .noise run from 10 kHz to 100 MHz with the tail node (xvco.tail) as output
+and a current into the gate as input. Every cell node of the oscillator is held at its mean over
+the whole cycles of both runs, through 1 MH, so the devices sit at their running operating point
+and the holds are open over the band. Each device's contribution referred to that input is its
+equivalent current into the gate, the tail device's own channel noise included. The sources are
+summed in three shares:
+
+| share | devices |
+|---|---|
+| cell | the drawn cell's bias diode M3, tail device M4 and gate resistor R20 |
+| bias | the bias cell |
+| hold | every other block of the oscillator except the tank (the amplitude hold) |
+
+The core, the coil, the varactors, the isolated well and the bench's own sources are left out.
+The decks name only the gate node and the cell's M4, so they serve any amplitude hold that drives
+the gate.
+
+The free-running density of the term is K^2 S(f) / (2 f^2), with S the summed gate current
+density. It reaches the output through 1 / (1 + G) like the tank's own sources.
 
 ## Pump, filter and bias
 
@@ -81,7 +115,7 @@ with the same 10% gain error.
 
 | source | transfer to the output phase |
 |---|---|
-| oscillator | 1 / (1 + G) |
+| oscillator, tank and tail gate | 1 / (1 + G) |
 | pump, filter and bias, as a current at the pump output | (2 pi N / Icp) G / (1 + G) |
 | modulator residual, as a time error at the detector | 2 pi f_out G / (1 + G) |
 
@@ -100,26 +134,47 @@ doc/noise.png is drawn from the slow corner's run by doc/noise_plot.py.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.349 | 0.372 | 0.382 |
-| modulator with the DAC at 10% gain error (ps) | 0.185 | 0.187 | 0.247 |
-| oscillator (ps) | 0.130 | 0.128 | 0.113 |
-| pump (ps) | 0.258 | 0.285 | 0.261 |
-| filter resistors (ps) | 0.062 | 0.075 | 0.061 |
+| integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.374 | 0.394 | 0.368 |
+| modulator with the DAC at 10% gain error (ps) | 0.203 | 0.195 | 0.232 |
+| oscillator, tank's own sources (ps) | 0.142 | 0.149 | 0.124 |
+| oscillator, tail gate (ps) | 0.029 | 0.056 | 0.013 |
+| pump (ps) | 0.271 | 0.292 | 0.250 |
+| filter resistors (ps) | 0.067 | 0.078 | 0.057 |
 | bias (ps) | 0.002 | 0.002 | 0.002 |
-| jitter with the DAC removed (ps) | 1.83 | 1.86 | 2.41 |
-| oscillator L(1 MHz), free running (dBc/Hz) | -115.2 | -115.3 | -115.2 |
-| oscillator figure of merit at 1 MHz (dB) | -174.0 | -174.2 | -173.7 |
-| oscillator power on vddh (mW) | 16.3 | 16.1 | 17.5 |
-| largest fractional spur, 10% DAC gain error (dBc) | -56.4 | -56.3 | -52.6 |
-| kick relaxation a period | 0.818 | 0.808 | 0.820 |
-| ngspice CPU time (s) | 299 | 283 | 323 |
+| jitter with the DAC removed (ps) | 2.00 | 1.93 | 2.27 |
+| lock point, band and vctrl (V) | 6, 0.448 | 2, 0.537 | 12, 0.629 |
+| oscillator L(1 MHz), free running, both terms (dBc/Hz) | -113.8 | -113.1 | -114.5 |
+| tank's own sources alone (dBc/Hz) | -114.0 | -113.7 | -114.6 |
+| tail gate alone (dBc/Hz) | -127.1 | -121.6 | -133.6 |
+| oscillator figure of merit at 1 MHz (dB) | -173.0 | -172.5 | -173.2 |
+| oscillator power on vddh (mW) | 14.9 | 14.3 | 16.8 |
+| tail current, settled (mA) | 2.56 | 2.56 | 2.86 |
+| slope against the gate current (MHz/uA) | +0.169 | -0.295 | +0.087 |
+| gate noise at 1 MHz, cell, bias and hold (pA/rtHz) | 1.34, 1.90, 2.86 | 1.46, 2.24, 2.98 | 1.26, 1.74, 2.64 |
+| largest fractional spur, 10% DAC gain error (dBc) | -55.2 | -55.7 | -53.5 |
+| kick relaxation a period | 0.874 | 0.845 | 0.856 |
+| ngspice CPU time (s) | 597 | 684 | 642 |
 
 The largest fractional spur is at N = 28.5, 31.25 MHz from the carrier, at every corner. The
 DAC word peaks at code 63 at fractions 0.01, 0.2 and 0.99 and at 32 at 0.5, and never leaves
 -64 to 64.
 
+The tail gate's slope changes size and sign from band to band. Scratch runs of the same code at
+the typical corner gave +0.35 MHz/uA in band 8 at 0.52 V (-120.9 dBc/Hz at 1 MHz) and
++1.22 MHz/uA in the lowest band at 0.25 V (-110.7 dBc/Hz), where the term is larger than the
+tank's own sources. A channel at the bottom of the range therefore sees a worse oscillator than
+the one at N = 28.2. Per milliampere of tail current the settled oscillator moves 1.7 to 8.5 MHz,
+well below the 20 to 30 MHz/mA that the small-signal Ceq suggests, because the held swing and the
+varactors answer the tail as well. The kick runs and the cycle run go two at a time unless KASDEG_NGSPICE_JOBS is 1, as
+in the runs above.
+
 ## Limitations
 
+- The tail gate term uses the static slope K at every offset. Above the amplitude hold's bandwidth
+  the hold no longer opposes the gate current, and above the pole of R20 with M4's gate the current
+  no longer reaches the tail, so the term is approximate above a few megahertz.
+- The detector devices of the amplitude hold are taken at their mean operating point, while in the
+  oscillator they conduct in pulses.
 - Each device's sensitivity is the tank's ISF times the magnitude of its transfer to the tank at
   that instant, so a source whose transfer changes sign within the cycle is not modelled in its
   flicker term.
