@@ -1,16 +1,33 @@
+import re
 import resource
 
 from kasdeg.bench import BenchError, figures
-from kasdeg.measure import MeasureError, frequency, read_wrdata
-from kasdeg.pump import current_at, mismatch_pct, overlap_width, reference_spur_dbc, tone_amplitude
+from kasdeg.measure import MeasureError, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
+from kasdeg.pump import current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc, tone_amplitude
 
 REFERENCE_HZ = 125e6
 # oscillator gain and varactor load from the middle band around the pump's lock point
 OSC_BAND = 8
 OSC_VOLTS = (0.45, 0.75)
+OSC_STOP = 52e-9
 AMPLITUDE_SETTLED = 40e-9
-STOP = 1.2e-6
-WINDOW = 400e-9
+STEP = 5.6e-12
+STOP = 0.45e-6
+WINDOW = 160e-9
+PARTS = ("start", "varactor", "osc", "halved", "static", "lock")
+
+
+def part_of(stem):
+    """The part of the bench that a deck's run belongs to, from the name it was run under."""
+    if stem.endswith("_halved"):
+        part = "halved"
+    elif stem.startswith("pfd_cp_"):
+        part = stem[len("pfd_cp_"):]
+    else:
+        part = stem.split("_")[0]
+    if part not in PARTS:
+        raise BenchError(f"no CPU part for the deck run {stem}")
+    return part
 
 
 def cpu_seconds():
@@ -18,27 +35,75 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def oscillator(run):
-    """Oscillator gain in Hz/V and the varactor load on vctrl in F, at the corner."""
-    points = []
-    for volts in OSC_VOLTS:
-        bits = {f"b{k}": (OSC_BAND >> k) & 1 for k in range(4)}
-        log = run.simulate("loop/vco_preset.sp", params={"vc": f"{volts:.3f}", **bits}, name=f"osc_{volts:g}")
-        time, (diff,) = read_wrdata(run.folder / "vco_preset.txt", 1)
-        load = figures(log).get("vctrl_load_ff")
-        if load is None:
-            raise BenchError("the oscillator deck printed no varactor load")
-        points.append((frequency(time, diff, 0.0, start=AMPLITUDE_SETTLED), load * 1e-15))
-    kvco = (points[1][0] - points[0][0]) / (OSC_VOLTS[1] - OSC_VOLTS[0])
-    if kvco <= 0:
-        raise BenchError(f"the oscillator's frequency does not rise with vctrl ({kvco / 1e6:.1f} MHz/V)")
-    return kvco, max(load for _, load in points)
+def nominal_models(header):
+    """The corner's header with each mismatch model section replaced by its nominal one."""
+    if not re.search(r"^\.lib\s", header, re.MULTILINE | re.IGNORECASE):
+        raise BenchError("the corner header loads no model section")
+    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$", r"\1", header, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def start_point(run, volts, bits, name):
+    """Hold the transient's first point at the operating point of the nominal devices."""
+    written = run.folder / "start.ic"
+    written.unlink(missing_ok=True)
+    run.simulate("pfd_cp/start.sp", params={"vc": f"{volts:.3f}", **bits}, name=name)
+    if not written.is_file():
+        raise BenchError("the nominal operating point wrote no node voltages")
+    lines = [line for line in written.read_text().splitlines() if line.startswith(".ic v(") and "#" not in line]
+    if not lines:
+        raise BenchError("the nominal operating point holds no node voltage")
+    (run.folder / "osc_start.ic").write_text("\n".join(lines) + "\n")
+
+
+def oscillator_frequency(run, volts, bits, step=STEP):
+    """Frequency read at VOLTS on vctrl, at a trap step of STEP, uncorrected."""
+    suffix = f"{volts:g}" if step == STEP else f"{volts:g}_halved"
+    start_point(run, volts, bits, f"start_{suffix}")
+    (run.folder / "osc.txt").unlink(missing_ok=True)
+    run.simulate("pfd_cp/osc.sp", params={"vc": f"{volts:.3f}", "tstep": f"{step * 1e12:g}p",
+                                          "tstop": f"{OSC_STOP * 1e9:g}n", **bits}, name=f"osc_{suffix}")
+    time, (diff, _) = read_wrdata(run.folder / "osc.txt", 2)
+    return frequency(time, diff, 0.0, start=AMPLITUDE_SETTLED)
+
+
+def varactor_load(run):
+    """Largest small-signal load of the varactors on vctrl, in F, at the two control voltages."""
+    log = run.simulate("pfd_cp/varactor.sp", params={"vc1": OSC_VOLTS[0], "vc2": OSC_VOLTS[1]}, name="varactor")
+    found = figures(log)
+    for key, volts in zip(("vctrl_low_v", "vctrl_high_v"), OSC_VOLTS):
+        if key not in found:
+            raise BenchError(f"the varactor deck printed no {key}")
+        if abs(found[key] - volts) > 1e-3:
+            raise BenchError(f"the varactor deck's operating point has vctrl at {found[key]:.3f} V, not {volts} V")
+    loads = [found.get(key) for key in ("load_low_ff", "load_high_ff")]
+    if None in loads:
+        raise BenchError("the varactor deck printed no load")
+    if min(loads) <= 0:
+        raise BenchError(f"varactor load {min(loads):g} fF is not positive")
+    return max(loads) * 1e-15
+
+
+def oscillator(run, sample):
+    """Oscillator gain in Hz/V at the corner, and the halved-step residual at the nominal typical corner."""
+    bits = {f"b{k}": (OSC_BAND >> k) & 1 for k in range(4)}
+    read = [oscillator_frequency(run, volts, bits) for volts in OSC_VOLTS]
+    kvco = oscillator_gain(OSC_VOLTS, read, STEP)
+    result = {"osc_low_mhz": trap_corrected(read[0], STEP) / 1e6, "osc_high_mhz": trap_corrected(read[1], STEP) / 1e6}
+    if run.corner == "typ" and not sample:
+        halved = oscillator_frequency(run, OSC_VOLTS[0], bits, STEP / 2)
+        result["step_error_ppm"] = halved_step_error_ppm(read[0], halved, STEP)
+    return kvco, result
 
 
 def main(run):
     start = cpu_seconds()
     try:
-        kvco, varactor = oscillator(run)
+        header = (run.folder / "header.spice").read_text()
+        nominal = nominal_models(header)
+        (run.folder / "nominal.spice").write_text(nominal)
+        sample = nominal != header
+        varactor = varactor_load(run)
+        kvco, osc = oscillator(run, sample)
 
         # static currents against the output voltage
         log = run.simulate("pfd_cp.sp", params={"mode": 1}, name="pfd_cp_static")
@@ -61,9 +126,14 @@ def main(run):
     except MeasureError as error:
         raise BenchError(str(error)) from error
 
+    parts = dict.fromkeys(PARTS, 0.0)
+    for stem, seconds in run.cpu_seconds.items():
+        parts[part_of(stem)] += seconds
+
     return {
         "ref_spur_dbc": spur,
         "kvco_mhz_per_v": kvco / 1e6,
+        **osc,
         "varactor_load_ff": varactor * 1e15,
         "v125_uv": ripple * 1e6,
         "icp_ua": icp * 1e6,
@@ -73,5 +143,6 @@ def main(run):
         "icp_r1_v": icp * r1_ohm,
         "updn_mismatch_pct": mismatch,
         "reset_pulse_ps": pulse * 1e12,
+        **{f"cpu_{part}_s": seconds for part, seconds in parts.items()},
         "cpu_s": cpu_seconds() - start,
     }

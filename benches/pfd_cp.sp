@@ -14,8 +14,8 @@ kasdeg pfd_cp, detector, pump and filter locked at N = 28 on a behavioural oscil
 .param vlock = 0.6
 .param tpreset = 20n
 .param tenable = 81n
-.param tstop = 1.2u
-.param tsave = 0.7u
+.param tstop = 0.45u
+.param tsave = 0.25u
 .param tmax = 100p
 .csparam tstop = {tstop}
 .csparam tsave = {tsave}
@@ -57,6 +57,9 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd 0 kasdeg_pfd
 .nodeset v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.clear_b)=0
 xcp up up_b dn dn_b icp0 icp1 icp2 icp3 preset iref cp_out vdd 0 kasdeg_cp
 xlpf cp_out vctrl 0 kasdeg_lpf
+* The filter's 30 pF capacitor starts at the lock voltage, so the loop settles by about 0.3 us
+* instead of pulling in from the preset's 0.52 V for 0.7 us.
+.ic v(xlpf.zero) = {vlock}
 
 * cancellation DAC at word zero, lock window and vctrl window, as they sit in the loop
 rdac_zero dac_zero 0 1k

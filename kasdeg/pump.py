@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kasdeg.measure import MeasureError, _check, crossings
+from kasdeg.measure import MeasureError, _check, crossings, trap_corrected
 
 
 def tone_amplitude(time, value, frequency, start, stop):
@@ -87,3 +87,22 @@ def overlap_width(time, first, second, level, start, stop):
     if not widths:
         raise MeasureError("no interval with both outputs up in the window")
     return float(np.mean(widths))
+
+
+def oscillator_gain(volts, read_hz, step_s):
+    """Oscillator gain in Hz/V between two control voltages, from frequencies that trap read at STEP_S.
+
+    Each frequency is corrected for trap's step error first, because the error grows with frequency
+    and would take about 0.4% off the gain at 5.6 ps and 3.5 GHz.
+    """
+    volts = np.asarray(volts, dtype=float)
+    read = np.asarray(read_hz, dtype=float)
+    if volts.shape != (2,) or read.shape != (2,) or not np.all(np.isfinite(volts)):
+        raise MeasureError("the gain needs two control voltages and two frequencies")
+    if not volts[1] > volts[0]:
+        raise MeasureError("the control voltages must rise")
+    low, high = trap_corrected(read, step_s)
+    gain = (high - low) / (volts[1] - volts[0])
+    if gain <= 0:
+        raise MeasureError(f"the frequency does not rise with the control voltage ({gain / 1e6:.1f} MHz/V)")
+    return float(gain)

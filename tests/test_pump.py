@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from kasdeg.measure import MeasureError
-from kasdeg.pump import current_at, mismatch_pct, overlap_width, reference_spur_dbc, tone_amplitude
+from kasdeg.measure import MeasureError, trap_error
+from kasdeg.pump import (current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
+                         tone_amplitude)
 
 REFERENCE = 125e6
 
@@ -158,3 +159,43 @@ def test_overlap_width_without_overlap_fails():
     down = np.where(np.mod(time, 8e-9) >= 3e-9, 1.2, 0.0) * (np.mod(time, 8e-9) < 3.2e-9)
     with pytest.raises(MeasureError):
         overlap_width(time, up, down, 0.6, 0, time[-1])
+
+
+# oscillator gain
+
+def read_by_trap(true_hz, step=5.6e-12):
+    return true_hz * (1 + trap_error(true_hz, step))
+
+
+def test_gain_from_corrected_frequencies():
+    # 3.49 to 3.526 GHz over 0.3 V is 120 MHz/V once trap's low reading is taken out
+    read = [read_by_trap(3.49e9), read_by_trap(3.526e9)]
+    assert oscillator_gain((0.45, 0.75), read, 5.6e-12) == pytest.approx(120e6, rel=1e-6)
+
+
+def test_gain_uncorrected_reads_low():
+    read = [read_by_trap(3.49e9), read_by_trap(3.526e9)]
+    raw = (read[1] - read[0]) / 0.3
+    assert raw < 0.997 * oscillator_gain((0.45, 0.75), read, 5.6e-12)
+
+
+def test_gain_scales_with_the_voltage_step():
+    read = [read_by_trap(3.49e9), read_by_trap(3.526e9)]
+    assert oscillator_gain((0.45, 0.6), read, 5.6e-12) == pytest.approx(240e6, rel=1e-6)
+
+
+def test_gain_falling_frequency_fails():
+    read = [read_by_trap(3.526e9), read_by_trap(3.49e9)]
+    with pytest.raises(MeasureError):
+        oscillator_gain((0.45, 0.75), read, 5.6e-12)
+
+
+@pytest.mark.parametrize("volts, read", [
+    ((0.75, 0.45), (3.49e9, 3.526e9)),
+    ((0.45,), (3.49e9,)),
+    ((0.45, 0.75), (3.49e9, float("nan"))),
+    ((0.45, 0.75), (3.49e9, -3.526e9)),
+])
+def test_gain_garbled_input_fails(volts, read):
+    with pytest.raises(MeasureError):
+        oscillator_gain(volts, read, 5.6e-12)
