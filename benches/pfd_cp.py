@@ -12,8 +12,8 @@ OSC_VOLTS = (0.45, 0.75)
 OSC_STOP = 52e-9
 AMPLITUDE_SETTLED = 40e-9
 STEP = 5.6e-12
-STOP = 0.45e-6
-WINDOW = 160e-9
+STOP = 0.42e-6
+WINDOW = 128e-9
 PARTS = ("start", "varactor", "osc", "halved", "static", "lock")
 
 
@@ -42,26 +42,26 @@ def nominal_models(header):
     return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$", r"\1", header, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def start_point(run, volts, bits, name):
-    """Hold the transient's first point at the operating point of the nominal devices."""
+def start_point(run, volts, bits):
+    """Node voltages of the nominal devices' operating point at VOLTS on vctrl, as .ic lines."""
     written = run.folder / "start.ic"
     written.unlink(missing_ok=True)
-    run.simulate("pfd_cp/start.sp", params={"vc": f"{volts:.3f}", **bits}, name=name)
+    run.simulate("pfd_cp/start.sp", params={"vc": f"{volts:.3f}", **bits}, name=f"start_{volts:g}")
     if not written.is_file():
         raise BenchError("the nominal operating point wrote no node voltages")
     lines = [line for line in written.read_text().splitlines() if line.startswith(".ic v(") and "#" not in line]
     if not lines:
         raise BenchError("the nominal operating point holds no node voltage")
-    (run.folder / "osc_start.ic").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
-def oscillator_frequency(run, volts, bits, step=STEP):
-    """Frequency read at VOLTS on vctrl, at a trap step of STEP, uncorrected."""
-    suffix = f"{volts:g}" if step == STEP else f"{volts:g}_halved"
-    start_point(run, volts, bits, f"start_{suffix}")
+def oscillator_frequency(run, volts, bits, start, step=STEP):
+    """Frequency read at VOLTS on vctrl at a trap step of STEP, uncorrected, from the START lines."""
+    name = f"osc_{volts:g}" if step == STEP else f"osc_{volts:g}_halved"
+    (run.folder / "osc_start.ic").write_text(start)
     (run.folder / "osc.txt").unlink(missing_ok=True)
     run.simulate("pfd_cp/osc.sp", params={"vc": f"{volts:.3f}", "tstep": f"{step * 1e12:g}p",
-                                          "tstop": f"{OSC_STOP * 1e9:g}n", **bits}, name=f"osc_{suffix}")
+                                          "tstop": f"{OSC_STOP * 1e9:g}n", **bits}, name=name)
     time, (diff, _) = read_wrdata(run.folder / "osc.txt", 2)
     return frequency(time, diff, 0.0, start=AMPLITUDE_SETTLED)
 
@@ -86,11 +86,12 @@ def varactor_load(run):
 def oscillator(run, sample):
     """Oscillator gain in Hz/V at the corner, and the halved-step residual at the nominal typical corner."""
     bits = {f"b{k}": (OSC_BAND >> k) & 1 for k in range(4)}
-    read = [oscillator_frequency(run, volts, bits) for volts in OSC_VOLTS]
+    starts = [start_point(run, volts, bits) for volts in OSC_VOLTS]
+    read = [oscillator_frequency(run, volts, bits, start) for volts, start in zip(OSC_VOLTS, starts)]
     kvco = oscillator_gain(OSC_VOLTS, read, STEP)
     result = {"osc_low_mhz": trap_corrected(read[0], STEP) / 1e6, "osc_high_mhz": trap_corrected(read[1], STEP) / 1e6}
     if run.corner == "typ" and not sample:
-        halved = oscillator_frequency(run, OSC_VOLTS[0], bits, STEP / 2)
+        halved = oscillator_frequency(run, OSC_VOLTS[0], bits, starts[0], STEP / 2)
         result["step_error_ppm"] = halved_step_error_ppm(read[0], halved, STEP)
     return kvco, result
 

@@ -14,7 +14,7 @@ kasdeg pfd_cp, detector, pump and filter locked at N = 28 on a behavioural oscil
 .param vlock = 0.6
 .param tpreset = 20n
 .param tenable = 81n
-.param tstop = 0.45u
+.param tstop = 0.42u
 .param tsave = 0.25u
 .param tmax = 100p
 .csparam tstop = {tstop}

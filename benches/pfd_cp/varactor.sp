@@ -8,9 +8,9 @@ kasdeg pfd_cp varactor load, the oscillator's varactors seen from vctrl at two c
 
 vdd vdd 0 {vdd}
 
-* at 1 MHz the tank's common mode stands about 4 kohm from ground through the coil, its centre-tap
-* resistor and the bias divider, against about 160 kohm for 1 pF, so the tank is held at its own
-* operating point and the varactors carry the whole load
+* The tank is held at a fixed voltage. The varactors reach it only through MIM capacitors, and at
+* 1 MHz its common mode sits about 4 kohm from ground against 160 kohm for 1 pF, so the load needs no
+* oscillator operating point.
 vtank tank 0 2.15
 xvaractor tank tank vctrl vdd 0 kasdeg_varactor
 
