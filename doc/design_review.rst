@@ -511,3 +511,42 @@ replaced), and ran short decks of its own at the three corners.
      - vce_max on the search's first step
      - Slower bank gate edges, or a search that does not start from code 0.
      - Open: vco_hbt_soa measures settled cycles only.
+
+Review of the drawn oscillator and the refitted loop
+----------------------------------------------------
+
+The drawn oscillator, the level loop and the loop around them were reviewed by reading the
+netlists, testbenches, pending list and CI's logs, by short single-thread runs of the oscillator,
+by a clean-clone CI run, and by running the loop model's command line on channels and hop sequences
+that the project has never seen. OSC-1 (the level loop rings), OSC-3 (one integration rule), OSC-4
+(the extracted band set's margins), OSC-5 (the tail's noise in the jitter estimate, whose term is
+built but not yet run in the sign-off), HOP-1 (relock judged on too small a set) and PU-1 (the whole
+deck's power-up cost) stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - OSC-2
+     - cell_ac took Ceq as the biased copy less an unbiased one, the bias-dependent part only
+       (-58.4 against 6.3 fF at typ), and took the magnitude of the cell's figure only.
+     - the row's figure does not mean what the specification says
+     - The core alone (bank, fixed MIM and mid divider left out of the bench's copy), Im(Y)/omega at
+       the lowest band's frequency, the cell at the tail it runs with and a cross-coupled npn13G2
+       pair at equal abs(Req) and equal base DC; the bias-dependent part is printed apart.
+     - Covered: tests/test_cell_ac.py (50 fF floating, 40 fF a side, an inductor's sign); cell_ac
+       single-bench runs give 0.266, 1.25 and 1.42 (typ, slow, fast), so the row stays unmet at
+       slow and fast.
+   * - RV-3
+     - The varactor ladder runs off vdd: pushing on vdd is -88.6 MHz/V against a Kvco of
+       111 MHz/V at typ.
+     - supply pushing and ripple spur
+     - Two references on vddh were tried. The first cut pushing on vdd to +2.9 MHz/V, but its top
+       tap carried about 142 nV/rtHz at 1 MHz. The second was quiet (16 nV/rtHz) but moved pushing
+       to vddh (-28 MHz/V). Neither was taken.
+     - Open on the pending list (varactor_bias); vco_bands prints pushing on vdd and vddh.

@@ -43,11 +43,11 @@ marked S come from the clean-clone sign-off run of commit 01ffac9; the others na
 | band set beyond 3.45 to 3.60 GHz, smaller edge (MHz) | at least 0 | 106.3 | -41.8 (unmet) | 63.6 | vco_core's vco_bands, extracted layout, S |
 | largest HBT Vce, every band (V) | at most 1.6 | 1.542 | 1.574 | 1.583 | vco_bands, schematic, S |
 | cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.366 | 0.443 | 0.321 | cell_ac with the level loop, schematic, S |
-| cell Ceq over cross-coupled pair's Ceq (biased less unbiased) | at most 0.5 | 9.20 (unmet) | 4.20 (unmet) | 20.9 (unmet) | cell_ac, schematic, S |
+| cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.266 | 1.25 (unmet) | 1.42 (unmet) | cell_ac, schematic, single-bench runs of a646401 |
 | wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, S |
 | bias start (us) | at most 1 | 0.104 | 0.218 | 0.110 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.8 and -81.9 (8 of 10 samples stop at the operating point, unmet) | | | pfd_cp, schematic, S |
-| reference spur, nominal devices (dBc) | at most -42 | -79.5 | -75.6 | -80.8 | pfd_cp, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -84.7 to -71.6 | | | pfd_cp, schematic, single-bench run of 181bb08 |
+| reference spur, nominal devices (dBc) | at most -42 | -77.8 | -79.0 | -65.1 | pfd_cp, schematic, single-bench runs of 181bb08 |
 | loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | not measured | 1.554 to 2.109 | not measured | model bench, model, S |
 | phase margin, worst lock point (deg) | at least 50 | not measured | 50.9 | not measured | model bench, model, S |
 | cold lock, worst of 200 channels (us) | at most 15 | not measured | 12.22 | not measured | model bench, model, S |
@@ -122,6 +122,8 @@ doc/noise.md.
 
 ## CPU time
 
+
+pfd_cp now starts each oscillator point from the corner's operating point with nominal devices and runs its lock deck 0.42 us from the lock voltage, so a run takes 2.4 to 3.0 CPU minutes instead of about 9 (single-bench runs of 181bb08), and all ten mismatch samples are valued.
 The whole transistor deck costs 10 to 27 ms of ngspice CPU a time point, so a single 3 us run
 would take 103 to 172 minutes a corner, and every corner is judged by the specification's two runs.
 The whole deck has no DC operating point that ngspice finds at every corner, so the ten-cycle runs

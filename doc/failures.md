@@ -145,6 +145,32 @@ above 1.6 V for the first 10 ns after a start.
 -101 MHz/V at typ against a Kvco of 136 MHz/V with the larger slices (vco_bands, schematic). An RC of 1 us on the ladder needs about 50 pF at the
 ladder's 20 uA, so the ladder must first move to a much higher resistance or to a reference.
 
+**Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
+divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
+Ceq is +4.6 fF against +17.2 fF for a cross-coupled npn13G2 pair of equal |Req| at typ (0.266), but
++26.0 against +20.9 fF at slow (1.25) and -20.4 against +14.4 fF at fast (1.42), in single-bench
+runs of cell_ac. The unbiased core is about +70 fF at every corner, and its bias-dependent part is
+-44 fF at slow, -65 at typ and -90 at fast, so the two cancel only near typ. Moving the tail does not
+close the gap (about 4 to 5 fF/mA at every corner).
+
+**Varactor ladder off vdd (RV-3), first attempt.** A 1 us RC on the ladder was not built, because
+the pushing figure is a DC supply offset, which an RC does not change, and it would settle in about
+5 us. The tail bias node was rejected because the level loop pulls up to 20 uA of its 100 uA. The
+pump reference mirrored to vddh moved with vdd at slow (-1.19 V/V on the top tap). A local reference
+on vddh (a device's Vgs across 24 kohm, 15 uA, copied four times into the ladder) cut pushing on vdd
+from -88.6 to +2.9 MHz/V at typ (+3.7 slow, +0.7 fast), but its top tap carries about 142 nV/rtHz at
+1 MHz against 6 to 16 nV/rtHz for the old ladder, about 0.4 ps of jitter by hand, so it was not
+taken into the oscillator.
+
+**Varactor ladder off vdd (RV-3), second attempt.** A follower on vddh (an hv NMOS in its own
+p-well) drives the ladder's top, held by an lv NMOS sense device at its own Vgs and pulled up by an
+rppd, with 142 uA in the ladder. Tap noise fell to 16, 18 and 14 nV/rtHz at 1 MHz (typ, slow, fast)
+and pushing on vdd stayed at +3.0 and +4.1 MHz/V (typ, slow), but pushing on vddh rose from +0.35
+to -28 and -30 MHz/V, about 0.3 of Kvco, because the pull-up's current moves with vddh against a
+loop gain of about 5. The slow corner's decks needed 9 operating-point retries, which depended on
+the follower's well size, and fast was not run through vco_bands, so this ladder was not taken
+either.
+
 ## Oscillator cell layout
 
 Figures in this section come from Magic extractions of the drawn cell (`signoff extract`) at the
@@ -252,6 +278,17 @@ pump twice.
 
 **Operating point failed on 3 of 10 mismatch seeds.** The PFD's flip-flops are bistable and gmin
 stepping failed. The bench now gives their outputs and the clear node starting values.
+
+**Mismatch samples lost at the oscillator's operating point.** Eight of the ten samples stopped at
+the operating point of the bench's first oscillator deck. Full nominal nodesets, the options klu,
+rshunt, pivtol, gminsteps, srcsteps and gmin, and a pseudo-transient operating point did not cure
+it, and with the level loop removed and the bias cell replaced the core cell alone still failed.
+Each oscillator point now first solves the corner's operating point with nominal devices and holds
+it as .ic for the transient's first point, so Newton's path never runs on the sample's devices.
+All ten samples are valued. The lock run starts the filter at the lock voltage and runs 0.42 us
+instead of 1.2 us, which cut a run from about 9 to about 2.7 CPU minutes. At fast the loop still
+hunts by about 6 mV with a 190 ns period through 0.8 us, so the spur reads -65.1 dBc there
+against -80.8 dBc over the old later window.
 
 ## Pump preset, DAC and comparators
 
