@@ -5,7 +5,7 @@ import numpy as np
 
 from kasdeg import mash, measure, step
 from kasdeg.bench import ROOT, BenchError, figures
-from kasdeg.cycles import check_start, sign_errors
+from kasdeg.cycles import check_start, sign_errors, swing_settled
 from kasdeg.divider import period_counts
 from kasdeg.oscillator import nearest_band
 
@@ -14,22 +14,30 @@ REFERENCE_HZ = 125e6
 TARGET_HZ = CHANNEL * REFERENCE_HZ
 PHASE_ERROR = 400e-12
 RELEASE = 5e-9
-# the whole deck powers up from zero supplies first, kicks its oscillator and releases the divider
-POWER_UP = 400e-9
-WHOLE_RELEASE = POWER_UP + 15e-9
 LEAST_POINTS = 50
 SETTLE = 1.5e-6
 WINDOW = 1.5e-6
 CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
-# the oscillator's amplitude settles within about 10 ns, so its frequency is taken after 12 ns
-AMPLITUDE_SETTLED = 40e-9
+PRESET_STOP = 90e-9
+STEP_HALVED = 2.8e-12
+START_TOLERANCE_PPM = 200
+
+# whole deck: kick as the bias comes up, correct the held preset once the swing has settled,
+# release the divider 20 ns later
+POWER_UP = 40e-9
+WHOLE_RELEASE = 140e-9
+CORRECTION = WHOLE_RELEASE - 20e-9
+CORRECTION_READ = 15.5e-9
+CORRECTION_SETTLED = 8e-9
+PROBE = 4.5e-9
 
 
 # ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up); a
 # run stopped that way before the power-up ends is repeated with its supplies ramped more slowly
 RAMPS = (10e-9, 11e-9, 12e-9)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 power_up_stops = []
 
 
@@ -60,7 +68,7 @@ def simulate(run, deck, params, name):
             return run.simulate(deck, params={**params, "tramp": f"{ramp * 1e9:g}n"}, name=name)
         except BenchError as error:
             stop = power_up_stop(str(error))
-            if stop is None or stop >= POWER_UP or ramp == RAMPS[-1]:
+            if stop is None or stop >= WHOLE_RELEASE or ramp == RAMPS[-1]:
                 raise
             power_up_stops.append((name, ramp, stop))
             stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
@@ -73,15 +81,20 @@ def band_bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(4)}
 
 
-def oscillator_point(run, code, vctrl):
-    """Frequency after the amplitude settles and the varactor load on vctrl, in F."""
-    bits = band_bits(code)
-    log = run.simulate("loop/vco_preset.sp", params={"vc": f"{vctrl:.4f}", **bits}, name=f"preset_{code}_{vctrl:.2f}")
+def oscillator_point(run, code, vctrl, step=None):
+    """Frequency as read once the swing has settled, and the varactor load on vctrl, in F."""
+    params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code)}
+    name = f"preset_{code}_{vctrl:.2f}"
+    if step is not None:
+        params["tstep"] = f"{step * 1e12:g}p"
+        name += f"_{step * 1e12:g}p"
+    log = run.simulate("loop/vco_preset.sp", params=params, name=name)
     time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
     load = figures(log).get("vctrl_load_ff")
     if load is None:
         raise BenchError("the oscillator deck printed no varactor load")
-    return measure.frequency(time, diff, 0.0, start=AMPLITUDE_SETTLED), load * 1e-15
+    settled, _ = swing_settled(time, diff, 0.0)
+    return measure.frequency(time, diff, 0.0, start=settled), load * 1e-15
 
 
 def oscillator_frequency(run, code, vctrl):
@@ -208,8 +221,8 @@ def count_errors(periods):
     return best
 
 
-def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", release=RELEASE, extra=None, delay=0.0):
-    """Ten reference cycles of the whole transistor deck started in lock, the reference LEAD ahead.
+def ten_cycles(run, code, vstart, edge, lead, deck, name, release=RELEASE, delay=0.0):
+    """Ten reference cycles of a deck with fixed supplies started in lock, the reference LEAD ahead.
 
     The detector is held in reset until 1 ns before the first reference edge, so vctrl must still
     be at its preset there. The correction is read on C1, before the first edge and half a
@@ -219,29 +232,20 @@ def ten_cycles(run, code, vstart, edge, lead, deck="loop.sp", name="cycles", rel
     tref = edge - lead - delay
     stop = tref + (CYCLES + 0.5) / REFERENCE_HZ
     params.update({"vstart": f"{vstart:.4f}", "trel": f"{release * 1e9:g}n",
-                   "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n", **(extra or {})})
-    simulate(run, deck, params, name)
+                   "tref": f"{tref * 1e9:.4f}n", "tstop": f"{stop * 1e9:.3f}n"})
+    run.simulate(deck, params=params, name=name)
     time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
-    slow_time, (vctrl, fdiv, ref, ivddh, ivdd, c1) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
+    slow_time, (vctrl, fdiv, _, _, _, c1) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
     check_start(float(np.interp(tref, slow_time, vctrl)), vstart)
-
     output = measure.crossings(time, diff, 0.0)
-    cycles = output[output >= tref]
-    points = np.count_nonzero((time >= cycles[0]) & (time <= cycles[-1])) / (cycles.size - 1)
-    if points < LEAST_POINTS:
-        raise BenchError(f"{points:.1f} time points an oscillator cycle, fewer than {LEAST_POINTS}")
     divided = measure.crossings(slow_time, fdiv, run.vdd / 2)
     divided = divided[divided > release]
     if divided.size < CYCLES:
         raise BenchError(f"{divided.size} divider edges in {CYCLES} reference cycles")
     periods = [int(count) for count in period_counts(output, divided)]
-
     before = float(np.interp(tref - 0.5e-9, slow_time, c1))
     after = float(np.interp(tref + (CYCLES - 0.5) / REFERENCE_HZ, slow_time, c1))
-    power = (measure.average_power(slow_time, ivddh, run.vddh, tref, slow_time[-1])
-             + measure.average_power(slow_time, ivdd, run.vdd, tref, slow_time[-1]))
-    return {"count_errors": count_errors(periods), "periods": len(periods),
-            "correction_v": after - before, "power_w": power, "points_per_cycle": points}
+    return {"count_errors": count_errors(periods), "periods": len(periods), "correction_v": after - before}
 
 
 def cpu_seconds():
@@ -249,9 +253,98 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def whole_params(code, vstart, curve, stop=None, swap=True):
+    """Parameters of the whole deck's single run, from its power-up to the last phase step."""
+    params = band_bits(code)
+    slope = float(np.interp(vstart, FIT_VOLTS[1:], np.diff(curve) / np.diff(FIT_VOLTS)))
+    if not slope > 0:
+        raise BenchError(f"band {code}: no positive slope at {vstart:.3f} V")
+    held = 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
+    if stop is None:
+        stop = WHOLE_RELEASE + 40e-9 + 2 * (CYCLES + 1) / REFERENCE_HZ
+    params.update({"vstart": f"{vstart:.4f}", "vinit": f"{vstart:.4f}", "tkick": f"{POWER_UP * 1e9:g}n",
+                   "ftarget": f"{TARGET_HZ:.6g}", "kvco": f"{slope:.6g}",
+                   "trel": f"{WHOLE_RELEASE * 1e9:g}n", "tref": f"{(WHOLE_RELEASE - PROBE) * 1e9:g}n",
+                   "tdiv": f"{held / TARGET_HZ * 1e12:.3f}p", "lead": f"{PHASE_ERROR * 1e12:g}p",
+                   "cycles": CYCLES, "swap": int(swap), "tstop": f"{stop * 1e9:g}n"})
+    return params
+
+
+def whole_start(run, log, vstart):
+    """Swing and frequency of the whole deck's oscillator before the loop closes, and the placement."""
+    placed = figures(log)
+    for key in ("offset", "vlock", "edge", "delay", "start"):
+        if key not in placed:
+            raise BenchError(f"the whole deck printed no {key}")
+    time, (diff, tank) = measure.read_wrdata(run.folder / "loop_out.txt", 2)
+    slow_time, (vctrl, *_) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
+    start = placed["start"]
+    before = (time >= POWER_UP - 20e-9) & (time < POWER_UP)
+    if np.count_nonzero(before) < 10:
+        raise BenchError("the whole deck kept too few points before the kick")
+    analysis = ANALYSIS_TIME.findall(log)
+    if not analysis:
+        raise BenchError("the whole deck gave no analysis time at the loop's start")
+    inside = time < start
+    settled, swing = swing_settled(time[inside], tank[inside], POWER_UP)
+    if settled > CORRECTION - CORRECTION_READ:
+        raise BenchError(f"the swing settled at {settled * 1e9:.1f} ns, after the preset was corrected "
+                         f"from {(CORRECTION - CORRECTION_READ) * 1e9:g} ns on")
+    start_hz = measure.frequency(time, diff, 0.0, start=CORRECTION + CORRECTION_SETTLED, stop=start)
+    vctrl_start = float(np.interp(start, slow_time, vctrl))
+    check_start(vctrl_start, placed["vlock"])
+    return {
+        "edge_s": placed["edge"], "delay_s": placed["delay"], "start_s": start, "late_s": placed.get("late"),
+        "kick_swing_mv": float(np.ptp(tank[before])) * 1e3,
+        "swing_settled_ns": (settled - POWER_UP) * 1e9,
+        "swing_v": swing,
+        "preset_offset_ppm": placed["offset"],
+        "vlock_v": placed["vlock"],
+        "vctrl_correction_mv": (placed["vlock"] - vstart) * 1e3,
+        "vctrl_start_offset_mv": (vctrl_start - placed["vlock"]) * 1e3,
+        "start_ppm": (start_hz / TARGET_HZ - 1) * 1e6,
+        "release_delay_ns": (placed["edge"] - WHOLE_RELEASE) * 1e9,
+        "start_cpu_min": float(analysis[0]) / 60,
+    }
+
+
+def whole_cycles(run, start, late):
+    """Counts, corrections and power of the two phase steps of the whole deck's run."""
+    time, (diff, _) = measure.read_wrdata(run.folder / "loop_out.txt", 2)
+    slow_time, (vctrl, fdiv, ref, ivddh, ivdd, c1) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
+    period = 1 / REFERENCE_HZ
+    end = late + (2 * CYCLES - 0.5) * period
+    if slow_time[-1] < end:
+        raise BenchError(f"the whole deck stopped at {slow_time[-1] * 1e9:.1f} ns, before {end * 1e9:.1f} ns")
+    references = measure.crossings(slow_time, ref, run.vdd / 2)
+    references = references[references > start]
+    if references.size < 2 * CYCLES:
+        raise BenchError(f"{references.size} reference edges in the two phase steps")
+
+    output = measure.crossings(time, diff, 0.0)
+    cycles = output[output >= start]
+    points = np.count_nonzero((time >= cycles[0]) & (time <= cycles[-1])) / (cycles.size - 1)
+    if points < LEAST_POINTS:
+        raise BenchError(f"{points:.1f} time points an oscillator cycle, fewer than {LEAST_POINTS}")
+    divided = measure.crossings(slow_time, fdiv, run.vdd / 2)
+    divided = divided[divided > WHOLE_RELEASE]
+    if divided.size < 2 * CYCLES:
+        raise BenchError(f"{divided.size} divider edges in {2 * CYCLES} reference cycles")
+    periods = [int(count) for count in period_counts(output, divided)]
+
+    before = float(np.interp(start - 0.5e-9, slow_time, c1))
+    middle = float(np.interp(start + (CYCLES - 0.5) * period, slow_time, c1))
+    after = float(np.interp(end, slow_time, c1))
+    power = (measure.average_power(slow_time, ivddh, run.vddh, start, end)
+             + measure.average_power(slow_time, ivdd, run.vdd, start, end))
+    return {"count_errors": count_errors(periods), "periods": len(periods),
+            "correction_early_v": middle - before, "correction_late_v": after - middle,
+            "power_w": power, "points_per_cycle": points}
+
+
 def lock_figures(run, release=WHOLE_RELEASE):
     """Frequency error, power and control voltage of a whole-deck run that just finished."""
-    time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
+    time, (diff, _) = measure.read_wrdata(run.folder / "loop_out.txt", 2)
     start = release + SETTLE
     stop = start + WINDOW
     if time[-1] < stop * 0.999:
@@ -271,66 +364,51 @@ def lock_figures(run, release=WHOLE_RELEASE):
     }
 
 
-def close_loop(run, deck, params):
-    """A whole 3 us run of DECK from the given presets, 400 ps from the first divider edge."""
-    params = {**params, "trel": f"{WHOLE_RELEASE * 1e9:g}n", "tpu": f"{POWER_UP * 1e9:g}n"}
-    edge, delay = first_divider_edge(run, deck, params, ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE,
-                                     stop=12e-9, probe=9e-9)
-    tref = edge - PHASE_ERROR - delay
-    simulate(run, deck, {**params, "tref": f"{tref * 1e9:.4f}n",
-                         "tstop": f"{(WHOLE_RELEASE + SETTLE + WINDOW) * 1e9:g}n"}, "loop")
-    figures = lock_figures(run)
-    figures["cpu_s"] = sum(run.cpu_seconds.values())
-    figures["power_up_stops"] = len(power_up_stops)
-    return figures
+def close_loop(run, code, vstart, curve):
+    """A whole 3 us run of the whole deck from the given presets, LEAD ahead of the divider's second edge."""
+    params = whole_params(code, vstart, curve, stop=WHOLE_RELEASE + SETTLE + WINDOW, swap=False)
+    log = simulate(run, "loop.sp", params, "loop")
+    figures_out = whole_start(run, log, vstart)
+    figures_out.pop("late_s")
+    figures_out.update(lock_figures(run))
+    figures_out["cpu_s"] = sum(run.cpu_seconds.values())
+    figures_out["power_up_stops"] = len(power_up_stops)
+    return figures_out
 
 
 def main(run):
     clock = cpu_seconds()
     code, vstart, curve = presets(run)
     load = oscillator_point(run, code, 0.6)[1]
-    figures_out = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (curve[3] - curve[1]) / 0.3e6,
+    corrected = measure.trap_corrected(np.array(curve))
+    figures_out = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (corrected[3] - corrected[1]) / 0.3e6,
                    "varactor_load_ff": load * 1e15}
+    if run.corner == "typ":
+        halved = oscillator_point(run, code, FIT_VOLTS[2], step=STEP_HALVED)[0]
+        figures_out["step_error_ppm"] = measure.halved_step_error_ppm(curve[2], halved)
+    figures_out["presets_cpu_min"] = (cpu_seconds() - clock) / 60
 
-    # whole transistor deck: its divider's first edge, then ten cycles each way
-    whole = {"tpu": f"{POWER_UP * 1e9:g}n"}
-    edge, delay = first_divider_edge(run, "loop.sp", {**band_bits(code), "vstart": f"{vstart:.4f}",
-                                                      "trel": f"{WHOLE_RELEASE * 1e9:g}n", **whole},
-                                     ("loop_slow.txt", 6), 1, release=WHOLE_RELEASE, stop=12e-9, probe=9e-9)
-    figures_out["release_delay_ns"] = (edge - WHOLE_RELEASE) * 1e9
-
-    # the oscillator in the whole deck is loaded by its own divider and buffer, so the preset is moved
-    # onto the channel along the band's curve, and the filter starts where the power-up drift leaves
-    # vctrl at that preset when the loop closes
-    time, (diff,) = measure.read_wrdata(run.folder / "loop_out.txt", 1)
-    slow_time, (vctrl, *_) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
-    whole_hz = measure.frequency(time, diff, 0.0, start=POWER_UP + 8e-9, stop=edge)
-    drift = float(np.interp(WHOLE_RELEASE, slow_time, vctrl)) - vstart
-    slope = float(np.interp(vstart, FIT_VOLTS[1:], np.diff(curve) / np.diff(FIT_VOLTS)))
-    vlock = vstart + (TARGET_HZ - whole_hz) / slope
-    if not FIT_VOLTS[0] <= vlock <= FIT_VOLTS[-1]:
-        raise BenchError(f"the whole deck's oscillator needs vctrl at {vlock:.3f} V, outside its fitted band")
-    whole["vinit"] = f"{vlock - drift:.4f}"
-    figures_out.update({"whole_start_ppm": (whole_hz / TARGET_HZ - 1) * 1e6, "vlock_v": vlock,
-                        "power_up_drift_mv": drift * 1e3})
-    early = ten_cycles(run, code, vlock, edge, PHASE_ERROR, name="cycles_early", release=WHOLE_RELEASE,
-                       extra=whole, delay=delay)
-    late = ten_cycles(run, code, vlock, edge, -PHASE_ERROR, name="cycles_late", release=WHOLE_RELEASE,
-                      extra=whole, delay=delay)
+    # whole transistor deck: one power-up, the start, then ten cycles early and ten late
+    clock = cpu_seconds()
+    log = simulate(run, "loop.sp", whole_params(code, vstart, curve), "whole")
+    start = whole_start(run, log, vstart)
+    cycles = whole_cycles(run, start["start_s"], start["late_s"])
+    figures_out.update({key: value for key, value in start.items() if not key.endswith("_s")})
     figures_out.update({
-        "count_errors": early["count_errors"] + late["count_errors"],
-        "periods_counted": early["periods"] + late["periods"],
-        "sign_errors": sign_errors(early["correction_v"], late["correction_v"]),
-        "correction_early_mv": early["correction_v"] * 1e3,
-        "correction_late_mv": late["correction_v"] * 1e3,
-        "power_mw": (early["power_w"] + late["power_w"]) / 2 * 1e3,
-        "points_per_cycle_min": min(early["points_per_cycle"], late["points_per_cycle"]),
-        "cycles_cpu_min": (cpu_seconds() - clock) / 60,
+        "count_errors": cycles["count_errors"],
+        "periods_counted": cycles["periods"],
+        "sign_errors": sign_errors(cycles["correction_early_v"], cycles["correction_late_v"]),
+        "correction_early_mv": cycles["correction_early_v"] * 1e3,
+        "correction_late_mv": cycles["correction_late_v"] * 1e3,
+        "power_mw": cycles["power_w"] * 1e3,
+        "points_per_cycle_min": cycles["points_per_cycle"],
+        "cycles_cpu_min": (cpu_seconds() - clock) / 60 - start["start_cpu_min"],
     })
 
     # settling run, its divider started as the transistor divider starts
     clock = cpu_seconds()
-    settled = settling_run(run, code, vstart, curve, load_f=load, release_edge=edge - WHOLE_RELEASE + RELEASE)
+    settled = settling_run(run, code, vstart, curve, load_f=load,
+                           release_edge=start["edge_s"] - WHOLE_RELEASE + RELEASE)
     record = settled.pop("record")
     figures_out.update(settled)
     figures_out["settle_cpu_min"] = (cpu_seconds() - clock) / 60
@@ -341,6 +419,9 @@ def main(run):
     figures_out["model_cpu_min"] = (cpu_seconds() - clock) / 60
     figures_out["cpu_min"] = sum(run.cpu_seconds.values()) / 60
     figures_out["power_up_stops"] = len(power_up_stops)
+    if abs(figures_out["start_ppm"]) > START_TOLERANCE_PPM:
+        raise BenchError(f"the whole deck's oscillator starts {figures_out['start_ppm']:+.0f} ppm from the channel, "
+                         f"more than {START_TOLERANCE_PPM}")
     return figures_out
 
 

@@ -8,7 +8,6 @@ def main(run):
     spec.loader.exec_module(loop)
 
     code, vstart, curve = loop.presets(run)
-    bits = loop.band_bits(code)
-    figures = loop.close_loop(run, "loop.sp", {**bits, "vstart": f"{vstart:.4f}"})
+    figures = loop.close_loop(run, code, vstart, curve)
     figures["band"] = code
     return figures

@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 from kasdeg import mash
@@ -99,7 +100,7 @@ def test_a_power_up_stop_is_repeated_with_the_next_ramp_and_kept(tmp_path, no_st
 
 
 def test_a_stop_after_the_power_up_fails(tmp_path, no_stops):
-    run = StoppingRun(tmp_path, [loop.POWER_UP + 1e-9])
+    run = StoppingRun(tmp_path, [loop.WHOLE_RELEASE + 1e-9])
     with pytest.raises(loop.BenchError, match="Timestep too small"):
         loop.simulate(run, "loop.sp", {}, "cycles_early")
     assert run.ramps == ["10n"] and loop.power_up_stops == []
@@ -117,3 +118,87 @@ def test_a_deck_without_a_ramp_is_not_repeated(tmp_path, no_stops):
     with pytest.raises(loop.BenchError):
         loop.simulate(run, "loop/settle.sp", {}, "settle")
     assert run.ramps == [None]
+
+
+# the whole deck's two phase steps, on a synthetic record
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.2
+        self.vddh = 2.5
+
+
+def write_columns(path, time, columns):
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+
+
+def whole_record(folder, slope_early=1e6, slope_late=-1e6, drop_edge=False, ivddh=-0.020, ivdd=-0.002):
+    """Output, divider and reference of a loop in lock, with C1 moving at the given rates in V/s."""
+    step = 5.6e-12
+    osc_hz = loop.TARGET_HZ
+    stop = loop.WHOLE_RELEASE + 200e-9
+    time = np.arange(0.0, stop, step)
+    output = np.sin(2 * np.pi * osc_hz * time)
+    edges = (np.arange(int(stop * osc_hz)) + 0.25) / osc_hz
+    moduli = [HELD] + [16 + bits for bits, _ in mash.sequence(WORD, 40)]
+    first = np.searchsorted(edges, loop.WHOLE_RELEASE + 5.3e-9)
+    divided = [first]
+    for modulus in moduli:
+        divided.append(divided[-1] + modulus)
+    divided = [index for index in divided if index < edges.size]
+    if drop_edge:
+        divided.pop(6)
+    fdiv = np.zeros_like(time)
+    for index in divided:
+        fdiv[(time >= edges[index]) & (time < edges[index] + 2e-9)] = 1.2
+    start = edges[divided[1]] - loop.PHASE_ERROR
+    late = start + 2 * loop.PHASE_ERROR
+    period = 1 / loop.REFERENCE_HZ
+    ref = np.zeros_like(time)
+    for k in range(2 * loop.CYCLES + 1):
+        edge = (start if k < loop.CYCLES else late) + k * period
+        ref[(time >= edge) & (time < edge + period / 2)] = 1.2
+    middle = start + (loop.CYCLES - 0.5) * period
+    c1 = 0.6 + np.where(time < start, 0.0, slope_early * (np.minimum(time, middle) - start))
+    c1 = c1 + np.where(time < middle, 0.0, slope_late * (time - middle))
+    run = Folder(folder)
+    write_columns(folder / "loop_out.txt", time, [output, output])
+    write_columns(folder / "loop_slow.txt", time, [c1, fdiv, ref, np.full_like(time, ivddh),
+                                                   np.full_like(time, ivdd), c1])
+    return run, start, late
+
+
+def test_whole_cycles_of_a_loop_in_lock(tmp_path):
+    run, start, late = whole_record(tmp_path)
+    found = loop.whole_cycles(run, start, late)
+    assert found["count_errors"] == 0
+    assert found["periods"] >= 2 * loop.CYCLES
+    assert found["correction_early_v"] == pytest.approx(1e6 * (loop.CYCLES - 0.5) / loop.REFERENCE_HZ, rel=1e-3)
+    assert found["correction_late_v"] == pytest.approx(-1e6 * (late - start + loop.CYCLES / loop.REFERENCE_HZ),
+                                                       rel=1e-3)
+    assert found["power_w"] == pytest.approx(2.5 * 0.020 + 1.2 * 0.002, rel=1e-6)
+    assert loop.sign_errors(found["correction_early_v"], found["correction_late_v"]) == 0
+
+
+def test_whole_cycles_with_the_corrections_reversed_fail_the_sign(tmp_path):
+    run, start, late = whole_record(tmp_path, slope_early=-1e6, slope_late=1e6)
+    found = loop.whole_cycles(run, start, late)
+    assert loop.sign_errors(found["correction_early_v"], found["correction_late_v"]) == 2
+
+
+def test_whole_cycles_count_a_dropped_divider_edge(tmp_path):
+    run, start, late = whole_record(tmp_path, drop_edge=True)
+    assert loop.whole_cycles(run, start, late)["count_errors"] >= 1
+
+
+def test_whole_cycles_of_a_run_cut_short_fail(tmp_path):
+    run, start, late = whole_record(tmp_path)
+    with pytest.raises(loop.BenchError, match="stopped"):
+        loop.whole_cycles(run, start, late + 50e-9)
+
+
+def test_whole_cycles_without_records_fail(tmp_path):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.whole_cycles(Folder(tmp_path), 150e-9, 150.8e-9)

@@ -25,8 +25,10 @@ vvddb vddb 0 {vdd}
 .include benches/loop/run.inc
 
 .control
+* ngspice drops trtol to 1 for XSPICE devices; the default is set back
+set xtrtol=7
 save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xlpf.zero)
-tran 5.67p $&tstop 0 5.67p
+tran 5.6p $&tstop 0 5.6p
 wrdata loop_out.txt v(clk_out_p)-v(clk_out_n)
 wrdata loop_slow.txt v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xlpf.zero)
 .endc

@@ -2,7 +2,7 @@ kasdeg loop presets: free-running oscillator at one band and control voltage
 .include header.spice
 .include cells.spice
 .include netlist/vco.sp
-.param vc=0.6 b0=0 b1=0 b2=0 b3=1
+.param vc=0.6 b0=0 b1=0 b2=0 b3=1 tstep=5.6p tstop=90n
 
 vvddh vddh 0 {vddh}
 vvdd vdd 0 {vdd}
@@ -33,12 +33,14 @@ ikick 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
+.csparam tstep={tstep}
+.csparam tstop={tstop}
 .control
 ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
 wrnodev op_nodes.ic
-tran 5.67p 60n 0 5.67p
+tran $&tstep $&tstop 0 $&tstep
 wrdata vco_preset.txt v(out_p)-v(out_n)
 .endc
 .end
