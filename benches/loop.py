@@ -33,9 +33,9 @@ CORRECTION_SETTLED = 8e-9
 PROBE = 4.5e-9
 
 
-# ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up); a
-# run stopped that way before the power-up ends is repeated with its supplies ramped more slowly
-RAMPS = (10e-9, 11e-9, 12e-9)
+# ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up), so
+# a run stopped that way before the divider's release is repeated with its supplies ramped more slowly
+RAMPS = (10e-9, 11e-9, 12e-9, 13e-9)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 power_up_stops = []
@@ -81,13 +81,13 @@ def band_bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(4)}
 
 
-def oscillator_point(run, code, vctrl, step=None):
+def oscillator_point(run, code, vctrl, time_step=None):
     """Frequency as read once the swing has settled, and the varactor load on vctrl, in F."""
     params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code)}
     name = f"preset_{code}_{vctrl:.2f}"
-    if step is not None:
-        params["tstep"] = f"{step * 1e12:g}p"
-        name += f"_{step * 1e12:g}p"
+    if time_step is not None:
+        params["tstep"] = f"{time_step * 1e12:g}p"
+        name += f"_{time_step * 1e12:g}p"
     log = run.simulate("loop/vco_preset.sp", params=params, name=name)
     time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
     load = figures(log).get("vctrl_load_ff")
@@ -368,8 +368,7 @@ def close_loop(run, code, vstart, curve):
     """A whole 3 us run of the whole deck from the given presets, LEAD ahead of the divider's second edge."""
     params = whole_params(code, vstart, curve, stop=WHOLE_RELEASE + SETTLE + WINDOW, swap=False)
     log = simulate(run, "loop.sp", params, "loop")
-    figures_out = whole_start(run, log, vstart)
-    figures_out.pop("late_s")
+    figures_out = {key: value for key, value in whole_start(run, log, vstart).items() if not key.endswith("_s")}
     figures_out.update(lock_figures(run))
     figures_out["cpu_s"] = sum(run.cpu_seconds.values())
     figures_out["power_up_stops"] = len(power_up_stops)
@@ -384,7 +383,7 @@ def main(run):
     figures_out = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (corrected[3] - corrected[1]) / 0.3e6,
                    "varactor_load_ff": load * 1e15}
     if run.corner == "typ":
-        halved = oscillator_point(run, code, FIT_VOLTS[2], step=STEP_HALVED)[0]
+        halved = oscillator_point(run, code, FIT_VOLTS[2], time_step=STEP_HALVED)[0]
         figures_out["step_error_ppm"] = measure.halved_step_error_ppm(curve[2], halved)
     figures_out["presets_cpu_min"] = (cpu_seconds() - clock) / 60
 

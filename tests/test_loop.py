@@ -110,7 +110,7 @@ def test_a_stop_in_every_ramp_fails(tmp_path, no_stops):
     run = StoppingRun(tmp_path, [39e-9] * len(loop.RAMPS))
     with pytest.raises(loop.BenchError):
         loop.simulate(run, "loop.sp", {}, "cycles_early")
-    assert run.ramps == ["10n", "11n", "12n"]
+    assert run.ramps == [f"{ramp * 1e9:g}n" for ramp in loop.RAMPS]
 
 
 def test_a_deck_without_a_ramp_is_not_repeated(tmp_path, no_stops):
