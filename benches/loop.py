@@ -23,10 +23,10 @@ PRESET_STOP = 90e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
-# whole deck: kick as the bias comes up, correct the held preset once the swing has settled,
-# release the divider 20 ns later
-POWER_UP = 40e-9
-WHOLE_RELEASE = 140e-9
+# whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
+# correct the held preset once the swing has settled, release the divider 20 ns later
+POWER_UP = 75e-9
+WHOLE_RELEASE = 170e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
 CORRECTION_READ = 15.5e-9
 CORRECTION_SETTLED = 8e-9
