@@ -1,4 +1,3 @@
-import resource
 import time
 
 import numpy as np
@@ -6,7 +5,7 @@ import numpy as np
 from kasdeg import mash
 from kasdeg.bench import BenchError
 from model.control import register_resets
-from model.fit import FitError, measure_corner
+from model.fit import FitError, cpu_seconds, measure_corner, step_check
 from model.linear import extremes, lock_points, lock_voltage, open_loop, sweep
 from model.loop import Oscillator
 from model.simulate import cold_lock, relock, window_errors
@@ -20,12 +19,7 @@ JITTER_CHANNEL = 28.2037
 CLOSE_DELAYS_S = [k * 1e-9 for k in range(8)]
 FIT_WINDOWS_NS = (250, 500, 1000, 1500)
 CANCEL_BIT = 1 << 6
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+STEP_ERROR_LIMIT_PPM = 200
 
 
 def slope_peaks(params, oscillator):
@@ -158,12 +152,18 @@ def noise_figures(run, params, oscillator):
 
 def main(run):
     start = cpu_seconds()
+    report = {}
     try:
-        params = measure_corner(run)
+        params = measure_corner(run, report=report)
+        params.save(run.folder / "params.json", note=f"model bench at {run.corner}")
+        fitted = cpu_seconds()
+        if run.corner == "typ":
+            report.update(step_check(run, params, report["osc_first_hold_ns"]))
+            if abs(report["step_error_ppm"]) > STEP_ERROR_LIMIT_PPM:
+                raise BenchError(f"trap's residual step error is {report['step_error_ppm']:.0f} ppm")
     except FitError as error:
         raise BenchError(str(error)) from error
-    params.save(run.folder / "params.json", note=f"model bench at {run.corner}")
-    fitted = cpu_seconds()
+    checked = cpu_seconds()
     wall = time.time()
 
     oscillator = Oscillator(params.osc_v, params.osc_hz)
@@ -203,8 +203,10 @@ def main(run):
     (run.folder / "model_figures.txt").write_text(
         "".join(f"{key} = {value}\n" for key, value in figures.items()))
     figures.update(noise_figures(run, params, oscillator))
+    figures.update(report)
     figures["fit_cpu_s"] = fitted - start
-    figures["model_cpu_s"] = modelled - fitted
+    figures["step_check_cpu_s"] = checked - fitted
+    figures["model_cpu_s"] = modelled - checked
     figures["noise_cpu_s"] = cpu_seconds() - modelled
     figures["model_wall_s"] = time.time() - wall
     return figures

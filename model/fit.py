@@ -4,19 +4,32 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
 
 from kasdeg.bench import BenchError, Run, figures
-from kasdeg.measure import MeasureError, crossings, read_wrdata
+from kasdeg.measure import MeasureError, crossings, halved_step_error_ppm, read_wrdata
 from kasdeg.pump import overlap_width
 from model.params import BANDS, Params
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSC_POINTS = [0.1, 0.25, 0.4, 0.52, 0.65, 0.8, 0.95, 1.1]
-OSC_STOP_S = (60e-9, 100e-9)
-SETTLED_GROWTH = 0.02
+# first hold (start-up included) and later holds of the stepped run, tried in this order; a schedule
+# that settled is kept for the bands that follow
+OSC_HOLDS_S = ((40e-9, 18e-9), (70e-9, 35e-9), (100e-9, 50e-9))
+# half the level loop's ring period (about 22 ns), so that a ring shows at least half its amplitude
+# in the window at any phase
+OSC_WINDOW_S = 11e-9
+OSC_LEAST_CYCLES = 20
+ENVELOPE_BAND = 0.005
+# after a step the frequency creeps on the level loop's slow pole; a spread of 60 ppm over the window
+# leaves about 100 ppm to go at typ
+FREQUENCY_BAND = 60e-6
+OSC_STEP = "5.6p"
+HALVED_STEP = "2.8p"
+STEP_CHECK = (8, 0.52)
 DIV_BAND, DIV_VCTRL = 8, 0.6
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))
 DIV_WINDOW_S = (3e-9, 37e-9)
@@ -39,42 +52,154 @@ def band_bits(code):
 
 # oscillator
 
-def oscillator_point(run, band, vctrl):
-    """Frequency after the amplitude settles, and the varactor load on vctrl, at one point."""
-    for stop in OSC_STOP_S:
-        log = run.simulate("model/vco_point.sp", name=f"osc_{band}_{vctrl:g}",
-                           params={"vc": vctrl, "tstop": f"{stop * 1e9:g}n", **band_bits(band)})
-        time, (out_p, out_n) = read_wrdata(run.folder / "waves.txt", 2)
-        differential = out_p - out_n
-        start, middle = 0.5 * stop, 0.75 * stop
-        edges = crossings(time, differential)
-        edges = edges[edges >= start]
-        if edges.size < 10:
-            raise FitError(f"band {band} at {vctrl} V: the oscillator did not start within {stop * 1e9:g} ns")
-        early = np.ptp(differential[(time >= start) & (time < middle)])
-        late = np.ptp(differential[time >= middle])
-        if abs(late / early - 1) <= SETTLED_GROWTH:
-            load = figures(log).get("vctrl_load_ff")
-            if load is None:
-                raise FitError("the oscillator deck printed no varactor load")
-            return (edges.size - 1) / (edges[-1] - edges[0]), load * 1e-15
-    raise FitError(f"band {band} at {vctrl} V: the amplitude still moves {100 * (late / early - 1):.1f}% "
-                   f"at {OSC_STOP_S[-1] * 1e9:g} ns")
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def oscillator(run, bands):
+def vertex(time, value, index):
+    """Value at the vertex of the parabola through the sample INDEX and its two neighbours."""
+    if index == 0 or index == value.size - 1:
+        return value[index]
+    t = time[index - 1:index + 2] - time[index]
+    v = value[index - 1:index + 2]
+    a, b, c = np.polyfit(t, v, 2)
+    if a == 0:
+        return value[index]
+    peak = -b / (2 * a)
+    if abs(peak) > max(-t[0], t[2]):
+        return value[index]
+    return c - b * b / (4 * a)
+
+
+def cycles(time, value):
+    """Rising zero crossings, and the frequency and peak-to-peak swing of each whole cycle between them."""
+    edges = crossings(time, value)
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising crossings")
+    bounds = np.searchsorted(time, edges)
+    swings = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        if stop - start < 4:
+            raise MeasureError("fewer than four samples in a cycle")
+        segment = slice(max(start - 1, 0), min(stop + 1, time.size))
+        t, v = time[segment], value[segment]
+        inner = slice(start - segment.start, stop - segment.start)
+        high = inner.start + int(np.argmax(v[inner]))
+        low = inner.start + int(np.argmin(v[inner]))
+        swings.append(vertex(t, v, high) - vertex(t, v, low))
+    return edges, 1.0 / np.diff(edges), np.asarray(swings)
+
+
+def spread(values):
+    """Largest departure of any value from the mean of all, relative to the mean."""
+    mean = np.mean(values)
+    if not mean > 0:
+        raise MeasureError("a swing or frequency that is not positive")
+    return float(np.max(np.abs(values / mean - 1.0)))
+
+
+def hold_reading(time, value, start, stop):
+    """Frequency over the whole cycles between START and STOP, with the spread of the cycle-by-cycle
+    swing and frequency about their means over the same cycles."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("time and value must be equal 1-d arrays of finite values")
+    if not start < stop or start < time[0] or stop > time[-1] + 1e-15:
+        raise MeasureError("the window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    edges, freqs, swings = cycles(time[inside], value[inside])
+    if swings.size < OSC_LEAST_CYCLES:
+        raise MeasureError(f"{swings.size} whole cycles in the window, {OSC_LEAST_CYCLES} are needed")
+    return {"hz": float((edges.size - 1) / (edges[-1] - edges[0])),
+            "envelope": spread(swings), "frequency": spread(freqs)}
+
+
+def settled(reading):
+    return reading["envelope"] <= ENVELOPE_BAND and reading["frequency"] <= FREQUENCY_BAND
+
+
+def hold_ends(first, hold, count):
+    return [first + level * hold for level in range(count)]
+
+
+def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
+    """One transient of BAND with vctrl stepped through LEVELS; the reading at the end of every hold,
+    and the varactor load at each level."""
+    if len(levels) not in (1, len(OSC_POINTS)):
+        raise FitError(f"the stepped oscillator deck takes 1 or {len(OSC_POINTS)} control voltages")
+    params = {f"v{index + 1}": f"{volts:g}" for index, volts in enumerate(levels)}
+    params.update(band_bits(band), first=f"{first * 1e9:g}n", hold=f"{hold * 1e9:g}n", tstep=step)
+    if len(levels) == 1:
+        params["tstop"] = params["first"]
+    log = run.simulate("model/vco_curve.sp", name=name or f"osc_{band}_{first * 1e9:g}n", params=params)
+    time, (differential,) = read_wrdata(run.folder / "waves.txt", 1)
+    found = figures(log)
+    loads = [found.get(f"vctrl_load_ff_{index}") for index in range(1, len(OSC_POINTS) + 1)]
+    if None in loads:
+        raise FitError("the oscillator deck printed no varactor load at some level")
+    readings = []
+    for volts, end in zip(levels, hold_ends(first, hold, len(levels))):
+        try:
+            readings.append(hold_reading(time, differential, end - OSC_WINDOW_S, end))
+        except MeasureError as error:
+            raise FitError(f"band {band} at {volts:g} V: {error}") from error
+    return readings, [load * 1e-15 for load in loads]
+
+
+def oscillator(run, bands, report):
+    """Every band's curve from one stepped run each, the schedule of holds raised until the swing
+    and frequency settle in every hold."""
     curves = [None] * BANDS
     loads = []
+    schedule = 0
+    worst = {"envelope": 0.0, "frequency": 0.0}
     for band in bands:
-        curve = []
-        for vctrl in OSC_POINTS:
-            freq, load = oscillator_point(run, band, vctrl)
-            curve.append(float(freq))
-            loads.append(load)
+        while True:
+            first, hold = OSC_HOLDS_S[schedule]
+            readings, band_loads = oscillator_run(run, band, OSC_POINTS, first, hold)
+            loose = [(volts, reading) for volts, reading in zip(OSC_POINTS, readings) if not settled(reading)]
+            if not loose:
+                break
+            if schedule == len(OSC_HOLDS_S) - 1:
+                volts, reading = loose[0]
+                raise FitError(f"band {band} at {volts:g} V: the swing still moves {100 * reading['envelope']:.2f}% "
+                               f"and the frequency {1e6 * reading['frequency']:.0f} ppm about their means "
+                               f"with holds of {first * 1e9:g} and {hold * 1e9:g} ns")
+            schedule += 1
+        curve = [reading["hz"] for reading in readings]
         if np.any(np.diff(curve) <= 0):
             raise FitError(f"band {band}: frequency does not rise with vctrl: {curve}")
         curves[band] = curve
+        loads.extend(band_loads)
+        for key in worst:
+            worst[key] = max(worst[key], max(reading[key] for reading in readings))
+    report.update(osc_first_hold_ns=OSC_HOLDS_S[schedule][0] * 1e9, osc_hold_ns=OSC_HOLDS_S[schedule][1] * 1e9,
+                  osc_envelope_spread_pct=100 * worst["envelope"], osc_frequency_spread_ppm=1e6 * worst["frequency"])
     return curves, max(loads)
+
+
+def point_frequency(run, band, vctrl, first, step):
+    readings, _ = oscillator_run(run, band, [vctrl], first, first, step=step, name=f"osc_point_{step}")
+    if not settled(readings[0]):
+        raise FitError(f"band {band} at {vctrl:g} V with a {step}s step: the swing moves "
+                       f"{100 * readings[0]['envelope']:.2f}% at {first * 1e9:g} ns")
+    return readings[0]["hz"]
+
+
+def step_check(run, params, first_ns):
+    """Trap's residual step error from one point at the halved step, and the stepped curve against a
+    deck held at that point alone, as read."""
+    band, vctrl = STEP_CHECK
+    first = first_ns * 1e-9
+    point = point_frequency(run, band, vctrl, first, OSC_STEP)
+    halved = point_frequency(run, band, vctrl, first, HALVED_STEP)
+    stepped = params.osc_hz[band][params.osc_v.index(vctrl)]
+    return {"step_error_ppm": halved_step_error_ppm(point, halved),
+            "curve_vs_point_ppm": (stepped / point - 1.0) * 1e6,
+            "step_check_band": band, "step_check_vctrl_v": vctrl}
 
 
 # pump and preset
@@ -125,7 +250,7 @@ def divider(run):
     before the first release is repeated with every release moved later still.
     """
     for late in DIV_LATE_S:
-        run.simulate("model/div_release.sp", name="div_release",
+        run.simulate("model/div_release.sp", name=f"div_release_{late * 1e9:g}n",
                      params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", **band_bits(DIV_BAND)})
         time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
         edges = crossings(time, osc, 0.0)
@@ -272,16 +397,32 @@ def wire_loads(path=ROOT / "netlist" / "pll.sp"):
 
 # the corner
 
-def measure_corner(run, bands=None):
+def measure_corner(run, bands=None, report=None):
+    """The corner's parameters; REPORT, when given, receives the oscillator's holds and spreads and the
+    CPU seconds of each part."""
     bands = list(range(BANDS)) if bands is None else sorted(set(bands))
+    report = {} if report is None else report
     netlist_text = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", run.folder / "cells.spice")).read_text()
+    clock = cpu_seconds()
+
+    def part(name):
+        nonlocal clock
+        now = cpu_seconds()
+        report[f"fit_{name}_cpu_s"] = now - clock
+        clock = now
+
     try:
         filter_part = filter_values(run, netlist_text)
         wires = wire_loads()
+        part("filter")
         pump_part = pump(run)
+        part("pump")
         pulse = reset_pulse(run)
+        part("pfd")
         divider_part = divider(run)
-        curves, varactor = oscillator(run, bands)
+        part("div")
+        curves, varactor = oscillator(run, bands, report)
+        part("osc")
     except MeasureError as error:
         raise FitError(str(error)) from error
     return Params(

@@ -5,7 +5,7 @@ kasdeg model fit, divider's first edge after release at moduli 28 and 16
 .include netlist/vco.sp
 .include netlist/divider.sp
 
-.param tstep = 5p
+.param tstep = 5.6p
 .param late = 0
 .param tstop = {37.5n + late}
 .param vc = 0.6
@@ -64,6 +64,8 @@ ikick 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 .control
 optran 1 1 1 0.05n 20n 10n
 run
+* the steps just after a breakpoint can be shorter than ten digits of time resolve
+set numdgt=15
 wrdata div_release.dat v(osc_p)-v(osc_n) v(fdiv) v(div_rst)
 .endc
 .end

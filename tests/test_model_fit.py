@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from kasdeg.measure import MeasureError
+from model import fit
+from model.fit import ENVELOPE_BAND, FREQUENCY_BAND, FitError, hold_reading, settled
+
+STEP = 5.6e-12
+FREQ = 3.5e9
+
+
+def tone(stop, swing, freq=FREQ, phase=None):
+    """A differential swing SWING(t) peak to peak at FREQ (or with the phase PHASE(t) in cycles)."""
+    time = np.linspace(0.0, stop, round(stop / STEP) + 1)
+    cycles = freq * time if phase is None else phase(time)
+    return time, 0.5 * swing(time) * np.sin(2 * np.pi * cycles)
+
+
+def ring(amplitude, period, decay, phase=0.0):
+    return lambda t: 1.2 * (1 + amplitude * np.exp(-t / decay) * np.cos(2 * np.pi * t / period + phase))
+
+
+def two_quarters(time, value, stop):
+    """The earlier settling test: peak-to-peak of the third and fourth quarters within 2%."""
+    early = np.ptp(value[(time >= 0.5 * stop) & (time < 0.75 * stop)])
+    late = np.ptp(value[time >= 0.75 * stop])
+    return abs(late / early - 1) <= 0.02
+
+
+# reading of one hold
+
+def test_settled_tone_reads_its_frequency_and_passes():
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2))
+    reading = hold_reading(time, value, 49e-9, 60e-9)
+    assert reading["hz"] == pytest.approx(FREQ, rel=1e-6)
+    assert reading["envelope"] < 1e-4 and reading["frequency"] < 5e-6
+    assert settled(reading)
+
+
+def test_frequency_is_read_over_the_window_only():
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2), phase=lambda t: FREQ * t + np.where(
+        t > 30e-9, 0.1 * FREQ * (t - 30e-9), 0.0))
+    assert hold_reading(time, value, 10e-9, 29e-9)["hz"] == pytest.approx(FREQ, rel=1e-6)
+    assert hold_reading(time, value, 40e-9, 60e-9)["hz"] == pytest.approx(1.1 * FREQ, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_swing_ramp_gives_half_its_rise_in_either_direction(sign):
+    # 2% over the window is 1% either side of the mean
+    time, value = tone(60e-9, lambda t: 1.2 * (1 + sign * 0.02 * (t - 49e-9) / 11e-9))
+    reading = hold_reading(time, value, 49e-9, 60e-9)
+    assert reading["envelope"] == pytest.approx(0.01, rel=0.1)
+    assert reading["frequency"] < 5e-6
+    assert not settled(reading)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frequency_creep_gives_half_its_rise_in_either_direction(sign):
+    # 200 ppm of creep over the window
+    rate = sign * 200e-6 / 11e-9
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2),
+                       phase=lambda t: FREQ * (t + 0.5 * rate * (t - 49e-9) ** 2 * (t > 49e-9)))
+    reading = hold_reading(time, value, 49e-9, 60e-9)
+    assert reading["frequency"] == pytest.approx(100e-6, rel=0.15)
+    assert reading["envelope"] < 1e-4
+    assert not settled(reading)
+
+
+def test_decaying_ring_passes_the_two_quarter_test_and_fails_the_band():
+    # ring of 3% at 15 ns, a quarter of the run, so both quarters hold one crest
+    time, value = tone(60e-9, ring(0.03, 15e-9, 200e-9))
+    assert two_quarters(time, value, 60e-9)
+    reading = hold_reading(time, value, 49e-9, 60e-9)
+    assert reading["envelope"] > 2 * ENVELOPE_BAND
+    assert not settled(reading)
+
+
+@pytest.mark.parametrize("phase", np.linspace(0, 2 * np.pi, 8, endpoint=False))
+def test_ring_twice_the_band_fails_at_every_phase(phase):
+    # a window of half the ring's period always sees half its amplitude
+    period = 2 * fit.OSC_WINDOW_S
+    time, value = tone(60e-9, ring(2.2 * ENVELOPE_BAND, period, 1.0, phase))
+    assert not settled(hold_reading(time, value, 60e-9 - fit.OSC_WINDOW_S, 60e-9))
+
+
+def test_two_quarter_test_turns_on_the_phase_where_the_band_does_not():
+    verdicts = set()
+    for phase in np.linspace(0, 2 * np.pi, 16, endpoint=False):
+        time, value = tone(60e-9, ring(0.2, 22e-9, 25e-9, phase))
+        verdicts.add(two_quarters(time, value, 60e-9))
+        assert not settled(hold_reading(time, value, 49e-9, 60e-9))
+    assert verdicts == {True, False}
+
+
+def test_band_limits_are_not_loose():
+    assert ENVELOPE_BAND <= 0.005 and FREQUENCY_BAND <= 100e-6
+
+
+# garbled input
+
+def test_flat_signal_raises():
+    time = np.arange(0, 60e-9, STEP)
+    with pytest.raises(MeasureError):
+        hold_reading(time, np.zeros_like(time), 49e-9, 60e-9)
+
+
+def test_not_finite_raises():
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2))
+    value[9000] = np.nan
+    with pytest.raises(MeasureError):
+        hold_reading(time, value, 49e-9, 60e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(49e-9, 70e-9), (-1e-9, 10e-9), (50e-9, 49e-9), (58e-9, 60e-9)])
+def test_window_outside_or_too_short_raises(start, stop):
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2))
+    with pytest.raises(MeasureError):
+        hold_reading(time, value, start, stop)
+
+
+def test_unequal_arrays_raise():
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2))
+    with pytest.raises(MeasureError):
+        hold_reading(time[:-1], value, 49e-9, 59e-9)
+
+
+def test_coarse_samples_raise():
+    time = np.arange(0, 60e-9, 100e-12)
+    with pytest.raises(MeasureError):
+        hold_reading(time, np.sin(2 * np.pi * FREQ * time), 49e-9, 59e-9)
+
+
+# holds and their schedule
+
+def test_hold_ends_follow_the_first_hold():
+    assert fit.hold_ends(40e-9, 18e-9, 3) == pytest.approx([40e-9, 58e-9, 76e-9])
+
+
+def reading(loose=False, hz=FREQ):
+    return {"hz": hz, "envelope": 0.01 if loose else 0.0, "frequency": 0.0}
+
+
+def test_schedule_rises_until_settled_and_stays_for_later_bands(monkeypatch):
+    runs = []
+
+    def stepped(run, band, levels, first, hold, step=fit.OSC_STEP, name=None):
+        runs.append((band, first))
+        loose = first < fit.OSC_HOLDS_S[1][0]
+        return [reading(loose and index == 5, FREQ + 1e6 * index) for index in range(len(levels))], [0.5e-12] * 8
+
+    monkeypatch.setattr(fit, "oscillator_run", stepped)
+    report = {}
+    curves, load = fit.oscillator(None, [0, 1], report)
+    assert runs == [(0, fit.OSC_HOLDS_S[0][0]), (0, fit.OSC_HOLDS_S[1][0]), (1, fit.OSC_HOLDS_S[1][0])]
+    assert curves[0] is not None and curves[1] is not None and curves[2] is None
+    assert report["osc_first_hold_ns"] == pytest.approx(fit.OSC_HOLDS_S[1][0] * 1e9)
+    assert load == pytest.approx(0.5e-12)
+
+
+def test_band_that_never_settles_fails(monkeypatch):
+    monkeypatch.setattr(fit, "oscillator_run", lambda run, band, levels, first, hold, **_: (
+        [reading(index == 2) for index in range(len(levels))], [0.5e-12] * 8))
+    with pytest.raises(FitError, match="band 3 at 0.4 V"):
+        fit.oscillator(None, [3], {})
+
+
+def test_curve_that_does_not_rise_fails(monkeypatch):
+    monkeypatch.setattr(fit, "oscillator_run", lambda run, band, levels, first, hold, **_: (
+        [reading(hz=FREQ - index) for index in range(len(levels))], [0.5e-12] * 8))
+    with pytest.raises(FitError, match="does not rise"):
+        fit.oscillator(None, [0], {})
+
+
+def test_load_is_the_largest_of_every_band(monkeypatch):
+    loads = {0: [0.3e-12] * 7 + [0.2e-12], 1: [0.6e-12] + [0.1e-12] * 7}
+    monkeypatch.setattr(fit, "oscillator_run", lambda run, band, levels, first, hold, **_: (
+        [reading(hz=FREQ + index) for index in range(len(levels))], loads[band]))
+    assert fit.oscillator(None, [1, 0], {})[1] == pytest.approx(0.6e-12)
+    assert fit.oscillator(None, [0], {})[1] == pytest.approx(0.3e-12)
