@@ -16,16 +16,16 @@ from model.params import BANDS, Params
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSC_POINTS = [0.1, 0.25, 0.4, 0.52, 0.65, 0.8, 0.95, 1.1]
-# first hold (start-up included) and later holds of the stepped run, tried in this order; a schedule
-# that settled is kept for the bands that follow
+# first and later holds of the stepped run, tried in turn. The schedule that settled a band is kept
+# for the bands after it.
 OSC_HOLDS_S = ((40e-9, 18e-9), (70e-9, 35e-9), (100e-9, 50e-9))
 # half the level loop's ring period (about 22 ns), so that a ring shows at least half its amplitude
 # in the window at any phase
 OSC_WINDOW_S = 11e-9
 OSC_LEAST_CYCLES = 20
 ENVELOPE_BAND = 0.005
-# after a step the frequency creeps on the level loop's slow pole; a spread of 60 ppm over the window
-# leaves about 100 ppm to go at typ
+# after a step the frequency creeps on the level loop's slow pole, and a spread of 60 ppm over the
+# window leaves about 100 ppm to go at typ
 FREQUENCY_BAND = 60e-6
 OSC_STEP = "5.6p"
 HALVED_STEP = "2.8p"

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -177,3 +179,21 @@ def test_load_is_the_largest_of_every_band(monkeypatch):
         [reading(hz=FREQ + index) for index in range(len(levels))], loads[band]))
     assert fit.oscillator(None, [1, 0], {})[1] == pytest.approx(0.6e-12)
     assert fit.oscillator(None, [0], {})[1] == pytest.approx(0.3e-12)
+
+
+# decks
+
+@pytest.mark.parametrize("deck", ["vco_curve.sp", "div_release.sp"])
+def test_oscillator_decks_keep_the_integration_rule(deck):
+    text = (fit.ROOT / "benches" / "model" / deck).read_text()
+    assert re.search(r"^\.param tstep = 5\.6p$", text, re.MULTILINE)
+    assert re.findall(r"^\.tran .*$", text, re.MULTILINE) == [".tran {tstep} {tstop} 0 {tstep}"]
+    assert not re.search(r"xmu|trtol|method|maxstep", text, re.IGNORECASE)
+
+
+def test_stepped_deck_has_one_param_for_every_override():
+    text = (fit.ROOT / "benches" / "model" / "vco_curve.sp").read_text()
+    keys = [f"v{index}" for index in range(1, len(fit.OSC_POINTS) + 1)]
+    keys += ["first", "hold", "tstep", "tstop", "b0", "b1", "b2", "b3"]
+    for key in keys:
+        assert len(re.findall(rf"^\.param {key} = \S+$", text, re.MULTILINE)) == 1, key
