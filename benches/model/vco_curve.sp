@@ -42,8 +42,8 @@ vsink_div ib_div 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-* control voltage stepped through the filter's impedance level, held at each level for HOLD after
-* a first hold that also covers the start-up; the AC source value sets the load measurement's bias
+* control voltage stepped through the filter's impedance level. The first hold also covers the
+* start-up, and the dc value biases the load measurement.
 vctl ctl_source 0 dc {v1} ac 1 pwl(0 {v1} {first} {v1}
 + {first + edge} {v2} {first + hold} {v2} {first + hold + edge} {v3}
 + {first + 2 * hold} {v3} {first + 2 * hold + edge} {v4}
