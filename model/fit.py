@@ -156,7 +156,9 @@ def oscillator(run, bands, report):
     loads = []
     schedule = 0
     worst = {"envelope": 0.0, "frequency": 0.0}
-    for band in bands:
+    # the highest bands (lowest codes) ring longest, so they come last and raise the schedule for
+    # the fewest bands
+    for band in sorted(bands, reverse=True):
         while True:
             first, hold = OSC_HOLDS_S[schedule]
             readings, band_loads = oscillator_run(run, band, OSC_POINTS, first, hold)

@@ -153,7 +153,7 @@ def test_schedule_rises_until_settled_and_stays_for_later_bands(monkeypatch):
     monkeypatch.setattr(fit, "oscillator_run", stepped)
     report = {}
     curves, load = fit.oscillator(None, [0, 1], report)
-    assert runs == [(0, fit.OSC_HOLDS_S[0][0]), (0, fit.OSC_HOLDS_S[1][0]), (1, fit.OSC_HOLDS_S[1][0])]
+    assert runs == [(1, fit.OSC_HOLDS_S[0][0]), (1, fit.OSC_HOLDS_S[1][0]), (0, fit.OSC_HOLDS_S[1][0])]
     assert curves[0] is not None and curves[1] is not None and curves[2] is None
     assert report["osc_first_hold_ns"] == pytest.approx(fit.OSC_HOLDS_S[1][0] * 1e9)
     assert load == pytest.approx(0.5e-12)
