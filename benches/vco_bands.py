@@ -3,8 +3,9 @@ import resource
 import numpy as np
 
 from kasdeg.bench import BenchError, figures
-from kasdeg.measure import crossings, frequency, read_wrdata
-from kasdeg.oscillator import band_figures, cover_margins, hbt_peaks, kvco_spread, terminal_peak
+from kasdeg.measure import STEP, crossings, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
+from kasdeg.oscillator import (band_figures, cover_margins, cycle_swings, envelope_figures, hbt_peaks, kvco_spread,
+                               terminal_peak)
 
 CYCLES = 20
 LOW, HIGH = 0.25, 0.95
@@ -12,6 +13,13 @@ MIDDLE_BAND = 8
 PUSH_V = 0.02
 PUSH_VCTRL = 0.6
 KVCO_POINTS = [0.25, 0.355, 0.5, 0.65, 0.845, 0.95]
+KICK = 0.1e-9
+SETTLED_BANDS = (0, 8, 15)
+# band steps out of codes 0 and 15, made once the swing has settled
+BAND_STEPS = {"step_0_1": (0, 1, HIGH), "step_15_14": (15, 14, LOW)}
+BAND_STEP_AT = 18e-9
+# the deck's tstop: 25 ns for the swing to settle and the 20 cycles that are measured
+RUN_LENGTH = 31e-9
 LIMIT_NODES = ["vddh", "base_p", "base_n", "emit_p", "emit_n", "out_p", "out_n", "drain_p", "drain_n", "tail",
                "ibias", "sink_p", "sink_n", "vctrl", "gate_p0", "gate_n0", "gate_p1", "gate_n1", "gate_p2",
                "gate_n2", "gate_p3", "gate_n3"]
@@ -19,10 +27,15 @@ DC_NODES = ["dc_vddh", "dc_base_p", "dc_base_n", "dc_emit_p", "dc_emit_n", "dc_o
 
 
 def device_limits(run, start, log):
-    """Largest terminal voltages of every core and varactor device after START, and the DC bias."""
+    """Largest terminal voltages of every core and varactor device after START, and the DC bias.
+
+    The HBTs' Vce is taken over the whole run from the kick, because the start and band steps
+    are where it peaks.
+    """
     time, waves = read_wrdata(run.folder / "limits.txt", len(LIMIT_NODES))
     keep = time >= start
     node = {name: wave[keep] for name, wave in zip(LIMIT_NODES, waves)}
+    whole = {name: wave[time >= KICK] for name, wave in zip(LIMIT_NODES, waves)}
     found = figures(log)
     missing = [name for name in DC_NODES if name not in found]
     if missing:
@@ -37,12 +50,14 @@ def device_limits(run, start, log):
                    for side in "pn" for k in range(4))
     bipolar = [hbt_peaks(node["vddh"], node[f"base_{side}"], node[f"{stage}_{side}"])
                for side in "pn" for stage in ("emit", "out")]
+    vce = [hbt_peaks(whole["vddh"], whole[f"base_{side}"], whole[f"{stage}_{side}"])["vce_max"]
+           for side in "pn" for stage in ("emit", "out")]
     core_vcb = [hbt_peaks(node["vddh"], node[f"base_{side}"], node[f"emit_{side}"])["vcb_min"] for side in "pn"]
     return {
         "mos_core_peak_v": core,
         "mos_bias_peak_v": bias,
         "varactor_peak_v": varactor,
-        "hbt_vce_peak_v": max(item["vce_max"] for item in bipolar),
+        "hbt_vce_peak_v": max(vce),
         "hbt_vcb_peak_v": max(item["vcb_max"] for item in bipolar),
         "core_vcb_min_v": min(core_vcb),
         "core_vce_dc_v": max(dc["dc_vddh"] - dc[f"dc_emit_{side}"] for side in "pn"),
@@ -52,10 +67,16 @@ def device_limits(run, start, log):
     }
 
 
-def oscillate(run, code, vctrl, limits=False, supplies=None, name=None):
+def oscillate(run, code, vctrl, limits=False, supplies=None, name=None, after=None, step=None):
     bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
+    bits["b0_after"] = bits["b0"]
+    if after is not None:
+        if (after ^ code) != 1:
+            raise BenchError(f"a band step must change bit 0 only, not {code} to {after}")
+        bits.update(b0_after=after & 1, tband=BAND_STEP_AT)
     wiring = {"wiring": 0 if run.extracted else 1}
-    log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **wiring, **(supplies or {})},
+    timing = {"tstep": step} if step else {}
+    log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **wiring, **timing, **(supplies or {})},
                        name=name or f"band{code}_{vctrl:g}")
     time, (out_p, out_n) = read_wrdata(run.folder / "waves.txt", 2)
     differential = out_p - out_n
@@ -66,7 +87,10 @@ def oscillate(run, code, vctrl, limits=False, supplies=None, name=None):
     half = edges[-CYCLES // 2 - 1]
     swing = np.ptp(differential[time >= start])
     growth = np.ptp(differential[time >= half]) / np.ptp(differential[(time >= start) & (time < half)])
-    result = {"f": frequency(time, differential, start=start), "swing": swing, "growth": growth, "log": log}
+    ends, swings = cycle_swings(time, differential)
+    read = frequency(time, differential, start=start)
+    result = {"f": trap_corrected(read, step or STEP), "f_read": read, "swing": swing, "growth": growth, "log": log,
+              "envelope": envelope_figures(ends, swings, KICK, final_cycles=CYCLES)}
     if limits:
         result["limits"] = device_limits(run, start, log)
     return result
@@ -123,6 +147,18 @@ def main(run):
                             name=f"push_{rail}_{'up' if sign > 0 else 'down'}")["f"] for sign in (1, -1)]
         pushing[rail] = (pushed[0] - pushed[1]) / (2 * PUSH_V)
 
+    # the swing from the kick, and the band steps for the HBTs
+    settled = [runs[code, vctrl]["envelope"] for code in SETTLED_BANDS for vctrl in (LOW, HIGH)]
+    unsettled = sum(item["settle"] is None for item in settled)
+    steps = {name: oscillate(run, code, vctrl, limits=True, after=after, name=name)
+             for name, (code, after, vctrl) in BAND_STEPS.items()}
+
+    # one halved-step run states what is left of trap's step error
+    if run.corner == "typ":
+        whole = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="step_whole")
+        halved = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="step_halved", step=STEP / 2)
+        step_error = halved_step_error_ppm(whole["f_read"], halved["f_read"], STEP)
+
     low = [runs[code, LOW]["f"] for code in range(16)]
     high = [runs[code, HIGH]["f"] for code in range(16)]
     result = band_figures(low, high)
@@ -144,12 +180,22 @@ def main(run):
         "swing_min_vpp": min(item["swing"] for item in runs.values()),
         "swing_max_vpp": max(item["swing"] for item in runs.values()),
         "growth_max": max(item["growth"] for item in runs.values()),
-        "vce_peak_max_v": max(item["limits"]["hbt_vce_peak_v"] for item in runs.values() if "limits" in item),
+        "vce_peak_max_v": max(item["limits"]["hbt_vce_peak_v"]
+                              for item in [*runs.values(), *steps.values()] if "limits" in item),
+        "amp_settle_ns_max": 1e9 * max(RUN_LENGTH - KICK if item["settle"] is None else item["settle"]
+                                       for item in settled),
+        "amp_unsettled_runs": unsettled,
+        "amp_overshoot_pct_max": 100 * max(item["overshoot"] for item in settled),
+        "amp_final_min_vpp": min(item["final"] for item in settled),
+        "amp_final_max_vpp": max(item["final"] for item in settled),
+        "step_vce_peak_v": max(item["limits"]["hbt_vce_peak_v"] for item in steps.values()),
         "pushing_vdd_mhz_per_v": pushing["vdd"] / 1e6,
         "pushing_vddh_mhz_per_v": pushing["vddh"] / 1e6,
         "cpu_s": (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime),
         "op_retries": sum(run.op_retries.values()),
     }
+    if run.corner == "typ":
+        figures_out["step_error_ppm"] = step_error
     for name, code in (("low_band", 15), ("high_band", 0)):
         for key, value in worst(runs[code, LOW]["limits"], runs[code, HIGH]["limits"]).items():
             figures_out[f"{name}_{key}"] = value

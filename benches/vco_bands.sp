@@ -8,7 +8,9 @@
 .param b1 = 0
 .param b2 = 0
 .param b3 = 0
-.param tstop = 60n
+.param b0_after = 0
+.param tband = 1
+.param tstop = 31n
 .param tstep = 5.6p
 .param dvdd = 0
 .param dvddh = 0
@@ -31,7 +33,7 @@ vctl ctl_source 0 dc {vc} ac 1
 rctl ctl_source vctrl 1k
 
 * band bits through inverter-like source impedance
-vband0 b0_source 0 {b0 * vdd}
+vband0 b0_source 0 pwl(0 {b0 * vdd} {tband} {b0 * vdd} {tband + 50p} {b0_after * vdd})
 vband1 b1_source 0 {b1 * vdd}
 vband2 b2_source 0 {b2 * vdd}
 vband3 b3_source 0 {b3 * vdd}
@@ -48,6 +50,10 @@ cload_n out_n 0 30f
 
 * kick the tank through one follower, so that the oscillation starts without waiting on noise
 ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
+
+* The level loop's reference (ref) starts at 0.9 V, 0.3 to 0.5 V below its settled value, so the
+* loop starts at its full pull. The .ic (no uic) stands for the enable releasing ref at t = 0.
+.ic v(xvco.xlevel.ref) = 0.9
 
 * cold fast corner needs the bias levels as a starting guess
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kasdeg.measure import MeasureError
+from kasdeg.measure import MeasureError, crossings
 
 
 def band_figures(low_hz, high_hz):
@@ -120,3 +120,60 @@ def nearest_band(frequency_at, target_hz):
             found[code] = frequency_at(code)
     code = min((key for key in (low, low + 1) if key in found), key=lambda key: abs(found[key] - target_hz))
     return code, found
+
+
+def cycle_swings(time, value):
+    """Peak-to-peak of VALUE in each whole cycle between rising zero crossings, with each cycle's end time."""
+    time, value = _checked_record(time, value)
+    edges = crossings(time, value)
+    if edges.size < 2:
+        raise MeasureError("fewer than two rising crossings, no whole cycle")
+    index = np.searchsorted(time, edges)
+    swings = np.array([np.ptp(value[start:stop]) for start, stop in zip(index[:-1], index[1:])])
+    if np.any(swings <= 0):
+        raise MeasureError("a cycle without swing")
+    return edges[1:], swings
+
+
+def envelope_figures(ends, swings, start, final_cycles=20, tolerance=0.01):
+    """Settling and overshoot of a swing envelope after START.
+
+    The final value is the mean of the last FINAL_CYCLES swings. Settling is the time from START
+    to the end of the last cycle outside TOLERANCE of it, or None when that cycle is the last one
+    before the final window. Every cycle is checked, so a ring is seen whatever its phase.
+    """
+    ends = np.asarray(ends, dtype=float)
+    swings = np.asarray(swings, dtype=float)
+    if ends.ndim != 1 or ends.shape != swings.shape:
+        raise MeasureError("cycle ends and swings must be equal 1-d arrays")
+    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(swings))):
+        raise MeasureError("cycle ends and swings must be finite")
+    if np.any(np.diff(ends) <= 0) or np.any(swings <= 0):
+        raise MeasureError("cycle ends must increase and swings must be positive")
+    if not 0 < tolerance < 1 or final_cycles < 2:
+        raise MeasureError("need a tolerance between 0 and 1 and two or more final cycles")
+    keep = ends > start
+    ends, swings = ends[keep], swings[keep]
+    if swings.size < final_cycles + 2:
+        raise MeasureError(f"only {swings.size} cycles after the start, {final_cycles + 2} needed")
+    final = float(np.mean(swings[-final_cycles:]))
+    outside = np.nonzero(np.abs(swings / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        settle = 0.0
+    elif outside[-1] >= swings.size - final_cycles:
+        settle = None
+    else:
+        settle = float(ends[outside[-1]] - start)
+    return {"final": final, "settle": settle, "overshoot": float(np.max(swings) / final - 1.0)}
+
+
+def _checked_record(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be equal 1-d arrays of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the record holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value

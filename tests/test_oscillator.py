@@ -162,3 +162,92 @@ def test_cover_margins_short_of_the_range_is_negative():
 def test_garbled_edges_fail(low, high):
     with pytest.raises(MeasureError):
         cover_margins(low, high)
+
+
+def _record(envelope, freq=3.5e9, cycles=200, points=40):
+    """A sine whose peak-to-peak follows ENVELOPE(t), sampled POINTS a cycle."""
+    time = np.arange(cycles * points) / (points * freq)
+    return time, 0.5 * envelope(time) * np.sin(2 * np.pi * freq * time + 0.3)
+
+
+def test_cycle_swings_known_answer():
+    from kasdeg.oscillator import cycle_swings
+    time, value = _record(lambda t: 1.2 + 0 * t, cycles=10, points=400)
+    ends, swings = cycle_swings(time, value)
+    assert swings == pytest.approx(np.full(swings.size, 1.2), rel=1e-3)
+    assert np.diff(ends) == pytest.approx(np.full(ends.size - 1, 1 / 3.5e9), rel=1e-3)
+
+
+def test_monotone_approach_settles_at_known_time():
+    from kasdeg.oscillator import cycle_swings, envelope_figures
+    # 1.4 Vpp less a 4 ns exponential: within 1% once exp(-t / 4 ns) < 0.01 / 0.5, at 15.65 ns
+    time, value = _record(lambda t: 1.4 * (1 - 0.5 * np.exp(-t / 4e-9)), cycles=200, points=40)
+    result = envelope_figures(*cycle_swings(time, value), start=0.0)
+    assert result["final"] == pytest.approx(1.4, rel=2e-3)
+    assert result["settle"] == pytest.approx(4e-9 * np.log(50), abs=0.35e-9)
+    assert result["overshoot"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_known_overshoot_and_start():
+    from kasdeg.oscillator import cycle_swings, envelope_figures
+    # a bump of 0.3 Vpp at 5 ns on a 1.5 Vpp swing is 20% of overshoot
+    time, value = _record(lambda t: 1.5 + 0.3 * np.exp(-((t - 5e-9) / 1e-9) ** 2), cycles=200, points=40)
+    ends, swings = cycle_swings(time, value)
+    result = envelope_figures(ends, swings, start=1e-9)
+    assert result["overshoot"] == pytest.approx(0.2, rel=0.02)
+    # the bump is within 1% once exp(-x^2) < 0.05, 1.73 ns after its centre; counted from the start
+    assert result["settle"] == pytest.approx(5e-9 + 1.73e-9 - 1e-9, abs=0.35e-9)
+
+
+def test_ring_with_equal_quarters_is_not_settled():
+    from kasdeg.oscillator import cycle_swings, envelope_figures
+    # a slowly decaying ring of one period a quarter of the record: the last two quarters hold
+    # the same peak-to-peak within 0.3%, which a comparison of two windows reads as settled
+    length = 200 / 3.5e9
+    ring = lambda t: 1.4 * (1 + 0.05 * np.exp(-t / 200e-9) * np.cos(2 * np.pi * t / (length / 4)))
+    time, value = _record(ring, cycles=200, points=40)
+    quarter = time[-1] / 4
+    third = np.ptp(value[(time > 2 * quarter) & (time <= 3 * quarter)])
+    fourth = np.ptp(value[time > 3 * quarter])
+    assert abs(third / fourth - 1) < 0.005
+    result = envelope_figures(*cycle_swings(time, value), start=0.0)
+    assert result["settle"] is None
+
+
+def test_later_ring_sets_the_settling_time():
+    from kasdeg.oscillator import envelope_figures
+    ends = np.arange(1, 61) * 1e-9
+    swings = np.full(60, 1.0)
+    swings[10] = 1.05
+    swings[30] = 0.97
+    assert envelope_figures(ends, swings, start=0.0)["settle"] == pytest.approx(31e-9)
+    swings[30], swings[10] = 1.05, 0.97
+    assert envelope_figures(ends, swings, start=0.0)["settle"] == pytest.approx(31e-9)
+    # overshoot is the largest swing over the final value, not the last one
+    assert envelope_figures(ends, swings, start=0.0)["overshoot"] == pytest.approx(0.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("ends, swings, start", [
+    (np.arange(30.0), np.ones(29), 0.0),
+    (np.arange(30.0), np.r_[np.ones(29), np.nan], 0.0),
+    (np.arange(30.0)[::-1], np.ones(30), 0.0),
+    (np.arange(30.0), np.r_[np.ones(29), -1.0], 0.0),
+    (np.arange(30.0), np.ones(30), 20.0),
+    (np.arange(5.0), np.ones(5), 0.0),
+])
+def test_garbled_envelope_fails(ends, swings, start):
+    from kasdeg.oscillator import envelope_figures
+    with pytest.raises(MeasureError):
+        envelope_figures(ends, swings, start=start)
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.linspace(0, 1e-9, 100), np.zeros(100)),
+    (np.linspace(0, 1e-9, 100), np.r_[np.sin(np.linspace(0, 40, 99)), np.nan]),
+    (np.linspace(0, 1e-9, 100), np.sin(np.linspace(0, 40, 90))),
+    (np.linspace(1e-9, 0, 100), np.sin(np.linspace(0, 40, 100))),
+])
+def test_garbled_record_fails(time, value):
+    from kasdeg.oscillator import cycle_swings
+    with pytest.raises(MeasureError):
+        cycle_swings(time, value)
