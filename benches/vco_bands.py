@@ -17,7 +17,9 @@ KICK = 0.1e-9
 SETTLED_BANDS = (0, 8, 15)
 # band steps out of codes 0 and 15, made once the swing has settled
 BAND_STEPS = {"step_0_1": (0, 1, HIGH), "step_15_14": (15, 14, LOW)}
-BAND_STEP_AT = 18e-9
+# The step and its 56 ps edge sit on the time grid, because a breakpoint off it makes ngspice
+# write the last point twice.
+BAND_STEP_AT = 3214 * STEP
 # the deck's tstop: 25 ns for the swing to settle and the 20 cycles that are measured
 RUN_LENGTH = 31e-9
 LIMIT_NODES = ["vddh", "base_p", "base_n", "emit_p", "emit_n", "out_p", "out_n", "drain_p", "drain_n", "tail",

@@ -33,7 +33,7 @@ vctl ctl_source 0 dc {vc} ac 1
 rctl ctl_source vctrl 1k
 
 * band bits through inverter-like source impedance
-vband0 b0_source 0 pwl(0 {b0 * vdd} {tband} {b0 * vdd} {tband + 50p} {b0_after * vdd})
+vband0 b0_source 0 pwl(0 {b0 * vdd} {tband} {b0 * vdd} {tband + 56p} {b0_after * vdd})
 vband1 b1_source 0 {b1 * vdd}
 vband2 b2_source 0 {b2 * vdd}
 vband3 b3_source 0 {b3 * vdd}

@@ -38,14 +38,14 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C1 model=cap_cmim w=6.0e-6 l=6.0e-6 
 C {lab_pin.sym} 1040 -30 0 0 {name=l116 lab=peak}
 C {lab_pin.sym} 1040 30 0 0 {name=l117 lab=vss}
 T {54 fF, 1.4 ns with r1 and r2, so that the peak falls with the envelope} 1080 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=8.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=0.5e-6 l=8.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l118 lab=peak}
 C {lab_pin.sym} 1300 30 0 0 {name=l119 lab=sense}
-T {4.6 k, sets the held tank swing, about 1.4 Vpp at the top band} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2 w=0.5e-6 l=41.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.4 k, sets the held swing, about 1.4 Vpp at the top band, so that Vce stays under 1.6 V} 1340 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2 w=0.5e-6 l=41.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l120 lab=sense}
 C {lab_pin.sym} 0 290 0 0 {name=l121 lab=vss}
-T {21 k, about 60 uA of detector current} 40 190 0 0 0.2 0.2 {}
+T {21.6 k, about 60 uA of detector current} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=RS2 w=0.5e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 230 0 0 {name=l122 lab=ref_e}
 C {lab_pin.sym} 260 290 0 0 {name=l123 lab=ref}
@@ -78,38 +78,38 @@ C {lab_pin.sym} 240 520 0 0 {name=l137 lab=pbias}
 C {lab_pin.sym} 280 550 0 0 {name=l138 lab=pair}
 C {lab_pin.sym} 280 520 0 0 {name=l139 lab=vddh}
 T {20 uA, equal to m4} 300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=M2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l140 lab=pair}
 C {lab_pin.sym} 500 520 0 0 {name=l141 lab=ref}
 C {lab_pin.sym} 540 550 0 0 {name=l142 lab=steer}
 C {lab_pin.sym} 540 520 0 0 {name=l143 lab=pair}
-T {first pair, small so that steer stays above 1 GHz} 560 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 520 0 0 {name=M3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {first pair, small so that the pole at steer stays near 1 GHz} 560 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 520 0 0 {name=M3 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 0 {name=l144 lab=pair}
 C {lab_pin.sym} 760 520 0 0 {name=l145 lab=sense}
 C {lab_pin.sym} 800 550 0 0 {name=l146 lab=steer_b}
 C {lab_pin.sym} 800 520 0 0 {name=l147 lab=pair}
-T {first pair, small so that steer stays above 1 GHz} 820 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RL2 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {first pair, small so that the pole at steer stays near 1 GHz} 820 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RL2 w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 490 0 0 {name=l148 lab=steer}
 C {lab_pin.sym} 1040 550 0 0 {name=l149 lab=vss}
-T {10 k, 0.2 V for the whole tail, enough to switch the second pair} 1080 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 520 0 0 {name=RL3 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20 k, 0.4 V for the whole tail, so that the second pair is off at zero swing at slow} 1080 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 520 0 0 {name=RL3 w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 490 0 0 {name=l150 lab=steer_b}
 C {lab_pin.sym} 1300 550 0 0 {name=l151 lab=vss}
-T {10 k, 0.2 V for the whole tail, enough to switch the second pair} 1340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M7 l=2u w=42u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 k, matches rl2} 1340 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M7 l=2u w=54u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l152 lab=vddh}
 C {lab_pin.sym} -20 780 0 0 {name=l153 lab=pg}
 C {lab_pin.sym} 20 810 0 0 {name=l154 lab=pair2}
 C {lab_pin.sym} 20 780 0 0 {name=l155 lab=vddh}
-T {second tail, about 10 times the ptat current, sets the pull limit} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 780 0 0 {name=M8 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second tail, 13.5 times the ptat current, sets the pull limit} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 780 0 0 {name=M8 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 750 0 0 {name=l156 lab=pair2}
 C {lab_pin.sym} 240 780 0 0 {name=l157 lab=steer_b}
 C {lab_pin.sym} 280 810 0 0 {name=l158 lab=mirror}
 C {lab_pin.sym} 280 780 0 0 {name=l159 lab=pair2}
-T {second pair} 300 710 0 0 0.2 0.2 {}
+T {half of m9, an offset that keeps the pull off at zero swing} 300 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 780 0 0 {name=M9 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 750 0 0 {name=l160 lab=pair2}
 C {lab_pin.sym} 500 780 0 0 {name=l161 lab=steer}
@@ -122,47 +122,51 @@ C {lab_pin.sym} 760 780 0 0 {name=l165 lab=mirror}
 C {lab_pin.sym} 800 810 0 0 {name=l166 lab=vss}
 C {lab_pin.sym} 800 780 0 0 {name=l167 lab=vss}
 T {pull mirror diode} 820 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 750 0 0 {name=l168 lab=trim}
-C {lab_pin.sym} 1020 780 0 0 {name=l169 lab=mirror}
-C {lab_pin.sym} 1060 810 0 0 {name=l170 lab=vss}
-C {lab_pin.sym} 1060 780 0 0 {name=l171 lab=vss}
-T {a third of m5, at most 8 uA (fast) to 10 uA (slow) from the tail gate, below the critical pull} 1080 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 780 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 750 0 0 {name=l172 lab=vddh}
-C {lab_pin.sym} 1280 780 0 0 {name=l173 lab=pg}
-C {lab_pin.sym} 1320 810 0 0 {name=l174 lab=pg}
-C {lab_pin.sym} 1320 780 0 0 {name=l175 lab=vddh}
-T {ptat mirror, long for matching} 1340 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 0 {name=l176 lab=vddh}
-C {lab_pin.sym} -20 1040 0 0 {name=l177 lab=pg}
-C {lab_pin.sym} 20 1070 0 0 {name=l178 lab=n1}
-C {lab_pin.sym} 20 1040 0 0 {name=l179 lab=vddh}
+C {sg13g2_pr/rppd.sym} 1040 780 0 0 {name=RB w=0.5e-6 l=96.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 750 0 0 {name=l168 lab=mirror}
+C {lab_pin.sym} 1040 810 0 0 {name=l169 lab=vss}
+T {50 k, the first 6 uA of m8 bypass the mirror, a dead zone against leakage at 125 C} 1080 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 780 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 750 0 0 {name=l170 lab=trim}
+C {lab_pin.sym} 1280 780 0 0 {name=l171 lab=mirror}
+C {lab_pin.sym} 1320 810 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1320 780 0 0 {name=l173 lab=vss}
+T {a third of m5, at most 7.6 uA (fast) to 9.3 uA (slow) from the tail gate, below the critical pull} 1340 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l174 lab=vddh}
+C {lab_pin.sym} -20 1040 0 0 {name=l175 lab=pg}
+C {lab_pin.sym} 20 1070 0 0 {name=l176 lab=pg}
+C {lab_pin.sym} 20 1040 0 0 {name=l177 lab=vddh}
 T {ptat mirror, long for matching} 40 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 1040 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 280 1010 0 0 {name=l180 lab=n1}
-C {lab_pin.sym} 240 1040 0 0 {name=l181 lab=n1}
-C {lab_pin.sym} 280 1070 0 0 {name=l182 lab=vss}
-C {lab_pin.sym} 280 1040 0 0 {name=l183 lab=vss}
-T {ptat diode} 300 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 1040 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 540 1010 0 0 {name=l184 lab=pc}
-C {lab_pin.sym} 500 1040 0 0 {name=l185 lab=n1}
-C {lab_pin.sym} 540 1070 0 0 {name=l186 lab=ep}
-C {lab_pin.sym} 540 1040 0 0 {name=l187 lab=vss}
-T {eight emitters against qp1, 54 mV across rp at 27 C} 560 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 780 1040 0 0 {name=QP3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 800 1010 0 0 {name=l188 lab=pg}
-C {lab_pin.sym} 760 1040 0 0 {name=l189 lab=pg}
-C {lab_pin.sym} 800 1070 0 0 {name=l190 lab=pc}
-C {lab_pin.sym} 800 1040 0 0 {name=l191 lab=vss}
-T {diode, keeps the Vce of qp2 under 1.4 V at fast} 820 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RP w=0.5e-6 l=34.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 1010 0 0 {name=l192 lab=ep}
-C {lab_pin.sym} 1040 1070 0 0 {name=l193 lab=vss}
-T {18 k, 3 uA at 27 C, so that the pull limit grows with temperature like the pull the slow corner needs} 1080 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1040 0 0 {name=RSTART w=0.5e-6 l=1900.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 1010 0 0 {name=l194 lab=vddh}
-C {lab_pin.sym} 1300 1070 0 0 {name=l195 lab=n1}
-T {1 M, about 2 uA, so that the ptat cell never rests at zero current} 1340 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1040 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1010 0 0 {name=l178 lab=vddh}
+C {lab_pin.sym} 240 1040 0 0 {name=l179 lab=pg}
+C {lab_pin.sym} 280 1070 0 0 {name=l180 lab=n1}
+C {lab_pin.sym} 280 1040 0 0 {name=l181 lab=vddh}
+T {ptat mirror, long for matching} 300 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 1040 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 1010 0 0 {name=l182 lab=n1}
+C {lab_pin.sym} 500 1040 0 0 {name=l183 lab=n1}
+C {lab_pin.sym} 540 1070 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 540 1040 0 0 {name=l185 lab=vss}
+T {ptat diode} 560 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 1040 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 800 1010 0 0 {name=l186 lab=pc}
+C {lab_pin.sym} 760 1040 0 0 {name=l187 lab=n1}
+C {lab_pin.sym} 800 1070 0 0 {name=l188 lab=ep}
+C {lab_pin.sym} 800 1040 0 0 {name=l189 lab=vss}
+T {eight emitters against qp1, 54 mV across rp at 27 C} 820 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 1040 0 0 {name=QP3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 1010 0 0 {name=l190 lab=pg}
+C {lab_pin.sym} 1020 1040 0 0 {name=l191 lab=pg}
+C {lab_pin.sym} 1060 1070 0 0 {name=l192 lab=pc}
+C {lab_pin.sym} 1060 1040 0 0 {name=l193 lab=vss}
+T {diode, keeps the Vce of qp2 under 1.4 V at fast} 1080 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1040 0 0 {name=RP w=0.5e-6 l=34.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1010 0 0 {name=l194 lab=ep}
+C {lab_pin.sym} 1300 1070 0 0 {name=l195 lab=vss}
+T {18 k, 3 uA at 27 C, so that the pull limit grows with temperature like the pull the slow corner needs} 1340 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RSTART w=0.5e-6 l=1900.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l196 lab=vddh}
+C {lab_pin.sym} 0 1330 0 0 {name=l197 lab=n1}
+T {1 M, about 2 uA, so that the ptat cell never rests at zero current} 40 1230 0 0 0.2 0.2 {}
