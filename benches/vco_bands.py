@@ -15,7 +15,7 @@ PUSH_VCTRL = 0.6
 KVCO_POINTS = [0.25, 0.355, 0.5, 0.65, 0.845, 0.95]
 KICK = 0.1e-9
 SETTLED_BANDS = (0, 8, 15)
-# band steps out of codes 0 and 15, made once the swing has settled
+# band steps out of codes 0 and 15, made after the start
 BAND_STEPS = {"step_0_1": (0, 1, HIGH), "step_15_14": (15, 14, LOW)}
 # The step and its 56 ps edge sit on the time grid, because a breakpoint off it makes ngspice
 # write the last point twice.
@@ -157,8 +157,8 @@ def main(run):
 
     # one halved-step run states what is left of trap's step error
     if run.corner == "typ":
-        whole = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="step_whole")
-        halved = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="step_halved", step=STEP / 2)
+        whole = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="trap_5p6")
+        halved = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="trap_2p8", step=STEP / 2)
         step_error = halved_step_error_ppm(whole["f_read"], halved["f_read"], STEP)
 
     low = [runs[code, LOW]["f"] for code in range(16)]

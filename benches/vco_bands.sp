@@ -74,9 +74,12 @@ let dc_emit_n = v(xvco.xcell.emit_n)
 let dc_out_p = v(out_p)
 let dc_out_n = v(out_n)
 let dc_tail = v(xvco.tail)
-print dc_vddh dc_base_p dc_base_n dc_emit_p dc_emit_n dc_out_p dc_out_n dc_tail
 run
 wrdata waves.txt v(out_p) v(out_n)
 wrdata limits.txt v(vddh) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xcell.emit_p) v(xvco.xcell.emit_n) v(out_p) v(out_n) v(xvco.xcell.drain_p) v(xvco.xcell.drain_n) v(xvco.tail) v(ibias) v(xvco.xcell.sink_p) v(xvco.xcell.sink_n) v(vctrl) v(xvco.xvaractor.gate_p0) v(xvco.xvaractor.gate_n0) v(xvco.xvaractor.gate_p1) v(xvco.xvaractor.gate_n1) v(xvco.xvaractor.gate_p2) v(xvco.xvaractor.gate_n2) v(xvco.xvaractor.gate_p3) v(xvco.xvaractor.gate_n3)
+* printed after the run, because the notes of the transient's own operating point (the .ic above)
+* can land inside a line printed before it
+setplot op1
+print dc_vddh dc_base_p dc_base_n dc_emit_p dc_emit_n dc_out_p dc_out_n dc_tail
 .endc
 .end

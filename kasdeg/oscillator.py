@@ -1,4 +1,4 @@
-"""Band-set figures of a banded oscillator from its measured edge frequencies."""
+"""Band-set and swing figures of a banded oscillator from its measured waveforms."""
 
 import numpy as np
 
