@@ -46,6 +46,10 @@ cload_n out_n 0 30f
 * kick one varactor gate so that the tank starts in a few cycles
 .ic v(xvco.xvaractor.gate_p3) = 1.3
 
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
+* sets this state yet (the whole deck's tail comes up with the bias instead)
+.ic v(xvco.xlevel.ref) = 0.9
+
 * cold fast corner needs the bias levels as a starting guess
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58

@@ -60,6 +60,10 @@ xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 * that finds the operating point loses that kick, a 0.1 pC pulse into the tank as well
 ikick 0 xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 .ic v(xvco.xvaractor.gate_p3) = 1.3
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
+* sets this state yet (the whole deck's tail comes up with the bias instead)
+.ic v(xvco.xlevel.ref) = 0.9
+
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 

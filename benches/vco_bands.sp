@@ -51,8 +51,8 @@ cload_n out_n 0 30f
 * kick the tank through one follower, so that the oscillation starts without waiting on noise
 ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
 
-* The level loop's reference (ref) starts at 0.9 V, 0.3 to 0.5 V below its settled value, so the
-* loop starts at its full pull. The .ic (no uic) stands for the enable releasing ref at t = 0.
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
+* sets this state yet (the whole deck's tail comes up with the bias instead)
 .ic v(xvco.xlevel.ref) = 0.9
 
 * cold fast corner needs the bias levels as a starting guess

@@ -29,6 +29,10 @@ cload_p out_p 0 30f
 cload_n out_n 0 30f
 ikick 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
+* sets this state yet (the whole deck's tail comes up with the bias instead)
+.ic v(xvco.xlevel.ref) = 0.9
+
 * the bias levels as a starting guess
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58

@@ -145,6 +145,44 @@ above 1.6 V for the first 10 ns after a start.
 -101 MHz/V at typ against a Kvco of 136 MHz/V with the larger slices (vco_bands, schematic). An RC of 1 us on the ladder needs about 50 pF at the
 ladder's 20 uA, so the ladder must first move to a much higher resistance or to a reference.
 
+**Level loop rings (redesigned, partly met).** The first level loop had one slow pole (R20 into the
+tail gate, about 8 MHz) with its crossover among the sense node's, the mirror's and the envelope's
+poles, so it overshot 2.2 times at fast and rang for about 65 ns. Attempts, each in single-bench
+runs of vco_bands: a fast detector alone, started from the operating point (82% overshoot, Vce
+1.85 V at fast band 0, because at 4 mA the swing grows an e-fold every 0.5 ns); a loop started at
+full pull with a 20 uA limit (the kick died and the swing began only at 27 ns); a replica ramp with
+a one-stage amplifier and a 10 uA limit (under 10% overshoot, but the swing crept 1.48 to 1.35 Vpp
+over 15 ns); wide two-stage pairs (19 to 31%); the pull limit from a PMOS mirror, a degenerated
+mirror or a switch and resistor (limits that move 0.7 to 0.95 from slow to fast, so either fast
+started 8 to 10 ns late with 25 to 40% overshoot or slow band 0 sat at the limit at 1.65 to
+1.71 V); a separate start branch or an overload clamp (rang, 30 to 58%). The loop now has a 1.4 ns
+peak detector, a replica reference on ct that rises through 2 kohm into 2.4 pF, a two-stage error
+amplifier and a pull limit from a PTAT current (7.6 uA at fast, 9.3 uA at slow), with a dead zone so
+that nothing is pulled at zero swing (0.5 uA is left at slow). It settles within 1% in 22.5, 24.5
+and 24.1 ns (typ, slow, fast) with 2.9, 1.8 and 10.45% overshoot, so the fast corner's band 0 at
+0.95 V misses by 0.45%. Vce over the whole run, the band steps included, is 1.593, 1.620 and
+1.642 V, so the step out of code 0 misses at slow and fast (the swing's transient after the step).
+The benches start the loop from full pull with its reference 0.3 to 0.5 V low (an .ic without uic),
+and no device sets that state yet. The next steps are a slower reference ramp or a lower set point,
+which cost settling time and divider margin, or the tail set per band during the band search.
+
+**Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
+divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
+Ceq is +4.6 fF against +17.2 fF for a cross-coupled npn13G2 pair of equal |Req| at typ (0.266), but
++26.0 against +20.9 fF at slow (1.25) and -20.4 against +14.4 fF at fast (1.42), in single-bench
+runs of cell_ac. The unbiased core is about +70 fF at every corner, and its bias-dependent part is
+-44 fF at slow, -65 at typ and -90 at fast, so the two cancel only near typ. Moving the tail does not
+close the gap (about 4 to 5 fF/mA at every corner).
+
+**Varactor ladder off vdd (RV-3), first attempt.** A 1 us RC on the ladder was not built, because
+the pushing figure is a DC supply offset, which an RC does not change, and it would settle in about
+5 us. The tail bias node was rejected because the level loop pulls up to 20 uA of its 100 uA. The
+pump reference mirrored to vddh moved with vdd at slow (-1.19 V/V on the top tap). A local reference
+on vddh (a device's Vgs across 24 kohm, 15 uA, copied four times into the ladder) cut pushing on vdd
+from -88.6 to +2.9 MHz/V at typ (+3.7 slow, +0.7 fast), but its top tap carries about 142 nV/rtHz at
+1 MHz against 6 to 16 nV/rtHz for the old ladder, about 0.4 ps of jitter by hand, so it was not
+taken into the oscillator.
+
 ## Oscillator cell layout
 
 Figures in this section come from Magic extractions of the drawn cell (`signoff extract`) at the
@@ -359,6 +397,15 @@ when the oscillator is not yet running.
 from the modulator's residual alone, which gave a false relock of 3.5 us at fast. Settling is read
 over 32-cycle windows.
 
+**Oscillator fit of 128 decks.** With the level loop's 60 to 100 ns decks the fit did not finish at
+typ in 60 minutes, and its settling test (two quarters' peak-to-peak) stopped the bench at fast on
+the phase of a ring. Each band is now one transient with vctrl stepped through its eight voltages by
+a PWL source, read over 11 ns at the end of every hold, and a hold counts as settled only when every
+cycle's swing is within 0.5% and every cycle's frequency within 60 ppm of their means. Holds of
+20 ns read 90 to 250 ppm low, because the frequency crept on the loop's slow pole, and a 0.25%
+envelope band failed fast band 0 even at 100 ns holds. The stepped read agrees with a deck at one
+voltage within 5 to 141 ppm at typ.
+
 **Bandwidth at slow (loop_bandwidth, open).** Attempt 1, preset at vdd/2 (0.558 V at slow): lowest
 crossing 1.215 MHz, at band 1, 0.829 V, N = 28.696, where the band's slope is low. Attempt 2,
 preset from the bias reference (0.505 V at slow): 1.224 MHz. The lock points that miss lie 20 to
@@ -474,3 +521,17 @@ ran to its end on the 11 ns ramp; the sign-off run of c0264cb stopped at no corn
 **Divider testbench cut at fast.** The divider's 220 ns run at fast took more than the sign-off's
 default 30 minutes of wall time on the loaded machine, and the run was cut. The bench's cap is now
 60 minutes (15 minutes of CPU when the machine is quiet).
+
+**Whole deck's power-up (PU-1).** The whole deck powered up three times a corner, 400 ns each,
+with xmu 0.4 and trtol 0.25, and its oscillator started from numerical noise about 200 ns before
+the kick, so the start run alone took 64 CPU minutes at typ. The deck now powers up once for the
+start and both phase steps (`stop when`, `alter` and `resume`), integrates by the oscillator decks'
+rule (trap at a 5.6 ps ceiling), and kicks at 75 ns. ngspice drops trtol to 1 in a deck that holds
+XSPICE devices, so the deck sets xtrtol to 7. The filter's two nodes are held at the preset by a
+testbench source and two switches until the divider's release, because vctrl otherwise drifted 7 to
+10 mV during the power-up. A point still costs about 23 ms of CPU (load 85% of it), from the
+deck's size. The oscillator still starts by itself as soon as the bias comes up (45 ns at typ, 64
+to 72 ns at slow), and its frequency drifts 10 to 20 ppm/ns for about 40 ns after the swing has
+settled, so the preset is moved onto the channel from a reading just before the release. The
+power-up still stops now and then inside the supply ramp (typ at 2.88 ns with a 10 ns ramp, slow at
+4.35 ns with 11 ns), and the next ramp passes; the cause is not found.
