@@ -511,3 +511,96 @@ replaced), and ran short decks of its own at the three corners.
      - vce_max on the search's first step
      - Slower bank gate edges, or a search that does not start from code 0.
      - Open: vco_hbt_soa measures settled cycles only.
+
+Review of the drawn oscillator and the refitted loop
+----------------------------------------------------
+
+The drawn oscillator, the level loop and the loop around them were reviewed by reading the
+netlists, testbenches, pending list and CI's logs, by short single-thread runs of the oscillator
+(fast band 0 at 0.4 V, typ band 8 at 0.6 V at two steps and with the whole deck's options, an AC
+deck of the core alone), by a clean-clone CI run, and by running the loop model's command line on
+channels and hop sequences that the project has never seen. The figures in the last column are
+from single-bench runs on the schematic unless a sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - OSC-1
+     - The level loop has one slow pole (R20 into the tail gate's 2 pF, about 8 MHz) and crosses
+       over at about 45 MHz among the sense node's, the mirror's and the envelope's poles. At fast,
+       band 0, 0.4 V it swings 2.2 times its held value at 5 ns and is within 1% only after about
+       65 ns, and HBT Vce reaches 1.79 V in the first 20 ns, which the row's last 20 cycles never
+       see.
+     - sign-off time, Vce at start and band steps
+     - The loop was redesigned: a 1.4 ns peak detector, a replica reference on ct that ramps
+       through 2 kohm into 2.4 pF, a two-stage error amplifier, a pull limit from a PTAT current
+       and a dead zone at zero swing. A tail set per band during the band search was not built.
+     - Partly met. vco_bands prints the swing's settling (22.5, 24.5, 24.1 ns at typ, slow, fast),
+       its overshoot (2.9, 1.8, 10.45%) and Vce over the whole run with band steps out of codes 0
+       and 15 (1.593, 1.620, 1.642 V), so the overshoot at fast and Vce at slow and fast miss.
+       The benches start the loop's reference 0.3 to 0.5 V low by an .ic, which no device sets,
+       and the stepped fit still sees a ring of about 3% with an 18 ns period after each vctrl
+       step at fast band 0. Open on the pending list (vco_hbt_soa, amplitude_hold).
+   * - OSC-2
+     - cell_ac took Ceq as the biased copy less an unbiased one, the bias-dependent part only
+       (-58.4 against 6.3 fF at typ), and took the magnitude of the cell's figure only.
+     - the row's figure does not mean what the specification says
+     - The core alone (bank, fixed MIM and mid divider left out of the bench's copy), Im(Y)/omega at
+       the lowest band's frequency, the cell at the tail it runs with and a cross-coupled npn13G2
+       pair at equal abs(Req) and equal base DC; the bias-dependent part is printed apart.
+     - Covered: tests/test_cell_ac.py (50 fF floating, 40 fF a side, an inductor's sign); cell_ac
+       at every corner gives 0.266, 1.25 and 1.42, so the row stays unmet at slow and fast.
+   * - OSC-3
+     - The whole deck integrated with xmu 0.4 and trtol 0.25 and the oscillator decks with trap at
+       5.6 ps; typ band 8 at 0.6 V read +2,520 ppm and -1,240 ppm against trap at 2.8 ps, which
+       explains most of the ten-cycle runs' start offset.
+     - every frequency figure carries a setting-dependent error
+     - Every oscillator deck and the whole deck integrate by trap at xmu 0.5 with a 5.6 ps ceiling
+       (the whole deck sets xtrtol, because ngspice lowers trtol where XSPICE devices are present);
+       stated frequencies are corrected for trap's step error, and the start frequency is read
+       after the swing has settled.
+     - Covered: tests/test_measure.py (the correction); step_error_ppm at typ from a run at
+       2.8 ps in vco_bands (6.8), model (7.9) and loop (6.5); loop.start_ppm (+8.9 typ, -9.6 slow,
+       whole deck alone).
+   * - OSC-5
+     - The noise estimate kicks only the tank, so noise on the tail's gate that moves the frequency
+       through the bias-dependent Ceq is not counted.
+     - jitter and figure of merit
+     - A tail term: df/dI from two settled runs with plus and minus 1 uA into the gate, times the
+       gate's noise from .noise of the level and bias cells, through the loop like the other
+       sources.
+     - Covered: tests/test_noise.py; model.jitter_tail_ps and model.vco_tail_l1mhz_dbc (0.056 ps
+       and -121.6 dBc/Hz at slow, noise bench). The slope measured is 1.7 to 8.5 MHz/mA, not the
+       20 to 30 MHz/mA estimated, but the lowest band reaches -110.7 dBc/Hz at 1 MHz at typ in a
+       scratch run, which the estimate's channel does not see.
+   * - PU-1
+     - The whole deck powered up three times a corner for 400 ns, and its oscillator started from
+       numerical noise about 200 ns before the kick, so the start run took 64 CPU minutes at typ.
+     - the loop bench cannot finish inside CI's time
+     - One power-up carries the start and both phase steps (ngspice's stop, alter and resume), the
+       kick comes at 75 ns, once the slow corner's bias is up, and the deck integrates by the
+       oscillator decks' rule.
+     - The loop bench prints the CPU of its parts and the swing before the kick; typ took 38.5 CPU
+       minutes in a single-bench run. Holding the oscillator off until the bias has settled is not
+       built (it starts by itself at 45 ns at typ).
+   * - RV-3
+     - The varactor ladder runs off vdd: pushing on vdd is -88.6 MHz/V against a Kvco of
+       111 MHz/V at typ.
+     - supply pushing and ripple spur
+     - A local reference on vddh was tried: pushing fell to +2.9 MHz/V, but its top tap carries
+       about 142 nV/rtHz at 1 MHz, about 0.4 ps of jitter, so it was not taken.
+     - Open on the pending list (varactor_bias); vco_bands prints pushing on vdd and vddh.
+   * - HOP-1
+     - The relock row is judged on hops to the hop window's edge only; of 50 hops of 2 to 25 MHz
+       through the model at typ, 8 ran a full band search (10.2 to 10.6 us), three of them ending in
+       the band they started in.
+     - the relock row reads met where the specification's case misses
+     - A hop rule with no gap between bands' windows, and relock judged on at least 200 random hops
+       of at most 20 MHz with the number that searched printed.
+     - Open on the pending list (review_as_built, AR-1).
