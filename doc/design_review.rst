@@ -593,8 +593,9 @@ from single-bench runs on the schematic unless a sign-off run is named.
      - The varactor ladder runs off vdd: pushing on vdd is -88.6 MHz/V against a Kvco of
        111 MHz/V at typ.
      - supply pushing and ripple spur
-     - A local reference on vddh was tried: pushing fell to +2.9 MHz/V, but its top tap carries
-       about 142 nV/rtHz at 1 MHz, about 0.4 ps of jitter, so it was not taken.
+     - Two references on vddh were tried. The first cut pushing on vdd to +2.9 MHz/V, but its top
+       tap carried about 142 nV/rtHz at 1 MHz. The second was quiet (16 nV/rtHz) but moved pushing
+       to vddh (-28 MHz/V). Neither was taken.
      - Open on the pending list (varactor_bias); vco_bands prints pushing on vdd and vddh.
    * - HOP-1
      - The relock row is judged on hops to the hop window's edge only; of 50 hops of 2 to 25 MHz

@@ -11,6 +11,10 @@ kasdeg pfd_cp oscillator operating point at the corner with nominal devices
 
 .include benches/pfd_cp/osc.inc
 
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
+* sets this state yet
+.ic v(xvco.xlevel.ref) = 0.9
+
 * the bias levels as a starting guess, which the cold fast corner needs
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58

@@ -183,6 +183,15 @@ from -88.6 to +2.9 MHz/V at typ (+3.7 slow, +0.7 fast), but its top tap carries 
 1 MHz against 6 to 16 nV/rtHz for the old ladder, about 0.4 ps of jitter by hand, so it was not
 taken into the oscillator.
 
+**Varactor ladder off vdd (RV-3), second attempt.** A follower on vddh (an hv NMOS in its own
+p-well) drives the ladder's top, held by an lv NMOS sense device at its own Vgs and pulled up by an
+rppd, with 142 uA in the ladder. Tap noise fell to 16, 18 and 14 nV/rtHz at 1 MHz (typ, slow, fast)
+and pushing on vdd stayed at +3.0 and +4.1 MHz/V (typ, slow), but pushing on vddh rose from +0.35
+to -28 and -30 MHz/V, about 0.3 of Kvco, because the pull-up's current moves with vddh against a
+loop gain of about 5. The slow corner's decks needed 9 operating-point retries, which depended on
+the follower's well size, and fast was not run through vco_bands, so this ladder was not taken
+either.
+
 ## Oscillator cell layout
 
 Figures in this section come from Magic extractions of the drawn cell (`signoff extract`) at the
