@@ -8,7 +8,9 @@
 .param b1 = 0
 .param b2 = 0
 .param b3 = 0
-.param tstop = 60n
+.param b0_after = 0
+.param tband = 1
+.param tstop = 31n
 .param tstep = 5.6p
 .param dvdd = 0
 .param dvddh = 0
@@ -31,7 +33,7 @@ vctl ctl_source 0 dc {vc} ac 1
 rctl ctl_source vctrl 1k
 
 * band bits through inverter-like source impedance
-vband0 b0_source 0 {b0 * vdd}
+vband0 b0_source 0 pwl(0 {b0 * vdd} {tband} {b0 * vdd} {tband + 56p} {b0_after * vdd})
 vband1 b1_source 0 {b1 * vdd}
 vband2 b2_source 0 {b2 * vdd}
 vband3 b3_source 0 {b3 * vdd}
@@ -48,6 +50,10 @@ cload_n out_n 0 30f
 
 * kick the tank through one follower, so that the oscillation starts without waiting on noise
 ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
+
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
+* sets this state yet (the whole deck's tail comes up with the bias instead)
+.ic v(xvco.xlevel.ref) = 0.9
 
 * cold fast corner needs the bias levels as a starting guess
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
@@ -68,9 +74,12 @@ let dc_emit_n = v(xvco.xcell.emit_n)
 let dc_out_p = v(out_p)
 let dc_out_n = v(out_n)
 let dc_tail = v(xvco.tail)
-print dc_vddh dc_base_p dc_base_n dc_emit_p dc_emit_n dc_out_p dc_out_n dc_tail
 run
 wrdata waves.txt v(out_p) v(out_n)
 wrdata limits.txt v(vddh) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xcell.emit_p) v(xvco.xcell.emit_n) v(out_p) v(out_n) v(xvco.xcell.drain_p) v(xvco.xcell.drain_n) v(xvco.tail) v(ibias) v(xvco.xcell.sink_p) v(xvco.xcell.sink_n) v(vctrl) v(xvco.xvaractor.gate_p0) v(xvco.xvaractor.gate_n0) v(xvco.xvaractor.gate_p1) v(xvco.xvaractor.gate_n1) v(xvco.xvaractor.gate_p2) v(xvco.xvaractor.gate_n2) v(xvco.xvaractor.gate_p3) v(xvco.xvaractor.gate_n3)
+* printed after the run, because the notes of the transient's own operating point (the .ic above)
+* can land inside a line printed before it
+setplot op1
+print dc_vddh dc_base_p dc_base_n dc_emit_p dc_emit_n dc_out_p dc_out_n dc_tail
 .endc
 .end
