@@ -38,8 +38,8 @@ vvddb vddb 0 pwl(0 0 {tramp} {vdd})
 .ic v(xpll.xlpf.xc1.1)={vinit} v(xpll.xlpf.xc2.1)={vinit} v(xpll.xlpf.xc3.1)={vinit}
 
 * Both ends of R1 are held at the preset through the power-up, because the pump's start-up
-* would otherwise leave vctrl about 10 mV off it. The hold lets go at the divider's release, 20 ns
-* before the loop closes, so no switch of the testbench's own is closed in the measured cycles.
+* would otherwise leave vctrl about 10 mV off it. The hold lets go at the divider's release, before
+* the detector is enabled, so no switch of the testbench's own is closed in the measured cycles.
 vhold hold 0 {vinit}
 vholdctl hold_ctl 0 pwl(0 1 {trel-60p} 1 {trel} 0)
 shold_in hold xpll.cp_out hold_ctl 0 holdsw
