@@ -34,6 +34,8 @@ DIV_BAND, DIV_VCTRL = 8, 0.6
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))
 DIV_WINDOW_S = (3e-9, 37e-9)
 DIV_LATE_S = (60e-9, 100e-9)
+# the reset before the second release is moved later if trap's step collapses where it asserts
+DIV_RESETS_S = (14e-9, 15.2e-9)
 PFD_WINDOW_S = (20e-9, 60e-9)
 PRESET_SPAN_V = 0.1
 FILTER_ROLES = ("r1", "c1", "c2", "r3", "c3")
@@ -249,11 +251,20 @@ def divider(run):
     After the pseudo-transient operating point the level loop's detector holds the ramp's peak and
     keeps the tail low for tens of ns, and the slow corner's bias can hold the oscillator off for
     about 40 ns, so the releases come 60 ns late, and a run whose oscillator is not running from
-    before the first release is repeated with every release moved later still.
+    before the first release is repeated with every release moved later still. At slow, a reset
+    asserted 6 ns after the first release stops trap's step in the first cell's HBT (time step too
+    small), so that run is repeated once with the reset 1.2 ns later.
     """
     for late in DIV_LATE_S:
-        run.simulate("model/div_release.sp", name=f"div_release_{late * 1e9:g}n",
-                     params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", **band_bits(DIV_BAND)})
+        for reset in DIV_RESETS_S:
+            try:
+                run.simulate("model/div_release.sp", name=f"div_release_{late * 1e9:g}n_{reset * 1e9:g}n",
+                             params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", "treset": f"{reset * 1e9:g}n",
+                                     **band_bits(DIV_BAND)})
+                break
+            except BenchError as error:
+                if "Timestep too small" not in str(error) or reset == DIV_RESETS_S[-1]:
+                    raise
         time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
         edges = crossings(time, osc, 0.0)
         window = (DIV_WINDOW_S[0] + late, DIV_WINDOW_S[1] + late)

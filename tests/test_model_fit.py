@@ -197,3 +197,39 @@ def test_stepped_deck_has_one_param_for_every_override():
     keys += ["first", "hold", "tstep", "tstop", "b0", "b1", "b2", "b3"]
     for key in keys:
         assert len(re.findall(rf"^\.param {key} = \S+$", text, re.MULTILINE)) == 1, key
+
+
+# divider release runs
+
+class StoppedRun:
+    """A run whose divider deck stops in a time-step collapse where the reset asserts at a time in STOPPED."""
+
+    def __init__(self, stopped, message="Timestep too small; time = 7.4e-08"):
+        self.stopped, self.message, self.calls = stopped, message, []
+
+    def simulate(self, deck, params=None, name=None):
+        self.calls.append(params["treset"])
+        if params["treset"] in self.stopped:
+            raise fit.BenchError(f"{name}.sp: ngspice exit 1; doAnalyses: TRAN:  {self.message}")
+        raise RuntimeError("ran")
+
+
+def test_divider_repeats_a_stopped_reset_later():
+    run = StoppedRun({"14n"})
+    with pytest.raises(RuntimeError, match="ran"):
+        fit.divider(run)
+    assert run.calls == ["14n", "15.2n"]
+
+
+def test_divider_does_not_repeat_other_failures():
+    run = StoppedRun({"14n"}, message="singular matrix")
+    with pytest.raises(fit.BenchError, match="singular"):
+        fit.divider(run)
+    assert run.calls == ["14n"]
+
+
+def test_divider_gives_up_when_both_resets_stop():
+    run = StoppedRun({"14n", "15.2n"})
+    with pytest.raises(fit.BenchError, match="Timestep"):
+        fit.divider(run)
+    assert run.calls == ["14n", "15.2n"]

@@ -7,6 +7,7 @@ kasdeg model fit, divider's first edge after release at moduli 28 and 16
 
 .param tstep = 5.6p
 .param late = 0
+.param treset = 14n
 .param tstop = {37.5n + late}
 .param vc = 0.6
 .param b0 = 0
@@ -51,7 +52,7 @@ xbuf0 p0 q0 vdd 0 sg13g2_buf_1
 xbuf1 p1 q1 vdd 0 sg13g2_buf_1
 xbuf2 p2 q2 vdd 0 sg13g2_buf_1
 xbuf3 p3 q3 vdd 0 sg13g2_buf_1
-vrst rst_source 0 pwl(0 {vdd} {8n + late} {vdd} {8.05n + late} 0 {14n + late} 0 {14.05n + late} {vdd}
+vrst rst_source 0 pwl(0 {vdd} {8n + late} {vdd} {8.05n + late} 0 {treset + late} 0 {treset + 50p + late} {vdd}
 + {18n + late} {vdd} {18.05n + late} 0 {26n + late} 0 {26.05n + late} {vdd} {30n + late} {vdd} {30.05n + late} 0)
 xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 
