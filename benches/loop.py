@@ -23,10 +23,12 @@ PRESET_STOP = 90e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
-# whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
-# correct the held preset once the swing has settled, release the divider 20 ns later
+# Whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
+# correct the held preset once the swing has settled, release the divider 20 ns later. From zero
+# supplies the tail comes up at full current before the level loop pulls, so the swing overshoots
+# to 2.2 to 2.9 Vpp and settles to 1% only 150 to 190 ns after the kick (Design failures, Oscillator).
 POWER_UP = 75e-9
-WHOLE_RELEASE = 170e-9
+WHOLE_RELEASE = 320e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
 CORRECTION_READ = 15.5e-9
 CORRECTION_SETTLED = 8e-9
