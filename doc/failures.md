@@ -166,6 +166,19 @@ The benches start the loop from full pull with its reference 0.3 to 0.5 V low (a
 and no device sets that state yet. The next steps are a slower reference ramp or a lower set point,
 which cost settling time and divider margin, or the tail set per band during the band search.
 
+**Swing overshoot at power-up (open).** The benches that start from an operating point hold the
+level loop's reference low by an .ic, so the loop starts from full pull. From zero supplies nothing
+holds it there: the reference follows ct up within about 5 ns, while the tail comes up with the bias
+40 to 90 ns later at full current, and the loop's limited pull then takes over 100 ns to bring the
+tail's gate down. In a deck of the oscillator and the bias alone, powered up over 10 ns with the kick
+at 75 ns, the swing peaked at 2.68, 2.25 and 3.06 Vpp differential (typ, slow, fast) against 1.43,
+1.52 and 1.42 Vpp settled (87, 48 and 115% overshoot) and came within 1% only at 222, 235 and
+209 ns. The whole deck behaves alike, so its ten-cycle runs at slow and fast stopped because the
+swing had not settled when the preset was corrected at 150 ns, and the loop bench now releases the
+divider at 320 ns. The HBTs' Vce during this overshoot has not been measured. A reference that
+cannot rise before the tail's gate is up, or a pull that is at its limit when the tail comes up, is
+the fix to try.
+
 **Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
 divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
 Ceq is +4.6 fF against +17.2 fF for a cross-coupled npn13G2 pair of equal |Req| at typ (0.266), but
