@@ -205,6 +205,17 @@ loop gain of about 5. The slow corner's decks needed 9 operating-point retries, 
 the follower's well size, and fast was not run through vco_bands, so this ladder was not taken
 either.
 
+**Varactor ladder off vdd (RV-3), third attempt.** The second attempt's follower on vddh was kept
+and its error amplifier given two stages: an lv PMOS sense device (40 um by 2.4 um, one finger, its
+source and well on the ladder's upper tap) holds the ladder at its own Vsg into a 10 kohm rppd
+load, an hv NMOS second stage drives the follower's gate, and a 20 by 20 um MIM capacitor
+compensates it. The pull-up's current still moves with vddh, but the second stage absorbs it. In
+single-bench runs of vco_bands pushing was +4.7 and +7.3 MHz/V on vdd and -0.64 and -2.4 MHz/V on
+vddh (typ, slow) against a Kvco of 111.9 and 95.0 MHz/V, the band edges and overlap held, and the
+top tap carried 15.2 and 18.9 nV/rtHz at 1 MHz, about -120 dBc/Hz at 1 MHz by hand. At fast every
+oscillator deck needed an operating-point retry and one run ended with a cycle without swing, so
+vco_bands gave no figures there; its cause was not traced. The cell was not taken.
+
 ## Oscillator cell layout
 
 Figures in this section come from Magic extractions of the drawn cell (`signoff extract`) at the
