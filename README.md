@@ -22,8 +22,10 @@ bias: beta multiplier for oscillator, divider and buffer; Vbe plus delta-Vbe ref
 The oscillator cell (kasdeg_vco_cell) holds the core and the MIM bank and is the IP's drawn block.
 A 2.5 nH coil at Q 11 (a pi model outside the cell) and a 4 mA tail set the start-up margin, and a
 level loop (kasdeg_level, outside the cell) then holds the tank's swing so that no HBT passes the
-kit's 1.6 V of Vce. Its detector pair on the tank and a matched pair on the centre tap drive an hv
-PMOS pair that pulls the tail's gate down through 10 kohm.
+kit's 1.6 V of Vce. A peak detector on the tank (about 1.4 ns) is compared with a replica of the
+centre tap, which rises through 2 kohm into 2.4 pF, in a two-stage amplifier whose mirror pulls the
+tail's gate down. The pull is limited by a PTAT current to 7.6 to 9.3 uA, with a dead zone at zero
+swing so that the oscillator still starts.
 
 ## Results
 
