@@ -166,6 +166,19 @@ The benches start the loop from full pull with its reference 0.3 to 0.5 V low (a
 and no device sets that state yet. The next steps are a slower reference ramp or a lower set point,
 which cost settling time and divider margin, or the tail set per band during the band search.
 
+**HBT Vce after the band step out of code 0 (open).** When a bit switches on, its capacitors'
+bottom plates fall from the bank's mid bias (about 0.6 V) to ground, which pulls ct down by about
+40 mV within a nanosecond, and core and follower Vce jump by 35 to 40 mV, too fast for any level
+loop. ct stays 25 to 30 mV lower in band 1 than in band 0. Since Vce moves only about 0.2 V for each
+Vpp of swing, 1.6 V at slow and fast needs the band 0 swing 0.15 to 0.2 Vpp lower. Attempts on the
+level loop alone, each in single-bench runs of vco_bands at fast and slow: a 150 fF lead capacitor
+from the first stage to the tail's gate (settling 22.8 / 24.0 / 23.8 ns and overshoot 9.1 / 1.7 /
+2.6% at fast / slow / typ, but Vce 1.629 and 1.618 V); a lower set point (fast Vce 1.619 to 1.629 V
+with 11.4 to 11.7% overshoot, and the slow start tail below 4 mA); a slower reference ramp with a
+lower set point and larger first-stage loads (Vce 1.594 V at fast with 4.8% overshoot, but bands 8
+and 15 started late and were unsettled at 31 ns); an asymmetric pull (28% overshoot). None was
+taken. The lasting fix is in the drawn cell, in how the bank's bottom plates are biased or switched.
+
 **Swing overshoot at power-up (open).** The benches that start from an operating point hold the
 level loop's reference low by an .ic, so the loop starts from full pull. From zero supplies nothing
 holds it there: the reference follows ct up within about 5 ns, while the tail comes up with the bias
