@@ -544,9 +544,12 @@ from single-bench runs on the schematic unless a sign-off run is named.
      - Partly met. vco_bands prints the swing's settling (22.5, 24.5, 24.1 ns at typ, slow, fast),
        its overshoot (2.9, 1.8, 10.45%) and Vce over the whole run with band steps out of codes 0
        and 15 (1.593, 1.620, 1.642 V), so the overshoot at fast and Vce at slow and fast miss.
-       The benches start the loop's reference 0.3 to 0.5 V low by an .ic, which no device sets,
-       and the stepped fit still sees a ring of about 3% with an 18 ns period after each vctrl
-       step at fast band 0. Open on the pending list (vco_hbt_soa, amplitude_hold).
+       The benches start the loop's reference 0.3 to 0.5 V low by an .ic, which no device sets.
+       From zero supplies the loop does not start from full pull, so the swing overshoots 48 to
+       115% and settles to 1% only 134 to 160 ns after the kick (Design failures, Oscillator).
+       The step out of code 0 moves ct by about 40 mV within a nanosecond through the bank's
+       bottom plates, which no level loop can follow. Open on the pending list (vco_hbt_soa,
+       review_drawn_oscillator).
    * - OSC-2
      - cell_ac took Ceq as the biased copy less an unbiased one, the bias-dependent part only
        (-58.4 against 6.3 fF at typ), and took the magnitude of the cell's figure only.
@@ -584,8 +587,9 @@ from single-bench runs on the schematic unless a sign-off run is named.
        numerical noise about 200 ns before the kick, so the start run took 64 CPU minutes at typ.
      - the loop bench cannot finish inside CI's time
      - One power-up carries the start and both phase steps (ngspice's stop, alter and resume), the
-       kick comes at 75 ns, once the slow corner's bias is up, and the deck integrates by the
-       oscillator decks' rule.
+       kick comes at 75 ns, once the slow corner's bias is up, the divider is released at 320 ns,
+       once the power-up's swing has settled, and the deck integrates by the oscillator decks'
+       rule.
      - The loop bench prints the CPU of its parts and the swing before the kick; typ took 38.5 CPU
        minutes in a single-bench run. Holding the oscillator off until the bias has settled is not
        built (it starts by itself at 45 ns at typ).
