@@ -569,8 +569,8 @@ from single-bench runs on the schematic unless a sign-off run is named.
        stated frequencies are corrected for trap's step error, and the start frequency is read
        after the swing has settled.
      - Covered: tests/test_measure.py (the correction); step_error_ppm at typ from a run at
-       2.8 ps in vco_bands (6.8), model (7.9) and loop (6.5); loop.start_ppm (+8.9 typ, -9.6 slow,
-       whole deck alone).
+       2.8 ps in vco_bands (6.8), model (7.8) and pfd_cp (7.9); loop.start_ppm -9.0, +27.3 and
+       -32.5 ppm (typ, slow, fast) in the clean-clone sign-off run of b63ad6f.
    * - OSC-5
      - The noise estimate kicks only the tank, so noise on the tail's gate that moves the frequency
        through the bias-dependent Ceq is not counted.
@@ -578,8 +578,8 @@ from single-bench runs on the schematic unless a sign-off run is named.
      - A tail term: df/dI from two settled runs with plus and minus 1 uA into the gate, times the
        gate's noise from .noise of the level and bias cells, through the loop like the other
        sources.
-     - Covered: tests/test_noise.py; model.jitter_tail_ps and model.vco_tail_l1mhz_dbc (0.056 ps
-       and -121.6 dBc/Hz at slow, noise bench). The slope measured is 1.7 to 8.5 MHz/mA, not the
+     - Covered: tests/test_noise.py; model.jitter_tail_ps is 0.049, 0.112 and 0.046 ps (typ,
+       slow, fast) in the clean-clone sign-off run of b63ad6f, counted in model.jitter_ps. The slope measured is 1.7 to 8.5 MHz/mA, not the
        20 to 30 MHz/mA estimated, but the lowest band reaches -110.7 dBc/Hz at 1 MHz at typ in a
        scratch run, which the estimate's channel does not see.
    * - PU-1
@@ -590,9 +590,10 @@ from single-bench runs on the schematic unless a sign-off run is named.
        kick comes at 75 ns, once the slow corner's bias is up, the divider is released at 320 ns,
        once the power-up's swing has settled, and the deck integrates by the oscillator decks'
        rule.
-     - The loop bench prints the CPU of its parts and the swing before the kick; typ took 38.5 CPU
-       minutes in a single-bench run. Holding the oscillator off until the bias has settled is not
-       built (it starts by itself at 45 ns at typ).
+     - Partly met. The loop bench prints the CPU of its parts and the swing before the kick; it
+       took 68.5 and 62.0 CPU minutes at typ and slow in the clean-clone sign-off run of b63ad6f,
+       whose wall time was still over 80 minutes. Holding the oscillator off until the bias has
+       settled is not built (it starts by itself at about 45 ns).
    * - RV-3
      - The varactor ladder runs off vdd: pushing on vdd is -88.6 MHz/V against a Kvco of
        111 MHz/V at typ.

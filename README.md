@@ -35,64 +35,64 @@ the extracted cell. Every other figure is from the schematic, the oscillator cel
 extraction's tank wiring as the estimate, or from the loop model fitted at the corner to schematic
 block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss,
 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
-marked S come from the clean-clone sign-off run of commit 01ffac9; the others name their run.
+come from the clean-clone sign-off run of commit b63ad6f (.ci/run with an empty HOME), marked S.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 3.45 | 3.253 | 3.108 | 3.412 | vco_bands, schematic, S |
-| highest frequency, highest band (GHz) | at least 3.60 | 3.799 | 3.643 | 3.958 | vco_bands, schematic, S |
-| smallest band overlap (%) | at least 25 | 50.9 | 41.8 | 57.4 | vco_bands, schematic, S |
-| band set beyond 3.45 to 3.60 GHz, smaller edge (MHz) | at least 0 | 106.3 | -41.8 (unmet) | 63.6 | vco_core's vco_bands, extracted layout, S |
-| largest HBT Vce, every band (V) | at most 1.6 | 1.542 | 1.574 | 1.583 | vco_bands, schematic, S |
-| cell \|Req\| over tank Rp, lowest band | at most 0.5 | 0.366 | 0.443 | 0.321 | cell_ac with the level loop, schematic, S |
-| cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.266 | 1.25 (unmet) | 1.42 (unmet) | cell_ac, schematic, single-bench runs of a646401 |
+| lowest frequency, lowest band (GHz) | at most 3.45 | 3.255 | 3.110 | 3.416 | vco_bands, schematic, S |
+| highest frequency, highest band (GHz) | at least 3.60 | 3.804 | 3.647 | 3.964 | vco_bands, schematic, S |
+| smallest band overlap (%) | at least 25 | 51.0 | 41.6 | 57.5 | vco_bands, schematic, S |
+| band set beyond 3.45 to 3.60 GHz, smaller edge (MHz) | at least 0 | 109.9 | -38.4 (unmet) | 59.9 | vco_core's vco_bands, extracted layout, S |
+| largest HBT Vce over the whole run, band steps included (V) | at most 1.6 | 1.593 | 1.620 (unmet) | 1.642 (unmet) | vco_bands, schematic, S |
+| cell \|Req\| over tank Rp, lowest band, starting tail | at most 0.5 | 0.364 | 0.457 | 0.321 | cell_ac, schematic, S |
+| cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.291 | 1.26 (unmet) | 1.36 (unmet) | cell_ac, schematic, S |
 | wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, S |
-| bias start (us) | at most 1 | 0.104 | 0.218 | 0.110 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -84.7 to -71.6 | | | pfd_cp, schematic, single-bench run of 181bb08 |
-| reference spur, nominal devices (dBc) | at most -42 | -77.8 | -79.0 | -65.1 | pfd_cp, schematic, single-bench runs of 181bb08 |
-| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | not measured | 1.554 to 2.109 | not measured | model bench, model, S |
-| phase margin, worst lock point (deg) | at least 50 | not measured | 50.9 | not measured | model bench, model, S |
-| cold lock, worst of 200 channels (us) | at most 15 | not measured | 12.22 | not measured | model bench, model, S |
-| relock, worst 20 MHz hop (us) | at most 2 | not measured | 1.968 | not measured | model bench, model, S |
-| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | not measured | 0.490 | not measured | model bench, model with .noise and kick sensitivities, S |
-| fractional spur (dBc, estimate, stretch) | at most -50 | not measured | -55.9 | not measured | model bench, S |
-| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | not measured | -173.1 | not measured | model bench, S |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | not measured | -0.51 | not measured | loop bench settling run, schematic, S |
-| wrong division periods, two ten-cycle runs | 0 | not measured | 0 of 20 | not measured | loop bench ten-cycle runs, schematic, S |
-| ten-cycle runs whose correction has the wrong sign | 0 | not measured | 0 of 2 | not measured | loop bench ten-cycle runs, schematic, S |
-| model against transistors, settling (%) | at most 20 | not measured | 9.78 | not measured | loop bench, model and settling run, S |
-| model against transistors, peak (%) | at most 20 | not measured | 21.6 (unmet) | not measured | loop bench, model and settling run, S |
-| power, both rails, in lock (mW) | at most 80 | not measured | 58.0 | not measured | loop bench ten-cycle runs, schematic, S (the row is judged at typ) |
+| bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -83.4 to -71.7 | | | pfd_cp, schematic, S |
+| reference spur, nominal devices (dBc) | at most -42 | -78.0 | -79.1 | -66.5 | pfd_cp, schematic, S |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.735 to 2.191 | 1.544 to 2.084 | 1.812 to 2.299 | model bench, model, S |
+| phase margin, worst lock point (deg) | at least 50 | 52.0 | 51.1 | 52.3 | model bench, model, S |
+| cold lock, worst of 200 channels (us) | at most 15 | 11.64 | 12.13 | 11.35 | model bench, model, S |
+| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.688 | 2.016 (unmet) | 3.776 (unmet) | model bench, model, S |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.479 | 0.501 | 0.478 | model bench, model with .noise and kick sensitivities, S |
+| fractional spur (dBc, estimate, stretch) | at most -50 | -54.5 | -55.9 | -52.8 | model bench, S |
+| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.7 (unmet) | -172.4 | model bench, S |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.21 | -0.81 | +1.69 | loop bench settling run, schematic, S |
+| wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench, whole transistor deck, S |
+| ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | as above |
+| model against transistors, settling (%) | at most 20 | 25.3 (unmet) | 34.9 (unmet) | 85.2 (unmet) | loop bench, model and settling run, S |
+| model against transistors, peak (%) | at most 20 | 21.3 (unmet) | 63.0 (unmet) | 95.5 (unmet) | loop bench, model and settling run, S |
+| power, both rails, in lock (mW) | at most 80 | 57.2 | 58.0 | 62.0 | loop bench, whole transistor deck, S (the row is judged at typ) |
 | logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 22 | | | as above |
 | unknown outputs after reset | 0 | 0 | | | as above |
 | flow rows | | not built | | | |
 
-In that run the model bench did not finish at typ (99 of its 128 oscillator points in its 60
-minutes) and stopped at fast (the level loop still rang at 100 ns), and the loop bench had not
-finished at typ and fast after 80 minutes, where it is now cut so that the sign-off stays inside CI's
-120 minutes; the pending list gives the details. The first loop's figures for
-these rows are in the history of this file (sign-off run of c0264cb).
+Other figures of the same runs: Kvco in the middle band 111.6, 95.8 and 123.9 MHz/V (typ, slow,
+fast), largest band step over band width 0.479, 0.571 and 0.416, the held swing 1.00 to 1.46 Vpp
+differential over the bands, supply pushing on vdd -87.1, -75.8 and -93.0 MHz/V and on vddh +3.9,
++4.4 and +0.3 MHz/V, and the swing's settling after the kick 22.4, 24.5 and 24.1 ns with 2.9, 1.8
+and 10.5% overshoot in bands 0, 8 and 15 (vco_bands, S); trap's step error at typ, from a run at
+2.8 ps, 6.8 ppm (vco_bands), 7.8 ppm (model) and 7.9 ppm (pfd_cp), and stated frequencies are
+corrected for it; the divider's release-to-first-edge delay 4.87, 5.05 and 4.67 ns (div, S); up/down
+mismatch 1.21, 2.71 and 1.56%, Kvco in pfd_cp's band 117.2, 101.6 and 127.5 MHz/V and the PFD reset
+pulse 212, 262 and 160 ps (pfd_cp, S); the tail's share of the jitter 0.049, 0.112 and 0.046 ps
+(model, S); the whole deck's oscillator within -9.0, +27.3 and -32.5 ppm of the channel when the
+loop closes (loop.start_ppm, S). The extracted cell's band set runs from 3.233 to 3.710 GHz at typ,
+3.089 to 3.562 GHz at slow and 3.390 to 3.863 GHz at fast (vco_core, S), against 3.255 to 3.804 GHz
+for the schematic at typ, so its own parasitics cost about 70 MHz of span. The drawn cell is
+19,778 um2. The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width (lockwin,
+schematic, single-bench runs of 21663a4), and vc_hi sets at 0.938, 0.951 and 0.964 V and vc_lo at
+0.245, 0.249 and 0.255 V (vcwin, schematic, single-bench runs; fast repeated on b01aeab); no row
+reads these two benches, so the sign-off run does not run them, and they have not been run with the
+present oscillator. Neither has level_ac, the level loop's AC bench. The control logic maps to
+1,979 cells (Yosys with the kit's typical library, not through the flow).
 
-Other figures of the same runs: Kvco in the middle band 111.0, 95.5 and 123.3 MHz/V (typ, slow,
-fast), largest band step over band width 0.479, 0.568 and 0.417, the followers' swing 1.07 to 1.42 Vpp
-differential, supply pushing on vdd -88.6, -78.4 and -93.9 MHz/V and on vddh +3.5, +3.4 and
--2.3 MHz/V (vco_bands, S); the divider's release-to-first-edge delay 4.90, 5.05 and 4.61 ns (div,
-S); up/down mismatch 1.21, 2.71 and 1.56%, Kvco in pfd_cp's band 116.3, 101.3 and 127.0 MHz/V and
-the PFD reset pulse 211, 264 and 162 ps (pfd_cp, S). The extracted cell's band set runs from 3.229
-to 3.706 GHz at typ, 3.086 to 3.558 GHz at slow and 3.386 to 3.859 GHz at fast (vco_core, S), against
-3.253 to 3.799 GHz for the schematic at typ, so its own parasitics cost about 70 MHz of span. The
-drawn cell is 19,778 um2. The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width
-(lockwin, schematic, single-bench runs of 21663a4), and vc_hi sets at 0.938, 0.951 and 0.964 V and
-vc_lo at 0.245, 0.249 and 0.255 V (vcwin, schematic, single-bench runs; fast repeated on b01aeab);
-no row reads these two benches, so the sign-off run does not run them, and they have not been run
-with the present oscillator. The control logic maps to 1,979 cells (Yosys with the kit's typical
-library, not through the flow).
-
-The whole deck's power-up can stop in a time-step collapse in the output buffer's HBT (at typ,
-39.4 ns in, see the design failures). The loop bench then repeats that run with the supplies ramped
-1 ns slower, twice at most, and prints the count as loop.power_up_stops: one stop at typ in the
-single-bench run of 952a67c, none at any corner in the sign-off run.
+From zero supplies the level loop does not start from full pull, so the swing overshoots to 2.2 to
+3.1 Vpp and settles to 1% only 134 to 160 ns after the kick (design failures). The loop bench's
+whole deck therefore releases its divider at 320 ns. Its power-up can also stop in a time-step
+collapse in the output buffer's HBT. The loop bench then repeats that run with the supplies ramped
+1 ns slower, three times at most, and prints the count as loop.power_up_stops (none at any corner, S).
 
 The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
 curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
@@ -124,23 +124,31 @@ doc/noise.md.
 
 ## CPU time
 
+CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (424
+cases, about a minute) and then `signoff run` on signoff/vco_core.toml (about 4 minutes) and on
+signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by side on
+the machine's 8 cores. The clean-clone run of b63ad6f took WALL minutes of wall time and CPU minutes
+of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it, so the
+sign-off's time is still open (ci_time on the pending list). CPU figures of a bench in that run are
+up to 1.7 times those of the same bench run alone, because the runs share the cores' caches and
+hyperthreads.
 
-pfd_cp now starts each oscillator point from the corner's operating point with nominal devices and runs its lock deck 0.42 us from the lock voltage, so a run takes 2.4 to 3.0 CPU minutes instead of about 9 (single-bench runs of 181bb08), and all ten mismatch samples are valued.
-The whole transistor deck costs 10 to 27 ms of ngspice CPU a time point, so a single 3 us run
-would take 103 to 172 minutes a corner, and every corner is judged by the specification's two runs.
-The whole deck has no DC operating point that ngspice finds at every corner, so the ten-cycle runs
-power it up from zero supplies, and after the power-up the time step follows the truncation error
-at 85 to 101 points an oscillator cycle. The loop bench takes 56 to 64 minutes of CPU a corner (the
-two ten-cycle runs and the power-up start run 47 to 52, the settling run 5 to 8 and the model fit 2 to
-5), and the model bench 17 to 20 minutes (oscillator fit 9 to 13, model about 3, noise estimate
-about 5), all from the sign-off run. The logic bench takes about 2 minutes. CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (292
-cases, about 27 s) and then `signoff run` on signoff/kasdeg.toml, which runs every bench that feeds a
-row at the three corners side by side on the machine's 8 cores. The clean-clone run of c0264cb took
-89.6 minutes of wall time (5,374 s), against the 120 minutes allowed, and ended SIGNOFF OPEN. The loop
-bench's ten-cycle runs are the longest path and the place to cut. With the level loop every oscillator deck runs 60 to 100 ns
-instead of 12 to 24 ns, so the model bench's 128-point oscillator fit and the loop bench's presets
-grew, and in the run of 01ffac9 neither finished at typ and fast in its time. The drawn cell's own
-configuration takes about 5 minutes (its vco_bands spends 281 s on the edge bands of the extraction).
+| bench | typ | slow | fast | where it goes |
+|---|---|---|---|---|
+| loop | 68.5 | 62.0 | LOOPFAST | whole deck's single power-up with both ten-cycle parts, settling run about 6, model fit and model about 9, presets about 4 |
+| model | 51.5 | 48.6 | 59.7 | oscillator fit 25 to 36 (16 stepped transients, first holds of 70 ns, 100 ns at fast), divider release 6 to 8, noise estimate 13 to 14, model about 4 |
+| vco_bands | 7.8 | 6.4 | 8.0 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
+| pfd_cp | 3.6 | 2.9 | 3.0 | and 2.8 to 3.2 for each of the ten mismatch samples |
+| cell_ac, div, bias, logic | under 3 each | | | |
+
+The whole transistor deck costs 10 to 45 ms of ngspice CPU a time point, so a single 3 us run
+would take hours a corner, and every corner is judged by the specification's two runs. The whole
+deck has no DC operating point that ngspice finds at every corner, so it powers up once from zero
+supplies, and ngspice's stop, alter and resume carry the preset's correction and both ten-cycle
+parts in the same run. The oscillator runs from about 45 ns on, so most of the run's points are
+oscillator cycles at about 51 points a cycle. The power-up's 320 ns before the release, set by the
+level loop's slow settling from zero supplies, is now the largest part, and a level loop that starts
+from full pull would cut it to about 170 ns.
 
 ## Use
 
@@ -158,7 +166,7 @@ typical corner (the main job, about an hour of CPU):
     python3 -m pip install -r requirements.txt && make loop
 
 `make loop` ends with make's error status whenever one of the loop bench's rows is missed at that
-corner, and at present it is, because model_agrees_peak is missed at typ (see the pending list).
+corner, and at present it is, because both agreement rows are missed at typ (see the pending list).
 
 Run the tests, as CI does (pytest, then `signoff run` on `signoff/vco_core.toml` and on
 `signoff/kasdeg.toml`, then the pending list):
