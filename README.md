@@ -127,15 +127,14 @@ doc/noise.md.
 CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (424
 cases, about a minute) and then `signoff run` on signoff/vco_core.toml (about 4 minutes) and on
 signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by side on
-the machine's 8 cores. The clean-clone run of b63ad6f took WALL minutes of wall time and CPU minutes
+the machine's 8 cores. The clean-clone run of b63ad6f took 100.3 minutes of wall time and 493 minutes
 of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it, so the
-sign-off's time is still open (ci_time on the pending list). CPU figures of a bench in that run are
-up to 1.7 times those of the same bench run alone, because the runs share the cores' caches and
-hyperthreads.
+sign-off's time is still open (ci_time on the pending list). A bench's CPU in that run is up to about 15%
+above the same bench run alone (the loop bench at slow took 62.0 minutes there and 53.9 alone).
 
 | bench | typ | slow | fast | where it goes |
 |---|---|---|---|---|
-| loop | 68.5 | 62.0 | LOOPFAST | whole deck's single power-up with both ten-cycle parts, settling run about 6, model fit and model about 9, presets about 4 |
+| loop | 68.5 | 62.0 | 76.5 | whole deck's single power-up with both ten-cycle parts, settling run about 6, model fit and model about 9, presets about 4 |
 | model | 51.5 | 48.6 | 59.7 | oscillator fit 25 to 36 (16 stepped transients, first holds of 70 ns, 100 ns at fast), divider release 6 to 8, noise estimate 13 to 14, model about 4 |
 | vco_bands | 7.8 | 6.4 | 8.0 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
 | pfd_cp | 3.6 | 2.9 | 3.0 | and 2.8 to 3.2 for each of the ten mismatch samples |
