@@ -472,6 +472,14 @@ comes with the final core, or a search reach that keeps lock points below about 
 **Relock at slow (relock, open).** Attempt 1, preset at vdd/2: 1.992 us. Attempt 2, preset at
 0.505 V: 2.04 us, against 2 us. The worst hop is to the lower edge of the 12.7 MHz window.
 
+**Divider release run stopped at slow.** With trap at its 5.6 ps ceiling, the model fit's divider
+deck stopped at slow with a time step too small in the first 2/3 cell's HBT exactly where the reset
+asserts, 6 ns after the first release, whether that edge rose in 50 ps or 1 ns and whether the
+releases came 60 or 64 ns late. With the reset asserted 1.2 ns later the run ends and gives 18.65 and
+18.71 oscillator periods for moduli 28 and 16. The fit now repeats a run stopped that way once with
+the later reset. In the clean-clone run of b63ad6f the repeat was needed at typ and slow, in the model
+bench and in the loop bench's own fit.
+
 ## Noise estimate
 
 **Pump noise deck at slow.** The operating point of the bias, pump and filter failed from zero
