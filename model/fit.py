@@ -251,19 +251,19 @@ def divider(run):
     After the pseudo-transient operating point the level loop's detector holds the ramp's peak and
     keeps the tail low for tens of ns, and the slow corner's bias can hold the oscillator off for
     about 40 ns, so the releases come 60 ns late, and a run whose oscillator is not running from
-    before the first release is repeated with every release moved later still. At slow, a reset
+    before the first release is repeated with every release moved later still. A reset
     asserted 6 ns after the first release stops trap's step in the first cell's HBT (time step too
-    small), so that run is repeated once with the reset 1.2 ns later.
+    small) at typ and slow, so that run is repeated once with the reset 1.2 ns later.
     """
     for late in DIV_LATE_S:
-        for reset in DIV_RESETS_S:
+        for reset_at in DIV_RESETS_S:
             try:
-                run.simulate("model/div_release.sp", name=f"div_release_{late * 1e9:g}n_{reset * 1e9:g}n",
-                             params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", "treset": f"{reset * 1e9:g}n",
+                run.simulate("model/div_release.sp", name=f"div_release_{late * 1e9:g}n_{reset_at * 1e9:g}n",
+                             params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", "treset": f"{reset_at * 1e9:g}n",
                                      **band_bits(DIV_BAND)})
                 break
             except BenchError as error:
-                if "Timestep too small" not in str(error) or reset == DIV_RESETS_S[-1]:
+                if "Timestep too small" not in str(error) or reset_at == DIV_RESETS_S[-1]:
                     raise
         time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
         edges = crossings(time, osc, 0.0)
