@@ -26,7 +26,7 @@ START_TOLERANCE_PPM = 200
 # Whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
 # correct the held preset once the swing has settled, release the divider 20 ns later. From zero
 # supplies the tail comes up at full current before the level loop pulls, so the swing overshoots
-# to 2.2 to 2.9 Vpp and settles to 1% only 150 to 190 ns after the kick (Design failures, Oscillator).
+# to 2.2 to 3.1 Vpp and settles to 1% only 134 to 160 ns after the kick (Design failures, Oscillator).
 POWER_UP = 75e-9
 WHOLE_RELEASE = 320e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
