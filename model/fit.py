@@ -34,8 +34,9 @@ DIV_BAND, DIV_VCTRL = 8, 0.6
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))
 DIV_WINDOW_S = (3e-9, 37e-9)
 DIV_LATE_S = (60e-9, 100e-9)
-# the reset before the second release is moved later if trap's step collapses where it asserts
-DIV_RESETS_S = (14e-9, 15.2e-9)
+# the reset before the second release asserts 7.2 ns after the first, because at 6 ns trap's step
+# collapses in the first cell's HBT at typ and slow; the earlier time is the fallback
+DIV_RESETS_S = (15.2e-9, 14e-9)
 PFD_WINDOW_S = (20e-9, 60e-9)
 PRESET_SPAN_V = 0.1
 FILTER_ROLES = ("r1", "c1", "c2", "r3", "c3")
@@ -251,9 +252,9 @@ def divider(run):
     After the pseudo-transient operating point the level loop's detector holds the ramp's peak and
     keeps the tail low for tens of ns, and the slow corner's bias can hold the oscillator off for
     about 40 ns, so the releases come 60 ns late, and a run whose oscillator is not running from
-    before the first release is repeated with every release moved later still. A reset
-    asserted 6 ns after the first release stops trap's step in the first cell's HBT (time step too
-    small) at typ and slow, so that run is repeated once with the reset 1.2 ns later.
+    before the first release is repeated with every release moved later still. A run that stops
+    in a time step too small where the reset asserts is repeated once with the reset 1.2 ns
+    earlier.
     """
     for late in DIV_LATE_S:
         for reset_at in DIV_RESETS_S:

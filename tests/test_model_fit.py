@@ -214,22 +214,22 @@ class StoppedRun:
         raise RuntimeError("ran")
 
 
-def test_divider_repeats_a_stopped_reset_later():
-    run = StoppedRun({"14n"})
+def test_divider_repeats_a_stopped_reset_earlier():
+    run = StoppedRun({"15.2n"})
     with pytest.raises(RuntimeError, match="ran"):
         fit.divider(run)
-    assert run.calls == ["14n", "15.2n"]
+    assert run.calls == ["15.2n", "14n"]
 
 
 def test_divider_does_not_repeat_other_failures():
-    run = StoppedRun({"14n"}, message="singular matrix")
+    run = StoppedRun({"15.2n"}, message="singular matrix")
     with pytest.raises(fit.BenchError, match="singular"):
         fit.divider(run)
-    assert run.calls == ["14n"]
+    assert run.calls == ["15.2n"]
 
 
 def test_divider_gives_up_when_both_resets_stop():
     run = StoppedRun({"14n", "15.2n"})
     with pytest.raises(fit.BenchError, match="Timestep"):
         fit.divider(run)
-    assert run.calls == ["14n", "15.2n"]
+    assert run.calls == ["15.2n", "14n"]
