@@ -1,6 +1,7 @@
 """Fit the loop model to block benches at one corner."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -16,9 +17,14 @@ from model.params import BANDS, Params
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSC_POINTS = [0.1, 0.25, 0.4, 0.52, 0.65, 0.8, 0.95, 1.1]
-# first and later holds of the stepped run, tried in turn. The schedule that settled a band is kept
-# for the bands after it.
-OSC_HOLDS_S = ((40e-9, 18e-9), (70e-9, 35e-9), (100e-9, 50e-9))
+# first and later holds of the stepped run: those of the first band, and the longest. Every later
+# band starts from the settling times of the band before it, with OSC_HOLD_MARGIN, and a hold that
+# does not settle is raised by OSC_HOLD_RAISE.
+OSC_FIRST_HOLD_S = (55e-9, 100e-9)
+OSC_LATER_HOLD_S = (32e-9, 50e-9)
+OSC_HOLD_MARGIN = 1.15
+OSC_HOLD_RAISE = 1.35
+OSC_HOLD_GRID_S = 0.5e-9
 # half the level loop's ring period (about 22 ns), so that a ring shows at least half its amplitude
 # in the window at any phase
 OSC_WINDOW_S = 11e-9
@@ -125,7 +131,28 @@ def settled(reading):
 
 
 def hold_ends(first, hold, count):
-    return [first + level * hold for level in range(count)]
+    """End of every hold; HOLD is one later hold for all or one for each later level."""
+    holds = list(hold) if np.ndim(hold) else [hold] * (count - 1)
+    if len(holds) != count - 1:
+        raise FitError(f"{len(holds)} later holds for {count} levels")
+    return list(first + np.concatenate(([0.0], np.cumsum(holds))))
+
+
+def settling_time(time, value, start, stop):
+    """Time from START to the earliest window end on a grid of OSC_HOLD_GRID_S back from STOP after
+    which every window up to STOP reads settled, or None when the window at STOP does not."""
+    end = stop
+    while end - OSC_WINDOW_S >= start - 1e-15:
+        try:
+            calm = settled(hold_reading(time, value, end - OSC_WINDOW_S, end))
+        except MeasureError:
+            calm = False
+        if not calm:
+            break
+        end -= OSC_HOLD_GRID_S
+    if end == stop:
+        return None
+    return float(end + OSC_HOLD_GRID_S - start)
 
 
 def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
@@ -134,54 +161,85 @@ def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
     if len(levels) not in (1, len(OSC_POINTS)):
         raise FitError(f"the stepped oscillator deck takes 1 or {len(OSC_POINTS)} control voltages")
     params = {f"v{index + 1}": f"{volts:g}" for index, volts in enumerate(levels)}
-    params.update(band_bits(band), first=f"{first * 1e9:g}n", hold=f"{hold * 1e9:g}n", tstep=step)
+    params.update(band_bits(band), first=f"{first * 1e9:g}n", tstep=step)
     if len(levels) == 1:
         params["tstop"] = params["first"]
-    log = run.simulate("model/vco_curve.sp", name=name or f"osc_{band}_{first * 1e9:g}n", params=params)
+    else:
+        ends = hold_ends(first, hold, len(levels))
+        params.update({f"hold{index + 2}": f"{length * 1e9:g}n" for index, length in enumerate(np.diff(ends))})
+    log = run.simulate("model/vco_curve.sp", name=name or f"osc_{band}", params=params)
     time, (differential,) = read_wrdata(run.folder / "waves.txt", 1)
     found = figures(log)
     loads = [found.get(f"vctrl_load_ff_{index}") for index in range(1, len(OSC_POINTS) + 1)]
     if None in loads:
         raise FitError("the oscillator deck printed no varactor load at some level")
     readings = []
-    for volts, end in zip(levels, hold_ends(first, hold, len(levels))):
+    ends = hold_ends(first, hold, len(levels))
+    for volts, start, end in zip(levels, [0.0] + ends[:-1], ends):
         try:
-            readings.append(hold_reading(time, differential, end - OSC_WINDOW_S, end))
+            reading = hold_reading(time, differential, end - OSC_WINDOW_S, end)
+            reading["settles_s"] = settling_time(time, differential, start, end)
         except MeasureError as error:
             raise FitError(f"band {band} at {volts:g} V: {error}") from error
+        readings.append(reading)
     return readings, [load * 1e-15 for load in loads]
 
 
+def whole_ns(seconds):
+    return math.ceil(seconds * 1e9 - 1e-6) * 1e-9
+
+
+def raised(hold, limits):
+    return min(whole_ns(hold * OSC_HOLD_RAISE), limits[1])
+
+
+def starting_hold(reading, limits):
+    """A hold for the next band from the settling time of this band's hold at the same level."""
+    return min(whole_ns(reading["settles_s"] * OSC_HOLD_MARGIN), limits[1])
+
+
 def oscillator(run, bands, report):
-    """Every band's curve from one stepped run each, the schedule of holds raised until the swing
-    and frequency settle in every hold."""
+    """Every band's curve from one stepped run each, each hold raised until the swing and frequency
+    settle at its end."""
     curves = [None] * BANDS
     loads = []
-    schedule = 0
+    first, holds = OSC_FIRST_HOLD_S[0], [OSC_LATER_HOLD_S[0]] * (len(OSC_POINTS) - 1)
+    longest = [0.0, 0.0]
+    runs = 0
     worst = {"envelope": 0.0, "frequency": 0.0}
-    # the highest bands (lowest codes) ring longest, so they come last and raise the schedule for
-    # the fewest bands
+    # the highest bands (lowest codes) ring longest, so they come last and set the holds of no
+    # other band
     for band in sorted(bands, reverse=True):
-        while True:
-            first, hold = OSC_HOLDS_S[schedule]
-            readings, band_loads = oscillator_run(run, band, OSC_POINTS, first, hold)
-            loose = [(volts, reading) for volts, reading in zip(OSC_POINTS, readings) if not settled(reading)]
+        for attempt in range(1, 100):
+            readings, band_loads = oscillator_run(run, band, OSC_POINTS, first, holds, name=f"osc_{band}_{attempt}")
+            runs += 1
+            loose = [index for index, reading in enumerate(readings) if not settled(reading)]
             if not loose:
                 break
-            if schedule == len(OSC_HOLDS_S) - 1:
-                volts, reading = loose[0]
-                raise FitError(f"band {band} at {volts:g} V: the swing still moves {100 * reading['envelope']:.2f}% "
-                               f"and the frequency {1e6 * reading['frequency']:.0f} ppm about their means "
-                               f"with holds of {first * 1e9:g} and {hold * 1e9:g} ns")
-            schedule += 1
+            lengths = [first, *holds]
+            limits = [OSC_FIRST_HOLD_S[1]] + [OSC_LATER_HOLD_S[1]] * len(holds)
+            stuck = [index for index in loose if lengths[index] >= limits[index]]
+            if stuck:
+                index = stuck[0]
+                reading = readings[index]
+                raise FitError(f"band {band} at {OSC_POINTS[index]:g} V: the swing still moves "
+                               f"{100 * reading['envelope']:.2f}% and the frequency {1e6 * reading['frequency']:.0f} ppm "
+                               f"about their means at the end of a hold of {lengths[index] * 1e9:g} ns")
+            if 0 in loose:
+                first = raised(first, OSC_FIRST_HOLD_S)
+            holds = [raised(hold, OSC_LATER_HOLD_S) if index + 1 in loose else hold
+                     for index, hold in enumerate(holds)]
         curve = [reading["hz"] for reading in readings]
         if np.any(np.diff(curve) <= 0):
             raise FitError(f"band {band}: frequency does not rise with vctrl: {curve}")
         curves[band] = curve
         loads.extend(band_loads)
+        longest = [max(longest[0], first), max(longest[1], *holds)]
         for key in worst:
             worst[key] = max(worst[key], max(reading[key] for reading in readings))
-    report.update(osc_first_hold_ns=OSC_HOLDS_S[schedule][0] * 1e9, osc_hold_ns=OSC_HOLDS_S[schedule][1] * 1e9,
+        first = starting_hold(readings[0], OSC_FIRST_HOLD_S)
+        holds = [starting_hold(reading, OSC_LATER_HOLD_S) for reading in readings[1:]]
+    report.update(osc_first_hold_ns=longest[0] * 1e9, osc_hold_ns=longest[1] * 1e9, osc_runs=runs,
                   osc_envelope_spread_pct=100 * worst["envelope"], osc_frequency_spread_ppm=1e6 * worst["frequency"])
     return curves, max(loads)
 

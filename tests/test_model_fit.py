@@ -136,27 +136,87 @@ def test_coarse_samples_raise():
 
 def test_hold_ends_follow_the_first_hold():
     assert fit.hold_ends(40e-9, 18e-9, 3) == pytest.approx([40e-9, 58e-9, 76e-9])
+    assert fit.hold_ends(40e-9, [18e-9, 25e-9], 3) == pytest.approx([40e-9, 58e-9, 83e-9])
+    with pytest.raises(FitError):
+        fit.hold_ends(40e-9, [18e-9], 3)
 
 
-def reading(loose=False, hz=FREQ):
-    return {"hz": hz, "envelope": 0.01 if loose else 0.0, "frequency": 0.0}
+def test_settling_time_of_a_decaying_ring():
+    # 5% ring at 22 ns decaying in 4 ns: the window test passes for good once the ring is under the band
+    time, value = tone(60e-9, ring(0.05, 22e-9, 4e-9))
+    found = fit.settling_time(time, value, 0.0, 60e-9)
+    assert 14e-9 < found < 24e-9
+    assert settled(hold_reading(time, value, found - fit.OSC_WINDOW_S, found))
+    assert not settled(hold_reading(time, value, found - 2 * fit.OSC_HOLD_GRID_S - fit.OSC_WINDOW_S,
+                                    found - 2 * fit.OSC_HOLD_GRID_S))
 
 
-def test_schedule_rises_until_settled_and_stays_for_later_bands(monkeypatch):
+def test_settling_time_of_a_settled_tone_is_one_window():
+    time, value = tone(60e-9, lambda t: np.full_like(t, 1.2))
+    assert fit.settling_time(time, value, 20e-9, 60e-9) == pytest.approx(fit.OSC_WINDOW_S, abs=fit.OSC_HOLD_GRID_S)
+
+
+def test_settling_time_is_none_when_the_end_moves():
+    time, value = tone(60e-9, lambda t: 1.2 * (1 + 0.1 * t / 60e-9))
+    assert fit.settling_time(time, value, 0.0, 60e-9) is None
+
+
+def test_settling_time_skips_a_dead_start():
+    # no oscillation for the first 20 ns, then a settled tone
+    time, value = tone(60e-9, lambda t: np.where(t < 20e-9, 0.0, 1.2))
+    assert fit.settling_time(time, value, 0.0, 60e-9) == pytest.approx(20e-9 + fit.OSC_WINDOW_S, abs=1e-9)
+
+
+def reading(loose=False, hz=FREQ, settles=10e-9):
+    return {"hz": hz, "envelope": 0.01 if loose else 0.0, "frequency": 0.0, "settles_s": None if loose else settles}
+
+
+def test_holds_rise_where_loose_and_later_bands_start_from_settling_times(monkeypatch):
     runs = []
 
     def stepped(run, band, levels, first, hold, step=fit.OSC_STEP, name=None):
-        runs.append((band, first))
-        loose = first < fit.OSC_HOLDS_S[1][0]
-        return [reading(loose and index == 5, FREQ + 1e6 * index) for index in range(len(levels))], [0.5e-12] * 8
+        runs.append((band, first, list(hold)))
+        loose = band == 1 and hold[4] < fit.OSC_LATER_HOLD_S[0] * fit.OSC_HOLD_RAISE
+        return [reading(loose and index == 5, FREQ + 1e6 * index, settles=(20 + index) * 1e-9)
+                for index in range(len(levels))], [0.5e-12] * 8
 
     monkeypatch.setattr(fit, "oscillator_run", stepped)
     report = {}
     curves, load = fit.oscillator(None, [0, 1], report)
-    assert runs == [(1, fit.OSC_HOLDS_S[0][0]), (1, fit.OSC_HOLDS_S[1][0]), (0, fit.OSC_HOLDS_S[1][0])]
+    start_first, start_later = fit.OSC_FIRST_HOLD_S[0], fit.OSC_LATER_HOLD_S[0]
+    assert [band for band, _, _ in runs] == [1, 1, 0]
+    assert runs[0][1:] == (start_first, [start_later] * 7)
+    assert runs[1][1] == start_first
+    assert runs[1][2][4] == pytest.approx(fit.raised(start_later, fit.OSC_LATER_HOLD_S))
+    assert runs[1][2][:4] == [start_later] * 4 and runs[1][2][5:] == [start_later] * 2
+    # the next band takes each hold's settling time with the margin, in whole ns
+    assert runs[2][1] == pytest.approx(23e-9)
+    assert runs[2][2] == pytest.approx([np.ceil((21 + k) * fit.OSC_HOLD_MARGIN) * 1e-9 for k in range(7)])
     assert curves[0] is not None and curves[1] is not None and curves[2] is None
-    assert report["osc_first_hold_ns"] == pytest.approx(fit.OSC_HOLDS_S[1][0] * 1e9)
+    assert report["osc_first_hold_ns"] == pytest.approx(start_first * 1e9)
+    assert report["osc_hold_ns"] == pytest.approx(fit.raised(start_later, fit.OSC_LATER_HOLD_S) * 1e9)
+    assert report["osc_runs"] == 3
     assert load == pytest.approx(0.5e-12)
+
+
+def test_first_hold_alone_is_raised(monkeypatch):
+    runs = []
+
+    def stepped(run, band, levels, first, hold, step=fit.OSC_STEP, name=None):
+        runs.append((first, list(hold)))
+        return [reading(index == 0 and first < 60e-9, FREQ + index) for index in range(len(levels))], [0.5e-12] * 8
+
+    monkeypatch.setattr(fit, "oscillator_run", stepped)
+    fit.oscillator(None, [2], {})
+    assert runs[1][0] == pytest.approx(fit.raised(fit.OSC_FIRST_HOLD_S[0], fit.OSC_FIRST_HOLD_S))
+    assert runs[1][1] == runs[0][1]
+
+
+def test_limits_of_the_holds():
+    assert fit.raised(90e-9, fit.OSC_FIRST_HOLD_S) == fit.OSC_FIRST_HOLD_S[1]
+    assert fit.starting_hold({"settles_s": 80e-9}, fit.OSC_LATER_HOLD_S) == fit.OSC_LATER_HOLD_S[1]
+    assert fit.OSC_FIRST_HOLD_S[1] >= 100e-9 and fit.OSC_LATER_HOLD_S[1] >= 50e-9
+    assert fit.OSC_HOLD_MARGIN > 1 and fit.OSC_HOLD_RAISE > 1
 
 
 def test_band_that_never_settles_fails(monkeypatch):
@@ -195,6 +255,7 @@ def test_stepped_deck_has_one_param_for_every_override():
     text = (fit.ROOT / "benches" / "model" / "vco_curve.sp").read_text()
     keys = [f"v{index}" for index in range(1, len(fit.OSC_POINTS) + 1)]
     keys += ["first", "hold", "tstep", "tstop", "b0", "b1", "b2", "b3"]
+    keys += [f"hold{index}" for index in range(2, len(fit.OSC_POINTS) + 1)]
     for key in keys:
         assert len(re.findall(rf"^\.param {key} = \S+$", text, re.MULTILINE)) == 1, key
 

@@ -13,12 +13,26 @@ kasdeg model fit, oscillator frequency of one band at eight control voltages in 
 .param v8 = 1.1
 .param first = 60n
 .param hold = 15n
+.param hold2 = {hold}
+.param hold3 = {hold}
+.param hold4 = {hold}
+.param hold5 = {hold}
+.param hold6 = {hold}
+.param hold7 = {hold}
+.param hold8 = {hold}
+.param end2 = {first + hold2}
+.param end3 = {end2 + hold3}
+.param end4 = {end3 + hold4}
+.param end5 = {end4 + hold5}
+.param end6 = {end5 + hold6}
+.param end7 = {end6 + hold7}
+.param end8 = {end7 + hold8}
 .param edge = 1n
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
 .param b3 = 0
-.param tstop = {first+7*hold}
+.param tstop = {end8}
 .param tstep = 5.6p
 .tran {tstep} {tstop} 0 {tstep}
 
@@ -45,12 +59,12 @@ vsink_cp ib_cp 0 0
 * control voltage stepped through the filter's impedance level. The first hold also covers the
 * start-up, and the dc value biases the load measurement.
 vctl ctl_source 0 dc {v1} ac 1 pwl(0 {v1} {first} {v1}
-+ {first + edge} {v2} {first + hold} {v2} {first + hold + edge} {v3}
-+ {first + 2 * hold} {v3} {first + 2 * hold + edge} {v4}
-+ {first + 3 * hold} {v4} {first + 3 * hold + edge} {v5}
-+ {first + 4 * hold} {v5} {first + 4 * hold + edge} {v6}
-+ {first + 5 * hold} {v6} {first + 5 * hold + edge} {v7}
-+ {first + 6 * hold} {v7} {first + 6 * hold + edge} {v8})
++ {first + edge} {v2} {end2} {v2} {end2 + edge} {v3}
++ {end3} {v3} {end3 + edge} {v4}
++ {end4} {v4} {end4 + edge} {v5}
++ {end5} {v5} {end5 + edge} {v6}
++ {end6} {v6} {end6 + edge} {v7}
++ {end7} {v7} {end7 + edge} {v8})
 rctl ctl_source vctrl 1k
 
 * band bits through inverter-like source impedance
