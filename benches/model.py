@@ -143,7 +143,8 @@ def noise_figures(run, params, oscillator):
     if volts is None:
         raise BenchError(f"band {band} cannot reach N = {JITTER_CHANNEL}")
     gain = open_loop(params, band, volts, JITTER_CHANNEL, oscillator=oscillator)
-    result = jitter_estimate(run, params, gain, mash.channel_word(JITTER_CHANNEL), band=band)
+    lock = (volts, oscillator.frequency(band, volts), oscillator.slope(band, volts))
+    result = jitter_estimate(run, params, gain, mash.channel_word(JITTER_CHANNEL), band=band, lock=lock)
     figures = {key: float(value) for key, value in result.items()
                if isinstance(value, (int, float, np.number)) and not isinstance(value, bool)}
     figures.update(jitter_band=band, jitter_vctrl_v=volts)

@@ -390,10 +390,12 @@ def run_pair(jobs):
         return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
-def oscillator_noise(run, code, vctrl):
-    """Impulse sensitivity, device noise and phase noise of the transistor oscillator at one point."""
+def oscillator_noise(run, code, vctrl, estimate=None):
+    """Impulse sensitivity, device noise and phase noise of the transistor oscillator at one point;
+    ESTIMATE, the frequency there if known, sets the kicks and the step."""
     point = {"vc": f"{vctrl:.4f}", **band_bits(code)}
-    estimate = free_running(run, code, vctrl)
+    if estimate is None:
+        estimate = free_running(run, code, vctrl)
     period = 1 / estimate
     times = kick_schedule(period)
     stop = times[-1] + 2 * PERIODS_BETWEEN_KICKS * period
@@ -764,17 +766,28 @@ def reset_pulse(params):
     raise BenchError("the model's parameters give no PFD reset pulse")
 
 
-def measure_sources(run, params, chan_word, band=None):
+def measure_sources(run, params, chan_word, band=None, lock=None):
     """The simulated part of the estimate at CHAN_WORD: oscillator and pump runs at the lock point.
 
     The band is searched at the model's search point, or taken as BAND when the caller has one.
+    LOCK, when given with BAND, is the lock point's control voltage, frequency and slope from the
+    fitted curve, and the search runs are then left out.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     ref_hz = float(params.ref_hz)
     carrier = chan_word / (1 << mash.FRACTION_BITS) * ref_hz
     search_v = float(getattr(params, "search_point_v", SEARCH_VCTRL))
-    code, vctrl, slope = oscillator_point(run, carrier, search_v, band)
-    oscillator = oscillator_noise(run, code, vctrl)
+    if lock is None:
+        code, vctrl, slope = oscillator_point(run, carrier, search_v, band)
+        oscillator = oscillator_noise(run, code, vctrl)
+    else:
+        if band is None:
+            raise BenchError("a lock point needs its band")
+        code = int(band)
+        vctrl, estimate, slope = (float(value) for value in lock)
+        if not (0 < vctrl < run.vdd and estimate > 0 and slope > 0):
+            raise BenchError(f"band {code}: lock point {lock} is not a control voltage, frequency and slope")
+        oscillator = oscillator_noise(run, code, vctrl, estimate)
     oscillator["kvco_hz_per_v"] = slope
     tail = tail_noise(run, code, vctrl)
     pump = pump_noise(run, vctrl, oscillator["varactor_f"])
@@ -802,10 +815,10 @@ def oscillator_figures(oscillator, tail):
     return l_offset, fom, density, gate
 
 
-def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR, band=None):
+def jitter_estimate(run, params, open_loop_fn, chan_word, gain_error=DAC_GAIN_ERROR, band=None, lock=None):
     """Integrated jitter from 10 kHz to 40 MHz at CHAN_WORD and its shares, each source through its own
     transfer to the output with the loop gain OPEN_LOOP_FN(f). Every figure is an estimate."""
-    return combine(measure_sources(run, params, chan_word, band), open_loop_fn, gain_error)
+    return combine(measure_sources(run, params, chan_word, band, lock), open_loop_fn, gain_error)
 
 
 def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):

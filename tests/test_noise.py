@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -421,3 +422,42 @@ def test_tail_counts_in_the_oscillator_figures():
     assert float(gate(np.array([1e6]))[0]) == pytest.approx(tank_at, rel=1e-6)
     assert l_both - l_tank == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert fom_both - fom_tank == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+# lock point from the fitted curve
+
+def lock_stubs(monkeypatch):
+    calls = {}
+
+    def searched(*args, **kwargs):
+        raise AssertionError("the search ran")
+
+    def oscillator(run, code, vctrl, estimate=None):
+        calls["oscillator"] = (code, vctrl, estimate)
+        return {"varactor_f": 0.5e-12}
+
+    monkeypatch.setattr(noise, "oscillator_point", searched)
+    monkeypatch.setattr(noise, "free_running", searched)
+    monkeypatch.setattr(noise, "oscillator_noise", oscillator)
+    monkeypatch.setattr(noise, "tail_noise", lambda run, code, vctrl: {"code": code, "vctrl": vctrl})
+    monkeypatch.setattr(noise, "pump_noise", lambda run, vctrl, load: {"vctrl": vctrl})
+    return calls
+
+
+def test_lock_point_from_the_curve_leaves_the_search_out(monkeypatch):
+    calls = lock_stubs(monkeypatch)
+    params = types.SimpleNamespace(ref_hz=125e6, search_point_v=0.52, pfd_reset_s=200e-12)
+    run = types.SimpleNamespace(vdd=1.2)
+    found = noise.measure_sources(run, params, mash.channel_word(28.2), band=7, lock=(0.61, 3.52e9, 1.1e8))
+    assert calls["oscillator"] == (7, pytest.approx(0.61), pytest.approx(3.52e9))
+    assert found["oscillator"]["kvco_hz_per_v"] == pytest.approx(1.1e8)
+    assert found["tail"] == {"code": 7, "vctrl": pytest.approx(0.61)} and found["pump"]["vctrl"] == pytest.approx(0.61)
+
+
+@pytest.mark.parametrize("band, lock", [(None, (0.61, 3.52e9, 1.1e8)), (7, (0.61, 3.52e9, -1.1e8)),
+                                        (7, (1.5, 3.52e9, 1.1e8)), (7, (0.61, float("nan"), 1.1e8))])
+def test_garbled_lock_point_raises(monkeypatch, band, lock):
+    lock_stubs(monkeypatch)
+    params = types.SimpleNamespace(ref_hz=125e6, search_point_v=0.52, pfd_reset_s=200e-12)
+    with pytest.raises(noise.BenchError):
+        noise.measure_sources(types.SimpleNamespace(vdd=1.2), params, mash.channel_word(28.2), band=band, lock=lock)
