@@ -479,6 +479,27 @@ releases came 60 or 64 ns late. With the reset asserted 1.2 ns later the run end
 18.71 oscillator periods for moduli 28 and 16. The fit now repeats a run stopped that way once with
 the later reset. In the clean-clone run of b63ad6f the repeat was needed at typ and slow, in the model
 bench and in the loop bench's own fit.
+The stopped run cost about 5 CPU minutes at typ and slow, so the reset now asserts 7.2 ns after the
+first release from the start and the earlier time is the fallback. At fast both times give 18.045
+and 17.669 periods for moduli 28 and 16 (single runs of 3e236e4).
+
+**Oscillator holds carried from band to band.** In a single-bench model run of 3e236e4 at fast, the
+fit's three fixed schedules (first and later holds of 40 and 18, 70 and 35, 100 and 50 ns, a raised
+schedule kept for every later band) took 18 decks and 39 minutes. Band 15 already missed the
+shortest schedule, because its later holds settle 24 to 30 ns after the step (the frequency is the
+last to settle), so starting every band at the shortest schedule would have cost a failed deck in
+every band, and it was not tried. Band 3 missed the 60 ppm band by 1.3 ppm at 0.4 V with 35 ns holds,
+since that hold settles 38 ns after its step, and the 100 and 50 ns schedule then ran bands 3 to 0,
+whose first holds settle in 40 ns. Each hold is now sized from the settling time of the same hold in
+the band before it and raised alone when it does not settle.
+
+**Frequency read at shorter holds.** The frequency still creeps inside the 60 ppm band, so where the
+holds are now shorter the curve reads differently. In the fast decks of bands 15 to 4 with 70 and
+35 ns holds, a reading at each hold's own settling time with the margin of 1.15 lies 23 to 34 ppm
+above the 70 ns reading at the first level and 0 to 51 ppm below the 35 ns reading at the later
+levels. At typ the stepped curve of band 8 reads 185 ppm below a deck held at 0.52 V alone, and
+relock moved from 1.688 to 1.768 us (single-bench run of 7ec171e against the clean-clone run of
+b63ad6f).
 
 ## Noise estimate
 

@@ -13,7 +13,10 @@ N = 28.2 for design work and gates nothing.
 The lock point is found as the band search finds it: the band whose frequency at the model's
 search point (params.search_point_v, 0.52 V in the typical parameters) is nearest the channel,
 then vctrl interpolated on that band from runs at the search point and 0.2 V either side. A
-caller that has already chosen the band passes it as `band`.
+caller that has already chosen the band passes it as `band`. The model bench also passes the lock
+point's control voltage, frequency and slope from its fitted curve (`lock`), and the search runs are
+then left out. The frequency there only places the kicks and sets the step, because the unkicked
+run gives the frequency that the estimate uses.
 
 The impulse sensitivity function (ISF) comes from three transients of the transistor oscillator
 at that point, at 200 steps a period. All three carry the same kick source across the tank
