@@ -135,7 +135,7 @@ above the same bench run alone (the loop bench at slow took 62.0 minutes there a
 | bench | typ | slow | fast | where it goes |
 |---|---|---|---|---|
 | loop | 68.5 | 62.0 | 76.5 | whole deck's single power-up with both ten-cycle parts, settling run about 6, model fit and model about 9, presets about 4 |
-| model | 51.5 | 48.6 | 59.7 | oscillator fit 25 to 36 (16 stepped transients, first holds of 70 ns, 100 ns at fast), divider release 6 to 8, noise estimate 13 to 14, model about 4 |
+| model | 45.6 | 48.6 | 49.9 | typ and fast from single-bench runs of 7ec171e on branch fitcost, slow from the clean-clone run: oscillator fit 25.9 and 30.1 (17 and 19 stepped transients, each hold sized from the same hold of the band before), divider release 4.5 and 5.7, noise estimate 10.0 and 10.7, model about 3.3 |
 | vco_bands | 7.8 | 6.4 | 8.0 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
 | pfd_cp | 3.6 | 2.9 | 3.0 | and 2.8 to 3.2 for each of the ten mismatch samples |
 | cell_ac, div, bias, logic | under 3 each | | | |
