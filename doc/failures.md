@@ -501,7 +501,7 @@ levels. At typ the stepped curve of band 8 reads 185 ppm below a deck held at 0.
 relock moved from 1.688 to 1.768 us (single-bench run of 7ec171e against the clean-clone run of
 b63ad6f). At fast the fitted curve moved by +18 to +32 ppm at the first level and -122 to +67 ppm at
 the later ones (the largest in bands 0 to 3, which had 50 ns holds before), and relock, the same
-down hop in band 10 to N = 28.5059, fell from 3.776 to 2.336 us, while every other model figure moved
+down hop in band 10 to N = 28.5059, fell from 3.776 to 2.336 us, while the other rows' figures moved
 by less than 0.2%. The relock figure therefore turns on curve errors well inside the settling test.
 
 ## Noise estimate
