@@ -192,6 +192,31 @@ divider at 320 ns. The HBTs' Vce during this overshoot has not been measured. A 
 cannot rise before the tail's gate is up, or a pull that is at its limit when the tail comes up, is
 the fix to try.
 
+**Swing overshoot at power-up, reference hold (open).** The level loop now holds ref low from
+power-up. An hv NMOS (MH) and 3 kohm pull ref to about 0.9 V, where the benches start it. The hold
+is a latch: held rises with vddh through a 1 uA mirror and a 24 fF capacitor to vddh, an lv NMOS on
+trim (MD, behind a cascode on ref_e) pulls it down once the tail's gate is up, and ref is let go
+about 20 ns later through 0.45 Mohm into 54 fF. The delay node then keeps held low, so the loop's
+own pull on trim cannot set the hold again, and every operating-point start finds it released.
+In the first version (commit bd61930, MD 4 um and MH 10 um wide) vco_bands at fast gave the
+README's figures except the swing's settling and overshoot, 23.9 ns and 10.1% against 24.1 ns and
+10.5%, so both devices were made smaller. In the whole loop deck at fast (band 8, 0.6 V, supplies
+ramped over 10 ns, kick at 75 ns, stopped at 250 ns) that version still overshot 84% (2.37 against
+1.29 Vpp differential), settled to 1% 125 ns after the kick and put 1.80 V across the core HBTs,
+because the pull limit's PTAT cell ran only about 100 ns after the ramp. Its 2 uA start current
+charges the gate of M7 slowly, so the held reference gave no pull, the tail came up at full current
+at about 40 ns and the oscillator started before the kick. A start device (MS, cut off by a copy of
+the PTAT current into 430 kohm) now pulls pg down until the cell runs, about 15 ns after the ramp.
+With it (commit 371cf52) the swing grew from the kick at full pull to 0.6 Vpp and then rose to
+1.286 Vpp with no overshoot, and the core's Vce stayed at 1.56 V after the kick (1.61 V at 20 ns
+of the ramp, before the bias is up). The hold let go only at about 150 ns, however, because MD's
+trip point lay at the held trim itself (0.31 V at fast), so the swing settled to 1% 107 ns after
+the kick. The whole-deck runs took 25 and 21 minutes of CPU. In vco_bands at fast the second
+version's first operating point failed in every oscillator deck (33 retries against 8 with the
+first version), so the bench ran over twice as long and was stopped by its 30-minute limit before it
+printed a figure. The cause was not traced. A smaller MU (0.25 uA) would put MD's trip near 0.28 V
+at fast and release the hold before the kick. It has not been run.
+
 **Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
 divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
 Ceq is +4.6 fF against +17.2 fF for a cross-coupled npn13G2 pair of equal |Req| at typ (0.266), but
