@@ -214,8 +214,10 @@ trip point lay at the held trim itself (0.31 V at fast), so the swing settled to
 the kick. The whole-deck runs took 25 and 21 minutes of CPU. In vco_bands at fast the second
 version's first operating point failed in every oscillator deck (33 retries against 8 with the
 first version), so the bench ran over twice as long and was stopped by its 30-minute limit before it
-printed a figure. The cause was not traced. A smaller MU (0.25 uA) would put MD's trip near 0.28 V
-at fast and release the hold before the kick. It has not been run.
+printed a figure. In a hand deck of the oscillator and bias at fast, the first operating point
+also fails with the second version and converges with MD back at 4 um, but not with MU at 0.25 uA
+or MH at 10 um, so MD's width is the lead to follow. A wider MD, or a smaller MU, would also move
+the trip below the held trim and release the hold before the kick. Neither has been run in a bench.
 
 **Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
 divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
