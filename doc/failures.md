@@ -192,8 +192,8 @@ divider at 320 ns. The HBTs' Vce during this overshoot has not been measured. A 
 cannot rise before the tail's gate is up, or a pull that is at its limit when the tail comes up, is
 the fix to try.
 
-**Swing overshoot at power-up, reference hold (open).** The level loop now holds ref low from
-power-up. An hv NMOS (MH) and 3 kohm pull ref to about 0.9 V, where the benches start it. The hold
+**Swing overshoot at power-up, reference hold (open, not taken).** A hold of ref from power-up was
+drawn in the level loop and run, and is kept apart from the cell as built. An hv NMOS (MH) and 3 kohm pull ref to about 0.9 V, where the benches start it. The hold
 is a latch: held rises with vddh through a 1 uA mirror and a 24 fF capacitor to vddh, an lv NMOS on
 trim (MD, behind a cascode on ref_e) pulls it down once the tail's gate is up, and ref is let go
 about 20 ns later through 0.45 Mohm into 54 fF. The delay node then keeps held low, so the loop's
