@@ -35,7 +35,7 @@ the extracted cell. Every other figure is from the schematic, the oscillator cel
 extraction's tank wiring as the estimate, or from the loop model fitted at the corner to schematic
 block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss,
 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
-come from the clean-clone sign-off run of commit b63ad6f (.ci/run with an empty HOME), marked S.
+come from the clean-clone sign-off run of commit 44003a3 (.ci/run with an empty HOME), marked S.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -50,18 +50,18 @@ come from the clean-clone sign-off run of commit b63ad6f (.ci/run with an empty 
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
 | reference spur, 10 mismatch samples (dBc) | at most -42 | -83.4 to -71.7 | | | pfd_cp, schematic, S |
 | reference spur, nominal devices (dBc) | at most -42 | -78.0 | -79.1 | -66.5 | pfd_cp, schematic, S |
-| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.735 to 2.191 | 1.544 to 2.084 | 1.812 to 2.299 | model bench, model, S |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.742 to 2.186 | 1.554 to 2.080 | 1.815 to 2.299 | model bench, model, S |
 | phase margin, worst lock point (deg) | at least 50 | 52.0 | 51.1 | 52.3 | model bench, model, S |
 | cold lock, worst of 200 channels (us) | at most 15 | 11.64 | 12.13 | 11.35 | model bench, model, S |
-| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.688 | 2.016 (unmet) | 3.776 (unmet) | model bench, model, S |
-| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.479 | 0.501 | 0.478 | model bench, model with .noise and kick sensitivities, S |
+| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.768 | 2.012 (unmet) | 2.336 (unmet) | model bench, model, S |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.476 | 0.501 | 0.477 | model bench, model with .noise and kick sensitivities, S |
 | fractional spur (dBc, estimate, stretch) | at most -50 | -54.5 | -55.9 | -52.8 | model bench, S |
-| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.7 (unmet) | -172.4 | model bench, S |
+| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.6 (unmet) | -172.5 | model bench, S |
 | frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.21 | -0.81 | +1.69 | loop bench settling run, schematic, S |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench, whole transistor deck, S |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | as above |
-| model against transistors, settling (%) | at most 20 | 25.3 (unmet) | 34.9 (unmet) | 85.2 (unmet) | loop bench, model and settling run, S |
-| model against transistors, peak (%) | at most 20 | 21.3 (unmet) | 63.0 (unmet) | 95.5 (unmet) | loop bench, model and settling run, S |
+| model against transistors, settling (%) | at most 20 | 25.5 (unmet) | 35.7 (unmet) | 85.4 (unmet) | loop bench, model and settling run, S |
+| model against transistors, peak (%) | at most 20 | 23.3 (unmet) | 69.4 (unmet) | 98.9 (unmet) | loop bench, model and settling run, S |
 | power, both rails, in lock (mW) | at most 80 | 57.2 | 58.0 | 62.0 | loop bench, whole transistor deck, S (the row is judged at typ) |
 | logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 22 | | | as above |
@@ -73,10 +73,10 @@ fast), largest band step over band width 0.479, 0.571 and 0.416, the held swing 
 differential over the bands, supply pushing on vdd -87.1, -75.8 and -93.0 MHz/V and on vddh +3.9,
 +4.4 and +0.3 MHz/V, and the swing's settling after the kick 22.4, 24.5 and 24.1 ns with 2.9, 1.8
 and 10.5% overshoot in bands 0, 8 and 15 (vco_bands, S); trap's step error at typ, from a run at
-2.8 ps, 6.8 ppm (vco_bands), 7.8 ppm (model) and 7.9 ppm (pfd_cp), and stated frequencies are
+2.8 ps, 6.8 ppm (vco_bands), 7.4 ppm (model) and 7.9 ppm (pfd_cp), and stated frequencies are
 corrected for it; the divider's release-to-first-edge delay 4.87, 5.05 and 4.67 ns (div, S); up/down
 mismatch 1.21, 2.71 and 1.56%, Kvco in pfd_cp's band 117.2, 101.6 and 127.5 MHz/V and the PFD reset
-pulse 212, 262 and 160 ps (pfd_cp, S); the tail's share of the jitter 0.049, 0.112 and 0.046 ps
+pulse 212, 262 and 160 ps (pfd_cp, S); the tail's share of the jitter 0.047, 0.115 and 0.046 ps
 (model, S); the whole deck's oscillator within -9.0, +27.3 and -32.5 ppm of the channel when the
 loop closes (loop.start_ppm, S). The extracted cell's band set runs from 3.233 to 3.710 GHz at typ,
 3.089 to 3.562 GHz at slow and 3.390 to 3.863 GHz at fast (vco_core, S), against 3.255 to 3.804 GHz
@@ -124,20 +124,22 @@ doc/noise.md.
 
 ## CPU time
 
-CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (424
+CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (435
 cases, about a minute) and then `signoff run` on signoff/vco_core.toml (about 4 minutes) and on
 signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by side on
-the machine's 8 cores. The clean-clone run of b63ad6f took 100.3 minutes of wall time and 493 minutes
+the machine's 8 cores. The clean-clone run of 44003a3 took 92.9 minutes of wall time and 452 minutes
 of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it, so the
-sign-off's time is still open (ci_time on the pending list). A bench's CPU in that run is up to about 15%
-above the same bench run alone (the loop bench at slow took 62.0 minutes there and 53.9 alone).
+sign-off's time is still open (ci_time on the pending list). A bench's CPU in such a run is up to
+about 15% above the same bench run alone. The loop bench at fast took 72.2 minutes alone (0919f6a,
+the same figures to the last digit as the clean-clone run of b63ad6f), close to its former limit of
+80 minutes of wall time, so its limit is now 110 minutes and pfd_cp's 75.
 
 | bench | typ | slow | fast | where it goes |
 |---|---|---|---|---|
-| loop | 68.5 | 62.0 | 76.5 | whole deck's single power-up with both ten-cycle parts, settling run about 6, model fit and model about 9, presets about 4 |
-| model | 45.6 | 48.6 | 49.9 | typ and fast from single-bench runs of 7ec171e on branch fitcost, slow from the clean-clone run: oscillator fit 25.9 and 30.1 (17 and 19 stepped transients, each hold sized from the same hold of the band before), divider release 4.5 and 5.7, noise estimate 10.0 and 10.7, model about 3.3 |
-| vco_bands | 7.8 | 6.4 | 8.0 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
-| pfd_cp | 3.6 | 2.9 | 3.0 | and 2.8 to 3.2 for each of the ten mismatch samples |
+| loop | 59.5 | 54.3 | 70.4 | whole deck's single power-up 26 to 33 with both ten-cycle parts 14 to 17, settling run 6 to 8, model fit and model 5 to 8, presets 4 to 5 |
+| model | 44.2 | 42.9 | 50.4 | oscillator fit 24.9, 23.5 and 31.0 (17, 17 and 19 stepped transients, each hold sized from the same hold of the band before), divider release 4.7, 4.0 and 6.2, noise estimate 10.7, 11.3 and 9.5, model 3.5 to 3.9 |
+| vco_bands | 8.4 | 7.1 | 8.5 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
+| pfd_cp | 3.5 | 2.9 | 3.2 | and about 3 for each of the ten mismatch samples |
 | cell_ac, div, bias, logic | under 3 each | | | |
 
 The whole transistor deck costs 10 to 45 ms of ngspice CPU a time point, so a single 3 us run
