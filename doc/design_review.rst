@@ -548,8 +548,11 @@ from single-bench runs on the schematic unless a sign-off run is named.
        From zero supplies the loop does not start from full pull, so the swing overshoots 48 to
        115% and settles to 1% only 134 to 160 ns after the kick (Design failures, Oscillator).
        The step out of code 0 moves ct by about 40 mV within a nanosecond through the bank's
-       bottom plates, which no level loop can follow. Open on the pending list (vco_hbt_soa,
-       review_drawn_oscillator).
+       bottom plates, which no level loop can follow. A latch that holds the reference low from
+       power-up, with a start device for the PTAT cell, removed the overshoot in the whole deck at
+       fast (1.286 Vpp, 0% overshoot, core Vce 1.56 V after the kick) but let go only 107 ns after
+       the kick and failed vco_bands' operating points at fast, so it was not taken (Design
+       failures, Oscillator). Open on the pending list (vco_hbt_soa, review_drawn_oscillator).
    * - OSC-2
      - cell_ac took Ceq as the biased copy less an unbiased one, the bias-dependent part only
        (-58.4 against 6.3 fF at typ), and took the magnitude of the cell's figure only.
