@@ -1,6 +1,7 @@
 """Fit the loop model to block benches at one corner."""
 
 import argparse
+import itertools
 import math
 import os
 import pathlib
@@ -162,10 +163,10 @@ def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
         raise FitError(f"the stepped oscillator deck takes 1 or {len(OSC_POINTS)} control voltages")
     params = {f"v{index + 1}": f"{volts:g}" for index, volts in enumerate(levels)}
     params.update(band_bits(band), first=f"{first * 1e9:g}n", tstep=step)
+    ends = hold_ends(first, hold, len(levels))
     if len(levels) == 1:
         params["tstop"] = params["first"]
     else:
-        ends = hold_ends(first, hold, len(levels))
         params.update({f"hold{index + 2}": f"{length * 1e9:g}n" for index, length in enumerate(np.diff(ends))})
     log = run.simulate("model/vco_curve.sp", name=name or f"osc_{band}", params=params)
     time, (differential,) = read_wrdata(run.folder / "waves.txt", 1)
@@ -174,7 +175,6 @@ def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
     if None in loads:
         raise FitError("the oscillator deck printed no varactor load at some level")
     readings = []
-    ends = hold_ends(first, hold, len(levels))
     for volts, start, end in zip(levels, [0.0] + ends[:-1], ends):
         try:
             reading = hold_reading(time, differential, end - OSC_WINDOW_S, end)
@@ -210,7 +210,7 @@ def oscillator(run, bands, report):
     # the highest bands (lowest codes) ring longest, so they come last and set the holds of no
     # other band
     for band in sorted(bands, reverse=True):
-        for attempt in range(1, 100):
+        for attempt in itertools.count(1):
             readings, band_loads = oscillator_run(run, band, OSC_POINTS, first, holds, name=f"osc_{band}_{attempt}")
             runs += 1
             loose = [index for index, reading in enumerate(readings) if not settled(reading)]
