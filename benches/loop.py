@@ -416,7 +416,7 @@ def main(run):
 
     # the same phase step in the model
     clock = cpu_seconds()
-    figures_out.update(agreement(run, code, vstart, record))
+    figures_out.update(agreement(run, code, vstart, record, settled["release_edges"]))
     figures_out["model_cpu_min"] = (cpu_seconds() - clock) / 60
     figures_out["cpu_min"] = sum(run.cpu_seconds.values()) / 60
     figures_out["power_up_stops"] = len(power_up_stops)
@@ -426,12 +426,17 @@ def main(run):
     return figures_out
 
 
-def agreement(run, code, vstart, record):
-    """Settling and overshoot of the settling run against the model's, fitted at the corner in its band."""
+def agreement(run, code, vstart, record, release_edges):
+    """Settling and overshoot of the settling run against the model's, fitted at the corner in its band.
+
+    The model's divider leaves reset as the settling run's did, RELEASE_EDGES oscillator periods before
+    its first edge, so the divider deck of the model's fit is not run again here.
+    """
     from model.fit import measure_corner
     from model.simulate import phase_step
 
-    params = measure_corner(run, bands=[code])
+    held = 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
+    params = measure_corner(run, bands=[code], release=(held, release_edges))
     modelled = phase_step(params, mash.channel_word(CHANNEL), code, vstart, PHASE_ERROR,
                           SETTLE + WINDOW, RELEASE)
     model = step.step_figures(modelled["t_s"], modelled["phase_s"], modelled["residue_s"], PHASE_ERROR)

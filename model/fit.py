@@ -469,9 +469,13 @@ def wire_loads(path=ROOT / "netlist" / "pll.sp"):
 
 # the corner
 
-def measure_corner(run, bands=None, report=None):
+def measure_corner(run, bands=None, report=None, release=None):
     """The corner's parameters; REPORT, when given, receives the oscillator's holds and spreads and the
-    CPU seconds of each part."""
+    CPU seconds of each part.
+
+    RELEASE, a modulus and the oscillator periods from the divider's release to its first edge at
+    that modulus, stands in for the divider deck where a caller has measured the release itself.
+    """
     bands = list(range(BANDS)) if bands is None else sorted(set(bands))
     report = {} if report is None else report
     netlist_text = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", run.folder / "cells.spice")).read_text()
@@ -491,7 +495,11 @@ def measure_corner(run, bands=None, report=None):
         part("pump")
         pulse = reset_pulse(run)
         part("pfd")
-        divider_part = divider(run)
+        if release is None:
+            divider_part = divider(run)
+        else:
+            modulus, periods = release
+            divider_part = {"div_release_moduli": [modulus], "div_release_periods": [float(periods)]}
         part("div")
         curves, varactor = oscillator(run, bands, report)
         part("osc")

@@ -127,6 +127,22 @@ def test_phase_step_against_ideal_linear_loop(model_icp, close):
     assert bool(worst < 0.03 * step) is close
 
 
+def test_phase_step_does_not_hang_on_the_release_delay():
+    # the loop bench gives the model its settling run's release instead of a divider deck
+    params = default_typ()
+    word = mash.channel_word(28.2)
+    held = 16 + mash.reset_state(word)[0]
+    band = int(np.argmin([abs(np.interp(0.6, params.osc_v, curve) - 3.525e9) for curve in params.osc_hz]))
+    vstart = float(np.interp(3.525e9, params.osc_hz[band], params.osc_v))
+    records = []
+    for periods in (19.5, 26.0):
+        moved = dataclasses.replace(params, div_release_moduli=[held], div_release_periods=[periods])
+        records.append(phase_step(moved, word, band, vstart, 400e-12, 1.5e-6, 5e-9))
+    assert records[1]["t_s"][0] - records[0]["t_s"][0] == pytest.approx(6.5 / 3.525e9, rel=0.01)
+    assert np.allclose(records[0]["phase_s"], records[1]["phase_s"], rtol=0, atol=1e-15)
+    assert records[0]["phase_s"][0] == pytest.approx(-400e-12, rel=0.01)
+
+
 def test_cancellation_word_lowers_the_ripple():
     params = default_typ()
     word = mash.channel_word(28.2037)
