@@ -104,4 +104,5 @@ def main(run):
         "divider_ma": printed["divider_ma"],
         "f_osc_ghz": frequency * 1e-9,
         "fdiv_high_min_ns": min(widths) * 1e9 if widths else 0.0,
+        "cpu_s": sum(run.cpu_seconds.values()),
     }
