@@ -170,3 +170,69 @@ C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RSTART w=0.5e-6 l=1900.0e-6 model=rppd b
 C {lab_pin.sym} 0 1270 0 0 {name=l196 lab=vddh}
 C {lab_pin.sym} 0 1330 0 0 {name=l197 lab=n1}
 T {1 M, about 2 uA, so that the ptat cell never rests at zero current} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1270 0 0 {name=l198 lab=cascode}
+C {lab_pin.sym} 240 1300 0 0 {name=l199 lab=trim}
+C {lab_pin.sym} 280 1330 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 280 1300 0 0 {name=l201 lab=vss}
+T {trips at about a seventh of the tail's current density at full pull, so the held trim releases at every corner} 300 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1300 0 0 {name=MC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1270 0 0 {name=l202 lab=held}
+C {lab_pin.sym} 500 1300 0 0 {name=l203 lab=ref_e}
+C {lab_pin.sym} 540 1330 0 0 {name=l204 lab=cascode}
+C {lab_pin.sym} 540 1300 0 0 {name=l205 lab=vss}
+T {cascode on ref_e, keeps the drain of md near 0.7 V while held is at vddh} 560 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1300 0 0 {name=MU l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1270 0 0 {name=l206 lab=vddh}
+C {lab_pin.sym} 760 1300 0 0 {name=l207 lab=pbias}
+C {lab_pin.sym} 800 1330 0 0 {name=l208 lab=held}
+C {lab_pin.sym} 800 1300 0 0 {name=l209 lab=vddh}
+T {a tenth of m4, 2 uA, so held follows vddh up for any ramp and md outpulls it sevenfold} 820 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1300 0 0 {name=MLN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 0 {name=l210 lab=held}
+C {lab_pin.sym} 1020 1300 0 0 {name=l211 lab=delay}
+C {lab_pin.sym} 1060 1330 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 1060 1300 0 0 {name=l213 lab=vss}
+T {latch, keeps held low once the delay has run, whatever the loop then pulls from trim} 1080 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1300 0 0 {name=MRP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 0 {name=l214 lab=vddh}
+C {lab_pin.sym} 1280 1300 0 0 {name=l215 lab=held}
+C {lab_pin.sym} 1320 1330 0 0 {name=l216 lab=delay_feed}
+C {lab_pin.sym} 1320 1300 0 0 {name=l217 lab=vddh}
+T {feeds the delay only once held is low, so nothing can set the latch at power-up} 1340 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MDN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l218 lab=delay}
+C {lab_pin.sym} -20 1560 0 0 {name=l219 lab=held}
+C {lab_pin.sym} 20 1590 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 20 1560 0 0 {name=l221 lab=vss}
+T {clears the delay while held is high} 40 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 1560 0 0 {name=RD w=0.5u l=165u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1530 0 0 {name=l222 lab=delay_feed}
+C {lab_pin.sym} 260 1590 0 0 {name=l223 lab=delay}
+T {0.45 M, rhigh for its sheet} 300 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CD model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1530 0 0 {name=l224 lab=delay}
+C {lab_pin.sym} 520 1590 0 0 {name=l225 lab=vss}
+T {54 fF, with rd and the gates about 20 ns from trim up to the release, so that the swing starts at full pull} 560 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1560 0 0 {name=MIP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1530 0 0 {name=l226 lab=vddh}
+C {lab_pin.sym} 760 1560 0 0 {name=l227 lab=delay}
+C {lab_pin.sym} 800 1590 0 0 {name=l228 lab=hold}
+C {lab_pin.sym} 800 1560 0 0 {name=l229 lab=vddh}
+T {inverter on the delay, small to keep its load off cd} 820 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=MIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1530 0 0 {name=l230 lab=hold}
+C {lab_pin.sym} 1020 1560 0 0 {name=l231 lab=delay}
+C {lab_pin.sym} 1060 1590 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} 1060 1560 0 0 {name=l233 lab=vss}
+T {inverter on the delay, small to keep its load off cd} 1080 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1560 0 0 {name=MH l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1530 0 0 {name=l234 lab=ref}
+C {lab_pin.sym} 1280 1560 0 0 {name=l235 lab=hold}
+C {lab_pin.sym} 1320 1590 0 0 {name=l236 lab=hold_foot}
+C {lab_pin.sym} 1320 1560 0 0 {name=l237 lab=vss}
+T {holds ref, its on-resistance a few per cent of rh} 1340 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RH w=0.5e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l238 lab=hold_foot}
+C {lab_pin.sym} 0 1850 0 0 {name=l239 lab=vss}
+T {3.7 k, with rs2 holds ref near 0.9 V, where the benches start it, for full pull} 40 1750 0 0 0.2 0.2 {}
