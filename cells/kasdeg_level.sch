@@ -170,24 +170,24 @@ C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RSTART w=0.5e-6 l=1900.0e-6 model=rppd b
 C {lab_pin.sym} 0 1270 0 0 {name=l196 lab=vddh}
 C {lab_pin.sym} 0 1330 0 0 {name=l197 lab=n1}
 T {1 M, about 2 uA, so that the ptat cell never rests at zero current} 40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MD l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 0 {name=l198 lab=cascode}
 C {lab_pin.sym} 240 1300 0 0 {name=l199 lab=trim}
 C {lab_pin.sym} 280 1330 0 0 {name=l200 lab=vss}
 C {lab_pin.sym} 280 1300 0 0 {name=l201 lab=vss}
-T {trips at about a seventh of the tail's current density at full pull, so the held trim releases at every corner} 300 1230 0 0 0.2 0.2 {}
+T {trips at under a third of the tail's current density at full pull, so the held trim releases at every corner, and small to keep its load off trim} 300 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1300 0 0 {name=MC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 0 {name=l202 lab=held}
 C {lab_pin.sym} 500 1300 0 0 {name=l203 lab=ref_e}
 C {lab_pin.sym} 540 1330 0 0 {name=l204 lab=cascode}
 C {lab_pin.sym} 540 1300 0 0 {name=l205 lab=vss}
 T {cascode on ref_e, keeps the drain of md near 0.7 V while held is at vddh} 560 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1300 0 0 {name=MU l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1300 0 0 {name=MU l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1270 0 0 {name=l206 lab=vddh}
 C {lab_pin.sym} 760 1300 0 0 {name=l207 lab=pbias}
 C {lab_pin.sym} 800 1330 0 0 {name=l208 lab=held}
 C {lab_pin.sym} 800 1300 0 0 {name=l209 lab=vddh}
-T {a tenth of m4, 2 uA, so held follows vddh up for any ramp and md outpulls it sevenfold} 820 1230 0 0 0.2 0.2 {}
+T {a twentieth of m4, 1 uA, so held follows vddh up on a slow ramp} 820 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1300 0 0 {name=MLN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1270 0 0 {name=l210 lab=held}
 C {lab_pin.sym} 1020 1300 0 0 {name=l211 lab=delay}
@@ -226,13 +226,45 @@ C {lab_pin.sym} 1020 1560 0 0 {name=l231 lab=delay}
 C {lab_pin.sym} 1060 1590 0 0 {name=l232 lab=vss}
 C {lab_pin.sym} 1060 1560 0 0 {name=l233 lab=vss}
 T {inverter on the delay, small to keep its load off cd} 1080 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1560 0 0 {name=MH l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1560 0 0 {name=MH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1530 0 0 {name=l234 lab=ref}
 C {lab_pin.sym} 1280 1560 0 0 {name=l235 lab=hold}
 C {lab_pin.sym} 1320 1590 0 0 {name=l236 lab=hold_foot}
 C {lab_pin.sym} 1320 1560 0 0 {name=l237 lab=vss}
-T {holds ref, its on-resistance a few per cent of rh} 1340 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RH w=0.5e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {holds ref, small to keep its drain's load off c2} 1340 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RH w=0.5e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 0 {name=l238 lab=hold_foot}
 C {lab_pin.sym} 0 1850 0 0 {name=l239 lab=vss}
-T {3.7 k, with rs2 holds ref near 0.9 V, where the benches start it, for full pull} 40 1750 0 0 0.2 0.2 {}
+T {3 k, with mh and rs2 holds ref near 0.9 V, where the benches start it, for full pull} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1820 0 0 {name=CU model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1790 0 0 {name=l240 lab=vddh}
+C {lab_pin.sym} 260 1850 0 0 {name=l241 lab=held}
+T {24 fF, carries held up with vddh on a fast ramp, so mrp stays off} 300 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MPT l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l242 lab=vddh}
+C {lab_pin.sym} -20 2080 0 0 {name=l243 lab=pg}
+C {lab_pin.sym} 20 2110 0 0 {name=l244 lab=running}
+C {lab_pin.sym} 20 2080 0 0 {name=l245 lab=vddh}
+T {copy of the ptat current, like mp1} 40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 2080 0 0 {name=RRUN w=0.5u l=158u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 2050 0 0 {name=l246 lab=running}
+C {lab_pin.sym} 260 2110 0 0 {name=l247 lab=vss}
+T {430 k, about 1 V at the ptat current, twice the threshold of msd} 300 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2080 0 0 {name=MSD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2050 0 0 {name=l248 lab=start}
+C {lab_pin.sym} 500 2080 0 0 {name=l249 lab=running}
+C {lab_pin.sym} 540 2110 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 540 2080 0 0 {name=l251 lab=vss}
+T {ends the start once the ptat cell runs} 560 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2080 0 0 {name=MSU l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2050 0 0 {name=l252 lab=vddh}
+C {lab_pin.sym} 760 2080 0 0 {name=l253 lab=pbias}
+C {lab_pin.sym} 800 2110 0 0 {name=l254 lab=start}
+C {lab_pin.sym} 800 2080 0 0 {name=l255 lab=vddh}
+T {1 uA, like mu} 820 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2080 0 0 {name=MS l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2050 0 0 {name=l256 lab=pg}
+C {lab_pin.sym} 1020 2080 0 0 {name=l257 lab=start}
+C {lab_pin.sym} 1060 2110 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 1060 2080 0 0 {name=l259 lab=vss}
+T {Pulls pg down until the ptat cell runs, because rstart alone takes about 100 ns to charge m7's gate and the pull limit would miss the power-up. Long, so that its pull stays near 50 uA.} 1080 2010 0 0 0.2 0.2 {}
