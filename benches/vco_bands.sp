@@ -51,13 +51,17 @@ cload_n out_n 0 30f
 * kick the tank through one follower, so that the oscillation starts without waiting on noise
 ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
 
-* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
-* sets this state yet (the whole deck's tail comes up with the bias instead)
+* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value, as the
+* reference hold leaves it at power-up
 .ic v(xvco.xlevel.ref) = 0.9
 
 * cold fast corner needs the bias levels as a starting guess
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
+
+* The reference hold's latch is guessed released, as every start finds it, because Newton's path
+* through its high-impedance nodes fails on the pushing decks at fast.
+.nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
 
 .control
 option noinit

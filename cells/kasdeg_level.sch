@@ -170,12 +170,12 @@ C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RSTART w=0.5e-6 l=1900.0e-6 model=rppd b
 C {lab_pin.sym} 0 1270 0 0 {name=l196 lab=vddh}
 C {lab_pin.sym} 0 1330 0 0 {name=l197 lab=n1}
 T {1 M, about 2 uA, so that the ptat cell never rests at zero current} 40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MD l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 0 {name=l198 lab=cascode}
 C {lab_pin.sym} 240 1300 0 0 {name=l199 lab=trim}
 C {lab_pin.sym} 280 1330 0 0 {name=l200 lab=vss}
 C {lab_pin.sym} 280 1300 0 0 {name=l201 lab=vss}
-T {trips at under a third of the tail's current density at full pull, so the held trim releases at every corner, and small to keep its load off trim} 300 1230 0 0 0.2 0.2 {}
+T {4 um, 1 uA of mu at 0.24 V (fast) to 0.18 V (slow), 90 to 200 mV under the held trim, so the hold lets go soon after the tail's gate is up} 300 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1300 0 0 {name=MC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 0 {name=l202 lab=held}
 C {lab_pin.sym} 500 1300 0 0 {name=l203 lab=ref_e}

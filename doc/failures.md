@@ -192,8 +192,9 @@ divider at 320 ns. The HBTs' Vce during this overshoot has not been measured. A 
 cannot rise before the tail's gate is up, or a pull that is at its limit when the tail comes up, is
 the fix to try.
 
-**Swing overshoot at power-up, reference hold (open, not taken).** A hold of ref from power-up was
-drawn in the level loop and run, and is kept apart from the cell as built. An hv NMOS (MH) and 3 kohm pull ref to about 0.9 V, where the benches start it. The hold
+**Swing overshoot at power-up, reference hold (drawn, operating point open).** A hold of ref from
+power-up is drawn in the level loop. An hv NMOS (MH) and 3 kohm pull ref to about 0.9 V, where the
+benches start it. The hold
 is a latch: held rises with vddh through a 1 uA mirror and a 24 fF capacitor to vddh, an lv NMOS on
 trim (MD, behind a cascode on ref_e) pulls it down once the tail's gate is up, and ref is let go
 about 20 ns later through 0.45 Mohm into 54 fF. The delay node then keeps held low, so the loop's
@@ -216,8 +217,46 @@ version's first operating point failed in every oscillator deck (33 retries agai
 first version), so the bench ran over twice as long and was stopped by its 30-minute limit before it
 printed a figure. In a hand deck of the oscillator and bias at fast, the first operating point
 also fails with the second version and converges with MD back at 4 um, but not with MU at 0.25 uA
-or MH at 10 um, so MD's width is the lead to follow. A wider MD, or a smaller MU, would also move
-the trip below the held trim and release the hold before the kick. Neither has been run in a bench.
+or MH at 10 um. MD was therefore widened, which also moves the trip below the held trim.
+
+**Reference hold, trip point below the held trim (overshoot met, settling partly met).** MD is
+4 um wide. At MU's current (1.2, 1.0 and 0.8 uA at fast, typ and slow) it trips at 0.24, 0.22 and
+0.18 V, 90 to 200 mV below the held trim of 0.33, 0.35 and 0.38 V (operating point with ref forced
+to 0.9 V, band 8 at 0.6 V). The whole loop deck was run from zero supplies ramped over 10 ns, with
+band 8 at 0.6 V and the kick at 75 ns, and stopped at 250 ns (the loop testbench's deck with a plain
+transient in place of its control section). held fell at 61, 59 and 64 ns and ref was let go at 77,
+81 and 89 ns (fast, typ, slow). The swing then rose from below with no overshoot.
+
+| Figure | Fast | Typ | Slow |
+| --- | --- | --- | --- |
+| Settled swing (Vpp differential) | 1.286 | 1.282 | 1.330 |
+| Overshoot (%) | 0.03 | 0.05 | 0.05 |
+| Within 1% after the kick (ns) | 42.5 | 57.2 | 71.2 |
+| Earliest release (ns) | 161 | 176 | 190 |
+| Core HBT Vce once the bias is up (V) | 1.559 | 1.529 | 1.561 |
+| Follower HBT Vce once the bias is up (V) | 1.539 | 1.505 | 1.534 |
+| CPU (minutes) | 20.7 | 17.7 | 17.3 |
+
+The bias is taken as up from 40 ns at fast and typ and from 72 ns at slow. Before that the core's Vce
+reaches 1.605 V at fast (20 ns) and the followers' 2.34 V at the end of the ramp, while their
+emitters still lag vddh at almost no current. The earliest release adds to the settling time the
+15.5 ns over which the preset is read, 8 ns for the correction to settle and the 20 ns from the
+correction to the release, so a release at 200 ns would serve every corner against 320 ns now.
+The loop testbench itself was not changed or run. The typ and slow corners miss 40 ns because the
+tail's gate still rises with the bias after the release (0.34 V at the kick and 0.41 V only at
+130 ns, at slow), and the swing follows it.
+
+With MD at 4 um the operating point of vco_bands' pushing decks (band 8, one supply 20 mV off) still
+failed at fast and was found only from the previous deck's operating point, 9 retries in all and
+779 s of CPU against 508 s. Hand decks with MD at 2, 8 and 16 um failed alike. The testbench now
+guesses the latch released by a nodeset, the state that every start finds. With it, single-bench
+runs of vco_bands gave main's figures within 0.2% (swing 1.071 to 1.402 Vpp at fast, edges 3.41593
+and 3.96409 GHz), the swing's overshoot a little lower (10.14, 2.67 and 1.66% at fast, typ and slow)
+and settling within 0.01 ns except at typ (22.76 against 22.45 ns). Slow and typ needed no retry,
+but one pushing deck at fast (vddh 20 mV high) still failed its transient's operating point twice,
+although the same deck converges when run alone, and CPU rose to 576, 542 and 533 s against 508,
+504 and 426 s (fast, typ, slow). The other testbenches that start the oscillator from an operating
+point have not been run with the hold. The operating point stays open.
 
 **Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
 divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
