@@ -255,8 +255,11 @@ and 3.96409 GHz), the swing's overshoot a little lower (10.14, 2.67 and 1.66% at
 and settling within 0.01 ns except at typ (22.76 against 22.45 ns). Slow and typ needed no retry,
 but one pushing deck at fast (vddh 20 mV high) still failed its transient's operating point twice,
 although the same deck converges when run alone, and CPU rose to 576, 542 and 533 s against 508,
-504 and 426 s (fast, typ, slow). The other testbenches that start the oscillator from an operating
-point have not been run with the hold. The operating point stays open.
+504 and 426 s (fast, typ, slow). The failing operating point is the transient's own, with ref held
+at 0.9 V by the .ic. A further guess of trim at 0.33 V and the cascode at 0 let that deck converge
+alone, but every band deck at fast then needed a retry, so it was not kept. The other testbenches
+that start the oscillator from an operating point have not been run with the hold. The operating
+point stays open.
 
 **Ceq on the core alone (cell_ceq_ratio, unmet).** With the bank, the fixed MIM and the bank's mid
 divider left out of the bench's copy of the cell, and the cell at the tail it runs with, the core's
