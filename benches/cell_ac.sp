@@ -91,6 +91,9 @@ coff_load_n off_ef_n 0 30f
 .nodeset v(start_ibias) = 0.45 v(start_ct) = 2.0 v(start_p) = 2.0 v(start_n) = 2.0
 .nodeset v(xstart.drain_p) = 1.0 v(xstart.drain_n) = 1.0 v(start_tail) = 0.45
 
+* reference hold's latch guessed released, as every start finds it
+.nodeset v(xlevel.held) = 0 v(xlevel.delay) = {vddh} v(xlevel.hold) = 0
+
 * operating point of the nominal cell, written by the script, so that the sweep starts beside its answer
 .include nodeset.spice
 

@@ -33,6 +33,9 @@ vdet det det_cm dc 0 ac 1
 .nodeset v(ct) = 2.05 v(tank_p) = 2.05 v(tank_n) = 2.05 v(xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
+* reference hold's latch guessed released, as every start finds it
+.nodeset v(xlevel.held) = 0 v(xlevel.delay) = {vddh} v(xlevel.hold) = 0
+
 .control
 option noinit
 let first = 0

@@ -24,11 +24,11 @@ STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
 # Whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
-# correct the held preset once the swing has settled, release the divider 20 ns later. From zero
-# supplies the tail comes up at full current before the level loop pulls, so the swing overshoots
-# to 2.2 to 3.1 Vpp and settles to 1% only 134 to 160 ns after the kick (Design failures, Oscillator).
+# correct the held preset once the swing has settled, release the divider 20 ns later. The level
+# loop's reference hold keeps the swing from overshooting at power-up, but the tail's gate still
+# rises with the bias, so the swing settles to 1% 43 to 71 ns after the kick (fast, slow).
 POWER_UP = 75e-9
-WHOLE_RELEASE = 320e-9
+WHOLE_RELEASE = 220e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
 CORRECTION_READ = 15.5e-9
 CORRECTION_SETTLED = 8e-9

@@ -5,8 +5,8 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .include netlist/vco.sp
 .include netlist/divider.sp
 .include netlist/pll.sp
-.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 vinit=0.6 tramp=10n tkick=75n trel=320n tref=315.5n
-.param ftarget=3.525g kvco=113meg tdiv=7.94n lead=400p cycles=10 swap=1 tstop=536n
+.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 vinit=0.6 tramp=10n tkick=75n trel=220n tref=215.5n
+.param ftarget=3.525g kvco=113meg tdiv=7.94n lead=400p cycles=10 swap=1 tstop=436n
 
 xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
 + clk_out_p clk_out_n vctrl enable vddh vdd 0

@@ -29,6 +29,9 @@ ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
+* reference hold's latch guessed released, as every start finds it
+.nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
+
 .control
 option noinit
 tran $&tstep $&tstop $&tstart $&tstep
