@@ -37,7 +37,7 @@ PROBE = 4.5e-9
 
 # ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up), so
 # a run stopped that way before the divider's release is repeated with its supplies ramped more slowly
-RAMPS = (10e-9, 11e-9, 12e-9, 13e-9)
+RAMPS = (10e-9, 11e-9, 12e-9, 13e-9, 14e-9, 15e-9, 16e-9)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 power_up_stops = []
