@@ -545,14 +545,16 @@ from single-bench runs on the schematic unless a sign-off run is named.
        its overshoot (2.9, 1.8, 10.45%) and Vce over the whole run with band steps out of codes 0
        and 15 (1.593, 1.620, 1.642 V), so the overshoot at fast and Vce at slow and fast miss.
        The benches start the loop's reference 0.3 to 0.5 V low by an .ic, which no device sets.
-       From zero supplies the loop does not start from full pull, so the swing overshoots 48 to
-       115% and settles to 1% only 134 to 160 ns after the kick (Design failures, Oscillator).
+       From zero supplies the loop did not start from full pull, so the swing overshot 48 to
+       115% and settled to 1% only 134 to 160 ns after the kick (Design failures, Oscillator).
        The step out of code 0 moves ct by about 40 mV within a nanosecond through the bank's
        bottom plates, which no level loop can follow. A latch that holds the reference low from
-       power-up, with a start device for the PTAT cell, removed the overshoot in the whole deck at
-       fast (1.286 Vpp, 0% overshoot, core Vce 1.56 V after the kick) but let go only 107 ns after
-       the kick and failed vco_bands' operating points at fast, so it was not taken (Design
-       failures, Oscillator). Open on the pending list (vco_hbt_soa, review_drawn_oscillator).
+       power-up, with a start device for the PTAT cell, is drawn. With its trip point 90 to 200 mV
+       under the held trim it lets go before the kick, and the whole deck's swing rises without
+       overshoot (under 0.1%) and settles to 1% 43 to 71 ns after the kick in band 8 (fast, slow),
+       so the loop bench releases its divider at 220 instead of 320 ns. The benches guess its
+       latch released in their operating points. Open on the pending list (vco_hbt_soa,
+       review_drawn_oscillator).
    * - OSC-2
      - cell_ac took Ceq as the biased copy less an unbiased one, the bias-dependent part only
        (-58.4 against 6.3 fF at typ), and took the magnitude of the cell's figure only.

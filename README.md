@@ -25,7 +25,8 @@ level loop (kasdeg_level, outside the cell) then holds the tank's swing so that 
 kit's 1.6 V of Vce. A peak detector on the tank (about 1.4 ns) is compared with a replica of the
 centre tap, which rises through 2 kohm into 2.4 pF, in a two-stage amplifier whose mirror pulls the
 tail's gate down. The pull is limited by a PTAT current to 7.6 to 9.3 uA, with a dead zone at zero
-swing so that the oscillator still starts.
+swing so that the oscillator still starts. At power-up a latch holds the reference low until the tail's
+gate is up, so that the loop starts from full pull.
 
 ## Results
 
@@ -88,11 +89,12 @@ reads these two benches, so the sign-off run does not run them, and they have no
 present oscillator. Neither has level_ac, the level loop's AC bench. The control logic maps to
 1,979 cells (Yosys with the kit's typical library, not through the flow).
 
-From zero supplies the level loop does not start from full pull, so the swing overshoots to 2.2 to
-3.1 Vpp and settles to 1% only 134 to 160 ns after the kick (design failures). The loop bench's
-whole deck therefore releases its divider at 320 ns. Its power-up can also stop in a time-step
-collapse in the output buffer's HBT. The loop bench then repeats that run with the supplies ramped
-1 ns slower, three times at most, and prints the count as loop.power_up_stops (none at any corner, S).
+From zero supplies a latch in the level loop holds its reference low until the tail's gate is up,
+so the loop starts from full pull and the swing rises to its held value without overshoot. The
+whole deck's swing settles to 1% 43 to 81 ns after the kick, and its divider is released at 220 ns.
+Its power-up can also stop in a time-step collapse inside the supply ramp. The loop bench then
+repeats that run with the supplies ramped 1 ns slower, six times at most, and prints the count as
+loop.power_up_stops.
 
 The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
 curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
