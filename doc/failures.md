@@ -673,7 +673,9 @@ not found. Each of gmin 1e-11 S, rshunt 1e10 ohm, gear, a 12 ns supply ramp and 
 carried that run through. abstol 1e-11 A then stopped the start run at 39.424 ns (attempt 1), so
 none of these options is a mend. The bench now repeats a whole-deck run that stops within its 400 ns
 power-up with the supplies ramped 1 ns slower, twice at most, keeps that ramp for the later runs, and
-prints the count of stops (attempt 2). The single-bench run of 952a67c at typ stopped once and
+prints the count of stops (attempt 2). With the level loop's reference hold the slow corner's
+whole deck stopped at 26% of the 10, 11 and 12 ns ramps and ran on the 13 ns one, so the bench
+now has seven ramps, up to 16 ns. The single-bench run of 952a67c at typ stopped once and
 ran to its end on the 11 ns ramp; the sign-off run of c0264cb stopped at no corner.
 
 **Divider testbench cut at fast.** The divider's 220 ns run at fast took more than the sign-off's
@@ -693,3 +695,36 @@ to 72 ns at slow), and its frequency drifts 10 to 20 ppm/ns for about 40 ns afte
 settled, so the preset is moved onto the channel from a reading just before the release. The
 power-up still stops now and then inside the supply ramp (typ at 2.88 ns with a 10 ns ramp, slow at
 4.35 ns with 11 ns), and the next ramp passes; the cause is not found.
+
+## Sign-off time
+
+The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
+The clean-clone run of b63ad6f took 100.3 and 493 minutes, that of 44003a3 92.9 and 452.
+
+**Attempt 1, one power-up (PU-1).** The whole deck powered up three times a corner and its
+oscillator ran from numerical noise, so no loop or model row had a value within 110 minutes. One
+power-up for the start and both phase steps, the one integration rule and the oscillator fit's
+stepped runs brought every row a value at every corner (b63ad6f, 100.3 and 493 minutes).
+
+**Attempt 2, the fit's holds.** Each hold of the oscillator fit is sized from the same hold of the
+band before and raised on its own (44003a3, 92.9 and 452 minutes). In that run the CPU went to the
+loop bench (184 minutes over the three corners), the model bench (138), pfd_cp (40 over its 13
+runs), the divider bench (about 55, not printed then), vco_bands (24) and the rest (under 10).
+
+**Attempt 3, the loop bench.** The model that the loop bench compares with the settling run now
+takes the divider's release from that run, because the phase step's figures do not move with it
+(pytest), which removes a 4.7-minute divider deck a corner. The level loop's reference hold (Design
+failures, Oscillator) lets the whole deck release its divider at 220 instead of 320 ns. In a
+single-bench run at slow (putest branch, 8c9f708) the loop bench took 43.9 minutes of CPU against
+54.3 in the run of 44003a3, its start 15.9 minutes.
+
+**Where the floor lies.** A fixed tail current in place of the level loop does not shorten the
+fit's holds. In the stepped deck of band 8 at typ, the frequency after each step of vctrl still
+moved -1,553, -557, -342, -211, -121 and -57 ppm over successive 2 ns with the tail's gate held by a
+source, against -1,381, -497, -429, -302, -187 and -86 ppm with the loop. The settling is the
+varactor gates' bias, about 20 kohm of rppd into 180 fF (3.6 ns), so each of the seven later holds
+needs about 14 ns to come within 60 ppm before its 11 ns reading. The whole deck has 7,545 equations
+and takes 3.5 Newton iterations a time point, 85% of it in device evaluation (23 to 28 ms a point),
+and the pump's locked run spends 88% of its time there too, most of it in the DAC and the two window
+cells. With every row at three corners and ten spur samples, about 300 minutes of CPU needs the
+model's fit, the noise estimate and the divider bench to share oscillator runs, which they do not.
