@@ -715,7 +715,7 @@ runs), the divider bench (about 55, not printed then), vco_bands (24) and the re
 takes the divider's release from that run, because the phase step's figures do not move with it
 (pytest), which removes a 4.7-minute divider deck a corner. The level loop's reference hold (Design
 failures, Oscillator) lets the whole deck release its divider at 220 instead of 320 ns. In a
-single-bench run at slow (putest branch, 8c9f708) the loop bench took 43.9 minutes of CPU against
+single-bench run at slow (commit 8c9f708) the loop bench took 43.9 minutes of CPU against
 54.3 in the run of 44003a3, its start 15.9 minutes.
 
 **Where the floor lies.** A fixed tail current in place of the level loop does not shorten the
