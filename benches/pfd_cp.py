@@ -3,7 +3,8 @@ import resource
 
 from kasdeg.bench import BenchError, figures
 from kasdeg.measure import MeasureError, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
-from kasdeg.pump import current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc, tone_amplitude
+from kasdeg.pump import (current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc, settled_spread,
+                         tone_amplitude)
 
 REFERENCE_HZ = 125e6
 # oscillator gain and varactor load from the middle band around the pump's lock point
@@ -14,6 +15,10 @@ AMPLITUDE_SETTLED = 40e-9
 STEP = 5.6e-12
 STOP = 0.42e-6
 WINDOW = 128e-9
+# settled loop: the window's halves agree in mean and in ripple, the ripple only above 100 uV
+SETTLE_DRIFT = 1e-3
+SETTLE_SPREAD = 1.0
+SETTLE_FLOOR = 100e-6
 PARTS = ("start", "varactor", "osc", "halved", "static", "lock")
 
 
@@ -121,6 +126,8 @@ def main(run):
         run.simulate("pfd_cp.sp", params={"mode": 0, "kvco": f"{kvco:.6g}", "cvar": f"{varactor * 1e15:.1f}f",
                                           "fref": REFERENCE_HZ, "tstop": STOP}, name="pfd_cp_lock")
         time, (vctrl, up_pulse, down_pulse, _) = read_wrdata(run.folder / "pfd_cp_lock.dat", 4)
+        drift, spread = settled_spread(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP, SETTLE_DRIFT, SETTLE_SPREAD,
+                                       SETTLE_FLOOR)
         ripple = tone_amplitude(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP)
         spur = reference_spur_dbc(kvco, ripple, REFERENCE_HZ)
         pulse = overlap_width(time, up_pulse, down_pulse, run.vdd / 2, STOP - WINDOW, STOP)
@@ -137,6 +144,8 @@ def main(run):
         **osc,
         "varactor_load_ff": varactor * 1e15,
         "v125_uv": ripple * 1e6,
+        "vctrl_drift_mv": drift * 1e3,
+        "ripple_spread_db": spread,
         "icp_ua": icp * 1e6,
         "icp_up_ua": icp_up * 1e6,
         "icp_down_ua": icp_down * 1e6,

@@ -39,6 +39,52 @@ def tone_amplitude(time, value, frequency, start, stop):
     return float(np.hypot(cosine, sine))
 
 
+def window_halves(time, value, frequency, start, stop):
+    """Mean and FREQUENCY amplitude of VALUE over each half of the whole periods that end at STOP.
+
+    Each half holds a whole number of periods, so the ripple drops out of the means.
+    """
+    time, value = _check(time, value)
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 4:
+        raise MeasureError(f"the window holds {periods} periods of {frequency:g} Hz, four or more are needed")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    half = periods // 2
+    middle = stop - half / frequency
+    first = middle - half / frequency
+    means = []
+    amplitudes = []
+    for begin, end in ((first, middle), (middle, stop)):
+        grid = np.linspace(begin, end, 64 * half + 1)
+        means.append(float(np.trapezoid(np.interp(grid, time, value), grid) / (end - begin)))
+        amplitudes.append(tone_amplitude(time, value, frequency, begin, end))
+    return means, amplitudes
+
+
+def settled_spread(time, value, frequency, start, stop, drift_v, spread_db, floor_v):
+    """Change of the mean, in V, and of the FREQUENCY amplitude, in dB, from the window's first half to its second.
+
+    Fails when the mean moves by more than DRIFT_V or the amplitude by more than SPREAD_DB. The amplitude
+    test is skipped when both halves stay under FLOOR_V, because a ripple that small moves by decibels
+    with a fraction of a picosecond of phase.
+    """
+    means, amplitudes = window_halves(time, value, frequency, start, stop)
+    if min(amplitudes) <= 0:
+        raise MeasureError("a half of the window holds no ripple at the reference")
+    drift = means[1] - means[0]
+    spread = float(20 * np.log10(amplitudes[1] / amplitudes[0]))
+    if abs(drift) > drift_v:
+        raise MeasureError(f"the mean moves by {drift * 1e3:.2f} mV between the halves of the window, "
+                           f"more than {drift_v * 1e3:g} mV, so the loop is not settled")
+    if max(amplitudes) >= floor_v and abs(spread) > spread_db:
+        raise MeasureError(f"the ripple moves by {spread:.2f} dB between the halves of the window, "
+                           f"more than {spread_db:g} dB, so the loop is not settled")
+    return drift, spread
+
+
 def reference_spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
     """Narrow-band FM sideband of a ripple of AMPLITUDE_V at REFERENCE_HZ on the control voltage."""
     if kvco_hz_per_v <= 0 or reference_hz <= 0:

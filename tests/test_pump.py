@@ -5,7 +5,7 @@ import pytest
 
 from kasdeg.measure import MeasureError, trap_error
 from kasdeg.pump import (current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
-                         tone_amplitude)
+                         settled_spread, tone_amplitude, window_halves)
 
 REFERENCE = 125e6
 
@@ -69,6 +69,101 @@ def test_tone_amplitude_garbled_input_fails():
         tone_amplitude(time, value, REFERENCE, 0, time[-1])
     with pytest.raises(MeasureError):
         tone_amplitude(time[::-1], value, REFERENCE, 0, time[-1])
+
+
+# settled window
+
+SETTLE = dict(drift_v=1e-3, spread_db=1.0, floor_v=100e-6)
+
+
+def locked(amplitude=300e-6, slope=0.0, wobble=0.0, wobble_period=96e-9, step=1.0, points=100):
+    """vctrl over 420 ns: reference ripple, a ramp, a slow wobble, and the ripple scaled by STEP after 356 ns."""
+    time = np.linspace(0, 420e-9, int(420e-9 * REFERENCE) * points + 1)
+    scale = np.where(time < 356e-9, 1.0, step)
+    value = (0.6 + slope * time + wobble * np.sin(2 * np.pi * time / wobble_period)
+             + scale * amplitude * np.sin(2 * np.pi * REFERENCE * time + 0.4))
+    return time, value
+
+
+def test_halves_hold_eight_periods_each():
+    time, value = locked(slope=1e3)
+    means, amplitudes = window_halves(time, value, REFERENCE, 292e-9, 420e-9)
+    # ramp of 1 mV/us, half centres 324 and 388 ns
+    assert means == pytest.approx([0.6 + 324e-6, 0.6 + 388e-6], abs=1e-9)
+    # the line taken out of eight periods takes about 1% of the sine with it
+    assert amplitudes == pytest.approx([300e-6, 300e-6], rel=0.02)
+    assert amplitudes[0] == pytest.approx(amplitudes[1], rel=1e-6)
+
+
+def test_settled_loop_passes():
+    time, value = locked(slope=2e3)
+    drift, spread = settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+    assert drift == pytest.approx(128e-6, rel=1e-6)
+    assert spread == pytest.approx(0.0, abs=0.01)
+
+
+def test_wobbling_loop_fails():
+    # 14 mV at 96 ns, as the pump's replica loop gives at fast
+    time, value = locked(wobble=14e-3)
+    with pytest.raises(MeasureError, match="mean moves"):
+        settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+
+
+def test_drift_just_inside_and_outside_the_limit():
+    # 1 mV over 64 ns passes at 14 mV/us and fails at 17 mV/us
+    time, value = locked(slope=14e3)
+    drift, _ = settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+    assert drift == pytest.approx(0.896e-3, rel=1e-6)
+    time, value = locked(slope=17e3)
+    with pytest.raises(MeasureError, match="mean moves"):
+        settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+
+
+def test_falling_mean_fails_too():
+    time, value = locked(slope=-30e3)
+    with pytest.raises(MeasureError, match="-1.92 mV"):
+        settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+
+
+def test_growing_ripple_fails():
+    time, value = locked(step=2.0)
+    with pytest.raises(MeasureError, match="6.02 dB"):
+        settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+
+
+def test_shrinking_ripple_fails():
+    time, value = locked(step=0.5)
+    with pytest.raises(MeasureError, match="-6.02 dB"):
+        settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+
+
+def test_small_ripple_change_passes():
+    _, spread = settled_spread(*locked(step=1.1), REFERENCE, 292e-9, 420e-9, **SETTLE)
+    assert spread == pytest.approx(20 * math.log10(1.1), abs=0.01)
+
+
+def test_ripple_under_the_floor_is_not_compared():
+    time, value = locked(amplitude=40e-6, step=2.0)
+    _, spread = settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+    assert spread == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(292e-9, 430e-9), (-10e-9, 20e-9), (400e-9, 420e-9)])
+def test_settle_window_outside_or_short_fails(start, stop):
+    time, value = locked()
+    with pytest.raises(MeasureError):
+        settled_spread(time, value, REFERENCE, start, stop, **SETTLE)
+
+
+def test_settle_missing_or_garbled_input_fails():
+    time, value = locked()
+    with pytest.raises(MeasureError):
+        settled_spread([], [], REFERENCE, 292e-9, 420e-9, **SETTLE)
+    with pytest.raises(MeasureError):
+        settled_spread(time, value[:-5], REFERENCE, 292e-9, 420e-9, **SETTLE)
+    value[-300] = np.nan
+    with pytest.raises(MeasureError):
+        settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
 
 
 # spur from the ripple
