@@ -375,11 +375,11 @@ instead of 1.2 us, which cut a run from about 9 to about 2.7 CPU minutes. At fas
 hunts by about 6 mV with a 190 ns period through 0.8 us, so the spur reads -65.1 dBc there
 against -80.8 dBc over the old later window.
 
-**Pump limit cycle in the locked bench.** In the pfd_cp lock run vctrl wanders far slower than the
-reference and far faster than the loop. Its 8 ns means swing from 584 to 616 mV with a period of
-about 96 ns at fast and by about 4 mV at typ, so the reference spur read over the last 128 ns moved
-from 291 to 885 uV with the end of the window. Hand decks of the bench at fast (schematic) place the
-cause in kasdeg_cp:
+**Pump oscillating near 140 MHz in the locked bench.** In the pfd_cp lock run vctrl wanders far
+slower than the reference and far faster than the loop. Its 8 ns means swing from 584 to 616 mV with
+a period of about 96 ns at fast and by about 4 mV at typ, so the reference spur read over the last
+128 ns moved from 291 to 885 uV with the end of the window. Hand decks of the bench at fast
+(schematic) place the cause in kasdeg_cp:
 
 | Deck change at fast | vctrl 8 ns means, 250 to 420 ns |
 |---|---|
@@ -390,17 +390,21 @@ cause in kasdeg_cp:
 | the same, pump replaced by an ideal 348 uA pump on up and dn | 599.7 to 600.6 mV |
 | the same, ideal pump at four times the current | 599.9 to 600.4 mV |
 
-With cp_out held at 0.6 V by a source and the oscillator gain set to zero, so that up and dn keep a
-fixed phase, the pump's charge per reference cycle still swings between -15 and +35 fC with a period
-of about 62 ns, near eight reference cycles. The replica node moves from 599 to 619 mV, pbias by 5
-mV and the dummy node by 5 mV. Holding iref with a source does not change it, so the replica
-amplifier and the dummy follower cycle by themselves. In the closed loop the pump's net charge per
-cycle swings from -30 to +33 fC while the phase moves by 32 ps peak to peak, which is worth only 11
-fC at 348 uA. The bench's phase integrator, divider and time step are not the cause. The cell is
-unchanged, and the lock run now fails when the two halves of its window differ by more than 1 mV in
-mean or by more than 1 dB in ripple (the ripple test is waived below 100 uV in both halves). On the
-lock waveforms of the clean-clone run of 44003a3 only the third mismatch sample passes it. Fast
-moves by 7.1 mV and 8.4 dB, typ by 2.3 mV and slow by 1.7 mV.
+With cp_out held at 0.6 V by a source and the detector disabled, so that no pulse reaches the pump,
+the replica node swings between 511 and 701 mV, pbias between 766 and 811 mV and the dummy node by
+57 mV peak to peak, at 141.5 MHz (fast). Holding iref with a source does not change it, so the
+replica amplifier and the dummy follower oscillate by themselves. With up and dn pulsing at a fixed
+phase the pump's charge per reference cycle then beats between -15 and +35 fC with a period of about
+62 ns, the difference between 141.5 and 125 MHz. In the closed loop the net charge per cycle swings
+from -30 to +33 fC while the phase moves by 32 ps peak to peak, which is worth only 11 fC at 348 uA,
+and the loop turns the beat into the wobble of vctrl. The same tone stands on vctrl at 140 MHz at
+typ in the clean-clone run of 44003a3 (276 uV, above the 125 MHz ripple) and at 135 MHz at fast (3.5
+mV). It lies two bins from the reference in a 128 ns window, so it also leaks into the spur figure.
+The bench's phase integrator, divider and time step are not the cause, and the cell is unchanged.
+The lock run now fails when the two halves of its window differ by more than 1 mV in mean or by more
+than 1 dB in ripple (the ripple test is waived below 100 uV in both halves). On the lock waveforms
+of that clean-clone run only the third mismatch sample passes it. Fast moves by 7.1 mV and 8.4 dB,
+typ by 2.3 mV and slow by 1.7 mV.
 
 ## Pump preset, DAC and comparators
 
