@@ -406,6 +406,21 @@ than 1 dB in ripple (the ripple test is waived below 100 uV in both halves). On 
 of that clean-clone run only the third mismatch sample passes it. Fast moves by 7.1 mV and 8.4 dB,
 typ by 2.3 mV and slow by 1.7 mV.
 
+**Shorter or coarser lock run.** A lock run that starts cp_out and vctrl at the lock voltage as well
+as the filter's zero node, with the preset cut from 20 to 1 ns and the detector enabled at 65
+instead of 81 ns, still left the zero node at 594 mV at 200 ns at slow (591 mV before), and the
+loop's last time constant there is microseconds. With either start vctrl's mean holds within 0.1 mV
+only after about 600 ns, and the 125 MHz ripple still falls by 0.2 to 0.5 dB every 40 ns at 1 us
+(122 uV and -86.1 dBc with the old start, 113 uV and -86.8 dBc with the new one, against -79.1 and
+-83.5 dBc over the window that ends at 0.42 us). At typ the figure from the same 1 us run jumps
+between -78.9 and -94.1 dBc with the end of the window, because of the pump's oscillation. So the
+settled loop allows no earlier stop, and the start was left as it was. A time-step ceiling of 250 ps
+instead of 100 ps took the lock run from 139 to 125 CPU seconds at typ and from 129 to 134 s at
+fast, and trtol 10 instead of 7 gave 135 s at typ. The run's time goes into the reference edges, not
+into the quiet part of each cycle: at typ it takes 6196 time points and 27476 Newton iterations, 88%
+of the time is device loading, and the whole deck took 138 s against 58 s without the DAC and 22 s
+without the DAC and both windows. Neither setting was taken.
+
 ## Pump preset, DAC and comparators
 
 **Preset at vdd/2.** The pump preset held vctrl at vdd/2, 0.57 V at slow, away from the steepest
