@@ -412,14 +412,15 @@ instead of 81 ns, still left the zero node at 594 mV at 200 ns at slow (591 mV b
 loop's last time constant there is microseconds. With either start vctrl's mean holds within 0.1 mV
 only after about 600 ns, and the 125 MHz ripple still falls by 0.2 to 0.5 dB every 40 ns at 1 us
 (122 uV and -86.1 dBc with the old start, 113 uV and -86.8 dBc with the new one, against -79.1 and
--83.5 dBc over the window that ends at 0.42 us). At typ the figure from the same 1 us run jumps
-between -78.9 and -94.1 dBc with the end of the window, because of the pump's oscillation. So the
-settled loop allows no earlier stop, and the start was left as it was. A time-step ceiling of 250 ps
-instead of 100 ps took the lock run from 139 to 125 CPU seconds at typ and from 129 to 134 s at
-fast, and trtol 10 instead of 7 gave 135 s at typ. The run's time goes into the reference edges, not
-into the quiet part of each cycle: at typ it takes 6196 time points and 27476 Newton iterations, 88%
-of the time is device loading, and the whole deck took 138 s against 58 s without the DAC and 22 s
-without the DAC and both windows. Neither setting was taken.
+-82.8 dBc over the window that ends at 0.42 us, where the new start still moves by 1.04 mV between
+the halves). At typ the figure from the same 1 us run jumps between -78.9 and -94.1 dBc with the end
+of the window, because of the pump's oscillation. So the settled loop allows no earlier stop, and
+the start was left as it was. A time-step ceiling of 250 ps instead of 100 ps took the lock run from
+139 to 125 CPU seconds at typ and from 129 to 134 s at fast, and trtol 10 instead of 7 gave 135 s at
+typ. The run's time goes into the reference edges, not into the quiet part of each cycle: at typ it
+takes 6196 time points and 27476 Newton iterations, 88% of the time is device loading, and the whole
+deck took 138 s against 58 s without the DAC and 22 s without the DAC and both windows. Neither
+setting was taken.
 
 ## Pump preset, DAC and comparators
 
