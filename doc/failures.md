@@ -417,6 +417,53 @@ instead of 1.2 us, which cut a run from about 9 to about 2.7 CPU minutes. At fas
 hunts by about 6 mV with a 190 ns period through 0.8 us, so the spur reads -65.1 dBc there
 against -80.8 dBc over the old later window.
 
+**Pump oscillating near 140 MHz in the locked bench.** In the pfd_cp lock run vctrl wanders far
+slower than the reference and far faster than the loop. Its 8 ns means swing from 584 to 616 mV with
+a period of about 96 ns at fast and by about 4 mV at typ, so the reference spur read over the last
+128 ns moved from 291 to 885 uV with the end of the window. Hand decks of the bench at fast
+(schematic) place the cause in kasdeg_cp:
+
+| Deck change at fast | vctrl 8 ns means, 250 to 420 ns |
+|---|---|
+| none | 584 to 616 mV, about 96 ns period |
+| DAC, lock window and vctrl window removed | 577 to 623 mV, about 120 ns |
+| the same, time step at most 10 ps | 582 to 619 mV, about 110 ns |
+| the same, gear integration | 580 to 621 mV, about 110 ns |
+| the same, pump replaced by an ideal 348 uA pump on up and dn | 599.7 to 600.6 mV |
+| the same, ideal pump at four times the current | 599.9 to 600.4 mV |
+
+With cp_out held at 0.6 V by a source and the detector disabled, so that no pulse reaches the pump,
+the replica node swings between 511 and 701 mV, pbias between 766 and 811 mV and the dummy node by
+57 mV peak to peak, at 141.5 MHz (fast). Holding iref with a source does not change it, so the
+replica amplifier and the dummy follower oscillate by themselves. With up and dn pulsing at a fixed
+phase the pump's charge per reference cycle then beats between -15 and +35 fC with a period of about
+62 ns, the difference between 141.5 and 125 MHz. In the closed loop the net charge per cycle swings
+from -30 to +33 fC while the phase moves by 32 ps peak to peak, which is worth only 11 fC at 348 uA,
+and the loop turns the beat into the wobble of vctrl. The same tone stands on vctrl at 140 MHz at
+typ in the clean-clone run of 44003a3 (276 uV, above the 125 MHz ripple) and at 135 MHz at fast (3.5
+mV). It lies two bins from the reference in a 128 ns window, so it also leaks into the spur figure.
+The bench's phase integrator, divider and time step are not the cause, and the cell is unchanged.
+The lock run now fails when the two halves of its window differ by more than 1 mV in mean or by more
+than 1 dB in ripple (the ripple test is waived below 100 uV in both halves). On the lock waveforms
+of that clean-clone run only the third mismatch sample passes it. Fast moves by 7.1 mV and 8.4 dB,
+typ by 2.3 mV and slow by 1.7 mV.
+
+**Shorter or coarser lock run.** A lock run that starts cp_out and vctrl at the lock voltage as well
+as the filter's zero node, with the preset cut from 20 to 1 ns and the detector enabled at 65
+instead of 81 ns, still left the zero node at 594 mV at 200 ns at slow (591 mV before), and the
+loop's last time constant there is microseconds. With either start vctrl's mean holds within 0.1 mV
+only after about 600 ns, and the 125 MHz ripple still falls by 0.2 to 0.5 dB every 40 ns at 1 us
+(122 uV and -86.1 dBc with the old start, 113 uV and -86.8 dBc with the new one, against -79.1 and
+-82.8 dBc over the window that ends at 0.42 us, where the new start still moves by 1.04 mV between
+the halves). At typ the figure from the same 1 us run jumps between -78.9 and -94.1 dBc with the end
+of the window, because of the pump's oscillation. So the settled loop allows no earlier stop, and
+the start was left as it was. A time-step ceiling of 250 ps instead of 100 ps took the lock run from
+139 to 125 CPU seconds at typ and from 129 to 134 s at fast, and trtol 10 instead of 7 gave 135 s at
+typ. The run's time goes into the reference edges, not into the quiet part of each cycle: at typ it
+takes 6196 time points and 27476 Newton iterations, 88% of the time is device loading, and the whole
+deck took 138 s against 58 s without the DAC and 22 s without the DAC and both windows. Neither
+setting was taken.
+
 ## Pump preset, DAC and comparators
 
 **Preset at vdd/2.** The pump preset held vctrl at vdd/2, 0.57 V at slow, away from the steepest
