@@ -12,10 +12,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 COLUMNS = 19
 LEAST_PERIODS = 15
 LEAST_HIGH = 0.4e-9
-# the oscillator reaches its swing at about 62 ns at the slow corner, so the divider leaves reset
-# at 80 ns and the run ends after 16 of its longest periods
-RELEASE = 80e-9
-STOP = 220e-9
+# with the level loop's reference hold the oscillator reaches its swing only at about 110 ns at
+# typ and slow, so the divider leaves reset at 160 ns and the run ends after 16 of its longest periods
+RELEASE = 160e-9
+STOP = 300e-9
 
 
 def compile_moduli(folder):

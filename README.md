@@ -36,7 +36,10 @@ the extracted cell. Every other figure is from the schematic, the oscillator cel
 extraction's tank wiring as the estimate, or from the loop model fitted at the corner to schematic
 block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss,
 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
-come from the clean-clone sign-off run of commit 44003a3 (.ci/run with an empty HOME), marked S.
+come from the clean-clone sign-off run of commit 85ffd98 (.ci/run with an empty HOME), marked S. In
+that run every failing item was on the pending list except the divider bench at typ and slow, which
+released its divider before the swing had settled. Its release is now at 160 ns, and those two
+figures come from single-bench runs of that change, marked D.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -46,24 +49,24 @@ come from the clean-clone sign-off run of commit 44003a3 (.ci/run with an empty 
 | band set beyond 3.45 to 3.60 GHz, smaller edge (MHz) | at least 0 | 109.9 | -38.4 (unmet) | 59.9 | vco_core's vco_bands, extracted layout, S |
 | largest HBT Vce over the whole run, band steps included (V) | at most 1.6 | 1.593 | 1.620 (unmet) | 1.642 (unmet) | vco_bands, schematic, S |
 | cell \|Req\| over tank Rp, lowest band, starting tail | at most 0.5 | 0.364 | 0.457 | 0.321 | cell_ac, schematic, S |
-| cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.291 | 1.26 (unmet) | 1.36 (unmet) | cell_ac, schematic, S |
-| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, S |
+| cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.290 | 1.26 (unmet) | 1.36 (unmet) | cell_ac, schematic, S |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, S at fast, D at typ and slow |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -83.4 to -71.7 | | | pfd_cp, schematic, S |
-| reference spur, nominal devices (dBc) | at most -42 | -78.0 | -79.1 | -66.5 | pfd_cp, schematic, S |
-| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.742 to 2.186 | 1.554 to 2.080 | 1.815 to 2.299 | model bench, model, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.3, one sample settled (pending) | | | pfd_cp, schematic, S |
+| reference spur, nominal devices (dBc) | at most -42 | not settled (pending) | not settled (pending) | not settled (pending) | pfd_cp, schematic, S |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.746 to 2.190 | 1.555 to 2.080 | 1.814 to 2.298 | model bench, model, S |
 | phase margin, worst lock point (deg) | at least 50 | 52.0 | 51.1 | 52.3 | model bench, model, S |
-| cold lock, worst of 200 channels (us) | at most 15 | 11.64 | 12.13 | 11.35 | model bench, model, S |
-| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.768 | 2.012 (unmet) | 2.336 (unmet) | model bench, model, S |
-| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.476 | 0.501 | 0.477 | model bench, model with .noise and kick sensitivities, S |
+| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.04 | 11.35 | model bench, model, S |
+| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.700 | 2.024 (unmet) | 1.464 | model bench, model, S |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.476 | 0.501 | 0.478 | model bench, model with .noise and kick sensitivities, S |
 | fractional spur (dBc, estimate, stretch) | at most -50 | -54.5 | -55.9 | -52.8 | model bench, S |
 | oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.6 (unmet) | -172.5 | model bench, S |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.21 | -0.81 | +1.69 | loop bench settling run, schematic, S |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.20 | -0.88 | +1.67 | loop bench settling run, schematic, S |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench, whole transistor deck, S |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | as above |
-| model against transistors, settling (%) | at most 20 | 25.5 (unmet) | 35.7 (unmet) | 85.4 (unmet) | loop bench, model and settling run, S |
-| model against transistors, peak (%) | at most 20 | 23.3 (unmet) | 69.4 (unmet) | 98.9 (unmet) | loop bench, model and settling run, S |
-| power, both rails, in lock (mW) | at most 80 | 57.2 | 58.0 | 62.0 | loop bench, whole transistor deck, S (the row is judged at typ) |
+| model against transistors, settling (%) | at most 20 | 18.6 | 35.4 (unmet) | 85.3 (unmet) | loop bench, model and settling run, S |
+| model against transistors, peak (%) | at most 20 | 23.8 (unmet) | 68.9 (unmet) | 98.7 (unmet) | loop bench, model and settling run, S |
+| power, both rails, in lock (mW) | at most 80 | 57.3 | 58.0 | 62.0 | loop bench, whole transistor deck, S (the row is judged at typ) |
 | logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 22 | | | as above |
 | unknown outputs after reset | 0 | 0 | | | as above |
@@ -71,15 +74,16 @@ come from the clean-clone sign-off run of commit 44003a3 (.ci/run with an empty 
 
 Other figures of the same runs: Kvco in the middle band 111.6, 95.8 and 123.9 MHz/V (typ, slow,
 fast), largest band step over band width 0.479, 0.571 and 0.416, the held swing 1.00 to 1.46 Vpp
-differential over the bands, supply pushing on vdd -87.1, -75.8 and -93.0 MHz/V and on vddh +3.9,
-+4.4 and +0.3 MHz/V, and the swing's settling after the kick 22.4, 24.5 and 24.1 ns with 2.9, 1.8
-and 10.5% overshoot in bands 0, 8 and 15 (vco_bands, S); trap's step error at typ, from a run at
-2.8 ps, 6.8 ppm (vco_bands), 7.4 ppm (model) and 7.9 ppm (pfd_cp), and stated frequencies are
-corrected for it; the divider's release-to-first-edge delay 4.87, 5.05 and 4.67 ns (div, S); up/down
-mismatch 1.21, 2.71 and 1.56%, Kvco in pfd_cp's band 117.2, 101.6 and 127.5 MHz/V and the PFD reset
-pulse 212, 262 and 160 ps (pfd_cp, S); the tail's share of the jitter 0.047, 0.115 and 0.046 ps
-(model, S); the whole deck's oscillator within -9.0, +27.3 and -32.5 ppm of the channel when the
-loop closes (loop.start_ppm, S). The extracted cell's band set runs from 3.233 to 3.710 GHz at typ,
+differential over the bands, supply pushing on vdd -87.1, -75.8 and -93.1 MHz/V and on vddh +3.9,
++4.4 and +0.3 MHz/V, and the swing's settling after the kick 22.8, 24.5 and 24.1 ns with 2.7, 1.7
+and 10.1% overshoot in bands 0, 8 and 15 (vco_bands, S); trap's step error at typ, from a run at
+2.8 ps, 7.0 ppm (vco_bands), 7.5 ppm (model) and 6.4 ppm (loop), and stated frequencies are
+corrected for it; the divider's release-to-first-edge delay 4.67 ns at fast (div, S); the tail's
+share of the jitter 0.046, 0.116 and 0.045 ps (model, S); the whole deck's oscillator within -13.6,
+-6.2 and -40.2 ppm of the channel when the loop closes (loop.start_ppm, S), its swing settled 59,
+81 and 41 ns after the kick, and its power-up stopped inside the supply ramp three times at slow and
+never at typ or fast (loop.power_up_stops). pfd_cp printed none of its other figures, because its
+lock run failed the settling test. The extracted cell's band set runs from 3.233 to 3.710 GHz at typ,
 3.089 to 3.562 GHz at slow and 3.390 to 3.863 GHz at fast (vco_core, S), against 3.255 to 3.804 GHz
 for the schematic at typ, so its own parasitics cost about 70 MHz of span. The drawn cell is
 19,778 um2. The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width (lockwin,
@@ -91,7 +95,7 @@ present oscillator. Neither has level_ac, the level loop's AC bench. The control
 
 From zero supplies a latch in the level loop holds its reference low until the tail's gate is up,
 so the loop starts from full pull and the swing rises to its held value without overshoot. The
-whole deck's swing settles to 1% 43 to 81 ns after the kick, and its divider is released at 220 ns.
+whole deck's swing settles to 1% 41 to 81 ns after the kick, and its divider is released at 220 ns.
 Its power-up can also stop in a time-step collapse inside the supply ramp. The loop bench then
 repeats that run with the supplies ramped 1 ns slower, six times at most, and prints the count as
 loop.power_up_stops.
@@ -126,32 +130,32 @@ doc/noise.md.
 
 ## CPU time
 
-CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (435
-cases, about a minute) and then `signoff run` on signoff/vco_core.toml (about 4 minutes) and on
-signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by side on
-the machine's 8 cores. The clean-clone run of 44003a3 took 92.9 minutes of wall time and 452 minutes
-of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it, so the
-sign-off's time is still open (ci_time on the pending list). A bench's CPU in such a run is up to
-about 15% above the same bench run alone. The loop bench at fast took 72.2 minutes alone (0919f6a,
-the same figures to the last digit as the clean-clone run of b63ad6f), close to its former limit of
-80 minutes of wall time, so its limit is now 110 minutes and pfd_cp's 75.
+CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (449
+cases, about a minute and a half) and then `signoff run` on signoff/vco_core.toml (about 4 minutes)
+and on signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by
+side on the machine's 8 cores. The clean-clone run of 85ffd98 took 83.2 minutes of wall time and 465
+minutes of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it, so
+the sign-off's time is still open (ci_time on the pending list, and Design failures, Sign-off time).
+A bench's CPU in such a run is 10 to 20% above the same bench run alone (the loop bench at slow took
+43.9 minutes alone on 8c9f708 and 50.0 in that run).
 
 | bench | typ | slow | fast | where it goes |
 |---|---|---|---|---|
-| loop | 59.5 | 54.3 | 70.4 | whole deck's single power-up 26 to 33 with both ten-cycle parts 14 to 17, settling run 6 to 8, model fit and model 5 to 8, presets 4 to 5 |
-| model | 44.2 | 42.9 | 50.4 | oscillator fit 24.9, 23.5 and 31.0 (17, 17 and 19 stepped transients, each hold sized from the same hold of the band before), divider release 4.7, 4.0 and 6.2, noise estimate 10.7, 11.3 and 9.5, model 3.5 to 3.9 |
-| vco_bands | 8.4 | 7.1 | 8.5 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
-| pfd_cp | 3.5 | 2.9 | 3.2 | and about 3 for each of the ten mismatch samples |
-| cell_ac, div, bias, logic | under 3 each | | | |
+| loop | 51.7 | 50.0 | 58.7 | whole deck's single power-up 19 to 23 with both ten-cycle parts 16 to 21, settling run 7 to 8, presets 5 to 6, model 2 |
+| model | 50.0 | 52.1 | 58.4 | oscillator fit 27.0, 30.0 and 36.8 (16, 17 and 19 stepped transients), divider release 4.0 to 4.6, noise estimate 13.1 to 13.7, model 3.7 |
+| div | 21.0 | 19.2 | 18.6 | one run of the oscillator and divider, 300 ns (typ and slow, D) or 220 ns (fast, S) |
+| vco_bands | 9.2 | 8.8 | 9.8 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
+| pfd_cp | 3.3 | | | about 3.3 for each of the thirteen runs, 2.5 of it in the locked run |
+| cell_ac, bias, logic | under 3 each | | | |
 
-The whole transistor deck costs 10 to 45 ms of ngspice CPU a time point, so a single 3 us run
-would take hours a corner, and every corner is judged by the specification's two runs. The whole
-deck has no DC operating point that ngspice finds at every corner, so it powers up once from zero
-supplies, and ngspice's stop, alter and resume carry the preset's correction and both ten-cycle
-parts in the same run. The oscillator runs from about 45 ns on, so most of the run's points are
-oscillator cycles at about 51 points a cycle. The power-up's 320 ns before the release, set by the
-level loop's slow settling from zero supplies, is now the largest part, and a level loop that starts
-from full pull would cut it to about 170 ns.
+The whole transistor deck costs about 25 ms of ngspice CPU a time point (7,545 equations, 3.5
+Newton iterations a point, 85% of it in device evaluation), so a single 3 us run would take hours a
+corner, and every corner is judged by the specification's two runs. The whole deck has no DC
+operating point that ngspice finds at every corner, so it powers up once from zero supplies, and
+ngspice's stop, alter and resume carry the preset's correction and both ten-cycle parts in the same
+run. The oscillator runs from about 45 ns on, so most of the run's points are oscillator cycles at
+about 51 points a cycle. The power-up's 220 ns before the release is set by the swing's settling
+after the kick, 41 to 81 ns, which the tail's gate sets as it rises with the bias.
 
 ## Use
 

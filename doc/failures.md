@@ -729,6 +729,15 @@ ran to its end on the 11 ns ramp; the sign-off run of c0264cb stopped at no corn
 default 30 minutes of wall time on the loaded machine, and the run was cut. The bench's cap is now
 60 minutes (15 minutes of CPU when the machine is quiet).
 
+**Divider testbench released before the swing, with the reference hold.** In the clean-clone
+sign-off run of 85ffd98 the divider bench's oscillator reached 90% of its swing only at 110.8 ns at
+typ and later at slow, after the divider's release at 80 ns, so the bench failed at both corners
+(it had started within 5 ns at typ before the hold). Forcing the hold's latch released by an .ic
+instead of a nodeset started typ at 17.6 ns but slow still at 109.7 ns. The divider now leaves reset
+at 160 ns and the run ends at 300 ns. Single-bench runs of that change gave 0 wrong periods of 20 at
+typ and 0 of 19 at slow, with the oscillator at 90% at 117.9 and 116.2 ns (21.0 and 19.2 minutes of
+CPU).
+
 **Whole deck's power-up (PU-1).** The whole deck powered up three times a corner, 400 ns each,
 with xmu 0.4 and trtol 0.25, and its oscillator started from numerical noise about 200 ns before
 the kick, so the start run alone took 64 CPU minutes at typ. The deck now powers up once for the
