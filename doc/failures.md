@@ -772,7 +772,11 @@ takes the divider's release from that run, because the phase step's figures do n
 (pytest), which removes a 4.7-minute divider deck a corner. The level loop's reference hold (Design
 failures, Oscillator) lets the whole deck release its divider at 220 instead of 320 ns. In a
 single-bench run at slow (commit 8c9f708) the loop bench took 43.9 minutes of CPU against
-54.3 in the run of 44003a3, its start 15.9 minutes.
+54.3 in the run of 44003a3, its start 15.9 minutes. The clean-clone run of 85ffd98 took 83.2
+minutes of wall time and 465 of CPU. Its loop bench took 51.7, 50.0 and 58.7 minutes (59.5, 54.3
+and 70.4 before), but the model bench and vco_bands took 10 to 15% more than in the run of 44003a3
+on the same decks, and the divider bench's release moved from 80 to 160 ns (Divider), so the CPU
+did not fall.
 
 **Where the floor lies.** A fixed tail current in place of the level loop does not shorten the
 fit's holds. In the stepped deck of band 8 at typ, the frequency after each step of vctrl still
