@@ -592,13 +592,14 @@ from single-bench runs on the schematic unless a sign-off run is named.
        numerical noise about 200 ns before the kick, so the start run took 64 CPU minutes at typ.
      - the loop bench cannot finish inside CI's time
      - One power-up carries the start and both phase steps (ngspice's stop, alter and resume), the
-       kick comes at 75 ns, once the slow corner's bias is up, the divider is released at 320 ns,
-       once the power-up's swing has settled, and the deck integrates by the oscillator decks'
-       rule.
+       kick comes at 75 ns, once the slow corner's bias is up, the divider is released once the
+       power-up's swing has settled (320 ns, and 220 ns since the level loop's reference hold), and
+       the deck integrates by the oscillator decks' rule.
      - Partly met. The loop bench prints the CPU of its parts and the swing before the kick; it
        took 68.5 and 62.0 CPU minutes at typ and slow in the clean-clone sign-off run of b63ad6f,
-       whose wall time was still over 80 minutes. Holding the oscillator off until the bias has
-       settled is not built (it starts by itself at about 45 ns).
+       whose wall time was still over 80 minutes, and 51.7 and 50.0 with the release at 220 ns in
+       the run of 85ffd98 (83.2 minutes of wall time). Holding the oscillator off until the bias
+       has settled is not built (it starts by itself at about 45 ns).
    * - RV-3
      - The varactor ladder runs off vdd: pushing on vdd is -88.6 MHz/V against a Kvco of
        111 MHz/V at typ.
