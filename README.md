@@ -38,8 +38,8 @@ block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 2
 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
 come from the clean-clone sign-off run of commit 85ffd98 (.ci/run with an empty HOME), marked S. In
 that run every failing item was on the pending list except the divider bench at typ and slow, which
-released its divider before the swing had settled. Its release is now at 160 ns, and those two
-figures come from single-bench runs of that change, marked D.
+released its divider before the swing had settled. Its release is now at 160 ns, and its figures
+come from single-bench runs of that change at the three corners, marked D.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ figures come from single-bench runs of that change, marked D.
 | largest HBT Vce over the whole run, band steps included (V) | at most 1.6 | 1.593 | 1.620 (unmet) | 1.642 (unmet) | vco_bands, schematic, S |
 | cell \|Req\| over tank Rp, lowest band, starting tail | at most 0.5 | 0.364 | 0.457 | 0.321 | cell_ac, schematic, S |
 | cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.290 | 1.26 (unmet) | 1.36 (unmet) | cell_ac, schematic, S |
-| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, S at fast, D at typ and slow |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, D |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
 | reference spur, 10 mismatch samples (dBc) | at most -42 | -78.3, one sample settled (pending) | | | pfd_cp, schematic, S |
 | reference spur, nominal devices (dBc) | at most -42 | not settled (pending) | not settled (pending) | not settled (pending) | pfd_cp, schematic, S |
@@ -78,7 +78,7 @@ differential over the bands, supply pushing on vdd -87.1, -75.8 and -93.1 MHz/V 
 +4.4 and +0.3 MHz/V, and the swing's settling after the kick 22.8, 24.5 and 24.1 ns with 2.7, 1.7
 and 10.1% overshoot in bands 0, 8 and 15 (vco_bands, S); trap's step error at typ, from a run at
 2.8 ps, 7.0 ppm (vco_bands), 7.5 ppm (model) and 6.4 ppm (loop), and stated frequencies are
-corrected for it; the divider's release-to-first-edge delay 4.67 ns at fast (div, S); the tail's
+corrected for it; the divider's release-to-first-edge delay 4.93, 5.28 and 4.70 ns (div, D); the tail's
 share of the jitter 0.046, 0.116 and 0.045 ps (model, S); the whole deck's oscillator within -13.6,
 -6.2 and -40.2 ppm of the channel when the loop closes (loop.start_ppm, S), its swing settled 59,
 81 and 41 ns after the kick, and its power-up stopped inside the supply ramp three times at slow and
@@ -143,7 +143,7 @@ A bench's CPU in such a run is 10 to 20% above the same bench run alone (the loo
 |---|---|---|---|---|
 | loop | 51.7 | 50.0 | 58.7 | whole deck's single power-up 19 to 23 with both ten-cycle parts 16 to 21, settling run 7 to 8, presets 5 to 6, model 2 |
 | model | 50.0 | 52.1 | 58.4 | oscillator fit 27.0, 30.0 and 36.8 (16, 17 and 19 stepped transients), divider release 4.0 to 4.6, noise estimate 13.1 to 13.7, model 3.7 |
-| div | 21.0 | 19.2 | 18.6 | one run of the oscillator and divider, 300 ns (typ and slow, D) or 220 ns (fast, S) |
+| div | 21.0 | 19.2 | 21.0 | one 300 ns run of the oscillator and divider (D, single-bench runs) |
 | vco_bands | 9.2 | 8.8 | 9.8 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
 | pfd_cp | 3.3 | | | about 3.3 for each of the thirteen runs, 2.5 of it in the locked run |
 | cell_ac, bias, logic | under 3 each | | | |
