@@ -26,7 +26,7 @@ START_TOLERANCE_PPM = 200
 # Whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
 # correct the held preset once the swing has settled, release the divider 20 ns later. The level
 # loop's reference hold keeps the swing from overshooting at power-up, but the tail's gate still
-# rises with the bias, so the swing settles to 1% 43 to 71 ns after the kick (fast, slow).
+# rises with the bias, so the swing settles to 1% 41 to 81 ns after the kick (fast, slow).
 POWER_UP = 75e-9
 WHOLE_RELEASE = 220e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
@@ -76,6 +76,11 @@ def simulate(run, deck, params, name):
             stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
             (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
             run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
+
+
+def held_modulus():
+    """The divider's modulus during reset, the integer part that the modulator loads for CHANNEL."""
+    return 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
 
 
 def band_bits(code):
@@ -156,7 +161,7 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, r
     found = {}
     if release_edge is not None:
         frequency = np.interp(vstart, FIT_VOLTS, curve)
-        natural = 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
+        natural = held_modulus()
         edges = natural + int(round((release_edge - edge) * frequency))
         release_file.write_text(f"{edges}\n")
         log = run.simulate(deck, params={**params, "tstop": f"{(RELEASE + 35e-9) * 1e9:g}n",
@@ -214,7 +219,7 @@ def count_errors(periods):
     part that was loaded during reset.
     """
     word = mash.channel_word(CHANNEL)
-    held = 16 + mash.reset_state(word)[0]
+    held = held_modulus()
     sequence = [held] * 4 + [16 + bits for bits, _ in mash.sequence(word, len(periods) + 4)]
     best = len(periods)
     for latency in range(4):
@@ -261,7 +266,7 @@ def whole_params(code, vstart, curve, stop=None, swap=True):
     slope = float(np.interp(vstart, FIT_VOLTS[1:], np.diff(curve) / np.diff(FIT_VOLTS)))
     if not slope > 0:
         raise BenchError(f"band {code}: no positive slope at {vstart:.3f} V")
-    held = 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
+    held = held_modulus()
     if stop is None:
         stop = WHOLE_RELEASE + 40e-9 + 2 * (CYCLES + 1) / REFERENCE_HZ
     params.update({"vstart": f"{vstart:.4f}", "vinit": f"{vstart:.4f}", "tkick": f"{POWER_UP * 1e9:g}n",
@@ -435,7 +440,7 @@ def agreement(run, code, vstart, record, release_edges):
     from model.fit import measure_corner
     from model.simulate import phase_step
 
-    held = 16 + mash.reset_state(mash.channel_word(CHANNEL))[0]
+    held = held_modulus()
     params = measure_corner(run, bands=[code], release=(held, release_edges))
     modelled = phase_step(params, mash.channel_word(CHANNEL), code, vstart, PHASE_ERROR,
                           SETTLE + WINDOW, RELEASE)
