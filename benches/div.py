@@ -4,18 +4,18 @@ import subprocess
 import numpy as np
 
 from kasdeg.bench import BenchError, figures
-from kasdeg.divider import (count_errors, modulus, oscillator_start, period_counts, pulse_highs,
-                            release_delay, restart_periods, sample_edges, sampling_margin)
+from kasdeg.divider import (DRIVE, count_errors, drive_frequency, input_swing, modulus, period_counts,
+                            pulse_highs, release_delay, restart_periods, sample_edges, sampling_margin)
 from kasdeg.measure import MeasureError, crossings, read_wrdata
 
 HERE = pathlib.Path(__file__).resolve().parent
 COLUMNS = 19
 LEAST_PERIODS = 15
 LEAST_HIGH = 0.4e-9
-# with the level loop's reference hold the oscillator reaches its swing only at about 110 ns at
-# typ and slow, so the divider leaves reset at 160 ns and the run ends after 16 of its longest periods
-RELEASE = 160e-9
-STOP = 300e-9
+# after the divider's bias has settled from its kick
+RELEASE = 15e-9
+# about 19 periods of the register's moduli after the release
+COUNTED_CYCLES = 500
 
 
 def compile_moduli(folder):
@@ -28,7 +28,14 @@ def compile_moduli(folder):
 
 def main(run):
     compile_moduli(run.folder)
-    log = run.simulate("div.sp", params={"trelease": f"{RELEASE * 1e9:g}n", "tstop": f"{STOP * 1e9:g}n"})
+    if run.corner not in DRIVE:
+        raise BenchError(f"no divider drive for corner {run.corner}")
+    drive = DRIVE[run.corner]
+    clock = drive_frequency(run.corner)
+    stop = RELEASE + COUNTED_CYCLES / clock
+    log = run.simulate("div.sp", params={
+        "trelease": f"{RELEASE * 1e9:g}n", "tstop": f"{stop * 1e9:.3f}n", "fclk": f"{clock:.6g}",
+        "swing": drive["vpp"], "common": drive["common_v"], "rsource": drive["ohm"]})
     printed = figures(log)
     if "divider_ma" not in printed:
         raise BenchError("div.sp printed no divider current")
@@ -39,12 +46,7 @@ def main(run):
         modouts = waves[11:15]
         bits_n = waves[15:19]
         half = run.vdd / 2
-
-        # the divider must leave reset after the oscillator has started
-        started = oscillator_start(time, osc)
-        if started >= RELEASE:
-            raise BenchError(f"the oscillator reached 90% of its swing at {started * 1e9:.1f} ns, "
-                             f"after the divider's release at {RELEASE * 1e9:g} ns")
+        swing = input_swing(time, osc, RELEASE)
 
         # periods after the release
         osc_edges = crossings(time, osc, 0.0)
@@ -100,7 +102,7 @@ def main(run):
         "p_margin_periods": margin * frequency,
         "restart_periods": restart,
         "release_delay_ns": delay * 1e9,
-        "osc_start_ns": started * 1e9,
+        "drive_vpp": swing,
         "divider_ma": printed["divider_ma"],
         "f_osc_ghz": frequency * 1e-9,
         "fdiv_high_min_ns": min(widths) * 1e9 if widths else 0.0,

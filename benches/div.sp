@@ -1,14 +1,17 @@
-* divider counting behind the oscillator, modulus switched every cycle
+* divider counting behind the oscillator's followers, modulus switched every cycle
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.include netlist/vco.sp
 .include netlist/divider.sp
 
-.param tstop = 122n
+.param tstop = 150n
 .param tstep = 5p
-.param trelease = 7n
-.param vc = 0.95
+.param trelease = 15n
+.param fclk = 3.918g
+.param swing = 0.9
+.param common = 1.3
+.param rsource = 20
+.param cbuf = 55f
 .tran {tstep} {tstop} 0 {tstep}
 
 * supplies, the divider's own rail through a meter
@@ -18,21 +21,26 @@ vmeter vddh vddh_div 0
 
 * bias
 xbias vdd ib_vco ib_div ib_buf ib_cp vdd 0 kasdeg_bias
+vsink_vco ib_vco 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-* oscillator at its highest band and control voltage
-vctl ctl_source 0 {vc}
-rctl ctl_source vctrl 1k
-rband0 band0 0 1k
-rband1 band1 0 1k
-rband2 band2 0 1k
-rband3 band3 0 1k
-xvco vctrl band0 band1 band2 band3 ib_vco osc_p osc_n vddh vdd 0 kasdeg_vco
+* The pseudo-transient operating point leaves the bias cell off, and its own start-up takes 110 to
+* 220 ns, so a 0.5 pC pull on pbias starts it at once. The divider's bias then settles in about
+* 10 ns.
+istart xbias.pbias 0 pulse(0 500u 0 50p 50p 1n)
 
-* estimated input load of the output buffer
-cbuf_p osc_p 0 20f
-cbuf_n osc_n 0 20f
+* The oscillator's followers as sines behind their output resistance, SWING volts peak to peak
+* differential. They start at a quarter period, so the operating point sees the clock unbalanced,
+* because a cell at 125 C finds no operating point with a balanced clock.
+vclk_p clk_source_p 0 sin({common} {swing / 4} {fclk} 0 0 90)
+vclk_n clk_source_n 0 sin({common} {swing / 4} {fclk} 0 0 270)
+rclk_p clk_source_p osc_p {rsource}
+rclk_n clk_source_n osc_n {rsource}
+
+* output buffer's input, 50 to 57 fF a side at 3.9 GHz over the corners (AC run, differential drive)
+cbuf_p osc_p 0 {cbuf}
+cbuf_n osc_n 0 {cbuf}
 
 xdiv osc_p osc_n p0 p1 p2 p3 div_rst ib_div fdiv vddh_div vdd 0 kasdeg_divider
 
@@ -52,23 +60,15 @@ xbuf1 p1 q1 vdd 0 sg13g2_buf_1
 xbuf2 p2 q2 vdd 0 sg13g2_buf_1
 xbuf3 p3 q3 vdd 0 sg13g2_buf_1
 
-* reset held while the oscillator starts, released through a kit buffer
+* reset held for the first cycles, released through a kit buffer
 vrst rst_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 50p} 0)
 xbufrst div_rst rst_source vdd 0 sg13g2_buf_1
 
-* kick one varactor gate so that the tank starts in a few cycles, and because the supply ramp
-* that finds the operating point loses that kick, a 0.1 pC pulse into the tank as well
-ikick 0 xvco.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
-.ic v(xvco.xvaractor.gate_p3) = 1.3
-* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
-* sets this state yet (the whole deck's tail comes up with the bias instead)
-.ic v(xvco.xlevel.ref) = 0.9
-
-.nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
-* reference hold's latch guessed released, as every start finds it
-.nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
+* KLU takes a quarter off the run's CPU, but Newton's path alone then finds no operating point,
+* and neither does the sparse solver at slow.
+.option klu
 
 .control
 optran 1 1 1 0.05n 100n 10n

@@ -3,6 +3,7 @@ import resource
 import numpy as np
 
 from kasdeg.bench import BenchError, figures
+from kasdeg.divider import DRIVE
 from kasdeg.measure import STEP, crossings, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
 from kasdeg.oscillator import (band_figures, cover_margins, cycle_swings, envelope_figures, hbt_peaks, kvco_spread,
                                terminal_peak)
@@ -130,6 +131,14 @@ def main(run):
     for code in range(16):
         for vctrl in (LOW, HIGH):
             runs[code, vctrl] = oscillate(run, code, vctrl, limits=True)
+    # the divider bench drives the divider with this swing, so the cell must hold at least that much
+    swing_min = min(item["swing"] for item in runs.values())
+    if run.corner not in DRIVE:
+        raise BenchError(f"no divider drive for corner {run.corner}")
+    drive = DRIVE[run.corner]["vpp"]
+    if swing_min < drive:
+        raise BenchError(f"the followers' smallest swing, {swing_min:.3f} Vpp, is below the divider "
+                         f"bench's drive of {drive:.3f} Vpp")
     load = figures(runs[0, LOW]["log"]).get("vctrl_load_ff")
     if load is None:
         raise BenchError("no varactor load on vctrl in the log")
@@ -179,7 +188,8 @@ def main(run):
         "kvco_mhz_per_v": kvco / 1e6,
         "kvco_spread_pct": 100 * kvco_spread(KVCO_POINTS, middle, lower, upper),
         "vctrl_load_ff": load,
-        "swing_min_vpp": min(item["swing"] for item in runs.values()),
+        "swing_min_vpp": swing_min,
+        "div_drive_vpp": drive,
         "swing_max_vpp": max(item["swing"] for item in runs.values()),
         "growth_max": max(item["growth"] for item in runs.values()),
         "vce_peak_max_v": max(item["limits"]["hbt_vce_peak_v"]

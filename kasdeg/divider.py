@@ -6,6 +6,41 @@ from kasdeg.measure import MeasureError, crossings
 
 VALID_MODULI = (16, 26, 27, 28, 29, 30)
 
+# The divider benches drive the divider from a sine standing in for the oscillator's followers.
+# Its frequency is the highest band's top at the corner (vco_bands, schematic, clean-clone sign-off
+# run of 85ffd98) raised by DRIVE_MARGIN. Its swing (differential, peak to peak) is the smallest that
+# the level loop holds at the followers over every band and both control voltages, 1.028, 1.003 and
+# 1.071 V in band 15 at 0.25 V (typ, slow, fast), less about 5%, and vco_bands fails when the cell
+# falls below it. The common mode is the followers' mean in those runs. The source resistance is
+# the followers' differential output resistance at 3.9 GHz from an AC run of the oscillator at its
+# operating point, 32, 40 and 25 ohm, against 17, 23 and 13 ohm for 1/gm at their 1.5 mA.
+DRIVE_MARGIN = 1.03
+DRIVE = {
+    "typ": {"top_hz": 3.804e9, "vpp": 0.98, "common_v": 1.30, "ohm": 32},
+    "slow": {"top_hz": 3.647e9, "vpp": 0.95, "common_v": 1.17, "ohm": 40},
+    "fast": {"top_hz": 3.964e9, "vpp": 1.02, "common_v": 1.40, "ohm": 25},
+}
+
+
+def drive_frequency(corner):
+    """The divider's input frequency at CORNER."""
+    if corner not in DRIVE:
+        raise MeasureError(f"no divider drive for corner {corner}")
+    return DRIVE[corner]["top_hz"] * DRIVE_MARGIN
+
+
+def input_swing(time, wave, start, least_cycles=10):
+    """Smallest peak-to-peak swing of any whole cycle of WAVE after START, cycles cut at its rising zero crossings."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    edges = crossings(time, wave, 0.0)
+    edges = edges[edges >= start]
+    if edges.size < least_cycles + 1:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} whole cycles after {start * 1e9:g} ns, "
+                           f"fewer than {least_cycles}")
+    index = np.searchsorted(time, edges)
+    return float(min(np.ptp(wave[a:b + 1]) for a, b in zip(index[:-1], index[1:])))
+
 
 def modulus(bits, vdd):
     """Modulus 16 + 8 p3 + 4 p2 + 2 p1 + p0 from the voltages of p0 to p3; None if a bit is mid-rail."""

@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 from kasdeg.bench import BenchError, Run, figures
+from kasdeg.divider import DRIVE
 from kasdeg.measure import MeasureError, crossings, halved_step_error_ppm, read_wrdata
 from kasdeg.pump import overlap_width
 from model.params import BANDS, Params
@@ -38,9 +39,10 @@ OSC_STEP = "5.6p"
 HALVED_STEP = "2.8p"
 STEP_CHECK = (8, 0.52)
 DIV_BAND, DIV_VCTRL = 8, 0.6
+# the divider's clock at DIV_BAND and DIV_VCTRL from vco_bands' deck at each corner (schematic,
+# trap-corrected, one 31 ns run a corner)
+DIV_CLOCK_HZ = {"typ": 3.482e9, "slow": 3.334e9, "fast": 3.640e9}
 DIV_RELEASES = ((18e-9, 28), (30e-9, 16))
-DIV_WINDOW_S = (3e-9, 37e-9)
-DIV_LATE_S = (60e-9, 100e-9)
 # the reset before the second release asserts 7.2 ns after the first, because at 6 ns trap's step
 # collapses in the first cell's HBT at typ and slow; the earlier time is the fallback
 DIV_RESETS_S = (15.2e-9, 14e-9)
@@ -307,34 +309,24 @@ def reset_pulse(run):
 def divider(run):
     """Release to first edge, in oscillator periods, at each modulus of DIV_RELEASES.
 
-    After the pseudo-transient operating point the level loop's detector holds the ramp's peak and
-    keeps the tail low for tens of ns, and the slow corner's bias can hold the oscillator off for
-    about 40 ns, so the releases come 60 ns late, and a run whose oscillator is not running from
-    before the first release is repeated with every release moved later still. A run that stops
-    in a time step too small where the reset asserts is repeated once with the reset 1.2 ns
-    earlier.
+    The divider runs from the followers' stand-in of the divider bench at the clock of DIV_BAND and
+    DIV_VCTRL. A run that stops in a time step too small where the reset asserts is repeated once
+    with the reset 1.2 ns earlier.
     """
-    for late in DIV_LATE_S:
-        for reset_at in DIV_RESETS_S:
-            try:
-                run.simulate("model/div_release.sp", name=f"div_release_{late * 1e9:g}n_{reset_at * 1e9:g}n",
-                             params={"vc": DIV_VCTRL, "late": f"{late * 1e9:g}n", "treset": f"{reset_at * 1e9:g}n",
-                                     **band_bits(DIV_BAND)})
-                break
-            except BenchError as error:
-                if "Timestep too small" not in str(error) or reset_at == DIV_RESETS_S[-1]:
-                    raise
-        time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
-        edges = crossings(time, osc, 0.0)
-        window = (DIV_WINDOW_S[0] + late, DIV_WINDOW_S[1] + late)
-        edges = edges[(edges >= window[0]) & (edges <= window[1])]
-        swing = np.ptp(osc[(time >= window[0]) & (time <= window[1])])
-        if edges.size >= 20 and swing > 0.2 and edges[0] <= window[0] + 1e-9:
+    if run.corner not in DIV_CLOCK_HZ or run.corner not in DRIVE:
+        raise FitError(f"no divider clock for corner {run.corner}")
+    drive = DRIVE[run.corner]
+    for reset_at in DIV_RESETS_S:
+        try:
+            run.simulate("model/div_release.sp", name=f"div_release_{reset_at * 1e9:g}n",
+                         params={"treset": f"{reset_at * 1e9:g}n", "fclk": f"{DIV_CLOCK_HZ[run.corner]:.6g}",
+                                 "swing": drive["vpp"], "common": drive["common_v"], "rsource": drive["ohm"]})
             break
-    else:
-        raise FitError("the oscillator behind the divider did not run")
-    periods = release_periods(time, osc, fdiv, reset, run.vdd / 2, [(nominal + late, modulus)
-                                                                    for nominal, modulus in DIV_RELEASES])
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or reset_at == DIV_RESETS_S[-1]:
+                raise
+    time, (osc, fdiv, reset) = read_wrdata(run.folder / "div_release.dat", 3)
+    periods = release_periods(time, osc, fdiv, reset, run.vdd / 2, DIV_RELEASES)
     moduli = sorted(periods)
     return {"div_release_moduli": moduli, "div_release_periods": [periods[m] for m in moduli]}
 

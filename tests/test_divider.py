@@ -175,3 +175,53 @@ def test_release_delay_takes_the_first_edge_after_release():
     assert divider.release_delay(7e-9, [5e-9, 12.5e-9, 20e-9]) == pytest.approx(5.5e-9)
     with pytest.raises(MeasureError):
         divider.release_delay(21e-9, [5e-9, 12.5e-9, 20e-9])
+
+
+# the followers' stand-in
+
+def sine(amplitudes, freq=3.9e9, points=64):
+    """A sine whose peak amplitude is AMPLITUDES[k] in cycle k."""
+    time = np.arange(len(amplitudes) * points) / (freq * points)
+    envelope = np.repeat(np.asarray(amplitudes, dtype=float), points)
+    return time, envelope * np.sin(2 * np.pi * freq * time + 0.01)
+
+
+def test_input_swing_reads_peak_to_peak():
+    time, wave = sine([0.25] * 20)
+    assert divider.input_swing(time, wave, 0.0) == pytest.approx(0.5, rel=0.01)
+
+
+def test_input_swing_takes_the_smallest_cycle_in_either_order():
+    for amplitudes in ([0.3] * 8 + [0.2] + [0.3] * 8, [0.2] * 3 + [0.3] * 14):
+        time, wave = sine(amplitudes)
+        assert divider.input_swing(time, wave, 0.0) == pytest.approx(0.4, rel=0.02)
+
+
+def test_input_swing_skips_cycles_before_the_start():
+    time, wave = sine([0.1] * 5 + [0.3] * 15)
+    assert divider.input_swing(time, wave, 6 / 3.9e9) == pytest.approx(0.6, rel=0.01)
+
+
+def test_input_swing_needs_cycles_and_a_clean_record():
+    time, wave = sine([0.25] * 6)
+    with pytest.raises(MeasureError):
+        divider.input_swing(time, wave, 0.0)
+    time, wave = sine([0.25] * 20)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        divider.input_swing(time, wave, 0.0)
+    with pytest.raises(MeasureError):
+        divider.input_swing(time, np.zeros_like(time), 0.0)
+
+
+def test_drive_frequency_is_the_top_band_plus_margin():
+    assert divider.drive_frequency("typ") == pytest.approx(3.804e9 * 1.03)
+    assert divider.drive_frequency("slow") < divider.drive_frequency("typ") < divider.drive_frequency("fast")
+    with pytest.raises(MeasureError):
+        divider.drive_frequency("nokit")
+
+
+def test_drive_swing_is_below_the_held_swing():
+    # the smallest swing that vco_bands read at the followers at each corner
+    for corner, held in (("typ", 1.028), ("slow", 1.003), ("fast", 1.071)):
+        assert 0.9 * held < divider.DRIVE[corner]["vpp"] < held

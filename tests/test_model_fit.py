@@ -6,6 +6,7 @@ import pytest
 from kasdeg.measure import MeasureError
 from model import fit
 from model.fit import ENVELOPE_BAND, FREQUENCY_BAND, FitError, hold_reading, settled
+from model.params import Params
 
 STEP = 5.6e-12
 FREQ = 3.5e9
@@ -265,6 +266,8 @@ def test_stepped_deck_has_one_param_for_every_override():
 class StoppedRun:
     """A run whose divider deck stops in a time-step collapse where the reset asserts at a time in STOPPED."""
 
+    corner = "typ"
+
     def __init__(self, stopped, message="Timestep too small; time = 7.4e-08"):
         self.stopped, self.message, self.calls = stopped, message, []
 
@@ -294,3 +297,20 @@ def test_divider_gives_up_when_both_resets_stop():
     with pytest.raises(fit.BenchError, match="Timestep"):
         fit.divider(run)
     assert run.calls == ["15.2n", "14n"]
+
+
+def test_divider_needs_a_known_corner():
+    run = StoppedRun(set())
+    run.corner = "nokit"
+    with pytest.raises(fit.FitError, match="corner"):
+        fit.divider(run)
+    assert run.calls == []
+
+
+def test_divider_clock_agrees_with_the_committed_fit():
+    # band 8 of the committed typical fit, between its points at 0.52 and 0.65 V
+    params = Params.load(fit.ROOT / "model" / "typ.json")
+    curve = params.osc_hz[fit.DIV_BAND]
+    expected = np.interp(fit.DIV_VCTRL, params.osc_v, curve)
+    assert fit.DIV_CLOCK_HZ["typ"] == pytest.approx(expected, rel=0.005)
+    assert fit.DIV_CLOCK_HZ["slow"] < fit.DIV_CLOCK_HZ["typ"] < fit.DIV_CLOCK_HZ["fast"]
