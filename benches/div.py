@@ -14,8 +14,8 @@ LEAST_PERIODS = 15
 LEAST_HIGH = 0.4e-9
 # after the divider's bias has settled from its kick
 RELEASE = 15e-9
-# about 19 periods of the register's moduli after the release
-COUNTED_CYCLES = 500
+# about 18 periods of the register's moduli after the release
+COUNTED_CYCLES = 480
 
 
 def compile_moduli(folder):

@@ -5,7 +5,7 @@
 .include netlist/divider.sp
 
 .param tstop = 150n
-.param tstep = 5p
+.param tstep = 6p
 .param trelease = 15n
 .param fclk = 3.918g
 .param swing = 0.9

@@ -3,8 +3,8 @@ import resource
 import numpy as np
 
 from kasdeg.bench import BenchError, figures
-from kasdeg.divider import DRIVE
-from kasdeg.measure import STEP, crossings, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
+from kasdeg.divider import check_drive
+from kasdeg.measure import STEP, MeasureError, crossings, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
 from kasdeg.oscillator import (band_figures, cover_margins, cycle_swings, envelope_figures, hbt_peaks, kvco_spread,
                                terminal_peak)
 
@@ -133,12 +133,10 @@ def main(run):
             runs[code, vctrl] = oscillate(run, code, vctrl, limits=True)
     # the divider bench drives the divider with this swing, so the cell must hold at least that much
     swing_min = min(item["swing"] for item in runs.values())
-    if run.corner not in DRIVE:
-        raise BenchError(f"no divider drive for corner {run.corner}")
-    drive = DRIVE[run.corner]["vpp"]
-    if swing_min < drive:
-        raise BenchError(f"the followers' smallest swing, {swing_min:.3f} Vpp, is below the divider "
-                         f"bench's drive of {drive:.3f} Vpp")
+    try:
+        drive = check_drive(swing_min, run.corner)
+    except MeasureError as error:
+        raise BenchError(str(error)) from error
     load = figures(runs[0, LOW]["log"]).get("vctrl_load_ff")
     if load is None:
         raise BenchError("no varactor load on vctrl in the log")

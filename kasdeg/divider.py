@@ -29,6 +29,17 @@ def drive_frequency(corner):
     return DRIVE[corner]["top_hz"] * DRIVE_MARGIN
 
 
+def check_drive(swing_vpp, corner):
+    """The divider's drive at CORNER; raises when the followers' smallest swing SWING_VPP falls below it."""
+    if corner not in DRIVE:
+        raise MeasureError(f"no divider drive for corner {corner}")
+    drive = DRIVE[corner]["vpp"]
+    if not swing_vpp >= drive:
+        raise MeasureError(f"the followers' smallest swing, {swing_vpp:.3f} Vpp, is below the divider "
+                           f"bench's drive of {drive:.3f} Vpp")
+    return drive
+
+
 def input_swing(time, wave, start, least_cycles=10):
     """Smallest peak-to-peak swing of any whole cycle of WAVE after START, cycles cut at its rising zero crossings."""
     time = np.asarray(time, dtype=float)

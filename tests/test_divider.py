@@ -225,3 +225,16 @@ def test_drive_swing_is_below_the_held_swing():
     # the smallest swing that vco_bands read at the followers at each corner
     for corner, held in (("typ", 1.028), ("slow", 1.003), ("fast", 1.071)):
         assert 0.9 * held < divider.DRIVE[corner]["vpp"] < held
+
+
+def test_check_drive_passes_a_swing_above_the_drive():
+    assert divider.check_drive(1.0276, "typ") == divider.DRIVE["typ"]["vpp"]
+
+
+def test_check_drive_fails_a_swing_below_the_drive():
+    with pytest.raises(MeasureError, match="below"):
+        divider.check_drive(0.5 * divider.DRIVE["slow"]["vpp"], "slow")
+    with pytest.raises(MeasureError):
+        divider.check_drive(float("nan"), "typ")
+    with pytest.raises(MeasureError):
+        divider.check_drive(1.2, "nokit")
