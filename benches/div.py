@@ -81,10 +81,13 @@ def main(run):
         margin = sampling_margin(fdiv_edges, changes, samples)
 
         # restart after the reset
+        # the transient starts from the pseudo-transient's last state, where div_rst can still be
+        # rising through the threshold, so only the fall near the release counts
         release = crossings(time, reset, half, "fall")
+        release = release[np.abs(release - RELEASE) < 1e-9]
         rises = crossings(time, first, 0.0)
-        if release.size == 0:
-            raise BenchError("div_rst never fell")
+        if release.size != 1:
+            raise BenchError(f"div_rst fell {release.size} times near its release at {RELEASE * 1e9:g} ns")
         rises = rises[rises > release[0]]
         if rises.size == 0:
             raise BenchError("the first cell never started")

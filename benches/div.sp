@@ -12,6 +12,8 @@
 .param common = 1.3
 .param rsource = 20
 .param cbuf = 55f
+* about 40 points a drive cycle; a run at 3 ps (typ) moved the sampling margin by 3 ps and the
+* restart by 0.0005 periods, and no count
 .tran {tstep} {tstop} 0 {tstep}
 
 * supplies, the divider's own rail through a meter
@@ -25,9 +27,9 @@ vsink_vco ib_vco 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-* The pseudo-transient operating point leaves the bias cell off, and its own start-up takes 110 to
-* 220 ns, so a 0.5 pC pull on pbias starts it at once. The divider's bias then settles in about
-* 10 ns.
+* The pseudo-transient's last state, where the transient starts, has the bias cell off and the
+* reset buffer part-way. The cell's own start-up takes 110 to 220 ns, so a 0.5 pC pull on pbias
+* starts it at once, and the divider's bias then settles in about 10 ns.
 istart xbias.pbias 0 pulse(0 500u 0 50p 50p 1n)
 
 * The oscillator's followers as sines behind their output resistance, SWING volts peak to peak

@@ -12,6 +12,7 @@ kasdeg model fit, divider's first edge after release at moduli 28 and 16
 .param common = 1.3
 .param rsource = 20
 .param cbuf = 55f
+* a run at 2.8 ps (typ) moved neither release by 0.0001 periods
 .tran {tstep} {tstop} 0 {tstep}
 
 vddh vddh 0 {vddh}
@@ -22,9 +23,9 @@ vsink_vco ib_vco 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-* The pseudo-transient operating point leaves the bias cell off, and its own start-up takes 110 to
-* 220 ns, so a 0.5 pC pull on pbias starts it at once. The divider's bias then settles in about
-* 10 ns.
+* The pseudo-transient's last state, where the transient starts, has the bias cell off and the
+* reset buffer part-way. The cell's own start-up takes 110 to 220 ns, so a 0.5 pC pull on pbias
+* starts it at once, and the divider's bias then settles in about 10 ns.
 istart xbias.pbias 0 pulse(0 500u 0 50p 50p 1n)
 
 * the oscillator's followers as in the divider bench, started unbalanced for the operating point

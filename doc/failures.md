@@ -382,6 +382,20 @@ optran) and kicks the tank with a 0.1 pC pulse, but at the slow corner the bias 
 when the transient began and the oscillator sat still for 48 ns, so only 8 periods were counted.
 The slow and fast corners stay open.
 
+**Oscillator start in the divider bench.** The bench ran the oscillator cell, its level loop and the
+bias from zero supplies and released the divider at 160 ns of a 300 ns run, so it took 19.2 to 21.0
+CPU minutes a corner, more than half of it before the first count. The divider is now driven by a
+sine in place of the followers: the highest band's top frequency at the corner plus 3%, the smallest
+swing that the level loop holds at the followers less about 5% (0.98, 0.95 and 1.02 Vpp at typ, slow
+and fast), the followers' common mode and their output resistance (32, 40 and 25 ohm), and the
+output buffer's input (55 fF a side). vco_bands fails when the cell's smallest swing falls below
+that drive. The operating point comes from ngspice's pseudo-transient with KLU, whose last state has
+the bias cell off, so the deck starts it with a 0.5 pC pull on pbias and releases the divider at 15
+ns. With a 6 ps step over 480 drive cycles a run takes 3.9 to 4.5 CPU minutes, and the model bench's
+release deck, driven the same way at band 8 and 0.6 V, 1.4 to 1.5 minutes instead of 4.0 to 4.6
+(single-bench runs, schematic). With the modulus bit p0 held low inside the divider the bench read 6
+wrong periods of 19.
+
 ## Detector and pump
 
 **Reset pulse of 425 to 760 ps.** The kit flip-flop takes 210 ps from clock to output and 268 ps
