@@ -6,14 +6,15 @@ from kasdeg.measure import MeasureError, crossings
 
 VALID_MODULI = (16, 26, 27, 28, 29, 30)
 
-# The divider benches drive the divider from a sine standing in for the oscillator's followers.
-# Its frequency is the highest band's top at the corner (vco_bands, schematic, clean-clone sign-off
-# run of 85ffd98) raised by DRIVE_MARGIN. Its swing (differential, peak to peak) is the smallest that
-# the level loop holds at the followers over every band and both control voltages, 1.028, 1.003 and
-# 1.071 V in band 15 at 0.25 V (typ, slow, fast), less about 5%, and vco_bands fails when the cell
-# falls below it. The common mode is the followers' mean in those runs. The source resistance is
-# the followers' differential output resistance at 3.9 GHz from an AC run of the oscillator at its
-# operating point, 32, 40 and 25 ohm, against 17, 23 and 13 ohm for 1/gm at their 1.5 mA.
+# The divider benches drive the divider from a sine standing in for the oscillator's followers. Its
+# frequency is the highest band's top at the corner (vco_bands, schematic, clean-clone sign-off run
+# of 85ffd98) raised by DRIVE_MARGIN. Its swing (differential, peak to peak) is the smallest that
+# the level loop holds at the followers over every band and both control voltages in vco_bands'
+# deck, 1.028, 1.003 and 1.071 Vpp in band 15 at 0.25 V (typ, slow, fast), less about 5%, and
+# vco_bands fails when the cell falls below it. The common mode is the followers' mean in those
+# runs. The source resistance is the followers' differential output resistance at 3.9 GHz from an AC
+# run of the oscillator at its operating point, 32, 40 and 25 ohm, against 17, 23 and 13 ohm for
+# 1/gm at their 1.5 mA.
 DRIVE_MARGIN = 1.03
 DRIVE = {
     "typ": {"top_hz": 3.804e9, "vpp": 0.98, "common_v": 1.30, "ohm": 32},

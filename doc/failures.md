@@ -391,7 +391,7 @@ and fast), the followers' common mode and their output resistance (32, 40 and 25
 output buffer's input (55 fF a side). vco_bands fails when the cell's smallest swing falls below
 that drive. The operating point comes from ngspice's pseudo-transient with KLU, whose last state has
 the bias cell off, so the deck starts it with a 0.5 pC pull on pbias and releases the divider at 15
-ns. With a 6 ps step over 480 drive cycles a run takes 3.9 to 4.5 CPU minutes, and the model bench's
+ns. With a 6 ps step over 480 drive cycles a run takes 3.8 to 4.5 CPU minutes, and the model bench's
 release deck, driven the same way at band 8 and 0.6 V, 1.4 to 1.5 minutes instead of 4.0 to 4.6
 (single-bench runs, schematic). With the modulus bit p0 held low inside the divider the bench read 6
 wrong periods of 19.
