@@ -53,10 +53,6 @@ def main(run):
     result["icp_up_ua"] = 1e6 * pump["icp_up_a"]
     result["icp_dn_ua"] = 1e6 * pump["icp_dn_a"]
     result["varactor_load_ff"] = 1e15 * oscillator["varactor_f"]
-    result["isf_dc_small"] = float(oscillator["isf"][0])
-    result["isf_dc_large"] = float(oscillator["isf_large"][0])
-    result["isf_dc_linear"] = float(oscillator["isf_linear"][0])
-    result["isf_rms_linear"] = noise.isf_rms(oscillator["isf_linear"])
 
     # the same sources with the DAC removed, which the jitter row must fail
     result["jitter_without_dac_ps"] = without["jitter_ps"]

@@ -23,21 +23,29 @@ OFFSET_HZ = 1e6
 
 # oscillator runs
 KICKS = 24
+CHECK_KICKS = 2
 KICK_CHARGE = 10e-15
 KICK_EDGES = (2e-12, 4e-12)
+KICK_LINEARITY = 0.02
 PERIODS_BETWEEN_KICKS = 10
+PERIODS_AFTER_KICKS = 20
 FIRST_KICK = 60e-9
+CYCLE_LEAD_PERIODS = 6
+FINE_LEAD = 3e-9
 STEPS_PER_PERIOD = 200
 HELD_INSTANTS = 16
 HARMONICS = 4
 SEARCH_VCTRL = 0.6
 CURVE_STEP_V = 0.2
 SEARCH_STOP = 60e-9
+SEARCH_FINE = 25e-9
 
 # tail gate runs
 TRIM_STEP_A = 1e-6
 TRIM_STOP = 100e-9
 TRIM_WINDOW = 25e-9
+TRIM_LEAD = 5e-9
+TRIM_STEPS_PER_PERIOD = 100
 TRIM_SETTLED = 0.1
 TAIL_BIAS_DEVICES = ("xm3", "xm4", "xr20")
 TAIL_SKIPPED_BLOCKS = ("xvco.xcell", "xvco.xvaractor", "xvco.xcoil", "xvco.xwell")
@@ -149,7 +157,7 @@ def block_of(device, depth=1):
 
 # oscillator impulse sensitivity
 
-def kick_shifts(reference, kicked, kick_times, period, skip=2):
+def kick_shifts(reference, kicked, kick_times, period, skip=2, midpoint=False):
     """Final phase shift of each kick, the phase of the cycle at which it came, and the relaxation.
 
     REFERENCE and KICKED are (time, wave) of two runs that differ only in the kicks. The kicked
@@ -159,18 +167,11 @@ def kick_shifts(reference, kicked, kick_times, period, skip=2):
     all kicks, leaving out the first SKIP crossings from a quarter period before each kick. Each
     shift is its step, the phase long after the kick, positive when the kick advances the
     oscillation. The kick phase counts from the kicked run's own last rising zero crossing, in
-    radians.
+    radians, or with MIDPOINT from the crossing halfway between the two runs, for a pair kicked
+    with opposite signs.
     """
-    ref_edges = crossings(*reference)
-    kick_edges = crossings(*kicked)
-    if ref_edges.size < 3 or kick_edges.size < 3:
-        raise MeasureError("too few cycles in the kick runs")
-    nearest = np.clip(np.searchsorted(kick_edges, ref_edges), 1, kick_edges.size - 1)
-    before_or_after = np.where(np.abs(kick_edges[nearest - 1] - ref_edges) < np.abs(kick_edges[nearest] - ref_edges),
-                               nearest - 1, nearest)
-    delay = kick_edges[before_or_after] - ref_edges
-    if np.any(np.abs(delay) > period / 4):
-        raise MeasureError("a kick moved the oscillation by more than a quarter period, so it is not small")
+    ref_edges, delay = matched_edges(reference, kicked, period)
+    kick_edges = ref_edges + delay / 2 if midpoint else crossings(*kicked)
 
     # a crossing that the kick's own pulse overlaps belongs to neither side of it
     kick_times = np.asarray(kick_times, dtype=float)
@@ -207,6 +208,43 @@ def kick_shifts(reference, kicked, kick_times, period, skip=2):
         phases.append((2 * math.pi * (time - last[-1]) / period) % (2 * math.pi))
     fit = {"ratio": float(fine.x), "residual_s": math.sqrt(residual / rows.size)}
     return -2 * math.pi * steps / period, np.array(phases), fit
+
+
+def matched_edges(reference, kicked, period):
+    """Rising crossings of REFERENCE and the delay of KICKED's nearest crossing to each of them."""
+    ref_edges = crossings(*reference)
+    kick_edges = crossings(*kicked)
+    if ref_edges.size < 3 or kick_edges.size < 3:
+        raise MeasureError("too few cycles in the kick runs")
+    nearest = np.clip(np.searchsorted(kick_edges, ref_edges), 1, kick_edges.size - 1)
+    before_or_after = np.where(np.abs(kick_edges[nearest - 1] - ref_edges) < np.abs(kick_edges[nearest] - ref_edges),
+                               nearest - 1, nearest)
+    delay = kick_edges[before_or_after] - ref_edges
+    if np.any(np.abs(delay) > period / 4):
+        raise MeasureError("a kick moved the oscillation by more than a quarter period, so it is not small")
+    return ref_edges, delay
+
+
+def paired_isf(plus, minus, kick_times, charges, period):
+    """Sensitivity (rad/C) at zero charge from two runs kicked with +CHARGES and -CHARGES.
+
+    Half the difference of the two runs is odd in the charge, so the even term by which one run's
+    mean sensitivity grows with its charge cancels. The first KICKS kicks give the Fourier fit, and
+    every later kick, of twice the charge, checks it: its shift per coulomb must agree with the fit
+    at its phase within KICK_LINEARITY of the fit's rms. Returns the coefficients, the largest
+    disagreement over that rms, and the relaxation fit.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != np.shape(kick_times) or charges.size <= KICKS or np.any(charges <= 0):
+        raise MeasureError(f"need more than {KICKS} positive kick charges, one a kick")
+    shifts, phases, fit = kick_shifts(minus, plus, kick_times, period, midpoint=True)
+    per_charge = shifts / (2 * charges)
+    isf = fit_isf(phases[:KICKS], per_charge[:KICKS])
+    linearity = float(np.max(np.abs(per_charge[KICKS:] - isf_value(isf, phases[KICKS:])))) / isf_rms(isf)
+    if not linearity <= KICK_LINEARITY:
+        raise MeasureError(f"kicks of {charges[KICKS:].max() * 1e15:.3g} fC miss the fit by {100 * linearity:.3g}% "
+                           f"of its rms, so the kicks are not small")
+    return isf, linearity, fit
 
 
 def fit_isf(phases, values, harmonics=HARMONICS):
@@ -268,19 +306,22 @@ def oscillator_density(freq, sensitivity, white, flicker_at, flicker_hz):
     return phase / 2
 
 
-def kick_schedule(period, kicks=KICKS):
-    """Kick centres, each a whole number of periods plus 1/KICKS of a period after the last."""
-    step = (PERIODS_BETWEEN_KICKS + 1.0 / kicks) * period
+def kick_schedule(period, kicks=KICKS, phases=KICKS):
+    """Kick centres, each a whole number of periods plus 1/PHASES of a period after the last."""
+    step = (PERIODS_BETWEEN_KICKS + 1.0 / phases) * period
     return FIRST_KICK + step * np.arange(kicks)
 
 
-def write_kicks(folder, times):
-    """The kick source: a trapezoid of charge KICK_CHARGE at each time, scaled by the deck's kick."""
+def write_kicks(folder, times, charges=()):
+    """The kick source: a trapezoid holding each of CHARGES at each of TIMES."""
+    if len(charges) != len(times):
+        raise MeasureError(f"{len(times)} kick times and {len(charges)} charges")
     rise, flat = KICK_EDGES
     points = ["0 0"]
-    for time in times:
+    for time, charge in zip(times, charges):
         start = time - flat / 2 - rise
-        points += [f"{start:.9e} 0", f"{start + rise:.9e} {{kick}}", f"{start + rise + flat:.9e} {{kick}}",
+        level = f"{kick_amplitude(charge):.6e}"
+        points += [f"{start:.9e} 0", f"{start + rise:.9e} {level}", f"{start + rise + flat:.9e} {level}",
                    f"{start + 2 * rise + flat:.9e} 0"]
     text = "ikick xvco.tank_n xvco.tank_p dc 0 pwl(\n" + "".join(f"+ {point}\n" for point in points) + "+ )\n"
     (pathlib.Path(folder) / "kicks.inc").write_text(text)
@@ -306,7 +347,7 @@ def free_running(run, code, vctrl):
     period = 1 / 3.5e9
     run.simulate("noise/vco_kick.sp", name=f"search_{code}_{vctrl:.3f}",
                  params={"vc": f"{vctrl:.4f}", **band_bits(code), "tstep": f"{period / 50:.4e}",
-                         "tstop": f"{SEARCH_STOP:.4e}"})
+                         "tstop": f"{SEARCH_STOP:.4e}", "tfine": f"{SEARCH_FINE:.4e}"})
     time, (wave, _) = read_wrdata(run.folder / "kick.txt", 2)
     edges = crossings(time, wave)
     edges = edges[edges > SEARCH_STOP / 2]
@@ -397,50 +438,42 @@ def oscillator_noise(run, code, vctrl, estimate=None):
     if estimate is None:
         estimate = free_running(run, code, vctrl)
     period = 1 / estimate
-    times = kick_schedule(period)
-    stop = times[-1] + 2 * PERIODS_BETWEEN_KICKS * period
-    step = period / STEPS_PER_PERIOD
-    timing = {"tstep": f"{step:.6e}", "tstop": f"{stop:.6e}"}
+    times = kick_schedule(period, KICKS + CHECK_KICKS)
+    charges = np.concatenate([np.full(KICKS, KICK_CHARGE), np.full(CHECK_KICKS, 2 * KICK_CHARGE)])
+    stop = times[-1] + PERIODS_AFTER_KICKS * period
+    saved = FIRST_KICK - CYCLE_LEAD_PERIODS * period
+    timing = {"tstep": f"{period / STEPS_PER_PERIOD:.6e}", "tstop": f"{stop:.6e}", "tstart": f"{saved:.6e}",
+              "tfine": f"{saved - FINE_LEAD:.6e}", "tcycle": f"{saved + 2.5 * period:.6e}"}
 
-    sizes = {"kick_none": 0.0, "kick_small": KICK_CHARGE, "kick_large": 2 * KICK_CHARGE}
-    runs = {name: sub_run(run, name) for name in [*sizes, "cycle"]}
-    for item in runs.values():
-        write_kicks(item.folder, times)
+    # both runs write the cycle, so that they pause alike
+    signs = {"kick_plus": 1.0, "kick_minus": -1.0}
+    runs = {name: sub_run(run, name) for name in signs}
+    for name, sign in signs.items():
+        write_kicks(runs[name].folder, times, sign * charges)
 
     def kick(name):
-        log = runs[name].simulate("noise/vco_kick.sp", name="kick",
-                                  params={**point, **timing, "kick": f"{kick_amplitude(sizes[name]):.6e}"})
+        log = runs[name].simulate("noise/vco_kick.sp", name="kick", params={**point, **timing})
         return log, read_wrdata(runs[name].folder / "kick.txt", 2)
 
-    def cycle():
-        runs["cycle"].simulate("noise/vco_cycle.sp", name="cycle",
-                               params={**point, "tstep": f"{step:.6e}", "tstop": f"{FIRST_KICK - period:.6e}",
-                                       "tstart": f"{FIRST_KICK - 3.5 * period:.6e}"})
-        return read_raw(runs["cycle"].folder / "cycle.raw")
-
-    *kicked_runs, (names, table) = run_pair([*(lambda name=name: kick(name) for name in sizes), cycle])
-    logs = {name: log for name, (log, _) in zip(sizes, kicked_runs)}
-    waves = {name: wave for name, (_, wave) in zip(sizes, kicked_runs)}
-    varactor = figures(logs["kick_none"]).get("vctrl_load_ff")
+    (log, plus), (_, minus) = run_pair([lambda name=name: kick(name) for name in signs])
+    varactor = figures(log).get("vctrl_load_ff")
     if varactor is None or not varactor > 0:
         raise BenchError("the kick run printed no varactor load on vctrl")
-    time, (reference, supply) = waves["kick_none"]
-    edges = crossings(time, reference)
+
+    # frequency and power of the unkicked oscillator, as the mean of the pair
+    ref_edges, delay = matched_edges((minus[0], minus[1][0]), (plus[0], plus[1][0]), period)
+    edges = ref_edges + delay / 2
     edges = edges[(edges > times[0] - 2 * period) & (edges < stop)]
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     period = 1 / frequency
-    window_mask = time > times[0] - period
-    power = -float(np.trapezoid(supply[window_mask], time[window_mask]) / np.ptp(time[window_mask])) * run.vddh
-
-    fits, relaxation = {}, {}
-    for name, charge in sizes.items():
-        if charge == 0:
-            continue
-        kicked = (waves[name][0], waves[name][1][0])
-        shifts, phases, relaxation[name] = kick_shifts((time, reference), kicked, times, period)
-        fits[name] = fit_isf(phases, shifts / charge)
+    power = 0.0
+    for time, (_, supply) in (plus, minus):
+        window = time > times[0] - period
+        power -= 0.5 * float(np.trapezoid(supply[window], time[window]) / np.ptp(time[window])) * run.vddh
+    isf, linearity, fit = paired_isf((plus[0], plus[1][0]), (minus[0], minus[1][0]), times, charges, period)
 
     # device noise at held instants
+    names, table = read_raw(runs["kick_plus"].folder / "cycle.raw")
     instants = cycle_instants(names, table, period)
     held = sub_run(run, "held")
     sources = []
@@ -448,21 +481,18 @@ def oscillator_noise(run, code, vctrl, estimate=None):
         write_held(held.folder, voltages)
         held.simulate("noise/vco_held.sp", name=f"held{number}", params={**point, "fosc": f"{frequency:.6e}"})
         sources.append(noise_sources(held.folder / "held.raw"))
-    # the mean of the sensitivity moves in proportion to the kick, so both sizes are extrapolated to zero charge
-    linear = 2 * fits["kick_small"] - fits["kick_large"]
     phases = 2 * math.pi * np.arange(len(instants)) / len(instants)
-    sensitivity = isf_value(linear, phases)
+    sensitivity = isf_value(isf, phases)
     devices = sorted(sources[0]["sources"])
     white = {device: np.array([item["sources"][device]["white"][0] for item in sources]) for device in devices}
     flicker = {device: np.array([item["sources"][device]["flicker"][0] for item in sources]) for device in devices}
     return {
         "frequency_hz": frequency,
         "power_w": power,
-        "isf": fits["kick_small"],
-        "isf_large": fits["kick_large"],
-        "isf_linear": linear,
-        "relaxation": relaxation["kick_small"]["ratio"],
-        "delay_residual_s": max(item["residual_s"] for item in relaxation.values()),
+        "isf": isf,
+        "kick_linearity": linearity,
+        "relaxation": fit["ratio"],
+        "delay_residual_s": fit["residual_s"],
         "sensitivity": sensitivity,
         "white": white,
         "flicker": flicker,
@@ -571,17 +601,20 @@ def tail_phase_density(freq, hz_per_a, current_density):
     return hz_per_a ** 2 * current_density / freq ** 2
 
 
-def tail_noise(run, code, vctrl):
-    """Frequency slope against the tail's gate current at the lock point, and the gate's noise current."""
+def tail_noise(run, code, vctrl, frequency):
+    """Frequency slope against the tail's gate current at the lock point, and the gate's noise current.
+    FREQUENCY, the oscillator's there, sets the step."""
     point = {"vc": f"{vctrl:.4f}", **band_bits(code)}
-    timing = {"tstop": f"{TRIM_STOP:.4e}", "tstart": f"{TRIM_STOP - TRIM_WINDOW:.4e}"}
+    step = 1 / (TRIM_STEPS_PER_PERIOD * frequency)
+    timing = {"tstep": f"{step:.6e}", "tstop": f"{TRIM_STOP:.4e}", "tstart": f"{TRIM_STOP - TRIM_WINDOW:.4e}",
+              "tfine": f"{TRIM_STOP - TRIM_WINDOW - TRIM_LEAD:.4e}"}
     tail = sub_run(run, "tail")
     settled = {}
     for name, current in (("plus", TRIM_STEP_A), ("minus", -TRIM_STEP_A)):
         tail.simulate("noise/vco_trim.sp", name=f"trim_{name}", params={**point, **timing, "itrim": f"{current:.4e}"})
         names, table = read_raw(tail.folder / "settled.raw")
         settled[name] = settled_point(names, table, TAIL_CURRENT)
-    hz_per_a = tail_sensitivity(settled["plus"], settled["minus"])
+    hz_per_a = tail_sensitivity(settled["plus"], settled["minus"], step_s=float(timing["tstep"]))
 
     # the gate's noise at the mean of both runs, with the hold open from 10 kHz
     means = {node: 0.5 * (settled["plus"]["means"][node] + settled["minus"]["means"][node])
@@ -789,7 +822,7 @@ def measure_sources(run, params, chan_word, band=None, lock=None):
             raise BenchError(f"band {code}: lock point {lock} is not a control voltage, frequency and slope")
         oscillator = oscillator_noise(run, code, vctrl, estimate)
     oscillator["kvco_hz_per_v"] = slope
-    tail = tail_noise(run, code, vctrl)
+    tail = tail_noise(run, code, vctrl, oscillator["frequency_hz"])
     pump = pump_noise(run, vctrl, oscillator["varactor_f"])
     return {"oscillator": oscillator, "tail": tail, "pump": pump, "reset_s": reset_pulse(params), "ref_hz": ref_hz,
             "chan_word": chan_word, "cpu_s": cpu_since(start)}
@@ -889,8 +922,9 @@ def combine(measured, open_loop_fn, gain_error=DAC_GAIN_ERROR):
         "vco_power_mw": 1e3 * oscillator["power_w"],
         "vco_band": oscillator["band"],
         "vco_vctrl_v": oscillator["vctrl_v"],
-        "isf_rms_small": isf_rms(oscillator["isf"]),
-        "isf_rms_large": isf_rms(oscillator["isf_large"]),
+        "isf_rms": isf_rms(oscillator["isf"]),
+        "isf_dc": float(oscillator["isf"][0]),
+        "kick_linearity_pct": 100 * oscillator["kick_linearity"],
         "kick_relaxation": oscillator["relaxation"],
         "kick_delay_residual_fs": 1e15 * oscillator["delay_residual_s"],
         "pump_icp_ua": 1e6 * icp,

@@ -87,6 +87,88 @@ def test_too_few_kicks_for_the_fit():
         noise.fit_isf(np.linspace(0, 6, 8), np.ones(8))
 
 
+def synthetic_run(shift, times, charges, freq=1e9, points=200, relaxation=0.8, immediate=0.4):
+    """A sine whose phase moves by SHIFT(phase, charge) after each kick, settling as in synthetic_kicks."""
+    period = 1 / freq
+    time = np.arange(0, times[-1] + 20 * period, period / points)
+    phase = np.zeros_like(time)
+    for kick_time, charge in zip(times, charges):
+        before = phase[np.searchsorted(time, kick_time) - 1]
+        position = (2 * np.pi * freq * kick_time + before) % (2 * np.pi)
+        after = time >= kick_time
+        settling = 1 - (1 - immediate) * relaxation ** ((time[after] - kick_time) / period)
+        phase[after] += shift(position, charge) * settling
+    return time, np.sin(2 * np.pi * freq * time + phase)
+
+
+def kicked_pair(shift, freq=1e9):
+    period = 1 / freq
+    step = (noise.PERIODS_BETWEEN_KICKS + 1 / noise.KICKS) * period
+    times = 20e-9 + step * np.arange(noise.KICKS + noise.CHECK_KICKS)
+    charges = np.concatenate([np.full(noise.KICKS, 10e-15), np.full(noise.CHECK_KICKS, 20e-15)])
+    plus = synthetic_run(shift, times, charges, freq)
+    minus = synthetic_run(shift, times, -charges, freq)
+    return plus, minus, times, charges, period
+
+
+def test_pair_cancels_the_term_even_in_the_charge():
+    # the even term alone would move the mean by 3e11 rad/C at 10 fC
+    shift = lambda x, q: (1e12 * np.cos(x) + 2e11) * q + 3e25 * q ** 2
+    plus, minus, times, charges, period = kicked_pair(shift)
+    isf, linearity, fit = noise.paired_isf(plus, minus, times, charges, period)
+    assert isf[0] == pytest.approx(2e11, rel=0.03)
+    assert isf[1] == pytest.approx(1e12, rel=0.03)
+    assert noise.isf_rms(isf) == pytest.approx(math.sqrt(2e11 ** 2 + 1e24 / 2), rel=0.03)
+    assert linearity < 0.01
+    assert fit["ratio"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_pair_in_the_wrong_order_gives_the_opposite_sensitivity():
+    shift = lambda x, q: (1e12 * np.sin(x) + 2e11) * q
+    plus, minus, times, charges, period = kicked_pair(shift)
+    forward, _, _ = noise.paired_isf(plus, minus, times, charges, period)
+    reverse, _, _ = noise.paired_isf(minus, plus, times, charges, period)
+    assert reverse == pytest.approx(-forward, abs=0.01e12)
+    assert forward[2] == pytest.approx(1e12, rel=0.03)
+
+
+def test_pair_whose_double_kicks_miss_the_fit_raises():
+    # a cubic term that moves the 20 fC kicks by 13% of the rms against the 10 fC ones
+    shift = lambda x, q: 1e12 * np.cos(x) * q + 3e38 * q ** 3
+    plus, minus, times, charges, period = kicked_pair(shift)
+    with pytest.raises(MeasureError, match="not small"):
+        noise.paired_isf(plus, minus, times, charges, period)
+
+
+def test_pair_without_check_kicks_raises():
+    shift = lambda x, q: 1e12 * np.cos(x) * q
+    plus, minus, times, charges, period = kicked_pair(shift)
+    with pytest.raises(MeasureError):
+        noise.paired_isf(plus, minus, times[:noise.KICKS], charges[:noise.KICKS], period)
+    with pytest.raises(MeasureError):
+        noise.paired_isf(plus, minus, times, charges[:-1], period)
+
+
+def test_check_kicks_repeat_the_first_phases():
+    period = 1 / 3.5e9
+    times = noise.kick_schedule(period, noise.KICKS + noise.CHECK_KICKS)
+    step = (noise.PERIODS_BETWEEN_KICKS + 1 / noise.KICKS) * period
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, step), rel=1e-12)
+    cycles = (times[noise.KICKS:] - times[:noise.CHECK_KICKS]) / period
+    assert cycles == pytest.approx(np.round(cycles), abs=1e-9)
+
+
+def test_kick_source_holds_each_charge(tmp_path):
+    noise.write_kicks(tmp_path, [10e-9, 20e-9], [10e-15, -20e-15])
+    text = (tmp_path / "kicks.inc").read_text()
+    rise, flat = noise.KICK_EDGES
+    levels = sorted({float(line.split()[2]) for line in text.splitlines() if line.startswith("+ ") and
+                     len(line.split()) == 3})
+    assert levels == pytest.approx([-20e-15 / (rise + flat), 0.0, 10e-15 / (rise + flat)])
+    with pytest.raises(MeasureError):
+        noise.write_kicks(tmp_path, [10e-9, 20e-9], [10e-15])
+
+
 # phase noise of a known sensitivity
 
 def test_white_and_flicker_through_the_sensitivity():
@@ -434,12 +516,12 @@ def lock_stubs(monkeypatch):
 
     def oscillator(run, code, vctrl, estimate=None):
         calls["oscillator"] = (code, vctrl, estimate)
-        return {"varactor_f": 0.5e-12}
+        return {"varactor_f": 0.5e-12, "frequency_hz": 3.52e9}
 
     monkeypatch.setattr(noise, "oscillator_point", searched)
     monkeypatch.setattr(noise, "free_running", searched)
     monkeypatch.setattr(noise, "oscillator_noise", oscillator)
-    monkeypatch.setattr(noise, "tail_noise", lambda run, code, vctrl: {"code": code, "vctrl": vctrl})
+    monkeypatch.setattr(noise, "tail_noise", lambda run, code, vctrl, frequency: {"code": code, "vctrl": vctrl})
     monkeypatch.setattr(noise, "pump_noise", lambda run, vctrl, load: {"vctrl": vctrl})
     return calls
 

@@ -9,13 +9,18 @@ kasdeg noise, charge kicks across the oscillator tank
 .param b1 = 0
 .param b2 = 0
 .param b3 = 0
-.param kick = 0
 .param tstep = 1.4p
 .param tstop = 100n
+.param tstart = 0
+.param tfine = 0
+.param tcycle = 0
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
+.csparam tstart = {tstart}
+.csparam tfine = {tfine}
+.csparam tcycle = {tcycle}
 
-* kicks into tank_p out of tank_n, the current scaled by kick
+* kicks into tank_p out of tank_n
 * The node names reach inside the oscillator so that vco.sp stays as the loop uses it.
 .include kicks.inc
 
@@ -31,13 +36,35 @@ ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 * reference hold's latch guessed released, as every start finds it
 .nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
 
+* KLU only speeds the transient here; the noise decks keep the default solver
+.option klu
+
 .control
 option noinit
 ac lin 1 1meg 1meg
 let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
 wrnodev op_nodes.ic
-tran $&tstep $&tstop 0 $&tstep
+
+* With tfine set, the start-up runs at the steps that the truncation error allows and the fixed step
+* takes over at tfine. Resuming re-reads the step limit, and the tank carries its state across.
+if tfine > 0
+  set nostepsizelimit
+  stop when time > $&tfine
+end
+tran $&tstep $&tstop $&tstart
+if tfine > 0
+  unset nostepsizelimit
+  delete all
+  if tcycle > 0
+    stop when time > $&tcycle
+    resume
+    set filetype = ascii
+    write cycle.raw
+    delete all
+  end
+  resume
+end
 wrdata kick.txt v(xvco.tank_p)-v(xvco.tank_n) i(vddh)
 .endc
 .end

@@ -10,10 +10,14 @@ kasdeg noise, settled oscillator with a current into the tail's gate
 .param b2 = 0
 .param b3 = 0
 .param itrim = 0
+.param tstep = 5.6p
 .param tstop = 100n
 .param tstart = 75n
+.param tfine = 0
+.csparam tstep = {tstep}
 .csparam tstop = {tstop}
 .csparam tstart = {tstart}
+.csparam tfine = {tfine}
 
 * current into the tail's gate, whichever cell drives it; it steps in after the operating point, so
 * that every run starts from the same one
@@ -31,12 +35,27 @@ ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 * reference hold's latch guessed released, as every start finds it
 .nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
 
+.option klu
+
 .control
 option noinit
-save all @n.xvco.xcell.xm4.nsg13_lv_nmos[ids]
 op
 wrnodev op_nodes.ic
-tran 5.6p $&tstop $&tstart 5.6p
+
+* start-up at the truncation error's steps up to tfine, when set, as in the kick deck
+* The stop is the first debug entry and comes after the operating point, which has no time. Only
+* the stop is deleted, because deleting a save during the run garbles the saved vectors' names.
+if tfine > 0
+  set nostepsizelimit
+  stop when time > $&tfine
+end
+save all @n.xvco.xcell.xm4.nsg13_lv_nmos[ids]
+tran $&tstep $&tstop $&tstart
+if tfine > 0
+  unset nostepsizelimit
+  delete 1
+  resume
+end
 set filetype = ascii
 write settled.raw
 .endc

@@ -1,41 +1,0 @@
-kasdeg noise, one settled cycle of every oscillator node
-.include header.spice
-.include cells.spice
-.include netlist/vco.sp
-.include benches/noise/vco.inc
-
-.param vc = 0.6
-.param b0 = 0
-.param b1 = 0
-.param b2 = 0
-.param b3 = 0
-.param kick = 0
-.param tstep = 1.4p
-.param tstop = 60n
-.param tstart = 59.7n
-.csparam tstop = {tstop}
-.csparam tstep = {tstep}
-.csparam tstart = {tstart}
-
-* the kick source stays in, idle, so that the cycle has the same step sequence as the kick runs
-.include kicks.inc
-
-* a 0.1 pC kick into one side of the tank starts it without disturbing the varactor bias
-ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
-* level loop started from full pull, its reference 0.3 to 0.5 V below the settled value; no device
-* sets this state yet (the whole deck's tail comes up with the bias instead)
-.ic v(xvco.xlevel.ref) = 0.9
-
-.nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
-.nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
-
-* reference hold's latch guessed released, as every start finds it
-.nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
-
-.control
-option noinit
-tran $&tstep $&tstop $&tstart $&tstep
-set filetype = ascii
-write cycle.raw
-.endc
-.end
