@@ -36,9 +36,6 @@ ikick_start 0 xvco.tank_p pulse(0 1m 0.3n 20p 20p 100p 1)
 * reference hold's latch guessed released, as every start finds it
 .nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
 
-* KLU only speeds the transient here; the noise decks keep the default solver
-.option klu
-
 .control
 option noinit
 ac lin 1 1meg 1meg
