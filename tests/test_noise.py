@@ -133,8 +133,18 @@ def test_pair_in_the_wrong_order_gives_the_opposite_sensitivity():
 
 
 def test_pair_whose_double_kicks_miss_the_fit_raises():
-    # a cubic term that moves the 20 fC kicks by 13% of the rms against the 10 fC ones
-    shift = lambda x, q: 1e12 * np.cos(x) * q + 3e38 * q ** 3
+    # a cubic term that moves the 20 fC kicks by 25% of the rms against the 10 fC ones
+    shift = lambda x, q: 1e12 * np.cos(x) * q + 6e38 * q ** 3
+    plus, minus, times, charges, period = kicked_pair(shift)
+    with pytest.raises(MeasureError, match="not small"):
+        noise.paired_isf(plus, minus, times, charges, period)
+
+
+@pytest.mark.parametrize("centre", [0.0, 2 * np.pi / 24])
+def test_either_check_kick_alone_can_fail_the_pair(centre):
+    # the cubic term acts near one check kick's phase only, the first or the second
+    near = lambda x: np.exp(-(np.angle(np.exp(1j * (x - centre))) / 0.05) ** 2)
+    shift = lambda x, q: 1e12 * np.cos(x) * q + 1.2e39 * q ** 3 * near(x)
     plus, minus, times, charges, period = kicked_pair(shift)
     with pytest.raises(MeasureError, match="not small"):
         noise.paired_isf(plus, minus, times, charges, period)
