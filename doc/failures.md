@@ -633,6 +633,31 @@ read 13% low. The hold now sits on the pump output.
 about 0.82 a period, longer than the 10 periods between kicks. Each kick is fitted as a step plus its
 settling tail.
 
+**CPU of the estimate.** The estimate took 12.0 minutes of ngspice CPU at typ on the model bench's
+lock point (scratch run of c41f104 with per-run CPU): 175, 175 and 189 s for the unkicked, 10 fC and
+20 fC kick runs, each stepped at 200 a period from zero, 78 s for a separate cycle run that repeated
+their start-up, 42 s for each gate current run and 18 s for the rest. The kicks now come in one pair
+of opposite sign, which cancels the term even in the charge that the 20 fC run was there to remove
+and needs no unkicked run, and two check kicks of twice the charge take over the linearity check.
+Every oscillator transient steps its start-up by the truncation error and pauses to switch to its
+fixed step, and the kick runs write the held cycle at a further pause. At the same lock point (band
+6, 0.418 V, scratch run of 04e0345 with per-run CPU) the estimate took 6.2 minutes: 138 and 134 s
+for the pair, 40 and 41 s for the gate current runs and 18 s for the rest. Runs of the same decks
+gave 300 to 374 s as the machine's load changed, KLU or not. jitter_ps stayed at 0.4250 ps (+0.003%), the
+oscillator's share moved by -0.02% and the tail gate's by +0.3% with its slope (0.3641 to 0.3652
+MHz/uA), and vco_fom_db moved from -172.232 to -172.230 dB. The pump, filter, bias and modulator
+shares, the fractional spur and jitter_without_dac_ps (2.823 ps) did not move. The pair still takes
+57,800 steps of 1.4 ps a run, so the estimate stays above the 4 minutes that the model bench's share
+of the sign-off allows.
+
+Three further cuts were tried and not kept. KLU gave the same crossings (within 1e-18 s over 15 ns
+at typ) for about 20% less CPU in the kick deck, but it cannot place the node sets of the operating
+point's last retry, so the fast corner's search runs failed with it. Kicks 7 periods apart instead
+of 10 moved the ISF's rms by 0.5% and its mean by 0.24% of the rms from the three-run estimate,
+against 0.07% and 0.18% for the pair at 10 periods, and the measured CPU fell by only 2%. The
+start-up stepped by the truncation error costs about 15 s of the 55 ns before the kicks (about 20
+steps a period, a fifth of them rejected), and a trtol of 20 in place of 7 saved only 3 s of it.
+
 ## Loop filter
 
 **Phase margin of 40 deg with the planned filter.** The plan placed the C2 pole at 5 fc and the
