@@ -44,7 +44,9 @@ print vctrl_load_ff
 wrnodev op_nodes.ic
 
 * With tfine set, the start-up runs at the steps that the truncation error allows and the fixed step
-* takes over at tfine. Resuming re-reads the step limit, and the tank carries its state across.
+* takes over at tfine. Resuming re-reads the step limit, and the tank carries its state across. With
+* tcycle set, every node from tstart to tcycle goes to cycle.raw at a second pause. Deleting all
+* debug entries is safe only because this deck has no save command (see vco_trim.sp).
 if tfine > 0
   set nostepsizelimit
   stop when time > $&tfine
