@@ -641,7 +641,7 @@ of opposite sign, which cancels the term even in the charge that the 20 fC run w
 and needs no unkicked run, and two check kicks of twice the charge take over the linearity check.
 Every oscillator transient steps its start-up by the truncation error and pauses to switch to its
 fixed step, and the kick runs write the held cycle at a further pause. At the same lock point (band
-6, 0.418 V, scratch run of 04e0345 with per-run CPU) the estimate took 6.2 minutes: 138 and 134 s
+6, 0.418 V, scratch run of 482131c with per-run CPU) the estimate took 6.2 minutes: 138 and 134 s
 for the pair, 40 and 41 s for the gate current runs and 18 s for the rest. Runs of the same decks
 gave 300 to 374 s as the machine's load changed, KLU or not. jitter_ps stayed at 0.4250 ps (+0.003%), the
 oscillator's share moved by -0.02% and the tail gate's by +0.3% with its slope (0.3641 to 0.3652

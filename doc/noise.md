@@ -46,7 +46,7 @@ and switch to 200 steps a period 3 ns before their record starts, 6 periods befo
 The switch is a pause and resume of the same transient, so the tank keeps its state. At the model
 bench's lock point at typ the pair's frequency over the kicks came out 13 ppm below, and its power
 0.013% below, those of an unkicked run stepped at 200 a period from zero (scratch runs of c41f104
-and 04e0345).
+and 482131c).
 
 Device noise comes from .noise at 16 equally spaced instants of one settled cycle, which the kicked
 run writes at a pause 3.5 periods before the first kick. At each instant every node of the
@@ -149,13 +149,14 @@ budgets are those of the architecture: 0.5 ps for the modulator with the DAC's g
 ## Results
 
 The figures below are from the noise bench (`signoff sim signoff/kasdeg.toml noise --corner CORNER`)
-on the schematic at N = 28.2, in runs of commit 04e0345 at typ and fast and of 2ee2850 at slow,
-whose decks differed only in solving the transients with KLU. Its loop is the model's filter
-impedance and delay with the typical filter values, and the oscillator gain and pump current
-measured at each corner's lock point. The model bench gives the specification's rows with the
-parameters fitted at each corner. The plot doc/noise.png was drawn from an earlier slow run, before
-the kick pair, by doc/noise_plot.py and has not been redrawn. Slow and fast ran one simulation at a
-time (KASDEG_NGSPICE_JOBS=1), typ two.
+on the schematic at N = 28.2, in runs of commit 04e0345 at typ, 482131c at fast and 2ee2850 at slow.
+These differ only in the bound on the check kicks (2% before 04e0345, which no run reached) and in
+2ee2850's solving the transients with KLU. Its loop is the model's filter impedance and delay with
+the typical filter values, and the oscillator gain and pump current measured at each corner's lock
+point. The model bench gives the specification's rows with the parameters fitted at each corner. The
+plot doc/noise.png was drawn from an earlier slow run, before the kick pair, by doc/noise_plot.py
+and has not been redrawn. Slow and fast ran one simulation at a time (KASDEG_NGSPICE_JOBS=1), typ
+two.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
