@@ -1,10 +1,11 @@
 import re
 import resource
+import sys
 
 from kasdeg.bench import BenchError, figures
 from kasdeg.measure import MeasureError, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
-from kasdeg.pump import (current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc, settled_spread,
-                         tone_amplitude)
+from kasdeg.pump import (current_at, halves_change, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
+                         settled_spread, tone_amplitude)
 
 REFERENCE_HZ = 125e6
 # oscillator gain and varactor load from the middle band around the pump's lock point
@@ -126,11 +127,10 @@ def main(run):
         run.simulate("pfd_cp.sp", params={"mode": 0, "kvco": f"{kvco:.6g}", "cvar": f"{varactor * 1e15:.1f}f",
                                           "fref": REFERENCE_HZ, "tstop": STOP}, name="pfd_cp_lock")
         time, (vctrl, up_pulse, down_pulse, _) = read_wrdata(run.folder / "pfd_cp_lock.dat", 4)
-        drift, spread = settled_spread(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP, SETTLE_DRIFT, SETTLE_SPREAD,
-                                       SETTLE_FLOOR)
         ripple = tone_amplitude(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP)
         spur = reference_spur_dbc(kvco, ripple, REFERENCE_HZ)
         pulse = overlap_width(time, up_pulse, down_pulse, run.vdd / 2, STOP - WINDOW, STOP)
+        drift, spread, _ = halves_change(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP)
     except MeasureError as error:
         raise BenchError(str(error)) from error
 
@@ -138,7 +138,7 @@ def main(run):
     for stem, seconds in run.cpu_seconds.items():
         parts[part_of(stem)] += seconds
 
-    return {
+    result = {
         "ref_spur_dbc": spur,
         "kvco_mhz_per_v": kvco / 1e6,
         **osc,
@@ -156,3 +156,12 @@ def main(run):
         **{f"cpu_{part}_s": seconds for part, seconds in parts.items()},
         "cpu_s": cpu_seconds() - start,
     }
+
+    # a lock run that is not settled values no figure, but its other figures go to the log
+    try:
+        settled_spread(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP, SETTLE_DRIFT, SETTLE_SPREAD, SETTLE_FLOOR)
+    except MeasureError as error:
+        for key, value in result.items():
+            print(f"unsettled {key} {value:.6g}", file=sys.stderr)
+        raise BenchError(str(error)) from error
+    return result

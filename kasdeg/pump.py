@@ -64,6 +64,15 @@ def window_halves(time, value, frequency, start, stop):
     return means, amplitudes
 
 
+def halves_change(time, value, frequency, start, stop):
+    """Change of the mean, in V, and of the FREQUENCY amplitude, in dB, from the window's first half to its second,
+    and the larger of the two amplitudes."""
+    means, amplitudes = window_halves(time, value, frequency, start, stop)
+    if min(amplitudes) <= 0:
+        raise MeasureError("a half of the window holds no ripple at the reference")
+    return means[1] - means[0], float(20 * np.log10(amplitudes[1] / amplitudes[0])), max(amplitudes)
+
+
 def settled_spread(time, value, frequency, start, stop, drift_v, spread_db, floor_v):
     """Change of the mean, in V, and of the FREQUENCY amplitude, in dB, from the window's first half to its second.
 
@@ -71,15 +80,11 @@ def settled_spread(time, value, frequency, start, stop, drift_v, spread_db, floo
     test is skipped when both halves stay under FLOOR_V, because a ripple that small moves by decibels
     with a fraction of a picosecond of phase.
     """
-    means, amplitudes = window_halves(time, value, frequency, start, stop)
-    if min(amplitudes) <= 0:
-        raise MeasureError("a half of the window holds no ripple at the reference")
-    drift = means[1] - means[0]
-    spread = float(20 * np.log10(amplitudes[1] / amplitudes[0]))
+    drift, spread, largest = halves_change(time, value, frequency, start, stop)
     if abs(drift) > drift_v:
         raise MeasureError(f"the mean moves by {drift * 1e3:.2f} mV between the halves of the window, "
                            f"more than {drift_v * 1e3:g} mV, so the loop is not settled")
-    if max(amplitudes) >= floor_v and abs(spread) > spread_db:
+    if largest >= floor_v and abs(spread) > spread_db:
         raise MeasureError(f"the ripple moves by {spread:.2f} dB between the halves of the window, "
                            f"more than {spread_db:g} dB, so the loop is not settled")
     return drift, spread
