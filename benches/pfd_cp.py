@@ -5,14 +5,19 @@ import sys
 from kasdeg.bench import BenchError, figures
 from kasdeg.measure import MeasureError, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
 from kasdeg.pump import (current_at, halves_change, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
-                         settled_spread, tone_amplitude)
+                         settled_spread, step_frequencies, tone_amplitude)
 
 REFERENCE_HZ = 125e6
 # oscillator gain and varactor load from the middle band around the pump's lock point
 OSC_BAND = 8
 OSC_VOLTS = (0.45, 0.75)
-OSC_STOP = 52e-9
-AMPLITUDE_SETTLED = 40e-9
+# One run reads both voltages, its control stepped once the swing has settled. The level loop takes
+# about 20 ns to hold the swing again after the step, and the second window still reads about 0.4 MHz
+# (1% of the gain) below a run started at the second voltage.
+OSC_SWITCH = 52e-9
+OSC_STOP = 84e-9
+OSC_BEFORE = (40e-9, 52e-9)
+OSC_AFTER = (72e-9, 84e-9)
 STEP = 5.6e-12
 STOP = 0.42e-6
 WINDOW = 128e-9
@@ -61,15 +66,24 @@ def start_point(run, volts, bits):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_frequency(run, volts, bits, start, step=STEP):
-    """Frequency read at VOLTS on vctrl at a trap step of STEP, uncorrected, from the START lines."""
-    name = f"osc_{volts:g}" if step == STEP else f"osc_{volts:g}_halved"
+def oscillator_run(run, bits, start, step=STEP):
+    """Frequencies read at both control voltages at a trap step of STEP, uncorrected, from the START lines.
+
+    The halved-step run stops before the control step and reads only the first voltage.
+    """
+    halved = step != STEP
     (run.folder / "osc_start.ic").write_text(start)
     (run.folder / "osc.txt").unlink(missing_ok=True)
-    run.simulate("pfd_cp/osc.sp", params={"vc": f"{volts:.3f}", "tstep": f"{step * 1e12:g}p",
-                                          "tstop": f"{OSC_STOP * 1e9:g}n", **bits}, name=name)
+    stop = OSC_SWITCH if halved else OSC_STOP
+    params = {"vc": f"{OSC_VOLTS[0]:.3f}", "vc2": f"{OSC_VOLTS[1]:.3f}", "tswitch": f"{OSC_SWITCH * 1e9:g}n",
+              "tstep": f"{step * 1e12:g}p", "tstop": f"{stop * 1e9:g}n", **bits}
+    run.simulate("pfd_cp/osc.sp", params=params, name="osc_halved" if halved else "osc")
     time, (diff, _) = read_wrdata(run.folder / "osc.txt", 2)
-    return frequency(time, diff, 0.0, start=AMPLITUDE_SETTLED)
+    if halved:
+        if time[-1] < OSC_BEFORE[1] * (1 - 1e-9):
+            raise BenchError(f"the halved-step run stopped at {time[-1] * 1e9:.2f} ns")
+        return frequency(time, diff, 0.0, *OSC_BEFORE)
+    return step_frequencies(time, diff, OSC_SWITCH, OSC_BEFORE, OSC_AFTER)
 
 
 def varactor_load(run):
@@ -92,12 +106,12 @@ def varactor_load(run):
 def oscillator(run, sample):
     """Oscillator gain in Hz/V at the corner, and the halved-step residual at the nominal typical corner."""
     bits = {f"b{k}": (OSC_BAND >> k) & 1 for k in range(4)}
-    starts = [start_point(run, volts, bits) for volts in OSC_VOLTS]
-    read = [oscillator_frequency(run, volts, bits, start) for volts, start in zip(OSC_VOLTS, starts)]
+    start = start_point(run, OSC_VOLTS[0], bits)
+    read = oscillator_run(run, bits, start)
     kvco = oscillator_gain(OSC_VOLTS, read, STEP)
     result = {"osc_low_mhz": trap_corrected(read[0], STEP) / 1e6, "osc_high_mhz": trap_corrected(read[1], STEP) / 1e6}
     if run.corner == "typ" and not sample:
-        halved = oscillator_frequency(run, OSC_VOLTS[0], bits, starts[0], STEP / 2)
+        halved = oscillator_run(run, bits, start, STEP / 2)
         result["step_error_ppm"] = halved_step_error_ppm(read[0], halved, STEP)
     return kvco, result
 

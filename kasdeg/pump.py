@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kasdeg.measure import MeasureError, _check, crossings, trap_corrected
+from kasdeg.measure import MeasureError, _check, crossings, frequency, trap_corrected
 
 
 def tone_amplitude(time, value, frequency, start, stop):
@@ -138,6 +138,22 @@ def overlap_width(time, first, second, level, start, stop):
     if not widths:
         raise MeasureError("no interval with both outputs up in the window")
     return float(np.mean(widths))
+
+
+def step_frequencies(time, value, step_s, before, after):
+    """Frequencies of VALUE over the window BEFORE a control step at STEP_S and the window AFTER it.
+
+    Each window is (start, stop) and must lie wholly on its side of the step and inside the record, so
+    that a run cut short fails instead of reading fewer cycles.
+    """
+    time, value = _check(time, value)
+    (first, last), (settled, stop) = before, after
+    if not first < last <= step_s < settled < stop:
+        raise MeasureError(f"the windows {first:g} to {last:g} s and {settled:g} to {stop:g} s do not lie "
+                           f"on either side of the step at {step_s:g} s")
+    if first < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the record from {time[0]:g} to {time[-1]:g} s does not hold both windows")
+    return frequency(time, value, 0.0, first, last), frequency(time, value, 0.0, settled, stop)
 
 
 def oscillator_gain(volts, read_hz, step_s):

@@ -50,6 +50,8 @@ def test_header_without_models_fails(header):
     ("start_0.45_halved", "halved"),
     ("osc_0.75", "osc"),
     ("osc_0.45_halved", "halved"),
+    ("osc", "osc"),
+    ("osc_halved", "halved"),
     ("varactor", "varactor"),
     ("pfd_cp_static", "static"),
     ("pfd_cp_lock", "lock"),

@@ -5,7 +5,7 @@ import pytest
 
 from kasdeg.measure import MeasureError, trap_error
 from kasdeg.pump import (current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
-                         settled_spread, tone_amplitude, window_halves)
+                         settled_spread, step_frequencies, tone_amplitude, window_halves)
 
 REFERENCE = 125e6
 
@@ -294,3 +294,55 @@ def test_gain_falling_frequency_fails():
 def test_gain_garbled_input_fails(volts, read):
     with pytest.raises(MeasureError):
         oscillator_gain(volts, read, 5.6e-12)
+
+
+# frequencies either side of a control step
+
+def stepped_sine(first_hz, second_hz, step_s=52e-9, stop_s=84e-9, points=40):
+    """A sine whose frequency changes at STEP_S with its phase continuous."""
+    time = np.linspace(0, stop_s, int(stop_s * max(first_hz, second_hz) * points) + 1)
+    phase = np.where(time < step_s, first_hz * time, first_hz * step_s + second_hz * (time - step_s))
+    return time, np.sin(2 * np.pi * phase + 0.3)
+
+
+def test_step_frequencies_known_answer():
+    time, value = stepped_sine(3.4638e9, 3.499e9)
+    low, high = step_frequencies(time, value, 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))
+    assert low == pytest.approx(3.4638e9, rel=2e-5)
+    assert high == pytest.approx(3.499e9, rel=2e-5)
+    assert oscillator_gain((0.45, 0.75), (low, high), 5.6e-12) == pytest.approx(117.6e6, rel=0.01)
+
+
+def test_step_frequencies_keep_their_order():
+    time, value = stepped_sine(3.499e9, 3.4638e9)
+    low, high = step_frequencies(time, value, 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))
+    assert low == pytest.approx(3.499e9, rel=2e-5)
+    assert high == pytest.approx(3.4638e9, rel=2e-5)
+    with pytest.raises(MeasureError):
+        oscillator_gain((0.45, 0.75), (low, high), 5.6e-12)
+
+
+@pytest.mark.parametrize("before, after", [
+    ((72e-9, 84e-9), (40e-9, 52e-9)),
+    ((40e-9, 56e-9), (72e-9, 84e-9)),
+    ((40e-9, 52e-9), (50e-9, 84e-9)),
+    ((52e-9, 40e-9), (72e-9, 84e-9)),
+])
+def test_step_frequencies_window_across_the_step_fails(before, after):
+    time, value = stepped_sine(3.4638e9, 3.499e9)
+    with pytest.raises(MeasureError):
+        step_frequencies(time, value, 52e-9, before, after)
+
+
+def test_step_frequencies_short_run_fails():
+    time, value = stepped_sine(3.4638e9, 3.499e9, stop_s=78e-9)
+    with pytest.raises(MeasureError):
+        step_frequencies(time, value, 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))
+
+
+def test_step_frequencies_garbled_record_fails():
+    time, value = stepped_sine(3.4638e9, 3.499e9)
+    with pytest.raises(MeasureError):
+        step_frequencies(time, value[:-3], 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))
+    with pytest.raises(MeasureError):
+        step_frequencies(time, np.zeros_like(time), 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))

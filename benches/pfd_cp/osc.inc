@@ -8,7 +8,7 @@ vsink_div ib_div 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-vctl ctl_src 0 {vc}
+vctl ctl_src 0 pwl(0 {vc} {tswitch} {vc} {tswitch + 100p} {vc2})
 rctl ctl_src vctrl 1k
 vb0 band0_src 0 {b0 * vdd}
 rb0 band0_src band0 1k

@@ -1,14 +1,16 @@
-kasdeg pfd_cp oscillator, free running at one band and control voltage
+kasdeg pfd_cp oscillator, free running at one band, its control voltage stepped once
 .include header.spice
 .include cells.spice
 .include netlist/vco.sp
 
 .param vc = 0.45
+.param vc2 = 0.75
+.param tswitch = 52n
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
 .param b3 = 1
-.param tstop = 52n
+.param tstop = 84n
 .param tstep = 5.6p
 .tran {tstep} {tstop} 0 {tstep}
 

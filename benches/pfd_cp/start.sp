@@ -4,6 +4,8 @@ kasdeg pfd_cp oscillator operating point at the corner with nominal devices
 .include netlist/vco.sp
 
 .param vc = 0.45
+.param vc2 = 0.45
+.param tswitch = 1
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
