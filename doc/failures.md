@@ -464,6 +464,50 @@ takes 6196 time points and 27476 Newton iterations, 88% of the time is device lo
 deck took 138 s against 58 s without the DAC and 22 s without the DAC and both windows. Neither
 setting was taken.
 
+**Oscillator gain from the tank's equation.** The bench's oscillator deck (an operating point and a
+52 ns transient at each of 0.45 and 0.75 V in band 8, and a halved-step run at typ) was to give way to
+the tank's equation. At typ with nominal devices (schematic, hand decks) an AC run of the varactors
+across the tank reads 58.77 fF at 0.45 V and 39.54 fF at 0.75 V, and the coil's susceptance at the
+transient's 3.464 GHz gives 2.58 nH and 818 fF of tank in all. With that capacitance held at the
+measured frequency the equation gives 135.7 MHz/V, against 117.2 MHz/V from the two transients. The
+varactors are not the cause. Weighting their curve over the transient's gate swing (0.25 to 0.29 V
+peak) moves the figure by under 2%, and a transient of the varactors alone driven at 0.32 V a side
+reads 58.92 and 40.05 fF. The oscillator's frequency moves about 14% less with the varactors than an
+LC tank of 818 fF would, so another part of the tank, most likely the cell, holds a susceptance that
+grows with frequency. The cell's AC run could give its small-signal slope, but the cell runs
+compressed in the oscillator, so this was not taken. The bench now reads both voltages in one
+transient from one operating point. The control steps from 0.45 to 0.75 V at 52 ns and the second
+window reads 72 to 84 ns, after the level loop has brought the swing back. That window reads 3498.60
+MHz against 3498.98 MHz from a run started at 0.75 V, so the gain reads 1.1% lower (115.9 against
+117.2 MHz/V at typ), and the oscillator's part of a run falls from 48 to 31 CPU seconds.
+
+**Lock run started from the pump's own operating point.** With the preset held low from the start, so
+that the operating point already holds the replica loop in its running state, the detector can be
+enabled at 9 instead of 81 ns and the run stopped at 348 instead of 420 ns with the same time from
+enable to the window. That took the lock run from about 165 to 145 CPU seconds at typ, but the loop
+started further from its settled state (vctrl's 8 ns mean at 630 mV 168 ns after the enable, against
+614 mV with the preset) and the window's mean moved by 11.7 mV between its halves against 2.4 mV. The
+preset's start was kept.
+
+**DAC's word logic left out of the lock run.** At word zero every steering gate of kasdeg_cpdac holds
+its switch gate at a rail, so the flops and gates were replaced by those rails, with every device on
+cp_out, the dump and the bias kept. That cut the lock run from 166 to 101 CPU seconds at typ, but
+the window's figures moved well beyond the spread that the time-step ceiling gives the deck as
+built. Runs at typ with Kvco 115.9 MHz/V (schematic):
+
+| Lock deck | Ripple (uV) | Drift (mV) | Spread (dB) | Reset pulse (ps) |
+|---|---|---|---|---|
+| as built, time-step ceiling 90, 99, 100 and 110 ps | 264 to 299 | -2.1 to -2.9 | 0.3 to 1.8 | 211.0 to 212.3 |
+| flops and steering gates replaced by rails | 166 | -0.25 | -1.26 | 223.5 |
+| flops kept, steering gates replaced | 154 | -0.98 | -3.13 | 215.7 |
+| steering gates kept, flops replaced | 100 | -0.27 | -0.74 | 206.1 |
+| clock held low, Kvco 117.2 MHz/V | 163 | +0.15 | -1.11 | 223.3 |
+
+No electrical path from the word logic to cp_out other than the rails and fb was found, and no
+variant brings the figures back, so the logic was left in place. While the pump oscillates the
+window's figures follow the deck's smallest changes, and the test should be repeated once the pump
+settles.
+
 ## Pump preset, DAC and comparators
 
 **Preset at vdd/2.** The pump preset held vctrl at vdd/2, 0.57 V at slow, away from the steepest
