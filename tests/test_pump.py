@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from kasdeg.measure import MeasureError, trap_error
-from kasdeg.pump import (current_at, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
-                         settled_spread, step_frequencies, tone_amplitude, window_halves)
+from kasdeg.pump import (current_at, halves_change, mismatch_pct, oscillator_gain, overlap_width,
+                         reference_spur_dbc, settled_spread, step_frequencies, tone_amplitude, window_halves)
 
 REFERENCE = 125e6
 
@@ -117,6 +117,18 @@ def test_drift_just_inside_and_outside_the_limit():
     time, value = locked(slope=17e3)
     with pytest.raises(MeasureError, match="mean moves"):
         settled_spread(time, value, REFERENCE, 292e-9, 420e-9, **SETTLE)
+
+
+def test_halves_change_reads_an_unsettled_window():
+    # the figures logged when the test fails: -1.92 mV, and the ripple doubled in the second half
+    time, value = locked(slope=-30e3, step=2.0, amplitude=400e-6)
+    drift, spread, largest = halves_change(time, value, REFERENCE, 292e-9, 420e-9)
+    assert drift == pytest.approx(-1.92e-3, rel=1e-3)
+    assert spread == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert largest == pytest.approx(800e-6, rel=0.02)
+    _, spread, largest = halves_change(*locked(step=0.5, amplitude=400e-6), REFERENCE, 292e-9, 420e-9)
+    assert spread == pytest.approx(-20 * math.log10(2), abs=0.05)
+    assert largest == pytest.approx(400e-6, rel=0.02)
 
 
 def test_falling_mean_fails_too():
