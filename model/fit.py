@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from kasdeg.bench import BenchError, Run, figures
-from kasdeg.measure import MeasureError, crossings, halved_step_error_ppm, read_wrdata
+from kasdeg.measure import MeasureError, crossings, halved_step_error_ppm, read_wrdata, trap_corrected
 from kasdeg.pump import overlap_width
 from model.params import BANDS, Params
 
@@ -34,6 +34,25 @@ ENVELOPE_BAND = 0.005
 # after a step the frequency creeps on the level loop's slow pole, and a spread of 60 ppm over the
 # window leaves about 100 ppm to go at typ
 FREQUENCY_BAND = 60e-6
+# tank equation: the AC deck's frequencies and vctrl grid, the bands and levels of the fitted and
+# held-out transients, and the largest held-out error that the fit lets through
+TANK_FREQUENCIES = (3.0e9, 4.2e9, 7)
+TANK_GRID = (-0.4, 0.05, 41)
+TANK_BANK_V = 0.6
+TANK_VARACTOR_BAND = 8
+TANK_FIT = ((0, 8, 15), (0.1, 0.6, 1.1))
+TANK_HELD = ((4, (0.4, 0.52)), (11, (0.65, 0.8)))
+# starting later holds of the fitted runs, and their ceiling: after the 0.5 V step the frequency
+# still creeps by about 70 ppm at 50 ns in band 0 at typ
+TANK_LATER_HOLDS_S = (55e-9, 35e-9)
+TANK_LATER_CEILING_S = 80e-9
+TANK_LIMIT_PPM = 500
+TANK_SLOPE_LIMIT_PCT = 10
+DESCRIBING_POINTS = 24
+# the frequency creeps on a pole of about 19 ns after each step, so the fit reads where each hold is
+# heading from three 5.5 ns windows at its end; a ratio closer to one would extrapolate noise
+TANK_TAIL_S = 16.5e-9
+TANK_TAIL_RATIO = 0.9
 OSC_STEP = "5.6p"
 HALVED_STEP = "2.8p"
 STEP_CHECK = (8, 0.52)
@@ -123,8 +142,26 @@ def hold_reading(time, value, start, stop):
     edges, freqs, swings = cycles(time[inside], value[inside])
     if swings.size < OSC_LEAST_CYCLES:
         raise MeasureError(f"{swings.size} whole cycles in the window, {OSC_LEAST_CYCLES} are needed")
-    return {"hz": float((edges.size - 1) / (edges[-1] - edges[0])),
+    return {"hz": float((edges.size - 1) / (edges[-1] - edges[0])), "swing": float(np.mean(swings)),
             "envelope": spread(swings), "frequency": spread(freqs)}
+
+
+def final_frequency(time, value, stop, span=TANK_TAIL_S):
+    """Frequency that the run at STOP is heading for: an Aitken extrapolation over three equal windows
+    ending at STOP, or the last window's own frequency where the three do not decay geometrically."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    parts = []
+    for index in range(3):
+        start = stop - span * (3 - index) / 3
+        inside = (time >= start) & (time <= start + span / 3)
+        edges, _, _ = cycles(time[inside], value[inside])
+        parts.append((edges.size - 1) / (edges[-1] - edges[0]))
+    first, second = parts[1] - parts[0], parts[2] - parts[1]
+    if first == 0 or not 0 < second / first < TANK_TAIL_RATIO:
+        return float(parts[2])
+    ratio = second / first
+    return float(parts[2] + second * ratio / (1 - ratio))
 
 
 def settled(reading):
@@ -158,16 +195,17 @@ def settling_time(time, value, start, stop):
 
 def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
     """One transient of BAND with vctrl stepped through LEVELS; the reading at the end of every hold,
-    and the varactor load at each level."""
-    if len(levels) not in (1, len(OSC_POINTS)):
-        raise FitError(f"the stepped oscillator deck takes 1 or {len(OSC_POINTS)} control voltages")
-    params = {f"v{index + 1}": f"{volts:g}" for index, volts in enumerate(levels)}
+    and the varactor load at each level of the deck."""
+    if not 1 <= len(levels) <= len(OSC_POINTS):
+        raise FitError(f"the stepped oscillator deck takes 1 to {len(OSC_POINTS)} control voltages")
+    # levels beyond the run's end keep the curve's points, so that the load is read there too
+    volts = list(levels) + OSC_POINTS[len(levels):]
+    params = {f"v{index + 1}": f"{level:g}" for index, level in enumerate(volts)}
     params.update(band_bits(band), first=f"{first * 1e9:g}n", tstep=step)
     ends = hold_ends(first, hold, len(levels))
-    if len(levels) == 1:
-        params["tstop"] = params["first"]
-    else:
-        params.update({f"hold{index + 2}": f"{length * 1e9:g}n" for index, length in enumerate(np.diff(ends))})
+    if len(levels) < len(OSC_POINTS):
+        params["tstop"] = f"{ends[-1] * 1e9:g}n"
+    params.update({f"hold{index + 2}": f"{length * 1e9:g}n" for index, length in enumerate(np.diff(ends))})
     log = run.simulate("model/vco_curve.sp", name=name or f"osc_{band}", params=params)
     time, (differential,) = read_wrdata(run.folder / "waves.txt", 1)
     found = figures(log)
@@ -175,12 +213,14 @@ def oscillator_run(run, band, levels, first, hold, step=OSC_STEP, name=None):
     if None in loads:
         raise FitError("the oscillator deck printed no varactor load at some level")
     readings = []
-    for volts, start, end in zip(levels, [0.0] + ends[:-1], ends):
+    for level, start, end in zip(levels, [0.0] + ends[:-1], ends):
         try:
             reading = hold_reading(time, differential, end - OSC_WINDOW_S, end)
             reading["settles_s"] = settling_time(time, differential, start, end)
+            if end - start >= TANK_TAIL_S:
+                reading["final_hz"] = final_frequency(time, differential, end)
         except MeasureError as error:
-            raise FitError(f"band {band} at {volts:g} V: {error}") from error
+            raise FitError(f"band {band} at {level:g} V: {error}") from error
         readings.append(reading)
     return readings, [load * 1e-15 for load in loads]
 
@@ -198,7 +238,37 @@ def starting_hold(reading, limits):
     return min(whole_ns(reading["settles_s"] * OSC_HOLD_MARGIN), limits[1])
 
 
+def stepped_readings(run, band, levels, first, holds, limits, name):
+    """Readings of one stepped run, repeated with each hold that did not settle raised; the readings,
+    loads and holds of the run that settled."""
+    for attempt in itertools.count(1):
+        readings, loads = oscillator_run(run, band, levels, first, holds, name=f"{name}_{attempt}")
+        loose = [index for index, reading in enumerate(readings) if not settled(reading)]
+        if not loose:
+            return readings, loads, first, holds, attempt
+        lengths = [first, *holds]
+        ceilings = [limits[0][1]] + [limits[1][1]] * len(holds)
+        stuck = [index for index in loose if lengths[index] >= ceilings[index]]
+        if stuck:
+            index = stuck[0]
+            reading = readings[index]
+            raise FitError(f"band {band} at {levels[index]:g} V: the swing still moves "
+                           f"{100 * reading['envelope']:.2f}% and the frequency {1e6 * reading['frequency']:.0f} ppm "
+                           f"about their means at the end of a hold of {lengths[index] * 1e9:g} ns")
+        if 0 in loose:
+            first = raised(first, limits[0])
+        holds = [raised(hold, limits[1]) if index + 1 in loose else hold for index, hold in enumerate(holds)]
+
+
 def oscillator(run, bands, report):
+    """Every band's curve: from the tank equation when every band is asked for, otherwise from one
+    stepped run a band."""
+    if sorted(bands) == list(range(BANDS)):
+        return tank_curves(run, report)
+    return stepped_curves(run, bands, report)
+
+
+def stepped_curves(run, bands, report):
     """Every band's curve from one stepped run each, each hold raised until the swing and frequency
     settle at its end."""
     curves = [None] * BANDS
@@ -242,6 +312,301 @@ def oscillator(run, bands, report):
     report.update(osc_first_hold_ns=longest[0] * 1e9, osc_hold_ns=longest[1] * 1e9, osc_runs=runs,
                   osc_envelope_spread_pct=100 * worst["envelope"], osc_frequency_spread_ppm=1e6 * worst["frequency"])
     return curves, max(loads)
+
+
+# tank equation
+
+def step_seconds(step):
+    match = re.fullmatch(r"([0-9.]+)p", step)
+    if not match:
+        raise FitError(f"time step {step!r} is not in ps")
+    return float(match.group(1)) * 1e-12
+
+
+def trap_read(freq_hz, step_s):
+    """What a trap run at STEP_S reads for a true FREQ_HZ, the inverse of trap_corrected."""
+    return math.atan(math.pi * freq_hz * step_s) / (math.pi * step_s)
+
+
+def describing_nodes(count=DESCRIBING_POINTS):
+    """Nodes and weights of (2 / pi) times the integral of g(x) sqrt(1 - x^2) over -1 to 1, which is
+    (1 / pi) times the integral of g(cos theta) sin^2 theta over a whole cycle."""
+    angles = np.arange(1, count + 1) * np.pi / (count + 1)
+    return np.cos(angles), 2.0 / (count + 1) * np.sin(angles) ** 2
+
+
+class Tank:
+    """Small-signal capacitance of the tank without its coil, from the AC deck: every band at
+    TANK_BANK_V and one band over a grid of vctrl, each against frequency."""
+
+    def __init__(self, freqs, bank, volts, varactor, bank_v=TANK_BANK_V):
+        self.freqs = np.asarray(freqs, dtype=float)
+        self.bank = np.asarray(bank, dtype=float)
+        self.volts = np.asarray(volts, dtype=float)
+        self.varactor = np.asarray(varactor, dtype=float)
+        self.bank_v = float(bank_v)
+        if self.bank.shape != (BANDS, self.freqs.size) or self.varactor.shape != (self.volts.size, self.freqs.size):
+            raise FitError(f"tank tables of {self.bank.shape} and {self.varactor.shape} for {self.freqs.size} "
+                           f"frequencies and {self.volts.size} control voltages")
+        for table in (self.freqs, self.bank, self.volts, self.varactor):
+            if not np.all(np.isfinite(table)):
+                raise FitError("a tank capacitance or axis that is not finite")
+        if self.freqs.size < 4 or np.any(np.diff(self.freqs) <= 0) or np.any(np.diff(self.volts) <= 0):
+            raise FitError("the tank's frequencies and control voltages must rise, four frequencies at least")
+        if np.any(self.bank <= 0):
+            raise FitError("a band's tank capacitance is not positive")
+        if not self.volts[0] <= self.bank_v <= self.volts[-1]:
+            raise FitError(f"the bank's control voltage {self.bank_v:g} V lies outside the varactor's sweep")
+        from scipy.interpolate import CubicSpline
+        self._spline = CubicSpline
+        self._bank = CubicSpline(self.freqs, self.bank, axis=1)
+        self._varactor = CubicSpline(self.freqs, self.varactor, axis=1)
+        self._nodes = describing_nodes()
+        self.check()
+
+    def check(self):
+        """Every bank bit must add capacitance, and the varactor's must fall from the curve's first
+        control voltage to its last, or the frequency would not rise with either. Near the top of the
+        span the small-signal capacitance can turn up again, which the swing's average smooths out."""
+        for bit in range(4):
+            steps = np.array([self.bank[code | 1 << bit] - self.bank[code] for code in range(BANDS)
+                              if not code >> bit & 1])
+            if np.any(steps <= 0):
+                raise FitError(f"bank bit {bit} does not add capacitance in every band")
+        ends = [np.argmin(np.abs(self.volts - volts)) for volts in (OSC_POINTS[0], OSC_POINTS[-1])]
+        if ends[1] - ends[0] < 2 or np.any(self.varactor[ends[1]] >= self.varactor[ends[0]]):
+            raise FitError("the varactor's capacitance does not fall as vctrl rises")
+
+    def _inside(self, hz):
+        if not self.freqs[0] <= hz <= self.freqs[-1]:
+            raise FitError(f"{hz / 1e9:.4f} GHz lies outside the AC deck's {self.freqs[0] / 1e9:g} to "
+                           f"{self.freqs[-1] / 1e9:g} GHz")
+
+    def bank_c(self, band, hz):
+        self._inside(hz)
+        return float(self._bank(hz)[band])
+
+    def varactor_c(self, vctrl, hz, amplitude=0.0):
+        """The varactor's share at VCTRL, averaged over a swing of AMPLITUDE in vctrl's terms by the
+        describing function."""
+        self._inside(hz)
+        nodes, weights = self._nodes
+        volts = vctrl + amplitude * nodes
+        if volts.min() < self.volts[0] - 1e-9 or volts.max() > self.volts[-1] + 1e-9:
+            raise FitError(f"a swing of {amplitude:.3f} V about {vctrl:g} V leaves the varactor's sweep")
+        shape = self._spline(self.volts, self._varactor(hz))
+        return float(np.dot(weights, shape(volts)))
+
+    def capacitance(self, band, vctrl, hz, amplitude=0.0):
+        return self.bank_c(band, hz) + self.varactor_c(vctrl, hz, amplitude) - self.varactor_c(self.bank_v, hz)
+
+
+def quadratic_weights(points, at):
+    """Lagrange weights of the parabola through three POINTS, at AT."""
+    a, b, c = points
+    return np.array([(at - b) * (at - c) / ((a - b) * (a - c)), (at - a) * (at - c) / ((b - a) * (b - c)),
+                     (at - a) * (at - b) / ((c - a) * (c - b))])
+
+
+class TankFit:
+    """f = 1 / (2 pi sqrt(L C)), with C the tank's small-signal capacitance at f, the varactor's share
+    averaged over GAIN times the swing, and a fixed capacitance that the fitted bands set and that is
+    a parabola in the bank's capacitance between them. The swing is a parabola in the bank's
+    capacitance and in vctrl between the fitted transients."""
+
+    REFERENCE_HZ = 3.5e9
+
+    def __init__(self, tank, bands, levels, swing, inductance, gain, extra):
+        self.tank = tank
+        self.bands = list(bands)
+        self.levels = list(levels)
+        self.swing = np.asarray(swing, dtype=float)
+        self.inductance = float(inductance)
+        self.gain = float(gain)
+        self.extra = np.asarray(extra, dtype=float)
+        self._places = np.array([tank.bank_c(band, self.REFERENCE_HZ) for band in self.bands])
+
+    def band_weights(self, band):
+        return quadratic_weights(self._places, self.tank.bank_c(band, self.REFERENCE_HZ))
+
+    def amplitude(self, band, vctrl):
+        return self.gain * float(self.band_weights(band) @ self.swing @ quadratic_weights(self.levels, vctrl))
+
+    def frequency(self, band, vctrl, iterations=8):
+        """True frequency, found by iterating on the capacitance's dependence on frequency."""
+        if not self.inductance > 0:
+            raise FitError("the fitted inductance is not positive")
+        extra = float(self.band_weights(band) @ self.extra)
+        amplitude = self.amplitude(band, vctrl)
+        hz = self.REFERENCE_HZ
+        for _ in range(iterations):
+            capacitance = self.tank.capacitance(band, vctrl, hz, amplitude) + extra
+            if not capacitance > 0:
+                raise FitError(f"band {band} at {vctrl:g} V: the tank's capacitance is not positive")
+            hz = 1.0 / (2 * math.pi * math.sqrt(self.inductance * capacitance))
+        return hz
+
+
+def fit_tank(tank, points):
+    """The tank equation fitted to transient POINTS, (band, vctrl, true frequency, swing) at every
+    band and level of a three-by-three set."""
+    from scipy.optimize import least_squares
+
+    bands = sorted({point[0] for point in points})
+    levels = sorted({point[1] for point in points})
+    if len(bands) != 3 or len(levels) != 3 or len(points) != 9:
+        raise FitError(f"the tank fit takes three bands at three levels, not {len(points)} points")
+    table = {(band, level): (hz, swing) for band, level, hz, swing in points}
+    if len(table) != 9:
+        raise FitError("a band and level given twice")
+    swing = np.array([[table[band, level][1] for level in levels] for band in bands])
+    measured = np.array([table[band, level][0] for band in bands for level in levels])
+    if not (np.all(np.isfinite(measured)) and np.all(measured > 0) and np.all(swing > 0)):
+        raise FitError("a fitted frequency or swing that is not positive")
+
+    def model(values):
+        inductance, gain, *extra = values
+        return TankFit(tank, bands, levels, swing, inductance * 1e-9, gain, np.array(extra) * 1e-15)
+
+    def residual(values):
+        fitted = model(values)
+        try:
+            found = np.array([fitted.frequency(band, level) for band in bands for level in levels])
+        except FitError:
+            return np.full(measured.size, 1e6)
+        return (found / measured - 1.0) * 1e6
+
+    start = []
+    for band, level in zip(bands, levels):
+        hz = table[band, level][0]
+        start.append(1e9 / ((2 * math.pi * hz) ** 2 * tank.capacitance(band, level, min(max(hz, tank.freqs[0]),
+                                                                                          tank.freqs[-1]))))
+    solution = least_squares(residual, [float(np.mean(start)), 0.1, 0.0, 0.0, 0.0],
+                             bounds=([0.5, 0.0, -500, -500, -500], [20.0, 2.0, 500, 500, 500]),
+                             x_scale=[0.01, 0.05, 1.0, 1.0, 1.0], max_nfev=400)
+    if not solution.success:
+        raise FitError(f"the tank fit did not converge: {solution.message}")
+    fitted = model(solution.x)
+    fitted.residual_ppm = float(np.max(np.abs(residual(solution.x))))
+    return fitted
+
+
+def held_out_errors(fitted, held):
+    """Worst frequency error in ppm of the equation at HELD, (band, vctrl, true frequency) in pairs of
+    one band, with its band and vctrl, and the worst error of the slope between each pair in percent."""
+    worst = None
+    slope_worst = None
+    for (band, low, low_hz), (other, high, high_hz) in zip(held[::2], held[1::2]):
+        if band != other or not high > low:
+            raise FitError("held-out points come in pairs of one band at two rising control voltages")
+        found = [fitted.frequency(band, low), fitted.frequency(band, high)]
+        for volts, hz, model_hz in ((low, low_hz, found[0]), (high, high_hz, found[1])):
+            error = (model_hz / hz - 1.0) * 1e6
+            if worst is None or abs(error) > abs(worst[0]):
+                worst = (error, band, volts)
+        measured_slope = (high_hz - low_hz) / (high - low)
+        if not measured_slope > 0:
+            raise FitError(f"band {band}: the held-out frequency does not rise from {low:g} to {high:g} V")
+        error = ((found[1] - found[0]) / (high - low) / measured_slope - 1.0) * 100
+        if slope_worst is None or abs(error) > abs(slope_worst[0]):
+            slope_worst = (error, band, 0.5 * (low + high))
+    if worst is None:
+        raise FitError("no held-out points")
+    return {"osc_fit_error_ppm": worst[0], "osc_fit_error_band": worst[1], "osc_fit_error_vctrl_v": worst[2],
+            "osc_fit_slope_error_pct": slope_worst[0], "osc_fit_slope_error_band": slope_worst[1],
+            "osc_fit_slope_error_vctrl_v": slope_worst[2]}
+
+
+def tank_ac(run):
+    """The Tank at the corner, from one AC deck."""
+    low, step, count = TANK_GRID
+    start, stop, points = TANK_FREQUENCIES
+    output = run.folder / "tank_ac.txt"
+    output.unlink(missing_ok=True)
+    log = run.simulate("model/tank_ac.sp", name="tank_ac", params={
+        "vbank": f"{TANK_BANK_V:g}", "bandv": TANK_VARACTOR_BAND, "vlow": f"{low:g}", "vstep": f"{step:g}",
+        "vcount": count, "fstart": f"{start / 1e9:g}g", "fstop": f"{stop / 1e9:g}g", "fcount": points})
+    return tank_from_ac(output, figures(log).get("points"))
+
+
+def tank_from_ac(path, printed):
+    """Tank from the AC deck's wrdata file: a frequency and a capacitance a row, TANK_FREQUENCIES rows
+    for every band and then for every level of TANK_GRID."""
+    low, step, count = TANK_GRID
+    start, stop, points = TANK_FREQUENCIES
+    blocks = BANDS + count
+    if printed != blocks:
+        raise FitError(f"the tank's AC deck ran {printed} of {blocks} points")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"tank AC output: {error}") from error
+    if data.shape != (blocks * points, 2):
+        raise FitError(f"tank AC output of {data.shape}, expected {(blocks * points, 2)}")
+    freqs = np.linspace(start, stop, points)
+    if not np.allclose(data[:, 0].reshape(blocks, points), freqs, rtol=1e-6):
+        raise FitError("tank AC output out of order")
+    table = data[:, 1].reshape(blocks, points)
+    return Tank(freqs, table[:BANDS], low + step * np.arange(count), table[BANDS:])
+
+
+def tank_curves(run, report):
+    """Every band's curve from the tank equation, fitted to stepped runs of TANK_FIT and checked
+    against those of TANK_HELD."""
+    clock = cpu_seconds()
+    tank = tank_ac(run)
+    report["osc_ac_cpu_s"] = cpu_seconds() - clock
+    step = step_seconds(OSC_STEP)
+    first = OSC_FIRST_HOLD_S[0]
+    longest = [0.0, 0.0]
+    runs = 0
+    worst = {"envelope": 0.0, "frequency": 0.0}
+    loads = []
+    measured = {}
+    fitted_holds = list(TANK_LATER_HOLDS_S)
+    plan = [(band, TANK_FIT[1], True) for band in sorted(TANK_FIT[0], reverse=True)]
+    plan += [(band, levels, False) for band, levels in TANK_HELD]
+    for band, levels, fitted_run in plan:
+        if fitted_run:
+            holds, limits = fitted_holds, (OSC_FIRST_HOLD_S, (OSC_LATER_HOLD_S[0], TANK_LATER_CEILING_S))
+        else:
+            holds, limits = [OSC_LATER_HOLD_S[0]] * (len(levels) - 1), (OSC_FIRST_HOLD_S, OSC_LATER_HOLD_S)
+        readings, band_loads, first, holds, attempts = stepped_readings(run, band, list(levels), first, holds,
+                                                                        limits, f"tank_{band}")
+        runs += attempts
+        loads.extend(band_loads)
+        longest = [max(longest[0], first), max(longest[1], *holds)]
+        for key in worst:
+            worst[key] = max(worst[key], max(reading[key] for reading in readings))
+        for level, reading in zip(levels, readings):
+            if "final_hz" not in reading:
+                raise FitError(f"band {band} at {level:g} V: a hold shorter than {TANK_TAIL_S * 1e9:g} ns")
+            measured[band, level] = (trap_corrected(reading["final_hz"], step), reading["swing"])
+        first = starting_hold(readings[0], OSC_FIRST_HOLD_S)
+        if fitted_run:
+            fitted_holds = [starting_hold(reading, limits[1]) for reading in readings[1:]]
+
+    fitted = fit_tank(tank, [(band, level, *measured[band, level]) for band in TANK_FIT[0] for level in TANK_FIT[1]])
+    held = [(band, level, measured[band, level][0]) for band, levels in TANK_HELD for level in levels]
+    checks = held_out_errors(fitted, held)
+    curves = [[trap_read(fitted.frequency(band, volts), step) for volts in OSC_POINTS] for band in range(BANDS)]
+    for band, curve in enumerate(curves):
+        if np.any(np.diff(curve) <= 0):
+            raise FitError(f"band {band}: frequency does not rise with vctrl: {curve}")
+    report.update(checks)
+    report.update(osc_fit_residual_ppm=fitted.residual_ppm, tank_inductance_nh=fitted.inductance * 1e9,
+                  tank_swing_gain=fitted.gain, tank_fixed_ff=[float(value) * 1e15 for value in fitted.extra],
+                  osc_first_hold_ns=longest[0] * 1e9, osc_hold_ns=longest[1] * 1e9, osc_runs=runs,
+                  osc_envelope_spread_pct=100 * worst["envelope"], osc_frequency_spread_ppm=1e6 * worst["frequency"])
+    judge_held_out(checks)
+    return curves, max(loads)
+
+
+def judge_held_out(checks):
+    if abs(checks["osc_fit_error_ppm"]) > TANK_LIMIT_PPM or abs(checks["osc_fit_slope_error_pct"]) > TANK_SLOPE_LIMIT_PCT:
+        raise FitError(f"the tank equation misses the held-out runs by {checks['osc_fit_error_ppm']:+.1f} ppm "
+                       f"(band {checks['osc_fit_error_band']} at {checks['osc_fit_error_vctrl_v']:g} V) and their "
+                       f"slope by {checks['osc_fit_slope_error_pct']:+.2f}%")
 
 
 def point_frequency(run, band, vctrl, first, step):
