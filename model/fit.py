@@ -42,9 +42,12 @@ TANK_BANK_V = 0.6
 TANK_VARACTOR_BAND = 8
 TANK_FIT = ((0, 8, 15), (0.1, 0.6, 1.1))
 TANK_HELD = ((4, (0.4, 0.52)), (11, (0.65, 0.8)))
-# starting later holds of the fitted runs, and their ceiling: after the 0.5 V step the frequency
-# still creeps by about 70 ppm at 50 ns in band 0 at typ
-TANK_LATER_HOLDS_S = (55e-9, 35e-9)
+# first hold of the first fitted run, and the shortest later holds of the fitted runs with their
+# ceiling. A carried hold is never shorter than these, because a raised run costs a whole minute:
+# slow's band 15 starts in 59 ns, and after the 0.5 V step the frequency still creeps by about 70 ppm
+# at 50 ns in band 0 at typ.
+TANK_FIRST_HOLD_S = 65e-9
+TANK_LATER_HOLDS_S = (60e-9, 25e-9)
 TANK_LATER_CEILING_S = 80e-9
 TANK_LIMIT_PPM = 500
 TANK_SLOPE_LIMIT_PCT = 10
@@ -557,7 +560,7 @@ def tank_curves(run, report):
     tank = tank_ac(run)
     report["osc_ac_cpu_s"] = cpu_seconds() - clock
     step = step_seconds(OSC_STEP)
-    first = OSC_FIRST_HOLD_S[0]
+    first = TANK_FIRST_HOLD_S
     longest = [0.0, 0.0]
     runs = 0
     worst = {"envelope": 0.0, "frequency": 0.0}
@@ -582,9 +585,10 @@ def tank_curves(run, report):
             if "final_hz" not in reading:
                 raise FitError(f"band {band} at {level:g} V: a hold shorter than {TANK_TAIL_S * 1e9:g} ns")
             measured[band, level] = (trap_corrected(reading["final_hz"], step), reading["swing"])
-        first = starting_hold(readings[0], OSC_FIRST_HOLD_S)
+        first = max(starting_hold(readings[0], OSC_FIRST_HOLD_S), OSC_FIRST_HOLD_S[0])
         if fitted_run:
-            fitted_holds = [starting_hold(reading, limits[1]) for reading in readings[1:]]
+            fitted_holds = [max(starting_hold(reading, limits[1]), floor)
+                            for reading, floor in zip(readings[1:], TANK_LATER_HOLDS_S)]
 
     fitted = fit_tank(tank, [(band, level, *measured[band, level]) for band in TANK_FIT[0] for level in TANK_FIT[1]])
     held = [(band, level, measured[band, level][0]) for band, levels in TANK_HELD for level in levels]
@@ -595,7 +599,8 @@ def tank_curves(run, report):
             raise FitError(f"band {band}: frequency does not rise with vctrl: {curve}")
     report.update(checks)
     report.update(osc_fit_residual_ppm=fitted.residual_ppm, tank_inductance_nh=fitted.inductance * 1e9,
-                  tank_swing_gain=fitted.gain, tank_fixed_ff=[float(value) * 1e15 for value in fitted.extra],
+                  tank_swing_gain=fitted.gain,
+                  **{f"tank_fixed_{band}_ff": float(value) * 1e15 for band, value in zip(fitted.bands, fitted.extra)},
                   osc_first_hold_ns=longest[0] * 1e9, osc_hold_ns=longest[1] * 1e9, osc_runs=runs,
                   osc_envelope_spread_pct=100 * worst["envelope"], osc_frequency_spread_ppm=1e6 * worst["frequency"])
     judge_held_out(checks)
