@@ -42,6 +42,8 @@ TANK_BANK_V = 0.6
 TANK_VARACTOR_BAND = 8
 TANK_FIT = ((0, 8, 15), (0.1, 0.6, 1.1))
 TANK_HELD = ((4, (0.4, 0.52)), (11, (0.65, 0.8)))
+TANK_LIMIT_PPM = 500
+TANK_SLOPE_LIMIT_PCT = 10
 # first hold of the first fitted run, and the shortest later holds of the fitted runs with their
 # ceiling. A carried hold is never shorter than these, because a raised run costs a whole minute:
 # slow's band 15 starts in 59 ns, and after the 0.5 V step the frequency still creeps by about 70 ppm
@@ -49,8 +51,6 @@ TANK_HELD = ((4, (0.4, 0.52)), (11, (0.65, 0.8)))
 TANK_FIRST_HOLD_S = 65e-9
 TANK_LATER_HOLDS_S = (60e-9, 25e-9)
 TANK_LATER_CEILING_S = 80e-9
-TANK_LIMIT_PPM = 500
-TANK_SLOPE_LIMIT_PCT = 10
 DESCRIBING_POINTS = 24
 # the frequency creeps on a pole of about 19 ns after each step, so the fit reads where each hold is
 # heading from three 5.5 ns windows at its end; a ratio closer to one would extrapolate noise

@@ -620,6 +620,48 @@ the later ones (the largest in bands 0 to 3, which had 50 ns holds before), and 
 down hop in band 10 to N = 28.5059, fell from 3.776 to 2.336 us, while the other rows' figures moved
 by less than 0.2%. The relock figure therefore turns on curve errors well inside the settling test.
 
+**Oscillator curves from the tank equation.** The stepped fit ran 16 to 19 transients, 27 to 37 CPU
+minutes a corner. Every band's curve is now f = 1 / (2 pi sqrt(L C)) at the eight control voltages.
+C is the tank without its coil, read as Im(Y) / omega of the differential port with the oscillator
+not running, from one AC deck (every band at 0.6 V and band 8 from -0.4 to 1.6 V, each at 3.0 to 4.2
+GHz). To it are added a fixed capacitance and the describing-function average of the varactor's
+share over the swing. The small-signal C falls by about 37 fF from 3.0 to 4.2 GHz in every band, so
+it is taken at the band's own frequency. The varactor's share is the same in bands 0, 8 and 15
+within 0.001 fF, so one band's sweep serves all. The inductance, the fixed capacitance of bands 0, 8
+and 15 and the ratio of the varactor's effective swing to the held tank swing are fitted to stepped
+runs of those bands at 0.1, 0.6 and 1.1 V. Between those bands the fixed capacitance and the swing
+are parabolas in the bank's capacitance. The describing function was chosen over a term interpolated
+in vctrl because the four staggered varactor slices leave steps in the small-signal C(V), which
+turns up again above 1.05 V, and a swing of about 0.4 V in vctrl's terms smooths both. Runs of bands
+4 and 11 at two adjacent levels each are held out and printed as model.osc_fit_error_ppm and
+model.osc_fit_slope_error_pct, and the fit stops beyond 500 ppm or 10%. In a single-bench model run
+of 3cb0a6d at typ the oscillator fit took 4.3 CPU minutes (27.7 in the run of c41f104) in five
+transients and the AC deck, the whole fit 9.5 minutes (34.0) and the bench 29.6 (53.3,
+/usr/bin/time). The held-out error was +153 ppm (band 4, 0.4 V) and the slope error -2.9% (band 11),
+with L = 2.55 nH against the coil's 2.5 nH, and the curve read 94 ppm below a deck held at band 8
+and 0.52 V alone, against 177 ppm for the stepped fit. The stepped fit's curve differs from the new
+one by up to 536 ppm (band 3, 0.25 V, 229 ppm rms) and in slope between 0.25 and 0.95 V by up to
+8.4%, most of it where the stepped fit read low after its first step. The loop bandwidth moved from
+1.746 to 2.190 MHz to 1.658 to 2.235 MHz, the phase margin from 52.0 to 51.7 deg and relock from
+1.700 to 1.684 us, cold lock stayed at 11.68 us and the jitter went from 0.476 to 0.468 ps. In runs
+of the oscillator fit alone on the same commit it took 5.1 CPU minutes at slow and 6.0 at fast (one
+raised run), with held-out errors of +231 ppm (band 4, 0.4 V) and +269 ppm (band 4, 0.52 V) and
+slope errors of -1.8% and -0.6%.
+
+Two things hold the error above the 7.5 ppm of trap's step. The stepped readings are not settled to
+that level: after a 0.5 V step the frequency creeps on a pole of about 19 ns and is still 70 to 100
+ppm short at a 54 ns hold, and the stepped fit's own curve read 177 ppm below a deck held at one
+voltage (curve_vs_point_ppm in the run of c41f104). The fit therefore reads where each hold is
+heading, by an Aitken extrapolation over three 5.5 ns windows at its end, which moved the readings
+after the steps up by 85 to 129 ppm. Second, read against the AC steps with the fitted inductance,
+the stepped fit of c41f104 has large-signal bank steps 3.2% (bit 0) to 4.3% (bits 2 and 3) smaller
+than the AC steps, since the off switches' junctions see the swing, and a fixed capacitance smooth
+in the bank's capacitance leaves about 0.2 fF, 100 to 150 ppm, in bands that differ in bit 0 or 1.
+Measuring each bit's large-signal step needs transients of bands 1, 2 and 4 as well, which was not
+tried. With the bit-2 step of the AC deck doubled, the held-out error became -36,558 ppm, and with
+bit 0, 1 or 3 doubled -5,535, -9,938 and +31,215 ppm, each stopping the fit (refits of the
+transients of a scratch run at typ).
+
 ## Noise estimate
 
 **Pump noise deck at slow.** The operating point of the bias, pump and filter failed from zero
