@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 
@@ -20,15 +21,19 @@ WINDOW = 1.5e-6
 CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
 PRESET_STOP = 90e-9
+CURVE_FIRST = 60e-9
+CURVE_HOLD = 30e-9
+CURVE_READ = 12e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
-# Whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
-# correct the held preset once the swing has settled, release the divider 20 ns later. The level
-# loop's reference hold keeps the swing from overshooting at power-up, but the tail's gate still
-# rises with the bias, so the swing settles to 1% 41 to 81 ns after the kick (fast, slow).
-POWER_UP = 75e-9
-WHOLE_RELEASE = 220e-9
+# Whole deck: its own power-up run brings the bias and the level loop up with the tank held still,
+# and the main run starts from the node voltages at its end, kicked at once. The swing then settles
+# to 1% 32 to 46 ns after the kick (band 8, fast and slow), so the held preset is corrected from a
+# reading that starts 69.5 ns after it, and the divider is released 20 ns after the correction.
+POWER_UP_RUN = 150e-9
+POWER_UP = 1e-9
+WHOLE_RELEASE = 105e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
 CORRECTION_READ = 15.5e-9
 CORRECTION_SETTLED = 8e-9
@@ -36,9 +41,15 @@ PROBE = 4.5e-9
 
 
 # ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up), so
-# a run stopped that way before the divider's release is repeated with its supplies ramped more slowly
+# a power-up run stopped that way is repeated with its supplies ramped more slowly
 RAMPS = (10e-9, 11e-9, 12e-9, 13e-9, 14e-9, 15e-9, 16e-9)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+START_NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)\s*$")
+SOURCE_NODES = {"vddh", "vdd", "vddb", "still", "hold", "hold_ctl", "ref_src", "rst_src", "pfd_en_src",
+                "mash_rst_src", "p0_d", "p1_d", "p2_d", "p3_d"}
+FILTER_NODES = {"vctrl", "xpll.cp_out", "xpll.xlpf.zero", "xpll.xlpf.xc1.1", "xpll.xlpf.xc2.1", "xpll.xlpf.xc3.1"}
+RESISTOR_ONLY = re.compile(r"\.(dt|ref_tap|tap\d+)$")
+NO_ELEMENT = "KLU mode cannot create a new element"
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 power_up_stops = []
 
@@ -57,11 +68,18 @@ def power_up_stop(message):
 
 
 def simulate(run, deck, params, name):
-    """Run DECK; a deck with a supply ramp is repeated with the next ramp if its power-up stopped.
+    """Run DECK; the whole deck first runs its own power-up and starts from its end.
 
-    Later runs keep the ramp that last served. A stop after the power-up, or in the last ramp,
-    fails the bench. Each stop is kept in power_up_stops and its log beside the run's.
+    A deck with a supply ramp is repeated with the next ramp if its power-up stopped. Later runs
+    keep the ramp that last served. A stop in the last ramp fails the bench. Each stop is kept in
+    power_up_stops and its log beside the run's.
     """
+    if deck == "loop.sp":
+        power_up(run, params, name)
+        log = run.simulate(deck, params=params, name=name)
+        if NO_ELEMENT in log:
+            raise BenchError(f"{name}: a start voltage fell on a node without a matrix element")
+        return log
     if not re.search(r"^\.param\b.*\stramp\s*=", (ROOT / "benches" / deck).read_text(), re.MULTILINE):
         return run.simulate(deck, params=params, name=name)
     first = RAMPS.index(power_up_stops[-1][1]) + 1 if power_up_stops else 0
@@ -70,12 +88,52 @@ def simulate(run, deck, params, name):
             return run.simulate(deck, params={**params, "tramp": f"{ramp * 1e9:g}n"}, name=name)
         except BenchError as error:
             stop = power_up_stop(str(error))
-            if stop is None or stop >= WHOLE_RELEASE or ramp == RAMPS[-1]:
+            if stop is None or stop >= POWER_UP_RUN or ramp == RAMPS[-1]:
                 raise
             power_up_stops.append((name, ramp, stop))
             stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
             (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
             run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
+
+
+def start_lines(written):
+    """The .ic lines of the whole deck's start from the node voltages that its power-up wrote.
+
+    Nodes that a source sets, the still switch's control, the filter's nodes (the deck sets them
+    at the preset) and nodes that only resistors meet (KLU gives them no matrix element to hold) are
+    left out.
+    """
+    lines = []
+    for line in written.splitlines():
+        found = START_NODE.match(line)
+        if not found:
+            continue
+        node, volts = found.groups()
+        if node in SOURCE_NODES or node in FILTER_NODES or RESISTOR_ONLY.search(node):
+            continue
+        try:
+            value = float(volts)
+        except ValueError:
+            raise BenchError(f"garbled start voltage: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"start voltage of {node} is not finite")
+        lines.append(f".ic v({node})={value:.9g}")
+    if len(lines) < 100:
+        raise BenchError(f"the power-up gave only {len(lines)} start voltages")
+    return "\n".join(lines) + "\n"
+
+
+def power_up(run, params, name):
+    """The whole deck's power-up from zero supplies with the tank held still, written as its start."""
+    written = run.folder / "whole_start.ic"
+    written.unlink(missing_ok=True)
+    (run.folder / "whole_start.spice").unlink(missing_ok=True)
+    keys = [key for key in ("b0", "b1", "b2", "b3", "vstart", "vinit") if key in params]
+    simulate(run, "loop/power_up.sp", {**{key: params[key] for key in keys},
+                                       "tstop": f"{POWER_UP_RUN * 1e9:g}n"}, f"{name}_power_up")
+    if not written.is_file():
+        raise BenchError("the power-up run wrote no node voltages")
+    (run.folder / "whole_start.spice").write_text(start_lines(written.read_text()))
 
 
 def held_modulus():
@@ -88,39 +146,70 @@ def band_bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(4)}
 
 
-def oscillator_point(run, code, vctrl, time_step=None):
-    """Frequency as read once the swing has settled, and the varactor load on vctrl, in F."""
-    params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code)}
-    name = f"preset_{code}_{vctrl:.2f}"
+def oscillator_point(run, code, vctrl):
+    """Frequency as read once the swing has settled, at one control voltage."""
+    params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code),
+              **{f"v{k}": f"{vctrl:.4f}" for k in range(1, 6)}}
+    run.simulate("loop/vco_preset.sp", params=params, name=f"preset_{code}_{vctrl:.2f}")
+    time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
+    settled, _ = swing_settled(time, diff, 0.0)
+    return measure.frequency(time, diff, 0.0, start=settled)
+
+
+def oscillator_frequency(run, code, vctrl):
+    return oscillator_point(run, code, vctrl)
+
+
+def curve_ends(levels):
+    """End of each hold of the stepped run, in s."""
+    return [CURVE_FIRST + index * CURVE_HOLD for index in range(levels)]
+
+
+def oscillator_curve(run, code, time_step=None, levels=len(FIT_VOLTS)):
+    """Frequencies at the first LEVELS of FIT_VOLTS from one run with vctrl stepped, and the varactor load at 0.6 V.
+
+    The first hold covers the start and is read once the swing has settled, every later one over
+    its last CURVE_READ.
+    """
+    ends = curve_ends(levels)
+    params = {"vc": "0.6", "tstop": f"{ends[-1] * 1e9:g}n", "first": f"{CURVE_FIRST * 1e9:g}n",
+              "hold": f"{CURVE_HOLD * 1e9:g}n", **band_bits(code),
+              **{f"v{k + 1}": f"{volts:.4f}" for k, volts in enumerate(FIT_VOLTS)}}
+    name = f"preset_{code}_curve"
     if time_step is not None:
         params["tstep"] = f"{time_step * 1e12:g}p"
         name += f"_{time_step * 1e12:g}p"
     log = run.simulate("loop/vco_preset.sp", params=params, name=name)
     time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
+    if time[-1] < ends[-1] * 0.999:
+        raise BenchError(f"the stepped oscillator run ended at {time[-1] * 1e9:.1f} ns, before {ends[-1] * 1e9:g} ns")
     load = figures(log).get("vctrl_load_ff")
     if load is None:
         raise BenchError("the oscillator deck printed no varactor load")
-    settled, _ = swing_settled(time, diff, 0.0)
-    return measure.frequency(time, diff, 0.0, start=settled), load * 1e-15
+    inside = time <= ends[0]
+    settled, _ = swing_settled(time[inside], diff[inside], 0.0)
+    curve = [measure.frequency(time, diff, 0.0, start=settled, stop=ends[0])]
+    curve += [measure.frequency(time, diff, 0.0, start=end - CURVE_READ, stop=end) for end in ends[1:]]
+    return curve, load * 1e-15
 
 
-def oscillator_frequency(run, code, vctrl):
-    return oscillator_point(run, code, vctrl)[0]
-
-
-def presets(run):
-    """Band code, start voltage and the band's frequency against vctrl, from the oscillator alone.
+def preset_curve(run):
+    """Band code, start voltage, the band's frequency against vctrl and the varactor load.
 
     The search keeps the band whose mid-rail frequency is nearest the target, as the logic's
-    band search does.
+    band search does, and one stepped run then gives the band's curve.
     """
     middle = 0.6
-    code, found = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
-    curve = [found[code] if volts == middle else oscillator_frequency(run, code, volts) for volts in FIT_VOLTS]
+    code, _ = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
+    curve, load = oscillator_curve(run, code)
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
     vstart = float(np.interp(TARGET_HZ, curve, FIT_VOLTS))
-    return code, vstart, curve
+    return code, vstart, curve, load
+
+
+def presets(run):
+    return preset_curve(run)[:3]
 
 
 def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=35e-9, probe=25e-9):
@@ -286,7 +375,7 @@ def whole_start(run, log, vstart):
     time, (diff, tank) = measure.read_wrdata(run.folder / "loop_out.txt", 2)
     slow_time, (vctrl, *_) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
     start = placed["start"]
-    before = (time >= POWER_UP - 20e-9) & (time < POWER_UP)
+    before = time < POWER_UP
     if np.count_nonzero(before) < 10:
         raise BenchError("the whole deck kept too few points before the kick")
     analysis = ANALYSIS_TIME.findall(log)
@@ -384,13 +473,12 @@ def close_loop(run, code, vstart, curve):
 
 def main(run):
     clock = cpu_seconds()
-    code, vstart, curve = presets(run)
-    load = oscillator_point(run, code, 0.6)[1]
+    code, vstart, curve, load = preset_curve(run)
     corrected = measure.trap_corrected(np.array(curve))
     figures_out = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (corrected[3] - corrected[1]) / 0.3e6,
                    "varactor_load_ff": load * 1e15}
     if run.corner == "typ":
-        halved = oscillator_point(run, code, FIT_VOLTS[2], time_step=STEP_HALVED)[0]
+        halved = oscillator_curve(run, code, time_step=STEP_HALVED, levels=3)[0][2]
         figures_out["step_error_ppm"] = measure.halved_step_error_ppm(curve[2], halved)
     figures_out["presets_cpu_min"] = (cpu_seconds() - clock) / 60
 
@@ -408,8 +496,10 @@ def main(run):
         "correction_late_mv": cycles["correction_late_v"] * 1e3,
         "power_mw": cycles["power_w"] * 1e3,
         "points_per_cycle_min": cycles["points_per_cycle"],
-        "cycles_cpu_min": (cpu_seconds() - clock) / 60 - start["start_cpu_min"],
+        "power_up_cpu_min": run.cpu_seconds["whole_power_up"] / 60,
     })
+    figures_out["cycles_cpu_min"] = ((cpu_seconds() - clock) / 60 - start["start_cpu_min"]
+                                     - figures_out["power_up_cpu_min"])
 
     # settling run, its divider started as the transistor divider starts
     clock = cpu_seconds()

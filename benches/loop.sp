@@ -5,55 +5,22 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .include netlist/vco.sp
 .include netlist/divider.sp
 .include netlist/pll.sp
-.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 vinit=0.6 tramp=10n tkick=75n trel=220n tref=215.5n
+.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 vinit=0.6 tkick=1n trel=105n tref=100.5n
 .param ftarget=3.525g kvco=113meg tdiv=7.94n lead=400p cycles=10 swap=1 tstop=436n
 
-xpll ref_clk pfd_en preset icp0 icp1 icp2 icp3 band0 band1 band2 band3 p0 p1 p2 p3 div_rst fdiv
-+ clk_out_p clk_out_n vctrl enable vddh vdd 0
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 vc_lo vc_hi pe_wide kasdeg_pll
+* The whole deck has no operating point that ngspice finds unaided at every corner (the HBTs'
+* thermal nodes run away in the Newton steps), so it starts from the node voltages at the end of
+* its own power-up run (loop/power_up.sp), as node sets.
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+vvddb vddb 0 {vdd}
+.include whole_start.spice
 
-* cancellation word held at zero, as the logic holds it with cancellation off
-xdac0 dac0 vddb 0 sg13g2_tielo
-xdac1 dac1 vddb 0 sg13g2_tielo
-xdac2 dac2 vddb 0 sg13g2_tielo
-xdac3 dac3 vddb 0 sg13g2_tielo
-xdac4 dac4 vddb 0 sg13g2_tielo
-xdac5 dac5 vddb 0 sg13g2_tielo
-xdac6 dac6 vddb 0 sg13g2_tielo
-
-* the logic's inputs on the flags
-xload_vc_lo vc_lo_q vc_lo vddb 0 sg13g2_inv_1
-xload_vc_hi vc_hi_q vc_hi vddb 0 sg13g2_inv_1
-xload_pe pe_wide_q pe_wide vddb 0 sg13g2_inv_1
-
-* The whole deck has no operating point that ngspice finds at every corner (the HBTs' thermal
-* nodes run away in the Newton steps), so it powers up from zero supplies over tramp instead.
-vvddh vddh 0 pwl(0 0 {tramp} {vddh})
-vvdd vdd 0 pwl(0 0 {tramp} {vdd})
-vvddb vddb 0 pwl(0 0 {tramp} {vdd})
-
-* uic sets no capacitor from a node's .ic alone, so the filter's capacitors start at vinit
-* through their own inner nodes
-.ic v(vctrl)={vinit} v(xpll.cp_out)={vinit} v(xpll.xlpf.zero)={vinit}
-.ic v(xpll.xlpf.xc1.1)={vinit} v(xpll.xlpf.xc2.1)={vinit} v(xpll.xlpf.xc3.1)={vinit}
-
-* Both ends of R1 are held at the preset through the power-up, because the pump's start-up
-* would otherwise leave vctrl about 10 mV off it. The hold lets go at the divider's release, before
-* the detector is enabled, so no switch of the testbench's own is closed in the measured cycles.
-vhold hold 0 {vinit}
-vholdctl hold_ctl 0 pwl(0 1 {trel-60p} 1 {trel} 0)
-shold_in hold xpll.cp_out hold_ctl 0 holdsw
-shold_zero hold xpll.xlpf.zero hold_ctl 0 holdsw
-.model holdsw sw vt=0.5 vh=0.1 ron=100 roff=1e13
-
-* kick once the bias has settled, 0.1 pC into one side of the tank
-ikick 0 xpll.xvco.tank_p pulse(0 1m {tkick} 20p 20p 100p 1)
-
+.include benches/loop/whole.inc
 .include benches/loop/bench.inc
 .include benches/loop/mash.inc
 .include benches/loop/run.inc
 
-.csparam tsave={tkick-20n}
 .csparam tcorrect={trel-20n}
 .csparam ftarget={ftarget}
 .csparam kvco={kvco}
@@ -73,11 +40,11 @@ ikick 0 xpll.xvco.tank_p pulse(0 1m {tkick} 20p 20p 100p 1)
 set xtrtol=7
 save v(clk_out_p) v(clk_out_n) v(vctrl) v(fdiv) v(ref_clk) i(vvddh) i(vvdd) v(xpll.xlpf.zero) v(xpll.xvco.tank_p) v(xpll.xvco.tank_n)
 
-* One power-up serves the whole run. The detector stays in reset until the loop closes.
+* One start serves the whole run. The detector stays in reset until the loop closes.
 alter @vpfden[pwl] = [ 0 0 1n 0 ]
 stop when time = $&tcorrect
 stop when time = $&tcheck
-tran 5.6p $&tstop $&tsave 5.6p uic
+tran 5.6p $&tstop 0 5.6p
 
 * held preset moved onto the channel from the frequency of the last 15 ns
 let tank = v(xpll.xvco.tank_p) - v(xpll.xvco.tank_n)

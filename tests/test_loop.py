@@ -89,27 +89,27 @@ def no_stops(monkeypatch):
 
 def test_a_power_up_stop_is_repeated_with_the_next_ramp_and_kept(tmp_path, no_stops):
     run = StoppingRun(tmp_path, [39.4e-9])
-    assert loop.simulate(run, "loop.sp", {"b0": 1}, "cycles_early") == "done"
+    assert loop.simulate(run, "loop/power_up.sp", {"b0": 1}, "whole_power_up") == "done"
     assert run.ramps == ["10n", "11n"]
-    assert loop.power_up_stops == [("cycles_early", 10e-9, pytest.approx(39.4e-9))]
-    assert (tmp_path / "cycles_early_ramp10n_stopped.log").is_file()
-    assert set(run.cpu_seconds) == {"cycles_early", "cycles_early_ramp10n_stopped"}
+    assert loop.power_up_stops == [("whole_power_up", 10e-9, pytest.approx(39.4e-9))]
+    assert (tmp_path / "whole_power_up_ramp10n_stopped.log").is_file()
+    assert set(run.cpu_seconds) == {"whole_power_up", "whole_power_up_ramp10n_stopped"}
     # the next run keeps the ramp that served
-    loop.simulate(run, "loop.sp", {"b0": 1}, "cycles_late")
+    loop.simulate(run, "loop/power_up.sp", {"b0": 1}, "again_power_up")
     assert run.ramps[-1] == "11n"
 
 
 def test_a_stop_after_the_power_up_fails(tmp_path, no_stops):
-    run = StoppingRun(tmp_path, [loop.WHOLE_RELEASE + 1e-9])
+    run = StoppingRun(tmp_path, [loop.POWER_UP_RUN + 1e-9])
     with pytest.raises(loop.BenchError, match="Timestep too small"):
-        loop.simulate(run, "loop.sp", {}, "cycles_early")
+        loop.simulate(run, "loop/power_up.sp", {}, "whole_power_up")
     assert run.ramps == ["10n"] and loop.power_up_stops == []
 
 
 def test_a_stop_in_every_ramp_fails(tmp_path, no_stops):
     run = StoppingRun(tmp_path, [39e-9] * len(loop.RAMPS))
     with pytest.raises(loop.BenchError):
-        loop.simulate(run, "loop.sp", {}, "cycles_early")
+        loop.simulate(run, "loop/power_up.sp", {}, "whole_power_up")
     assert run.ramps == [f"{ramp * 1e9:g}n" for ramp in loop.RAMPS]
 
 
@@ -202,3 +202,90 @@ def test_whole_cycles_of_a_run_cut_short_fail(tmp_path):
 def test_whole_cycles_without_records_fail(tmp_path):
     with pytest.raises(loop.measure.MeasureError):
         loop.whole_cycles(Folder(tmp_path), 150e-9, 150.8e-9)
+
+
+# the whole deck's start from its power-up
+
+START = (ROOT / "tests/cases/whole_start.ic").read_text()
+
+
+def test_start_lines_keep_the_circuit_nodes():
+    lines = loop.start_lines(START).splitlines()
+    assert len(lines) == 114
+    assert all(line.startswith(".ic v(xpll.") or line.startswith(".ic v(") for line in lines)
+    nodes = {line[len(".ic v("):line.index(")")] for line in lines}
+    for left_out in ("vddh", "vctrl", "still", "hold", "xpll.cp_out", "xpll.xvco.xlevel.ref_tap",
+                     "xpll.xvco.xvaractor.tap23", "xpll.xbias.xrs.dt"):
+        assert left_out not in nodes
+
+
+def test_start_lines_copy_the_voltages():
+    line = next(line for line in START.splitlines() if line.startswith(".ic v(xpll.xbias.va)"))
+    node, volts = line[len(".ic v("):].split(") = ")
+    assert f".ic v({node})={float(volts):.9g}" in loop.start_lines(START).splitlines()
+
+
+def test_start_lines_with_a_garbled_voltage_fail():
+    line = next(line for line in START.splitlines() if line.startswith(".ic v(xpll.xbias.va)"))
+    with pytest.raises(loop.BenchError, match="garbled"):
+        loop.start_lines(START.replace(line, line.split(" = ")[0] + " = 1.2.3"))
+
+
+def test_start_lines_of_a_cut_file_fail():
+    with pytest.raises(loop.BenchError, match="only"):
+        loop.start_lines("\n".join(START.splitlines()[:40]))
+
+
+def test_start_lines_of_an_empty_file_fail():
+    with pytest.raises(loop.BenchError):
+        loop.start_lines("")
+
+
+# the presets' stepped run, on a synthetic record
+
+class SteppedRun:
+    """An oscillator whose frequency follows the control voltage of each hold, with a starting swing."""
+
+    def __init__(self, folder, frequencies, stop=None, load=True):
+        self.folder = folder
+        self.frequencies = frequencies
+        self.stop = stop
+        self.load = load
+        self.params = None
+
+    def simulate(self, deck, params=None, name=None):
+        self.params = params
+        ends = loop.curve_ends(len(self.frequencies))
+        stop = self.stop or ends[-1]
+        time = np.arange(0.0, stop, 5.6e-12)
+        hold = np.minimum(np.searchsorted(ends, time), len(ends) - 1)
+        phase = 2 * np.pi * np.cumsum(np.asarray(self.frequencies)[hold]) * 5.6e-12
+        swing = 1.0 - np.exp(-time / 5e-9)
+        np.savetxt(self.folder / "vco_preset.txt", np.column_stack([time, swing * np.sin(phase)]))
+        return "vctrl_load_ff = 512.5\n" if self.load else "no load\n"
+
+
+def test_stepped_curve_reads_every_hold(tmp_path):
+    frequencies = [3.40e9, 3.46e9, 3.50e9, 3.55e9, 3.61e9]
+    run = SteppedRun(tmp_path, frequencies)
+    curve, load = loop.oscillator_curve(run, 8)
+    assert curve == pytest.approx(frequencies, rel=5e-6)
+    assert load == pytest.approx(512.5e-15)
+    assert run.params["v1"] == "0.2500" and run.params["v5"] == "0.9500" and run.params["b3"] == 1
+
+
+def test_stepped_curve_keeps_its_order(tmp_path):
+    frequencies = [3.61e9, 3.40e9, 3.55e9, 3.46e9, 3.50e9]
+    curve, _ = loop.oscillator_curve(SteppedRun(tmp_path, frequencies), 8)
+    assert curve == pytest.approx(frequencies, rel=5e-6)
+
+
+def test_stepped_curve_of_a_short_run_fails(tmp_path):
+    run = SteppedRun(tmp_path, [3.40e9, 3.46e9, 3.50e9, 3.55e9, 3.61e9], stop=loop.curve_ends(4)[-1])
+    with pytest.raises(loop.BenchError, match="ended"):
+        loop.oscillator_curve(run, 8)
+
+
+def test_stepped_curve_without_a_load_fails(tmp_path):
+    with pytest.raises(loop.BenchError, match="load"):
+        loop.oscillator_curve(SteppedRun(tmp_path, [3.4e9, 3.5e9, 3.6e9], load=False), 8, levels=3)
