@@ -752,6 +752,31 @@ settled, so the preset is moved onto the channel from a reading just before the 
 power-up still stops now and then inside the supply ramp (typ at 2.88 ns with a 10 ns ramp, slow at
 4.35 ns with 11 ns), and the next ramp passes; the cause is not found.
 
+**Whole deck's start from its own power-up (loop bench CPU).** The single power-up from zero
+supplies took 19 to 23 of the loop bench's 50 to 59 CPU minutes a corner, because the 5.6 ps ceiling
+holds over the whole run and the divider waited until 220 ns for the swing, which rose with the
+bias. The power-up now runs alone (the loop's power-up deck, 150 ns) with a testbench switch of
+10 ohm across the tank, so the oscillator does not start and the steps follow the bias (368 points,
+about 20 s of CPU at fast and at slow). The node voltages at its end enter the main run as .ic lines
+without uic, so the operating point solves only the devices' inner nodes with every circuit node
+held, and the oscillator is kicked 1 ns later. Node sets from the same voltages did not converge at
+fast (gmin and source stepping and the transient operating point failed), and uic with them stopped
+at once with a singular matrix on the MOS models' implicit equations, which uic leaves at zero.
+Nodes that only resistors meet (the level loop's reference tap, the varactor's bias taps, the
+resistors' thermal nodes) have no matrix element that KLU can hold and are left out. From this start
+the swing of band 8 settled to 1% 32 ns after the kick at fast and 46 ns at slow (scratch runs of
+100 ns), so the held preset is corrected at 85 ns and the divider released at 105 ns. The supply
+ramps and their retries now belong to the power-up run.
+
+**Presets from one stepped run (loop bench CPU).** The band's curve at five control voltages came from
+five 90 ns runs and a sixth for the varactor load. One run now steps vctrl through the five levels
+(60 ns, then 30 ns holds read over their last 12 ns), and the halved-step run at typ covers the first
+three. After each step the frequency still rises about 10 ppm/ns at the end of the hold (band 12 at
+fast), so the 12 ns reading lies 11 to 47 ppm below the hold's last 3 ns and further below where the
+level would settle. The curve sets only the start
+voltage, which the whole deck corrects before the release, the fitted behavioural oscillator of the
+settling run and the printed Kvco.
+
 ## Sign-off time
 
 The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
