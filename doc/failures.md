@@ -768,8 +768,8 @@ the swing of band 8 settled to 1% 32 ns after the kick at fast and 46 ns at slow
 100 ns), so the held preset is corrected at 85 ns and the divider released at 105 ns. The supply
 ramps and their retries now belong to the power-up run. In single-bench runs of 8e1128f the swing
 settled 37.2 ns (typ) and 31.5 ns (fast) after the kick, the oscillator started -9.2 and +1.5 ppm
-from the channel, and the main run reached the loop's start in 20,274 and 20,282 points against about
-41,500 from zero supplies. On the loaded machine those points cost 15.6 and 16.2 CPU minutes (46 and
+from the channel, and the main run reached the loop's start in 20,274 and 20,282 points, against at least
+41,500 (232 ns at the 5.6 ps ceiling) from zero supplies. On the loaded machine those points cost 15.6 and 16.2 CPU minutes (46 and
 48 ms a point, against 23 to 28 ms in the earlier runs), and the bench took 48.7 and 53.5 minutes
 in all, so the ten-cycle parts (18.0 and 22.0 minutes, about 30,000 points at the 5.6 ps ceiling)
 and the settling run (7.3 and 8.6) now set the floor.
