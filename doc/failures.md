@@ -755,8 +755,8 @@ power-up still stops now and then inside the supply ramp (typ at 2.88 ns with a 
 **Whole deck's start from its own power-up (loop bench CPU).** The single power-up from zero
 supplies took 19 to 23 of the loop bench's 50 to 59 CPU minutes a corner, because the 5.6 ps ceiling
 holds over the whole run and the divider waited until 220 ns for the swing, which rose with the
-bias. The power-up now runs alone (the loop's power-up deck, 150 ns) with a testbench switch of
-10 ohm across the tank, so the oscillator does not start and the steps follow the bias (368 points,
+bias. The power-up now runs alone (the loop's power-up deck, 150 ns) with a testbench switch of 10
+ohm across the tank, so the oscillator does not start and the steps follow the bias (368 points,
 about 20 s of CPU at fast and at slow). The node voltages at its end enter the main run as .ic lines
 without uic, so the operating point solves only the devices' inner nodes with every circuit node
 held, and the oscillator is kicked 1 ns later. Node sets from the same voltages did not converge at
@@ -768,20 +768,20 @@ the swing of band 8 settled to 1% 32 ns after the kick at fast and 46 ns at slow
 100 ns), so the held preset is corrected at 85 ns and the divider released at 105 ns. The supply
 ramps and their retries now belong to the power-up run. In single-bench runs of 8e1128f the swing
 settled 37.2 ns (typ) and 31.5 ns (fast) after the kick, the oscillator started -9.2 and +1.5 ppm
-from the channel, and the main run reached the loop's start in 20,274 and 20,282 points, against at least
-41,500 (232 ns at the 5.6 ps ceiling) from zero supplies. On the loaded machine those points cost 15.6 and 16.2 CPU minutes (46 and
-48 ms a point, against 23 to 28 ms in the earlier runs), and the bench took 48.7 and 53.5 minutes
-in all, so the ten-cycle parts (18.0 and 22.0 minutes, about 30,000 points at the 5.6 ps ceiling)
-and the settling run (7.3 and 8.6) now set the floor.
+from the channel, and the main run reached the loop's start in 20,274 and 20,282 points, against at
+least 41,500 (232 ns at the 5.6 ps ceiling) from zero supplies. On the loaded machine those points
+cost 15.6 and 16.2 CPU minutes (46 and 48 ms a point, against 23 to 28 ms in the earlier runs), and
+the bench took 48.7 and 53.5 minutes in all, so the ten-cycle parts (18.0 and 22.0 minutes, about
+30,000 points at the 5.6 ps ceiling) and the settling run (7.3 and 8.6) now set the floor.
 
-**Presets from one stepped run (loop bench CPU).** The band's curve at five control voltages came from
-five 90 ns runs and a sixth for the varactor load. One run now steps vctrl through the five levels
-(60 ns, then 30 ns holds read over their last 12 ns), and the halved-step run at typ covers the first
-three. After each step the frequency still rises about 10 ppm/ns at the end of the hold (band 12 at
-fast), so the 12 ns reading lies 11 to 47 ppm below the hold's last 3 ns and further below where the
-level would settle. The curve sets only the start
-voltage, which the whole deck corrects before the release, the fitted behavioural oscillator of the
-settling run and the printed Kvco.
+**Presets from one stepped run (loop bench CPU).** The band's curve at five control voltages came
+from five 90 ns runs and a sixth for the varactor load. One run now steps vctrl through the five
+levels (60 ns, then 30 ns holds read over their last 12 ns), and the halved-step run at typ covers
+the first three. After each step the frequency still rises about 10 ppm/ns at the end of the hold
+(band 12 at fast), so the 12 ns reading lies 11 to 47 ppm below the hold's last 3 ns and further
+below where the level would settle. The curve sets only the start voltage, which the whole deck
+corrects before the release, the fitted behavioural oscillator of the settling run and the printed
+Kvco.
 
 ## Sign-off time
 
