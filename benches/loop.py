@@ -21,9 +21,6 @@ WINDOW = 1.5e-6
 CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
 PRESET_STOP = 90e-9
-CURVE_FIRST = 60e-9
-CURVE_HOLD = 30e-9
-CURVE_READ = 12e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
@@ -146,70 +143,39 @@ def band_bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(4)}
 
 
-def oscillator_point(run, code, vctrl):
-    """Frequency as read once the swing has settled, at one control voltage."""
-    params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code),
-              **{f"v{k}": f"{vctrl:.4f}" for k in range(1, 6)}}
-    run.simulate("loop/vco_preset.sp", params=params, name=f"preset_{code}_{vctrl:.2f}")
-    time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
-    settled, _ = swing_settled(time, diff, 0.0)
-    return measure.frequency(time, diff, 0.0, start=settled)
-
-
-def oscillator_frequency(run, code, vctrl):
-    return oscillator_point(run, code, vctrl)
-
-
-def curve_ends(levels):
-    """End of each hold of the stepped run, in s."""
-    return [CURVE_FIRST + index * CURVE_HOLD for index in range(levels)]
-
-
-def oscillator_curve(run, code, time_step=None, levels=len(FIT_VOLTS)):
-    """Frequencies at the first LEVELS of FIT_VOLTS from one run with vctrl stepped, and the varactor load at 0.6 V.
-
-    The first hold covers the start and is read once the swing has settled, every later one over
-    its last CURVE_READ.
-    """
-    ends = curve_ends(levels)
-    params = {"vc": "0.6", "tstop": f"{ends[-1] * 1e9:g}n", "first": f"{CURVE_FIRST * 1e9:g}n",
-              "hold": f"{CURVE_HOLD * 1e9:g}n", **band_bits(code),
-              **{f"v{k + 1}": f"{volts:.4f}" for k, volts in enumerate(FIT_VOLTS)}}
-    name = f"preset_{code}_curve"
+def oscillator_point(run, code, vctrl, time_step=None):
+    """Frequency as read once the swing has settled, and the varactor load on vctrl, in F."""
+    params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code)}
+    name = f"preset_{code}_{vctrl:.2f}"
     if time_step is not None:
         params["tstep"] = f"{time_step * 1e12:g}p"
         name += f"_{time_step * 1e12:g}p"
     log = run.simulate("loop/vco_preset.sp", params=params, name=name)
     time, (diff,) = measure.read_wrdata(run.folder / "vco_preset.txt", 1)
-    if time[-1] < ends[-1] * 0.999:
-        raise BenchError(f"the stepped oscillator run ended at {time[-1] * 1e9:.1f} ns, before {ends[-1] * 1e9:g} ns")
     load = figures(log).get("vctrl_load_ff")
     if load is None:
         raise BenchError("the oscillator deck printed no varactor load")
-    inside = time <= ends[0]
-    settled, _ = swing_settled(time[inside], diff[inside], 0.0)
-    curve = [measure.frequency(time, diff, 0.0, start=settled, stop=ends[0])]
-    curve += [measure.frequency(time, diff, 0.0, start=end - CURVE_READ, stop=end) for end in ends[1:]]
-    return curve, load * 1e-15
+    settled, _ = swing_settled(time, diff, 0.0)
+    return measure.frequency(time, diff, 0.0, start=settled), load * 1e-15
 
 
-def preset_curve(run):
-    """Band code, start voltage, the band's frequency against vctrl and the varactor load.
-
-    The search keeps the band whose mid-rail frequency is nearest the target, as the logic's
-    band search does, and one stepped run then gives the band's curve.
-    """
-    middle = 0.6
-    code, _ = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
-    curve, load = oscillator_curve(run, code)
-    if np.any(np.diff(curve) <= 0):
-        raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
-    vstart = float(np.interp(TARGET_HZ, curve, FIT_VOLTS))
-    return code, vstart, curve, load
+def oscillator_frequency(run, code, vctrl):
+    return oscillator_point(run, code, vctrl)[0]
 
 
 def presets(run):
-    return preset_curve(run)[:3]
+    """Band code, start voltage and the band's frequency against vctrl, from the oscillator alone.
+
+    The search keeps the band whose mid-rail frequency is nearest the target, as the logic's
+    band search does.
+    """
+    middle = 0.6
+    code, found = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
+    curve = [found[code] if volts == middle else oscillator_frequency(run, code, volts) for volts in FIT_VOLTS]
+    if np.any(np.diff(curve) <= 0):
+        raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
+    vstart = float(np.interp(TARGET_HZ, curve, FIT_VOLTS))
+    return code, vstart, curve
 
 
 def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=35e-9, probe=25e-9):
@@ -473,12 +439,13 @@ def close_loop(run, code, vstart, curve):
 
 def main(run):
     clock = cpu_seconds()
-    code, vstart, curve, load = preset_curve(run)
+    code, vstart, curve = presets(run)
+    load = oscillator_point(run, code, 0.6)[1]
     corrected = measure.trap_corrected(np.array(curve))
     figures_out = {"band": code, "vstart_v": vstart, "kvco_mhz_per_v": (corrected[3] - corrected[1]) / 0.3e6,
                    "varactor_load_ff": load * 1e15}
     if run.corner == "typ":
-        halved = oscillator_curve(run, code, time_step=STEP_HALVED, levels=3)[0][2]
+        halved = oscillator_point(run, code, FIT_VOLTS[2], time_step=STEP_HALVED)[0]
         figures_out["step_error_ppm"] = measure.halved_step_error_ppm(curve[2], halved)
     figures_out["presets_cpu_min"] = (cpu_seconds() - clock) / 60
 

@@ -1,9 +1,8 @@
-kasdeg loop presets: free-running oscillator in one band, its control voltage held or stepped
+kasdeg loop presets: free-running oscillator at one band and control voltage
 .include header.spice
 .include cells.spice
 .include netlist/vco.sp
 .param vc=0.6 b0=0 b1=0 b2=0 b3=1 tstep=5.6p tstop=90n
-.param v1=0.6 v2=0.6 v3=0.6 v4=0.6 v5=0.6 first=60n hold=30n edge=1n
 
 vvddh vddh 0 {vddh}
 vvdd vdd 0 {vdd}
@@ -13,11 +12,7 @@ vsink_div ib_div 0 0
 vsink_buf ib_buf 0 0
 vsink_cp ib_cp 0 0
 
-* the dc value biases the load measurement, the transient starts at v1 and steps after each hold
-vctl ctl_src 0 dc {vc} ac 1 pwl(0 {v1} {first} {v1} {first + edge} {v2}
-+ {first + hold} {v2} {first + hold + edge} {v3}
-+ {first + 2 * hold} {v3} {first + 2 * hold + edge} {v4}
-+ {first + 3 * hold} {v4} {first + 3 * hold + edge} {v5})
+vctl ctl_src 0 dc {vc} ac 1
 rctl ctl_src vctrl 1k
 vb0 band0_src 0 {b0*vdd}
 rb0 band0_src band0 1k
@@ -53,8 +48,6 @@ let vctrl_load_ff = imag(-i(vctl)) / (2 * pi * 1e6) * 1e15
 print vctrl_load_ff
 wrnodev op_nodes.ic
 tran $&tstep $&tstop 0 $&tstep
-* the steps just after a breakpoint can be shorter than ten digits of time resolve
-set numdgt=15
 wrdata vco_preset.txt v(out_p)-v(out_n)
 .endc
 .end

@@ -771,17 +771,18 @@ settled 37.2 ns (typ) and 31.5 ns (fast) after the kick, the oscillator started 
 from the channel, and the main run reached the loop's start in 20,274 and 20,282 points, against at
 least 41,500 (232 ns at the 5.6 ps ceiling) from zero supplies. On the loaded machine those points
 cost 15.6 and 16.2 CPU minutes (46 and 48 ms a point, against 23 to 28 ms in the earlier runs), and
-the bench took 48.7 and 53.5 minutes in all, so the ten-cycle parts (18.0 and 22.0 minutes, about
-30,000 points at the 5.6 ps ceiling) and the settling run (7.3 and 8.6) now set the floor.
+the bench took 48.7 and 53.5 minutes in all (with the stepped presets below), so the ten-cycle parts
+(18.0 and 22.0 minutes, about 30,000 points at the 5.6 ps ceiling) and the settling run (7.3 and
+8.6) now set the floor.
 
-**Presets from one stepped run (loop bench CPU).** The band's curve at five control voltages came
-from five 90 ns runs and a sixth for the varactor load. One run now steps vctrl through the five
-levels (60 ns, then 30 ns holds read over their last 12 ns), and the halved-step run at typ covers
-the first three. After each step the frequency still rises about 10 ppm/ns at the end of the hold
-(band 12 at fast), so the 12 ns reading lies 11 to 47 ppm below the hold's last 3 ns and further
-below where the level would settle. The curve sets only the start voltage, which the whole deck
-corrects before the release, the fitted behavioural oscillator of the settling run and the printed
-Kvco.
+**Presets from one stepped run (loop bench CPU, not taken).** One run stepped vctrl through the five
+levels (60 ns, then 30 ns holds read over their last 12 ns) in place of five 90 ns runs and a sixth
+for the varactor load. After each step the frequency still rose about 10 ppm/ns at the end of the
+hold, so at fast the stepped curve of band 12 read 63 to 234 ppm below the single runs at the four
+later levels. That moved the settling run's fitted oscillator enough to move its figures at fast
+(frequency error -2.41 against +1.49 ppm, settling agreement 201.3 against 85.3%, peak 73.5 against
+98.3%, the second of each with single-run presets and the same whole-deck start). The bench keeps
+the single runs, which cost 3.8 to 5.0 CPU minutes a corner.
 
 ## Sign-off time
 
