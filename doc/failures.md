@@ -773,7 +773,9 @@ least 41,500 (232 ns at the 5.6 ps ceiling) from zero supplies. On the loaded ma
 cost 15.6 and 16.2 CPU minutes (46 and 48 ms a point, against 23 to 28 ms in the earlier runs), and
 the bench took 48.7 and 53.5 minutes in all (with the stepped presets below), so the ten-cycle parts
 (18.0 and 22.0 minutes, about 30,000 points at the 5.6 ps ceiling) and the settling run (7.3 and
-8.6) now set the floor.
+8.6) now set the floor. A scratch run at fast from the same start with the lead's sign swapped gave
+corrections of -30.8 and +27.3 mV, so two sign errors, where the bench's run gave +19.3 and -39.3
+mV.
 
 **Presets from one stepped run (loop bench CPU, not taken).** One run stepped vctrl through the five
 levels (60 ns, then 30 ns holds read over their last 12 ns) in place of five 90 ns runs and a sixth
