@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 
@@ -23,12 +24,13 @@ PRESET_STOP = 90e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
-# Whole deck: kick once the bias has come up at every corner (about 40 ns at typ, 72 ns at slow),
-# correct the held preset once the swing has settled, release the divider 20 ns later. The level
-# loop's reference hold keeps the swing from overshooting at power-up, but the tail's gate still
-# rises with the bias, so the swing settles to 1% 41 to 81 ns after the kick (fast, slow).
-POWER_UP = 75e-9
-WHOLE_RELEASE = 220e-9
+# Whole deck: its own power-up run brings the bias and the level loop up with the tank held still,
+# and the main run starts from the node voltages at its end, kicked at once. The swing then settles
+# to 1% 32 to 46 ns after the kick (band 8, fast and slow), so the held preset is corrected from a
+# reading that starts 69.5 ns after it, and the divider is released 20 ns after the correction.
+POWER_UP_RUN = 150e-9
+POWER_UP = 1e-9
+WHOLE_RELEASE = 105e-9
 CORRECTION = WHOLE_RELEASE - 20e-9
 CORRECTION_READ = 15.5e-9
 CORRECTION_SETTLED = 8e-9
@@ -36,9 +38,15 @@ PROBE = 4.5e-9
 
 
 # ngspice's time step can collapse in the whole deck's power-up (Design failures, Loop bring-up), so
-# a run stopped that way before the divider's release is repeated with its supplies ramped more slowly
+# a power-up run stopped that way is repeated with its supplies ramped more slowly
 RAMPS = (10e-9, 11e-9, 12e-9, 13e-9, 14e-9, 15e-9, 16e-9)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+START_NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)\s*$")
+SOURCE_NODES = {"vddh", "vdd", "vddb", "still", "hold", "hold_ctl", "ref_src", "rst_src", "pfd_en_src",
+                "mash_rst_src", "p0_d", "p1_d", "p2_d", "p3_d"}
+FILTER_NODES = {"vctrl", "xpll.cp_out", "xpll.xlpf.zero", "xpll.xlpf.xc1.1", "xpll.xlpf.xc2.1", "xpll.xlpf.xc3.1"}
+RESISTOR_ONLY = re.compile(r"\.(dt|ref_tap|tap\d+)$")
+NO_ELEMENT = "KLU mode cannot create a new element"
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 power_up_stops = []
 
@@ -57,11 +65,18 @@ def power_up_stop(message):
 
 
 def simulate(run, deck, params, name):
-    """Run DECK; a deck with a supply ramp is repeated with the next ramp if its power-up stopped.
+    """Run DECK; the whole deck first runs its own power-up and starts from its end.
 
-    Later runs keep the ramp that last served. A stop after the power-up, or in the last ramp,
-    fails the bench. Each stop is kept in power_up_stops and its log beside the run's.
+    A deck with a supply ramp is repeated with the next ramp if its power-up stopped. Later runs
+    keep the ramp that last served. A stop in the last ramp fails the bench. Each stop is kept in
+    power_up_stops and its log beside the run's.
     """
+    if deck == "loop.sp":
+        power_up(run, params, name)
+        log = run.simulate(deck, params=params, name=name)
+        if NO_ELEMENT in log:
+            raise BenchError(f"{name}: a start voltage fell on a node without a matrix element")
+        return log
     if not re.search(r"^\.param\b.*\stramp\s*=", (ROOT / "benches" / deck).read_text(), re.MULTILINE):
         return run.simulate(deck, params=params, name=name)
     first = RAMPS.index(power_up_stops[-1][1]) + 1 if power_up_stops else 0
@@ -70,12 +85,52 @@ def simulate(run, deck, params, name):
             return run.simulate(deck, params={**params, "tramp": f"{ramp * 1e9:g}n"}, name=name)
         except BenchError as error:
             stop = power_up_stop(str(error))
-            if stop is None or stop >= WHOLE_RELEASE or ramp == RAMPS[-1]:
+            if stop is None or stop >= POWER_UP_RUN or ramp == RAMPS[-1]:
                 raise
             power_up_stops.append((name, ramp, stop))
             stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
             (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
             run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
+
+
+def start_lines(written):
+    """The .ic lines of the whole deck's start from the node voltages that its power-up wrote.
+
+    Nodes that a source sets, the still switch's control, the filter's nodes (the deck sets them
+    at the preset) and nodes that only resistors meet (KLU gives them no matrix element to hold) are
+    left out.
+    """
+    lines = []
+    for line in written.splitlines():
+        found = START_NODE.match(line)
+        if not found:
+            continue
+        node, volts = found.groups()
+        if node in SOURCE_NODES or node in FILTER_NODES or RESISTOR_ONLY.search(node):
+            continue
+        try:
+            value = float(volts)
+        except ValueError:
+            raise BenchError(f"garbled start voltage: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"start voltage of {node} is not finite")
+        lines.append(f".ic v({node})={value:.9g}")
+    if len(lines) < 100:
+        raise BenchError(f"the power-up gave only {len(lines)} start voltages")
+    return "\n".join(lines) + "\n"
+
+
+def power_up(run, params, name):
+    """The whole deck's power-up from zero supplies with the tank held still, written as its start."""
+    written = run.folder / "whole_start.ic"
+    written.unlink(missing_ok=True)
+    (run.folder / "whole_start.spice").unlink(missing_ok=True)
+    keys = [key for key in ("b0", "b1", "b2", "b3", "vstart", "vinit") if key in params]
+    simulate(run, "loop/power_up.sp", {**{key: params[key] for key in keys},
+                                       "tstop": f"{POWER_UP_RUN * 1e9:g}n"}, f"{name}_power_up")
+    if not written.is_file():
+        raise BenchError("the power-up run wrote no node voltages")
+    (run.folder / "whole_start.spice").write_text(start_lines(written.read_text()))
 
 
 def held_modulus():
@@ -286,7 +341,7 @@ def whole_start(run, log, vstart):
     time, (diff, tank) = measure.read_wrdata(run.folder / "loop_out.txt", 2)
     slow_time, (vctrl, *_) = measure.read_wrdata(run.folder / "loop_slow.txt", 6)
     start = placed["start"]
-    before = (time >= POWER_UP - 20e-9) & (time < POWER_UP)
+    before = time < POWER_UP
     if np.count_nonzero(before) < 10:
         raise BenchError("the whole deck kept too few points before the kick")
     analysis = ANALYSIS_TIME.findall(log)
@@ -408,8 +463,10 @@ def main(run):
         "correction_late_mv": cycles["correction_late_v"] * 1e3,
         "power_mw": cycles["power_w"] * 1e3,
         "points_per_cycle_min": cycles["points_per_cycle"],
-        "cycles_cpu_min": (cpu_seconds() - clock) / 60 - start["start_cpu_min"],
+        "power_up_cpu_min": run.cpu_seconds["whole_power_up"] / 60,
     })
+    figures_out["cycles_cpu_min"] = ((cpu_seconds() - clock) / 60 - start["start_cpu_min"]
+                                     - figures_out["power_up_cpu_min"])
 
     # settling run, its divider started as the transistor divider starts
     clock = cpu_seconds()

@@ -877,6 +877,40 @@ settled, so the preset is moved onto the channel from a reading just before the 
 power-up still stops now and then inside the supply ramp (typ at 2.88 ns with a 10 ns ramp, slow at
 4.35 ns with 11 ns), and the next ramp passes; the cause is not found.
 
+**Whole deck's start from its own power-up (loop bench CPU).** The single power-up from zero
+supplies took 19 to 23 of the loop bench's 50 to 59 CPU minutes a corner, because the 5.6 ps ceiling
+holds over the whole run and the divider waited until 220 ns for the swing, which rose with the
+bias. The power-up now runs alone (the loop's power-up deck, 150 ns) with a testbench switch of 10
+ohm across the tank, so the oscillator does not start and the steps follow the bias (368 points,
+about 20 s of CPU at fast and at slow). The node voltages at its end enter the main run as .ic lines
+without uic, so the operating point solves only the devices' inner nodes with every circuit node
+held, and the oscillator is kicked 1 ns later. Node sets from the same voltages did not converge at
+fast (gmin and source stepping and the transient operating point failed), and uic with them stopped
+at once with a singular matrix on the MOS models' implicit equations, which uic leaves at zero.
+Nodes that only resistors meet (the level loop's reference tap, the varactor's bias taps, the
+resistors' thermal nodes) have no matrix element that KLU can hold and are left out. From this start
+the swing of band 8 settled to 1% 32 ns after the kick at fast and 46 ns at slow (scratch runs of
+100 ns), so the held preset is corrected at 85 ns and the divider released at 105 ns. The supply
+ramps and their retries now belong to the power-up run. In single-bench runs of 8e1128f the swing
+settled 37.2 ns (typ) and 31.5 ns (fast) after the kick, the oscillator started -9.2 and +1.5 ppm
+from the channel, and the main run reached the loop's start in 20,274 and 20,282 points, against at
+least 41,500 (232 ns at the 5.6 ps ceiling) from zero supplies. On the loaded machine those points
+cost 15.6 and 16.2 CPU minutes (46 and 48 ms a point, against 23 to 28 ms in the earlier runs), and
+the bench took 48.7 and 53.5 minutes in all (with the stepped presets below), so the ten-cycle parts
+(18.0 and 22.0 minutes, about 30,000 points at the 5.6 ps ceiling) and the settling run (7.3 and
+8.6) now set the floor. A scratch run at fast from the same start with the lead's sign swapped gave
+corrections of -30.8 and +27.3 mV, so two sign errors, where the bench's run gave +19.3 and -39.3
+mV.
+
+**Presets from one stepped run (loop bench CPU, not taken).** One run stepped vctrl through the five
+levels (60 ns, then 30 ns holds read over their last 12 ns) in place of five 90 ns runs and a sixth
+for the varactor load. After each step the frequency still rose about 10 ppm/ns at the end of the
+hold, so at fast the stepped curve of band 12 read 63 to 234 ppm below the single runs at the four
+later levels. That moved the settling run's fitted oscillator enough to move its figures at fast
+(frequency error -2.41 against +1.49 ppm, settling agreement 201.3 against 85.3%, peak 73.5 against
+98.3%, the second of each with single-run presets and the same whole-deck start). The bench keeps
+the single runs, which cost 3.8 to 5.0 CPU minutes a corner.
+
 ## Sign-off time
 
 The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
