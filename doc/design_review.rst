@@ -616,3 +616,131 @@ from single-bench runs on the schematic unless a sign-off run is named.
      - A hop rule with no gap between bands' windows, and relock judged on at least 200 random hops
        of at most 20 MHz with the number that searched printed.
      - Open on the pending list (review_as_built, AR-1).
+
+Review of the loop's agreement and the sign-off's cost
+------------------------------------------------------
+
+The loop as built at c41f104 was reviewed by reading the pump, the settling deck, the phase-step
+measurement and the model's fit, by single-thread runs at the fast corner, by a clean-clone CI run
+on another machine of the same kind and by counting the extracted cell's devices. The agreement
+findings (AG-1 to AG-5) belong to the pump's loops and stand on the pending list under the rows they
+move. The cost findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - CPU-1
+     - The drawn cell extracts to one device a finger (226 sg13_lv_nmos against 18 instances in the
+       schematic), 140 of them in the tail and the two follower sinks, so the extraction costs
+       about twice the schematic's CPU.
+     - keeps the extraction out of the loop's benches
+     - Draw the tail and the sinks with few wide fingers and let the schematic follow.
+     - Open. Not built.
+   * - CPU-2
+     - On another machine of this kind the clean-clone CI of c41f104 ran each bench at about twice
+       the CPU of the developers' run of 85ffd98 and ended after 155 minutes (833 CPU minutes) with
+       the model bench and the divider bench at fast cut by their time limits.
+     - every landing on a slower or smaller machine
+     - Bring the sign-off's CPU down bench by bench (CPU-3 and the loop bench's start below), and
+       keep every bench's time limit at least 2.5 times its wall time.
+     - Partly met. The clean-clone run of 4cc95d5 took 88.4 minutes of wall time and 371 of CPU
+       (465 for 85ffd98); its CPU by bench and corner is in the README, and ci_time stays on the
+       pending list while it is over its budget.
+   * - CPU-3
+     - The divider bench, the model's oscillator fit, the model's divider release deck and pfd_cp's
+       oscillator decks each pay an oscillator start of their own: the divider bench took 19 to 21
+       CPU minutes a corner and the oscillator fit 27 to 37.
+     - sign-off time
+     - The divider is driven by sines standing in for the followers (top band plus 3%, the
+       smallest held swing less 5%, the followers' output resistance and the buffer's load), and
+       vco_bands fails when the cell's swing falls below that drive. The oscillator's curves come
+       from the tank equation with the bank and varactor from one AC deck and the coil and swing
+       terms from stepped runs of bands 0, 8 and 15, checked against held-out runs of bands 4 and
+       11. pfd_cp takes its gain from one stepped transient.
+     - Covered: div at every corner (3.8 to 4.4 CPU minutes a corner in single-bench runs, 0 wrong
+       periods of 18, 6 of 19 with a modulus bit held); tests/test_divider.py (drive check);
+       tests/test_tank_fit.py (a synthetic tank, a doubled bank step, a reversed varactor slope);
+       model.osc_fit_error_ppm at every corner (+153, +231 and +269 ppm in single-bench runs, pending
+       as osc_fit_error).
+
+Review of the verification amendment
+------------------------------------
+
+The changes above, the whole deck's start from its own power-up and the noise estimate's kick pair
+were given to a fresh reviewer with the specification and the plan only, as a written amendment,
+and reviewed by reading and arithmetic. The reviewer did not see the benches or their figures
+beyond the amendment's text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - AM-1
+     - Trap at 5.6 ps runs the tank 991 to 1,651 ppm slow over 3.1 to 4.0 GHz, so a stated step
+       error of 7.5 ppm cannot be the raw error of a 5.6 ps run.
+     - every frequency of the fit
+     - None needed. The fit's transients, like every oscillator figure, are corrected for trap's
+       error at 50 steps a cycle (OSC-3), and 7.5 ppm is what stays against a run at 2.8 ps.
+     - Covered: tests/test_measure.py (the correction); model.step_error_ppm at typ.
+   * - AM-2
+     - An Aitken extrapolation over three 5.5 ns windows is exact only for one real exponential;
+       on a ringing residual (damping 0.59, 25 ns period) it was never closer than the last window
+       alone and reached 12.7 times the first window's residual at one phase.
+     - the fitted L, fixed capacitance and swing ratio
+     - Read each hold later or fit a damped sinusoid over more windows, and keep Aitken only where
+       it agrees.
+     - Open, on the pending list (osc_fit_error). The held-out runs bound the whole error at +153
+       to +269 ppm.
+   * - AM-3
+     - With the preset switch on the filter's input only, C1 charges through R1 (348 ns) and is
+       about half charged at the release, so vctrl falls about 0.24 V when the preset opens.
+     - lock_transistor_count and lock_transistor_sign
+     - None needed. Both ends of R1 are held at the preset until the release (the hold on the zero
+       node), and C1's inner node starts at the preset by .ic.
+     - Covered: the ten-cycle runs' start (loop.start_ppm) at every corner.
+   * - AM-4
+     - The fit's 10% slope bound is wider than the bandwidth row's headroom at fast (2.41 against
+       2.6 MHz at band 9, N = 28.8), and the held-out bands 4 and 11 are not the lock points that
+       set the rows.
+     - loop_bandwidth at fast
+     - A slope bound of about 4% and held-out runs at each corner's limiting lock points.
+     - Open, on the pending list (osc_fit_error).
+   * - AM-5
+     - The whole deck's swing settles 37, 46 and 31.5 ns after the kick (typ, slow, fast), over the
+       oscillator's 25 ns budget, and the slow figure was taken in band 8, not the lock band.
+     - the correction's reading at 69.5 ns
+     - Print the swing's settling in each corner's own lock band and fail when it is late. The 25
+       ns budget is the oscillator bench's (vco_bands, 22.8 to 24.5 ns); the whole deck's start
+       includes the level loop's start from the power-up's state.
+     - Covered in part: the loop bench prints swing_settled_ns in its lock band at every corner
+       and fails when the swing has not settled before the correction's reading.
+   * - AM-6
+     - The release delay is measured at band 8's frequency, 3.33 GHz at slow and 3.66 GHz at fast,
+       not the loop's 3.45 to 3.60 GHz, so a delay in ns would be off by 0.07 to 0.32 ns.
+     - the model's first divider edge
+     - None needed for the model, which stores the delay in oscillator periods (release periods
+       for moduli 16 and 28) and scales it with its own period.
+     - Covered: model.release_periods_28 at every corner.
+   * - AM-7
+     - The amendment's CPU figures cannot reach 200 CPU minutes: the best case by its own numbers is
+       about 262.
+     - ci_time
+     - Measure every bench at every corner and sum against the budget.
+     - Open, on the pending list (ci_time); the clean-clone run's CPU by bench is in the README.
+   * - AM-8
+     - pfd_cp's gain reads 1.1 to 1.4% low because its second window starts 20 ns after the
+       control step, so the spur reads about 0.1 dB low.
+     - a known bias in a transistor figure
+     - Lengthen the run so the second window starts about 48 ns after the step.
+     - Open, noted; the reference spur rows are pending for the pump's oscillation.

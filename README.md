@@ -36,10 +36,8 @@ the extracted cell. Every other figure is from the schematic, the oscillator cel
 extraction's tank wiring as the estimate, or from the loop model fitted at the corner to schematic
 block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss,
 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
-come from the clean-clone sign-off run of commit 85ffd98 (.ci/run with an empty HOME), marked S. In
-that run every failing item was on the pending list except the divider bench at typ and slow, which
-released its divider before the swing had settled. Its release is now at 160 ns, and its figures
-come from single-bench runs of that change at the three corners, marked D.
+come from the clean-clone sign-off run of commit 4cc95d5 (.ci/run with an empty HOME), marked S. It
+ended SIGNOFF OPEN, with every failing item on the pending list.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -50,17 +48,17 @@ come from single-bench runs of that change at the three corners, marked D.
 | largest HBT Vce over the whole run, band steps included (V) | at most 1.6 | 1.593 | 1.620 (unmet) | 1.642 (unmet) | vco_bands, schematic, S |
 | cell \|Req\| over tank Rp, lowest band, starting tail | at most 0.5 | 0.364 | 0.457 | 0.321 | cell_ac, schematic, S |
 | cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.290 | 1.26 (unmet) | 1.36 (unmet) | cell_ac, schematic, S |
-| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 20 | 0 of 19 | 0 of 21 | div, schematic, D |
+| wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 18 | 0 of 18 | 0 of 18 | div, schematic, S |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.3, one sample settled (pending) | | | pfd_cp, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.6, one sample settled (pending) | | | pfd_cp, schematic, S |
 | reference spur, nominal devices (dBc) | at most -42 | not settled (pending) | not settled (pending) | not settled (pending) | pfd_cp, schematic, S |
-| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.746 to 2.190 | 1.555 to 2.080 | 1.814 to 2.298 | model bench, model, S |
-| phase margin, worst lock point (deg) | at least 50 | 52.0 | 51.1 | 52.3 | model bench, model, S |
-| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.04 | 11.35 | model bench, model, S |
-| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.700 | 2.024 (unmet) | 1.464 | model bench, model, S |
-| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.476 | 0.501 | 0.478 | model bench, model with .noise and kick sensitivities, S |
-| fractional spur (dBc, estimate, stretch) | at most -50 | -54.5 | -55.9 | -52.8 | model bench, S |
-| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.6 (unmet) | -172.5 | model bench, S |
+| loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.658 to 2.235 | 1.539 to 2.029 | 1.731 to 2.308 | model bench, model, S |
+| phase margin, worst lock point (deg) | at least 50 | 51.7 | 51.5 | 52.2 | model bench, model, S |
+| cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.25 | 11.30 | model bench, model, S |
+| relock, worst 20 MHz hop to the hop window's edge (us) | at most 2 | 1.684 | 2.004 (unmet) | 2.432 (unmet) | model bench, model, S |
+| integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.468 | 0.491 | 0.488 | model bench, model with .noise and kick sensitivities, S |
+| fractional spur (dBc, estimate, stretch) | at most -50 | -54.8 | -56.2 | -52.5 | model bench, S |
+| oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.7 (unmet) | -172.5 | model bench, S |
 | frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.20 | -0.88 | +1.67 | loop bench settling run, schematic, S |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench, whole transistor deck, S |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | as above |
@@ -72,20 +70,22 @@ come from single-bench runs of that change at the three corners, marked D.
 | unknown outputs after reset | 0 | 0 | | | as above |
 | flow rows | | not built | | | |
 
-Other figures of the same runs: Kvco in the middle band 111.6, 95.8 and 123.9 MHz/V (typ, slow,
-fast), largest band step over band width 0.479, 0.571 and 0.416, the held swing 1.00 to 1.46 Vpp
-differential over the bands, supply pushing on vdd -87.1, -75.8 and -93.1 MHz/V and on vddh +3.9,
-+4.4 and +0.3 MHz/V, and the swing's settling after the kick 22.8, 24.5 and 24.1 ns with 2.7, 1.7
-and 10.1% overshoot in bands 0, 8 and 15 (vco_bands, S); trap's step error at typ, from a run at
-2.8 ps, 7.0 ppm (vco_bands), 7.5 ppm (model) and 6.4 ppm (loop), and stated frequencies are
-corrected for it; the divider's release-to-first-edge delay 4.93, 5.28 and 4.70 ns (div, D); the tail's
-share of the jitter 0.046, 0.116 and 0.045 ps (model, S); the whole deck's oscillator within -13.6,
--6.2 and -40.2 ppm of the channel when the loop closes (loop.start_ppm, S), its swing settled 59,
-81 and 41 ns after the kick, and its power-up stopped inside the supply ramp three times at slow and
-never at typ or fast (loop.power_up_stops). pfd_cp printed none of its other figures, because its
-lock run failed the settling test. The extracted cell's band set runs from 3.233 to 3.710 GHz at typ,
-3.089 to 3.562 GHz at slow and 3.390 to 3.863 GHz at fast (vco_core, S), against 3.255 to 3.804 GHz
-for the schematic at typ, so its own parasitics cost about 70 MHz of span. The drawn cell is
+Other figures of the same run: Kvco in the middle band 111.6, 95.8 and 123.9 MHz/V (typ, slow,
+fast), largest band step over band width 0.479, 0.571 and 0.416, the held swing at the followers
+1.03 to 1.37, 1.00 to 1.46 and 1.07 to 1.40 Vpp differential over the bands, supply pushing on vdd
+-87.1, -75.8 and -93.1 MHz/V and on vddh +3.9, +4.4 and +0.3 MHz/V (vco_bands, S); trap's step error
+at typ, from a run at 2.8 ps, 7.0 ppm (vco_bands), 7.9 ppm (model) and 6.4 ppm (loop), and stated
+frequencies are corrected for it. The model's oscillator curves miss the held-out runs by +153, +231
+and +269 ppm, with slope errors of -2.9, -1.8 and -0.6% (model.osc_fit_error_ppm and
+osc_fit_slope_error_pct, S). The divider's release-to-first-edge delay is 4.75, 5.11 and 4.42 ns
+behind a drive of 0.97, 0.94 and 1.02 Vpp (div, S). The tail's share of the jitter is 0.049, 0.112
+and 0.045 ps (model, S). The whole deck's oscillator is within -12.5, +23.8 and +15.1 ppm of the
+channel when the loop closes (loop.start_ppm, S), and its swing settles 37.0, 44.4 and 30.7 ns after
+the kick. Its power-up run stopped once inside the supply ramp at fast and never at typ or slow
+(loop.power_up_stops). pfd_cp printed its other figures only as unsettled lines in its log, because
+its lock run failed the settling test. The extracted cell's band set runs from 3.233 to 3.710 GHz at
+typ, 3.089 to 3.562 GHz at slow and 3.390 to 3.863 GHz at fast (vco_core, S), against 3.256 to 3.804
+GHz for the schematic at typ, so its own parasitics cost about 70 MHz of span. The drawn cell is
 19,778 um2. The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width (lockwin,
 schematic, single-bench runs of 21663a4), and vc_hi sets at 0.938, 0.951 and 0.964 V and vc_lo at
 0.245, 0.249 and 0.255 V (vcwin, schematic, single-bench runs; fast repeated on b01aeab); no row
@@ -95,15 +95,20 @@ present oscillator. Neither has level_ac, the level loop's AC bench. The control
 
 From zero supplies a latch in the level loop holds its reference low until the tail's gate is up,
 so the loop starts from full pull and the swing rises to its held value without overshoot. The
-whole deck's swing settles to 1% 41 to 81 ns after the kick, and its divider is released at 220 ns.
-Its power-up can also stop in a time-step collapse inside the supply ramp. The loop bench then
+whole deck powers up in a run of its own (150 ns, with a testbench switch across the tank so that
+the oscillator stays still), and its main run starts from the node voltages at that run's end. The
+oscillator is kicked at 1 ns, the held preset is corrected at 85 ns and the divider is released at
+105 ns. The power-up can stop in a time-step collapse inside the supply ramp. The loop bench then
 repeats that run with the supplies ramped 1 ns slower, six times at most, and prints the count as
 loop.power_up_stops.
 
-The loop model's rows come from the bench `model`, which fits the model at the corner (oscillator
-curves at eight control voltages in every band, the pump's up and down currents against vctrl, the
-PFD's reset pulse, the divider's release delay, the filter read from its netlist and the varactor
-load) and runs it with the Python copy of the logic. Cold lock is the worst of 200 channels from
+The loop model's rows come from the bench `model`, which fits the model at the corner and runs it
+with the Python copy of the logic. The fit takes the pump's up and down currents against vctrl, the
+PFD's reset pulse, the divider's release delay, the filter read from its netlist, the varactor load
+and the oscillator's curves. These come from the tank equation at eight control voltages in every
+band: the bank and the varactor from one AC deck of the tank, and the coil, each band's fixed
+capacitance and the varactor's swing from stepped runs of bands 0, 8 and 15, checked against
+held-out runs of bands 4 and 11. Cold lock is the worst of 200 channels from
 enable with random start phases, band search included. Relock is the worst 20 MHz hop to the edge of
 the hop window. The jitter, the fractional spur and the oscillator's figure of merit are estimates
 from simulated sensitivities and device noise (doc/noise.md), because ngspice has no periodic noise
@@ -115,7 +120,7 @@ filter and bias as transistors and the modulator co-simulated in Icarus, with th
 divider behavioural and fitted at the corner (the oscillator's curve after its amplitude settles,
 the divider's release delay from the transistor divider). Its frequency error is a least-squares fit
 of the oscillator's phase over 1.5 us after 1.5 us of settling. The ten-cycle runs are the whole
-transistor deck, powered up from zero supplies with the detector held in reset until 1 ns before the
+transistor deck, started from its own power-up with the detector held in reset until 1 ns before the
 first reference edge, once with the reference 400 ps early and once 400 ps late at the detector's
 inputs. They check every division period against the modulator's count, the sign of the correction
 on C1, and give the power. The settling run and the model then take the same phase step, and the
@@ -130,32 +135,34 @@ doc/noise.md.
 
 ## CPU time
 
-CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (449
-cases, about a minute and a half) and then `signoff run` on signoff/vco_core.toml (about 4 minutes)
-and on signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by
-side on the machine's 8 cores. The clean-clone run of 85ffd98 took 83.2 minutes of wall time and 465
-minutes of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it, so
-the sign-off's time is still open (ci_time on the pending list, and Design failures, Sign-off time).
-A bench's CPU in such a run is 10 to 20% above the same bench run alone (the loop bench at slow took
-43.9 minutes alone on 8c9f708 and 50.0 in that run).
+CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (506
+cases, about two minutes) and then `signoff run` on signoff/vco_core.toml (about 6 minutes) and on
+signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by side on
+the machine's 8 cores. The clean-clone run of 4cc95d5 took 88.4 minutes of wall time and 371 minutes
+of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it (85ffd98:
+83.2 and 465), so the sign-off's time is still open (ci_time on the pending list, and Design
+failures, Sign-off time). signoff starts the benches in the order of the specification's rows, so
+the loop bench starts about 23 minutes into its run and sets the wall time. A bench's CPU in such a
+run is 20 to 40% above the same bench run alone, because the cost of a time point rises with the
+machine's load (the whole deck took 23 to 28 ms a point alone and 46 to 48 ms on a loaded machine).
 
 | bench | typ | slow | fast | where it goes |
 |---|---|---|---|---|
-| loop | 51.7 | 50.0 | 58.7 | whole deck's single power-up 19 to 23 with both ten-cycle parts 16 to 21, settling run 7 to 8, presets 5 to 6, model 2 |
-| model | 50.0 | 52.1 | 58.4 | oscillator fit 27.0, 30.0 and 36.8 (16, 17 and 19 stepped transients), divider release 4.0 to 4.6, noise estimate 13.1 to 13.7, model 3.7 |
-| div | 21.0 | 19.2 | 21.0 | one 300 ns run of the oscillator and divider (D, single-bench runs) |
-| vco_bands | 9.2 | 8.8 | 9.8 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
-| pfd_cp | 3.3 | | | about 3.3 for each of the thirteen runs, 2.5 of it in the locked run |
-| cell_ac, bias, logic | under 3 each | | | |
+| loop | 55.4 | 50.6 | 64.1 | presets 6.8 to 7.9, whole deck's start 14.3 to 17.1 (its power-up run 0.3), both ten-cycle parts 18.7 to 26.7, settling run 8.0 to 10.7, model 2.7 to 3.1 |
+| model | 22.4 | 21.3 | 23.4 | fit 7.4, 8.0 and 9.8 (oscillator 5.4 at typ in the AC deck and seven stepped runs, divider release 1.6), step check 1.8 at typ, model 5.0, noise estimate 8.2 to 8.6 |
+| pfd_cp | 4.1 to 5.2 | | | each of the thirteen runs, 58.6 in all, 3.3 to 3.9 of each in the locked run |
+| vco_bands | 11.2 | 11.1 | 12.2 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
+| div | 4.5 | 4.4 | 5.6 | one 150 ns run of the divider behind sines for the oscillator's followers |
+| cell_ac, bias, logic | under 3.5 each | | | |
 
-The whole transistor deck costs about 25 ms of ngspice CPU a time point (7,545 equations, 3.5
+The whole transistor deck costs about 25 ms of ngspice CPU a time point alone (7,545 equations, 3.5
 Newton iterations a point, 85% of it in device evaluation), so a single 3 us run would take hours a
 corner, and every corner is judged by the specification's two runs. The whole deck has no DC
-operating point that ngspice finds at every corner, so it powers up once from zero supplies, and
-ngspice's stop, alter and resume carry the preset's correction and both ten-cycle parts in the same
-run. The oscillator runs from about 45 ns on, so most of the run's points are oscillator cycles at
-about 51 points a cycle. The power-up's 220 ns before the release is set by the swing's settling
-after the kick, 41 to 81 ns, which the tail's gate sets as it rises with the bias.
+operating point that ngspice finds unaided at every corner, so its own power-up run gives the node
+voltages from which the main run starts, and ngspice's stop, alter and resume carry the preset's
+correction and both ten-cycle parts in the same run. The main run reaches the loop's start in about
+20,300 points, against at least 41,500 from zero supplies, and its ten-cycle parts take about 30,000
+points at about 51 points a cycle.
 
 ## Use
 
@@ -168,7 +175,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 test command prints.
 
 Install the Python packages, build the netlists and the logic, and run the closed loop at the
-typical corner (the main job, about an hour of CPU):
+typical corner (the main job, about 50 minutes of CPU):
 
     python3 -m pip install -r requirements.txt && make loop
 

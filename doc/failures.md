@@ -914,7 +914,8 @@ the single runs, which cost 3.8 to 5.0 CPU minutes a corner.
 ## Sign-off time
 
 The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
-The clean-clone run of b63ad6f took 100.3 and 493 minutes, that of 44003a3 92.9 and 452.
+The clean-clone run of b63ad6f took 100.3 and 493 minutes, that of 44003a3 92.9 and 452, that of
+4cc95d5 88.4 and 371.
 
 **Attempt 1, one power-up (PU-1).** The whole deck powered up three times a corner and its
 oscillator ran from numerical noise, so no loop or model row had a value within 110 minutes. One
@@ -937,6 +938,19 @@ and 70.4 before), but the model bench and vco_bands took 10 to 15% more than in 
 on the same decks, and the divider bench's release moved from 80 to 160 ns (Divider), so the CPU
 did not fall.
 
+**Attempt 4, the benches' own oscillator starts.** The divider bench is driven by sines standing
+in for the followers (Divider), the model's oscillator curves come from the tank equation (Loop
+model), the noise estimate runs a kick pair with coarse start-ups (Noise estimate), pfd_cp takes
+its gain from one stepped transient (Detector and pump) and the whole deck starts from its own
+power-up (Loop bring-up). The clean-clone run of 4cc95d5 took 88.4 minutes of wall time and 371 of
+CPU (465 for 85ffd98). The model bench fell from 50 to 58 CPU minutes a corner to 21 to 23 and the
+divider bench from 19 to 21 to 4.4 to 5.6, but the loop bench took 50.6 to 64.1 (50.0 to 58.7
+before), pfd_cp 58.6 in all (about 43) and vco_bands 11.1 to 12.2 (8.8 to 9.8) on unchanged decks,
+because a time point costs more on a loaded machine. The whole deck's start now takes about 20,300
+points in place of at least 41,500, yet 14.3 to 17.1 CPU minutes in that run. The wall time rose,
+because the loop bench starts about 23 minutes into the run, after the rows ahead of it in the
+specification's order, and took 64 minutes at fast.
+
 **Where the floor lies.** A fixed tail current in place of the level loop does not shorten the
 fit's holds. In the stepped deck of band 8 at typ, the frequency after each step of vctrl still
 moved -1,553, -557, -342, -211, -121 and -57 ppm over successive 2 ns with the tail's gate held by a
@@ -945,5 +959,7 @@ varactor gates' bias, about 20 kohm of rppd into 180 fF (3.6 ns), so each of the
 needs about 14 ns to come within 60 ppm before its 11 ns reading. The whole deck has 7,545 equations
 and takes 3.5 Newton iterations a time point, 85% of it in device evaluation (23 to 28 ms a point),
 and the pump's locked run spends 88% of its time there too, most of it in the DAC and the two window
-cells. With every row at three corners and ten spur samples, about 300 minutes of CPU needs the
-model's fit, the noise estimate and the divider bench to share oscillator runs, which they do not.
+cells. Since attempt 4 the floor lies in the loop bench's ten-cycle parts (about 30,000 points at
+the 5.6 ps ceiling, 18.7 to 26.7 CPU minutes a corner in the run of 4cc95d5) and settling run (8.0
+to 10.7), in pfd_cp's thirteen locked runs (3.3 to 3.9 each) and in vco_bands (11 to 12 a corner).
+The wall time needs the loop bench to start earlier or take less than about 50 minutes at fast.
