@@ -285,25 +285,9 @@ def stepped_curves(run, bands, report):
     # the highest bands (lowest codes) ring longest, so they come last and set the holds of no
     # other band
     for band in sorted(bands, reverse=True):
-        for attempt in itertools.count(1):
-            readings, band_loads = oscillator_run(run, band, OSC_POINTS, first, holds, name=f"osc_{band}_{attempt}")
-            runs += 1
-            loose = [index for index, reading in enumerate(readings) if not settled(reading)]
-            if not loose:
-                break
-            lengths = [first, *holds]
-            limits = [OSC_FIRST_HOLD_S[1]] + [OSC_LATER_HOLD_S[1]] * len(holds)
-            stuck = [index for index in loose if lengths[index] >= limits[index]]
-            if stuck:
-                index = stuck[0]
-                reading = readings[index]
-                raise FitError(f"band {band} at {OSC_POINTS[index]:g} V: the swing still moves "
-                               f"{100 * reading['envelope']:.2f}% and the frequency {1e6 * reading['frequency']:.0f} ppm "
-                               f"about their means at the end of a hold of {lengths[index] * 1e9:g} ns")
-            if 0 in loose:
-                first = raised(first, OSC_FIRST_HOLD_S)
-            holds = [raised(hold, OSC_LATER_HOLD_S) if index + 1 in loose else hold
-                     for index, hold in enumerate(holds)]
+        readings, band_loads, first, holds, attempts = stepped_readings(
+            run, band, OSC_POINTS, first, holds, (OSC_FIRST_HOLD_S, OSC_LATER_HOLD_S), f"osc_{band}")
+        runs += attempts
         curve = [reading["hz"] for reading in readings]
         if np.any(np.diff(curve) <= 0):
             raise FitError(f"band {band}: frequency does not rise with vctrl: {curve}")
