@@ -20,18 +20,21 @@ SETTLE = 1.5e-6
 WINDOW = 1.5e-6
 CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
+# the settling run's vctrl spans its start less 20 mV to plus 100 mV (pump pulses on R1)
+OUTER_MARGIN = 0.15
 PRESET_STOP = 90e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 
 # Whole deck: its own power-up run brings the bias and the level loop up with the tank held still,
 # and the main run starts from the node voltages at its end, kicked at once. The swing then settles
-# to 1% 32 to 46 ns after the kick (band 8, fast and slow), so the held preset is corrected from a
-# reading that starts 69.5 ns after it, and the divider is released 20 ns after the correction.
+# to 1% 31 to 45 ns after the kick (fast and slow), so the held preset is corrected from a reading
+# that starts 54.5 ns after it. The divider is released 15 ns after the correction, about four time
+# constants of the varactors' bias.
 POWER_UP_RUN = 150e-9
 POWER_UP = 1e-9
-WHOLE_RELEASE = 105e-9
-CORRECTION = WHOLE_RELEASE - 20e-9
+WHOLE_RELEASE = 85e-9
+CORRECTION = WHOLE_RELEASE - 15e-9
 CORRECTION_READ = 15.5e-9
 CORRECTION_SETTLED = 8e-9
 PROBE = 4.5e-9
@@ -49,6 +52,7 @@ RESISTOR_ONLY = re.compile(r"\.(dt|ref_tap|tap\d+)$")
 NO_ELEMENT = "KLU mode cannot create a new element"
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 power_up_stops = []
+oscillator_points = {}
 
 
 def power_up_stop(message):
@@ -144,7 +148,17 @@ def band_bits(code):
 
 
 def oscillator_point(run, code, vctrl, time_step=None):
-    """Frequency as read once the swing has settled, and the varactor load on vctrl, in F."""
+    """Frequency as read once the swing has settled, and the varactor load on vctrl, in F.
+
+    A point already run in this bench is not run again.
+    """
+    key = (code, round(vctrl, 4), time_step)
+    if key not in oscillator_points:
+        oscillator_points[key] = oscillator_run(run, code, vctrl, time_step)
+    return oscillator_points[key]
+
+
+def oscillator_run(run, code, vctrl, time_step):
     params = {"vc": f"{vctrl:.4f}", "tstop": f"{PRESET_STOP * 1e9:g}n", **band_bits(code)}
     name = f"preset_{code}_{vctrl:.2f}"
     if time_step is not None:
@@ -170,12 +184,34 @@ def presets(run):
     band search does.
     """
     middle = 0.6
-    code, found = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
-    curve = [found[code] if volts == middle else oscillator_frequency(run, code, volts) for volts in FIT_VOLTS]
+    code, _ = nearest_band(lambda code: oscillator_frequency(run, code, middle), TARGET_HZ)
+    inner = [oscillator_frequency(run, code, volts) for volts in FIT_VOLTS[1:-1]]
+    if np.any(np.diff(inner) <= 0):
+        raise BenchError(f"band {code}: frequency does not rise with vctrl: {inner}")
+    vstart = float(np.interp(TARGET_HZ, inner, FIT_VOLTS[1:-1]))
+    curve = outer_points(run, code, vstart, inner)
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {code}: frequency does not rise with vctrl: {curve}")
-    vstart = float(np.interp(TARGET_HZ, curve, FIT_VOLTS))
-    return code, vstart, curve
+    return code, float(np.interp(TARGET_HZ, curve, FIT_VOLTS)), curve
+
+
+def outer_points(run, code, vstart, inner):
+    """The band's curve at every FIT_VOLTS point, given the three inner ones.
+
+    An outer point is run only where the start voltage lies within OUTER_MARGIN of the inner span's
+    end on its side. Otherwise it continues the slope of the inner segment beside it, as a table end
+    for the settling run's oscillator that its vctrl does not reach.
+    """
+    low, high = FIT_VOLTS[1], FIT_VOLTS[-2]
+    if vstart < low + OUTER_MARGIN:
+        first = oscillator_frequency(run, code, FIT_VOLTS[0])
+    else:
+        first = inner[0] - (inner[1] - inner[0]) * (FIT_VOLTS[1] - FIT_VOLTS[0]) / (FIT_VOLTS[2] - FIT_VOLTS[1])
+    if vstart > high - OUTER_MARGIN:
+        last = oscillator_frequency(run, code, FIT_VOLTS[-1])
+    else:
+        last = inner[-1] + (inner[-1] - inner[-2]) * (FIT_VOLTS[-1] - FIT_VOLTS[-2]) / (FIT_VOLTS[-2] - FIT_VOLTS[-3])
+    return [first, *inner, last]
 
 
 def first_divider_edge(run, deck, params, waves, column, release=RELEASE, stop=35e-9, probe=25e-9):
@@ -326,7 +362,8 @@ def whole_params(code, vstart, curve, stop=None, swap=True):
         stop = WHOLE_RELEASE + 40e-9 + 2 * (CYCLES + 1) / REFERENCE_HZ
     params.update({"vstart": f"{vstart:.4f}", "vinit": f"{vstart:.4f}", "tkick": f"{POWER_UP * 1e9:g}n",
                    "ftarget": f"{TARGET_HZ:.6g}", "kvco": f"{slope:.6g}",
-                   "trel": f"{WHOLE_RELEASE * 1e9:g}n", "tref": f"{(WHOLE_RELEASE - PROBE) * 1e9:g}n",
+                   "tcorrect": f"{CORRECTION * 1e9:g}n", "trel": f"{WHOLE_RELEASE * 1e9:g}n",
+                   "tref": f"{(WHOLE_RELEASE - PROBE) * 1e9:g}n",
                    "tdiv": f"{held / TARGET_HZ * 1e12:.3f}p", "lead": f"{PHASE_ERROR * 1e12:g}p",
                    "cycles": CYCLES, "swap": int(swap), "tstop": f"{stop * 1e9:g}n"})
     return params

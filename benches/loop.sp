@@ -5,7 +5,7 @@ kasdeg loop: every analog block at transistor level, the modulator co-simulated
 .include netlist/vco.sp
 .include netlist/divider.sp
 .include netlist/pll.sp
-.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 vinit=0.6 tkick=1n trel=105n tref=100.5n
+.param b0=0 b1=0 b2=0 b3=1 vstart=0.6 vinit=0.6 tkick=1n tcorrect=70n trel=85n tref=80.5n
 .param ftarget=3.525g kvco=113meg tdiv=7.94n lead=400p cycles=10 swap=1 tstop=436n
 
 * The whole deck has no operating point that ngspice finds unaided at every corner (the HBTs'
@@ -21,7 +21,7 @@ vvddb vddb 0 {vdd}
 .include benches/loop/mash.inc
 .include benches/loop/run.inc
 
-.csparam tcorrect={trel-20n}
+.csparam tcorrect={tcorrect}
 .csparam ftarget={ftarget}
 .csparam kvco={kvco}
 .csparam vhold={vinit}

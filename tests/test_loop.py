@@ -240,3 +240,44 @@ def test_start_lines_of_an_empty_file_fail():
     with pytest.raises(loop.BenchError):
         loop.start_lines("")
 
+
+
+class PresetRuns:
+    """Oscillator runs of bands 50 MHz apart, band 7 at 3.215 GHz plus 0.5 GHz/V, counted by point."""
+
+    def __init__(self, monkeypatch):
+        self.points = []
+        monkeypatch.setattr(loop, "oscillator_points", {})
+        monkeypatch.setattr(loop, "oscillator_run", self.run)
+
+    def run(self, run, code, vctrl, time_step):
+        self.points.append((code, round(vctrl, 4), time_step))
+        return 3.215e9 + 0.5e9 * vctrl - 0.05e9 * (code - 7), 500e-15
+
+
+@pytest.mark.parametrize("vstart, measured", [(0.55, (0.25,)), (0.66, (0.95,)), (0.6, ())])
+def test_outer_points_are_run_only_near_the_start(monkeypatch, vstart, measured):
+    runs = PresetRuns(monkeypatch)
+    inner = [3.215e9 + 0.5e9 * volts for volts in loop.FIT_VOLTS[1:-1]]
+    curve = loop.outer_points(None, 7, vstart, inner)
+    assert [point[1] for point in runs.points] == list(measured)
+    assert curve == pytest.approx([3.215e9 + 0.5e9 * volts for volts in loop.FIT_VOLTS], rel=1e-12)
+
+
+def test_an_extrapolated_end_follows_its_own_side(monkeypatch):
+    PresetRuns(monkeypatch)
+    inner = [3.5e9, 3.6e9, 3.65e9]
+    curve = loop.outer_points(None, 7, 0.6, inner)
+    assert curve[0] == pytest.approx(3.5e9 - 0.1e9 * 0.2 / 0.15)
+    assert curve[-1] == pytest.approx(3.65e9 + 0.05e9 * 0.2 / 0.15)
+
+
+def test_presets_run_each_point_once(monkeypatch):
+    runs = PresetRuns(monkeypatch)
+    code, vstart, curve = loop.presets(None)
+    assert code == 7
+    assert 3.215e9 + 0.5e9 * vstart == pytest.approx(loop.TARGET_HZ, rel=1e-9)
+    assert (7, 0.95, None) in runs.points and (7, 0.25, None) not in runs.points
+    assert len(runs.points) == len(set(runs.points))
+    assert loop.oscillator_point(None, code, 0.6)[1] == 500e-15
+    assert len(runs.points) == len(set(runs.points))
