@@ -5,7 +5,7 @@ import sys
 from kasdeg.bench import BenchError, figures
 from kasdeg.measure import MeasureError, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
 from kasdeg.pump import (current_at, halves_change, mismatch_pct, oscillator_gain, overlap_width, reference_spur_dbc,
-                         settled_spread, step_frequencies, tone_amplitude)
+                         settled_spread, step_frequencies, tone_amplitude, transient_counts)
 
 REFERENCE_HZ = 125e6
 # oscillator gain and varactor load from the middle band around the pump's lock point
@@ -19,7 +19,10 @@ OSC_STOP = 84e-9
 OSC_BEFORE = (40e-9, 52e-9)
 OSC_AFTER = (72e-9, 84e-9)
 STEP = 5.6e-12
-STOP = 0.42e-6
+# The lock run starts at the lock voltage with its detector enabled at 9 ns, and its window begins 147 ns
+# later. The former run from the preset (enabled at 81 ns) reached the lock voltage near 150 ns and read
+# from 292 ns. Both windows end 2.95 ns after a reference edge.
+STOP = 0.284e-6
 WINDOW = 128e-9
 # settled loop: the window's halves agree in mean and in ripple, the ripple only above 100 uV
 SETTLE_DRIFT = 1e-3
@@ -138,8 +141,10 @@ def main(run):
         mismatch = mismatch_pct(volts, up, down, 0.25, 0.95)
 
         # locked loop
-        run.simulate("pfd_cp.sp", params={"mode": 0, "kvco": f"{kvco:.6g}", "cvar": f"{varactor * 1e15:.1f}f",
-                                          "fref": REFERENCE_HZ, "tstop": STOP}, name="pfd_cp_lock")
+        log = run.simulate("pfd_cp.sp", params={"mode": 0, "kvco": f"{kvco:.6g}", "cvar": f"{varactor * 1e15:.1f}f",
+                                                "fref": REFERENCE_HZ, "tstop": STOP,
+                                                "tsave": STOP - WINDOW - 1 / REFERENCE_HZ}, name="pfd_cp_lock")
+        counts = transient_counts(log)
         time, (vctrl, up_pulse, down_pulse, _) = read_wrdata(run.folder / "pfd_cp_lock.dat", 4)
         ripple = tone_amplitude(time, vctrl, REFERENCE_HZ, STOP - WINDOW, STOP)
         spur = reference_spur_dbc(kvco, ripple, REFERENCE_HZ)
@@ -168,6 +173,7 @@ def main(run):
         "updn_mismatch_pct": mismatch,
         "reset_pulse_ps": pulse * 1e12,
         **{f"cpu_{part}_s": seconds for part, seconds in parts.items()},
+        **{f"lock_{key}": value for key, value in counts.items()},
         "cpu_s": cpu_seconds() - start,
     }
 

@@ -12,10 +12,9 @@ kasdeg pfd_cp, detector, pump and filter locked at N = 28 on a behavioural oscil
 .param cvar = 1p
 .param ndiv = 28
 .param vlock = 0.6
-.param tpreset = 20n
-.param tenable = 81n
-.param tstop = 0.42u
-.param tsave = 0.25u
+.param tenable = 9n
+.param tstop = 0.284u
+.param tsave = 0.148u
 .param tmax = 100p
 .csparam tstop = {tstop}
 .csparam tsave = {tsave}
@@ -45,10 +44,9 @@ rref ref_src ref_in 100
 xref1 ref_mid ref_in vdd 0 sg13g2_inv_1
 xref2 ref ref_mid vdd 0 sg13g2_inv_2
 
-* preset falls 60 ns before the detector is enabled, because the replica loop needs about 50 ns to
-* bring pbias down from the rail. The enable lands just before a reference edge.
-vpreset preset_src 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
-rpreset preset_src preset 1k
+* The preset stays low, so that the operating point already holds the replica loop running, and the
+* filter and the pump output start at the lock voltage. The enable lands just before a reference edge.
+vpreset preset 0 0
 ven en_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 ren en_src pfd_en 1k
 
@@ -57,9 +55,7 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd 0 kasdeg_pfd
 .nodeset v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.clear_b)=0
 xcp up up_b dn dn_b icp0 icp1 icp2 icp3 preset iref cp_out vdd 0 kasdeg_cp
 xlpf cp_out vctrl 0 kasdeg_lpf
-* The filter's 30 pF capacitor starts at the lock voltage, so the loop settles by about 0.3 us
-* instead of pulling in from the preset's 0.52 V for 0.7 us.
-.ic v(xlpf.zero) = {vlock}
+.ic v(xlpf.zero) = {vlock} v(cp_out) = {vlock} v(vctrl) = {vlock}
 
 * cancellation DAC at word zero, lock window and vctrl window, as they sit in the loop
 rdac_zero dac_zero 0 1k
@@ -67,7 +63,16 @@ xdac dac_zero dac_zero dac_zero dac_zero dac_zero dac_zero dac_zero fb iref icp0
 + kasdeg_cpdac
 xlockwin ref fb pfd_en up dn pe_wide vdd 0 kasdeg_lockwin
 .nodeset v(xlockwin.up_wide)=0 v(xlockwin.dn_wide)=0 v(pe_wide)=0
-.nodeset v(xdac.q0)=0 v(xdac.q1)=0 v(xdac.q2)=0 v(xdac.q3)=0 v(xdac.q4)=0 v(xdac.q5)=0 v(xdac.sign)=0
+* The operating point finds every word flop at one despite nodesets on their outputs, and the DAC then
+* sinks its full scale for the first half cycle (0.15 V off cp_out). Their latches start at word zero.
+.ic
++ v(xdac.xf0.net6)={vdd} v(xdac.xf0.net4)=0 v(xdac.xf0.net5)=0
++ v(xdac.xf1.net6)={vdd} v(xdac.xf1.net4)=0 v(xdac.xf1.net5)=0
++ v(xdac.xf2.net6)={vdd} v(xdac.xf2.net4)=0 v(xdac.xf2.net5)=0
++ v(xdac.xf3.net6)={vdd} v(xdac.xf3.net4)=0 v(xdac.xf3.net5)=0
++ v(xdac.xf4.net6)={vdd} v(xdac.xf4.net4)=0 v(xdac.xf4.net5)=0
++ v(xdac.xf5.net6)={vdd} v(xdac.xf5.net4)=0 v(xdac.xf5.net5)=0
++ v(xdac.xf6.net6)={vdd} v(xdac.xf6.net4)=0 v(xdac.xf6.net5)=0
 xvcwin vctrl iref vc_lo vc_hi vdd 0 kasdeg_vcwin
 
 * loads: varactors on vctrl at the oscillator's measured load, wiring on the pump output and vctrl
@@ -113,6 +118,7 @@ xr1 r1_top 0 0 rppd w=1u l=44.6u b=0 m=1
 .control
 if mode = 0
   tran 2p $&tstop $&tsave $&tmax
+  rusage traniter tranpoints accept rejected
   wrdata pfd_cp_lock.dat v(vctrl) v(up) v(dn) v(cp_out)
 else
   op

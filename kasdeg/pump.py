@@ -1,8 +1,29 @@
 """Detector and pump measurements: reference ripple, spur, up/down mismatch and the reset pulse."""
 
+import re
+
 import numpy as np
 
 from kasdeg.measure import MeasureError, _check, crossings, frequency, trap_corrected
+
+
+TRANSIENT_COUNTS = {"iterations": "Transient iterations", "points": "Accepted timepoints",
+                    "rejected": "Rejected timepoints"}
+
+
+def transient_counts(log):
+    """Newton iterations, accepted and rejected time points of the one transient whose rusage lines LOG holds."""
+    counts = {}
+    for key, label in TRANSIENT_COUNTS.items():
+        found = re.findall(rf"^\s*{label}\s*=\s*(.*?)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"the log holds {len(found)} lines of {label}, exactly one is needed")
+        if not re.fullmatch(r"\d+", found[0]):
+            raise MeasureError(f"garbled count: {label} = {found[0]}")
+        counts[key] = int(found[0])
+    if counts["points"] < 2 or counts["iterations"] < counts["points"]:
+        raise MeasureError(f"{counts['iterations']} iterations for {counts['points']} accepted points is no transient")
+    return counts
 
 
 def tone_amplitude(time, value, frequency, start, stop):

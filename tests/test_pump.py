@@ -1,11 +1,13 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from kasdeg.measure import MeasureError, trap_error
 from kasdeg.pump import (current_at, halves_change, mismatch_pct, oscillator_gain, overlap_width,
-                         reference_spur_dbc, settled_spread, step_frequencies, tone_amplitude, window_halves)
+                         reference_spur_dbc, settled_spread, step_frequencies, tone_amplitude, transient_counts,
+                         window_halves)
 
 REFERENCE = 125e6
 
@@ -358,3 +360,31 @@ def test_step_frequencies_garbled_record_fails():
         step_frequencies(time, value[:-3], 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))
     with pytest.raises(MeasureError):
         step_frequencies(time, np.zeros_like(time), 52e-9, (40e-9, 52e-9), (72e-9, 84e-9))
+
+
+# simulator counts of the lock run
+
+RUSAGE = (pathlib.Path(__file__).parent / "cases/pfd_cp_lock_rusage.log").read_text()
+
+
+def test_transient_counts_known_log():
+    assert transient_counts(RUSAGE) == {"iterations": 27502, "points": 5577, "rejected": 629}
+
+
+def test_transient_counts_are_not_swapped():
+    swapped = RUSAGE.replace("Accepted timepoints = 5577", "Accepted timepoints = 629").replace(
+        "Rejected timepoints = 629", "Rejected timepoints = 5577")
+    assert transient_counts(swapped) == {"iterations": 27502, "points": 629, "rejected": 5577}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    RUSAGE.replace("Transient iterations = 27502\n", ""),
+    RUSAGE.replace("Rejected timepoints = 629", "Rejected timepoints = 6x29"),
+    RUSAGE.replace("Accepted timepoints = 5577", "Accepted timepoints ="),
+    RUSAGE + RUSAGE,
+    RUSAGE.replace("Transient iterations = 27502", "Transient iterations = 5000"),
+])
+def test_transient_counts_missing_garbled_or_doubled_fails(log):
+    with pytest.raises(MeasureError):
+        transient_counts(log)
