@@ -522,6 +522,63 @@ variant brings the figures back, so the logic was left in place. While the pump 
 window's figures follow the deck's smallest changes, and the test should be repeated once the pump
 settles.
 
+**DAC's word flops at one in the lock run.** The lock run's operating point found the cancellation
+DAC's word flops at one (q0, q5 and sign at 1.2 V at 0 ns) although nodesets pointed their outputs at
+zero. The flops' clock is high at the operating point, so the slave latch is transparent and the master
+can hold either state. When fb first rose at 1.05 ns the DAC sank its full scale into cp_out until fb
+fell and clocked the word in at 5.05 ns, and cp_out fell from 0.60 to 0.42 V. The preset could not hold
+it, and the former run's 81 ns before the enable hid it. Each flop's latch nodes now start at word
+zero through .ic, and cp_out stays at its start (hand decks at typ, schematic).
+
+**Lock run's time points.** At typ with nominal devices the former lock run (preset released at 20 ns,
+detector enabled at 81 ns, stop at 0.42 us) took 5,577 accepted and 629 rejected time points and
+27,502 Newton iterations, and 89% of its CPU went into loading the devices (ngspice's rusage). 57% of
+the points sat at the 100 ps ceiling and covered 75% of the run, at about one iteration each. The
+points around the reference's rising and falling edges took about ten each. The 81 ns before the
+enable cost as many points a nanosecond as the locked part (12.6 against 13.2). These runs at typ
+(schematic, hand decks on a shared machine) moved nothing:
+
+| Lock deck change | Points | Iterations | CPU (s) |
+|---|---|---|---|
+| none, 0.42 us | 5,577 | 27,502 | 206.8 |
+| time-step ceiling 400 ps, 0.42 us | 3,569 | 25,823 | 204.8 |
+| none, 90 ns from the lock voltage | 1,211 | 5,811 | 55.5 |
+| divider edge tanh(100 sin) instead of tanh(20 sin), 90 ns | 1,225 | 5,806 | 60.5 |
+| the same and 20 ps reference edges, 90 ns | 1,285 | 5,926 | 64.4 |
+| itl4 40, 90 ns | 1,211 | 5,811 | 55.3 |
+
+No point is rejected by Newton's iteration limit, and the edges cost the same whatever their rate, so
+only the run's length was left as a lever.
+
+**Lock run from the lock voltage.** The preset now stays low, so that the operating point holds the
+replica loop running, and the filter's zero node, cp_out and vctrl start at 0.6 V, the locked mean
+that the phase integrator sets. The detector is enabled at 9 ns and the run stops at 0.284 us, so the
+window begins 147 ns after the enable. The former run reached 0.6 V about 70 ns after its enable and
+read 142 ns after that. Single-bench runs of a802753 against d22e8d1 (schematic, two runs at a time on
+a shared machine, sample lock runs of the former deck by hand with the sample's gain and load):
+
+| Run | Lock CPU (s) | Iterations | v125 (uV) | Spur (dBc) | Drift (mV) | Spread (dB) | Reset pulse (ps) |
+|---|---|---|---|---|---|---|---|
+| typ, former | 199.8 | 27,502 | 264.2 | -78.2 | -2.43 | +1.76 | 211.7 |
+| typ, new | 150.3 | 18,304 | 66.7 | -90.2 | +0.51 | -13.68 | 213.8 |
+| fast, former | 197.8 | 27,702 | 1005.8 | -65.9 | -6.19 | -9.05 | 159.7 |
+| fast, new | 154.6 | 19,416 | 681.3 | -69.3 | -14.39 | -3.69 | 161.1 |
+| typ sample 1, former | 212.9 | 27,043 | 203.8 | -80.5 | +2.54 | +10.27 | 224.7 |
+| typ sample 1, new | 144.6 | 18,408 | 309.4 | -76.9 | -0.62 | +20.81 | 220.3 |
+| typ sample 2, former | 211.3 | 26,981 | 197.1 | -80.7 | -3.40 | -10.34 | 213.6 |
+| typ sample 2, new | 157.1 | 18,561 | 123.6 | -84.7 | +0.73 | +5.96 | 211.7 |
+
+Sample 2 passed the settling test with the new start, every other run failed it. The pump's tone moves
+each window figure by more than the change of start, so the figures were also compared over sliding
+windows of the locked part. The 125 MHz ripple over 64 ns windows ran from 43 to 432 uV at typ in the
+former run (windows ending 308 to 420 ns) and from 57 to 320 uV with the new start (160 to 336 ns, a
+run to 0.348 us), and from 586 to 3,104 against 501 to 2,658 uV at fast. Between 148 and 276 ns the
+former run's typ ripple stood at 1.1 to 1.35 mV, during and after its pull-in. Over 128 ns windows the
+drift ran from -12.7 to +10.7 mV at fast in the former run and from -14.7 to +16.0 mV with the new
+start. Started 50 mV below the lock voltage, the new run failed its settling test at typ with the mean
+moving by 3.10 mV. Whether 147 ns suffices once the pump's amplifier is compensated is not known. That
+amplifier's bench run from the preset was still settling at 0.42 us at fast and on nine of ten samples.
+
 ## Pump preset, DAC and comparators
 
 **Preset at vdd/2.** The pump preset held vctrl at vdd/2, 0.57 V at slow, away from the steepest
