@@ -555,12 +555,14 @@ replica loop running, and the filter's zero node, cp_out and vctrl start at 0.6 
 that the phase integrator sets. The detector is enabled at 9 ns and the run stops at 0.284 us, so the
 window begins 147 ns after the enable. The former run reached 0.6 V about 70 ns after its enable and
 read 142 ns after that. Single-bench runs of a802753 against d22e8d1 (schematic, two runs at a time on
-a shared machine, sample lock runs of the former deck by hand with the sample's gain and load):
+a shared machine, the former deck's slow and sample lock runs by hand with the run's gain and load):
 
 | Run | Lock CPU (s) | Iterations | v125 (uV) | Spur (dBc) | Drift (mV) | Spread (dB) | Reset pulse (ps) |
 |---|---|---|---|---|---|---|---|
 | typ, former | 199.8 | 27,502 | 264.2 | -78.2 | -2.43 | +1.76 | 211.7 |
 | typ, new | 150.3 | 18,304 | 66.7 | -90.2 | +0.51 | -13.68 | 213.8 |
+| slow, former | 202.4 | 25,775 | 285.0 | -78.8 | +1.86 | +2.59 | 262.0 |
+| slow, new | 139.8 | 17,669 | 110.6 | -87.0 | -0.77 | +0.20 | 267.7 |
 | fast, former | 197.8 | 27,702 | 1005.8 | -65.9 | -6.19 | -9.05 | 159.7 |
 | fast, new | 154.6 | 19,416 | 681.3 | -69.3 | -14.39 | -3.69 | 161.1 |
 | typ sample 1, former | 212.9 | 27,043 | 203.8 | -80.5 | +2.54 | +10.27 | 224.7 |
@@ -568,7 +570,7 @@ a shared machine, sample lock runs of the former deck by hand with the sample's 
 | typ sample 2, former | 211.3 | 26,981 | 197.1 | -80.7 | -3.40 | -10.34 | 213.6 |
 | typ sample 2, new | 157.1 | 18,561 | 123.6 | -84.7 | +0.73 | +5.96 | 211.7 |
 
-Sample 2 passed the settling test with the new start, every other run failed it. The pump's tone moves
+With the new start slow and sample 2 passed the settling test, and every other run failed it. The pump's tone moves
 each window figure by more than the change of start, so the figures were also compared over sliding
 windows of the locked part. The 125 MHz ripple over 64 ns windows ran from 43 to 432 uV at typ in the
 former run (windows ending 308 to 420 ns) and from 57 to 320 uV with the new start (160 to 336 ns, a
