@@ -63,8 +63,9 @@ xdac dac_zero dac_zero dac_zero dac_zero dac_zero dac_zero dac_zero fb iref icp0
 + kasdeg_cpdac
 xlockwin ref fb pfd_en up dn pe_wide vdd 0 kasdeg_lockwin
 .nodeset v(xlockwin.up_wide)=0 v(xlockwin.dn_wide)=0 v(pe_wide)=0
-* The operating point finds every word flop at one despite nodesets on their outputs, and the DAC then
-* sinks its full scale for the first half cycle (0.15 V off cp_out). Their latches start at word zero.
+* The operating point put the word flops at one despite nodesets on their outputs (q0, q5 and sign were
+* read), and the DAC then sank its full scale for the first half cycle, about 0.2 V off cp_out. Their
+* latches start at word zero.
 .ic
 + v(xdac.xf0.net6)={vdd} v(xdac.xf0.net4)=0 v(xdac.xf0.net5)=0
 + v(xdac.xf1.net6)={vdd} v(xdac.xf1.net4)=0 v(xdac.xf1.net5)=0
