@@ -3,6 +3,7 @@
 import bisect
 import math
 import random
+import typing
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -12,11 +13,17 @@ EXTERNAL = ("ref_rise", "ref_fall", "fdiv_rise", "fdiv_fall")
 
 # Gauss-Legendre nodes and weights on [0, 1]
 _nodes, _weights = np.polynomial.legendre.leggauss(5)
-GAUSS = [(0.5 * (node + 1.0), 0.5 * weight) for node, weight in zip(_nodes, _weights)]
+GAUSS = [(float(0.5 * (node + 1.0)), float(0.5 * weight)) for node, weight in zip(_nodes, _weights)]
 
 PHASE_CHUNK_S = 2e-9
 PUMP_STEP_S = 50e-12
 DIV_HIGH_PERIODS = 8
+
+
+class Curve(typing.NamedTuple):
+    coefficients: list
+    ends: tuple
+    slopes: tuple
 
 
 class Oscillator:
@@ -31,37 +38,37 @@ class Oscillator:
                 continue
             shape = PchipInterpolator(self.volts, curve)
             slope = shape.derivative()
-            self.bands.append({
-                "coefficients": [tuple(float(c) for c in shape.c[:, k]) for k in range(len(self.volts) - 1)],
-                "ends": (float(curve[0]), float(curve[-1])),
-                "slopes": (float(slope(self.volts[0])), float(slope(self.volts[-1]))),
-            })
+            self.bands.append(Curve(
+                coefficients=[tuple(float(c) for c in shape.c[:, k]) for k in range(len(self.volts) - 1)],
+                ends=(float(curve[0]), float(curve[-1])),
+                slopes=(float(slope(self.volts[0])), float(slope(self.volts[-1])))))
 
-    def _curve(self, band):
+    def curve(self, band):
         curve = self.bands[band]
         if curve is None:
             raise ValueError(f"band {band} was not measured")
         return curve
 
     def frequency(self, band, vctrl):
-        curve = self._curve(band)
-        if vctrl <= self.volts[0]:
-            return curve["ends"][0] + curve["slopes"][0] * (vctrl - self.volts[0])
-        if vctrl >= self.volts[-1]:
-            return curve["ends"][1] + curve["slopes"][1] * (vctrl - self.volts[-1])
-        k = bisect.bisect_right(self.volts, vctrl) - 1
-        a, b, c, d = curve["coefficients"][k]
-        x = vctrl - self.volts[k]
+        curve = self.bands[band] or self.curve(band)
+        volts = self.volts
+        if vctrl <= volts[0]:
+            return curve.ends[0] + curve.slopes[0] * (vctrl - volts[0])
+        if vctrl >= volts[-1]:
+            return curve.ends[1] + curve.slopes[1] * (vctrl - volts[-1])
+        k = bisect.bisect_right(volts, vctrl) - 1
+        a, b, c, d = curve.coefficients[k]
+        x = vctrl - volts[k]
         return ((a * x + b) * x + c) * x + d
 
     def slope(self, band, vctrl):
-        curve = self._curve(band)
+        curve = self.curve(band)
         if vctrl <= self.volts[0]:
-            return curve["slopes"][0]
+            return curve.slopes[0]
         if vctrl >= self.volts[-1]:
-            return curve["slopes"][1]
+            return curve.slopes[1]
         k = bisect.bisect_right(self.volts, vctrl) - 1
-        a, b, c, _ = curve["coefficients"][k]
+        a, b, c, _ = curve.coefficients[k]
         x = vctrl - self.volts[k]
         return (3 * a * x + 2 * b) * x + c
 
@@ -100,33 +107,52 @@ class Filter:
     def start(self, preset, state, current):
         """Modal start of a piece with the constant input CURRENT into the pump node."""
         mode = self.modes[preset]
-        modal = [sum(row[k] * state[k] for k in range(3)) for row in mode["inverse"]]
+        modal = [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] for row in mode["inverse"]]
         drive = [value * current for value in mode["input"]]
-        return mode, modal, drive
+        return Piece(mode, modal, drive, tuple(zip(mode["lambda"], modal, drive)))
+
+    @staticmethod
+    def moved(piece, dt):
+        """Modal amplitudes DT into the piece, each z exp(rate dt) + b phi(rate, dt)."""
+        moved = []
+        for rate, z, b in piece.terms:
+            product = rate * dt
+            # phi inline, because this runs at every quadrature node
+            if abs(product) < 1e-9:
+                phi = dt * (1.0 + 0.5 * product)
+            else:
+                phi = math.expm1(product) / rate
+            moved.append(z * math.exp(product) + b * phi)
+        return moved
 
     def vctrl(self, piece, dt):
-        mode, modal, drive = piece
-        return sum(out * (z * math.exp(rate * dt) + b * self._phi(rate, dt))
-                   for out, z, b, rate in zip(mode["vctrl"], modal, drive, mode["lambda"]))
+        out = piece.mode["vctrl"]
+        moved = self.moved(piece, dt)
+        return out[0] * moved[0] + out[1] * moved[1] + out[2] * moved[2]
 
     def state(self, piece, dt):
-        mode, modal, drive = piece
-        moved = [z * math.exp(rate * dt) + b * self._phi(rate, dt)
-                 for z, b, rate in zip(modal, drive, mode["lambda"])]
-        return [sum(row[k] * moved[k] for k in range(3)) for row in mode["vectors"]]
+        moved = self.moved(piece, dt)
+        return [row[0] * moved[0] + row[1] * moved[1] + row[2] * moved[2] for row in piece.mode["vectors"]]
+
+
+class Piece(typing.NamedTuple):
+    mode: dict
+    modal: list
+    drive: list
+    terms: tuple
 
 
 class Loop:
     def __init__(self, params, ref_phase_s=0.0, seed=1):
         self.params = params
-        self.ref_phase_s = ref_phase_s
+        self.ref_phase_s = float(ref_phase_s)
         self.random = random.Random(seed)
         self.oscillator = Oscillator(params.osc_v, params.osc_hz)
         self.filter = Filter(params)
         self.pump_v = [float(v) for v in params.pump_v]
         self.pump_up = [float(i) for i in params.pump_up_a]
         self.pump_down = [float(i) for i in params.pump_down_a]
-        self.dac_unit_a = params.dac_unit_fraction * params.icp_a(2) / 3.0
+        self.dac_unit_a = float(params.dac_unit_fraction * params.icp_a(2) / 3.0)
         self.release_delay_s = 0.0
 
         self.time_s = 0.0
