@@ -18,6 +18,23 @@ GAUSS = [(float(0.5 * (node + 1.0)), float(0.5 * weight)) for node, weight in zi
 PHASE_CHUNK_S = 2e-9
 PUMP_STEP_S = 50e-12
 DIV_HIGH_PERIODS = 8
+# the closed filter's mode at zero rate comes out of the eigensolver at about 1e-8 per second
+INTEGRATOR_RATE = 1.0
+# under the preset alone the filter drifts a few ulps about the search point, which is taken as rest
+REST_V = 1e-14
+
+
+def interpolate(x, xs, ys):
+    """np.interp at one point, to its last bit, without numpy's cost for a scalar."""
+    if x < xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect.bisect_right(xs, x) - 1
+    if xs[k] == x:
+        return ys[k]
+    slope = (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
+    return slope * (x - xs[k]) + ys[k]
 
 
 class Curve(typing.NamedTuple):
@@ -106,40 +123,44 @@ class Filter:
 
     def start(self, preset, state, current):
         """Modal start of a piece with the constant input CURRENT into the pump node."""
-        mode = self.modes[preset]
-        modal = [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] for row in mode["inverse"]]
-        drive = [value * current for value in mode["input"]]
-        return Piece(mode, modal, drive, tuple(zip(mode["lambda"], modal, drive)))
-
-    @staticmethod
-    def moved(piece, dt):
-        """Modal amplitudes DT into the piece, each z exp(rate dt) + b phi(rate, dt)."""
-        moved = []
-        for rate, z, b in piece.terms:
-            product = rate * dt
-            # phi inline, because this runs at every quadrature node
-            if abs(product) < 1e-9:
-                phi = dt * (1.0 + 0.5 * product)
-            else:
-                phi = math.expm1(product) / rate
-            moved.append(z * math.exp(product) + b * phi)
-        return moved
+        return Piece(self.modes[preset], state, current)
 
     def vctrl(self, piece, dt):
-        out = piece.mode["vctrl"]
-        moved = self.moved(piece, dt)
-        return out[0] * moved[0] + out[1] * moved[1] + out[2] * moved[2]
+        return piece.vctrl(dt)
 
     def state(self, piece, dt):
-        moved = self.moved(piece, dt)
-        return [row[0] * moved[0] + row[1] * moved[1] + row[2] * moved[2] for row in piece.mode["vectors"]]
+        moved = [z * math.exp(rate * dt) + b * self._phi(rate, dt)
+                 for z, b, rate in zip(piece.modal, piece.drive, piece.mode["lambda"])]
+        return [sum(row[k] * moved[k] for k in range(3)) for row in piece.mode["vectors"]]
 
 
-class Piece(typing.NamedTuple):
-    mode: dict
-    modal: list
-    drive: list
-    terms: tuple
+class Piece:
+    """The filter's modes from a start state under a constant current into the pump node.
+
+    A mode moves as z exp(rate t) + b phi(rate, t), that is z + (z + b / rate) expm1(rate t). vctrl
+    is kept as its start, the integrator's ramp and one expm1 term a decaying mode, because the
+    phase reads it at every quadrature node.
+    """
+
+    def __init__(self, mode, state, current):
+        self.mode = mode
+        self.modal = [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] for row in mode["inverse"]]
+        self.drive = [value * current for value in mode["input"]]
+        out = mode["vctrl"]
+        self.vctrl_start = out[0] * self.modal[0] + out[1] * self.modal[1] + out[2] * self.modal[2]
+        self.ramp = 0.0
+        self.decays = []
+        for weight, z, b, rate in zip(out, self.modal, self.drive, mode["lambda"]):
+            if abs(rate) < INTEGRATOR_RATE:
+                self.ramp += weight * b
+            else:
+                self.decays.append((weight * (z + b / rate), rate))
+
+    def vctrl(self, dt):
+        volts = self.vctrl_start + self.ramp * dt
+        for weight, rate in self.decays:
+            volts += weight * math.expm1(rate * dt)
+        return volts
 
 
 class Loop:
@@ -277,7 +298,7 @@ class Loop:
         limit, kind = self._timed_events()
         limit = max(limit, self.time_s)
         current, preset = self._input()
-        if current != 0.0 and not preset:
+        if self._pump_on(preset):
             stop = min(limit, self.time_s + PUMP_STEP_S)
         else:
             stop = limit
@@ -288,6 +309,10 @@ class Loop:
             return "pump_step"
         return self._timed(kind)
 
+    def _pump_on(self, preset):
+        """Whether the pump drives the filter, with a current that follows its output voltage."""
+        return not preset and (self.up or self.down)
+
     def _input(self):
         """Current into the pump node, and whether the preset switch drives it."""
         preset = self.controls["preset"]
@@ -296,15 +321,25 @@ class Loop:
             volts = self.state[0]
             scale = (self.controls["icp_code"] + 1) / 3.0
             if self.up:
-                current += scale * float(np.interp(volts, self.pump_v, self.pump_up))
+                current += scale * interpolate(volts, self.pump_v, self.pump_up)
             if self.down:
-                current -= scale * float(np.interp(volts, self.pump_v, self.pump_down))
+                current -= scale * interpolate(volts, self.pump_v, self.pump_down)
         if preset:
             current += self.params.search_point_v / self.params.preset_ohm
         return current, preset
 
+    def _at_rest(self, preset):
+        """Whether the preset alone drives the filter and every node sits at the search point."""
+        if not preset or self.dac_current != 0.0:
+            return False
+        rest = self.params.search_point_v
+        pump, c1, vctrl = self.state
+        return abs(pump - rest) <= REST_V and abs(c1 - rest) <= REST_V and abs(vctrl - rest) <= REST_V
+
     def _move(self, stop, current, preset):
         """Move to STOP, or to the next divider edge if it comes first; True at an edge."""
+        if self._at_rest(preset):
+            return self._move_at_rest(stop)
         piece = self.filter.start(preset, self.state, current)
         start = self.time_s
         band = self.controls["band"]
@@ -312,8 +347,10 @@ class Loop:
         target = self.next_theta if running else None
         theta = self.theta
         offset = 0.0
+        # while a current flows the phase is taken in pump steps, whether it comes from the pump or the DAC
+        length = PUMP_STEP_S if current != 0.0 and not preset else PHASE_CHUNK_S
         while offset < stop - start:
-            chunk = min(PHASE_CHUNK_S, stop - start - offset)
+            chunk = min(length, stop - start - offset)
             gain = self._phase(piece, band, offset, chunk) if running else 0.0
             if target is not None and theta + gain >= target:
                 offset = self._solve(piece, band, offset, theta, target, chunk)
@@ -328,10 +365,22 @@ class Loop:
         self.theta = theta
         return False
 
+    def _move_at_rest(self, stop):
+        """_move with vctrl held, so that the phase grows at one frequency and the state stays."""
+        freq = self.frequency_hz()
+        target = self.next_theta if self.controls["osc_enable"] else None
+        if target is not None and self.theta + freq * (stop - self.time_s) >= target:
+            self.time_s += (target - self.theta) / freq
+            self.theta = target
+            return True
+        self.theta += freq * (stop - self.time_s)
+        self.time_s = stop
+        return False
+
     def _phase(self, piece, band, offset, chunk):
         total = 0.0
         for node, weight in GAUSS:
-            total += weight * self.oscillator.frequency(band, self.filter.vctrl(piece, offset + node * chunk))
+            total += weight * self.oscillator.frequency(band, piece.vctrl(offset + node * chunk))
         return total * chunk
 
     def _solve(self, piece, band, offset, theta, target, chunk):

@@ -143,11 +143,16 @@ class Case:
         plant, control = self.plant, self.control
         while plant.time_s < stop_s:
             t, kind = plant.advance()
+            if kind == "fdiv_fall":
+                # no flop of the logic takes this edge
+                continue
             control.set_inputs(pe_wide=plant.pe_wide, vc_lo=plant.vc_lo, vc_hi=plant.vc_hi)
             control.clock(kind)
             outputs = control.outputs()
             plant.release_delay_s = self.close_delay_s if outputs["state"] in (CLOSE, LOCK_WAIT) else 0.0
-            plant.set_controls(**{key: outputs[key] for key in PLANT_KEYS})
+            controls = {key: outputs[key] for key in PLANT_KEYS}
+            if controls != plant.controls:
+                plant.set_controls(**controls)
             if kind == "ref_rise":
                 self.times.append(t)
                 self.theta.append(plant.theta)
