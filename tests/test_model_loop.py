@@ -7,9 +7,9 @@ from scipy import signal
 from scipy.linalg import expm
 
 from kasdeg import mash
-from model.loop import Filter, Loop, Oscillator
-from model.params import default_typ
-from model.simulate import phase_step
+from model.loop import DIV_HIGH_PERIODS, Filter, Loop, Oscillator, interpolate
+from model.params import default_typ, typical
+from model.simulate import cold_lock, phase_step, window_errors
 from tests.model_cases import linear_loop
 
 
@@ -40,6 +40,34 @@ def test_third_order_filter_against_matrix_exponential():
     for t in (0.2e-9, 4e-9, 100e-9):
         expected = expm(system * t) @ np.array(state + [-250e-6])
         assert network.state(piece, t) == pytest.approx(list(expected[:3]), abs=1e-9)
+
+
+@pytest.mark.parametrize("preset", [False, True])
+def test_vctrl_of_a_piece_against_matrix_exponential(preset):
+    params = default_typ()
+    network = Filter(params)
+    c = np.array(network.caps)
+    g1, g3, gp = 1 / params.r1_ohm, 1 / params.r3_ohm, 1 / params.preset_ohm if preset else 0.0
+    conductance = np.array([[g1 + g3 + gp, -g1, -g3], [-g1, g1, 0], [-g3, 0, g3]])
+    system = np.zeros((4, 4))
+    system[:3, :3] = -conductance / c[:, None]
+    system[0, 3] = 1 / c[0]
+    state, current = [0.7, 0.5, 0.6], 180e-6
+    piece = network.start(preset, state, current)
+    for t in (0.0, 1e-15, 0.2e-9, 4e-9, 100e-9, 2e-6):
+        expected = expm(system * t) @ np.array(state + [current])
+        assert network.vctrl(piece, t) == pytest.approx(expected[2], abs=1e-9)
+
+
+def test_interpolate_is_numpy_interp_to_the_bit():
+    xs, ys = [0.0, 0.5, 1.0], [0.0, 2.0, 3.0]
+    for x, expected in ((-1.0, 0.0), (0.0, 0.0), (0.25, 1.0), (0.5, 2.0), (0.75, 2.5), (1.0, 3.0), (2.0, 3.0)):
+        assert interpolate(x, xs, ys) == expected
+    params = typical()
+    generator = np.random.default_rng(5)
+    for x in generator.uniform(-0.1, 1.3, 2000).tolist() + list(params.pump_v):
+        for table in (params.pump_up_a, params.pump_down_a):
+            assert interpolate(x, params.pump_v, table) == float(np.interp(x, params.pump_v, table))
 
 
 def test_oscillator_is_exact_at_its_points_and_monotonic_between():
@@ -74,6 +102,65 @@ def test_divider_counts_its_modulus():
             rises.append(t)
     period = 23 / plant.frequency_hz()
     assert np.diff(rises) == pytest.approx([period] * 5, rel=1e-9)
+
+
+def test_rest_at_the_search_point_runs_at_one_frequency():
+    params = default_typ()
+    plant = Loop(params, seed=3)
+    plant.set_controls(osc_enable=True, band=5)
+    start = plant.theta
+    while plant.time_s < 1e-6:
+        plant.advance()
+    freq = plant.oscillator.frequency(5, params.search_point_v)
+    assert plant.theta - start == pytest.approx(freq * plant.time_s, rel=1e-12)
+    assert plant.state == pytest.approx([params.search_point_v] * 3, abs=1e-12)
+
+
+def test_preset_pulls_the_filter_to_the_search_point():
+    params = default_typ()
+    network = Filter(params)
+    c = np.array(network.caps)
+    g1, g3, gp = 1 / params.r1_ohm, 1 / params.r3_ohm, 1 / params.preset_ohm
+    system = np.zeros((4, 4))
+    system[:3, :3] = -np.array([[g1 + g3 + gp, -g1, -g3], [-g1, g1, 0], [-g3, 0, g3]]) / c[:, None]
+    system[0, 3] = 1 / c[0]
+    plant = Loop(params)
+    plant.state = [0.3, 0.25, 0.3]
+    plant.set_controls(osc_enable=True, band=5)
+    while plant.time_s < 200e-9:
+        plant.advance()
+    expected = expm(system * plant.time_s) @ np.array([0.3, 0.25, 0.3, params.search_point_v * gp])
+    assert plant.state == pytest.approx(list(expected[:3]), abs=1e-9)
+    assert plant.vctrl_v < params.search_point_v - 0.01
+
+
+@pytest.mark.parametrize("word", [20, -20])
+def test_dac_pulse_delivers_its_charge_and_phase(word):
+    params = default_typ()
+    plant = Loop(params)
+    plant.state = [0.6] * 3
+    plant.set_controls(osc_enable=True, band=7, preset=False, modulus=28, dac_word=word)
+    plant.set_controls(div_reset=False)
+    kind = None
+    while kind != "fdiv_rise":
+        rise, kind = plant.advance()
+    state, freq = list(plant.state), plant.frequency_hz()
+    current = word * plant.dac_unit_a * (params.icp_code + 1)
+    width = params.dac_pulse_periods / freq
+    while kind != "fdiv_fall":
+        fall, kind = plant.advance()
+    network = plant.filter
+    charge = np.dot(plant.state, network.caps) - np.dot(state, network.caps)
+    assert charge == pytest.approx(current * width, rel=1e-9)
+
+    # the high half's length against a fine trapezoid of the filter's own solution
+    pulse = network.start(False, state, current)
+    after = network.start(False, network.state(pulse, width), 0.0)
+    times = np.linspace(0.0, 3e-9, 30001)
+    volts = [network.state(pulse, t)[2] if t < width else network.state(after, t - width)[2] for t in times]
+    rate = np.array([plant.oscillator.frequency(7, v) for v in volts])
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(times) * 0.5 * (rate[1:] + rate[:-1]))])
+    assert fall - rise == pytest.approx(float(np.interp(DIV_HIGH_PERIODS, phase, times)), abs=1e-18)
 
 
 def lag_after_close(lag_s, window_s=0.9e-9):
@@ -168,6 +255,25 @@ def test_cancellation_word_lowers_the_ripple():
                 samples.append(plant.vctrl_v)
         ripple[sign] = np.std(np.diff(samples))
     assert ripple[-1] < 0.1 * ripple[0]
+
+
+@pytest.mark.parametrize("n_div, phase_s, seed, lock_us, band, error_ppm", [
+    (27.7, 0.0, 2, 11.408, 8, 0.257154),
+    (28.0, 1e-9, 3, 11.561, 7, -0.376770),
+])
+def test_typical_cold_lock_keeps_its_figures(n_div, phase_s, seed, lock_us, band, error_ppm):
+    # figures of the edge loop before its run time was cut, at the same seeds
+    result = cold_lock(typical(), mash.channel_word(n_div), ref_phase_s=phase_s, seed=seed)
+    assert result["lock_s"] * 1e6 == pytest.approx(lock_us, abs=1e-9)
+    assert result["band"] == band
+    assert result["error_ppm"] == pytest.approx(error_ppm, abs=1e-6)
+
+
+def test_typical_window_errors_keep_their_figures():
+    windows = [250e-9, 500e-9, 1000e-9, 1500e-9]
+    errors = window_errors(typical(), mash.channel_word(28.2037), windows, seed=1)
+    assert [errors[window] for window in windows] == pytest.approx([-0.592010, 0.613865, 0.235010, -0.0616236],
+                                                                   abs=1e-6)
 
 
 def test_bad_controls_raise():
