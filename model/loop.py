@@ -11,7 +11,8 @@ from scipy.interpolate import PchipInterpolator
 CONTROLS = ("osc_enable", "band", "preset", "pfd_enable", "div_reset", "modulus", "dac_word", "icp_code")
 EXTERNAL = ("ref_rise", "ref_fall", "fdiv_rise", "fdiv_fall")
 
-# Gauss-Legendre nodes and weights on [0, 1]
+# Gauss-Legendre nodes and weights on [0, 1], as plain floats, because a numpy scalar here would
+# carry into the phase and every time of the edge loop at several times the cost
 _nodes, _weights = np.polynomial.legendre.leggauss(5)
 GAUSS = [(float(0.5 * (node + 1.0)), float(0.5 * weight)) for node, weight in zip(_nodes, _weights)]
 

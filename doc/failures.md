@@ -720,6 +720,21 @@ tried. With the bit-2 step of the AC deck doubled, the held-out error became -36
 bit 0, 1 or 3 doubled -5,535, -9,938 and +31,215 ppm, each stopping the fit (refits of the
 transients of a scratch run at typ).
 
+**Run time of the model's figures.** The model's own figures (bandwidth, cold lock, close phase,
+window errors and relock) took 298 s of CPU at typ in the clean-clone run of 4cc95d5, about four
+fifths of it in the 200 cold locks. The first attempt kept every floating-point operation of the
+edge loop as it was and only removed numpy scalars, which had leaked into the phase and every time
+through the quadrature weights and the DAC's unit current. It cut a cold lock from about 0.97 to
+0.53 s (four cold locks on model/typ.json, process CPU on a loaded machine), which left the model
+part well above 1.5 CPU minutes a corner. The loop now runs the preset's rest at the search point
+at one frequency, takes the DAC's pulse as one filter piece whose phase is still read in 50 ps
+steps, and reads vctrl from the filter's modes as expm1 terms. These change the phase record only
+at its own rounding, so every discrete figure is unchanged and the window errors move in their
+eighth significant digit (0.6138653761 to 0.6138653559 ppm at 500 ns, the model part on
+model/typ.json at d22e8d1 and 8f18c1d). A larger
+quadrature chunk over the DAC's pulse was not tried, because it changes the integration itself and
+not only its rounding.
+
 ## Noise estimate
 
 **Pump noise deck at slow.** The operating point of the bias, pump and filter failed from zero
