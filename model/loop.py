@@ -19,8 +19,6 @@ GAUSS = [(float(0.5 * (node + 1.0)), float(0.5 * weight)) for node, weight in zi
 PHASE_CHUNK_S = 2e-9
 PUMP_STEP_S = 50e-12
 DIV_HIGH_PERIODS = 8
-# the closed filter's mode at zero rate comes out of the eigensolver at about 1e-8 per second
-INTEGRATOR_RATE = 1.0
 # under the preset alone the filter drifts a few ulps about the search point, which is taken as rest
 REST_V = 1e-14
 
@@ -136,37 +134,39 @@ class Filter:
 
 
 class Piece:
-    """The filter's modes from a start state under a constant current into the pump node.
-
-    A mode moves as z exp(rate t) + b phi(rate, t), that is z + (z + b / rate) expm1(rate t). vctrl
-    is kept as its start, the integrator's ramp and one expm1 term a decaying mode, because the
-    phase reads it at every quadrature node.
-    """
+    """The filter's modes from a start state under a constant current into the pump node."""
 
     def __init__(self, mode, state, current):
         self.mode = mode
         self.modal = [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] for row in mode["inverse"]]
         self.drive = [value * current for value in mode["input"]]
-        out = mode["vctrl"]
-        self.vctrl_start = out[0] * self.modal[0] + out[1] * self.modal[1] + out[2] * self.modal[2]
-        self.ramp = 0.0
-        self.decays = []
-        for weight, z, b, rate in zip(out, self.modal, self.drive, mode["lambda"]):
-            if abs(rate) < INTEGRATOR_RATE:
-                self.ramp += weight * b
-            else:
-                self.decays.append((weight * (z + b / rate), rate))
+        self.terms = tuple(zip(mode["vctrl"], self.modal, self.drive, mode["lambda"]))
 
     def vctrl(self, dt):
-        volts = self.vctrl_start + self.ramp * dt
-        for weight, rate in self.decays:
-            volts += weight * math.expm1(rate * dt)
+        # Filter._phi written out, because the phase reads vctrl at every quadrature node
+        volts = 0.0
+        for out, z, b, rate in self.terms:
+            product = rate * dt
+            if abs(product) < 1e-9:
+                phi = dt * (1.0 + 0.5 * product)
+            else:
+                phi = math.expm1(product) / rate
+            volts += out * (z * math.exp(product) + b * phi)
         return volts
 
 
 class Loop:
-    def __init__(self, params, ref_phase_s=0.0, seed=1):
+    """The plant, stepped from one event to the next.
+
+    SHORTCUTS runs the preset's rest at the search point at one frequency and takes a DAC pulse as
+    one filter piece. Both change the phase only at its rounding, which the lock times cannot see,
+    but a least-squares frequency over a short window moves in its eighth digit, so runs that give
+    such figures go without them.
+    """
+
+    def __init__(self, params, ref_phase_s=0.0, seed=1, shortcuts=True):
         self.params = params
+        self.shortcuts = shortcuts
         self.ref_phase_s = float(ref_phase_s)
         self.random = random.Random(seed)
         self.oscillator = Oscillator(params.osc_v, params.osc_hz)
@@ -299,7 +299,7 @@ class Loop:
         limit, kind = self._timed_events()
         limit = max(limit, self.time_s)
         current, preset = self._input()
-        if self._pump_on(preset):
+        if self._stepped(current, preset):
             stop = min(limit, self.time_s + PUMP_STEP_S)
         else:
             stop = limit
@@ -310,9 +310,12 @@ class Loop:
             return "pump_step"
         return self._timed(kind)
 
-    def _pump_on(self, preset):
-        """Whether the pump drives the filter, with a current that follows its output voltage."""
-        return not preset and (self.up or self.down)
+    def _stepped(self, current, preset):
+        """Whether the piece ends after a pump step: while the pump conducts, because its current
+        follows its output voltage, and without the shortcuts while the DAC alone drives as well."""
+        if self.shortcuts:
+            return not preset and (self.up or self.down)
+        return current != 0.0 and not preset
 
     def _input(self):
         """Current into the pump node, and whether the preset switch drives it."""
@@ -339,7 +342,7 @@ class Loop:
 
     def _move(self, stop, current, preset):
         """Move to STOP, or to the next divider edge if it comes first; True at an edge."""
-        if self._at_rest(preset):
+        if self.shortcuts and self._at_rest(preset):
             return self._move_at_rest(stop)
         piece = self.filter.start(preset, self.state, current)
         start = self.time_s
@@ -348,8 +351,9 @@ class Loop:
         target = self.next_theta if running else None
         theta = self.theta
         offset = 0.0
-        # while a current flows the phase is taken in pump steps, whether it comes from the pump or the DAC
-        length = PUMP_STEP_S if current != 0.0 and not preset else PHASE_CHUNK_S
+        # a DAC pulse taken as one piece still has its phase read in pump steps
+        dac_alone = self.shortcuts and current != 0.0 and not preset and not (self.up or self.down)
+        length = PUMP_STEP_S if dac_alone else PHASE_CHUNK_S
         while offset < stop - start:
             chunk = min(length, stop - start - offset)
             gain = self._phase(piece, band, offset, chunk) if running else 0.0

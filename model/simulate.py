@@ -47,7 +47,7 @@ def phase_step(params, chan_word, band, vctrl_start_v, phase_error_s, duration_s
     if ref_first <= release_s:
         raise ValueError("the reference's first edge must come after the divider's release")
 
-    plant = Loop(params, ref_phase_s=ref_first)
+    plant = Loop(params, ref_phase_s=ref_first, shortcuts=False)
     plant.state = [vctrl_start_v] * 3
     plant.set_controls(osc_enable=True, band=band, preset=False, pfd_enable=True, div_reset=True,
                        modulus=held, dac_word=0, icp_code=2)
@@ -117,10 +117,10 @@ def settle_time(times, theta, n_div, start_s, tolerance_ppm=SETTLE_PPM, window=W
 class Case:
     """The plant and the logic's copy stepped together, edge by edge."""
 
-    def __init__(self, params, chan_word, ref_phase_s=0.0, seed=1, registers=None):
+    def __init__(self, params, chan_word, ref_phase_s=0.0, seed=1, registers=None, shortcuts=True):
         from model.control import Control
         self.params = params
-        self.plant = Loop(params, ref_phase_s=ref_phase_s, seed=seed)
+        self.plant = Loop(params, ref_phase_s=ref_phase_s, seed=seed, shortcuts=shortcuts)
         self.control = Control(registers)
         self.chan_word = chan_word
         self.control.set_inputs(enable=True, chan_word=chan_word)
@@ -242,7 +242,7 @@ def relock(params, band, seed=1, n_range=(27.6, 28.8)):
 
 def window_errors(params, chan_word, windows_s, seed=1, registers=None):
     """Frequency error in ppm of a least-squares phase fit over each window, from the logic's lock."""
-    case = Case(params, chan_word, seed=seed, registers=registers)
+    case = Case(params, chan_word, seed=seed, registers=registers, shortcuts=False)
     if not case.run(40e-6, locked_cycles=1):
         raise RuntimeError("the loop did not lock")
     start = case.plant.time_s

@@ -9,7 +9,7 @@ from scipy.linalg import expm
 from kasdeg import mash
 from model.loop import DIV_HIGH_PERIODS, Filter, Loop, Oscillator, interpolate
 from model.params import default_typ, typical
-from model.simulate import cold_lock, phase_step, window_errors
+from model.simulate import Case, cold_lock, phase_step, window_errors
 from tests.model_cases import linear_loop
 
 
@@ -270,10 +270,24 @@ def test_typical_cold_lock_keeps_its_figures(n_div, phase_s, seed, lock_us, band
 
 
 def test_typical_window_errors_keep_their_figures():
+    # to 1e-9, because the loop's shortcuts would move these in their eighth digit
     windows = [250e-9, 500e-9, 1000e-9, 1500e-9]
     errors = window_errors(typical(), mash.channel_word(28.2037), windows, seed=1)
-    assert [errors[window] for window in windows] == pytest.approx([-0.592010, 0.613865, 0.235010, -0.0616236],
-                                                                   abs=1e-6)
+    expected = [-0.5920101270318057, 0.6138653760867641, 0.2350096008907343, -0.06162357668593188]
+    assert [errors[window] for window in windows] == pytest.approx(expected, rel=1e-9)
+
+
+def test_shortcuts_keep_the_cold_lock():
+    params, word = typical(), mash.channel_word(28.4)
+    runs = {}
+    for shortcuts in (True, False):
+        case = Case(params, word, ref_phase_s=3e-9, seed=4, shortcuts=shortcuts)
+        case.run(40e-6, locked_cycles=32)
+        runs[shortcuts] = case
+    assert runs[True].settle(0.0) == runs[False].settle(0.0) is not None
+    assert runs[True].band == runs[False].band
+    assert runs[True].times == runs[False].times
+    assert runs[True].theta == pytest.approx(runs[False].theta, rel=0, abs=1e-6)
 
 
 def test_bad_controls_raise():

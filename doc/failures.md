@@ -722,18 +722,19 @@ transients of a scratch run at typ).
 
 **Run time of the model's figures.** The model's own figures (bandwidth, cold lock, close phase,
 window errors and relock) took 298 s of CPU at typ in the clean-clone run of 4cc95d5, about four
-fifths of it in the 200 cold locks. The first attempt kept every floating-point operation of the
-edge loop as it was and only removed numpy scalars, which had leaked into the phase and every time
-through the quadrature weights and the DAC's unit current. It cut a cold lock from about 0.97 to
-0.53 s (four cold locks on model/typ.json, process CPU on a loaded machine), which left the model
-part well above 1.5 CPU minutes a corner. The loop now runs the preset's rest at the search point
-at one frequency, takes the DAC's pulse as one filter piece whose phase is still read in 50 ps
-steps, and reads vctrl from the filter's modes as expm1 terms. These change the phase record only
-at its own rounding, so every discrete figure is unchanged and the window errors move in their
-eighth significant digit (0.6138653761 to 0.6138653559 ppm at 500 ns, the model part on
-model/typ.json at d22e8d1 and 8f18c1d). A larger
-quadrature chunk over the DAC's pulse was not tried, because it changes the integration itself and
-not only its rounding.
+fifths of it in the 200 cold locks. Keeping every floating-point operation of the edge loop as it
+was, and removing only the numpy scalars that had leaked into the phase and every time through the
+quadrature weights and the DAC's unit current, cut a cold lock from about 0.97 to 0.53 s (four cold
+locks on model/typ.json, process CPU on a loaded machine). That left the model part well above 1.5
+CPU minutes a corner. The cold-lock, close-phase and relock runs therefore hold the preset's rest at
+the search point at one frequency and take a DAC pulse as one filter piece, whose phase is still
+read in 50 ps steps. These change the phase record only at its rounding. The lock times cannot see
+that, but the window errors moved in their eighth significant digit (0.6138653761 to 0.6138653559
+ppm at 500 ns), and on typ.json with the pump at 0.85, C1 at 1.1 and the oscillator 0.6% low one of
+them changed in its sixth (-0.0365738 to -0.0365739 ppm at 1500 ns without the DAC). The window-error
+runs and the loop bench's phase step therefore run without these shortcuts and give the same bits as
+before. Reading vctrl from the modes as expm1 terms saved about 8% more and was dropped for the same
+reason.
 
 ## Noise estimate
 
