@@ -3,6 +3,7 @@
 import bisect
 import math
 import random
+import typing
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -10,13 +11,35 @@ from scipy.interpolate import PchipInterpolator
 CONTROLS = ("osc_enable", "band", "preset", "pfd_enable", "div_reset", "modulus", "dac_word", "icp_code")
 EXTERNAL = ("ref_rise", "ref_fall", "fdiv_rise", "fdiv_fall")
 
-# Gauss-Legendre nodes and weights on [0, 1]
+# Gauss-Legendre nodes and weights on [0, 1], as plain floats, because a numpy scalar here would
+# carry into the phase and every time of the edge loop at several times the cost
 _nodes, _weights = np.polynomial.legendre.leggauss(5)
-GAUSS = [(0.5 * (node + 1.0), 0.5 * weight) for node, weight in zip(_nodes, _weights)]
+GAUSS = [(float(0.5 * (node + 1.0)), float(0.5 * weight)) for node, weight in zip(_nodes, _weights)]
 
 PHASE_CHUNK_S = 2e-9
 PUMP_STEP_S = 50e-12
 DIV_HIGH_PERIODS = 8
+# under the preset alone the filter drifts a few ulps about the search point, which is taken as rest
+REST_V = 1e-14
+
+
+def interpolate(x, xs, ys):
+    """np.interp at one point, to its last bit, without numpy's cost for a scalar."""
+    if x < xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect.bisect_right(xs, x) - 1
+    if xs[k] == x:
+        return ys[k]
+    slope = (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
+    return slope * (x - xs[k]) + ys[k]
+
+
+class Curve(typing.NamedTuple):
+    coefficients: list
+    ends: tuple
+    slopes: tuple
 
 
 class Oscillator:
@@ -31,37 +54,37 @@ class Oscillator:
                 continue
             shape = PchipInterpolator(self.volts, curve)
             slope = shape.derivative()
-            self.bands.append({
-                "coefficients": [tuple(float(c) for c in shape.c[:, k]) for k in range(len(self.volts) - 1)],
-                "ends": (float(curve[0]), float(curve[-1])),
-                "slopes": (float(slope(self.volts[0])), float(slope(self.volts[-1]))),
-            })
+            self.bands.append(Curve(
+                coefficients=[tuple(float(c) for c in shape.c[:, k]) for k in range(len(self.volts) - 1)],
+                ends=(float(curve[0]), float(curve[-1])),
+                slopes=(float(slope(self.volts[0])), float(slope(self.volts[-1])))))
 
-    def _curve(self, band):
+    def curve(self, band):
         curve = self.bands[band]
         if curve is None:
             raise ValueError(f"band {band} was not measured")
         return curve
 
     def frequency(self, band, vctrl):
-        curve = self._curve(band)
-        if vctrl <= self.volts[0]:
-            return curve["ends"][0] + curve["slopes"][0] * (vctrl - self.volts[0])
-        if vctrl >= self.volts[-1]:
-            return curve["ends"][1] + curve["slopes"][1] * (vctrl - self.volts[-1])
-        k = bisect.bisect_right(self.volts, vctrl) - 1
-        a, b, c, d = curve["coefficients"][k]
-        x = vctrl - self.volts[k]
+        curve = self.bands[band] or self.curve(band)
+        volts = self.volts
+        if vctrl <= volts[0]:
+            return curve.ends[0] + curve.slopes[0] * (vctrl - volts[0])
+        if vctrl >= volts[-1]:
+            return curve.ends[1] + curve.slopes[1] * (vctrl - volts[-1])
+        k = bisect.bisect_right(volts, vctrl) - 1
+        a, b, c, d = curve.coefficients[k]
+        x = vctrl - volts[k]
         return ((a * x + b) * x + c) * x + d
 
     def slope(self, band, vctrl):
-        curve = self._curve(band)
+        curve = self.curve(band)
         if vctrl <= self.volts[0]:
-            return curve["slopes"][0]
+            return curve.slopes[0]
         if vctrl >= self.volts[-1]:
-            return curve["slopes"][1]
+            return curve.slopes[1]
         k = bisect.bisect_right(self.volts, vctrl) - 1
-        a, b, c, _ = curve["coefficients"][k]
+        a, b, c, _ = curve.coefficients[k]
         x = vctrl - self.volts[k]
         return (3 * a * x + 2 * b) * x + c
 
@@ -99,34 +122,59 @@ class Filter:
 
     def start(self, preset, state, current):
         """Modal start of a piece with the constant input CURRENT into the pump node."""
-        mode = self.modes[preset]
-        modal = [sum(row[k] * state[k] for k in range(3)) for row in mode["inverse"]]
-        drive = [value * current for value in mode["input"]]
-        return mode, modal, drive
+        return Piece(self.modes[preset], state, current)
 
     def vctrl(self, piece, dt):
-        mode, modal, drive = piece
-        return sum(out * (z * math.exp(rate * dt) + b * self._phi(rate, dt))
-                   for out, z, b, rate in zip(mode["vctrl"], modal, drive, mode["lambda"]))
+        return piece.vctrl(dt)
 
     def state(self, piece, dt):
-        mode, modal, drive = piece
         moved = [z * math.exp(rate * dt) + b * self._phi(rate, dt)
-                 for z, b, rate in zip(modal, drive, mode["lambda"])]
-        return [sum(row[k] * moved[k] for k in range(3)) for row in mode["vectors"]]
+                 for z, b, rate in zip(piece.modal, piece.drive, piece.mode["lambda"])]
+        return [sum(row[k] * moved[k] for k in range(3)) for row in piece.mode["vectors"]]
+
+
+class Piece:
+    """The filter's modes from a start state under a constant current into the pump node."""
+
+    def __init__(self, mode, state, current):
+        self.mode = mode
+        self.modal = [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] for row in mode["inverse"]]
+        self.drive = [value * current for value in mode["input"]]
+        self.terms = tuple(zip(mode["vctrl"], self.modal, self.drive, mode["lambda"]))
+
+    def vctrl(self, dt):
+        # Filter._phi written out, because the phase reads vctrl at every quadrature node
+        volts = 0.0
+        for out, z, b, rate in self.terms:
+            product = rate * dt
+            if abs(product) < 1e-9:
+                phi = dt * (1.0 + 0.5 * product)
+            else:
+                phi = math.expm1(product) / rate
+            volts += out * (z * math.exp(product) + b * phi)
+        return volts
 
 
 class Loop:
-    def __init__(self, params, ref_phase_s=0.0, seed=1):
+    """The plant, stepped from one event to the next.
+
+    SHORTCUTS runs the preset's rest at the search point at one frequency and takes a DAC pulse as
+    one filter piece. Both change the phase only at its rounding, which the lock times cannot see,
+    but a least-squares frequency over a short window moves in its eighth digit, so runs that give
+    such figures go without them.
+    """
+
+    def __init__(self, params, ref_phase_s=0.0, seed=1, shortcuts=True):
         self.params = params
-        self.ref_phase_s = ref_phase_s
+        self.shortcuts = shortcuts
+        self.ref_phase_s = float(ref_phase_s)
         self.random = random.Random(seed)
         self.oscillator = Oscillator(params.osc_v, params.osc_hz)
         self.filter = Filter(params)
         self.pump_v = [float(v) for v in params.pump_v]
         self.pump_up = [float(i) for i in params.pump_up_a]
         self.pump_down = [float(i) for i in params.pump_down_a]
-        self.dac_unit_a = params.dac_unit_fraction * params.icp_a(2) / 3.0
+        self.dac_unit_a = float(params.dac_unit_fraction * params.icp_a(2) / 3.0)
         self.release_delay_s = 0.0
 
         self.time_s = 0.0
@@ -251,7 +299,7 @@ class Loop:
         limit, kind = self._timed_events()
         limit = max(limit, self.time_s)
         current, preset = self._input()
-        if current != 0.0 and not preset:
+        if self._stepped(current, preset):
             stop = min(limit, self.time_s + PUMP_STEP_S)
         else:
             stop = limit
@@ -262,6 +310,13 @@ class Loop:
             return "pump_step"
         return self._timed(kind)
 
+    def _stepped(self, current, preset):
+        """Whether the piece ends after a pump step: while the pump conducts, because its current
+        follows its output voltage, and without the shortcuts while the DAC alone drives as well."""
+        if self.shortcuts:
+            return not preset and (self.up or self.down)
+        return current != 0.0 and not preset
+
     def _input(self):
         """Current into the pump node, and whether the preset switch drives it."""
         preset = self.controls["preset"]
@@ -270,15 +325,25 @@ class Loop:
             volts = self.state[0]
             scale = (self.controls["icp_code"] + 1) / 3.0
             if self.up:
-                current += scale * float(np.interp(volts, self.pump_v, self.pump_up))
+                current += scale * interpolate(volts, self.pump_v, self.pump_up)
             if self.down:
-                current -= scale * float(np.interp(volts, self.pump_v, self.pump_down))
+                current -= scale * interpolate(volts, self.pump_v, self.pump_down)
         if preset:
             current += self.params.search_point_v / self.params.preset_ohm
         return current, preset
 
+    def _at_rest(self, preset):
+        """Whether the preset alone drives the filter and every node sits at the search point."""
+        if not preset or self.dac_current != 0.0:
+            return False
+        rest = self.params.search_point_v
+        pump, c1, vctrl = self.state
+        return abs(pump - rest) <= REST_V and abs(c1 - rest) <= REST_V and abs(vctrl - rest) <= REST_V
+
     def _move(self, stop, current, preset):
         """Move to STOP, or to the next divider edge if it comes first; True at an edge."""
+        if self.shortcuts and self._at_rest(preset):
+            return self._move_at_rest(stop)
         piece = self.filter.start(preset, self.state, current)
         start = self.time_s
         band = self.controls["band"]
@@ -286,8 +351,11 @@ class Loop:
         target = self.next_theta if running else None
         theta = self.theta
         offset = 0.0
+        # a DAC pulse taken as one piece still has its phase read in pump steps
+        dac_alone = self.shortcuts and current != 0.0 and not preset and not (self.up or self.down)
+        length = PUMP_STEP_S if dac_alone else PHASE_CHUNK_S
         while offset < stop - start:
-            chunk = min(PHASE_CHUNK_S, stop - start - offset)
+            chunk = min(length, stop - start - offset)
             gain = self._phase(piece, band, offset, chunk) if running else 0.0
             if target is not None and theta + gain >= target:
                 offset = self._solve(piece, band, offset, theta, target, chunk)
@@ -302,10 +370,22 @@ class Loop:
         self.theta = theta
         return False
 
+    def _move_at_rest(self, stop):
+        """_move with vctrl held, so that the phase grows at one frequency and the state stays."""
+        freq = self.frequency_hz()
+        target = self.next_theta if self.controls["osc_enable"] else None
+        if target is not None and self.theta + freq * (stop - self.time_s) >= target:
+            self.time_s += (target - self.theta) / freq
+            self.theta = target
+            return True
+        self.theta += freq * (stop - self.time_s)
+        self.time_s = stop
+        return False
+
     def _phase(self, piece, band, offset, chunk):
         total = 0.0
         for node, weight in GAUSS:
-            total += weight * self.oscillator.frequency(band, self.filter.vctrl(piece, offset + node * chunk))
+            total += weight * self.oscillator.frequency(band, piece.vctrl(offset + node * chunk))
         return total * chunk
 
     def _solve(self, piece, band, offset, theta, target, chunk):
