@@ -97,8 +97,8 @@ From zero supplies a latch in the level loop holds its reference low until the t
 so the loop starts from full pull and the swing rises to its held value without overshoot. The
 whole deck powers up in a run of its own (150 ns, with a testbench switch across the tank so that
 the oscillator stays still), and its main run starts from the node voltages at that run's end. The
-oscillator is kicked at 1 ns, the held preset is corrected at 85 ns and the divider is released at
-105 ns. The power-up can stop in a time-step collapse inside the supply ramp. The loop bench then
+oscillator is kicked at 1 ns, the held preset is corrected at 70 ns and the divider is released at
+85 ns. The power-up can stop in a time-step collapse inside the supply ramp. The loop bench then
 repeats that run with the supplies ramped 1 ns slower, six times at most, and prints the count as
 loop.power_up_stops.
 

@@ -986,6 +986,20 @@ later levels. That moved the settling run's fitted oscillator enough to move its
 98.3%, the second of each with single-run presets and the same whole-deck start). The bench keeps
 the single runs, which cost 3.8 to 5.0 CPU minutes a corner.
 
+**Earlier correction and release (loop bench CPU).** The swing settles to 1% at most 45 ns after
+the kick (slow), so the preset is now corrected at 70 ns, from a reading that starts at 54.5 ns, and
+the divider is released 15 ns later, about four time constants of the varactors' bias, in place of
+85 and 105 ns. In a single-bench run at slow (commit 35034a1) the main run reached the loop's start
+in 16,703 points (about 20,300 before) and 12.5 CPU minutes (14.3 in the run of 4cc95d5); the swing
+settled 44.9 ns after the kick, the start read +42.5 ppm from the channel (+23.8), and the
+ten-cycle figures stayed where they were (0 wrong periods, corrections +11.4 and -19.8 mV, 58.0 mW),
+as did the settling and agreement figures (-0.87 ppm, 35.1 and 68.5%). A state of the level loop
+carried over from the preset run of the same band was also tried, with the tank's nodes still from
+the power-up: the swing then settled 38.4 ns after the kick at slow, 6 ns sooner, and was not taken.
+The preset's oscillator points are now run once each (the varactor load at 0.6 V came from a second
+run of the same point), and of the two outer points only the one on the start voltage's side, within
+0.15 V of the inner span, because the settling run's vctrl spans its start less 20 mV to plus 100 mV.
+
 ## Sign-off time
 
 The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
