@@ -22,7 +22,7 @@ CYCLES = 10
 FIT_VOLTS = (0.25, 0.45, 0.6, 0.75, 0.95)
 # the settling run's vctrl spans its start less 20 mV to plus 100 mV (pump pulses on R1)
 OUTER_MARGIN = 0.15
-PRESET_STOP = 90e-9
+PRESET_STOP = 70e-9
 STEP_HALVED = 2.8e-12
 START_TOLERANCE_PPM = 200
 

@@ -2,7 +2,7 @@ kasdeg loop presets: free-running oscillator at one band and control voltage
 .include header.spice
 .include cells.spice
 .include netlist/vco.sp
-.param vc=0.6 b0=0 b1=0 b2=0 b3=1 tstep=5.6p tstop=90n
+.param vc=0.6 b0=0 b1=0 b2=0 b3=1 tstep=5.6p tstop=70n
 
 vvddh vddh 0 {vddh}
 vvdd vdd 0 {vdd}

@@ -999,6 +999,11 @@ the power-up: the swing then settled 38.4 ns after the kick at slow, 6 ns sooner
 The preset's oscillator points are now run once each (the varactor load at 0.6 V came from a second
 run of the same point), and of the two outer points only the one on the start voltage's side, within
 0.15 V of the inner span, because the settling run's vctrl spans its start less 20 mV to plus 100 mV.
+Each preset run now stops at 70 ns in place of 90 ns. Its frequency, read from the swing's settling
+to the run's end, still creeps down after the swing has settled, so the shorter read is higher by
++19.5, +30.0 and +18.9 ppm at typ, slow and fast (the last preset run of 4cc95d5's loop bench read
+both ways). The start voltage moves by under 1 mV, which the whole deck's own correction takes up,
+and the slope between 0.45 and 0.75 V by under 0.1%.
 
 ## Sign-off time
 
