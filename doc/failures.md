@@ -1003,7 +1003,8 @@ Each preset run now stops at 70 ns in place of 90 ns. Its frequency, read from t
 to the run's end, still creeps down after the swing has settled, so the shorter read is higher by
 +19.5, +30.0 and +18.9 ppm at typ, slow and fast (the last preset run of 4cc95d5's loop bench read
 both ways). The start voltage moves by under 1 mV, which the whole deck's own correction takes up,
-and the slope between 0.45 and 0.75 V by under 0.1%.
+and the slope between 0.45 and 0.75 V by -0.08% (band 7 at typ, both points run to 90 ns by hand
+and read both ways).
 
 ## Sign-off time
 
