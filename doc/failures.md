@@ -353,21 +353,22 @@ drains, degeneration nodes) cost far more than the tank wiring alone. The slow t
 up to about 22 MHz. The bank's unit is to grow so that the extracted span reaches at least 530 MHz,
 and C19 then retrimmed from the extraction.
 
-**DC devices in few wide fingers (not taken).** To cut the extracted cell's cost in vco_bands, a copy
-of commit d22e8d1 drew the tail M4 as 8 fingers of 50 um and the sinks M5 and M6 as 6 fingers of
-25 um, turned on their side, with the schematic's ng following. The copy passed DRC and LVS, and
+**DC devices in few wide fingers (not taken).** To cut the extracted cell's cost in vco_bands, a
+copy of commit d22e8d1 drew the tail M4 as 8 fingers of 50 um and the sinks M5 and M6 as 6 fingers
+of 25 um, turned on their side, with the schematic's ng following. The copy passed DRC and LVS, and
 the left-out tail via was still caught. Its extraction holds 106 sg13_lv_nmos instead of 226 and
-keeps the drain areas (76 um2 on tail, 28.5 um2 on each sink), and the cell grew to 20,062 um2.
-The change was not taken because the kit's model sets an sg13_lv_nmos's current density by the
-width of one finger, so wide fingers no longer mirror M3's 5 um fingers. At M3's 100 uA the tail
-carries 7.26 mA instead of 4.27 mA and each sink 2.35 mA instead of 1.60 mA at typ (6.53 and
-2.17 mA at slow, 7.90 and 2.51 mA at fast, from DC runs of the single devices). That is as if
-their thresholds had dropped by 59 and 42 mV. With these currents, vco_bands found no operating
-point on the copy's extraction at any corner, and none at typ on its schematic. With the extracted
-tail and sinks given back 5 um fingers in the model, the first deck (band 0 at 0.25 V, typ) found
-its operating point at once. It read 3.63106 GHz against 3.63050 GHz for the committed cell, with
-the same tail voltage, and used 32 s of CPU against 44 s. Wide fingers need M3 drawn with its
-outputs' finger width, and the bias current or the ratios changed to match.
+keeps the drain areas (76 um2 on tail, 28.5 um2 on each sink), and the cell grew to 20,062 um2. The
+change was not taken because the kit's model sets an sg13_lv_nmos's current density by the width of
+one finger, so wide fingers no longer mirror M3, whose fingers are 5 um like the old ones. At M3's
+100 uA the tail carries 7.26 mA instead of 4.27 mA and each sink 2.35 mA instead of 1.60 mA at typ
+(6.53 and 2.17 mA at slow, 7.90 and 2.51 mA at fast, from DC runs of the single devices). That is as
+if their thresholds had dropped by 59 and 42 mV (typ). With these currents, vco_bands stopped at its
+first deck for want of an operating point on the copy's extraction at every corner, and at typ on
+its schematic. With the extracted tail and sinks given back 5 um fingers in the model, the first
+deck (band 0 at 0.25 V, typ) found its operating point at once. It read 3.63106 GHz against 3.63050
+GHz for the committed cell, with the same tail voltage, and used 32 s of CPU against 44 s. Wide
+fingers need M3 drawn with its outputs' finger width, and the bias current or the ratios changed to
+match.
 
 ## Divider
 
