@@ -14,6 +14,8 @@ MIDDLE_BAND = 8
 PUSH_V = 0.02
 PUSH_VCTRL = 0.6
 KVCO_POINTS = [0.25, 0.355, 0.5, 0.65, 0.845, 0.95]
+# the halved-step run repeats this Kvco point's run of the middle band
+TRAP_VCTRL = 0.65
 KICK = 0.1e-9
 SETTLED_BANDS = (0, 8, 15)
 # band steps out of codes 0 and 15, made after the start
@@ -79,9 +81,16 @@ def oscillate(run, code, vctrl, limits=False, supplies=None, name=None, after=No
         bits.update(b0_after=after & 1, tband=BAND_STEP_AT)
     wiring = {"wiring": 0 if run.extracted else 1}
     timing = {"tstep": step} if step else {}
+    name = name or f"band{code}_{vctrl:g}"
     log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **wiring, **timing, **(supplies or {})},
-                       name=name or f"band{code}_{vctrl:g}")
-    time, (out_p, out_n) = read_wrdata(run.folder / "waves.txt", 2)
+                       name=name)
+    # moved beside the log, so that a deck that writes none fails here instead of reading the last one
+    waves = run.folder / f"{name}.waves.txt"
+    try:
+        (run.folder / "waves.txt").replace(waves)
+    except FileNotFoundError:
+        raise BenchError(f"{name}: the deck wrote no waves.txt") from None
+    time, (out_p, out_n) = read_wrdata(waves, 2)
     differential = out_p - out_n
     edges = crossings(time, differential)
     if edges.size < CYCLES + 5:
@@ -127,10 +136,12 @@ def main(run):
     if run.extracted:
         return edges(run)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = {}
     runs = {}
     for code in range(16):
         for vctrl in (LOW, HIGH):
             runs[code, vctrl] = oscillate(run, code, vctrl, limits=True)
+    spent["range"] = sum(run.cpu_seconds.values())
     # the divider bench drives the divider with this swing, so the cell must hold at least that much
     swing_min = min(item["swing"] for item in runs.values())
     try:
@@ -144,6 +155,7 @@ def main(run):
     for vctrl in KVCO_POINTS:
         if (MIDDLE_BAND, vctrl) not in runs:
             runs[MIDDLE_BAND, vctrl] = oscillate(run, MIDDLE_BAND, vctrl)
+    spent["kvco"] = sum(run.cpu_seconds.values())
     middle = [runs[MIDDLE_BAND, vctrl]["f"] for vctrl in KVCO_POINTS]
     lower = LOW + 0.15 * (HIGH - LOW)
     upper = HIGH - 0.15 * (HIGH - LOW)
@@ -155,18 +167,22 @@ def main(run):
         pushed = [oscillate(run, MIDDLE_BAND, PUSH_VCTRL, supplies={f"d{rail}": sign * PUSH_V},
                             name=f"push_{rail}_{'up' if sign > 0 else 'down'}")["f"] for sign in (1, -1)]
         pushing[rail] = (pushed[0] - pushed[1]) / (2 * PUSH_V)
+    spent["pushing"] = sum(run.cpu_seconds.values())
 
     # the swing from the kick, and the band steps for the HBTs
     settled = [runs[code, vctrl]["envelope"] for code in SETTLED_BANDS for vctrl in (LOW, HIGH)]
     unsettled = sum(item["settle"] is None for item in settled)
     steps = {name: oscillate(run, code, vctrl, limits=True, after=after, name=name)
              for name, (code, after, vctrl) in BAND_STEPS.items()}
+    spent["steps"] = sum(run.cpu_seconds.values())
 
     # one halved-step run states what is left of trap's step error
     if run.corner == "typ":
-        whole = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="trap_5p6")
-        halved = oscillate(run, MIDDLE_BAND, PUSH_VCTRL, name="trap_2p8", step=STEP / 2)
-        step_error = halved_step_error_ppm(whole["f_read"], halved["f_read"], STEP)
+        if TRAP_VCTRL not in KVCO_POINTS:
+            raise BenchError(f"the halved-step run at {TRAP_VCTRL} V has no run at the full step to pair with")
+        halved = oscillate(run, MIDDLE_BAND, TRAP_VCTRL, name="trap_2p8", step=STEP / 2)
+        step_error = halved_step_error_ppm(runs[MIDDLE_BAND, TRAP_VCTRL]["f_read"], halved["f_read"], STEP)
+        spent["trap"] = sum(run.cpu_seconds.values())
 
     low = [runs[code, LOW]["f"] for code in range(16)]
     high = [runs[code, HIGH]["f"] for code in range(16)]
@@ -204,6 +220,11 @@ def main(run):
         "cpu_s": (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime),
         "op_retries": sum(run.op_retries.values()),
     }
+    # ngspice's own CPU in each group of runs
+    before = 0.0
+    for group, total in spent.items():
+        figures_out[f"cpu_{group}_s"] = total - before
+        before = total
     if run.corner == "typ":
         figures_out["step_error_ppm"] = step_error
     for name, code in (("low_band", 15), ("high_band", 0)):
