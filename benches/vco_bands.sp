@@ -63,7 +63,7 @@ ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
 * through its high-impedance nodes fails on the pushing decks at fast.
 .nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0
 
-* only what the bench reads is kept, which takes about a fifth off each run
+* only what the bench reads, which cuts ngspice's memory from about 90 to 30 MB and its CPU by about 5%
 .save v(out_p) v(out_n) v(vddh) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xcell.emit_p) v(xvco.xcell.emit_n)
 + v(xvco.xcell.drain_p) v(xvco.xcell.drain_n) v(xvco.tail) v(ibias) v(xvco.xcell.sink_p) v(xvco.xcell.sink_n) v(vctrl)
 + v(xvco.xvaractor.gate_p0) v(xvco.xvaractor.gate_n0) v(xvco.xvaractor.gate_p1) v(xvco.xvaractor.gate_n1)
