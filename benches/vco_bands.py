@@ -1,14 +1,12 @@
-import pathlib
-import re
 import resource
 
 import numpy as np
 
-from kasdeg.bench import OP_NODES, BenchError, figures
+from kasdeg.bench import BenchError, figures
 from kasdeg.divider import check_drive
 from kasdeg.measure import STEP, MeasureError, crossings, frequency, halved_step_error_ppm, read_wrdata, trap_corrected
-from kasdeg.oscillator import (band_figures, band_nodesets, cover_margins, cycle_swings, envelope_figures, hbt_peaks,
-                               kvco_spread, terminal_peak)
+from kasdeg.oscillator import (band_figures, cover_margins, cycle_swings, envelope_figures, hbt_peaks, kvco_spread,
+                               terminal_peak)
 
 CYCLES = 20
 LOW, HIGH = 0.25, 0.95
@@ -30,13 +28,6 @@ RUN_LENGTH = 31e-9
 LIMIT_NODES = ["vddh", "base_p", "base_n", "emit_p", "emit_n", "out_p", "out_n", "drain_p", "drain_n", "tail",
                "ibias", "sink_p", "sink_n", "vctrl", "gate_p0", "gate_n0", "gate_p1", "gate_n1", "gate_p2",
                "gate_n2", "gate_p3", "gate_n3"]
-# Each run of a band after its first starts Newton from the band's last operating point, which
-# finds the fast corner's pushing decks without the runner's retries.
-GUESS = "band_guess.spice"
-DECK_NODES = re.findall(r"v\(([^()]+)\)", "\n".join(
-    line for line in (pathlib.Path(__file__).parent / "vco_bands.sp").read_text().splitlines()
-    if line.startswith((".nodeset", ".ic"))))
-band_guesses = {}
 DC_NODES = ["dc_vddh", "dc_base_p", "dc_base_n", "dc_emit_p", "dc_emit_n", "dc_out_p", "dc_out_n", "dc_tail"]
 
 
@@ -91,7 +82,6 @@ def oscillate(run, code, vctrl, limits=False, supplies=None, name=None, after=No
     wiring = {"wiring": 0 if run.extracted else 1}
     timing = {"tstep": step} if step else {}
     name = name or f"band{code}_{vctrl:g}"
-    (run.folder / GUESS).write_text(band_guesses.get(code, "* first run of the band\n"))
     log = run.simulate("vco_bands.sp", params={"vc": vctrl, **bits, **wiring, **timing, **(supplies or {})},
                        name=name)
     # moved beside the log, so that a deck that writes none fails here instead of reading the last one
@@ -101,13 +91,6 @@ def oscillate(run, code, vctrl, limits=False, supplies=None, name=None, after=No
     except FileNotFoundError:
         raise BenchError(f"{name}: the deck wrote no waves.txt") from None
     time, (out_p, out_n) = read_wrdata(waves, 2)
-    written = run.folder / OP_NODES
-    if not written.is_file():
-        raise BenchError(f"{name}: the deck wrote no {OP_NODES}")
-    try:
-        band_guesses[code] = band_nodesets(written.read_text(), DECK_NODES)
-    except MeasureError as error:
-        raise BenchError(f"{name}: {error}") from error
     differential = out_p - out_n
     edges = crossings(time, differential)
     if edges.size < CYCLES + 5:

@@ -59,9 +59,6 @@ ikick out_p 0 pulse(0 1m 0.1n 20p 20p 200p)
 .nodeset v(xvco.ct) = 2.05 v(xvco.tank_p) = 2.05 v(xvco.tank_n) = 2.05 v(xvco.xcell.bias) = 2.08
 .nodeset v(xbias.va) = 0.74 v(xbias.vb) = 0.76 v(xbias.vx) = 0.66 v(xbias.pg) = 0.55 v(xbias.nbias) = 0.42 v(xbias.pbias) = 0.58
 
-* the last operating point of the same band, written by the bench, empty for a band's first run
-.include band_guess.spice
-
 * The reference hold's latch is guessed released, as every start finds it, because Newton's path
 * through its high-impedance nodes fails on the pushing decks at fast.
 .nodeset v(xvco.xlevel.held) = 0 v(xvco.xlevel.delay) = {vddh} v(xvco.xlevel.hold) = 0

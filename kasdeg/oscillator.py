@@ -1,7 +1,5 @@
 """Band-set and swing figures of a banded oscillator from its measured waveforms."""
 
-import re
-
 import numpy as np
 
 from kasdeg.measure import MeasureError, crossings
@@ -179,35 +177,3 @@ def _checked_record(time, value):
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
     return time, value
-
-
-_NODE_VALUE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
-
-
-def band_nodesets(written, fixed=()):
-    """Nodeset lines from the node voltages that ngspice's wrnodev WRITTEN, for the next run of a band.
-
-    Only nodes inside subcircuits are kept, because the top level is driven by the testbench's own
-    sources, and nodes in FIXED are left to the deck, as are device-internal nodes (with a #). Any
-    other line than a comment or one node's value fails.
-    """
-    fixed = {name.lower() for name in fixed}
-    lines = []
-    for line in written.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = _NODE_VALUE.match(line)
-        if not match:
-            raise MeasureError(f"not a node voltage: {line.strip()}")
-        node, text = match.group(1).lower(), match.group(2)
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"not a node voltage: {line.strip()}") from None
-        if not np.isfinite(value):
-            raise MeasureError(f"node {node} is not finite")
-        if "." in node and "#" not in node and node not in fixed:
-            lines.append(f".nodeset v({node}) = {text}")
-    if not lines:
-        raise MeasureError("no node inside a subcircuit")
-    return "\n".join(lines) + "\n"

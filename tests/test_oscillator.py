@@ -1,5 +1,3 @@
-import pathlib
-
 import numpy as np
 import pytest
 
@@ -253,39 +251,3 @@ def test_garbled_record_fails(time, value):
     from kasdeg.oscillator import cycle_swings
     with pytest.raises(MeasureError):
         cycle_swings(time, value)
-
-
-CASES = pathlib.Path(__file__).parent / "cases"
-
-
-def test_band_nodesets_known_answer():
-    from kasdeg.oscillator import band_nodesets
-    text = band_nodesets((CASES / "band_op_nodes.ic").read_text(), fixed=["xvco.ct", "xvco.xlevel.ref"])
-    assert text.splitlines() == [
-        ".nodeset v(xbias.en_b) = 1.98058e-07",
-        ".nodeset v(xbias.nbias) = 0.371861",
-        ".nodeset v(xvco.xlevel.peak) = 1.47086",
-        ".nodeset v(xvco.xlevel.xq1.t) = 0.42016",
-    ]
-
-
-def test_band_nodesets_keeps_a_node_that_is_not_fixed():
-    from kasdeg.oscillator import band_nodesets
-    text = band_nodesets((CASES / "band_op_nodes.ic").read_text())
-    assert ".nodeset v(xvco.ct) = 2.29407" in text.splitlines()
-    assert "vddh" not in text and "vctrl" not in text and "#" not in text
-
-
-@pytest.mark.parametrize("written", [
-    "",
-    "* comments only\n",
-    ".ic v(vddh) = 2.5\n.ic v(vdd) = 1.2\n",
-    ".ic v(xvco.ct) = 2.29\n.ic v(xvco.tail = 0.6\n",
-    ".ic v(xvco.ct) = 2.2.9\n",
-    ".ic v(xvco.ct) = nan\n",
-    ".ic v(xvco.ct) 2.29\n",
-])
-def test_garbled_operating_point_fails(written):
-    from kasdeg.oscillator import band_nodesets
-    with pytest.raises(MeasureError):
-        band_nodesets(written)
