@@ -306,14 +306,22 @@ four further Kvco points 62 s, pushing 63 s, the two band steps 30 s and the run
 Nine tenths of a run is the transient, and three quarters of that is device evaluation at three
 Newton iterations a point, so only fewer or shorter runs can cut it by much.
 
-Three changes were taken. The halved-step run repeats the Kvco run at 0.65 V instead of a run of
-its own at 0.6 V, which saves one run at typ (step error 6.3 ppm against 7.0 ppm). A .save of the
-23 vectors that the bench reads cuts ngspice's memory from 93 to 29 MB a run and its CPU by about
-5% (two alternating pairs of hand runs of band 0 at 0.25 V, typ). Each run of a band after its first
-starts Newton from that band's last operating point, so the pushing deck with vddh 20 mV high at
-fast converges at its first attempt in 15 s instead of after two retries in about 40 s, and reads
-0.01 ppm from the retried run. KLU was not taken, because the transient's operating point of band 0
-at 0.25 V fails with it at fast in a hand deck that converges with the sparse solver.
+Two changes were taken. The halved-step run repeats the Kvco run at 0.65 V instead of a run of its
+own at 0.6 V, which saves one run at typ (step error 6.3 ppm against 7.0 ppm). A .save of the 23
+vectors that the bench reads cuts ngspice's memory from 93 to 29 MB a run and its CPU by about 5%
+(two alternating pairs of hand runs of band 0 at 0.25 V, typ). KLU was not taken, because the
+transient's operating point of band 0 at 0.25 V fails with it at fast in a hand deck that converges
+with the sparse solver.
+
+Starting Newton in each run of a band from that band's last operating point, as nodesets of every
+node inside the subcircuits except those that the deck sets itself, was tried and not taken. At
+fast (commit 16f4453) it found the pushing deck with vddh 20 mV high at its first attempt instead
+of after two retries, every figure stayed within 0.0006 MHz/V of the run before, and the bench took
+685 s against 746 s. At typ the same runs at 0.95 V started from another state, with the pair's
+emitters balanced to 0.2 uV where the runner's own operating point leaves 13 uV, and after gmin
+stepping had failed once. Band 0 at 0.95 V then read 3.79224 against 3.80356 GHz, the largest Vce
+rose from 1.593 to 1.701 V and one settling run did not settle, so the guess picks among the cell's
+starting states and is not safe.
 
 Shorter runs and both control voltages in one run were not taken, because the frequency settles far
 more slowly than the swing. In 80 ns hand runs of band 0 at typ, the bench's reading over the 20
