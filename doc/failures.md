@@ -318,7 +318,7 @@ node inside the subcircuits except those that the deck sets itself, was tried an
 fast (commit 16f4453) it found the pushing deck with vddh 20 mV high at its first attempt instead
 of after two retries, every figure stayed within 0.0006 MHz/V of the run before, and the bench took
 685 s against 746 s. At typ the same runs at 0.95 V started from another state, with the pair's
-emitters balanced to 0.2 uV where the runner's own operating point leaves 13 uV, and after gmin
+emitters balanced to 0.2 nV in the DC operating point where the runner's own leaves 13 uV, and after gmin
 stepping had failed once. Band 0 at 0.95 V then read 3.79224 against 3.80356 GHz, the largest Vce
 rose from 1.593 to 1.701 V and one settling run did not settle, so the guess picks among the cell's
 starting states and is not safe.
