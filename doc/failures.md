@@ -298,13 +298,14 @@ top tap carried 15.2 and 18.9 nV/rtHz at 1 MHz, about -120 dBc/Hz at 1 MHz by ha
 oscillator deck needed an operating-point retry and one run ended with a cycle without swing, so
 vco_bands gave no figures there; its cause was not traced. The cell was not taken.
 
-**Band set bench's CPU time (partly taken).** vco_bands runs the oscillator deck 45 times at typ
-and 43 times at slow and fast, each run 31 ns from the kick at the 5.6 ps ceiling. In single-bench
-runs of d22e8d1 on the shared machine it took 640, 700 and 746 s of ngspice CPU at typ, slow and
-fast (the bench's cpu_s). In the typ run of 0fb8752 the 32 runs of the band set took 459 s, the
-four further Kvco points 62 s, pushing 63 s, the two band steps 30 s and the run at 2.8 ps 27 s.
-Nine tenths of a run is the transient, and three quarters of that is device evaluation at three
-Newton iterations a point, so only fewer or shorter runs can cut it by much.
+**Band set bench's CPU time (partly taken).** vco_bands runs the oscillator deck 45 times at typ and
+43 times at slow and fast, each run 31 ns from the kick at the 5.6 ps ceiling. In single-bench runs
+of d22e8d1 on the shared machine it took 640, 700 and 746 s of ngspice CPU at typ, slow and fast
+(the bench's cpu_s). Every run here is of the schematic. In the typ run of 0fb8752 the 32 runs of
+the band set took 459 s, the four further Kvco points 62 s, pushing 63 s, the two band steps 30 s
+and the run at 2.8 ps 27 s. Nine tenths of a run is the transient, and three quarters of that is
+device evaluation at three Newton iterations a point, so only fewer or shorter runs can cut it by
+much.
 
 Two changes were taken. The halved-step run repeats the Kvco run at 0.65 V instead of a run of its
 own at 0.6 V, which saves one run at typ (step error 6.3 ppm against 7.0 ppm). A .save of the 23
@@ -314,23 +315,23 @@ transient's operating point of band 0 at 0.25 V fails with it at fast in a hand 
 with the sparse solver.
 
 Starting Newton in each run of a band from that band's last operating point, as nodesets of every
-node inside the subcircuits except those that the deck sets itself, was tried and not taken. At
-fast (commit 16f4453) it found the pushing deck with vddh 20 mV high at its first attempt instead
-of after two retries, every figure stayed within 0.0006 MHz/V of the run before, and the bench took
-685 s against 746 s. At typ the same runs at 0.95 V started from another state, with the pair's
-emitters balanced to 0.2 nV in the DC operating point where the runner's own leaves 13 uV, and after gmin
+node inside the subcircuits except those that the deck sets itself, was tried and not taken. At fast
+(commit 16f4453) it found the pushing deck with vddh 20 mV high at its first attempt instead of
+after two retries, every figure stayed within 0.0006 MHz/V of the run before, and the bench took 685
+s against 746 s. At typ the same runs at 0.95 V started from another state, with the pair's emitters
+balanced to 0.2 nV in the DC operating point where the runner's own leaves 13 uV, and after gmin
 stepping had failed once. Band 0 at 0.95 V then read 3.79224 against 3.80356 GHz, the largest Vce
 rose from 1.593 to 1.701 V and one settling run did not settle, so the guess picks among the cell's
 starting states and is not safe.
 
 Shorter runs and both control voltages in one run were not taken, because the frequency settles far
 more slowly than the swing. In 80 ns hand runs of band 0 at typ, the bench's reading over the 20
-cycles before 31 ns is 70 ppm (0.25 V) and 126 ppm (0.95 V) above the reading before 80 ns, and it
-still moves by 2 to 20 ppm a nanosecond near 31 ns. At fast the swing of bands 0 to 5 comes within
-1% only at 23.5 to 24.4 ns, and the waves of the same runs read 91 to 212 ppm lower had the runs
-ended at 27 ns, and 37 to 83 ppm lower at 29 ns. With vctrl stepped from 0.25 to 0.95 V at 31 ns in
-band 0 at typ, the reading is 500 ppm below the band's own run at 0.95 V 14 ns after the step and
-still 212 ppm below it 39 ns after, because the level loop resettles the swing. The bench's
+cycles before 31 ns is 70 ppm (0.25 V) and 126 ppm (0.95 V) above the reading before 80 ns, and near
+31 ns it still moves by up to 10 ppm a nanosecond. At fast the swing of bands 0 to 5 comes within 1%
+only at 23.5 to 24.4 ns, and the waves of the same runs (0fb8752) read 91 to 212 ppm lower had the
+runs ended at 27 ns, and 37 to 83 ppm lower at 29 ns. With vctrl stepped from 0.25 to 0.95 V at 31
+ns in band 0 at typ, the reading is 500 ppm below the band's own run at 0.95 V 14 ns after the step
+and still 212 ppm below it 39 ns after, because the level loop resettles the swing. The bench's
 frequency figures therefore carry a settling error of about 100 ppm, over ten times the step error
 that it states. A bench of about 5 CPU minutes a corner would need its runs to branch from one
 settled oscillation, which stock ngspice cannot do.
