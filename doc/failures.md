@@ -298,7 +298,7 @@ top tap carried 15.2 and 18.9 nV/rtHz at 1 MHz, about -120 dBc/Hz at 1 MHz by ha
 oscillator deck needed an operating-point retry and one run ended with a cycle without swing, so
 vco_bands gave no figures there; its cause was not traced. The cell was not taken.
 
-**Band set bench's CPU time (partly taken).** vco_bands runs the oscillator deck 45 times at typ and
+**Band set bench's CPU time (partly taken).** vco_bands ran the oscillator deck 45 times at typ and
 43 times at slow and fast, each run 31 ns from the kick at the 5.6 ps ceiling. In single-bench runs
 of d22e8d1 on the shared machine it took 640, 700 and 746 s of ngspice CPU at typ, slow and fast
 (the bench's cpu_s). Every run here is of the schematic. In the typ run of 0fb8752 the 32 runs of
