@@ -641,7 +641,12 @@ move. The cost findings are below.
        about twice the schematic's CPU.
      - keeps the extraction out of the loop's benches
      - Draw the tail and the sinks with few wide fingers and let the schematic follow.
-     - Open. Not built.
+     - Open. Tried on a copy of d22e8d1 and not taken: drawn in 8 and 6 wide fingers the cell
+       passed DRC, LVS and its layout fault and extracted to 106 sg13_lv_nmos, but the kit's model
+       sets the current density by the finger's width, so the tail carried 7.26 mA in place of 4.27
+       and each sink 2.35 in place of 1.60 at typ beside the 5 um fingers of their mirror, and
+       vco_bands found no operating point (Design failures, Oscillator cell layout). It waits for
+       the mirror drawn at its outputs' finger width with the bias to match.
    * - CPU-2
      - On another machine of this kind the clean-clone CI of c41f104 ran each bench at about twice
        the CPU of the developers' run of 85ffd98 and ended after 155 minutes (833 CPU minutes) with
