@@ -236,16 +236,29 @@ def settling_run(run, code, vstart, curve, deck="loop/settle.sp", load_f=None, r
     edges_file = run.folder / "vco_edges.txt"
     if not edges_file.is_file():
         raise BenchError("the settling run wrote no oscillator edges")
-    all_edges = np.loadtxt(edges_file, ndmin=1) * 1e-9
+    try:
+        all_edges = np.loadtxt(edges_file, ndmin=1) * 1e-9
+    except ValueError as error:
+        raise BenchError(f"garbled oscillator edges: {error}") from None
+
+    # d_osc predicts only its next edge from the last time point, so a step longer than the
+    # spacing of its edges loses one
+    periods = np.diff(all_edges)
+    if periods.size < 2 or np.any(periods <= 0) or periods.max() > 1.5 * np.median(periods):
+        raise BenchError("the behavioural oscillator's edges are out of order or skip a period")
     start = RELEASE + SETTLE
     edges = all_edges[(all_edges >= start) & (all_edges <= start + WINDOW)]
     if edges.size < 0.9 * WINDOW * TARGET_HZ:
         raise BenchError(f"{edges.size} oscillator edges in the window")
     time, (vctrl, fdiv, ref) = measure.read_wrdata(run.folder / "loop_settle.txt", 3)
     inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the settling run kept no control voltage in the window")
+    # weighted by time, because the steps crowd round the detector's edges
+    span = time[inside][-1] - time[inside][0]
     found.update({
         "freq_err_ppm": measure.phase_fit(edges, TARGET_HZ),
-        "vctrl_mean_v": float(np.mean(vctrl[inside])),
+        "vctrl_mean_v": float(np.trapezoid(vctrl[inside], time[inside]) / span),
         "ref_delay_ps": delay * 1e12,
         "record": settling_record(run, all_edges, time, fdiv, ref),
     })
