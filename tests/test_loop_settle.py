@@ -19,7 +19,7 @@ HELD = 16 + mash.reset_state(WORD)[0]
 PERIOD_NS = 1e9 / loop.TARGET_HZ
 
 
-# behavioural divider of the settling run, on a half-rate oscillator
+# behavioural divider of the settling run
 
 def divider_run(tmp_path, release_edges=None):
     if shutil.which("iverilog") is None:
@@ -37,7 +37,7 @@ def divider_run(tmp_path, release_edges=None):
     return result, np.loadtxt(tmp_path / "vco_edges.txt"), np.loadtxt(tmp_path / "fdiv_edges.txt")
 
 
-def test_every_edge_of_the_half_rate_oscillator_is_one_period(tmp_path):
+def test_every_rising_edge_of_the_oscillator_is_logged_once(tmp_path):
     result, edges, _ = divider_run(tmp_path)
     assert result.returncode == 0
     assert edges.size > 1000

@@ -23,13 +23,10 @@ xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
 xload_div ib_div ib_div 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
 xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
 
-* Oscillator: frequency against vctrl from the transistor oscillator in the preset band. The model
-* runs at half that frequency and the divider counts both of its edges, which lets the time step's
-* ceiling rise to 250 ps. The 90 degree start puts its edges where a full-rate model's rising edges
-* would fall.
+* oscillator: frequency against vctrl from the transistor oscillator in the preset band
 aosc vctrl vco_d osc_model
-.model osc_model d_osc cntl_array=[0.25 0.45 0.6 0.75 0.95] freq_array=[{f0/2} {f1/2} {f2/2} {f3/2} {f4/2}]
-+ duty_cycle=0.5 init_phase=90 rise_delay=1e-13 fall_delay=1e-13
+.model osc_model d_osc cntl_array=[0.25 0.45 0.6 0.75 0.95] freq_array=[{f0} {f1} {f2} {f3} {f4}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
 
 * divider and modulator
 actl [div_rst mash_rst_src] [rst_d mash_rst_d] ctl_model
@@ -51,9 +48,9 @@ vvddb vddb 0 {vdd}
 .csparam tstop={tstop}
 .control
 * d_osc predicts only its next edge from the last time point, so the ceiling stays below the
-* spacing of its edges (278 ps at 3.6 GHz)
+* spacing of its edges (139 ps at 3.6 GHz)
 save v(vctrl) v(fdiv) v(ref_clk)
-tran 10p $&tstop 0 250p
+tran 10p $&tstop 0 100p
 wrdata loop_settle.txt v(vctrl) v(fdiv) v(ref_clk)
 .endc
 .end

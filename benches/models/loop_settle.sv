@@ -11,8 +11,6 @@ module loop_settle (
     logic [28:0] chan_word;
     logic [3:0]  modulus_bits;
     logic [6:0]  residue;
-    logic        last = 1'b0;
-    logic        tick = 1'b0;
     real         window;
     integer      edges;
 
@@ -24,18 +22,10 @@ module loop_settle (
         edges = $fopen("vco_edges.txt", "w");
     end
 
-    // The oscillator model runs at half frequency, so each of its edges, rising or falling, is one
-    // period of the modelled oscillator. A zero-width pulse on tick clocks the divider once an edge.
-    always @(vco) begin
-        if ((last === 1'b0 && vco === 1'b1) || (last === 1'b1 && vco === 1'b0)) begin
-            if ($realtime >= window) $fdisplay(edges, "%.6f", $realtime);
-            tick = 1'b1;
-            tick <= 1'b0;
-        end
-        last = vco;
-    end
+    always @(posedge vco)
+        if ($realtime >= window) $fdisplay(edges, "%.6f", $realtime);
 
-    kasdeg_divider_model divider (.clk(tick), .div_rst, .modulus_bits, .fdiv);
+    kasdeg_divider_model divider (.clk(vco), .div_rst, .modulus_bits, .fdiv);
 
     kasdeg_mash mash (
         .clk(fdiv), .rst_n, .enable(1'b1), .chan_word, .modulus_bits, .residue

@@ -10,7 +10,7 @@ module loop_settle_tb;
 
     initial begin
         #0.1;
-        forever #(period) vco = ~vco;
+        forever #(period / 2) vco = ~vco;
     end
 
     // fdiv is logged just after its edge, as the analog divider output crosses after the oscillator's

@@ -911,6 +911,40 @@ later levels. That moved the settling run's fitted oscillator enough to move its
 98.3%, the second of each with single-run presets and the same whole-deck start). The bench keeps
 the single runs, which cost 3.8 to 5.0 CPU minutes a corner.
 
+**Settling run's CPU (loop bench CPU, open).** The settling run took 8.0 to 10.7 CPU minutes a
+corner in the clean-clone run of 4cc95d5, almost all of it in its 3 us run. At typ that run took
+67,031 points, about 80 a reference cycle from the 100 ps ceiling and 98 within about 2 ns of each
+reference edge and at the reference's falling edge, where the detector and pump switch. Device
+evaluation takes 90% of the time (3.6 Newton iterations a point, 20% of the points rejected). The
+ceiling is set by d_osc, which predicts only its next edge from the last time point and so loses
+an edge in any step longer than the spacing of its edges (139 ps at 3.6 GHz). The bench now fails a
+run whose logged edges skip a period or run backwards, and it takes vctrl's mean weighted by time,
+because the points crowd round the detector's edges (the plain mean of the samples read 65 uV high
+at typ and 134 uV high at slow).
+
+**Settling run, half-rate oscillator (not taken).** The behavioural oscillator ran at half the
+frequency with the divider model counting both of its edges, which allowed a 250 ps ceiling. In
+scratch runs of the settling part alone (the preset band and start of the corner, the divider's
+release delay from the divider bench) the 3 us run took 54,507, 50,019 and 59,421 points at typ,
+slow and fast against 67,031, 61,496 and 72,672 before. The Newton iterations fell less, from 61,007
+to 53,541 over the first 600 ns at typ, because the rejected points stayed (3,286 and 3,246) and the
+longer steps took more iterations each. The phase record moved by 0.4 ps rms at typ, which
+is less than halving the old ceiling moved it (0.8 ps). That was still enough to move the settling
+time at typ from 544.6 to 576.1 ns (settle_err_pct 18.6 to 25.5%), because the record lies within
+0.1 ps of the 5% band at 553 and 585 ns. At fast the record in lock wanders by up to 17 ps of the
+20 ps band, and the half-rate run's reached 20.2 ps in its last quarter, so the record gave no
+settling figure. The bench keeps the full-rate oscillator and the 100 ps ceiling.
+
+**Settling run, half-rate oscillator at a 1 ns ceiling (not taken).** In the long steps between
+reference edges d_osc placed edges late, so the edge file at typ held 158 gaps of two periods and as
+many edges that ran backwards in time, and the frequency fit failed.
+
+**Settling run with trtol 7 (not taken).** ngspice lowers trtol from 7 to 1 in a deck with XSPICE
+devices. With xtrtol 7 the run took 43,794 points at full rate and 30,809 at half rate (250 ps
+ceiling), but the divider output's delay behind the oscillator edge that makes it scattered by 5.1
+and 5.9 ps rms, against 0.9 to 1.6 ps at trtol 1, and the peak overshoot moved from 55.9 to 43.8 and
+44.3 ps at typ. The edge times feed the phase record, so trtol stays at 1.
+
 ## Sign-off time
 
 The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
