@@ -134,3 +134,78 @@ def test_settling_record_with_oscillator_edges_short_of_the_divider_fails():
     edges, time, fdiv, ref, _ = synthetic_run()
     with pytest.raises((loop.BenchError, loop.measure.MeasureError)):
         loop.settling_record(Folder(), edges[: edges.size // 2], time, fdiv, ref)
+
+
+# the whole settling run on a stand-in for ngspice
+
+class FakeSettle:
+    """Writes what the settling deck would, for an oscillator PPM off the channel and a pump kick of
+    0.05 V for 200 ps at each reference edge."""
+
+    def __init__(self, folder, ppm=5.0, skip=None, garble=False):
+        self.folder = folder
+        self.vdd = 1.2
+        self.ppm = ppm
+        self.skip = skip
+        self.garble = garble
+
+    def simulate(self, deck, params=None, name=None):
+        stop = float(params["tstop"].rstrip("n")) * 1e-9
+        tref = float(params["tref"].rstrip("n")) * 1e-9
+        frequency = loop.TARGET_HZ * (1 + self.ppm * 1e-6)
+        edges = (np.arange(int(stop * frequency)) + 0.5) / frequency
+        release_file = self.folder / "release_edges.txt"
+        first = int(release_file.read_text()) if release_file.is_file() else HELD
+        index = [int(np.searchsorted(edges, loop.RELEASE + 0.3e-9)) + first - 1]
+        for bits, _ in [(HELD - 16, 0)] + mash.sequence(WORD, int(stop * loop.REFERENCE_HZ) + 2):
+            if index[-1] + 16 + bits >= edges.size:
+                break
+            index.append(index[-1] + 16 + bits)
+        divided = edges[index] + 100e-12
+        references = tref + 90e-12 + np.arange(int((stop - tref) * loop.REFERENCE_HZ) + 1) / loop.REFERENCE_HZ
+        references = references[references < stop - 5e-9]
+        kicks = references[references > loop.RELEASE]
+        corners = np.concatenate([divided, divided + 2e-9, references, references + 4e-9, kicks + 200e-12])
+        dense = (kicks[:, None] + np.linspace(0, 200e-12, 21)[None, :]).ravel()
+        time = np.unique(np.concatenate([np.arange(0, stop, 1e-9), [stop], corners - RAMP, corners + RAMP,
+                                         dense]))
+        vctrl = 0.7 + 0.05 * pulses(time, kicks, 200e-12, high=1.0)
+        columns = [vctrl, pulses(time, divided, 2e-9), pulses(time, references, 4e-9)]
+        np.savetxt(self.folder / "loop_settle.txt", np.column_stack([v for c in columns for v in (time, c)]))
+        if self.skip is not None and edges.size > self.skip:
+            edges = np.delete(edges, self.skip)
+        lines = [f"{edge * 1e9:.6f}" for edge in edges]
+        if self.garble:
+            lines[100] = "1.2.3"
+        (self.folder / "vco_edges.txt").write_text("\n".join(lines) + "\n")
+        return f"kasdeg_divider_model: first edge {first} oscillator edges after release\n"
+
+
+CURVE = [3.47e9, 3.49e9, 3.51e9, 3.53e9, 3.55e9]
+
+
+def test_settling_run_reads_frequency_error_mean_and_delay(tmp_path):
+    run = FakeSettle(tmp_path)
+    found = loop.settling_run(run, 7, 0.6975, CURVE, release_edge=loop.RELEASE + 4.75e-9)
+    assert found["freq_err_ppm"] == pytest.approx(5.0, abs=0.01)
+    assert found["vctrl_mean_v"] == pytest.approx(0.7 + 0.05 * 200e-12 * loop.REFERENCE_HZ, abs=2e-5)
+    assert found["ref_delay_ps"] == pytest.approx(90.0, abs=0.01)
+    assert 2 <= found["release_edges"] <= 31
+    assert abs(found["release_fit_ps"]) < 1e12 / loop.TARGET_HZ
+    assert found["record"]["t_s"].size > 300
+
+
+def test_settling_run_with_the_oscillator_slow_reads_a_negative_error(tmp_path):
+    found = loop.settling_run(FakeSettle(tmp_path, ppm=-3.0), 7, 0.6975, CURVE,
+                              release_edge=loop.RELEASE + 4.75e-9)
+    assert found["freq_err_ppm"] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_settling_run_with_a_lost_oscillator_edge_fails(tmp_path):
+    with pytest.raises(loop.BenchError, match="skip a period"):
+        loop.settling_run(FakeSettle(tmp_path, skip=5000), 7, 0.6975, CURVE, release_edge=loop.RELEASE + 4.75e-9)
+
+
+def test_settling_run_with_a_garbled_edge_file_fails(tmp_path):
+    with pytest.raises(loop.BenchError, match="garbled"):
+        loop.settling_run(FakeSettle(tmp_path, garble=True), 7, 0.6975, CURVE, release_edge=loop.RELEASE + 4.75e-9)
