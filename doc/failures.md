@@ -919,8 +919,8 @@ evaluation takes 90% of the time (3.6 Newton iterations a point, 20% of the poin
 ceiling is set by d_osc, which predicts only its next edge from the last time point and so loses
 an edge in any step longer than the spacing of its edges (139 ps at 3.6 GHz). The bench now fails a
 run whose logged edges skip a period or run backwards, and it takes vctrl's mean weighted by time,
-because the points crowd round the detector's edges (the plain mean of the samples read 65 uV high
-at typ and 134 uV high at slow).
+because the points crowd round the detector's edges (the plain mean of the samples differed from it
+by +65, +138 and -185 uV at typ, slow and fast).
 
 **Settling run, half-rate oscillator (not taken).** The behavioural oscillator ran at half the
 frequency with the divider model counting both of its edges, which allowed a 250 ps ceiling. In
