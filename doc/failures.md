@@ -930,8 +930,9 @@ slow and fast against 67,031, 61,496 and 72,672 before. The Newton iterations fe
 to 53,541 over the first 600 ns at typ, because the rejected points stayed (3,286 and 3,246) and the
 longer steps took more iterations each. The phase record moved by 0.4 ps rms at typ, which
 is less than halving the old ceiling moved it (0.8 ps). That was still enough to move the settling
-time at typ from 544.6 to 576.1 ns (settle_err_pct 18.6 to 25.5%), because the record lies within
-0.1 ps of the 5% band at 553 and 585 ns. At fast the record in lock wanders by up to 17 ps of the
+time at typ from 544.6 to 576.1 ns (settle_err_pct 18.6 to 25.5%), because the record's samples at
+553 and 585 ns lie within 0.4 ps of the 5% band, and the run at the halved ceiling came within
+0.02 ps of the same jump. At fast the record in lock wanders by up to 17 ps of the
 20 ps band, and the half-rate run's reached 20.2 ps in its last quarter, so the record gave no
 settling figure. The bench keeps the full-rate oscillator and the 100 ps ceiling.
 
