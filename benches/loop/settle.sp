@@ -47,7 +47,9 @@ vvddb vddb 0 {vdd}
 
 .csparam tstop={tstop}
 .control
-save v(vctrl) v(fdiv) v(ref_clk) i(vvdd)
+* d_osc predicts only its next edge from the last time point, so the ceiling stays below the
+* spacing of its edges (139 ps at 3.6 GHz)
+save v(vctrl) v(fdiv) v(ref_clk)
 tran 10p $&tstop 0 100p
 wrdata loop_settle.txt v(vctrl) v(fdiv) v(ref_clk)
 .endc
