@@ -44,6 +44,7 @@ PROBE = 4.5e-9
 # a power-up run stopped that way is repeated with its supplies ramped more slowly
 RAMPS = (10e-9, 11e-9, 12e-9, 13e-9, 14e-9, 15e-9, 16e-9)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+INITIAL_STOP = re.compile(r"Timestep too small; initial timepoint")
 START_NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)\s*$")
 SOURCE_NODES = {"vddh", "vdd", "vddb", "still", "hold", "hold_ctl", "ref_src", "rst_src", "pfd_en_src",
                 "mash_rst_src", "p0_d", "p1_d", "p2_d", "p3_d"}
@@ -74,13 +75,28 @@ def simulate(run, deck, params, name):
     A deck with a supply ramp is repeated with the next ramp if its power-up stopped. Later runs
     keep the ramp that last served. A stop in the last ramp fails the bench. Each stop is kept in
     power_up_stops and its log beside the run's.
+
+    The whole deck's main run can also stop at its first time point from a start that the power-up
+    wrote (the bias cell's HBT at fast in the run of 3afceb7), so it is then repeated from a power-up
+    with the next ramp, whose end voltages differ by a few microvolts.
     """
     if deck == "loop.sp":
-        power_up(run, params, name)
-        log = run.simulate(deck, params=params, name=name)
-        if NO_ELEMENT in log:
-            raise BenchError(f"{name}: a start voltage fell on a node without a matrix element")
-        return log
+        while True:
+            power_up(run, params, name)
+            ramp = RAMPS[RAMPS.index(power_up_stops[-1][1]) + 1] if power_up_stops else RAMPS[0]
+            try:
+                log = run.simulate(deck, params=params, name=name)
+            except BenchError as error:
+                if not INITIAL_STOP.search(str(error)) or ramp == RAMPS[-1]:
+                    raise
+                power_up_stops.append((name, ramp, 0.0))
+                stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
+                (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
+                run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
+                continue
+            if NO_ELEMENT in log:
+                raise BenchError(f"{name}: a start voltage fell on a node without a matrix element")
+            return log
     if not re.search(r"^\.param\b.*\stramp\s*=", (ROOT / "benches" / deck).read_text(), re.MULTILINE):
         return run.simulate(deck, params=params, name=name)
     first = RAMPS.index(power_up_stops[-1][1]) + 1 if power_up_stops else 0

@@ -120,6 +120,52 @@ def test_a_deck_without_a_ramp_is_not_repeated(tmp_path, no_stops):
     assert run.ramps == [None]
 
 
+INITIAL = ("loop.sp: ngspice exit 0; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with "
+           "xpll.xbias.xq1:npn13g2_nx_vbic-instance q.xpll.xbias.xq1.qnpn13g2")
+
+
+class StartingRun(StoppingRun):
+    """A run whose power-ups pass and whose first MAIN whole-deck runs stop at their first time point."""
+
+    def __init__(self, folder, main, message=INITIAL):
+        super().__init__(folder, [])
+        self.main = main
+        self.message = message
+
+    def simulate(self, deck, params=None, name=None):
+        self.ramps.append(params.get("tramp"))
+        self.cpu_seconds[name] = 1.0
+        (self.folder / f"{name}.log").write_text("log\n")
+        if deck == "loop/power_up.sp":
+            (self.folder / "whole_start.ic").write_text(START)
+        elif self.main:
+            self.main -= 1
+            raise loop.BenchError(self.message)
+        return "done"
+
+
+def test_a_main_run_stopped_at_its_start_is_repeated_from_the_next_ramp(tmp_path, no_stops):
+    run = StartingRun(tmp_path, 1)
+    assert loop.simulate(run, "loop.sp", {"b0": 1}, "whole") == "done"
+    assert run.ramps == ["10n", None, "11n", None]
+    assert loop.power_up_stops == [("whole", 10e-9, 0.0)]
+    assert (tmp_path / "whole_ramp10n_stopped.log").is_file()
+
+
+def test_a_main_run_stopped_at_every_ramp_fails(tmp_path, no_stops):
+    run = StartingRun(tmp_path, len(loop.RAMPS))
+    with pytest.raises(loop.BenchError, match="initial timepoint"):
+        loop.simulate(run, "loop.sp", {}, "whole")
+    assert run.ramps.count(None) == len(loop.RAMPS)
+
+
+def test_a_main_run_stopped_later_is_not_repeated(tmp_path, no_stops):
+    run = StartingRun(tmp_path, 1, COLLAPSE)
+    with pytest.raises(loop.BenchError, match="Timestep too small"):
+        loop.simulate(run, "loop.sp", {}, "whole")
+    assert run.ramps == ["10n", None] and loop.power_up_stops == []
+
+
 # the whole deck's two phase steps, on a synthetic record
 
 class Folder:

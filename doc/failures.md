@@ -1061,6 +1061,13 @@ both ways). The start voltage moves by under 1 mV, which the whole deck's own co
 and the slope between 0.45 and 0.75 V by -0.08% (band 7 at typ, both points run to 90 ns by hand
 and read both ways).
 
+**Whole deck stopped at its first time point at fast.** In the clean-clone run of 3afceb7 the main
+run at fast found its operating point from the power-up's voltages and then stopped at its first time
+step, with the step too small in the bias cell's HBT (xq1). gmin 1e-11 S and rshunt 1e12 ohm stopped
+the same way, and a power-up with an 11 ns supply ramp in place of 10 ns gave a start from which the
+run went on (scratch runs of that deck to 0.3 ns). The bench now repeats a main run that stops at its
+first time point from a power-up with the next ramp, and counts it in loop.power_up_stops.
+
 **Settling run's CPU (loop bench CPU, open).** The settling run took 8.0 to 10.7 CPU minutes a
 corner in the clean-clone run of 4cc95d5, almost all of it in its 3 us run. At typ that run took
 67,031 points, about 80 a reference cycle from the 100 ps ceiling and 98 within about 2 ns of each
