@@ -654,9 +654,15 @@ move. The cost findings are below.
      - every landing on a slower or smaller machine
      - Bring the sign-off's CPU down bench by bench (CPU-3 and the loop bench's start below), and
        keep every bench's time limit at least 2.5 times its wall time.
-     - Partly met. The clean-clone run of 4cc95d5 took 88.4 minutes of wall time and 371 of CPU
-       (465 for 85ffd98); its CPU by bench and corner is in the README, and ci_time stays on the
-       pending list while it is over its budget.
+     - Partly met. The clean-clone run of dddb358 took 78.4 minutes of wall time and 327 of CPU
+       (4cc95d5: 88.4 and 371; 85ffd98: 465 of CPU); its CPU by bench and corner is in the README.
+       pfd_cp's lock run now starts at the lock voltage (2.3 to 2.8 CPU minutes against 3.3 to 3.9),
+       the loop model's own figures take 1.1 to 1.2 CPU minutes a corner (5.0 before, every figure
+       the same to the bit), and every bench's time limit is at least 2.5 times its wall time in that
+       run. The settling run (8.2 to 9.1) and vco_bands (10.3 to 11.6) kept their cost, because a
+       half-rate behavioural oscillator and shorter vco_bands runs moved their figures (Design
+       failures, Loop bring-up and Oscillator). ci_time stays on the pending list while it is over
+       its budget.
    * - CPU-3
      - The divider bench, the model's oscillator fit, the model's divider release deck and pfd_cp's
        oscillator decks each pay an oscillator start of their own: the divider bench took 19 to 21

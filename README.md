@@ -36,7 +36,7 @@ the extracted cell. Every other figure is from the schematic, the oscillator cel
 extraction's tank wiring as the estimate, or from the loop model fitted at the corner to schematic
 block benches, as the last column says. The corners are typ (tt, 1.2 V, 2.5 V, 27 C), slow (ss,
 1.14 V, 2.375 V, 125 C, wcs passives and HBTs) and fast (ff, 1.26 V, 2.625 V, -40 C, bcs). Figures
-come from the clean-clone sign-off run of commit 4cc95d5 (.ci/run with an empty HOME), marked S. It
+come from the clean-clone sign-off run of commit dddb358 (.ci/run with an empty HOME), marked S. It
 ended SIGNOFF OPEN, with every failing item on the pending list.
 
 | row | limit | typ | slow | fast | source |
@@ -50,8 +50,8 @@ ended SIGNOFF OPEN, with every failing item on the pending list.
 | cell Ceq over cross-coupled pair's Ceq, core alone at its running tail | at most 0.5 | 0.290 | 1.26 (unmet) | 1.36 (unmet) | cell_ac, schematic, S |
 | wrong divider periods, moduli 16 and 26 to 30 | 0 | 0 of 18 | 0 of 18 | 0 of 18 | div, schematic, S |
 | bias start (us) | at most 1 | 0.110 | 0.218 | 0.104 | bias, schematic, S |
-| reference spur, 10 mismatch samples (dBc) | at most -42 | -78.6, one sample settled (pending) | | | pfd_cp, schematic, S |
-| reference spur, nominal devices (dBc) | at most -42 | not settled (pending) | not settled (pending) | not settled (pending) | pfd_cp, schematic, S |
+| reference spur, 10 mismatch samples (dBc) | at most -42 | -84.7, one sample settled (pending) | | | pfd_cp, schematic, S |
+| reference spur, nominal devices (dBc) | at most -42 | not settled (pending) | -87.0 | not settled (pending) | pfd_cp, schematic, S |
 | loop bandwidth over every lock point (MHz) | 1.4 to 2.6 | 1.658 to 2.235 | 1.539 to 2.029 | 1.731 to 2.308 | model bench, model, S |
 | phase margin, worst lock point (deg) | at least 50 | 51.7 | 51.5 | 52.2 | model bench, model, S |
 | cold lock, worst of 200 channels (us) | at most 15 | 11.68 | 12.25 | 11.30 | model bench, model, S |
@@ -59,11 +59,11 @@ ended SIGNOFF OPEN, with every failing item on the pending list.
 | integrated jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.468 | 0.491 | 0.488 | model bench, model with .noise and kick sensitivities, S |
 | fractional spur (dBc, estimate, stretch) | at most -50 | -54.8 | -56.2 | -52.5 | model bench, S |
 | oscillator figure of merit at 1 MHz (dB, estimate, stretch) | at most -172 | -172.5 | -170.7 (unmet) | -172.5 | model bench, S |
-| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.20 | -0.88 | +1.67 | loop bench settling run, schematic, S |
+| frequency error after settling, N = 28.2 (ppm) | at most 10 | -0.22 | -0.71 | +1.52 | loop bench settling run, schematic, S |
 | wrong division periods, two ten-cycle runs | 0 | 0 of 20 | 0 of 20 | 0 of 20 | loop bench, whole transistor deck, S |
 | ten-cycle runs whose correction has the wrong sign | 0 | 0 of 2 | 0 of 2 | 0 of 2 | as above |
-| model against transistors, settling (%) | at most 20 | 18.6 | 35.4 (unmet) | 85.3 (unmet) | loop bench, model and settling run, S |
-| model against transistors, peak (%) | at most 20 | 23.8 (unmet) | 68.9 (unmet) | 98.7 (unmet) | loop bench, model and settling run, S |
+| model against transistors, settling (%) | at most 20 | 25.7 (unmet) | 36.4 (unmet) | 85.4 (unmet) | loop bench, model and settling run, S |
+| model against transistors, peak (%) | at most 20 | 26.0 (unmet) | 77.4 (unmet) | 101.0 (unmet) | loop bench, model and settling run, S |
 | power, both rails, in lock (mW) | at most 80 | 57.3 | 58.0 | 62.0 | loop bench, whole transistor deck, S (the row is judged at typ) |
 | logic bench failures | 0 | 0 of 22 | | | logic bench on the refitted typical model, S |
 | logic bench cases run | at least 6 | 22 | | | as above |
@@ -74,16 +74,16 @@ Other figures of the same run: Kvco in the middle band 111.6, 95.8 and 123.9 MHz
 fast), largest band step over band width 0.479, 0.571 and 0.416, the held swing at the followers
 1.03 to 1.37, 1.00 to 1.46 and 1.07 to 1.40 Vpp differential over the bands, supply pushing on vdd
 -87.1, -75.8 and -93.1 MHz/V and on vddh +3.9, +4.4 and +0.3 MHz/V (vco_bands, S); trap's step error
-at typ, from a run at 2.8 ps, 7.0 ppm (vco_bands), 7.9 ppm (model) and 6.4 ppm (loop), and stated
+at typ, from a run at 2.8 ps, 6.3 ppm (vco_bands), 7.9 ppm (model) and 6.2 ppm (loop), and stated
 frequencies are corrected for it. The model's oscillator curves miss the held-out runs by +153, +231
 and +269 ppm, with slope errors of -2.9, -1.8 and -0.6% (model.osc_fit_error_ppm and
 osc_fit_slope_error_pct, S). The divider's release-to-first-edge delay is 4.75, 5.11 and 4.42 ns
 behind a drive of 0.97, 0.94 and 1.02 Vpp (div, S). The tail's share of the jitter is 0.049, 0.112
-and 0.045 ps (model, S). The whole deck's oscillator is within -12.5, +23.8 and +15.1 ppm of the
-channel when the loop closes (loop.start_ppm, S), and its swing settles 37.0, 44.4 and 30.7 ns after
-the kick. Its power-up run stopped once inside the supply ramp at fast and never at typ or slow
-(loop.power_up_stops). pfd_cp printed its other figures only as unsettled lines in its log, because
-its lock run failed the settling test. The extracted cell's band set runs from 3.233 to 3.710 GHz at
+and 0.045 ps (model, S). The whole deck's oscillator is within -20.5, +44.3 and -24.1 ppm of the
+channel when the loop closes (loop.start_ppm, S), and its swing settles 37.0, 44.4 and 31.5 ns after
+the kick. Its main run stopped once at its first time point at fast and was repeated from a power-up
+with the next supply ramp, and never stopped at typ or slow (loop.power_up_stops). pfd_cp printed its other figures only as unsettled lines in its log where
+its lock run failed the settling test (every corner and sample but slow and sample 2). The extracted cell's band set runs from 3.233 to 3.710 GHz at
 typ, 3.089 to 3.562 GHz at slow and 3.390 to 3.863 GHz at fast (vco_core, S), against 3.256 to 3.804
 GHz for the schematic at typ, so its own parasitics cost about 70 MHz of span. The drawn cell is
 19,778 um2. The lock window is 0.90, 1.00 to 1.10 and 0.70 ns of PFD pulse width (lockwin,
@@ -135,34 +135,37 @@ doc/noise.md.
 
 ## CPU time
 
-CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (506
+CI runs .ci/run on a clean clone with an empty HOME: it installs what it uses, runs pytest (546
 cases, about two minutes) and then `signoff run` on signoff/vco_core.toml (about 6 minutes) and on
 signoff/kasdeg.toml, which runs every bench that feeds a row at the three corners side by side on
-the machine's 8 cores. The clean-clone run of 4cc95d5 took 88.4 minutes of wall time and 371 minutes
-of CPU (user and system, from /usr/bin/time), against the 80 and 300 minutes set for it (85ffd98:
-83.2 and 465), so the sign-off's time is still open (ci_time on the pending list, and Design
-failures, Sign-off time). signoff starts the benches in the order of the specification's rows, so
-the loop bench starts about 23 minutes into its run and sets the wall time. A bench's CPU in such a
-run is 20 to 40% above the same bench run alone, because the cost of a time point rises with the
-machine's load (the whole deck took 23 to 28 ms a point alone and 46 to 48 ms on a loaded machine).
+the machine's 8 cores. The clean-clone run of dddb358 took 78.4 minutes of wall time and 327
+minutes of CPU (user and system, from /usr/bin/time): within the 80 minutes of wall time set for it,
+but over its 300 minutes of CPU and over the 45 and 200 minutes of the sign-off's own budget
+(4cc95d5: 88.4 and 371), so the sign-off's time is still open (ci_time on the pending list, and Design failures, Sign-off time). signoff starts the
+benches in the order of the specification's rows, and the loop bench now starts about 10 minutes
+into its run. A bench's CPU in such a run is 20 to 50% above the same bench run alone, and it moves
+from one run to the next on unchanged decks, because the cost of a time point rises with the
+machine's load (vco_bands took 9.5 to 10.1 CPU minutes a corner in a run of the same decks an hour
+earlier, and 10.3 to 11.6 in this one).
 
 | bench | typ | slow | fast | where it goes |
 |---|---|---|---|---|
-| loop | 55.4 | 50.6 | 64.1 | presets 6.8 to 7.9, whole deck's start 14.3 to 17.1 (its power-up run 0.3), both ten-cycle parts 18.7 to 26.7, settling run 8.0 to 10.7, model 2.7 to 3.1 |
-| model | 22.4 | 21.3 | 23.4 | fit 7.4, 8.0 and 9.8 (oscillator 5.4 at typ in the AC deck and seven stepped runs, divider release 1.6), step check 1.8 at typ, model 5.0, noise estimate 8.2 to 8.6 |
-| pfd_cp | 4.1 to 5.2 | | | each of the thirteen runs, 58.6 in all, 3.3 to 3.9 of each in the locked run |
-| vco_bands | 11.2 | 11.1 | 12.2 | 31 ns runs of bands 0, 8 and 15 at two control voltages, the band steps, pushing and the halved-step run |
-| div | 4.5 | 4.4 | 5.6 | one 150 ns run of the divider behind sines for the oscillator's followers |
+| loop | 51.3 | 47.9 | 58.1 | presets 4.2 to 5.2, whole deck's start 13.1 to 15.4 (its power-up run 0.3 to 0.4), both ten-cycle parts 19.6 to 27.2, settling run 8.2 to 9.1, model 2.3 to 2.5 |
+| model | 20.5 | 18.9 | 20.8 | fit 7.7, 8.2 and 9.9 (oscillator 5.8 to 8.0, divider release 1.4 to 1.5), step check 1.9 at typ, noise estimate 9.5 to 9.8, the loop model 1.1 to 1.2 |
+| pfd_cp | 3.0 to 4.0 a run | | | thirteen runs, 42.7 in all; the lock run (started at the lock voltage) 2.3 to 2.8 of each, its oscillator deck 0.6 to 0.9, the halved-step run 0.8 at typ |
+| vco_bands | 10.3 | 10.6 | 11.6 | 32 band runs of 31 ns, four more Kvco points, pushing, the band steps, and the 2.8 ps run at typ paired with a Kvco run |
+| div | 4.1 | 4.2 | 4.8 | one 150 ns run of the divider behind sines for the oscillator's followers |
 | cell_ac, bias, logic | under 3.5 each | | | |
 
 The whole transistor deck costs about 25 ms of ngspice CPU a time point alone (7,545 equations, 3.5
-Newton iterations a point, 85% of it in device evaluation), so a single 3 us run would take hours a
-corner, and every corner is judged by the specification's two runs. The whole deck has no DC
-operating point that ngspice finds unaided at every corner, so its own power-up run gives the node
-voltages from which the main run starts, and ngspice's stop, alter and resume carry the preset's
-correction and both ten-cycle parts in the same run. The main run reaches the loop's start in about
-20,300 points, against at least 41,500 from zero supplies, and its ten-cycle parts take about 30,000
-points at about 51 points a cycle.
+Newton iterations a point, 85% of it in device evaluation, two thirds of that in the PSP model of its
+1,077 MOS devices, of which the 14 kit flip-flops of the DAC and the lock window hold 476), so a
+single 3 us run would take hours a corner, and every corner is judged by the specification's two
+runs. The whole deck has no DC operating point that ngspice finds unaided at every corner, so its own
+power-up run gives the node voltages from which the main run starts, and ngspice's stop, alter and
+resume carry the preset's correction and both ten-cycle parts in the same run. The main run reaches
+the loop's start in about 16,700 points, and its ten-cycle parts take about 30,000 points at about 51
+points a cycle.
 
 ## Use
 

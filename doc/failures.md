@@ -1060,6 +1060,11 @@ to the run's end, still creeps down after the swing has settled, so the shorter 
 both ways). The start voltage moves by under 1 mV, which the whole deck's own correction takes up,
 and the slope between 0.45 and 0.75 V by -0.08% (band 7 at typ, both points run to 90 ns by hand
 and read both ways).
+In the clean-clone run of dddb358, with these changes, the settling agreement at typ read 25.7%
+against 18.6% before, and the peak agreement 26.0, 77.4 and 101.0% against 23.8, 68.9 and 98.7%. The
+settling run's record at typ lies within 0.4 ps of its 5% band at 553 and 585 ns (Settling run's
+CPU, below), so a start voltage 0.4 mV lower and a release 0.1 ns apart move the settling time across
+it; the row was already unmet at slow and fast.
 
 **Whole deck stopped at its first time point at fast.** In the clean-clone run of 3afceb7 the main
 run at fast found its operating point from the power-up's voltages and then stopped at its first time
@@ -1107,7 +1112,7 @@ and 5.9 ps rms, against 0.9 to 1.6 ps at trtol 1, and the peak overshoot moved f
 
 The sign-off run is set to end within 80 minutes of wall time and 300 minutes of CPU on 8 cores.
 The clean-clone run of b63ad6f took 100.3 and 493 minutes, that of 44003a3 92.9 and 452, that of
-4cc95d5 88.4 and 371.
+4cc95d5 88.4 and 371, that of dddb358 78.4 and 327.
 
 **Attempt 1, one power-up (PU-1).** The whole deck powered up three times a corner and its
 oscillator ran from numerical noise, so no loop or model row had a value within 110 minutes. One
@@ -1142,6 +1147,21 @@ because a time point costs more on a loaded machine. The whole deck's start now 
 points in place of at least 41,500, yet 14.3 to 17.1 CPU minutes in that run. The wall time rose,
 because the loop bench starts about 23 minutes into the run, after the rows ahead of it in the
 specification's order, and took 64 minutes at fast.
+
+**Attempt 5, the benches' points and the loop model.** pfd_cp's lock run starts at the lock voltage
+with the DAC's word flops at zero, so the detector is enabled at 9 ns and the run stops at 0.284 us
+(Detector and pump); the loop model's edge loop runs on plain floats with two shortcuts that leave
+every figure the same to the bit (Loop model); the whole deck corrects its preset at 70 ns and
+releases the divider at 85 ns, and the loop bench runs each preset point once and stops it at 70 ns
+(Loop bring-up); vco_bands pairs its halved-step run with a Kvco run and saves only what it reads
+(Oscillator). The clean-clone run of dddb358 took 78.4 minutes of wall time and 327 of CPU. A run
+of the same benches an hour earlier on the same machine, stopped when the loop bench failed at fast
+(Loop bring-up, whole deck stopped at its first time point), had taken 20 to 45% less CPU for the
+same decks (the loop bench 36.0 and 34.5 minutes at typ and slow, the model bench 13.0 to 14.1 a
+corner), so the cost of a time point is not stable enough between runs to judge a budget by one run.
+Tried and not taken: a half-rate behavioural oscillator in the settling run (Loop bring-up), shorter
+or stepped vco_bands runs (Oscillator), and the drawn cell's DC devices in few fingers (Oscillator
+cell layout).
 
 **Where the floor lies.** A fixed tail current in place of the level loop does not shorten the
 fit's holds. In the stepped deck of band 8 at typ, the frequency after each step of vctrl still
