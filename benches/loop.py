@@ -83,34 +83,40 @@ def simulate(run, deck, params, name):
     if deck == "loop.sp":
         while True:
             power_up(run, params, name)
-            ramp = RAMPS[RAMPS.index(power_up_stops[-1][1]) + 1] if power_up_stops else RAMPS[0]
+            ramp = RAMPS[next_ramp()]
             try:
                 log = run.simulate(deck, params=params, name=name)
             except BenchError as error:
                 if not INITIAL_STOP.search(str(error)) or ramp == RAMPS[-1]:
                     raise
-                power_up_stops.append((name, ramp, 0.0))
-                stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
-                (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
-                run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
+                keep_stop(run, name, ramp, 0.0)
                 continue
             if NO_ELEMENT in log:
                 raise BenchError(f"{name}: a start voltage fell on a node without a matrix element")
             return log
     if not re.search(r"^\.param\b.*\stramp\s*=", (ROOT / "benches" / deck).read_text(), re.MULTILINE):
         return run.simulate(deck, params=params, name=name)
-    first = RAMPS.index(power_up_stops[-1][1]) + 1 if power_up_stops else 0
-    for ramp in RAMPS[first:]:
+    for ramp in RAMPS[next_ramp():]:
         try:
             return run.simulate(deck, params={**params, "tramp": f"{ramp * 1e9:g}n"}, name=name)
         except BenchError as error:
             stop = power_up_stop(str(error))
             if stop is None or stop >= POWER_UP_RUN or ramp == RAMPS[-1]:
                 raise
-            power_up_stops.append((name, ramp, stop))
-            stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
-            (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
-            run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
+            keep_stop(run, name, ramp, stop)
+
+
+def next_ramp():
+    """Index in RAMPS of the ramp after the last stop, the one that the last power-up served on."""
+    return RAMPS.index(power_up_stops[-1][1]) + 1 if power_up_stops else 0
+
+
+def keep_stop(run, name, ramp, stop):
+    """Record a stopped run and keep its log and CPU under their own name."""
+    power_up_stops.append((name, ramp, stop))
+    stopped = f"{name}_ramp{ramp * 1e9:g}n_stopped"
+    (run.folder / f"{name}.log").rename(run.folder / f"{stopped}.log")
+    run.cpu_seconds[stopped] = run.cpu_seconds.pop(name)
 
 
 def start_lines(written):

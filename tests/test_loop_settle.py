@@ -21,7 +21,7 @@ PERIOD_NS = 1e9 / loop.TARGET_HZ
 
 # behavioural divider of the settling run
 
-def divider_run(tmp_path, release_edges=None):
+def divider_binary(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     binary = tmp_path / "loop_settle_tb.vvp"
@@ -29,6 +29,11 @@ def divider_run(tmp_path, release_edges=None):
                ROOT / "benches/models/kasdeg_divider_model.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "loop_settle_tb", *map(str, sources)],
                    check=True)
+    return binary
+
+
+def divider_run(tmp_path, release_edges=None):
+    binary = divider_binary(tmp_path)
     if release_edges is not None:
         (tmp_path / "release_edges.txt").write_text(f"{release_edges}\n")
     result = subprocess.run(["vvp", "-n", str(binary), f"+period_ns={PERIOD_NS:.6f}",
@@ -60,13 +65,7 @@ def test_the_first_division_cycle_takes_the_release_edges(tmp_path):
 
 
 def test_a_divider_without_its_channel_word_fails(tmp_path):
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog is not installed")
-    binary = tmp_path / "loop_settle_tb.vvp"
-    sources = [ROOT / "tests/cases/loop_settle_tb.sv", ROOT / "benches/models/loop_settle.sv",
-               ROOT / "benches/models/kasdeg_divider_model.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "loop_settle_tb", *map(str, sources)],
-                   check=True)
+    binary = divider_binary(tmp_path)
     result = subprocess.run(["vvp", "-n", str(binary), f"+period_ns={PERIOD_NS:.6f}", "+window_ns=0"],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0 or "needed" in result.stdout
