@@ -616,6 +616,12 @@ from single-bench runs on the schematic unless a sign-off run is named.
      - A hop rule with no gap between bands' windows, and relock judged on at least 200 random hops
        of at most 20 MHz with the number that searched printed.
      - Open on the pending list (review_as_built, AR-1).
+   * - OSC-6
+     - Drawn cell, slow: top channels fail cold lock, bandwidth under 1.4 MHz below them.
+       Search's step from code 0 to 8 passes 1.6 V Vce at typ. Warming can leave vctrl's window.
+     - lock, Vce
+     - None yet.
+     - Open (drawn_coverage, vco_hbt_soa).
 
 Review of the loop's agreement and the sign-off's cost
 ------------------------------------------------------

@@ -96,6 +96,11 @@ difference then stays at one while the flag is clear. The first time the flag ha
 256 cycles with the difference at one either way, that difference becomes the baseline against
 which lock and loss of lock are judged until the loop is opened again.
 
+A band holds lock only while vctrl stays inside 0.25 to 0.95 V. The oscillator's frequency falls as
+the die warms, so a large change of temperature after a search can take vctrl out of that window
+and raise lol; the host then searches again (ctrl bit 7) or sets automatic relock (ctrl bit 4)
+beforehand.
+
 ## Hops
 
 A new channel word is judged against the latency-corrected 256-cycle estimate of the band in use,
